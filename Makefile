@@ -1,0 +1,59 @@
+# aalna-sizer: views, netlists and layout from source; signoff only in `make signoff`
+SHELL := /bin/bash
+PYTHON := .venv/bin/python
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+CELLS := lna_q1core
+CONFIGS := signoff/lna.toml
+SIZES := design/lna.sizes.toml
+
+.PHONY: all lna venv views netlist layout extract signoff test check-guard-ring clean
+
+all: views netlist layout extract
+
+venv: .venv/ready
+
+.venv/ready: requirements.txt
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+views: .venv/ready
+	$(PYTHON) -m aalna views lna --sizes $(SIZES) --out build/views
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder
+netlist: $(CELLS:%=build/netlist/%.spice)
+
+build/netlist/%.spice: xschem/%.sch
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
+	test -s $@
+
+layout: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py $(SIZES)
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	mkdir -p build/gds
+	klayout -zz -r $< -rd sizes=$(SIZES) -rd gds=$@
+	test -s $@
+
+# no cell holds coils yet, so Magic's extraction inside signoff serves every cell
+extract:
+
+lna: all
+	signoff run signoff/lna.toml
+
+signoff: all
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test: .venv/ready layout
+	$(PYTHON) -m pytest -q tests
+
+check-guard-ring: .venv/ready build/gds/lna_q1core.gds
+	$(PYTHON) -m aalna.checks.guard_ring build/gds/lna_q1core.gds --cell lna_q1core --input in --ground gnd
+
+clean:
+	rm -rf build

@@ -1,0 +1,5 @@
+import sys
+
+from aalna.cli import main
+
+sys.exit(main())

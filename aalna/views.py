@@ -1,0 +1,92 @@
+from pathlib import Path
+
+import jinja2
+
+from aalna import AalnaError
+from aalna import kit
+
+TEMPLATES = kit.ROOT / "templates"
+
+# rppd resistance of the kit symbol: head term plus 260 ohm per square of body
+RPPD_HEAD_OHM_UM = 70.0
+RPPD_SHEET_OHM = 260.0
+RPPD_BIAS_UM = 0.006
+
+VIEWS = {
+    "lna": [
+        ("lna_q1core.sch.j2", "xschem/lna_q1core.sch"),
+        ("lna_q1core_op.sp.j2", "benches/lna_q1core_op.sp"),
+        ("lna_q1core_sp.sp.j2", "benches/lna_q1core_sp.sp"),
+        ("lna_q1core_kick.sp.j2", "benches/lna_q1core_kick.sp"),
+    ],
+}
+
+
+def rppd_ohm(w_um, l_um):
+    return RPPD_HEAD_OHM_UM / w_um + RPPD_SHEET_OHM * l_um / (w_um + RPPD_BIAS_UM)
+
+
+def rppd_length_um(w_um, ohm):
+    length = (ohm - RPPD_HEAD_OHM_UM / w_um) * (w_um + RPPD_BIAS_UM) / RPPD_SHEET_OHM
+    if length < 0.5:
+        raise AalnaError(f"rppd of {ohm:.0f} ohm at w={w_um} um is shorter than the kit minimum of 0.5 um")
+    return length
+
+
+def core_context(sizes, source="design/lna.sizes.toml"):
+    try:
+        core = sizes["lna_q1core"]
+        numbers = {key: core[key] for key in (
+            "ic_ma", "q1_nx", "q1_instances", "q2_nx", "q2_instances",
+            "rb_w_um", "rb_l_um", "ccas_w_um", "ccas_l_um")}
+        step = core["step"]
+    except KeyError as missing:
+        raise AalnaError(f"{source}: [lna_q1core] has no {missing}") from None
+    for key, value in numbers.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise AalnaError(f"{source}: [lna_q1core] {key} = {value!r} must be a positive number")
+    for key in ("q1_nx", "q2_nx"):
+        if int(numbers[key]) != numbers[key] or not 1 <= numbers[key] <= 10:
+            raise AalnaError(f"{source}: [lna_q1core] {key} = {numbers[key]} must be a whole number from 1 to 10")
+    for key in ("q1_instances", "q2_instances"):
+        if int(numbers[key]) != numbers[key]:
+            raise AalnaError(f"{source}: [lna_q1core] {key} = {numbers[key]} must be a whole number")
+
+    q1_emitters = numbers["q1_nx"] * numbers["q1_instances"]
+    rb_ohm = rppd_ohm(numbers["rb_w_um"], numbers["rb_l_um"])
+    return {
+        "step": step,
+        "q1_nx": numbers["q1_nx"],
+        "q1_instances": numbers["q1_instances"],
+        "q2_nx": numbers["q2_nx"],
+        "q2_instances": numbers["q2_instances"],
+        "q1_emitters": q1_emitters,
+        "rb_w": f"{numbers['rb_w_um']}e-6",
+        "rb_l": f"{numbers['rb_l_um']}e-6",
+        "rr_l": f"{rppd_length_um(numbers['rb_w_um'], rb_ohm * q1_emitters):.3f}e-6",
+        "ccas_w": f"{numbers['ccas_w_um']}e-6",
+        "ccas_l": f"{numbers['ccas_l_um']}e-6",
+        "iref_a": f"{numbers['ic_ma'] / q1_emitters:.6g}m",
+        "rcas_ohm": 470,
+    }
+
+
+def suffix(index, count):
+    return "" if count == 1 else f"_{index}"
+
+
+def write_views(block, sizes_path, out_dir):
+    if block not in VIEWS:
+        raise AalnaError(f"no views for block '{block}' (known: {', '.join(VIEWS)})")
+    context = core_context(kit.load_toml(sizes_path), source=str(sizes_path))
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True)
+    environment.globals["suffix"] = suffix
+    written = []
+    for template, target in VIEWS[block]:
+        path = Path(out_dir) / target
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(environment.get_template(template).render(**context))
+        written.append(path)
+    return written

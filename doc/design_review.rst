@@ -1,0 +1,228 @@
+============
+Review table
+============
+
+This table holds every finding of the design review of the plan (R1 to R10 and B1 to B5)
+and every case of the second review of the plan (S1 to S4). Each row gives the failing
+case, its severity, the fix or the reason for none, and the test or run that covers it.
+Where the covering test is not built yet, the row says so and its item stays in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 26 25 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+     - Status
+   * - R1
+     - The K lines name coils by schematic instance path, but Magic flattens and renames
+       instances (``x1/n`` becomes ``x1_n``) and a sub-cell testbench holds none of these
+       coils. The first extracted run of the whole LNA then stops on an unknown inductor
+       or loses its couplings without a message.
+     - High
+     - The coupled coils are placed flat in the ``lna`` top schematic, the own extraction
+       keeps schematic instance names, and only the whole-LNA testbenches include the
+       coupling file (the plan, Coils and coupling).
+     - A test that every coil named by a K line exists in the schematic and extracted
+       netlists. It comes with the first cell that holds coupled coils.
+     - Not built. Pending as ``open:lna:model/coupling`` and
+       ``open:lna:cell/input_transformer``.
+   * - R2
+     - Two kit inductor cells placed one inside the other merge their IND markers, and
+       the kit LVS deck extracts one two-terminal device where the schematic has two.
+       This was seen on a probe layout.
+     - High
+     - A coupled-coil study opens the transformer work. It tries kit cells side by side
+       or inductor3 halves first, then coils drawn in kit style with disjoint markers,
+       and records each attempt. LVS must pass, and a ``tool:`` row is written only for
+       a fault of signoff itself (the plan, Coupled coils and LVS).
+     - The study report and the LVS item of every transformer cell.
+     - Not built. Pending as ``open:lna:cell/input_transformer``.
+   * - R3
+     - A ``make all`` that called signoff, followed by ``.ci/run`` calling it again,
+       would run about 45 minutes of sign-off twice and break the 60 minute CI limit.
+     - High
+     - ``make all`` runs views, netlist, layout and extract and never signoff.
+       ``make signoff`` runs ``signoff run`` once per configuration. The short form of
+       ``p1db`` bisects between -35 and -5 dBm in at most eight runs per tone (the plan,
+       Design flow and CI).
+     - ``tests/test_make.py`` runs ``make -n all`` and fails if any line calls signoff.
+       The README's CI table gives run counts and times measured under
+       ``taskset -c 0,1``.
+     - Built. The ``p1db`` short form comes with ``open:lna:bench/p1db``.
+   * - R4
+     - If ``aalna views`` overwrote the committed schematics, a stale view could never
+       fail. An optuna result without its seed cannot be reproduced.
+     - Medium
+     - Views are written to ``build/views/`` and compared with the committed copies by
+       ``[[rebuilt]]``. optuna runs one worker with a recorded seed, sampler and trial
+       count, and CI re-runs each deterministic sweep in its short form against
+       ``tests/cases/`` and re-simulates the committed sizes (the plan, Design flow).
+     - ``aalna views lna`` writes ``build/views/``, and two ``[[rebuilt]]`` entries in
+       ``signoff/lna.toml`` compare ``xschem/*.sch`` and ``benches/*.sp`` with it. The
+       optuna seed and the sizing regression test are not built.
+     - Built for views. Sizing pending as the ``open:lna:sizing/*`` rows.
+   * - R5
+     - Corners closed on the seven locked corners alone leave slow and cold, fast and
+       hot at low supply, and passives skewed against transistors unsimulated.
+     - Medium
+     - Each block's shortest bench is run once outside CI at the crossings (slow and
+       cold, fast and hot at 1.71 V and 0.76 V, HBT bcs with RES and CAP wcs and the
+       reverse). A miss is mended and kept as a row, or listed (the plan, Sign-off).
+     - The crossings run (``make crossings``) and its report in ``doc/``.
+     - Not run yet for any block. Listed in the closing note of the current issue.
+   * - R6
+     - A pending row ``lna:faults:X`` with no fault X under it has nothing that fails,
+       and signoff fails such a row.
+     - High
+     - ``signoff/pending`` holds a row ``lna:faults:X`` only once fault X exists and
+       cannot be caught yet. Faults not yet planted stay as ``open:lna:fault/X``, and
+       the locked list keeps every row (the plan, Pending list).
+     - ``signoff run signoff/lna.toml``. The ``guard_ring_missing`` fault exists and is
+       caught, and has no such row.
+     - Built.
+   * - R7
+     - Next-release parts kept as ordinary ``open:`` rows read as blocking the sign-off
+       of the first block.
+     - Medium
+     - They are keyed ``next:`` and stay in the list, which is empty only when they are
+       built too. A row out of reach carries ``out_of_reach`` in the locked limits,
+       written by the owner of the specification (the plan, Pending list).
+     - ``signoff/pending`` as printed by ``.ci/run``.
+     - Built.
+   * - R8
+     - An open bias resistor lowers the current. ``pdc_mw`` has only a maximum, and the
+       fault passes that row.
+     - High
+     - The fault is held by LVS and by ``spec:s21_min_db`` (the plan, Faults).
+     - Two fault entries for ``bias_resistor_open``.
+     - Not built. Pending as ``open:lna:fault/bias_resistor_open``.
+   * - R9
+     - With eight cells on RBL and 1 ns to discharge, a strong read stack pulls the swing
+       close to the rail. Doubling its L then still leaves more than 400 mV.
+     - Medium
+     - The read stack is sized for the swing rows alone and is not weakened to catch the
+       fault. B5 gives the figures (the plan, Register file).
+     - The ``read_stack_l_doubled`` fault entry, as in B5.
+     - Not built, because the register file is not built. Pending as
+       ``open:regfile:fault/read_stack_l_doubled``.
+   * - R10
+     - The coil model added an oxide capacitance while the extraction also carries the
+       wiring capacitance of the coil. The extracted notch would then land low.
+     - Medium
+     - The model holds L and R only, and substrate capacitance comes from the
+       extraction. The sizer's own pre-layout decks add an estimate (the plan, Coils and
+       coupling).
+     - A test that compares the notch frequency of the schematic with an estimate and
+       with that of the extracted netlist.
+     - Not built. Pending as ``open:lna:model/inductor``.
+   * - B1
+     - One LNA pass is 189 runs at 7 corners, 168 of them ``p1db`` transients of 3 to
+       5 s. Five faults that each repeat the pass would take 45 to 74 minutes against a
+       budget of 30.
+     - High
+     - Each fault names the one row or check that it must break, and signoff simulates
+       that row alone. Mismatch rows run 40 samples at tt only. The first whole run of
+       each configuration is timed before the whole LNA is built (the plan, Faults and
+       CI).
+     - The README's CI table, measured under ``taskset -c 0,1``.
+     - Partly built. The whole-LNA benches are not built.
+   * - B2
+     - Two equal stages of 5 mA with their reference branches draw 11.7 mA (21.1 mW) at
+       tt and about 25 mW at fast_hot, over the 20 mW limit.
+     - High
+     - The budget is at most 9.2 mA at tt, with stage 2 at most 3 mA and references at
+       most 0.8 mA. The emitter length is chosen under the stage-1 current cap, and step
+       5 of sizing holds ``pdc_mw`` at fast_hot (the plan, Budgets and Reference sizing
+       flow).
+     - Row ``core_ic_ma`` of the stage-1 core in ``signoff/lna.toml`` (4 to 6 mA at
+       every corner of ``signoff/lna.limits.toml``). The ``pdc_mw`` row of the whole LNA
+       at fast_hot is not built.
+     - Partly built. Pending as ``lna:spec:pdc_mw``.
+   * - B3
+     - Two VBE drops in 1.8 V leave the two base-collector voltages of a cascode summing
+       to about zero at slow_cold. A stop-band tone at -20 dBm then saturates Q2 and the
+       stop-band P1dB row is lost.
+     - Medium
+     - The cascode base is fed from a VBE-tracking replica, and the deficit is placed on
+       Q2 with about three times the emitter area of Q1. The ``op`` testbench prints the
+       base-collector voltage of every HBT at every corner (the plan, Topology and
+       Budgets).
+     - ``benches/lna_q1core_op.sp`` prints the base-collector voltage of Q1 and Q2 at
+       every corner, held by rows ``core_vbc_q1_v`` (at most 0.3 V) and
+       ``core_vbc_q2_v`` (at most 0.5 V). Its cascode base comes from two stacked
+       diode-connected HBTs in the testbench. The crossings run and the ``lna_bias`` cell
+       are not built.
+     - Partly built. Pending as ``open:lna:cell/bias``.
+   * - B4
+     - Feed resistance of 2 to 3 ohm in the base and emitter of Q1 adds 0.13 to 0.19 dB
+       of NF. A design at 3.41 dB after a capacitance-only extraction is at 3.60 dB with
+       it, over the 3.5 dB limit.
+     - Medium
+     - The own extraction adds series resistance on every net that carries RF current
+       and is compared once with Magic's RC extraction on ``lna_q1core``. Pre-layout
+       sizing aims at 3.2 dB at slow_hot (the plan, Extraction).
+     - The extraction comparison test, which comes with the own extraction and the coil
+       cells. ``lna_q1core`` itself is extracted by the Magic extraction of signoff.
+     - Not built. Pending as ``open:lna:cell/input_transformer``.
+   * - B5
+     - A minimum read stack reaches 400 mV in 0.16 to 0.32 ns at ss and -20 C, and in
+       0.29 to 0.58 ns with L doubled. The fault passes the 1 ns swing row unless the
+       cell is weakened.
+     - Medium
+     - No fix in the cell, because a weaker cell would cost the design. The stack is
+       sized for the swing rows alone, the fault is planted and run, and if it escapes,
+       the case stays and the miss is listed with its figure (the plan, Register file).
+     - The ``read_stack_l_doubled`` fault entry.
+     - Not built. Pending as ``open:regfile:fault/read_stack_l_doubled``.
+   * - S1
+     - The leads that carry coil current outside the spiral (a Metal5 crossing under an
+       outer coil, the C3 loop, emitter returns) are in neither the coil model nor the
+       extraction. About 30 pH of leads on a 90 pH L3 moves the notch from 28.5 GHz to
+       near 24.7 GHz, below the stop band, while the rows pass.
+     - High
+     - The own extraction adds series inductance for every RF lead outside a coil,
+       including Metal5 crossings, the C3 loop and emitter returns, and sizing uses an
+       estimate of it (the plan, Coils and coupling and Extraction).
+     - The rule is written into the reasons of pending rows ``open:lna:model/inductor``
+       and ``open:lna:cell/interstage_transformer``.
+     - Held for the plan. Not built.
+   * - S2
+     - The K lines come from coil outlines, and a coil drawn flipped with its nets kept
+       passes LVS with the same K sign while the real coupling reverses. Input match,
+       gain and NF change, and every row still passes because both benches include the
+       same coupling file.
+     - High
+     - Signed mutual inductance is computed along each drawn track from its extracted
+       terminal 1 to terminal 2. A test flips one coil with its nets kept and requires
+       the sign to reverse (the plan, Coils and coupling).
+     - The rule is written into pending row ``open:lna:model/coupling``.
+     - Held for the plan. Not built.
+   * - S3
+     - An interstage oscillation, for example from inductance at the base of Q2, is not
+       seen by ``.op`` or ``.sp``, which linearise about the unstable bias point. With
+       nearly unilateral stages mu reduces to 1/\|S22\| and passes, and the only
+       transient bench is the tone-driven stretch row ``p1db``.
+     - High
+     - A gating transient testbench runs at every corner on the extracted netlist with
+       no RF input and a small current kick at the interstage and at each cascode base.
+       It fails unless the ringing decays (the plan, Testbenches).
+     - The rule is written into pending row ``open:lna:bench/sp``. TBD-CORE-KICK The
+       stage-1 core's own kick bench: see ``signoff/lna.toml``.
+     - Held for the plan. Not built for the whole LNA.
+   * - S4
+     - The kit deck takes TopMetal inside the IND marker as device core and cuts it from
+       routing. Coil metal then gets no capacitance from the extraction, and capacitance
+       between concentric windings is in neither part. About 30 fF missing on a 200 pH
+       coil at 20 GHz moves its tuning by about 0.9 GHz.
+     - Medium
+     - The own extraction includes metal inside IND markers, with capacitance to
+       substrate and between neighbouring windings split over the coil ends. It is tested
+       on one lone coil and one coupled pair against hand values (the plan, Extraction).
+     - The rule is written into pending rows ``open:lna:model/inductor`` and
+       ``open:lna:cell/input_transformer``.
+     - Held for the plan. Not built.

@@ -1,0 +1,71 @@
+import subprocess
+import sys
+
+import pytest
+
+from aalna import AalnaError
+from aalna import kit
+from aalna import views
+
+SIZES = kit.ROOT / "design" / "lna.sizes.toml"
+
+
+def test_views_equal_committed(tmp_path):
+    for path in views.write_views("lna", SIZES, tmp_path):
+        committed = kit.ROOT / path.relative_to(tmp_path)
+        assert path.read_text() == committed.read_text(), f"{committed} is stale; run make views"
+
+
+def test_generator_named_in_first_lines(tmp_path):
+    for path in views.write_views("lna", SIZES, tmp_path):
+        assert "written by aalna views" in "".join(path.read_text().splitlines(True)[:2])
+
+
+def test_no_multiplier_on_own_cells(tmp_path):
+    schematic = (views.write_views("lna", SIZES, tmp_path)[0]).read_text()
+    assert schematic.count("sg13g2_pr/npn13G2.sym") == 4
+    assert " m=2" not in schematic
+
+
+def test_rppd_formula():
+    assert views.rppd_ohm(0.5, 3.6) == pytest.approx(1989.802, abs=0.5)
+    assert views.rppd_length_um(0.5, views.rppd_ohm(0.5, 3.6)) == pytest.approx(3.6)
+    with pytest.raises(AalnaError, match="shorter than the kit minimum"):
+        views.rppd_length_um(0.5, 150.0)
+
+
+def write_sizes(tmp_path, text):
+    path = tmp_path / "sizes.toml"
+    path.write_text(text)
+    return path
+
+
+GOOD = SIZES.read_text()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("q1_nx = 8", "q1_nx = 11", "from 1 to 10"),
+    ("q1_nx = 8", "q1_nx = 0", "must be a positive number"),
+    ("rb_l_um = 3.6", "rb_l_um = -3.6", "must be a positive number"),
+    ("q2_instances = 3", "q2_instances = 2.5", "must be a whole number"),
+    ("ic_ma = 5.0", "ic_ma = \"five\"", "must be a positive number"),
+    ("ic_ma = 5.0\n", "", "has no 'ic_ma'"),
+])
+def test_bad_sizes_fail(tmp_path, old, new, message):
+    assert old in GOOD
+    path = write_sizes(tmp_path, GOOD.replace(old, new))
+    with pytest.raises(AalnaError, match=message):
+        views.write_views("lna", path, tmp_path / "out")
+
+
+def test_nx_at_limit_passes(tmp_path):
+    path = write_sizes(tmp_path, GOOD.replace("q1_nx = 8", "q1_nx = 10"))
+    assert len(views.write_views("lna", path, tmp_path / "out")) == 3
+
+
+def test_cli_names_unreadable_file(tmp_path):
+    result = subprocess.run(
+        [sys.executable, "-m", "aalna", "views", "lna", "--sizes", str(tmp_path / "absent.toml"),
+         "--out", str(tmp_path)], cwd=kit.ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "absent.toml: file not found" in result.stderr

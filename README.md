@@ -1,0 +1,45 @@
+# aalna-sizer
+
+aalna-sizer sizes circuits on the IHP SG13G2 process kit from a written specification. It writes device
+sizes, xschem schematics, ngspice testbenches and klayout.db layout, and hands the result to the machine's
+`signoff` command. Its first block is the stage-1 cascode core `lna_q1core` of a 17.7 to 21.2 GHz LNA with
+an embedded 27 to 30 GHz notch.
+
+## Set-up
+
+On a fresh machine with the kit under `$PDK_ROOT`, from the repository root:
+
+    make lna     # sizes what exists, writes views, builds layout and netlists, runs signoff run signoff/lna.toml
+    make test    # the test command
+
+`make` creates `.venv` from the pinned `requirements.txt` on first use. The packages named in the plan are
+all served for this machine's Python 3.11, though at the newest versions that support it (numpy 2.4.6,
+scipy 1.17.1, scikit-rf 2.3.0, optuna 5.1.0).
+
+## Tools the project needs
+
+| tool | use |
+|---|---|
+| `signoff` | the sign-off: DRC, LVS and extraction of every cell, corners of every bench, faults. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item is on `signoff/pending`. |
+| ngspice, xschem, KLayout, Magic, Netgen | simulation, schematics, layout, extraction |
+| the `ihp-sg13g2` kit under `$PDK_ROOT` | models, PCells, decks. Every deck runs with `PDK=ihp-sg13g2` and the kit `.spiceinit` beside it. |
+
+## Make targets
+
+| target | does |
+|---|---|
+| `make all` | views (`aalna views lna`), schematic netlists (xschem), layout (klayout.db). Never runs signoff. |
+| `make lna` | `make all`, then `signoff run signoff/lna.toml` |
+| `make signoff` | `signoff run` once for each configuration |
+| `make test` | pytest, after building the layout that some tests read |
+| `make check-guard-ring` | the guard-ring check on the built `lna_q1core` |
+
+## CI
+
+`.ci/run` installs the Debian packages it uses and the venv, runs `make all`, `make test` and `make signoff`,
+and prints `signoff/pending`. It fails when any step fails. The times below come from the run named under
+the table.
+
+CI_TABLE
+
+Only `signoff/pending` lists what is not met or not built. A row leaves it on the day it is met.

@@ -60,7 +60,7 @@ def test_bad_sizes_fail(tmp_path, old, new, message):
 
 def test_nx_at_limit_passes(tmp_path):
     path = write_sizes(tmp_path, GOOD.replace("q1_nx = 8", "q1_nx = 10"))
-    assert len(views.write_views("lna", path, tmp_path / "out")) == 3
+    assert len(views.write_views("lna", path, tmp_path / "out")) == len(views.VIEWS["lna"])
 
 
 def test_cli_names_unreadable_file(tmp_path):

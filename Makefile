@@ -9,7 +9,7 @@ CELLS := lna_q1core
 CONFIGS := signoff/lna.toml
 SIZES := design/lna.sizes.toml
 
-.PHONY: all lna venv views netlist layout extract signoff test check-guard-ring clean
+.PHONY: all lna crossings venv views netlist layout extract signoff test check-guard-ring clean
 
 all: views netlist layout extract
 
@@ -54,6 +54,19 @@ test: .venv/ready layout
 
 check-guard-ring: .venv/ready build/gds/lna_q1core.gds
 	$(PYTHON) -m aalna.checks.guard_ring build/gds/lna_q1core.gds --cell lna_q1core --input in --ground gnd
+
+# outside CI: the core's shortest benches where corners cross, once before the corners count as closed
+CROSSING_BENCHES := core_op core_sp
+crossings: all
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  for corner in slow_cold fast_hot; do \
+	    signoff sim signoff/lna.toml $$bench --corner $$corner --at vdd=1.71 || exit 1; \
+	  done; \
+	  for corner in hbt_fast_rc_slow_cold hbt_fast_rc_slow_hot hbt_slow_rc_fast_cold hbt_slow_rc_fast_hot; do \
+	    signoff sim signoff/lna_crossings.toml $$bench --corner $$corner || exit 1; \
+	  done; \
+	done 2>&1 | tee build/crossings/report.txt
 
 clean:
 	rm -rf build

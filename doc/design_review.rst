@@ -74,7 +74,7 @@ Where the covering test is not built yet, the row says so and its item stays in
        cold, fast and hot at 1.71 V and 0.76 V, HBT bcs with RES and CAP wcs and the
        reverse). A miss is mended and kept as a row, or listed (the plan, Sign-off).
      - The crossings run (``make crossings``) and its report in ``doc/``.
-     - Not run yet for any block. Listed in the closing note of the current issue.
+     - Run for the stage-1 core's op and sp benches by ``make crossings``, every row met (doc/lna_q1core.rst). Not run for the whole LNA, which is not built.
    * - R6
      - A pending row ``lna:faults:X`` with no fault X under it has nothing that fails,
        and signoff fails such a row.
@@ -155,8 +155,8 @@ Where the covering test is not built yet, the row says so and its item stays in
      - ``benches/lna_q1core_op.sp`` prints the base-collector voltage of Q1 and Q2 at
        every corner, held by rows ``core_vbc_q1_v`` (at most 0.3 V) and
        ``core_vbc_q2_v`` (at most 0.5 V). Its cascode base comes from two stacked
-       diode-connected HBTs in the testbench. The crossings run and the ``lna_bias`` cell
-       are not built.
+       diode-connected HBTs in the testbench. ``make crossings`` ran the core at slow_cold
+       and 1.71 V with every row met. The ``lna_bias`` cell is not built.
      - Partly built. Pending as ``open:lna:cell/bias``.
    * - B4
      - Feed resistance of 2 to 3 ohm in the base and emitter of Q1 adds 0.13 to 0.19 dB
@@ -211,8 +211,9 @@ Where the covering test is not built yet, the row says so and its item stays in
      - A gating transient testbench runs at every corner on the extracted netlist with
        no RF input and a small current kick at the interstage and at each cascode base.
        It fails unless the ringing decays (the plan, Testbenches).
-     - The rule is written into pending row ``open:lna:bench/sp``. TBD-CORE-KICK The
-       stage-1 core's own kick bench: see ``signoff/lna.toml``.
+     - The rule is written into pending row ``open:lna:bench/sp``. The stage-1 core
+       has its own kick bench now, row ``core_kick_decay`` in ``signoff/lna.toml``, which
+       fails with 1 nH in series with the Q2 bases (doc/lna_q1core.rst).
      - Held for the plan. Not built for the whole LNA.
    * - S4
      - The kit deck takes TopMetal inside the IND marker as device core and cuts it from

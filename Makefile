@@ -9,7 +9,7 @@ CELLS := lna_q1core
 CONFIGS := signoff/lna.toml
 SIZES := design/lna.sizes.toml
 
-.PHONY: all lna crossings venv views netlist layout extract signoff test check-guard-ring clean
+.PHONY: all lna size crossings venv views netlist layout extract signoff test test-nf-hand check-guard-ring check-nf-hand clean
 
 all: views netlist layout extract
 
@@ -43,7 +43,12 @@ build/gds/%.gds: layout/%.py $(SIZES)
 # no cell holds coils yet, so Magic's extraction inside signoff serves every cell
 extract:
 
-lna: all
+# sizing rewrites design/lna.sizes.toml; the flow is deterministic, so a clean tree stays clean
+size: .venv/ready
+	$(PYTHON) -m aalna size lna --spec specs/lna.toml --sizes $(SIZES)
+
+lna: size
+	$(MAKE) all
 	signoff run signoff/lna.toml
 
 signoff: all
@@ -51,6 +56,12 @@ signoff: all
 
 test: .venv/ready layout
 	$(PYTHON) -m pytest -q tests
+
+test-nf-hand: .venv/ready
+	$(PYTHON) -m pytest -q tests/test_nf_hand.py
+
+check-nf-hand: .venv/ready
+	$(PYTHON) -m aalna.checks.nf_hand --out build/study/nf_hand
 
 check-guard-ring: .venv/ready build/gds/lna_q1core.gds
 	$(PYTHON) -m aalna.checks.guard_ring build/gds/lna_q1core.gds --cell lna_q1core --input in --ground gnd

@@ -1,8 +1,35 @@
 import argparse
+import os
 import sys
+from pathlib import Path
 
 from aalna import AalnaError
+from aalna import kit
+from aalna import lna
 from aalna import views
+
+SWEEPS = ("nfmin-jc", "zopt-length", "y21-nk")
+
+
+def sweep(arguments):
+    spec = kit.load_toml(arguments.spec)
+    sizes_path = None if arguments.short else arguments.sizes
+    out = Path(arguments.out)
+    if arguments.step == "nfmin-jc":
+        rows, pick = lna.sweep_nfmin_jc(spec, out, sizes_path, arguments.short, arguments.workers)
+        print(f"least NFmin {pick['nfmin_db']:.3f} dB at {pick['ie_ma']:g} mA per emitter "
+              f"({pick['jc_ma_per_um2']:.3f} mA/um2), {len(rows)} points")
+        return
+    sizes = kit.load_toml(arguments.sizes)
+    ie_ma = lna.chosen(sizes, "nfmin_vs_jc", "ie_ma", arguments.sizes)
+    if arguments.step == "zopt-length":
+        rows, pick = lna.sweep_zopt_length(spec, out, ie_ma, sizes_path, arguments.short, arguments.workers)
+        print(f"{pick['emitters']:.0f} emitters ({pick['length_um']:.1f} um) at {pick['ic_ma']:.3g} mA, "
+              f"Zopt {pick['zopt_re_ohm']:.1f}{pick['zopt_im_ohm']:+.1f}j ohm, {len(rows)} points")
+        return
+    emitters = lna.chosen(sizes, "zopt_vs_emitter", "emitters", arguments.sizes)
+    row = lna.sweep_y21_nk(spec, out, emitters, ie_ma, sizes_path, arguments.short)
+    print(f"gm {row['y21_re_ms']:.1f} mS, n/k {row['n_over_k']:.3f}")
 
 
 def main(argv=None):
@@ -14,11 +41,34 @@ def main(argv=None):
     view.add_argument("--sizes", default="design/lna.sizes.toml")
     view.add_argument("--out", default="build/views")
 
+    sizing = commands.add_parser("size", help="run every step of the sizing flow and write the sizes")
+    sizing.add_argument("block", choices=["lna"])
+    sizing.add_argument("--spec", default="specs/lna.toml")
+    sizing.add_argument("--sizes", default="design/lna.sizes.toml")
+    sizing.add_argument("--out", default=str(lna.STUDY))
+    sizing.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+
+    step = commands.add_parser("sweep", help="run one step of the sizing flow")
+    step.add_argument("block", choices=["lna"])
+    step.add_argument("step", choices=SWEEPS)
+    step.add_argument("--spec", default="specs/lna.toml")
+    step.add_argument("--sizes", default="design/lna.sizes.toml")
+    step.add_argument("--out", default=str(lna.STUDY))
+    step.add_argument("--short", action="store_true", help="a few points, written beside the full tables, sizes untouched")
+    step.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "views":
             for path in views.write_views(arguments.block, arguments.sizes, arguments.out):
                 print(f"wrote {path}")
+        elif arguments.command == "size":
+            lna.size(arguments.spec, arguments.sizes, Path(arguments.out), arguments.workers)
+            print(f"wrote {arguments.sizes}")
+        elif arguments.command == "sweep":
+            if arguments.workers < 1:
+                raise AalnaError(f"--workers {arguments.workers} must be at least 1")
+            sweep(arguments)
     except AalnaError as error:
         print(f"aalna: error: {error}", file=sys.stderr)
         return 1

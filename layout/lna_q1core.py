@@ -23,7 +23,13 @@ LABEL = {1: layer(8, 25), 2: layer(10, 25), 3: layer(30, 25), 6: layer(126, 25)}
 VIA = {1: layer(19), 2: layer(29), 3: layer(49), 4: layer(66), 5: layer(125)}
 
 
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
 def box(layer_index, x1, y1, x2, y2):
+    # every edge on the 5 nm drawing grid
+    x1, y1, x2, y2 = (snap(value) for value in (x1, y1, x2, y2))
     top.shapes(layer_index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
@@ -34,7 +40,7 @@ def label(metal, text, x, y):
 def via_row(level, x1, x2, yc, pitch=0.44):
     # a row of 0.19 um cuts (Via1..Via4) centred on yc between x1 and x2
     count = int((x2 - x1 - 0.19) // pitch) + 1
-    start = (x1 + x2) / 2 - (count - 1) * pitch / 2
+    start = snap((x1 + x2) / 2 - (count - 1) * pitch / 2)
     for i in range(count):
         xc = start + i * pitch
         box(VIA[level], xc - 0.095, yc - 0.095, xc + 0.095, yc + 0.095)
@@ -66,15 +72,21 @@ def pins(cell, dx, dy):
     return {"B": to_um(metal1[0]), "C": to_um(metal1[-1]), "E": to_um(metal2[0])}
 
 
-# Q1, input device, inside its guard ring
-q1 = place("npn13G2", {"Nx": size["q1_nx"]}, 0, 0)
-frame = q1.dbbox()
-q1_pins = pins(q1, 0, 0)
-xc = (q1_pins["B"].left + q1_pins["B"].right) / 2
+# Q1, the input device, as a row of PCells inside one guard ring
+q1_cell = layout.create_cell("npn13G2", "SG13_dev", {"Nx": size["q1_nx"]})
+frame = q1_cell.dbbox()
+q1_pitch = frame.width() + 0.4
+q1_pins = []
+for i in range(size["q1_instances"]):
+    top.insert(db.DCellInstArray(q1_cell.cell_index(), db.DTrans(db.DVector(i * q1_pitch, 0))))
+    q1_pins.append(pins(q1_cell, i * q1_pitch, 0))
+group = db.DBox(frame.left, frame.bottom, frame.right + (size["q1_instances"] - 1) * q1_pitch, frame.top)
+xc = (q1_pins[0]["B"].left + q1_pins[-1]["B"].right) / 2
+band_x = [(pin["B"].left + pin["B"].right) / 2 for pin in q1_pins]
 
 ring_gap = 0.5
 ring_width = 0.62
-inner = frame.enlarged(ring_gap, ring_gap)
+inner = group.enlarged(ring_gap, ring_gap)
 outer = inner.enlarged(ring_width, ring_width)
 ring = db.Region(outer.to_itype(layout.dbu)) - db.Region(inner.to_itype(layout.dbu))
 top.shapes(ACTIV).insert(ring)
@@ -98,22 +110,35 @@ for x in (outer.left + mid_ring, outer.right - mid_ring):
         y = y_low + 0.08 + i * 0.36
         box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
 
-# Q2, three devices in a row above Q1, sharing emitter, base and collector buses
-q2_y = outer.top + 0.5 - frame.bottom
-q2_pitch = frame.width() + 0.4
-q2_x = [xc - (q2_pitch * (size["q2_instances"] - 1) / 2) + i * q2_pitch - xc + 0 for i in range(size["q2_instances"])]
-q2_pins = []
-for x in q2_x:
-    cell = place("npn13G2", {"Nx": size["q2_nx"]}, x, q2_y)
-    q2_pins.append(pins(cell, x, q2_y))
+# base, collector and emitter buses of Q1 across its devices
+b1 = db.DBox(q1_pins[0]["B"].left, q1_pins[0]["B"].bottom, q1_pins[-1]["B"].right, q1_pins[0]["B"].top)
+c1 = db.DBox(q1_pins[0]["C"].left, q1_pins[0]["C"].bottom, q1_pins[-1]["C"].right, q1_pins[0]["C"].top)
+e1 = db.DBox(q1_pins[0]["E"].left, q1_pins[0]["E"].bottom, q1_pins[-1]["E"].right, q1_pins[0]["E"].top)
+box(METAL[1], b1.left, b1.bottom, b1.right, b1.top)
+box(METAL[1], c1.left, c1.bottom, c1.right, c1.top)
+box(METAL[2], e1.left, e1.bottom, e1.right, e1.top)
 
-# emitter bus of Q2 on Metal2 meets the collector of Q1 (net mid)
+# Q2, a row of devices above Q1, centred on it, sharing emitter, base and collector buses
+q2_cell = layout.create_cell("npn13G2", "SG13_dev", {"Nx": size["q2_nx"]})
+frame2 = q2_cell.dbbox()
+q2_pitch = frame2.width() + 0.4
+strip2 = pins(q2_cell, 0, 0)["B"]
+q2_y = outer.top + 0.5 - frame2.bottom
+q2_count = size["q2_instances"]
+q2_left = xc - (strip2.left + strip2.right) / 2 - q2_pitch * (q2_count - 1) / 2
+q2_pins = []
+for i in range(q2_count):
+    x = q2_left + i * q2_pitch
+    top.insert(db.DCellInstArray(q2_cell.cell_index(), db.DTrans(db.DVector(x, q2_y))))
+    q2_pins.append(pins(q2_cell, x, q2_y))
+
+# emitter bus of Q2 on Metal2 meets the collector of Q1 through one band per Q1 device (net mid)
 e_left, e_right = q2_pins[0]["E"].left, q2_pins[-1]["E"].right
 box(METAL[2], e_left, q2_pins[0]["E"].bottom, e_right, q2_pins[0]["E"].top)
-c1 = q1_pins["C"]
 via_row(1, c1.left + 0.1, c1.right - 0.1, c1.center().y)
 box(METAL[2], c1.left, c1.center().y - 0.1, c1.right, c1.center().y + 0.1)
-box(METAL[2], xc - 1.5, c1.center().y - 0.1, xc + 1.5, q2_pins[0]["E"].bottom + 0.1)
+for x in band_x:
+    box(METAL[2], x - 1.5, c1.center().y - 0.1, x + 1.5, q2_pins[0]["E"].bottom + 0.1)
 
 # collector bus of Q2 on Metal1 (net out)
 c2 = q2_pins[0]["C"]
@@ -124,14 +149,19 @@ label(1, "out", xc, c2.center().y)
 b2 = q2_pins[0]["B"]
 for pin in q2_pins:
     b = pin["B"]
-    for x1, x2 in ((b.left + 0.1, b.right - 0.1),):
-        pieces = [(x1, x2)]
-        if x1 < xc + 1.5 and x2 > xc - 1.5:
-            pieces = [(x1, xc - 1.5 - 0.5), (xc + 1.5 + 0.5, x2)]
+    pieces = [(b.left + 0.1, b.right - 0.1)]
+    for x in band_x:
+        split = []
         for p1, p2 in pieces:
-            via_row(1, p1, p2, b.center().y)
-            via_row(2, p1, p2, b.center().y)
-            box(METAL[2], p1, b.center().y - 0.1, p2, b.center().y + 0.1)
+            if p1 < x + 1.5 and p2 > x - 1.5:
+                split += [(p1, x - 2.0), (x + 2.0, p2)]
+            else:
+                split.append((p1, p2))
+        pieces = [(p1, p2) for p1, p2 in split if p2 - p1 >= 0.4]
+    for p1, p2 in pieces:
+        via_row(1, p1, p2, b.center().y)
+        via_row(2, p1, p2, b.center().y)
+        box(METAL[2], p1, b.center().y - 0.1, p2, b.center().y + 0.1)
 
 # cascode base decoupling right of the ring and under the Q2 row, top plate on vcas, bottom plate on gnd
 cap_w, cap_l = size["ccas_w_um"], size["ccas_l_um"]
@@ -169,12 +199,10 @@ for y in [outer.bottom + 0.7 + 1.2 * i for i in range(int((column_top - outer.bo
 label(1, "gnd", (outer.right + pad_right) / 2, 0)
 
 # emitter of Q1 out to the left on Metal2 (net emit)
-e1 = q1_pins["E"]
 box(METAL[2], outer.left - 2.5, e1.bottom, e1.left + 0.2, e1.top)
 label(2, "emit", outer.left - 1.5, e1.center().y)
 
 # base of Q1 down on Metal2 past the ring (net in)
-b1 = q1_pins["B"]
 via_row(1, b1.left + 0.1, b1.right - 0.1, b1.center().y)
 box(METAL[2], b1.left, b1.center().y - 0.1, b1.right, b1.center().y + 0.1)
 feed_bottom = outer.bottom - 3.0

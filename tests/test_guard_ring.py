@@ -2,6 +2,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from aalna.checks.guard_ring import CONTACT_REACH_UM, GuardRingError, check
@@ -18,7 +19,7 @@ def run(tmp_path, name, **labels):
 def test_ring_around_input_passes(tmp_path):
     result = run(tmp_path, "good")
     assert result.passed, result.reason
-    assert "(-0.5,-1;0.5,1)" in result.reason
+    assert result.reason == "1 input device, ring (-2.04,-2.4;2.04,2.4) on 'gnd' with 44 contacts"
 
 
 @pytest.mark.parametrize("cut_um", [0.001, 0.005])
@@ -49,7 +50,9 @@ def test_kit_device_ring_alone_fails(tmp_path):
 
 
 def test_ring_around_other_device_fails(tmp_path):
-    assert not run(tmp_path, "ring_on_q2").passed
+    result = run(tmp_path, "ring_on_q2")
+    assert not result.passed
+    assert "input device (-0.5,-1;0.5,1)" in result.reason
 
 
 @pytest.mark.parametrize("name", ["ring_on_vcc", "ring_floating"])
@@ -65,11 +68,44 @@ def test_ring_without_metal_cover_fails(tmp_path):
     assert "(-2.04,-2.4;2.04,2.4) is not fully covered by Metal1" in result.reason
 
 
-def test_two_input_devices_fail(tmp_path):
-    result = run(tmp_path, "input_on_both")
+def test_split_input_in_one_ring_passes(tmp_path):
+    result = run(tmp_path, "split_in_one_ring")
+    assert result.passed, result.reason
+    assert result.reason.startswith("2 input devices, ring (-2.04,-2.4;4.56,2.4) on 'gnd' with ")
+
+
+def test_input_devices_in_own_rings_pass(tmp_path):
+    result = run(tmp_path, "ring_each")
+    assert result.passed, result.reason
+    assert "2 input devices, rings (-2.04,-2.4;2.04,2.4), (5.6,-2.04;10.4,2.04)" in result.reason
+
+
+def drawn_x(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return [inst.dcplx_trans.disp.x for inst in layout.cell(cases.TOP).each_inst()]
+
+
+@pytest.mark.parametrize(
+    "name, order", [("input_on_both", [0, 8]), ("input_on_both_q2_first", [8, 0])]
+)
+def test_input_device_outside_ring_fails(tmp_path, name, order):
+    path = cases.write_case(tmp_path, name)
+    assert drawn_x(path) == order
+    result = check(path, cases.TOP)
     assert not result.passed
-    assert "2 devices on the input net 'in'" in result.reason
-    assert "(7,-0.5;9,0.5)" in result.reason
+    assert result.reason.startswith("no good ring around the input device (7,-0.5;9,0.5): ")
+    assert "(-0.5,-1;0.5,1)" not in result.reason
+
+
+def test_every_failing_input_device_is_named(tmp_path):
+    result = run(tmp_path, "split_on_vcc")
+    assert not result.passed
+    first, second = result.reason.split(" | ")
+    assert first.startswith("no good ring around the input device (-0.5,-1;0.5,1): ")
+    assert second.startswith("no good ring around the input device (2.02,-1;3.02,1): ")
+    assert first.endswith("is not on the ground net")
+    assert second.endswith("is not on the ground net")
 
 
 def test_input_net_without_device_fails(tmp_path):
@@ -118,7 +154,9 @@ def test_bad_input_raises(tmp_path, make, cell, message):
 @pytest.mark.parametrize(
     "name, code, verdict",
     [
-        ("good", 0, "guard_ring: pass ("),
+        ("good", 0, "guard_ring: pass (1 input device, ring "),
+        ("split_in_one_ring", 0, "guard_ring: pass (2 input devices, ring "),
+        ("input_on_both", 1, "guard_ring: FAIL no good ring around the input device (7,"),
         ("no_ring", 1, "guard_ring: FAIL "),
         (None, 2, "guard_ring: ERROR "),
     ],

@@ -8,6 +8,7 @@ from aalna import kit
 from aalna import views
 
 SIZES = kit.ROOT / "design" / "lna.sizes.toml"
+CASE = kit.ROOT / "tests" / "cases" / "lna_sizes_case.toml"
 
 
 def test_views_equal_committed(tmp_path):
@@ -22,9 +23,12 @@ def test_generator_named_in_first_lines(tmp_path):
 
 
 def test_no_multiplier_on_own_cells(tmp_path):
-    schematic = (views.write_views("lna", SIZES, tmp_path)[0]).read_text()
+    schematic = (views.write_views("lna", CASE, tmp_path)[0]).read_text()
     assert schematic.count("sg13g2_pr/npn13G2.sym") == 4
     assert " m=2" not in schematic
+    core = kit.load_toml(SIZES)["lna_q1core"]
+    schematic = (views.write_views("lna", SIZES, tmp_path / "design")[0]).read_text()
+    assert schematic.count("sg13g2_pr/npn13G2.sym") == core["q1_instances"] + core["q2_instances"]
 
 
 def test_rppd_formula():
@@ -40,7 +44,7 @@ def write_sizes(tmp_path, text):
     return path
 
 
-GOOD = SIZES.read_text()
+GOOD = CASE.read_text()
 
 
 @pytest.mark.parametrize("old, new, message", [

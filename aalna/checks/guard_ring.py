@@ -147,6 +147,23 @@ def _judge_ring(ring, conductors, ground, reach, dbu):
     return None
 
 
+def _good_ring(ptap, device, conductors, ground, reach, dbu):
+    rings, open_shapes = _rings_around(ptap, device)
+    faults = [f"ptap {_um(shape.bbox(), dbu)} around it is open" for shape in open_shapes]
+
+    # smallest closed ring first
+    for ring in rings:
+        fault = _judge_ring(ring, conductors, ground, reach, dbu)
+        if fault is None:
+            return ring, []
+        faults.append(f"ring {_um(ring.bbox(), dbu)} {fault}")
+    return None, faults
+
+
+def _plural(count, noun):
+    return noun if count == 1 else noun + "s"
+
+
 def check(gds_path, cell, input_label="in", ground_label="gnd"):
     path = Path(gds_path)
     layout, top = _load(path, cell)
@@ -159,49 +176,45 @@ def check(gds_path, cell, input_label="in", ground_label="gnd"):
     input_net = _label_net(layout, top, conductors, input_label, path, cell)
     ground = _label_net(layout, top, conductors, ground_label, path, cell)
 
-    # input device
+    # input devices
     devices = _devices(layout, top)
     if not devices:
         raise GuardRingError(f"{path}: no TRANS device found in cell '{cell}'")
-    hits = [d for d in devices if not input_net["cont"].inside(d).is_empty()]
-    if not hits:
+    inputs = [d for d in devices if not input_net["cont"].inside(d).is_empty()]
+    if not inputs:
         return Result(False, f"no device on the input net '{input_label}'")
-    if len(hits) > 1:
-        where = ", ".join(_um(d.bbox(), dbu) for d in hits)
-        return Result(False, f"{len(hits)} devices on the input net '{input_label}': {where}")
-    device = hits[0]
-    device_text = _um(device.bbox(), dbu)
+    inputs.sort(key=lambda d: (d.bbox().left, d.bbox().bottom))
 
-    # substrate rings
+    # a good ring for every input device
     ptap = (_region(layout, top, ACTIV) & _region(layout, top, PSD)) - _region(layout, top, NSD)
-    rings, open_shapes = _rings_around(ptap, device)
-    faults = [f"ptap {_um(shape.bbox(), dbu)} around it is open" for shape in open_shapes]
-
-    # judge each closed ring, smallest first
     reach = round(CONTACT_REACH_UM / dbu)
-    for ring in rings:
-        fault = _judge_ring(ring, conductors, ground, reach, dbu)
-        ring_text = _um(ring.bbox(), dbu)
-        if fault is None:
-            contacts = conductors["cont"].inside(ring).count()
-            return Result(
-                True,
-                f"input device {device_text}, ring {ring_text} on '{ground_label}' "
-                f"with {contacts} contacts",
-            )
-        faults.append(f"ring {ring_text} {fault}")
+    good = {}
+    failures = []
+    for device in inputs:
+        ring, faults = _good_ring(ptap, device, conductors, ground, reach, dbu)
+        device_text = _um(device.bbox(), dbu)
+        if ring is not None:
+            good[_um(ring.bbox(), dbu)] = conductors["cont"].inside(ring).count()
+        elif not faults:
+            failures.append(f"no closed ptap ring around the input device {device_text}")
+        else:
+            reasons = "; ".join(faults)
+            failures.append(f"no good ring around the input device {device_text}: {reasons}")
+    if failures:
+        return Result(False, " | ".join(failures))
 
-    if not faults:
-        return Result(False, f"no closed ptap ring around the input device {device_text}")
+    count = len(inputs)
     return Result(
-        False, f"no good ring around the input device {device_text}: " + "; ".join(faults)
+        True,
+        f"{count} {_plural(count, 'input device')}, {_plural(len(good), 'ring')} "
+        f"{', '.join(good)} on '{ground_label}' with {sum(good.values())} contacts",
     )
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m aalna.checks.guard_ring",
-        description="Check that the LNA input HBT sits inside a contacted, grounded ptap ring.",
+        description="Check that every LNA input HBT sits inside a contacted, grounded ptap ring.",
     )
     parser.add_argument("gds")
     parser.add_argument("--cell", required=True)

@@ -24,7 +24,9 @@ TRANS = (26, 0)
 
 Q1 = db.DTrans(0, 0)
 Q2 = db.DTrans(db.DTrans.R90, 8.0, 0)
+Q1B = db.DTrans(2.52, 0)
 GOOD_RING = db.DBox(-1.8, -2.16, 1.8, 2.16)
+SPLIT_RING = db.DBox(-1.8, -2.16, 4.32, 2.16)
 OUTER_RING = db.DBox(-2.88, -3.24, 2.88, 3.24)
 GND_BUS = db.DBox(-3.0, -4.2, 11.0, -3.6)
 VCC_BUS = db.DBox(-3.0, 3.6, 11.0, 4.2)
@@ -39,7 +41,11 @@ CASES = {
     "ring_on_vcc": {"strap": "vcc"},
     "ring_floating": {"strap": None},
     "bare_side": {"bare_side": True},
+    "split_in_one_ring": {"split": True},
+    "split_on_vcc": {"split": True, "strap": "vcc"},
     "input_on_both": {"input_on_both": True},
+    "input_on_both_q2_first": {"input_on_both": True, "q2_first": True},
+    "ring_each": {"input_on_both": True, "ring": "both"},
     "ground_on_metal3": {"ground_on_metal3": True},
     "no_input_label": {"input_label": False},
     "no_device": {"trans": False},
@@ -117,6 +123,15 @@ def draw_ring(
         cell.shapes(layers[CONT]).insert(trans * db.DBox(x - half, y - half, x + half, y + half))
 
 
+def link_input(cell, layers, placement):
+    # Metal2 from the base strap of Q1 to that of the other device
+    for device in (Q1, placement):
+        cell.shapes(layers[VIA1]).insert(device * db.DBox(-0.095, 0.305, 0.095, 0.495))
+    end = (placement * db.DTrans(0, 0.4)).disp
+    cell.shapes(layers[METAL2]).insert(db.DBox(-0.15, 0.25, end.x + 0.15, 0.55))
+    cell.shapes(layers[METAL2]).insert(db.DBox(end.x - 0.15, end.y - 0.15, end.x + 0.15, 0.55))
+
+
 def device_cell(layout, layers, trans=True):
     cell = layout.create_cell("npn13G2")
     if trans:
@@ -139,6 +154,7 @@ def write_layout(
     bare_side=False,
     strap="gnd",
     input_on_both=False,
+    split=False,
     ground_on_metal3=False,
     input_label=True,
     trans=True,
@@ -154,6 +170,8 @@ def write_layout(
 
     # devices
     placements = [Q2, Q1] if q2_first else [Q1, Q2]
+    if split:
+        placements.append(Q1B)
     for placement in placements:
         top.insert(db.DCellInstArray(device.cell_index(), placement))
 
@@ -161,13 +179,11 @@ def write_layout(
     if input_label:
         top.shapes(layers[METAL1_TEXT]).insert(db.DText("in", Q1 * label))
     if input_on_both:
-        for placement in (Q1, Q2):
-            top.shapes(layers[VIA1]).insert(placement * db.DBox(-0.095, 0.305, 0.095, 0.495))
-        end = (Q2 * label).disp
-        top.shapes(layers[METAL2]).insert(db.DBox(-0.15, 0.25, end.x + 0.15, 0.55))
-        top.shapes(layers[METAL2]).insert(db.DBox(end.x - 0.15, end.y - 0.15, end.x + 0.15, 0.55))
+        link_input(top, layers, Q2)
     else:
         top.shapes(layers[METAL1_TEXT]).insert(db.DText("vcas", Q2 * label))
+    if split:
+        link_input(top, layers, Q1B)
 
     # supply buses
     top.shapes(layers[METAL1]).insert(GND_BUS)
@@ -184,19 +200,18 @@ def write_layout(
         top.shapes(layers[METAL1_TEXT]).insert(db.DText("gnd", db.DTrans(GND_BUS.center())))
 
     # guard rings
-    if ring is not None:
-        placement = Q1 if ring == "q1" else Q2
+    center = SPLIT_RING if split else GOOD_RING
+    sites = {None: [], "q1": [Q1], "q2": [Q2], "both": [Q1, Q2]}[ring]
+    for placement in sites:
         rings = [
-            dict(
-                center=GOOD_RING, bare_side=bare_side, cut_um=cut_um, contact_gap_um=contact_gap_um
-            )
+            dict(center=center, bare_side=bare_side, cut_um=cut_um, contact_gap_um=contact_gap_um)
         ]
         if outer_ring_first is not None:
             rings.insert(0 if outer_ring_first else 1, dict(center=OUTER_RING, metal=False))
         for options in rings:
             draw_ring(top, layers, placement, **options)
 
-        outer = placement * GOOD_RING.enlarged(RING_WIDTH / 2, RING_WIDTH / 2)
+        outer = placement * center.enlarged(RING_WIDTH / 2, RING_WIDTH / 2)
         x = outer.center().x
         if strap == "gnd":
             top.shapes(layers[METAL1]).insert(db.DBox(x - 0.2, GND_BUS.top, x + 0.2, outer.bottom))

@@ -1,0 +1,211 @@
+import math
+from pathlib import Path
+
+from aalna import AalnaError
+from aalna import hbt
+from aalna import kit
+from aalna import noise
+
+STUDY = Path("build/study/lna")
+
+FULL_CURRENTS_PER_EMITTER_MA = (0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2, 1.5, 2.0)
+SHORT_CURRENTS_PER_EMITTER_MA = (0.2, 0.3, 0.5)
+JC_SWEEP_EMITTERS = 8
+FULL_EMITTER_COUNTS = (2, 4, 6, 8, 10, 12, 14, 16, 18, 20, 24, 30)
+SHORT_EMITTER_COUNTS = (8, 16)
+Y21_FREQUENCY_HZ = 0.5e9
+Q2_AREA_RATIO = 3
+
+JC_COLUMNS = ["ie_ma", "jc_ma_per_um2", "emitters", "ic_ma", "nfmin_db", "nf50_db", "zopt_re_ohm", "zopt_im_ohm",
+              "rn_ohm"]
+LENGTH_COLUMNS = ["emitters", "length_um", "ic_ma", "nfmin_db", "nf50_db", "zopt_re_ohm", "zopt_im_ohm", "rn_ohm"]
+NK_COLUMNS = ["emitters", "ic_ma", "y21_re_ms", "y21_im_ms", "zin_target_ohm", "n_over_k"]
+
+
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, int):
+        return str(value)
+    if isinstance(value, float):
+        return f"{value:.6g}" if "e" in f"{value:.6g}" or "." in f"{value:.6g}" else f"{value:.6g}.0"
+    text = str(value)
+    if "\n" in text:
+        return '"""\n' + text.strip("\n") + '\n"""'
+    return '"' + text.replace("\\", "\\\\").replace('"', '\\"') + '"'
+
+
+def write_sizes(path, sizes):
+    lines = ["# written by aalna size lna and aalna sweep lna from specs/lna.toml; each table names the step that",
+             "# chose it"]
+    order = ["nfmin_vs_jc", "zopt_vs_emitter", "transformer_nk", "lna_q1core"]
+    for section in sorted(sizes, key=lambda name: order.index(name) if name in order else len(order)):
+        values = sizes[section]
+        lines += ["", f"[{section}]"]
+        lines += [f"{key} = {toml_value(value)}" for key, value in values.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def update_sizes(path, section, values):
+    sizes = kit.load_toml(path) if Path(path).exists() else {}
+    sizes[section] = values
+    write_sizes(path, sizes)
+
+
+def chosen(sizes, section, key, path):
+    try:
+        return sizes[section][key]
+    except KeyError:
+        raise AalnaError(f"{path}: no [{section}] {key}; run the earlier sizing step first") from None
+
+
+def plot_nfmin(rows, pick, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axis = plt.subplots(figsize=(6, 4))
+    jc = [row["jc_ma_per_um2"] for row in rows]
+    axis.plot(jc, [row["nfmin_db"] for row in rows], "o-", label="NFmin")
+    axis.plot(jc, [row["nf50_db"] for row in rows], "s--", label="NF, 50 ohm source")
+    axis.plot([pick["jc_ma_per_um2"]], [pick["nfmin_db"]], "r*", markersize=14, label="chosen")
+    axis.set_xlabel("collector current density (mA/um2)")
+    axis.set_ylabel("noise figure at 20 GHz (dB)")
+    axis.set_title(f"npn13G2 cascode pair, {rows[0]['emitters']:.0f} emitters, 100 pH degeneration")
+    axis.grid(True)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(path, dpi=120)
+    plt.close(figure)
+
+
+def plot_zopt(rows, pick, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import skrf
+    figure, axis = plt.subplots(figsize=(6, 6))
+    skrf.plotting.smith(ax=axis, chart_type="z", ref_imm=50.0, draw_labels=True)
+    for row in rows:
+        gamma = (complex(row["zopt_re_ohm"], row["zopt_im_ohm"]) - 50) / (complex(row["zopt_re_ohm"], row["zopt_im_ohm"]) + 50)
+        marker = "r*" if row is pick else "bo"
+        axis.plot(gamma.real, gamma.imag, marker, markersize=12 if row is pick else 5)
+        axis.annotate(f"{row['length_um']:.1f}", (gamma.real, gamma.imag), fontsize=7)
+    axis.set_title("Zopt at 20 GHz against emitter length (um), chosen in red")
+    figure.tight_layout()
+    figure.savefig(path, dpi=120)
+    plt.close(figure)
+
+
+def plot_nk(gm_s, zin_ohm, n_over_k, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axis = plt.subplots(figsize=(6, 4))
+    ratios = [0.5 + 0.05 * i for i in range(300)]
+    axis.plot(ratios, [r * r / (r + 1) / gm_s for r in ratios], label=f"Zin, gm = {gm_s * 1e3:.1f} mS")
+    axis.axhline(zin_ohm, color="gray", linestyle="--", label=f"{zin_ohm:g} ohm")
+    axis.plot([n_over_k], [zin_ohm], "r*", markersize=14, label=f"n/k = {n_over_k:.2f}")
+    axis.set_xlabel("n/k")
+    axis.set_ylabel("Zin (ohm)")
+    axis.grid(True)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(path, dpi=120)
+    plt.close(figure)
+
+
+def sweep_nfmin_jc(spec, out_dir, sizes_path=None, short=False, workers=1):
+    currents = SHORT_CURRENTS_PER_EMITTER_MA if short else FULL_CURRENTS_PER_EMITTER_MA
+    rows = hbt.nfmin_vs_jc(spec, JC_SWEEP_EMITTERS, currents, Path(out_dir) / "runs" / "nfmin_jc", workers)
+    pick = hbt.pick_least_nfmin(rows)
+    name = "nfmin_vs_jc_short" if short else "nfmin_vs_jc"
+    hbt.write_csv(rows, Path(out_dir) / f"{name}.csv", f"aalna sweep lna nfmin-jc{' --short' if short else ''}",
+                  JC_COLUMNS)
+    plot_nfmin(rows, pick, Path(out_dir) / f"{name}.png")
+    if sizes_path:
+        update_sizes(sizes_path, "nfmin_vs_jc", {
+            "step": "aalna sweep lna nfmin-jc: least NFmin at 20 GHz",
+            "ie_ma": pick["ie_ma"],
+            "jc_ma_per_um2": round(pick["jc_ma_per_um2"], 4),
+            "nfmin_db": round(pick["nfmin_db"], 4),
+            "points": len(rows),
+        })
+    return rows, pick
+
+
+def sweep_zopt_length(spec, out_dir, ie_ma, sizes_path=None, short=False, workers=1):
+    counts = SHORT_EMITTER_COUNTS if short else FULL_EMITTER_COUNTS
+    rows = hbt.zopt_vs_emitters(spec, counts, ie_ma, Path(out_dir) / "runs" / "zopt_length", workers)
+    cap = hbt.stage1_current_cap_ma(spec)
+    pick = hbt.pick_zopt_nearest(rows, spec["sizing"]["source_ohm"], cap)
+    name = "zopt_vs_emitter_short" if short else "zopt_vs_emitter"
+    hbt.write_csv(rows, Path(out_dir) / f"{name}.csv", f"aalna sweep lna zopt-length{' --short' if short else ''}",
+                  LENGTH_COLUMNS)
+    plot_zopt(rows, pick, Path(out_dir) / f"{name}.png")
+    if sizes_path:
+        update_sizes(sizes_path, "zopt_vs_emitter", {
+            "step": "aalna sweep lna zopt-length: Re(Zopt) nearest 50 ohm under the stage-1 current cap",
+            "emitters": int(pick["emitters"]),
+            "length_um": round(pick["length_um"], 4),
+            "ic_ma": round(pick["ic_ma"], 4),
+            "current_cap_ma": round(cap, 4),
+            "zopt_re_ohm": round(pick["zopt_re_ohm"], 3),
+            "zopt_im_ohm": round(pick["zopt_im_ohm"], 3),
+            "nfmin_db": round(pick["nfmin_db"], 4),
+            "points": len(rows),
+        })
+    return rows, pick
+
+
+def sweep_y21_nk(spec, out_dir, emitters, ie_ma, sizes_path=None, short=False):
+    ic_a = emitters * ie_ma * 1e-3
+    y21 = hbt.y21_point(int(emitters), ic_a, spec, Path(out_dir) / "runs" / "y21_nk")
+    gm = y21.real
+    zin = spec["sizing"]["source_ohm"]
+    n_over_k = hbt.transformer_n_over_k(gm, zin)
+    row = {"emitters": emitters, "ic_ma": ic_a * 1e3, "y21_re_ms": y21.real * 1e3, "y21_im_ms": y21.imag * 1e3,
+           "zin_target_ohm": zin, "n_over_k": n_over_k}
+    name = "transformer_nk_short" if short else "transformer_nk"
+    hbt.write_csv([row], Path(out_dir) / f"{name}.csv", f"aalna sweep lna y21-nk{' --short' if short else ''}",
+                  NK_COLUMNS)
+    plot_nk(gm, zin, n_over_k, Path(out_dir) / f"{name}.png")
+    if sizes_path:
+        update_sizes(sizes_path, "transformer_nk", {
+            "step": f"aalna sweep lna y21-nk: gm = Re(Y21) at {Y21_FREQUENCY_HZ / 1e9:g} GHz, "
+                    "Zin = (1/gm)(n/k)^2/((n/k)+1) = 50 ohm",
+            "gm_ms": round(gm * 1e3, 3),
+            "n_over_k": round(n_over_k, 4),
+        })
+    return row
+
+
+def core_sizes(emitters, ie_ma):
+    q1_nx, q1_instances = hbt.emitter_split(int(emitters))
+    q2_instances = q1_instances * Q2_AREA_RATIO
+    return {
+        "step": "aalna size lna: Q1 from zopt_vs_emitter at the density of nfmin_vs_jc, Q2 three times its area",
+        "ic_ma": round(emitters * ie_ma, 4),
+        "q1_nx": q1_nx,
+        "q1_instances": q1_instances,
+        "q2_nx": q1_nx,
+        "q2_instances": q2_instances,
+        "rb_w_um": 0.5,
+        "rb_l_um": 3.6,
+        "ccas_w_um": 35.0,
+        "ccas_l_um": 35.0,
+        "reason": (
+            "Q1 has the emitter count whose Re(Zopt) at 20 GHz is nearest 50 ohm without taking stage 1 over its\n"
+            "current cap, at the current density of least NFmin. Q2 has three times the emitter area of Q1 so that\n"
+            "its VBE is about 28 mV lower and the headroom deficit at slow_cold falls on Q2 (design review B3).\n"
+            "The base feed rppd of 0.5 x 3.6 um (1990 ohm) adds about 50/2000 of the source noise power, near\n"
+            "0.1 dB of NF. The cascode base decoupling of 35 x 35 um cap_cmim (1.84 pF) is 4.3 ohm at 20 GHz."
+        ),
+    }
+
+
+def size(spec_path, sizes_path, out_dir=STUDY, workers=1):
+    spec = kit.load_toml(spec_path)
+    _, jc_pick = sweep_nfmin_jc(spec, out_dir, sizes_path, workers=workers)
+    _, length_pick = sweep_zopt_length(spec, out_dir, jc_pick["ie_ma"], sizes_path, workers=workers)
+    sweep_y21_nk(spec, out_dir, length_pick["emitters"], jc_pick["ie_ma"], sizes_path)
+    update_sizes(sizes_path, "lna_q1core", core_sizes(length_pick["emitters"], jc_pick["ie_ma"]))

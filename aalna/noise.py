@@ -1,0 +1,102 @@
+import math
+
+import numpy as np
+
+from aalna import AalnaError
+
+K_BOLTZMANN = 1.380649e-23
+Q_ELECTRON = 1.602176634e-19
+T0_K = 290.0
+
+# the four source impedances of a noise-parameter extraction, spread around 50 ohm
+SOURCE_IMPEDANCES = (50 + 0j, 100 + 0j, 25 + 25j, 25 - 25j)
+
+
+def source_element_values(zs, frequency_hz):
+    """Series R, L and C that give zs at one frequency; the unused reactance is made negligible."""
+    if zs.real <= 0:
+        raise AalnaError(f"source impedance {zs} has no positive real part")
+    omega = 2 * math.pi * frequency_hz
+    if zs.imag >= 0:
+        return zs.real, max(zs.imag / omega, 1e-15), 1e-6
+    return zs.real, 1e-15, -1 / (omega * zs.imag)
+
+
+def source_lines(frequency_hz, node="in"):
+    """Source EMF with a noiseless series R, L and C (a DC block) into node.
+
+    The source resistor is noiseless and 4kT0 Re(Zs) is added when the noise figure is formed, because
+    ngspice 45 does not give a resistor with temp=16.85 a noise temperature of 290 K.
+    """
+    r, l, c = source_element_values(SOURCE_IMPEDANCES[0], frequency_hz)
+    return "\n".join([
+        "vin src 0 dc 0 ac 1",
+        f"rsrc src srcr {r} noisy=0",
+        f"lsrc srcr srcl {l}",
+        f"csrc srcl {node} {c}",
+    ])
+
+
+def noise_commands(frequency_hz, output="out", impedances=SOURCE_IMPEDANCES):
+    """Control lines: one .noise run per source impedance, each printing inoise_K."""
+    lines = []
+    for index, zs in enumerate(impedances):
+        r, l, c = source_element_values(complex(zs), frequency_hz)
+        lines += [
+            f"alter rsrc = {r!r}",
+            f"alter lsrc = {l!r}",
+            f"alter csrc = {c!r}",
+            f"noise v({output}) vin lin 1 {frequency_hz!r} {frequency_hz!r}",
+            f"let inoise_{index} = inoise_spectrum",
+            f"print inoise_{index}",
+        ]
+    return "\n".join(lines)
+
+
+def noise_factor(inoise_v, zs):
+    """F from the input-referred noise of a noiseless source, referred to 4kT0 Re(Zs)."""
+    zs = complex(zs)
+    if zs.real <= 0:
+        raise AalnaError(f"source impedance {zs} has no positive real part")
+    if not math.isfinite(inoise_v) or inoise_v < 0:
+        raise AalnaError(f"input-referred noise {inoise_v} V/rtHz is not a finite positive number")
+    return 1 + inoise_v ** 2 / (4 * K_BOLTZMANN * T0_K * zs.real)
+
+
+def db(factor):
+    return 10 * math.log10(factor)
+
+
+def noise_parameters(impedances, factors):
+    """Fmin, Yopt and Rn from four noise factors at four source impedances.
+
+    F = A + B (Gs + Bs^2/Gs) + C/Gs + D Bs/Gs with A = Fmin - 2 Rn Gopt, B = Rn,
+    C = Rn |Yopt|^2 and D = -2 Rn Bopt.
+    """
+    if len(impedances) != 4 or len(factors) != 4:
+        raise AalnaError("noise parameters need exactly four source impedances and four noise factors")
+    rows = []
+    for zs in impedances:
+        ys = 1 / complex(zs)
+        g, b = ys.real, ys.imag
+        rows.append([1.0, g + b * b / g, 1 / g, b / g])
+    matrix = np.array(rows)
+    if abs(np.linalg.det(matrix)) < 1e-12 * np.abs(matrix).max() ** 4:
+        raise AalnaError("the four source impedances do not determine the noise parameters")
+    a, rn, c, d = np.linalg.solve(matrix, np.array(factors, dtype=float))
+    if rn <= 0:
+        raise AalnaError(f"noise parameters are not physical: Rn = {rn:.4g} ohm")
+    b_opt = -d / (2 * rn)
+    g_opt_squared = c / rn - b_opt ** 2
+    if g_opt_squared <= 0:
+        raise AalnaError(f"noise parameters are not physical: Gopt^2 = {g_opt_squared:.4g} S^2")
+    g_opt = math.sqrt(g_opt_squared)
+    f_min = a + 2 * rn * g_opt
+    if f_min < 1:
+        raise AalnaError(f"noise parameters are not physical: Fmin = {f_min:.4g}")
+    return f_min, complex(g_opt, b_opt), rn
+
+
+def noise_factor_at(zs, f_min, y_opt, rn):
+    ys = 1 / complex(zs)
+    return f_min + rn / ys.real * abs(ys - y_opt) ** 2

@@ -1,0 +1,253 @@
+===========================
+LNA stage-1 sizing flow
+===========================
+
+The stage-1 core is sized by the flow of *17-21 GHz Low-Noise Amplifier with Embedded Interference
+Rejection*, sections 4.1.1 to 4.1.3, carried out on npn13G2 by ``aalna size lna``. Each step is also a
+command of its own (``aalna sweep lna nfmin-jc``, ``zopt-length``, ``y21-nk``), writes a CSV table and a PNG
+plot under ``build/study/lna/``, and records its choice with the step that made it in
+``design/lna.sizes.toml``. Every figure on this page is from ``aalna size lna`` on the typical HBT model at
+27 C, as recorded in that file and in the tables of ``build/study/lna/``. The full flow is 27 ngspice runs
+(108 ``.noise`` analyses and one ``.sp``), spread over the cores with ``--workers``, about 2 s on 8 cores.
+
+Noise figure method
+===================
+
+The bench is a cascode pair, Q1 and Q2 of equal size, with 100 pH of ideal degeneration, the cascode
+base held at 1.7 V, and the collector fed through a choke into a noiseless 50 ohm load (``noisy=0``). The
+base bias is found by a DC sweep to the wanted collector current and then fixed (``alter vbias dc =
+$&vbx``). The source is an EMF behind a noiseless series R, L and C that give the wanted Zs at one
+frequency. The noise factor is formed from the input-referred noise of that noiseless source::
+
+    F = 1 + inoise^2 / (4 k T0 Re(Zs)),  T0 = 290 K
+
+so the source counts exactly as a 290 K source. A resistor given ``temp=16.85`` is not used, because
+ngspice 45 gave such a resistor a noise temperature of 317.0 K at every circuit temperature from -20 to
+85 C (a 50 ohm divider probe, inoise^2/(4kR)), which would add 0.093 to F. With ``dtemp=-10.15`` it read
+290.0 K at 27 C only.
+
+NFmin, Zopt and Rn come from four ``.noise`` runs at Zs of 50, 100, 25+25j and 25-25j ohm, solved
+exactly for F = A + B (Gs + Bs^2/Gs) + C/Gs + D Bs/Gs, where B = Rn, C = Rn abs(Yopt)^2, D = -2 Rn Bopt and
+A = Fmin - 2 Rn Gopt. Unphysical results (Rn or Gopt^2 not positive, Fmin below 1) stop the flow.
+
+Two checks hold the method. ``tests/test_noise.py`` simulates the cascode pair once more with the source at
+the extracted Zopt, which must give NFmin within 0.1 dB, and at twice Zopt, which must give the value the
+noise parameters predict within 0.1 dB. The second catches a halved Rn or a swapped Gopt and Bopt, which a
+check at Zopt alone would not.
+
+NF hand check at 1 GHz
+======================
+
+``aalna/checks/nf_hand.py`` (``make check-nf-hand``) simulates one npn13G2 with Nx=2 in common emitter at
+1 mA and VCE of 1.0 V, from a 50 ohm source at 1 GHz, and works the noise factor by hand from the
+operating point that ngspice prints (``gm``, ``ib``, ``ic``, ``gx``, ``gpi``, ``cbe``, the thermal node)
+and the model's ``re``, ``rbx`` and ``rbp``::
+
+    F = 1 + (T/T0)(rb + re)/Rs + (T/T0) re^2/(rbp Rs) + (Rs + rb + re)^2 2q Ib/(4kT0 Rs)
+        + |(Rs + rb + re)/(gm Zpi) + 1/gm|^2 2q Ic/(4kT0 Rs)
+
+with rb = rbx + 1/gx, 1/Zpi = gpi + j w cbe, and T the circuit temperature. The second term is not a
+physical noise source. ngspice 45 evaluates the thermal noise of the VBIC parasitic base resistance RBP
+across the nodes of RE (read in a stored copy of its ``vbicnoise.c``), so a current of 4kT/rbp flows
+through re. The simulator's own breakdown of the noise in ngspice 45 agrees: the RBP share of the output
+noise equals that term within 0.1 %. The
+NF of every npn13G2 bench on this simulator is therefore pessimistic by this term.
+
+.. list-table:: Hand check, from ``make check-nf-hand``
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - rb = rbx + 1/gx
+     - 44.14 ohm
+   * - re at the device temperature (306.2 K, self-heating 6.1 K)
+     - 14.14 ohm
+   * - rbp
+     - 11.0 ohm
+   * - gm, Ic, Ib, beta
+     - 31.93 mS, 1.000 mA, 1.385 uA, 722
+   * - term of rb and re
+     - 1.2063
+   * - term of rbp across re
+     - 0.3763
+   * - base shot noise term
+     - 0.0065
+   * - collector shot noise term
+     - 0.3969
+   * - NF by hand
+     - 4.751 dB
+   * - NF from the script
+     - 4.751 dB
+   * - difference (limit 0.3 dB)
+     - +0.000 dB
+
+Without the RBP term the hand figure is 4.17 dB. The test ``tests/test_nf_hand.py`` holds the 0.3 dB limit,
+and the fault ``nf_noise_term_halved`` (half the noise power in the noise factor) makes it fail.
+
+Step 1: NFmin against current density
+=====================================
+
+Eight emitters (one Nx=8 device for each transistor) are swept from 0.1 to 2.0 mA per emitter. The
+emitter of npn13G2 is 0.07 x 0.9 um (0.063 um2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - mA per emitter
+     - Jc (mA/um2)
+     - NFmin (dB)
+     - NF at 50 ohm (dB)
+     - Zopt (ohm)
+   * - 0.10
+     - 1.59
+     - 1.019
+     - 2.672
+     - 148 + 166j
+   * - 0.20
+     - 3.17
+     - 0.845
+     - 2.162
+     - 166 + 151j
+   * - 0.30
+     - 4.76
+     - 0.813
+     - 1.983
+     - 171 + 137j
+   * - 0.35
+     - 5.56
+     - 0.811
+     - 1.930
+     - 172 + 131j
+   * - 0.40
+     - 6.35
+     - 0.814
+     - 1.890
+     - 172 + 125j
+   * - 0.60
+     - 9.52
+     - 0.850
+     - 1.790
+     - 167 + 104j
+   * - 1.00
+     - 15.87
+     - 0.955
+     - 1.709
+     - 152 + 74j
+   * - 2.00
+     - 31.75
+     - 1.251
+     - 1.698
+     - 116 + 36j
+
+The least NFmin, 0.811 dB, lies at 0.35 mA per emitter (5.56 mA/um2, or 0.39 mA per um of emitter
+length). The curve is flat within 0.011 dB from 0.25 to 0.40 mA per emitter. This density is kept.
+
+Step 2: Zopt against emitter length
+===================================
+
+At 0.35 mA per emitter the emitter count is swept from 2 to 30. Up to 10 emitters are one device, and
+more are repeated devices of equal Nx. Re(Zopt) falls as the emitter grows, and NFmin stays near 0.80 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Emitters
+     - Length (um)
+     - Ic (mA)
+     - NFmin (dB)
+     - Zopt (ohm)
+   * - 8
+     - 7.2
+     - 2.8
+     - 0.811
+     - 172 + 131j
+   * - 12
+     - 10.8
+     - 4.2
+     - 0.805
+     - 116 + 84j
+   * - 14
+     - 12.6
+     - 4.9
+     - 0.805
+     - 101 + 70j
+   * - 16
+     - 14.4
+     - 5.6
+     - 0.805
+     - 89 + 61j
+   * - 20
+     - 18.0
+     - 7.0
+     - 0.805
+     - 73 + 47j
+   * - 30
+     - 27.0
+     - 10.5
+     - 0.801
+     - 51 + 28j
+
+Re(Zopt) reaches 50 ohm near 30 emitters (27 um), which would take 10.5 mA. The stage-1 current cap of
+the budget is 9.2 - 3.0 - 0.8 = 5.4 mA (``specs/lna.toml``), so 14 emitters (12.6 um, two Nx=7 devices,
+4.9 mA) are chosen, with Zopt of 101 + 70j ohm. The input transformer ratio takes up the rest of the
+transformation from 50 ohm.
+
+Step 3: transformer ratio from Y21
+==================================
+
+The degenerated stage of step 2 gives Re(Y21) = 122.3 mS at 0.5 GHz. With
+Zin = (1/gm)(n/k)^2/((n/k)+1) = 50 ohm, n/k = 6.99.
+
+Reference design
+================
+
+The reference design's values are printed here for comparison and are not used as pass marks. Its process
+is the reference design's process, with an emitter width of 0.12 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Reference design
+     - Section
+     - This flow on npn13G2
+   * - frequency and degeneration of the sweep
+     - 20 GHz, 100 pH
+     - 4.1.1
+     - 20 GHz, 100 pH
+   * - density of least NFmin
+     - 0.36 mA/um
+     - 4.1.1
+     - 0.39 mA/um (0.35 mA per emitter)
+   * - NFmin there
+     - 1.2 dB
+     - 4.1.1
+     - 0.81 dB
+   * - length for Re(Zopt) of 50 ohm
+     - about 30 um
+     - 4.1.1
+     - about 27 um
+   * - length chosen, current
+     - 32 um, 5.64 mA (below its optimum density, 0.1 dB of NF given up)
+     - 4.1.1
+     - 12.6 um, 4.9 mA (at its optimum density, Zopt left above 50 ohm)
+   * - gm from low-frequency Y21
+     - 0.15 S
+     - 4.1.2
+     - 0.122 S
+   * - first-pass n/k
+     - 8.4
+     - 4.1.2
+     - 6.99
+
+The reference design reached Re(Zopt) of 50 ohm by running a long emitter below its optimum density. The
+flow here keeps the density and shortens the emitter under the current cap, as the plan asks. Whether the
+long emitter at lower density gives the lower NF once the transformer loss is counted is not settled by
+these three steps.
+
+Stage-1 core
+============
+
+``aalna size lna`` writes the core's sizes from these steps: Q1 is two npn13G2 of Nx=7, Q2 is six of
+Nx=7 (three times the area of Q1), and the core runs 4.9 mA. The core's own rows and layout are in
+``doc/lna_q1core.rst``.

@@ -1,0 +1,22 @@
+# a fixed set of core sizes for the views tests (one Nx=8 Q1, three Nx=8 Q2)
+
+[lna_q1core]
+step = "hand estimate"
+ic_ma = 5.0
+q1_nx = 8
+q1_instances = 1
+q2_nx = 8
+q2_instances = 3
+rb_w_um = 0.5
+rb_l_um = 3.6
+ccas_w_um = 35.0
+ccas_l_um = 35.0
+reason = """
+A probe of one npn13G2 emitter (Nx=1, VCE 1.0 V, typical model, 27 C) put peak fT of 417 GHz at 2.5 mA.
+The noise optimum at 20 GHz of a SiGe HBT lies near a quarter of the peak-fT current density, so stage 1 runs
+0.625 mA per emitter (fT about 320 GHz on the same probe), and the 5 mA of stage 1 in the current budget gives
+8 emitters in one Nx=8 device. Q2 has three times the emitter area of Q1 (three Nx=8 devices) so that its VBE
+is about 28 mV lower, which moves the headroom deficit at slow_cold onto Q2. The base feed rppd of 0.5 x 3.6 um
+(2.0 kohm) adds about 50/2000 of the source noise power, near 0.1 dB of NF. The cascode base decoupling of
+35 x 35 um cap_cmim (1.84 pF at 1.5 fF/um2) is 4.3 ohm at 20 GHz.
+"""

@@ -63,9 +63,12 @@ Where the covering test is not built yet, the row says so and its item stays in
        count, and CI re-runs each deterministic sweep in its short form against
        ``tests/cases/`` and re-simulates the committed sizes (the plan, Design flow).
      - ``aalna views lna`` writes ``build/views/``, and two ``[[rebuilt]]`` entries in
-       ``signoff/lna.toml`` compare ``xschem/*.sch`` and ``benches/*.sp`` with it. The
-       optuna seed and the sizing regression test are not built.
-     - Built for views. Sizing pending as the ``open:lna:sizing/*`` rows.
+       ``signoff/lna.toml`` compare ``xschem/*.sch`` and ``benches/*.sp`` with it.
+       ``tests/test_sweeps.py`` re-runs the short form of the first three sizing steps
+       against ``tests/cases/`` and checks that the committed core sizes follow the
+       committed choices. optuna (step 5) is not built, so no seed is recorded yet.
+     - Built for views and sizing steps 1 to 3. optuna comes with
+       ``open:lna:cell/interstage_transformer``.
    * - R5
      - Corners closed on the seven locked corners alone leave slow and cold, fast and
        hot at low supply, and passives skewed against transistors unsimulated.

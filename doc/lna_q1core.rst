@@ -2,8 +2,8 @@
 lna_q1core: stage-1 cascode core
 =====================================
 
-The core is the input stage of the LNA without its coils. Q1 (npn13G2, common emitter) drives Q2 (three
-npn13G2 devices in parallel, common base). The base of Q1 is fed from the bias port through an rppd
+The core is the input stage of the LNA without its coils. Q1 (two npn13G2 devices in parallel, common
+emitter) drives Q2 (six npn13G2 devices in parallel, common base). The base of Q1 is fed from the bias port through an rppd
 resistor, and the cascode base is decoupled to ground by a cap_cmim. Q1 sits inside a contacted ptap guard
 ring that is the ground port. The degeneration coil and the input transformer connect at ``emit`` and
 ``in`` when the whole LNA is built.
@@ -39,7 +39,8 @@ Ports
 Sizes
 =====
 
-The sizes in ``design/lna.sizes.toml`` are a hand estimate, to be replaced by the reference sizing flow.
+The sizes in ``design/lna.sizes.toml`` come from the reference sizing flow (``aalna size lna``, see
+``doc/lna_sizing.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -48,12 +49,11 @@ The sizes in ``design/lna.sizes.toml`` are a hand estimate, to be replaced by th
      - Size
      - Reason
    * - Q1
-     - one npn13G2, Nx=8 (7.2 um of emitter)
-     - 5 mA at 0.625 mA per emitter. A probe of one emitter (VCE 1.0 V, typical model, 27 C) gave a
-       peak fT of 417 GHz at 2.5 mA, and the noise optimum of a SiGe HBT at 20 GHz lies near a quarter of
-       the peak-fT current density.
+     - two npn13G2, Nx=7 each (12.6 um of emitter)
+     - 4.9 mA at 0.35 mA per emitter, the density of least NFmin at 20 GHz. The length whose Re(Zopt)
+       is nearest 50 ohm without taking stage 1 over its 5.4 mA cap.
    * - Q2
-     - three npn13G2, Nx=8 each
+     - six npn13G2, Nx=7 each
      - Three times the area of Q1, so its VBE is about 28 mV lower and the headroom deficit at
        slow_cold falls on Q2 (design review B3).
    * - RB
@@ -66,23 +66,25 @@ The sizes in ``design/lna.sizes.toml`` are a hand estimate, to be replaced by th
 Layout
 ======
 
-``layout/lna_q1core.py`` places the kit PCells with klayout.db. Q1 is at the origin inside a ring of
-Activ, pSD, Cont and Metal1, 0.62 um wide and 0.5 um outside the PCell's own uncontacted substrate ring,
-with one row of contacts at a 0.36 um pitch. Every connection of Q1 leaves the ring on Metal2. The three
-Q2 devices stand in a row above. Their emitters share a Metal2 bus that meets the collector of Q1 through a
-3 um Metal2 band, their collectors share a Metal1 bus, and their bases are joined by a Metal3 plate. The
+``layout/lna_q1core.py`` places the kit PCells with klayout.db. The Q1 devices stand side by side inside
+one ring of Activ, pSD, Cont and Metal1, 0.62 um wide and 0.5 um outside the PCells' own uncontacted
+substrate rings, with one row of contacts at a 0.36 um pitch. Their bases, collectors and emitters are
+joined by buses across the devices, and every connection of Q1 leaves the ring on Metal2. The Q2 devices
+stand in a row above, centred on Q1. Their emitters share a Metal2 bus that meets the collector bus of Q1
+through one 3 um Metal2 band per Q1 device, their collectors share a Metal1 bus, and their bases are
+joined by a Metal3 plate. The
 decoupling capacitor lies right of the ring under the Q2 row. Its top plate reaches the Metal3 plate
 through a row of TopVia1 cuts on a Metal5 strip, and its bottom plate reaches the ring through a column of
 via stacks on a wide Metal1 pad. The bias resistor hangs below the ring on the ``in`` band.
 
-The first layout put the capacitor right of the Q2 row and returned its ground along a 0.62 um Metal1
+With the hand-estimate sizes of the first layout (one Nx=8 Q1 and three Nx=8 Q2), the capacitor stood right of the Q2 row and returned its ground along a 0.62 um Metal1
 strap about 55 um long. Magic's RC extraction gave 14 ohm in that ground return and 9 ohm in the
 ``vcas`` path, and the operating power gain of the core rose to 35.8 dB at fast_cold, a sign that the
 input of the core was close to a negative resistance. The present placement brings those two resistances
 to 1.6 and 1.0 ohm (``build/signoff/lna/netlists/lna_q1core.spice``), and the gain to the values below.
 
 The guard ring is checked by ``aalna/checks/guard_ring.py`` (``make check-guard-ring``). The input device
-is the TRANS box that holds a contact of the net labelled ``in``. It must lie in the hole of a merged ptap
+is every TRANS box that holds a contact of the net labelled ``in``. Each must lie in the hole of a merged ptap
 polygon that is covered by Metal1, whose every point lies within 0.5 um of a contact, and whose contacts
 are on the net labelled ``gnd``.
 
@@ -90,8 +92,8 @@ Testbenches
 ===========
 
 Every bench is written by ``aalna views lna`` from ``templates/`` and feeds the core as the LNA will. Q1's
-current comes from a one-emitter replica at 1/8 of the current, whose base is fed by a buffer through
-eight times the base feed resistance, so the two base-current drops match. The cascode base comes from two
+current comes from a one-emitter replica at 1/14 of the current, whose base is fed by a buffer through
+fourteen times the base feed resistance, so the two base-current drops match. The cascode base comes from two
 stacked diode-connected npn13G2 fed from vdd through 470 ohm, the VBE-tracking scheme of the plan.
 
 .. list-table::
@@ -123,11 +125,12 @@ The rows of the core in ``signoff/lna.toml`` hold at every corner of the locked 
      - 5 mA at tt from the current budget, and at most 6 mA so that pdc_mw holds at fast_hot.
    * - ``core_vbc_q1_v``
      - at most 0.3 V
-     - At 0.3 V the reverse transport current of an Nx=8 device (IS 9.6e-17 A, NR 1.01) is near 10 pA at
-       27 C, so the junction of the input device injects nothing.
+     - At 0.3 V the reverse transport current of Q1 (IS 1.7e-16 A for 14 emitters, NR 1.01) is near
+       20 pA at 27 C, so the junction of the input device injects nothing.
    * - ``core_vbc_q2_v``
      - at most 0.5 V
-     - Q2 takes the deficit, and at 0.5 V its reverse transport current is still near 20 nA at 27 C.
+     - Q2 takes the deficit, and at 0.5 V its reverse transport current (42 emitters) is still near
+       0.1 uA at 27 C.
    * - ``core_gp_20g_db``
      - at least 15 dB
      - Stage 1 owes 10 dB of s21_min_db, and 5 dB more covers the loss of the input transformer and the
@@ -139,7 +142,7 @@ The rows of the core in ``signoff/lna.toml`` hold at every corner of the locked 
 Results
 =======
 
-From ``.ci/run`` on a clean clone of commit a86a2b3 under ``taskset -c 0,1`` (signoff 1.6c, Magic RC
+From ``.ci/run`` on a clean clone of commit 06255ef under ``taskset -c 0,1`` (signoff 1.6c, Magic RC
 extraction):
 
 .. list-table::
@@ -152,54 +155,56 @@ extraction):
      - gp_20g_db
      - kick_decay_ratio
    * - tt
-     - 5.048
-     - 0.014
+     - 4.939
+     - -0.027
      - -0.148
-     - 24.80
-     - 0.0017
+     - 23.34
+     - 0.0027
    * - typ_cold
-     - 5.056
-     - 0.040
+     - 4.945
+     - 0.003
      - -0.094
-     - 26.06
-     - 0.0017
+     - 24.83
+     - 0.0026
    * - typ_hot
-     - 5.044
-     - -0.019
+     - 4.937
+     - -0.066
      - -0.218
-     - 23.37
-     - 0.0018
+     - 21.68
+     - 0.0028
    * - fast_cold
-     - 5.096
-     - 0.031
-     - -0.103
-     - 27.82
-     - 0.0015
+     - 4.973
+     - -0.002
+     - -0.102
+     - 26.68
+     - 0.0024
    * - fast_hot
-     - 5.083
-     - -0.024
+     - 4.964
+     - -0.069
      - -0.233
-     - 25.13
-     - 0.0016
+     - 23.50
+     - 0.0025
    * - slow_cold
-     - 5.024
-     - 0.050
+     - 4.921
+     - 0.011
      - -0.085
-     - 24.30
-     - 0.0018
+     - 22.99
+     - 0.0028
    * - slow_hot
-     - 5.012
-     - -0.010
+     - 4.913
+     - -0.060
      - -0.202
-     - 21.57
-     - 0.0020
+     - 19.84
+     - 0.0031
 
-The same run gave DRC with no violation, LVS with 6 devices and 6 ports matched, 64.3 fF of wiring
-capacitance, and the ``guard_ring_missing`` fault caught by ``make check-guard-ring``. The magnitude of Y21 at 20 GHz is
-97.9 mS at tt against a DC gm of 193 mS, because the emitter resistance of the model (3.6 ohm for Nx=8)
-and the base resistance take half of it.
+The same run gave DRC with no violation, LVS with 10 devices and 6 ports matched, 102.8 fF of wiring
+capacitance, an area of 4973 um2, and both faults caught (``guard_ring_missing`` by
+``make check-guard-ring``, ``nf_noise_term_halved`` by the NF hand check). The magnitude of Y21 at 20 GHz
+is 118.0 mS at tt against a DC gm near 190 mS, because the emitter and base resistances of the model take
+part of it.
 
-The kick bench was tried once against a known oscillator. The slow_hot run folder of
+The kick bench was tried once against a known oscillator, with the hand-estimate sizes of commit 7f419c4.
+The slow_hot run folder of
 ``signoff sim signoff/lna.toml core_kick --corner slow_hot`` was copied and an inductor was put in series
 with the three Q2 bases in its extracted netlist. The decay ratio was 0.0020 with no inductor, 0.017 with
 0.3 nH, 1.93 with 1 nH and 5.1 with 3 nH, so the row fails on an oscillating cascode base. Removing the
@@ -212,7 +217,7 @@ Crossings
 ``make crossings`` runs the op and sp benches once, outside CI, where the corners cross: slow_cold and
 fast_hot at 1.71 V, and fast HBTs (bcs, ff) against slow passives (RES and CAP wcs) and the reverse, each
 at -20 and 85 C (``signoff/lna_crossings.toml``). Every row of the core held. The figures below are from
-that run on commit a86a2b3 with this Makefile target added.
+that run on commit 06255ef.
 
 .. list-table::
    :header-rows: 1
@@ -223,35 +228,35 @@ that run on commit a86a2b3 with this Makefile target added.
      - vbc_q2_v
      - gp_20g_db
    * - slow_cold, 1.71 V
-     - 5.005
-     - 0.095
+     - 4.907
+     - 0.055
      - -0.039
-     - 24.25
+     - 22.92
    * - fast_hot, 1.71 V
-     - 5.066
-     - 0.003
+     - 4.952
+     - -0.042
      - -0.170
-     - 25.09
+     - 23.43
    * - HBT bcs, RES and CAP wcs, -20 C
-     - 5.099
-     - 0.031
+     - 4.978
+     - -0.002
      - -0.103
-     - 28.31
+     - 27.22
    * - HBT bcs, RES and CAP wcs, 85 C
-     - 5.088
-     - -0.024
+     - 4.972
+     - -0.069
      - -0.233
-     - 25.53
+     - 23.92
    * - HBT wcs, RES and CAP bcs, -20 C
-     - 5.013
-     - 0.050
+     - 4.906
+     - 0.011
      - -0.085
-     - 23.93
+     - 22.58
    * - HBT wcs, RES and CAP bcs, 85 C
-     - 4.995
-     - -0.010
+     - 4.892
+     - -0.060
      - -0.202
-     - 21.28
+     - 19.52
 
 The bias of these runs is the testbench's, so the crossings must be run again once the ``lna_bias`` cell
 replaces it.

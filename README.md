@@ -3,13 +3,14 @@
 aalna-sizer sizes circuits on the IHP SG13G2 process kit from a written specification. It writes device
 sizes, xschem schematics, ngspice testbenches and klayout.db layout, and hands the result to the machine's
 `signoff` command. Its first block is the stage-1 cascode core `lna_q1core` of a 17.7 to 21.2 GHz LNA with
-an embedded 27 to 30 GHz notch.
+an embedded 27 to 30 GHz notch, sized by the reference sizing flow (`doc/lna_sizing.rst`) and documented
+in `doc/lna_q1core.rst`.
 
 ## Set-up
 
 On a fresh machine with the kit under `$PDK_ROOT`, from the repository root:
 
-    make lna     # sizes what exists, writes views, builds layout and netlists, runs signoff run signoff/lna.toml
+    make lna     # sizes the stage-1 core, writes views, builds layout and netlists, runs signoff run signoff/lna.toml
     make test    # the test command
 
 `make` creates `.venv` from the pinned `requirements.txt` on first use. The packages named in the plan are
@@ -28,8 +29,11 @@ scipy 1.17.1, scikit-rf 2.3.0, optuna 5.1.0).
 
 | target | does |
 |---|---|
+| `make size` | `aalna size lna`: the reference sizing flow (NFmin against density, Zopt against emitter length, n/k from Y21), 27 ngspice runs, into `design/lna.sizes.toml` and `build/study/lna/` |
 | `make all` | views (`aalna views lna`), schematic netlists (xschem), layout (klayout.db). Never runs signoff. |
-| `make lna` | `make all`, then `signoff run signoff/lna.toml` |
+| `make lna` | `make size`, `make all`, then `signoff run signoff/lna.toml` |
+| `make crossings` | outside CI: the core's op and sp benches where the corners cross |
+| `make check-nf-hand` | the NF script against a hand-worked common-emitter stage at 1 GHz |
 | `make signoff` | `signoff run` once for each configuration |
 | `make test` | pytest, after building the layout that some tests read |
 | `make check-guard-ring` | the guard-ring check on the built `lna_q1core` |
@@ -40,6 +44,15 @@ scipy 1.17.1, scikit-rf 2.3.0, optuna 5.1.0).
 and prints `signoff/pending`. It fails when any step fails. The times below come from the run named under
 the table.
 
-CI_TABLE
+| step | runs | time |
+|---|---|---|
+| install (apt packages, venv) | none | 29 s |
+| `make all` | none | 4 s |
+| `make test` | 91 tests, 13 ngspice runs (short sweeps, NF hand check, noise-parameter check) | 4 s |
+| `make signoff` (`signoff/lna.toml`) | DRC, LVS and extraction of 1 cell, 3 benches at 7 corners (21 ngspice runs), 2 faults | 17 s |
+| `.ci/run` whole | | 54 s |
+
+The times are from `.ci/run` on a clean clone of commit 06255ef, run under `taskset -c 0,1` with an
+empty HOME. The sizing flow is not run in CI; `make test` runs its short form against `tests/cases/`.
 
 Only `signoff/pending` lists what is not met or not built. A row leaves it on the day it is met.

@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-CELLS := lna_q1core
+CELLS := lna_q1core lna_tin
 CONFIGS := signoff/lna.toml
 SIZES := design/lna.sizes.toml
 
@@ -40,8 +40,13 @@ build/gds/%.gds: layout/%.py $(SIZES)
 	klayout -zz -r $< -rd sizes=$(SIZES) -rd gds=$@
 	test -s $@
 
-# no cell holds coils yet, so Magic's extraction inside signoff serves every cell
-extract:
+# Magic cannot extract the kit inductors, so cells that hold coils get the project's own extraction
+COIL_CELLS := lna_tin
+extract: $(COIL_CELLS:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice aalna/extract.py .venv/ready
+	mkdir -p build/extracted
+	$(PYTHON) -m aalna.extract $< --cell $* --schematic build/netlist/$*.spice --out $@
 
 # sizing rewrites design/lna.sizes.toml; the flow is deterministic, so a clean tree stays clean
 size: .venv/ready
@@ -54,7 +59,7 @@ lna: size
 signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: .venv/ready layout
+test: .venv/ready layout netlist extract
 	$(PYTHON) -m pytest -q tests
 
 test-nf-hand: .venv/ready

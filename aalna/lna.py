@@ -38,7 +38,7 @@ def toml_value(value):
 def write_sizes(path, sizes):
     lines = ["# written by aalna size lna and aalna sweep lna from specs/lna.toml; each table names the step that",
              "# chose it"]
-    order = ["nfmin_vs_jc", "zopt_vs_emitter", "transformer_nk", "lna_q1core"]
+    order = ["nfmin_vs_jc", "zopt_vs_emitter", "transformer_nk", "lna_q1core", "lna_tin"]
     for section in sorted(sizes, key=lambda name: order.index(name) if name in order else len(order)):
         values = sizes[section]
         lines += ["", f"[{section}]"]

@@ -2,8 +2,14 @@ from pathlib import Path
 
 import jinja2
 
+import sys
+
 from aalna import AalnaError
 from aalna import kit
+from aalna import passives
+
+sys.path.insert(0, str(kit.ROOT / "layout"))
+import coils  # noqa: E402
 
 TEMPLATES = kit.ROOT / "templates"
 
@@ -18,6 +24,7 @@ VIEWS = {
         ("lna_q1core_op.sp.j2", "benches/lna_q1core_op.sp"),
         ("lna_q1core_sp.sp.j2", "benches/lna_q1core_sp.sp"),
         ("lna_q1core_kick.sp.j2", "benches/lna_q1core_kick.sp"),
+        ("lna_tin.sch.j2", "xschem/lna_tin.sch"),
     ],
 }
 
@@ -71,6 +78,48 @@ def core_context(sizes, source="design/lna.sizes.toml"):
     }
 
 
+def tin_context(sizes, source="design/lna.sizes.toml"):
+    try:
+        tin = sizes["lna_tin"]
+        numbers = {key: tin[key] for key in ("lb_d_um", "le_d_um", "w_um")}
+        step = tin["step"]
+    except KeyError as missing:
+        raise AalnaError(f"{source}: [lna_tin] has no {missing}") from None
+    for key, value in numbers.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise AalnaError(f"{source}: [lna_tin] {key} = {value!r} must be a positive number")
+    offset = tin.get("le_offset_um")
+    if isinstance(offset, bool) or not isinstance(offset, (int, float)):
+        raise AalnaError(f"{source}: [lna_tin] le_offset_um = {offset!r} must be a number")
+    if tin.get("le_leads") not in ("up", "down"):
+        raise AalnaError(f"{source}: [lna_tin] le_leads = {tin.get('le_leads')!r} must be \"up\" or \"down\"")
+    return {"tin_step": step, "tin_w": f"{numbers['w_um']}e-6", "lb_d": f"{numbers['lb_d_um']}e-6",
+            "le_d": f"{numbers['le_d_um']}e-6"}
+
+
+def tin_coupling(sizes, source="design/lna.sizes.toml"):
+    """Signed coupling of Lb and Le of lna_tin, from their drawn centre lines, each run from pin p to pin m."""
+    tin = sizes["lna_tin"]
+    w = tin["w_um"]
+    _, lb_path, _, _ = coils.coil_shapes(tin["lb_d_um"], w, 0, 0, 2.1, 3.0, "down")
+    _, le_path, _, _ = coils.coil_shapes(tin["le_d_um"], w, 0, tin["le_offset_um"], 2.1, 2.0, tin["le_leads"])
+    lb = passives.wheeler_inductance_h(tin["lb_d_um"], w, 2.1, 1)
+    le = passives.wheeler_inductance_h(tin["le_d_um"], w, 2.1, 1)
+    return passives.coupling(lb_path, le_path, lb, le), lb, le
+
+
+def coupling_text(sizes, source="design/lna.sizes.toml"):
+    k, lb, le = tin_coupling(sizes, source)
+    return "\n".join([
+        "* written by aalna views from design/lna.sizes.toml and the coil outlines of layout/coils.py",
+        f"* Lb {lb * 1e12:.1f} pH and Le {le * 1e12:.1f} pH by the modified Wheeler formula, k from the filament",
+        "* mutual inductance of their drawn centre lines, each walked from pin p to pin m, so its sign follows",
+        "* the winding. Only the whole-LNA testbenches include this file, with the LNA as xdut.",
+        f"klb_le l.xdut.xlb.l1 l.xdut.xle.l1 {k:.4f}",
+        "",
+    ])
+
+
 def suffix(index, count):
     return "" if count == 1 else f"_{index}"
 
@@ -78,12 +127,20 @@ def suffix(index, count):
 def write_views(block, sizes_path, out_dir):
     if block not in VIEWS:
         raise AalnaError(f"no views for block '{block}' (known: {', '.join(VIEWS)})")
-    context = core_context(kit.load_toml(sizes_path), source=str(sizes_path))
+    sizes = kit.load_toml(sizes_path)
+    context = core_context(sizes, source=str(sizes_path))
+    context.update(tin_context(sizes, source=str(sizes_path)))
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True)
     environment.globals["suffix"] = suffix
     written = []
+    for text, target in ((passives.model_text(), "models/inductors.spice"),
+                         (coupling_text(sizes, str(sizes_path)), "models/lna_coupling.spice")):
+        path = Path(out_dir) / target
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        written.append(path)
     for template, target in VIEWS[block]:
         path = Path(out_dir) / target
         path.parent.mkdir(parents=True, exist_ok=True)

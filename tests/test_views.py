@@ -19,15 +19,17 @@ def test_views_equal_committed(tmp_path):
 
 def test_generator_named_in_first_lines(tmp_path):
     for path in views.write_views("lna", SIZES, tmp_path):
-        assert "written by aalna views" in "".join(path.read_text().splitlines(True)[:2])
+        assert "written by aalna" in "".join(path.read_text().splitlines(True)[:2])
 
 
 def test_no_multiplier_on_own_cells(tmp_path):
-    schematic = (views.write_views("lna", CASE, tmp_path)[0]).read_text()
+    views.write_views("lna", CASE, tmp_path)
+    schematic = (tmp_path / "xschem" / "lna_q1core.sch").read_text()
     assert schematic.count("sg13g2_pr/npn13G2.sym") == 4
     assert " m=2" not in schematic
     core = kit.load_toml(SIZES)["lna_q1core"]
-    schematic = (views.write_views("lna", SIZES, tmp_path / "design")[0]).read_text()
+    views.write_views("lna", SIZES, tmp_path / "design")
+    schematic = (tmp_path / "design" / "xschem" / "lna_q1core.sch").read_text()
     assert schematic.count("sg13g2_pr/npn13G2.sym") == core["q1_instances"] + core["q2_instances"]
 
 
@@ -64,7 +66,7 @@ def test_bad_sizes_fail(tmp_path, old, new, message):
 
 def test_nx_at_limit_passes(tmp_path):
     path = write_sizes(tmp_path, GOOD.replace("q1_nx = 8", "q1_nx = 10"))
-    assert len(views.write_views("lna", path, tmp_path / "out")) == len(views.VIEWS["lna"])
+    assert len(views.write_views("lna", path, tmp_path / "out")) == len(views.VIEWS["lna"]) + 2
 
 
 def test_cli_names_unreadable_file(tmp_path):

@@ -20,3 +20,11 @@ is about 28 mV lower, which moves the headroom deficit at slow_cold onto Q2. The
 (2.0 kohm) adds about 50/2000 of the source noise power, near 0.1 dB of NF. The cascode base decoupling of
 35 x 35 um cap_cmim (1.84 pF at 1.5 fF/um2) is 4.3 ohm at 20 GHz.
 """
+
+[lna_tin]
+step = "fixed case"
+lb_d_um = 99.0
+le_d_um = 80.0
+w_um = 5.0
+le_offset_um = -2.5
+le_leads = "up"

@@ -1,0 +1,282 @@
+import math
+import numbers
+
+import numpy as np
+from scipy.special import ellipe, ellipk
+
+from aalna import AalnaError
+
+MU0 = 4e-7 * math.pi
+Q_AT_20GHZ = 12.0
+Q_FREQUENCY_HZ = 20e9
+
+# octagon coefficients of the modified Wheeler formula, from Mohan et al.,
+# "Simple Accurate Expressions for Planar Spiral Inductances", IEEE JSSC 1999
+K1_OCTAGON = 2.25
+K2_OCTAGON = 3.55
+
+# inductor3 halves, see model_text
+K_HALVES = 0.6
+
+GAUSS_ORDER = 24
+GAUSS_NODES, GAUSS_WEIGHTS = np.polynomial.legendre.leggauss(GAUSS_ORDER)
+CLOSE_UM = 1e-3
+
+
+def is_number(value):
+    return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def positive(name, value):
+    if not is_number(value) or value <= 0:
+        raise AalnaError(f"{name} {value!r} must be a positive number")
+    return float(value)
+
+
+# coil geometry
+# d of the kit inductor2 and inductor3 PCells is the inner diameter of the innermost turn,
+# measured across flats of the octagon on the inner edge of the TopMetal2 track.
+
+def check_coil(d_um, w_um, s_um, turns):
+    for name, value in (("coil diameter (um)", d_um), ("coil width (um)", w_um), ("coil spacing (um)", s_um)):
+        positive(name, value)
+    if not is_number(turns) or turns < 1 or int(turns) != turns:
+        raise AalnaError(f"coil turns {turns!r} must be a whole number of at least 1")
+    turns = int(turns)
+
+    # the kit PCell quietly raises d to its minimum; fail instead, so that a netlist value
+    # never differs from the drawn coil
+    smallest = minimum_diameter_um(w_um, s_um, turns)
+    if d_um < smallest - 1e-6:
+        raise AalnaError(
+            f"coil diameter {d_um} um is below {smallest:.2f} um, the least that {turns} turns of "
+            f"w={w_um} um and s={s_um} um need")
+    return turns
+
+
+def grid_fix(value_um):
+    return math.floor(value_um / 0.005 + 0.001) * 0.005
+
+
+def minimum_diameter_um(w_um, s_um, turns):
+    """Least d the kit PCell draws for these turns, its inductor_minD rounded the same way."""
+    root = 1 + math.sqrt(2)
+    crossing = grid_fix(w_um / math.sqrt(2) + s_um / 2) + grid_fix(s_um * 0.4143)
+    if turns == 1:
+        return grid_fix((s_um + 2 * w_um) * root / 2 + 0.02) * 2
+    if turns == 2:
+        return grid_fix((crossing + 0.02 + w_um) * 2 * root + 0.01)
+    return grid_fix((2 * crossing + 2 * s_um + 4 * w_um) * root)
+
+
+def outer_diameter_um(d_um, w_um, s_um, turns):
+    turns = check_coil(d_um, w_um, s_um, turns)
+    return d_um + 2 * turns * w_um + 2 * (turns - 1) * s_um
+
+
+def octagon_um(flats_um):
+    """Corners of a regular octagon with flats at top and bottom, counter-clockwise from the bottom centre."""
+    radius = flats_um / (2 * math.cos(math.pi / 8))
+    points = [(0.0, -flats_um / 2)]
+    for i in range(8):
+        angle = math.radians(-67.5 + 45 * i)
+        points.append((radius * math.cos(angle), radius * math.sin(angle)))
+    points.append((0.0, -flats_um / 2))
+    return points
+
+
+def octagon_outline_um(d_um, w_um, s_um, turns):
+    """Centre line of the track, terminal 1 on the outer turn to terminal 2 on the inner turn.
+
+    Multi-turn coils are drawn as concentric octagons, each walked once counter-clockwise from
+    the bottom centre and joined by a radial step of one pitch. The lead from the inner turn
+    back out to the kit's second terminal is left out, because it crosses the turns at right
+    angles and adds little.
+    """
+    turns = check_coil(d_um, w_um, s_um, turns)
+    outer = outer_diameter_um(d_um, w_um, s_um, turns)
+    path = []
+    for i in range(turns):
+        path += octagon_um(outer - w_um - 2 * i * (w_um + s_um))
+    return path
+
+
+# inductance
+
+def wheeler_inductance_h(d_um, w_um, s_um, turns):
+    turns = check_coil(d_um, w_um, s_um, turns)
+    inner = d_um
+    outer = outer_diameter_um(d_um, w_um, s_um, turns)
+    average = (outer + inner) / 2 * 1e-6
+    fill = (outer - inner) / (outer + inner)
+    return K1_OCTAGON * MU0 * turns**2 * average / (1 + K2_OCTAGON * fill)
+
+
+def path_points(path_um, closed=False, name="path"):
+    try:
+        points = [tuple(float(v) for v in point) for point in path_um]
+    except (TypeError, ValueError):
+        raise AalnaError(f"{name} holds a point that is not a pair or triple of numbers") from None
+    if len(points) < 2:
+        raise AalnaError(f"{name} has {len(points)} point(s), at least 2 are needed")
+    for point in points:
+        if len(point) not in (2, 3) or not all(math.isfinite(v) for v in point):
+            raise AalnaError(f"{name} point {point} is not an (x, y) or (x, y, z) in um")
+    array = np.array([point + (0.0,) * (3 - len(point)) for point in points]) * 1e-6
+    if closed and np.linalg.norm(array[-1] - array[0]) * 1e6 > CLOSE_UM:
+        raise AalnaError(f"{name} is not closed: it starts at {points[0]} and ends at {points[-1]} um")
+    return array
+
+
+def segments(points):
+    starts, ends = points[:-1], points[1:]
+    lengths = np.linalg.norm(ends - starts, axis=1)
+    keep = lengths > 1e-12
+    if not keep.any():
+        raise AalnaError("path has no length")
+    return starts[keep], ends[keep], lengths[keep]
+
+
+def neumann_matrix(a_points, b_points, same=False):
+    """Filament mutual inductance of every segment of path a with every segment of path b, in H.
+
+    The integral along each b segment is done in closed form and the one along each a segment
+    by Gauss-Legendre, which keeps the log singularity of segments that share a corner finite.
+    """
+    a_start, a_end, a_length = segments(a_points)
+    b_start, b_end, b_length = segments(b_points)
+    a_unit = (a_end - a_start) / a_length[:, None]
+    b_unit = (b_end - b_start) / b_length[:, None]
+
+    # nodes on a, shape (segments of a, nodes, 3)
+    t = (GAUSS_NODES + 1) / 2
+    nodes = a_start[:, None, :] + t[None, :, None] * (a_end - a_start)[:, None, :]
+    offset = nodes[:, :, None, :] - b_start[None, None, :, :]
+    along = np.einsum("ijkl,kl->ijk", offset, b_unit)
+    r_start = np.linalg.norm(offset, axis=3)
+    r_end = np.linalg.norm(nodes[:, :, None, :] - b_end[None, None, :, :], axis=3)
+    length = b_length[None, None, :]
+
+    # pick the form of the log that does not cancel for nodes on the line of the b segment
+    with np.errstate(divide="ignore", invalid="ignore"):
+        near_start = np.log((r_end + length - along) / (r_start - along))
+        near_end = np.log((r_start + along) / (r_end - length + along))
+    potential = np.where(along < length / 2, near_start, near_end)
+    if same:
+        potential[np.arange(len(a_length)), :, np.arange(len(a_length))] = 0.0
+    if not np.all(np.isfinite(potential)):
+        raise AalnaError("two path segments touch or overlap, so their mutual inductance is infinite")
+
+    line_integral = np.einsum("ijk,j->ik", potential, GAUSS_WEIGHTS / 2) * a_length[:, None]
+    return MU0 / (4 * math.pi) * (a_unit @ b_unit.T) * line_integral
+
+
+def mutual_inductance_h(path_a_um, path_b_um, closed=False):
+    """Signed mutual inductance of two filament paths, each walked from terminal 1 to terminal 2."""
+    a_points = path_points(path_a_um, closed, "path a")
+    b_points = path_points(path_b_um, closed, "path b")
+    return float(neumann_matrix(a_points, b_points).sum())
+
+
+def bar_inductance_h(length_m, w_um, t_um):
+    # Greenhouse (IEEE Trans. PHP 1974) after Grover, straight bar of rectangular section
+    section = (w_um + t_um) * 1e-6
+    return 2e-7 * length_m * (math.log(2 * length_m / section) + 0.50049 + section / (3 * length_m))
+
+
+def greenhouse_inductance_h(path_um, w_um, t_um=3.0, closed=False):
+    """Self inductance of a track along a polygonal path: bar self terms plus signed filament mutuals."""
+    positive("track width (um)", w_um)
+    positive("track thickness (um)", t_um)
+    points = path_points(path_um, closed, "path")
+    _, _, lengths = segments(points)
+    mutual = neumann_matrix(points, points, same=True)
+    return sum(bar_inductance_h(length, w_um, t_um) for length in lengths) + float(mutual.sum())
+
+
+def coupling(path_a_um, path_b_um, la_h, lb_h):
+    positive("self inductance La (H)", la_h)
+    positive("self inductance Lb (H)", lb_h)
+    return mutual_inductance_h(path_a_um, path_b_um) / math.sqrt(la_h * lb_h)
+
+
+def circle_loop_um(radius_um, sides=128, z_um=0.0):
+    """Closed polygon of a circular loop in the plane z, counter-clockwise seen from +z."""
+    positive("loop radius (um)", radius_um)
+    if not is_number(sides) or sides < 3 or int(sides) != sides:
+        raise AalnaError(f"loop sides {sides!r} must be a whole number of at least 3")
+    angles = np.linspace(0.0, 2 * math.pi, int(sides) + 1)
+    points = [(radius_um * math.cos(a), radius_um * math.sin(a), z_um) for a in angles]
+    points[-1] = points[0]
+    return points
+
+
+def coaxial_loops_mutual_h(a_um, b_um, z_um):
+    """Mutual inductance of two coaxial circular filaments of radii a and b, z apart."""
+    positive("loop radius a (um)", a_um)
+    positive("loop radius b (um)", b_um)
+    if not is_number(z_um):
+        raise AalnaError(f"loop distance {z_um!r} um is not a number")
+    if a_um == b_um and z_um == 0:
+        raise AalnaError(f"loops of radius {a_um} um at z=0 coincide, so their mutual inductance is infinite")
+    a, b, z = a_um * 1e-6, b_um * 1e-6, z_um * 1e-6
+    m = 4 * a * b / ((a + b) ** 2 + z**2)
+    k = math.sqrt(m)
+
+    # scipy takes the parameter m = k^2, not the modulus k
+    return MU0 * math.sqrt(a * b) * ((2 / k - k) * ellipk(m) - 2 / k * ellipe(m))
+
+
+# loss
+
+def series_resistance_ohm(l_h, q=Q_AT_20GHZ, f_hz=Q_FREQUENCY_HZ):
+    positive("inductance (H)", l_h)
+    positive("Q", q)
+    positive("frequency (Hz)", f_hz)
+    return 2 * math.pi * f_hz * l_h / q
+
+
+# spice model
+
+def wheeler_lines():
+    # ngspice numparam has no pi, so the constants are written out as numbers
+    return [
+        ".param dout={d+2*nr_r*w+2*(nr_r-1)*s}",
+        f".param mu0={MU0:.10e}",
+        f".param lcoil={{{K1_OCTAGON}*mu0*nr_r*nr_r*(dout+d)/2/(1+{K2_OCTAGON}*(dout-d)/(dout+d))}}",
+    ]
+
+
+def model_text():
+    """Text of models/inductors.spice, lumped L and R of the kit inductor2 and inductor3 symbols."""
+    loss = f"{2 * math.pi:.10f}*{Q_FREQUENCY_HZ / 1e9:g}e9/{Q_AT_20GHZ:g}"
+    return "\n".join([
+        "* written by aalna/passives.py (model_text), lumped coils for the SG13G2 inductor and inductor3",
+        "* symbols. L is the modified Wheeler value of an octagonal spiral (Mohan et al., IEEE JSSC 1999)",
+        f"* with d the inner diameter across flats, and R = 2 pi {Q_FREQUENCY_HZ / 1e9:g} GHz L / {Q_AT_20GHZ:g}.",
+        "* Substrate and winding capacitance come from the extraction, so the substrate pin is left open.",
+        "* lead is the inductance of the coil's own leads, which the project's extraction sets and a schematic",
+        "* leaves at zero.",
+        "",
+        ".subckt inductor p m b w=2e-6 s=2.1e-6 d=15.48e-6 nr_r=1 lead=0",
+        *wheeler_lines(),
+        f".param rcoil={{{loss}*lcoil}}",
+        "l1 p mid {lcoil+lead}",
+        "r1 mid m {rcoil}",
+        ".ends inductor",
+        "",
+        "* The halves LA-LC and LC-LB share the Wheeler total between LA and LB, so each is",
+        f"* L/(2(1+k)) with k={K_HALVES:g}. The filament model of aalna/passives.py gives 0.52 to 0.67",
+        "* for two-turn coils of d 26 to 150 um, and only the centre-tap inductances depend on k.",
+        ".subckt inductor3 LA LC LB B w=2e-6 s=2.1e-6 d=25.84e-6 nr_r=2",
+        *wheeler_lines(),
+        f".param lhalf={{lcoil/(2*(1+{K_HALVES:g}))}}",
+        f".param rhalf={{{loss}*lcoil/2}}",
+        "l1 LA mid1 {lhalf}",
+        "r1 mid1 LC {rhalf}",
+        "l2 LC mid2 {lhalf}",
+        "r2 mid2 LB {rhalf}",
+        f"k12 l1 l2 {K_HALVES:g}",
+        ".ends inductor3",
+        "",
+    ])

@@ -1,0 +1,92 @@
+# klayout.db drawing of the kit-style coils of layout/coils.py
+import klayout.db as db
+
+import coils
+
+TOPMETAL2, TOPMETAL2_LABEL = (134, 0), (134, 25)
+TOPMETAL1 = (126, 0)
+TOPVIA2, TOPVIA1 = (133, 0), (125, 0)
+METAL5, METAL5_LABEL = (67, 0), (67, 25)
+IND, IND_PIN, IND_TEXT = (27, 0), (27, 2), (27, 25)
+TEXT = (63, 0)
+PWELL_BLOCK = (46, 21)
+NOFILL = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
+
+
+def region(layout, points):
+    dbu = layout.dbu
+    return db.Region(db.Polygon([db.Point(round(x / dbu), round(y / dbu)) for x, y in points]))
+
+
+def box_region(layout, x1, y1, x2, y2):
+    dbu = layout.dbu
+    return db.Region(db.Box(round(min(x1, x2) / dbu), round(min(y1, y2) / dbu),
+                            round(max(x1, x2) / dbu), round(max(y1, y2) / dbu)))
+
+
+def insert(cell, layer, shapes):
+    cell.shapes(cell.layout().layer(*layer)).insert(shapes)
+
+
+def text(cell, layer, string, x, y):
+    cell.shapes(cell.layout().layer(*layer)).insert(db.DText(string, db.DTrans(db.DVector(x, y))))
+
+
+def draw_coil(cell, d_um, w_um, xc, yc, gap_um=2.1, lead_length_um=3.0, leads="down", margin_um=1.0):
+    """Draw one coil; returns the pin boxes (LA, LB) as (x1, y1, x2, y2) and the centre line."""
+    layout = cell.layout()
+    shapes, path, pin_centre, margin = coils.coil_shapes(d_um, w_um, xc, yc, gap_um, lead_length_um, leads,
+                                                          margin_um)
+    ring = region(layout, shapes["outer"]) - region(layout, shapes["inner"]) - region(layout, shapes["slot"])
+    pins = []
+    for name in ("lead_la", "lead_lb"):
+        xs = [x for x, _ in shapes[name]]
+        ys = [y for _, y in shapes[name]]
+        ring += box_region(layout, min(xs), min(ys), max(xs), max(ys))
+    ring.merge()
+    insert(cell, TOPMETAL2, ring)
+
+    # marker follows the track, covers both leads and the gap between them, and stops at the pin centre line
+    outer, inner = d_um / 2 + w_um, d_um / 2
+    marker = region(layout, coils.octagon(outer + margin, xc, yc)) - region(layout, coils.octagon(inner - margin, xc, yc))
+    lead_half = gap_um / 2 + w_um + margin
+    flat = yc + (inner - margin) * (1 if leads == "up" else -1)
+    marker += box_region(layout, xc - lead_half, pin_centre, xc + lead_half, flat)
+    marker.merge()
+    insert(cell, IND, marker)
+    insert(cell, PWELL_BLOCK, marker)
+    for layer in NOFILL:
+        insert(cell, layer, marker)
+
+    for name, label in (("pin_la", "LA"), ("pin_lb", "LB")):
+        (x1, y1), (x2, y2) = shapes[name]
+        insert(cell, IND_PIN, box_region(layout, x1, y1, x2, y2))
+        text(cell, IND_TEXT, label, (x1 + x2) / 2, (y1 + y2) / 2)
+        pins.append((x1, y1, x2, y2))
+    top_flat = yc + (d_um / 2 + w_um / 2) * (1 if leads == "down" else -1)
+    text(cell, TEXT, "inductor2", xc, top_flat)
+    return pins, path
+
+
+def lead_to_metal5(cell, pin, direction, reach_um, width_um=2.2):
+    """Carry a coil lead from its pin down to Metal5 just past the marker and run it reach_um further.
+
+    TopMetal1 and TopMetal2 inside any IND marker are taken as coil core, so a lead that must cross
+    another coil leaves on Metal5. Returns the far end of the Metal5 run.
+    """
+    layout = cell.layout()
+    x1, y1, x2, y2 = pin
+    xc = (x1 + x2) / 2
+    start = y2 if direction > 0 else y1
+    pad_centre = start + direction * 1.6
+    half = width_um / 2
+    insert(cell, TOPMETAL2, box_region(layout, x1, start, x2, pad_centre + direction * 1.3))
+    insert(cell, TOPVIA2, box_region(layout, xc - 0.45, pad_centre - 0.45, xc + 0.45, pad_centre + 0.45))
+    insert(cell, TOPMETAL1, box_region(layout, xc - half, pad_centre - half, xc + half, pad_centre + half))
+    for dx in (-0.42, 0.42):
+        for dy in (-0.42, 0.42):
+            insert(cell, TOPVIA1, box_region(layout, xc + dx - 0.21, pad_centre + dy - 0.21,
+                                             xc + dx + 0.21, pad_centre + dy + 0.21))
+    end = pad_centre + direction * reach_um
+    insert(cell, METAL5, box_region(layout, xc - half, pad_centre - direction * half, xc + half, end))
+    return xc, end

@@ -1,0 +1,42 @@
+# klayout -zz -r layout/lna_tin.py -rd sizes=design/lna.sizes.toml -rd gds=build/gds/lna_tin.gds
+import os
+import sys
+import tomllib
+
+import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import coil_draw  # noqa: E402
+
+with open(sizes, "rb") as handle:
+    size = tomllib.load(handle)["lna_tin"]
+
+layout = db.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("lna_tin")
+w = size["w_um"]
+
+
+def label(layer, name, x, y):
+    metal = (layer[0], 0)
+    coil_draw.insert(top, metal, coil_draw.box_region(layout, x - 0.5, y - 0.5, x + 0.5, y + 0.5))
+    coil_draw.text(top, layer, name, x, y)
+
+
+# Lb, the primary in the base path, outside; leads down to the input and the base
+lb_pins, _ = coil_draw.draw_coil(top, size["lb_d_um"], w, 0, 0, leads="down", lead_length_um=3.0, margin_um=0.5)
+for (x1, y1, x2, y2), name in zip(lb_pins, ("in", "base")):
+    label(coil_draw.TOPMETAL2_LABEL, name, (x1 + x2) / 2, (y1 + y2) / 2)
+
+# Le, the degeneration, inside; its leads go up and leave under Lb on Metal5
+le_y = size["le_offset_um"]
+le_pins, _ = coil_draw.draw_coil(top, size["le_d_um"], w, 0, le_y, leads=size["le_leads"], lead_length_um=2.0, margin_um=0.5)
+if size["le_leads"] != "up":
+    raise ValueError(f"{sizes}: [lna_tin] le_leads = {size['le_leads']!r}; only 'up' leaves room for the Metal5 exit")
+reach = size["lb_d_um"] / 2 + w + 8.0 - le_pins[0][3]
+for pin, name in zip(le_pins, ("emit", "gnd")):
+    x, y = coil_draw.lead_to_metal5(top, pin, +1, reach)
+    label(coil_draw.METAL5_LABEL, name, x, y - 1.0)
+
+layout.write(gds)

@@ -1,0 +1,100 @@
+import math
+
+import pytest
+
+from aalna import AalnaError
+from aalna import extract
+
+import coil_cases
+
+TAN = math.tan(math.pi / 8)
+
+
+def ring_capacitance_f(d_um, w_um):
+    # TopMetal2 octagon ring by hand: area 8 a^2 tan(22.5) and perimeter 16 a tan(22.5) for apothem a
+    outer, inner = d_um / 2 + w_um, d_um / 2
+    area = 8 * TAN * (outer ** 2 - inner ** 2)
+    perimeter = 16 * TAN * (outer + inner)
+    return (3.233 * area + 31.175 * perimeter) * 1e-18
+
+
+def elements(path):
+    values = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0][:1] in "RC":
+            values[words[0]] = float(words[3])
+    return values
+
+
+def test_lone_coil_against_hand(tmp_path):
+    netlist = coil_cases.write_coils(tmp_path / "coils.gds", pair=False)
+    out = extract.write(tmp_path / "coils_extracted.spice", "coils", tmp_path / "coils.gds", netlist)
+    text = out.read_text()
+    assert "XLA a_p__coil a_m__coil sub inductor w=5e-6 s=2.1e-6 d=60e-6 nr_r=1" in text
+    values = elements(out)
+    core = values["Cw_XLA_core_a"] + values["Cw_XLA_core_b"]
+    assert core == pytest.approx(ring_capacitance_f(60, 5), rel=0.15)
+
+
+def test_coupled_pair_against_hand(tmp_path):
+    netlist = coil_cases.write_coils(tmp_path / "pair.gds", pair=True)
+    out = extract.write(tmp_path / "pair_extracted.spice", "coils", tmp_path / "pair.gds", netlist)
+    values = elements(out)
+    coupling = values["Cw_XLA_XLB_0"] + values["Cw_XLA_XLB_1"] if "Cw_XLA_XLB_0" in values else \
+        values["Cw_XLB_XLA_0"] + values["Cw_XLB_XLA_1"]
+    # sidewall rule 227.323 aF um / (gap + 1.893 um) over half the inner ring's edge length, gap 15 um
+    run = 16 * TAN * (35 + 30) / 2
+    assert coupling == pytest.approx(227.323 / (15 + 1.893) * run * 1e-18, rel=0.1)
+    assert "lead=" in out.read_text()
+    # the inner coil's leads cross under the outer coil on Metal5, so they carry more resistance
+    assert values["Rw_b_p"] > values["Rw_a_p"]
+
+
+def test_lead_inductance_by_hand():
+    # 30 um of 2.2 um Metal5: 2e-7 * 30e-6 * (ln(60 / 2.69) + 0.50049 + 2.69 / 90)
+    expected = 2e-7 * 30e-6 * (math.log(60 / 2.69) + 0.50049 + 2.69 / 90)
+    assert extract.bar_inductance_h(30, 2.2, 0.49) == pytest.approx(expected)
+    assert extract.bar_inductance_h(0, 2.2, 0.49) == 0
+
+
+def test_missing_gds_fails(tmp_path):
+    with pytest.raises(AalnaError, match="absent.gds: cannot read"):
+        extract.write(tmp_path / "x.spice", "coils", tmp_path / "absent.gds", tmp_path / "absent.spice")
+
+
+def test_garbled_gds_fails(tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(bytes(range(256)) * 4)
+    with pytest.raises(AalnaError, match="garbled.gds"):
+        extract.write(tmp_path / "x.spice", "coils", garbled, tmp_path / "absent.spice")
+
+
+def test_missing_marker_text_fails(tmp_path):
+    netlist = coil_cases.write_coils(tmp_path / "coils.gds", pair=False, marker_text=False)
+    with pytest.raises(AalnaError, match="carries no inductor2 text"):
+        extract.write(tmp_path / "x.spice", "coils", tmp_path / "coils.gds", netlist)
+
+
+def test_missing_label_fails(tmp_path):
+    netlist = coil_cases.write_coils(tmp_path / "coils.gds", pair=False, label_m=False)
+    with pytest.raises(AalnaError, match="no label for port a_m"):
+        extract.write(tmp_path / "x.spice", "coils", tmp_path / "coils.gds", netlist)
+
+
+def test_device_count_mismatch_fails(tmp_path):
+    netlist = coil_cases.write_coils(tmp_path / "coils.gds", pair=False)
+    netlist.write_text(netlist.read_text().replace(".ends", "XLB a_p a_m sub inductor w=5e-6 s=2.1e-6 d=40e-6 nr_r=1\n.ends"))
+    with pytest.raises(AalnaError, match="1 coils in the layout, 2 in"):
+        extract.write(tmp_path / "x.spice", "coils", tmp_path / "coils.gds", netlist)
+
+
+def test_magic_summary_garbled_fails(tmp_path):
+    netlist = tmp_path / "magic.spice"
+    netlist.write_text(".subckt x a b\nCw0 a b 1.5e-15\nRw0 a b twelve\n.ends\n")
+    with pytest.raises(AalnaError, match="does not end in a number"):
+        extract.magic_summary(netlist)
+    netlist.write_text(".subckt x a b\nCw0 a b 1.5e-15\nCw1 a__x gnd 0.5e-15\nRw0 a a__x 2\n.ends\n")
+    capacitance, resistance = extract.magic_summary(netlist)
+    assert capacitance["a"] == pytest.approx(2.0)
+    assert resistance["a"] == pytest.approx(2.0)

@@ -9,7 +9,7 @@ CELLS := lna_q1core lna_tin
 CONFIGS := signoff/lna.toml
 SIZES := design/lna.sizes.toml
 
-.PHONY: all lna size crossings venv views netlist layout extract signoff test test-nf-hand check-guard-ring check-nf-hand clean
+.PHONY: all lna size crossings coil-study venv views netlist layout extract signoff test test-nf-hand check-guard-ring check-nf-hand clean
 
 all: views netlist layout extract
 
@@ -83,6 +83,11 @@ crossings: all
 	    signoff sim signoff/lna_crossings.toml $$bench --corner $$corner || exit 1; \
 	  done; \
 	done 2>&1 | tee build/crossings/report.txt
+
+# outside CI: the attempts of the coupled-coil study; attempt 3 fails LVS by design (doc/coupled_coils.rst)
+coil-study: layout extract
+	klayout -zz -r study/coils/coil_study.py -rd out=build/study/coils
+	signoff run signoff/lna_coils.toml --only drc,lvs -v
 
 clean:
 	rm -rf build

@@ -27,10 +27,11 @@ Where the covering test is not built yet, the row says so and its item stays in
      - The coupled coils are placed flat in the ``lna`` top schematic, the own extraction
        keeps schematic instance names, and only the whole-LNA testbenches include the
        coupling file (the plan, Coils and coupling).
-     - A test that every coil named by a K line exists in the schematic and extracted
-       netlists. It comes with the first cell that holds coupled coils.
-     - Not built. Pending as ``open:lna:model/coupling`` and
-       ``open:lna:cell/input_transformer``.
+     - ``tests/test_coupling.py`` holds that every coil named by a K line of
+       ``models/lna_coupling.spice`` is in the schematic netlist and in the own extracted
+       netlist of ``lna_tin``, whose extraction names each coil after the schematic
+       inductor on the same nets.
+     - Built for ``lna_tin``. The flat ``lna`` top is not built.
    * - R2
      - Two kit inductor cells placed one inside the other merge their IND markers, and
        the kit LVS deck extracts one two-terminal device where the schematic has two.
@@ -40,8 +41,10 @@ Where the covering test is not built yet, the row says so and its item stays in
        or inductor3 halves first, then coils drawn in kit style with disjoint markers,
        and records each attempt. LVS must pass, and a ``tool:`` row is written only for
        a fault of signoff itself (the plan, Coupled coils and LVS).
-     - The study report and the LVS item of every transformer cell.
-     - Not built. Pending as ``open:lna:cell/input_transformer``.
+     - ``doc/coupled_coils.rst`` (five attempts) and the LVS item of ``lna_tin`` in
+       ``signoff/lna.toml``, which passes with coils drawn by the project with disjoint
+       markers.
+     - Built. The input match itself is pending as ``open:lna:cell/input_transformer``.
    * - R3
      - A ``make all`` that called signoff, followed by ``.ci/run`` calling it again,
        would run about 45 minutes of sign-off twice and break the 60 minute CI limit.
@@ -120,9 +123,10 @@ Where the covering test is not built yet, the row says so and its item stays in
      - The model holds L and R only, and substrate capacitance comes from the
        extraction. The sizer's own pre-layout decks add an estimate (the plan, Coils and
        coupling).
-     - A test that compares the notch frequency of the schematic with an estimate and
-       with that of the extracted netlist.
-     - Not built. Pending as ``open:lna:model/inductor``.
+     - ``models/inductors.spice`` holds L and R only, and the own extraction adds the
+       coil metal's capacitance (``tests/test_extract.py``). The notch test comes with
+       the interstage transformer.
+     - Partly built. Pending as ``open:lna:cell/interstage_transformer``.
    * - B1
      - One LNA pass is 189 runs at 7 corners, 168 of them ``p1db`` transients of 3 to
        5 s. Five faults that each repeat the pass would take 45 to 74 minutes against a
@@ -169,9 +173,13 @@ Where the covering test is not built yet, the row says so and its item stays in
      - The own extraction adds series resistance on every net that carries RF current
        and is compared once with Magic's RC extraction on ``lna_q1core``. Pre-layout
        sizing aims at 3.2 dB at slow_hot (the plan, Extraction).
-     - The extraction comparison test, which comes with the own extraction and the coil
-       cells. ``lna_q1core`` itself is extracted by the Magic extraction of signoff.
-     - Not built. Pending as ``open:lna:cell/input_transformer``.
+     - ``aalna/extract.py`` adds the series resistance of every wire net of a coil cell.
+       Its per-net sums were compared once with Magic on ``lna_q1core``
+       (``doc/coupled_coils.rst``), where they fall below half of Magic's capacitance on
+       two nets because coupling between nets is left out. ``lna_q1core`` keeps Magic's
+       extraction.
+     - Partly built. Coupling between nets is pending with
+       ``open:lna:cell/input_transformer``.
    * - B5
      - A minimum read stack reaches 400 mV in 0.16 to 0.32 ns at ss and -20 C, and in
        0.29 to 0.58 ns with L doubled. The fault passes the 1 ns swing row unless the
@@ -191,9 +199,12 @@ Where the covering test is not built yet, the row says so and its item stays in
      - The own extraction adds series inductance for every RF lead outside a coil,
        including Metal5 crossings, the C3 loop and emitter returns, and sizing uses an
        estimate of it (the plan, Coils and coupling and Extraction).
-     - The rule is written into the reasons of pending rows ``open:lna:model/inductor``
-       and ``open:lna:cell/interstage_transformer``.
-     - Held for the plan. Not built.
+     - The own extraction carries the inductance of every lead of a coil cell on the
+       coil's ``lead`` parameter (28 pH on the Metal5 leads of Le in ``lna_tin``), tested
+       against the bar formula in ``tests/test_extract.py``. The estimate in sizing, the
+       C3 loop and the emitter returns come with their cells.
+     - Held for the plan. Fixed for ``lna_tin``. The rest is pending as
+       ``open:lna:cell/interstage_transformer``.
    * - S2
      - The K lines come from coil outlines, and a coil drawn flipped with its nets kept
        passes LVS with the same K sign while the real coupling reverses. Input match,
@@ -203,8 +214,10 @@ Where the covering test is not built yet, the row says so and its item stays in
      - Signed mutual inductance is computed along each drawn track from its extracted
        terminal 1 to terminal 2. A test flips one coil with its nets kept and requires
        the sign to reverse (the plan, Coils and coupling).
-     - The rule is written into pending row ``open:lna:model/coupling``.
-     - Held for the plan. Not built.
+     - ``aalna views`` computes k along the drawn centre lines from pin p to pin m, and
+       ``tests/test_coupling.py`` flips Le with its nets kept and requires the sign to
+       reverse.
+     - Held for the plan. Fixed.
    * - S3
      - An interstage oscillation, for example from inductance at the base of Q2, is not
        seen by ``.op`` or ``.sp``, which linearise about the unstable bias point. With
@@ -227,6 +240,8 @@ Where the covering test is not built yet, the row says so and its item stays in
      - The own extraction includes metal inside IND markers, with capacitance to
        substrate and between neighbouring windings split over the coil ends. It is tested
        on one lone coil and one coupled pair against hand values (the plan, Extraction).
-     - The rule is written into pending rows ``open:lna:model/inductor`` and
-       ``open:lna:cell/input_transformer``.
-     - Held for the plan. Not built.
+     - ``aalna/extract.py`` puts the area and fringe capacitance of each coil's own
+       TopMetal2 at its two ends and the TopMetal2 sidewall capacitance between concentric
+       coils across their ends. ``tests/test_extract.py`` holds a lone coil and a coupled
+       pair to hand values within 15 % and 10 %.
+     - Held for the plan. Fixed.

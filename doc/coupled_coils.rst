@@ -1,0 +1,188 @@
+=========================================
+Coupled coils, LVS and the own extraction
+=========================================
+
+The input transformer ``lna_tin`` couples Lb, in series with the base of Q1, to Le, the emitter
+degeneration. No field solver exists here, so each coil is simulated through the project's lumped model
+and each coupling is estimated from the drawn coil outlines. The kit LVS deck decides which arrangements
+can be drawn at all, and this study records the attempts in the order the plan asks for them.
+
+How the kit deck sees a coil
+============================
+
+The kit deck makes one inductor device for each merged IND marker (27/0) that carries an ``inductor2``
+text (63/0) and exactly two IND pins (27/2) touching the marker edge. TopMetal1 and TopMetal2 inside any
+marker are the device core and are cut from routing. The deck measures w, s, d and nr_r from the
+TopMetal2 inside the marker, and signoff compares them with the schematic (a d of 30 um in the schematic
+against 40 um drawn failed LVS with both values printed, so the sizes are compared).
+
+Coils of the project are drawn by ``layout/coil_draw.py`` in the kit style. A single octagonal turn of
+TopMetal2 with d the inner diameter across flats, as the kit PCell measures it, two leads 2.1 um apart,
+and an IND marker that follows the track by 0.5 to 1 um, covers both leads and the gap between them, and
+is cut at the pin centre line so that each pin straddles the marker edge. A lead that must cross another
+coil drops to Metal5 just past its own marker, through TopVia2 and TopVia1.
+
+Attempts
+========
+
+Every attempt is drawn by ``study/coils/coil_study.py`` (``make coil-study``) and run with
+``signoff run signoff/lna_coils.toml --only drc,lvs``. The coupling k is the filament estimate of
+``aalna/passives.py`` along the drawn centre lines, each walked from its first pin to its second, so its
+sign follows the winding.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Layout
+     - DRC
+     - LVS
+     - k
+   * - 1
+     - kit inductor2 cells side by side, d 100 and 60 um, w 5 um, 120 um apart (an earlier version of
+       the study script)
+     - PWB.b and off-grid faults where the two square markers meet
+     - port labels unread, the markers merged
+     - not taken
+   * - 1b
+     - the same, 200 um apart
+     - clean
+     - 2 devices and 4 ports match
+     - -0.003
+   * - 2
+     - one kit inductor3, d 100 um, w 5 um, two turns, its halves as the windings
+     - clean
+     - 1 device and 3 ports match
+     - 0.6 in the model, 0.52 to 0.67 by the filament model of the halves. Not usable, because the centre
+       tap joins the two windings and the base and emitter windings of the LNA share no node.
+   * - 3
+     - kit inductor2 cells placed concentric, d 100 and 60 um
+     - clean
+     - fails: the inner coil's pins lie inside the outer coil's marker, where TopMetal2 is cut, so its
+       ports have no label on a shape. The inner cell's leads also overlap the outer cell's leads.
+     - 0.25 (with the leads apart)
+   * - 4
+     - project-drawn coils, concentric, d 100 and 40 um, each marker following its own track, the inner
+       leads up and out on Metal5 under the outer coil
+     - clean
+     - 2 devices and 4 ports match, w 4.999 and d 40.002 um extracted
+     - -0.13
+   * - 5 (``lna_tin``)
+     - as 4, d 99 and 80 um, 2 um of TopMetal2 space at the bottom, Le 2.5 um below the centre of Lb so
+       that its leads and via stack fit under the top of Lb, markers 0.5 um outside the tracks
+     - clean
+     - 2 devices and 4 ports match, through ``signoff run signoff/lna.toml`` as its own cell
+     - -0.449
+
+Concentric single turns cannot come closer than the 2 um TopMetal2 space, and Le's exit needs about
+7 um at the top, so the mean-radius ratio stays near 0.8. At that ratio single turns couple by 0.45 to
+0.49 for diameters of 80 to 120 um (``aalna/passives.py``, filament estimate). The goal of a k of at least
+0.5 was not reached with single turns. A higher k needs interleaved multi-turn windings with TopMetal1
+crossunders inside each marker, which is not drawn yet. The reference design's final transformer had
+a k of 0.45 (its section 4.1.2).
+
+The sign of k is negative as drawn, because Le is the mirror image of Lb and both are walked from pin p to
+pin m. ``tests/test_coupling.py`` holds that drawing Le with its leads down instead, nets kept, reverses
+the sign. The polarity that the input match needs is fixed when the transformer is sized, by choosing
+which lead of Le goes to the emitter.
+
+The coils of ``lna_tin`` by the modified Wheeler formula are Lb 251 pH and Le 199 pH. These are the
+study's sizes, not those of the input match (the flow asks for n/k of 7).
+
+Lumped model
+============
+
+``models/inductors.spice`` (written by ``aalna views`` from ``aalna/passives.py``) holds ``inductor``
+and ``inductor3`` with the kit symbols' pins and parameters. L is the modified Wheeler value for an
+octagonal spiral, R = 2 pi 20 GHz L / 12, and the substrate pin is left open because the extraction
+holds the capacitance. The parameter ``lead`` adds the inductance of the coil's own leads. signoff takes
+only kit devices, resistors and capacitors in an extracted netlist, so the own extraction puts the lead
+inductance there.
+
+The kit PCell's ``lEstim`` does not follow its geometry in this kit (every inductor2 reads 33.3 pH and
+every inductor3 221.5 pH), so Wheeler is compared with it at the two default cells only (+5.5 % and
+-2.8 %). A Greenhouse sum (segment self inductance plus signed Neumann mutuals) is the second calculation
+for d of 40 to 150 um, 1.6 % to 11 % below Wheeler. The Neumann mutual of two coaxial 128-gon loops of
+radius 50 and 40 um agrees with the closed form of two circular loops within 0.03 %
+(``tests/test_passives.py``).
+
+Own extraction
+==============
+
+``make extract`` runs ``aalna/extract.py`` on every cell that holds coils and writes
+``build/extracted/CELL.spice``, which signoff takes as the cell's ``extracted`` netlist. Each IND marker
+with its text and two pins is one coil. w and d are measured from the TopMetal2 inside the marker, and
+each coil is named after the schematic inductor on the same two nets, so the K lines find it. Each wire
+net gets:
+
+- the series resistance of its metal by squares and sheet resistance, and of its cuts in parallel
+  (Magic's typical values of the kit: Metal1 0.110, Metal2 to Metal5 0.088, TopMetal1 0.018 and
+  TopMetal2 0.011 ohm/sq; 9, 2.2 and 1.1 ohm for Via1 to Via4, TopVia1 and TopVia2),
+- the capacitance to substrate by area and fringe, half at the port and half at the coil end,
+- the inductance of its straight pieces (Greenhouse bar formula), carried on the coil as ``lead``.
+
+The coil's own TopMetal2 inside the marker gets its area and fringe capacitance, half at each end, and two
+concentric coils get the TopMetal2 sidewall capacitance of the rules (227.3 aF um / (gap + 1.893 um) per
+um of the inner coil's edge), half between each pair of ends. ``tests/test_extract.py`` holds a lone coil
+and a coupled pair to hand values of these sums within 15 % and 10 %.
+
+For ``lna_tin`` the extraction gives 71.1 fF of wiring and coil capacitance (signoff's pex figure). Each lead of
+Le has 2.5 ohm, and the two together 28 pH (their Metal5 run under Lb). Each lead of Lb has 0.06 ohm,
+and the two 3.4 pH.
+
+The same area, fringe and squares sums were compared once with Magic's RC extraction of ``lna_q1core``
+(``python -m aalna.extract build/gds/lna_q1core.gds --cell lna_q1core --compare-magic
+build/signoff/lna/netlists/lna_q1core.spice`` on commit fb160f1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Own C (fF)
+     - Magic C (fF)
+     - Own R (ohm)
+     - Magic R (ohm)
+   * - emit
+     - 6.78
+     - 15.29
+     - 6.30
+     - 0
+   * - gnd
+     - 25.69
+     - 54.53
+     - 15.87
+     - 16896
+   * - in
+     - 5.94
+     - 11.87
+     - 19.58
+     - 24.10
+   * - out
+     - 9.87
+     - 15.60
+     - 25.99
+     - 0
+   * - vbias
+     - 0.17
+     - 0.24
+     - 0.37
+     - 15.22
+   * - vcas
+     - 40.64
+     - 56.12
+     - 74.11
+     - 1.19
+
+The own figures count capacitance to substrate only. Magic's per-net figures also hold the coupling to
+other nets (for example 3.7 fF between ``emit`` and ``in``), which the own extraction leaves out except
+between coils, so ``emit`` and ``gnd`` fall below half of Magic's. The own resistance is the squares of
+the whole net, which overstates a net that is a wide plate or a bus (``vcas``), and Magic extracts no
+resistance in wires to an npn13G2 and lumps the substrate of the bias resistor into ``gnd``. Neither
+column is a check of the other at this stage. ``lna_q1core`` keeps Magic's extraction in signoff.
+
+Not done yet
+============
+
+Interleaved multi-turn windings, the input match at the flow's n/k, coupling between different nets in
+the own extraction, and a test that compares a notch frequency of the schematic and the extracted netlist
+(design review R10) are not built.

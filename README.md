@@ -4,7 +4,8 @@ aalna-sizer sizes circuits on the IHP SG13G2 process kit from a written specific
 sizes, xschem schematics, ngspice testbenches and klayout.db layout, and hands the result to the machine's
 `signoff` command. Its first block is the stage-1 cascode core `lna_q1core` of a 17.7 to 21.2 GHz LNA with
 an embedded 27 to 30 GHz notch, sized by the reference sizing flow (`doc/lna_sizing.rst`) and documented
-in `doc/lna_q1core.rst`.
+in `doc/lna_q1core.rst`. The input transformer `lna_tin` comes from the coupled-coil study
+(`doc/coupled_coils.rst`). The project's review table is `doc/design_review.rst`.
 
 ## Set-up
 
@@ -30,10 +31,12 @@ scipy 1.17.1, scikit-rf 2.3.0, optuna 5.1.0).
 | target | does |
 |---|---|
 | `make size` | `aalna size lna`: the reference sizing flow (NFmin against density, Zopt against emitter length, n/k from Y21), 27 ngspice runs, into `design/lna.sizes.toml` and `build/study/lna/` |
-| `make all` | views (`aalna views lna`), schematic netlists (xschem), layout (klayout.db). Never runs signoff. |
+| `make all` | views (`aalna views lna`: schematics, benches, coil models and coupling), schematic netlists (xschem), layout (klayout.db), and the own extraction of cells with coils. Never runs signoff. |
+| `make extract` | `aalna/extract.py` on every cell that holds coils, into `build/extracted/` |
 | `make lna` | `make size`, `make all`, then `signoff run signoff/lna.toml` |
 | `make crossings` | outside CI: the core's op and sp benches where the corners cross |
 | `make check-nf-hand` | the NF script against a hand-worked common-emitter stage at 1 GHz |
+| `make coil-study` | outside CI: the attempts of the coupled-coil study through DRC and LVS |
 | `make signoff` | `signoff run` once for each configuration |
 | `make test` | pytest, after building the layout that some tests read |
 | `make check-guard-ring` | the guard-ring check on the built `lna_q1core` |

@@ -60,15 +60,41 @@ def read_schematic(path):
     return ports, devices
 
 
-def extract(gds, cell_name, schematic):
+def open_cell(gds, cell_name):
+    layout = db.Layout()
     try:
-        layout = db.Layout()
         layout.read(str(gds))
     except RuntimeError as error:
         raise AalnaError(f"{gds}: cannot read ({error})") from None
     cell = layout.cell(cell_name)
     if cell is None:
         raise AalnaError(f"{gds}: no cell {cell_name}")
+    return layout, cell
+
+
+def connect_stack(layout, cell, core_marker=None):
+    """Nets of every metal, cut and label; with core_marker, top metal inside it is coil core, not wire."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    wires = {name: l2n.make_polygon_layer(layout.layer(*METALS[name]["layer"]), name) for name in STACK}
+    cuts = {name: l2n.make_polygon_layer(layout.layer(*layer), name) for name, layer, _ in VIAS}
+    labels = {name: l2n.make_text_layer(layout.layer(*METALS[name]["label"]), name + "_label") for name in STACK}
+    if core_marker is not None:
+        marker_layer = l2n.make_polygon_layer(layout.layer(*core_marker), "ind")
+        for name in ("TopMetal1", "TopMetal2"):
+            wires[name] = wires[name] - marker_layer
+            l2n.register(wires[name], name + "_wire")
+    for index, (cut, _, _) in enumerate(VIAS):
+        l2n.connect(wires[STACK[index]], cuts[cut])
+        l2n.connect(cuts[cut], wires[STACK[index + 1]])
+    for name in STACK:
+        l2n.connect(wires[name])
+        l2n.connect(wires[name], labels[name])
+    l2n.extract_netlist()
+    return l2n, wires, cuts
+
+
+def extract(gds, cell_name, schematic):
+    layout, cell = open_cell(gds, cell_name)
     um = layout.dbu
 
     def shapes(layer):
@@ -79,28 +105,7 @@ def extract(gds, cell_name, schematic):
         raise AalnaError(f"{gds}: {cell_name} has no IND marker, so it holds no coil")
 
     # wires: every metal, less the coil core that lies inside a marker on the top metals
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    regions = {}
-    for name in STACK:
-        region = shapes(METALS[name]["layer"])
-        if name in ("TopMetal1", "TopMetal2"):
-            region -= markers
-        regions[name] = region
-    wires = {name: l2n.make_polygon_layer(layout.layer(*METALS[name]["layer"]), name) for name in STACK}
-    cuts = {name: l2n.make_polygon_layer(layout.layer(*layer), name) for name, layer, _ in VIAS}
-    labels = {name: l2n.make_text_layer(layout.layer(*METALS[name]["label"]), name + "_label") for name in STACK}
-    marker_layer = l2n.make_polygon_layer(layout.layer(*IND), "ind")
-    for name in ("TopMetal1", "TopMetal2"):
-        wires[name] = wires[name] - marker_layer
-        l2n.register(wires[name], name + "_wire")
-    for index, (cut, _, _) in enumerate(VIAS):
-        lower, upper = wires[STACK[index]], wires[STACK[index + 1]]
-        l2n.connect(lower, cuts[cut])
-        l2n.connect(cuts[cut], upper)
-    for name in STACK:
-        l2n.connect(wires[name])
-        l2n.connect(wires[name], labels[name])
-    l2n.extract_netlist()
+    l2n, wires, cuts = connect_stack(layout, cell, IND)
 
     def net_at(point_um):
         for name in ("TopMetal2", "TopMetal1", "Metal5"):
@@ -165,7 +170,7 @@ def extract(gds, cell_name, schematic):
     if len(names) != len(found) or len(found) != len(wanted):
         raise AalnaError(f"{gds}: {len(found)} coils in the layout, {len(wanted)} in {schematic}, "
                          f"{len(names)} matched by their nets")
-    return l2n, regions, found, names, wanted, ports, wires, cuts, um
+    return l2n, found, names, wanted, ports, wires, cuts, um
 
 
 def net_parasitics(l2n, net, wires, cuts, um):
@@ -199,7 +204,7 @@ def gap_um(core_a, core_b, um, limit_um=200.0):
 
 
 def write(path, cell_name, gds, schematic):
-    l2n, regions, found, names, wanted, ports, wires, cuts, um = extract(gds, cell_name, schematic)
+    l2n, found, names, wanted, ports, wires, cuts, um = extract(gds, cell_name, schematic)
     ground = "gnd" if "gnd" in ports else "0"
     lines = [f"* {cell_name}, extracted by aalna/extract.py from {gds}: the kit-style coils of the layout with",
              "* the series resistance and inductance of their leads, and the capacitance of leads and coil metal",
@@ -248,25 +253,8 @@ def write(path, cell_name, gds, schematic):
 
 def net_summary(gds, cell_name):
     """Capacitance to substrate (fF) and resistance (ohm) of every labelled net, by the same rules as write()."""
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise AalnaError(f"{gds}: cannot read ({error})") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise AalnaError(f"{gds}: no cell {cell_name}")
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    wires = {name: l2n.make_polygon_layer(layout.layer(*METALS[name]["layer"]), name) for name in STACK}
-    cuts = {name: l2n.make_polygon_layer(layout.layer(*layer), name) for name, layer, _ in VIAS}
-    labels = {name: l2n.make_text_layer(layout.layer(*METALS[name]["label"]), name + "_label") for name in STACK}
-    for index, (cut, _, _) in enumerate(VIAS):
-        l2n.connect(wires[STACK[index]], cuts[cut])
-        l2n.connect(cuts[cut], wires[STACK[index + 1]])
-    for name in STACK:
-        l2n.connect(wires[name])
-        l2n.connect(wires[name], labels[name])
-    l2n.extract_netlist()
+    layout, cell = open_cell(gds, cell_name)
+    l2n, wires, cuts = connect_stack(layout, cell)
     summary = {}
     for net in l2n.netlist().top_circuit().each_net():
         if net.name:

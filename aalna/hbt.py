@@ -40,6 +40,18 @@ def bias_lines(ic_a, vcc=1.8):
     ])
 
 
+def cascode_lines(emitters, sizing):
+    """Q1 with ideal degeneration under a cascode Q2 of the same size, fed through a choke from vcc."""
+    return "\n".join([
+        devices("q1", "mid", "in", "e", emitters),
+        f"le e 0 {sizing['degeneration_ph']}p",
+        devices("q2", "c", "cas", "mid", emitters),
+        f"vcas cas 0 {sizing['cascode_base_v']}",
+        "vmeas vcc cc 0",
+        "lc cc c 1",
+    ])
+
+
 def cascode_noise_deck(emitters, ic_a, spec, impedances=noise.SOURCE_IMPEDANCES):
     sizing = spec["sizing"]
     frequency = sizing["frequency_ghz"] * 1e9
@@ -50,12 +62,7 @@ def cascode_noise_deck(emitters, ic_a, spec, impedances=noise.SOURCE_IMPEDANCES)
         "vbias bias 0 0.85",
         "lchoke bias in 1",
         noise.source_lines(frequency, node="in"),
-        devices("q1", "mid", "in", "e", emitters),
-        f"le e 0 {sizing['degeneration_ph']}p",
-        devices("q2", "c", "cas", "mid", emitters),
-        f"vcas cas 0 {sizing['cascode_base_v']}",
-        "vmeas vcc cc 0",
-        "lc cc c 1",
+        cascode_lines(emitters, sizing),
         "cout c out 1u",
         "rload out 0 50 noisy=0",
         ".control",
@@ -78,12 +85,7 @@ def y21_deck(emitters, ic_a, spec, frequency_hz=0.5e9):
         "lchoke bias in 1",
         "vp1 p1 0 dc 0 ac 1 portnum 1 z0 50",
         "cin p1 in 1u",
-        devices("q1", "mid", "in", "e", emitters),
-        f"le e 0 {sizing['degeneration_ph']}p",
-        devices("q2", "c", "cas", "mid", emitters),
-        f"vcas cas 0 {sizing['cascode_base_v']}",
-        "vmeas vcc cc 0",
-        "lc cc c 1",
+        cascode_lines(emitters, sizing),
         "vp2 p2 0 dc 0 ac 1 portnum 2 z0 50",
         "cout c p2 1u",
         ".control",

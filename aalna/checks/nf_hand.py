@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from aalna import AalnaError
+from aalna import hbt
 from aalna import noise
 from aalna import spice
 
@@ -36,16 +37,11 @@ def deck():
         "rload out 0 50 noisy=0",
         ".control",
         "set num_threads=1",
-        "dc vbias 0.6 1.05 0.5m",
-        "let icol = i(vmeas)",
-        f"meas dc vbx find v(bias) when icol={IC_A!r}",
-        "alter vbias dc = $&vbx",
-        "op",
-        "let ic_a = i(vmeas)",
+        hbt.bias_lines(IC_A),
         *[f"let {name} = @q.xq.qnpn13g2[{name}]" for name in ("gm", "ib", "ic", "gx", "cbe", "gpi")],
         "let dt = v(xq.t)",
         *[f"let {name} = {model}[{name}]" for name in ("re", "rbx", "rbp", "xre", "xrbx", "xrbp")],
-        *[f"print {name}" for name in OP_NAMES[:-1]],
+        *[f"print {name}" for name in OP_NAMES[1:-1]],
         noise.noise_commands(FREQUENCY_HZ, impedances=(complex(SOURCE_OHM),)),
         ".endc",
         ".end",

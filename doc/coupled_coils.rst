@@ -130,6 +130,11 @@ For ``lna_tin`` the extraction gives 71.1 fF of wiring and coil capacitance (sig
 Le has 2.5 ohm, and the two together 28 pH (their Metal5 run under Lb). Each lead of Lb has 0.06 ohm,
 and the two 3.4 pH.
 
+The capacitance moves the tuning as the second review feared. Seen from its ports at 20 GHz, Le of the
+extracted ``lna_tin`` (199 pH of model L and 28 pH of leads) looks like 245.6 pH in ngspice, because of the
+22 fF on its emitter side; the hand value L / (1 - w^2 L C) is 246.4 pH (``tests/test_extract.py``,
+``test_extracted_coil_cell_simulates``).
+
 The same area, fringe and squares sums were compared once with Magic's RC extraction of ``lna_q1core``
 (``python -m aalna.extract build/gds/lna_q1core.gds --cell lna_q1core --compare-magic
 build/signoff/lna/netlists/lna_q1core.spice`` on commit fb160f1):

@@ -98,3 +98,48 @@ def test_magic_summary_garbled_fails(tmp_path):
     capacitance, resistance = extract.magic_summary(netlist)
     assert capacitance["a"] == pytest.approx(2.0)
     assert resistance["a"] == pytest.approx(2.0)
+
+
+def test_extracted_coil_cell_simulates():
+    # make test builds build/extracted/lna_tin.spice; Le seen from its ports is the model L plus its lead
+    from aalna import kit, passives, spice
+
+    extracted = kit.ROOT / "build" / "extracted" / "lna_tin.spice"
+    lead = float(re_search(r"XLE .* lead=(\S+)", extracted.read_text()))
+    deck = "\n".join([
+        "Le of the extracted lna_tin at 20 GHz",
+        f".include {kit.ROOT / 'models' / 'inductors.spice'}",
+        f".include {extracted}",
+        "xdut in base emit 0 lna_tin",
+        "rin in 0 50",
+        "rbase base 0 50",
+        "iin 0 emit dc 0 ac 1",
+        ".control",
+        "set num_threads=1",
+        "ac lin 1 20e9 20e9",
+        "let l_ph = imag(v(emit)) / (2 * 3.141592653589793 * 20e9) * 1e12",
+        "print l_ph",
+        ".endc",
+        ".end",
+        "",
+    ])
+    import tempfile
+    with tempfile.TemporaryDirectory() as folder:
+        figures = spice.run_deck(deck, folder, expect=["l_ph"])
+    inductance = passives.wheeler_inductance_h(80, 5, 2.1, 1) + lead
+    # by hand: the capacitance on the emit side (port, coil end, coil metal and the winding capacitance to
+    # Lb, whose far end is near ground through 50 ohm) raises the apparent L by 1 / (1 - w^2 L C)
+    values = elements(extracted)
+    capacitance = (values["Cw_emit_port"] + values["Cw_emit_coil"] + values["Cw_XLE_core_a"]
+                   + values["Cw_XLE_XLB_0"])
+    omega = 2 * math.pi * 20e9
+    expected = inductance / (1 - omega ** 2 * inductance * capacitance) * 1e12
+    assert figures["l_ph"] == pytest.approx(expected, rel=0.03)
+    assert figures["l_ph"] > inductance * 1e12
+
+
+def re_search(pattern, text):
+    import re
+    match = re.search(pattern, text)
+    assert match, pattern
+    return match.group(1)

@@ -41,6 +41,20 @@ scipy 1.17.1, scikit-rf 2.3.0, optuna 5.1.0).
 | `make test` | pytest, after building the layout that some tests read |
 | `make check-guard-ring` | the guard-ring check on the built `lna_q1core` |
 
+## Commands
+
+| command | does |
+|---|---|
+| `aalna size lna` | the three sizing steps in order, then the core's sizes, into `design/lna.sizes.toml` |
+| `aalna sweep lna nfmin-jc`, `zopt-length`, `y21-nk` | one step; `--short` runs a few points and leaves the sizes alone; `--workers N` spreads the runs over N cores |
+| `aalna views lna` | schematics, benches and coil models from the sizes, into `build/views/` |
+| `python -m aalna.checks.guard_ring GDS --cell CELL` | the guard-ring check; exit 0 pass, 1 fail, 2 for a file it cannot read |
+| `python -m aalna.checks.nf_hand` | the NF hand check |
+| `python -m aalna.extract GDS --cell CELL --schematic NETLIST --out FILE` | the own extraction of a cell with coils |
+
+Each command stops with a message that names the file at fault and a non-zero exit on bad input (a missing
+`PDK_ROOT`, an unknown kit, an unreadable sizes file or an ngspice output it cannot parse).
+
 ## CI
 
 `.ci/run` installs the Debian packages it uses and the venv, runs `make all`, `make test` and `make signoff`,

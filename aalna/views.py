@@ -1,8 +1,7 @@
+import sys
 from pathlib import Path
 
 import jinja2
-
-import sys
 
 from aalna import AalnaError
 from aalna import kit
@@ -97,7 +96,7 @@ def tin_context(sizes, source="design/lna.sizes.toml"):
             "le_d": f"{numbers['le_d_um']}e-6"}
 
 
-def tin_coupling(sizes, source="design/lna.sizes.toml"):
+def tin_coupling(sizes):
     """Signed coupling of Lb and Le of lna_tin, from their drawn centre lines, each run from pin p to pin m."""
     tin = sizes["lna_tin"]
     w = tin["w_um"]
@@ -108,8 +107,8 @@ def tin_coupling(sizes, source="design/lna.sizes.toml"):
     return passives.coupling(lb_path, le_path, lb, le), lb, le
 
 
-def coupling_text(sizes, source="design/lna.sizes.toml"):
-    k, lb, le = tin_coupling(sizes, source)
+def coupling_text(sizes):
+    k, lb, le = tin_coupling(sizes)
     return "\n".join([
         "* written by aalna views from design/lna.sizes.toml and the coil outlines of layout/coils.py",
         f"* Lb {lb * 1e12:.1f} pH and Le {le * 1e12:.1f} pH by the modified Wheeler formula, k from the filament",
@@ -136,7 +135,7 @@ def write_views(block, sizes_path, out_dir):
     environment.globals["suffix"] = suffix
     written = []
     for text, target in ((passives.model_text(), "models/inductors.spice"),
-                         (coupling_text(sizes, str(sizes_path)), "models/lna_coupling.spice")):
+                         (coupling_text(sizes), "models/lna_coupling.spice")):
         path = Path(out_dir) / target
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)

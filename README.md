@@ -64,12 +64,12 @@ the table.
 | step | runs | time |
 |---|---|---|
 | install (apt packages, venv) | none | 29 s |
-| `make all` | none | 4 s |
-| `make test` | 91 tests, 13 ngspice runs (short sweeps, NF hand check, noise-parameter check) | 4 s |
-| `make signoff` (`signoff/lna.toml`) | DRC, LVS and extraction of 1 cell, 3 benches at 7 corners (21 ngspice runs), 2 faults | 17 s |
-| `.ci/run` whole | | 54 s |
+| `make all` | none (views, xschem netlists, klayout.db layout, own extraction of `lna_tin`) | 5 s |
+| `make test` | 134 tests, 16 ngspice runs (short sweeps, NF hand check, noise-parameter check, coil model, extracted coil) | 4 s |
+| `make signoff` (`signoff/lna.toml`) | DRC, LVS and extraction of 2 cells, 3 benches at 7 corners (21 ngspice runs), 2 faults | 17 s |
+| `.ci/run` whole | | 55 s |
 
-The times are from `.ci/run` on a clean clone of commit 06255ef, run under `taskset -c 0,1` with an
+The times are from `.ci/run` on a clean clone of commit faf54b7, run under `taskset -c 0,1` with an
 empty HOME. The sizing flow is not run in CI; `make test` runs its short form against `tests/cases/`.
 
 Only `signoff/pending` lists what is not met or not built. A row leaves it on the day it is met.

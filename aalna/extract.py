@@ -23,9 +23,24 @@ METALS = {
 VIAS = [("Via1", (19, 0), 9.0), ("Via2", (29, 0), 9.0), ("Via3", (49, 0), 9.0), ("Via4", (66, 0), 9.0),
         ("TopVia1", (125, 0), 2.2), ("TopVia2", (133, 0), 1.1)]
 STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-# TopMetal2 sidewall coupling of the rules, aF per um of parallel run: 227.323 / (gap + 1.893)
-SIDEWALL_TM2 = (227.323, 1.893)
+# sidewall coupling between nets on one metal, aF per um of parallel run: c / (gap + offset)
+SIDEWALL = {"Metal1": (28.735, -0.057), "Metal2": (40.981, -0.033), "Metal3": (37.679, -0.045),
+            "Metal4": (49.526, 0.004), "Metal5": (53.129, 0.021), "TopMetal1": (162.172, 0.343),
+            "TopMetal2": (227.323, 1.893)}
+SIDEWALL_TM2 = SIDEWALL["TopMetal2"]
+SIDEWALL_REACH_UM = 3.0
+# overlap capacitance between an upper and a lower metal, aF/um2
+OVERLAP = {
+    ("Metal2", "Metal1"): 67.225, ("Metal3", "Metal1"): 23.122, ("Metal3", "Metal2"): 67.225,
+    ("Metal4", "Metal1"): 13.962, ("Metal4", "Metal2"): 23.122, ("Metal4", "Metal3"): 67.225,
+    ("Metal5", "Metal1"): 10.000, ("Metal5", "Metal2"): 13.962, ("Metal5", "Metal3"): 23.122,
+    ("Metal5", "Metal4"): 67.225, ("TopMetal1", "Metal1"): 7.304, ("TopMetal1", "Metal2"): 9.214,
+    ("TopMetal1", "Metal3"): 12.475, ("TopMetal1", "Metal4"): 19.309, ("TopMetal1", "Metal5"): 42.708,
+    ("TopMetal2", "Metal1"): 3.716, ("TopMetal2", "Metal2"): 4.154, ("TopMetal2", "Metal3"): 4.708,
+    ("TopMetal2", "Metal4"): 5.434, ("TopMetal2", "Metal5"): 6.425, ("TopMetal2", "TopMetal1"): 12.965,
+}
 IND, IND_PIN, DEVICE_TEXT = (27, 0), (27, 2), (63, 0)
+MIM = (36, 0)
 MU0 = 4e-7 * math.pi
 
 
@@ -192,6 +207,33 @@ def net_parasitics(l2n, net, wires, cuts, um):
     return resistance, inductance, capacitance_af * 1e-18
 
 
+def net_coupling(l2n, nets, wires, um, devices=None):
+    """Capacitance (F) between every two nets: overlap of metals one above the other, and sidewall.
+
+    Overlap inside devices (the plates of a MIM) belongs to the device and is left out. The substrate
+    capacitance under an overlap is kept, so the total errs high there.
+    """
+    devices = devices if devices is not None else db.Region()
+    shapes = {net: {name: l2n.shapes_of_net(net, wires[name], True).merged() for name in STACK} for net in nets}
+    coupling = {}
+    for first in range(len(nets)):
+        for second in range(first + 1, len(nets)):
+            a, b = shapes[nets[first]], shapes[nets[second]]
+            total = 0.0
+            for (upper, lower), value in OVERLAP.items():
+                overlap = ((a[upper] & b[lower]) - devices).area() + ((b[upper] & a[lower]) - devices).area()
+                total += value * overlap * um * um
+            for name, (side, offset) in SIDEWALL.items():
+                if a[name].is_empty() or b[name].is_empty():
+                    continue
+                for pair in a[name].separation_check(b[name], round(SIDEWALL_REACH_UM / um)).each():
+                    run = min(pair.first.length(), pair.second.length()) * um
+                    total += side / (pair.distance() * um + offset) * run
+            if total > 0:
+                coupling[(nets[first], nets[second])] = total * 1e-18
+    return coupling
+
+
 def gap_um(core_a, core_b, um, limit_um=200.0):
     low, high = 0.0, limit_um
     for _ in range(30):
@@ -220,6 +262,9 @@ def write(path, cell_name, gds, schematic):
         if net.name != ground:
             lines.append(f"Cw_{net.name}_port {net.name} {ground} {c / 2:.6g}")
         lines.append(f"Cw_{net.name}_coil {node} {ground} {c / 2:.6g}")
+    wire_nets = sorted({id(t): t for item in found for t in item["terminals"]}.values(), key=lambda n: n.name)
+    for (net_a, net_b), value in net_coupling(l2n, wire_nets, wires, um).items():
+        lines.append(f"Cw_{net_a.name}_{net_b.name} {net_a.name} {net_b.name} {value:.6g}")
     for index, item in enumerate(found):
         name = names[index]
         parameters = wanted[name]["parameters"]
@@ -252,14 +297,19 @@ def write(path, cell_name, gds, schematic):
 
 
 def net_summary(gds, cell_name):
-    """Capacitance to substrate (fF) and resistance (ohm) of every labelled net, by the same rules as write()."""
+    """Capacitance (fF, to substrate and to the other labelled nets) and resistance (ohm) of every labelled net,
+    by the same rules as write()."""
     layout, cell = open_cell(gds, cell_name)
     l2n, wires, cuts = connect_stack(layout, cell)
     summary = {}
-    for net in l2n.netlist().top_circuit().each_net():
-        if net.name:
-            r, _, c = net_parasitics(l2n, net, wires, cuts, layout.dbu)
-            summary[net.name] = (c * 1e15, r)
+    nets = [net for net in l2n.netlist().top_circuit().each_net() if net.name]
+    for net in nets:
+        r, _, c = net_parasitics(l2n, net, wires, cuts, layout.dbu)
+        summary[net.name] = [c * 1e15, r]
+    mim = db.Region(cell.begin_shapes_rec(layout.layer(*MIM))).merged().sized(round(1.0 / layout.dbu))
+    for (net_a, net_b), value in net_coupling(l2n, nets, wires, layout.dbu, mim).items():
+        summary[net_a.name][0] += value * 1e15
+        summary[net_b.name][0] += value * 1e15
     return summary
 
 

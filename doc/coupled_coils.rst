@@ -119,14 +119,15 @@ net gets:
   (Magic's typical values of the kit: Metal1 0.110, Metal2 to Metal5 0.088, TopMetal1 0.018 and
   TopMetal2 0.011 ohm/sq; 9, 2.2 and 1.1 ohm for Via1 to Via4, TopVia1 and TopVia2),
 - the capacitance to substrate by area and fringe, half at the port and half at the coil end,
-- the inductance of its straight pieces (Greenhouse bar formula), carried on the coil as ``lead``.
+- the inductance of its straight pieces (Greenhouse bar formula), carried on the coil as ``lead``,
+- capacitance to every other wire net, by overlap of metals one above the other and sidewall within 3 um.
 
 The coil's own TopMetal2 inside the marker gets its area and fringe capacitance, half at each end, and two
 concentric coils get the TopMetal2 sidewall capacitance of the rules (227.3 aF um / (gap + 1.893 um) per
 um of the inner coil's edge), half between each pair of ends. ``tests/test_extract.py`` holds a lone coil
 and a coupled pair to hand values of these sums within 15 % and 10 %.
 
-For ``lna_tin`` the extraction gives 71.1 fF of wiring and coil capacitance (signoff's pex figure). Each lead of
+For ``lna_tin`` the extraction gives 71.4 fF of wiring and coil capacitance (signoff's pex figure). Each lead of
 Le has 2.5 ohm, and the two together 28 pH (their Metal5 run under Lb). Each lead of Lb has 0.06 ohm,
 and the two 3.4 pH.
 
@@ -135,9 +136,11 @@ extracted ``lna_tin`` (199 pH of model L and 28 pH of leads) looks like 245.6 pH
 22 fF on its emitter side; the hand value L / (1 - w^2 L C) is 246.4 pH (``tests/test_extract.py``,
 ``test_extracted_coil_cell_simulates``).
 
-The same area, fringe and squares sums were compared once with Magic's RC extraction of ``lna_q1core``
-(``python -m aalna.extract build/gds/lna_q1core.gds --cell lna_q1core --compare-magic
-build/signoff/lna/netlists/lna_q1core.spice`` on commit fb160f1):
+The same sums were compared once with Magic's RC extraction of ``lna_q1core`` (``python -m aalna.extract
+build/gds/lna_q1core.gds --cell lna_q1core --compare-magic build/signoff/lna/netlists/lna_q1core.spice``,
+after the coupling between nets was added). For the comparison the own figures of each labelled net add its
+capacitance to substrate and to the other labelled nets: the overlap of metals one above the other, outside
+the MIM plates, and the sidewall capacitance within 3 um on one metal, with Magic's typical values.
 
 .. list-table::
    :header-rows: 1
@@ -148,22 +151,22 @@ build/signoff/lna/netlists/lna_q1core.spice`` on commit fb160f1):
      - Own R (ohm)
      - Magic R (ohm)
    * - emit
-     - 6.78
+     - 14.20
      - 15.29
      - 6.30
      - 0
    * - gnd
-     - 25.69
+     - 28.99
      - 54.53
      - 15.87
      - 16896
    * - in
-     - 5.94
+     - 13.77
      - 11.87
      - 19.58
      - 24.10
    * - out
-     - 9.87
+     - 11.00
      - 15.60
      - 25.99
      - 0
@@ -173,21 +176,20 @@ build/signoff/lna/netlists/lna_q1core.spice`` on commit fb160f1):
      - 0.37
      - 15.22
    * - vcas
-     - 40.64
+     - 44.52
      - 56.12
      - 74.11
      - 1.19
 
-The own figures count capacitance to substrate only. Magic's per-net figures also hold the coupling to
-other nets (for example 3.7 fF between ``emit`` and ``in``), which the own extraction leaves out except
-between coils, so ``emit`` and ``gnd`` fall below half of Magic's. The own resistance is the squares of
-the whole net, which overstates a net that is a wide plate or a bus (``vcas``), and Magic extracts no
-resistance in wires to an npn13G2 and lumps the substrate of the bias resistor into ``gnd``. Neither
-column is a check of the other at this stage. ``lna_q1core`` keeps Magic's extraction in signoff.
+Every net holds at least half of Magic's capacitance (``gnd`` 53 %, the least). Magic's figures also hold
+the coupling to the unlabelled net ``mid`` (6.1 fF to ``gnd``), which the comparison leaves out. Before the
+coupling between nets was added, ``emit`` and ``gnd`` held 44 % and 47 %. The own resistance is the squares
+of the whole net, which overstates a net that is a wide plate or a bus (``vcas``). Magic extracts no
+resistance in wires to an npn13G2 and lumps the substrate under the bias resistor into ``gnd``, so neither
+resistance column checks the other. ``lna_q1core`` keeps Magic's extraction in signoff.
 
 Not done yet
 ============
 
-Interleaved multi-turn windings, the input match at the flow's n/k, coupling between different nets in
-the own extraction, and a test that compares a notch frequency of the schematic and the extracted netlist
+Interleaved multi-turn windings, the input match at the flow's n/k, and a test that compares a notch frequency of the schematic and the extracted netlist
 (design review R10) are not built.

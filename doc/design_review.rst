@@ -174,12 +174,10 @@ Where the covering test is not built yet, the row says so and its item stays in
        and is compared once with Magic's RC extraction on ``lna_q1core``. Pre-layout
        sizing aims at 3.2 dB at slow_hot (the plan, Extraction).
      - ``aalna/extract.py`` adds the series resistance of every wire net of a coil cell.
-       Its per-net sums were compared once with Magic on ``lna_q1core``
-       (``doc/coupled_coils.rst``), where they fall below half of Magic's capacitance on
-       two nets because coupling between nets is left out. ``lna_q1core`` keeps Magic's
-       extraction.
-     - Partly built. Coupling between nets is pending with
-       ``open:lna:cell/input_transformer``.
+       Its per-net sums, with the coupling between nets, were compared once with Magic on
+       ``lna_q1core`` (``doc/coupled_coils.rst``) and hold 53 % to 116 % of Magic's
+       capacitance per net. ``lna_q1core`` keeps Magic's extraction.
+     - Built for the coil cells.
    * - B5
      - A minimum read stack reaches 400 mV in 0.16 to 0.32 ns at ss and -20 C, and in
        0.29 to 0.58 ns with L doubled. The fault passes the 1 ns swing row unless the

@@ -143,3 +143,31 @@ def re_search(pattern, text):
     match = re.search(pattern, text)
     assert match, pattern
     return match.group(1)
+
+
+def test_coupling_between_nets_by_hand(tmp_path):
+    # two 20 um Metal2 wires 1 um apart, and a 10 x 10 um Metal3 plate over Metal1, each pair on two nets
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("pair")
+
+    def draw(layer, x1, y1, x2, y2, name=None):
+        cell.shapes(layout.layer(layer, 0)).insert(db.DBox(x1, y1, x2, y2))
+        if name:
+            cell.shapes(layout.layer(layer, 25)).insert(db.DText(name, db.DTrans(db.DVector(x1 + 0.1, y1 + 0.1))))
+
+    draw(10, 0, 0, 20, 0.5, "a")
+    draw(10, 0, 1.5, 20, 2.0, "b")
+    draw(30, 50, 0, 60, 10, "c")
+    draw(8, 50, 0, 60, 10, "d")
+    gds = tmp_path / "pair.gds"
+    layout.write(str(gds))
+    summary = extract.net_summary(gds, "pair")
+    sidewall = 40.981 / (1.0 - 0.033) * 20 * 1e-3
+    overlap = 23.122 * 100 * 1e-3
+    substrate_a = (18.180 * 20 * 0.5 + 34.798 * 41) * 1e-3
+    assert summary["a"][0] == pytest.approx(substrate_a + sidewall, rel=0.01)
+    assert summary["b"][0] - summary["a"][0] == pytest.approx(0, abs=1e-9)
+    substrate_c = (11.994 * 100 + 31.352 * 40) * 1e-3
+    assert summary["c"][0] == pytest.approx(substrate_c + overlap, rel=0.01)

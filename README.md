@@ -63,13 +63,14 @@ the table.
 
 | step | runs | time |
 |---|---|---|
-| install (apt packages, venv) | none | 29 s |
-| `make all` | none (views, xschem netlists, klayout.db layout, own extraction of `lna_tin`) | 5 s |
-| `make test` | 134 tests, 16 ngspice runs (short sweeps, NF hand check, noise-parameter check, coil model, extracted coil) | 4 s |
-| `make signoff` (`signoff/lna.toml`) | DRC, LVS and extraction of 2 cells, 3 benches at 7 corners (21 ngspice runs), 2 faults | 17 s |
-| `.ci/run` whole | | 55 s |
+| install (apt packages, venv) | none | 33 s |
+| `make all` | none (views, xschem netlists, klayout.db layout, own extraction of `lna_tin`) | 4 s |
+| `make test` | 135 tests, 16 ngspice runs (short sweeps, NF hand check, noise-parameter check, coil model, extracted coil) | 5 s |
+| `make signoff` (`signoff/lna.toml`) | DRC, LVS and extraction of 2 cells, 3 benches at 7 corners (21 ngspice runs), 2 faults | 21 s |
+| `.ci/run` whole | | 63 s |
 
-The times are from `.ci/run` on a clean clone of commit faf54b7, run under `taskset -c 0,1` with an
-empty HOME. The sizing flow is not run in CI; `make test` runs its short form against `tests/cases/`.
+The times are from `.ci/run` on a clean clone of commit 1cac880, run under `taskset -c 0,1` with an
+empty HOME. Two earlier runs of the same script on this machine took 55 s (commit faf54b7) and 79 s
+(commit 1cac880, while another run was being stopped). The sizing flow is not run in CI; `make test` runs its short form against `tests/cases/`.
 
 Only `signoff/pending` lists what is not met or not built. A row leaves it on the day it is met.

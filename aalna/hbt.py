@@ -5,7 +5,6 @@ import sys
 from pathlib import Path
 
 from aalna import AalnaError
-from aalna import kit
 from aalna import noise
 from aalna import spice
 

@@ -58,21 +58,3 @@ def load_toml(path):
         raise AalnaError(f"{path}: file not found") from None
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise AalnaError(f"{path}: cannot read ({error})") from None
-
-
-def model_lines(process="tt", hbt="typ", res="typ", cap="typ"):
-    for name, value, allowed in (
-        ("process", process, ("tt", "ss", "ff", "sf", "fs")),
-        ("hbt", hbt, ("typ", "bcs", "wcs")),
-        ("res", res, ("typ", "bcs", "wcs")),
-        ("cap", cap, ("typ", "bcs", "wcs")),
-    ):
-        if value not in allowed:
-            raise AalnaError(f"corner {name}={value} is not one of {', '.join(allowed)}")
-    return "\n".join([
-        f".lib cornerMOSlv.lib mos_{process}",
-        f".lib cornerMOShv.lib mos_{process}",
-        f".lib cornerHBT.lib hbt_{hbt}",
-        f".lib cornerRES.lib res_{res}",
-        f".lib cornerCAP.lib cap_{cap}",
-    ])

@@ -1,10 +1,8 @@
-import math
 from pathlib import Path
 
 from aalna import AalnaError
 from aalna import hbt
 from aalna import kit
-from aalna import noise
 
 STUDY = Path("build/study/lna")
 

@@ -28,7 +28,7 @@ def parse_figures(text, source="ngspice output"):
     return figures
 
 
-def run_deck(deck_text, folder, name="bench", expect=(), timeout_runs=1):
+def run_deck(deck_text, folder, name="bench", expect=()):
     """Write a deck with the kit .spiceinit beside it, run ngspice once with one thread, return its figures."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

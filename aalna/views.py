@@ -100,10 +100,12 @@ def tin_coupling(sizes):
     """Signed coupling of Lb and Le of lna_tin, from their drawn centre lines, each run from pin p to pin m."""
     tin = sizes["lna_tin"]
     w = tin["w_um"]
-    _, lb_path, _, _ = coils.coil_shapes(tin["lb_d_um"], w, 0, 0, 2.1, 3.0, "down")
-    _, le_path, _, _ = coils.coil_shapes(tin["le_d_um"], w, 0, tin["le_offset_um"], 2.1, 2.0, tin["le_leads"])
-    lb = passives.wheeler_inductance_h(tin["lb_d_um"], w, 2.1, 1)
-    le = passives.wheeler_inductance_h(tin["le_d_um"], w, 2.1, 1)
+    gap = coils.LEAD_GAP_UM
+    _, lb_path, _, _ = coils.coil_shapes(tin["lb_d_um"], w, 0, 0, gap, coils.TIN_LB_LEAD_UM, "down")
+    _, le_path, _, _ = coils.coil_shapes(tin["le_d_um"], w, 0, tin["le_offset_um"], gap, coils.TIN_LE_LEAD_UM,
+                                         tin["le_leads"])
+    lb = passives.wheeler_inductance_h(tin["lb_d_um"], w, gap, 1)
+    le = passives.wheeler_inductance_h(tin["le_d_um"], w, gap, 1)
     return passives.coupling(lb_path, le_path, lb, le), lb, le
 
 

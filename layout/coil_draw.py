@@ -32,7 +32,7 @@ def text(cell, layer, string, x, y):
     cell.shapes(cell.layout().layer(*layer)).insert(db.DText(string, db.DTrans(db.DVector(x, y))))
 
 
-def draw_coil(cell, d_um, w_um, xc, yc, gap_um=2.1, lead_length_um=3.0, leads="down", margin_um=1.0):
+def draw_coil(cell, d_um, w_um, xc, yc, gap_um=coils.LEAD_GAP_UM, lead_length_um=3.0, leads="down", margin_um=1.0):
     """Draw one coil; returns the pin boxes (LA, LB) as (x1, y1, x2, y2) and the centre line."""
     layout = cell.layout()
     shapes, path, pin_centre, margin = coils.coil_shapes(d_um, w_um, xc, yc, gap_um, lead_length_um, leads,

@@ -167,7 +167,7 @@ for pin in q2_pins:
 cap_w, cap_l = size["ccas_w_um"], size["ccas_l_um"]
 cap_x = outer.right + 2.1
 cap_top = outer.top - 1.5
-cap = place("cmim", {"w": f"{cap_w}u", "l": f"{cap_l}u"}, cap_x, cap_top - cap_l)
+place("cmim", {"w": f"{cap_w}u", "l": f"{cap_l}u"}, cap_x, cap_top - cap_l)
 
 # vcas: a Metal3 plate from the Q2 base vias down to a Metal5 strip above the cap, TopVia1 row up to TopMetal1
 plate_left = q2_pins[0]["B"].left
@@ -212,7 +212,7 @@ label(2, "in", xc, outer.bottom - 1.0)
 # base feed resistor below, top contact on in, bottom contact is the vbias port
 rb_l = size["rb_l_um"]
 rb_y = feed_bottom - 0.2 - (rb_l + 0.43)
-rb = place("rppd", {"w": f"{size['rb_w_um']}u", "l": f"{rb_l}u", "b": 0}, xc - size["rb_w_um"] / 2, rb_y)
+place("rppd", {"w": f"{size['rb_w_um']}u", "l": f"{rb_l}u", "b": 0}, xc - size["rb_w_um"] / 2, rb_y)
 top_pin_y = rb_y + rb_l + 0.28
 box(METAL[2], xc - 0.4, top_pin_y - 0.15, xc + 0.4, feed_bottom + 0.2)
 box(VIA[1], xc - 0.095, top_pin_y - 0.095, xc + 0.095, top_pin_y + 0.095)

@@ -7,6 +7,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import coil_draw  # noqa: E402
+import coils  # noqa: E402
 
 with open(sizes, "rb") as handle:
     size = tomllib.load(handle)["lna_tin"]
@@ -25,13 +26,15 @@ def label(layer, name, x, y):
 
 
 # Lb, the primary in the base path, outside; leads down to the input and the base
-lb_pins, _ = coil_draw.draw_coil(top, size["lb_d_um"], w, 0, 0, leads="down", lead_length_um=3.0, margin_um=0.5)
+lb_pins, _ = coil_draw.draw_coil(top, size["lb_d_um"], w, 0, 0, coils.LEAD_GAP_UM, coils.TIN_LB_LEAD_UM, "down",
+                                  coils.TIN_MARGIN_UM)
 for (x1, y1, x2, y2), name in zip(lb_pins, ("in", "base")):
     label(coil_draw.TOPMETAL2_LABEL, name, (x1 + x2) / 2, (y1 + y2) / 2)
 
 # Le, the degeneration, inside; its leads go up and leave under Lb on Metal5
 le_y = size["le_offset_um"]
-le_pins, _ = coil_draw.draw_coil(top, size["le_d_um"], w, 0, le_y, leads=size["le_leads"], lead_length_um=2.0, margin_um=0.5)
+le_pins, _ = coil_draw.draw_coil(top, size["le_d_um"], w, 0, le_y, coils.LEAD_GAP_UM, coils.TIN_LE_LEAD_UM,
+                                  size["le_leads"], coils.TIN_MARGIN_UM)
 if size["le_leads"] != "up":
     raise ValueError(f"{sizes}: [lna_tin] le_leads = {size['le_leads']!r}; only 'up' leaves room for the Metal5 exit")
 reach = size["lb_d_um"] / 2 + w + 8.0 - le_pins[0][3]

@@ -1,5 +1,4 @@
 import re
-import subprocess
 
 import pytest
 

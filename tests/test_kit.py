@@ -27,14 +27,6 @@ def test_wrong_kit_name():
         kit.spiceinit("nokit")
 
 
-def test_corner_names():
-    lines = kit.model_lines("ss", "wcs", "wcs", "wcs")
-    assert ".lib cornerHBT.lib hbt_wcs" in lines
-    assert ".lib cornerMOShv.lib mos_ss" in lines
-    with pytest.raises(AalnaError, match="hbt=slow"):
-        kit.model_lines("ss", "slow", "wcs", "wcs")
-
-
 def test_unreadable_toml(tmp_path):
     with pytest.raises(AalnaError, match="absent.toml: file not found"):
         kit.load_toml(tmp_path / "absent.toml")

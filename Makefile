@@ -1,13 +1,23 @@
 # aalna-sizer: views, netlists and layout from source; signoff only in `make signoff`
 SHELL := /bin/bash
 PYTHON := .venv/bin/python
-export PDK := ihp-sg13g2
+
+# the project is drawn on one kit; any other PDK setting is refused rather than replaced
+PDK ?= ihp-sg13g2
+ifneq ($(PDK),ihp-sg13g2)
+$(error PDK=$(PDK) is not supported; aalna-sizer is drawn on ihp-sg13g2 only, so set PDK=ihp-sg13g2 or leave it unset)
+endif
+export PDK
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 CELLS := lna_q1core lna_tin
 CONFIGS := signoff/lna.toml
-SIZES := design/lna.sizes.toml
+SIZES ?= design/lna.sizes.toml
+GDS_DIR ?= build/gds
+# sweep workers; empty means the cores this process may use
+WORKERS ?=
+WORKERS_FLAG := $(if $(WORKERS),--workers $(WORKERS))
 
 .PHONY: all lna size crossings coil-study venv views netlist layout extract signoff test test-nf-hand check-guard-ring check-nf-hand clean
 
@@ -32,11 +42,12 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
 	test -s $@
 
-layout: $(CELLS:%=build/gds/%.gds)
+layout: $(CELLS:%=$(GDS_DIR)/%.gds)
 
-build/gds/%.gds: layout/%.py $(SIZES)
+$(GDS_DIR)/%.gds: layout/%.py layout/inputs.py aalna/sizes.py $(SIZES)
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
-	mkdir -p build/gds
+	@test -d "$(KLAYOUT_PATH)/tech" || { echo "PDK_ROOT=$(PDK_ROOT) holds no ihp-sg13g2 kit ($(KLAYOUT_PATH)/tech is missing)" >&2; exit 1; }
+	mkdir -p $(GDS_DIR)
 	klayout -zz -r $< -rd sizes=$(SIZES) -rd gds=$@
 	test -s $@
 
@@ -44,13 +55,13 @@ build/gds/%.gds: layout/%.py $(SIZES)
 COIL_CELLS := lna_tin
 extract: $(COIL_CELLS:%=build/extracted/%.spice)
 
-build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice aalna/extract.py .venv/ready
+build/extracted/%.spice: $(GDS_DIR)/%.gds build/netlist/%.spice aalna/extract.py .venv/ready
 	mkdir -p build/extracted
 	$(PYTHON) -m aalna.extract $< --cell $* --schematic build/netlist/$*.spice --out $@
 
-# sizing rewrites design/lna.sizes.toml; the flow is deterministic, so a clean tree stays clean
+# the flow is deterministic and leaves an unchanged sizes file untouched, so a clean tree stays clean
 size: .venv/ready
-	$(PYTHON) -m aalna size lna --spec specs/lna.toml --sizes $(SIZES)
+	$(PYTHON) -m aalna size lna --spec specs/lna.toml --sizes $(SIZES) $(WORKERS_FLAG)
 
 lna: size
 	$(MAKE) all
@@ -68,8 +79,8 @@ test-nf-hand: .venv/ready
 check-nf-hand: .venv/ready
 	$(PYTHON) -m aalna.checks.nf_hand --out build/study/nf_hand
 
-check-guard-ring: .venv/ready build/gds/lna_q1core.gds
-	$(PYTHON) -m aalna.checks.guard_ring build/gds/lna_q1core.gds --cell lna_q1core --input in --ground gnd
+check-guard-ring: .venv/ready $(GDS_DIR)/lna_q1core.gds
+	$(PYTHON) -m aalna.checks.guard_ring $(GDS_DIR)/lna_q1core.gds --cell lna_q1core --input in --ground gnd
 
 # outside CI: the core's shortest benches where corners cross, once before the corners count as closed
 CROSSING_BENCHES := core_op core_sp

@@ -1,18 +1,18 @@
 import argparse
-import os
 import sys
 from pathlib import Path
 
 from aalna import AalnaError
 from aalna import kit
 from aalna import lna
+from aalna import spec as specification
 from aalna import views
 
 SWEEPS = ("nfmin-jc", "zopt-length", "y21-nk")
 
 
 def sweep(arguments):
-    spec = kit.load_toml(arguments.spec)
+    spec = specification.load(arguments.spec)
     sizes_path = None if arguments.short else arguments.sizes
     out = Path(arguments.out)
     if arguments.step == "nfmin-jc":
@@ -32,9 +32,10 @@ def sweep(arguments):
     print(f"gm {row['y21_re_ms']:.1f} mS, n/k {row['n_over_k']:.3f}")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="aalna", description="IHP SG13G2 LNA and register-file sizer")
-    commands = parser.add_subparsers(dest="command", required=True)
+def parser():
+    top = argparse.ArgumentParser(prog="aalna", description="IHP SG13G2 LNA and register-file sizer")
+    commands = top.add_subparsers(dest="command", required=True)
+    workers_help = "ngspice runs at once (default: the cores this process may use)"
 
     view = commands.add_parser("views", help="write schematics and benches from the committed sizes")
     view.add_argument("block", choices=sorted(views.VIEWS))
@@ -46,7 +47,7 @@ def main(argv=None):
     sizing.add_argument("--spec", default="specs/lna.toml")
     sizing.add_argument("--sizes", default="design/lna.sizes.toml")
     sizing.add_argument("--out", default=str(lna.STUDY))
-    sizing.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    sizing.add_argument("--workers", type=int, default=kit.usable_cores(), help=workers_help)
 
     step = commands.add_parser("sweep", help="run one step of the sizing flow")
     step.add_argument("block", choices=["lna"])
@@ -55,19 +56,24 @@ def main(argv=None):
     step.add_argument("--sizes", default="design/lna.sizes.toml")
     step.add_argument("--out", default=str(lna.STUDY))
     step.add_argument("--short", action="store_true", help="a few points, written beside the full tables, sizes untouched")
-    step.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    step.add_argument("--workers", type=int, default=kit.usable_cores(), help=workers_help)
+    return top
 
-    arguments = parser.parse_args(argv)
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
     try:
+        kit.check_pdk_setting()
         if arguments.command == "views":
             for path in views.write_views(arguments.block, arguments.sizes, arguments.out):
                 print(f"wrote {path}")
-        elif arguments.command == "size":
-            lna.size(arguments.spec, arguments.sizes, Path(arguments.out), arguments.workers)
-            print(f"wrote {arguments.sizes}")
+            return 0
+        if arguments.workers < 1:
+            raise AalnaError(f"--workers {arguments.workers} must be at least 1")
+        if arguments.command == "size":
+            changed = lna.size(arguments.spec, arguments.sizes, Path(arguments.out), arguments.workers)
+            print(f"{'wrote' if changed else 'unchanged:'} {arguments.sizes}")
         elif arguments.command == "sweep":
-            if arguments.workers < 1:
-                raise AalnaError(f"--workers {arguments.workers} must be at least 1")
             sweep(arguments)
     except AalnaError as error:
         print(f"aalna: error: {error}", file=sys.stderr)

@@ -7,6 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from aalna import AalnaError
+from aalna import kit
 
 # sheet resistance (ohm/sq), area capacitance (aF/um2), perimeter capacitance (aF/um) to substrate and
 # thickness (um), typical values of the kit's Magic extraction rules
@@ -61,7 +62,7 @@ def squares(polygon):
 def read_schematic(path):
     """Inductors of a SPICE subcircuit: instance name, pins and w, s, d, nr_r."""
     devices, ports = {}, []
-    for line in Path(path).read_text().splitlines():
+    for line in kit.input_file(path, "schematic netlist").read_text().splitlines():
         words = line.split()
         if not words:
             continue
@@ -76,6 +77,7 @@ def read_schematic(path):
 
 
 def open_cell(gds, cell_name):
+    kit.input_file(gds, "GDS file")
     layout = db.Layout()
     try:
         layout.read(str(gds))
@@ -317,7 +319,7 @@ def magic_summary(path):
     """Capacitance (fF, every capacitor on the net) and series resistance (ohm) per net of a Magic netlist."""
     capacitance, resistance = {}, {}
     base = lambda node: re.sub(r"__.*$", "", node)
-    for line in Path(path).read_text().splitlines():
+    for line in kit.input_file(path, "Magic netlist").read_text().splitlines():
         words = line.split()
         if len(words) < 4 or not words[0][:2].lower() in ("cw", "rw"):
             continue

@@ -7,8 +7,7 @@ from pathlib import Path
 from aalna import AalnaError
 from aalna import noise
 from aalna import spice
-
-MAX_NX = 10
+from aalna.sizes import MAX_NX
 
 
 def emitter_split(emitters):
@@ -51,7 +50,7 @@ def cascode_lines(emitters, sizing):
     ])
 
 
-def cascode_noise_deck(emitters, ic_a, spec, impedances=noise.SOURCE_IMPEDANCES):
+def cascode_noise_deck(emitters, ic_a, spec, impedances=noise.SOURCE_IMPEDANCES, generators=()):
     sizing = spec["sizing"]
     frequency = sizing["frequency_ghz"] * 1e9
     return "\n".join([
@@ -67,7 +66,7 @@ def cascode_noise_deck(emitters, ic_a, spec, impedances=noise.SOURCE_IMPEDANCES)
         ".control",
         "set num_threads=1",
         bias_lines(ic_a),
-        noise.noise_commands(frequency, impedances=impedances),
+        noise.noise_commands(frequency, impedances=impedances, generators=generators),
         ".endc",
         ".end",
         "",
@@ -177,11 +176,6 @@ def transformer_n_over_k(gm_s, zin_ohm):
     return (product + math.sqrt(product * product + 4 * product)) / 2
 
 
-def stage1_current_cap_ma(spec):
-    budget = spec["budget"]
-    return budget["total_ma"] - budget["stage2_ma_max"] - budget["references_ma_max"]
-
-
 def write_csv(rows, path, generator, columns):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -207,3 +201,46 @@ def read_csv(path):
         except (TypeError, ValueError):
             raise AalnaError(f"{path}: line {number} does not hold numbers") from None
     return rows
+
+
+def rbp_generator(instance):
+    """ngspice 45's name for the RBP thermal noise of one npn13G2 instance of the kit subcircuit."""
+    return f"q.{instance}.qnpn13g2_rbp"
+
+
+def rbp_term(emitters, ic_a, spec, folder):
+    """NFmin and NF at 50 ohm of the cascode pair with and without the RBP noise of its devices.
+
+    The flow's figures count that noise, which ngspice 45 places across RE. Here it is also taken out of the
+    input-referred noise of every source impedance before the noise parameters are solved.
+    """
+    count = emitter_split(emitters)[1]
+    instances = [f"xq{stage}_{index}" for stage in (1, 2) for index in range(count)]
+    generators = [rbp_generator(name) for name in instances]
+    parts = [f"onoise_{k}_{j}" for k in range(4) for j in range(len(generators))]
+    expect = ["ic_a"] + [f"{kind}_{k}" for kind in ("inoise", "onoise") for k in range(4)] + parts
+    figures = spice.run_deck(cascode_noise_deck(emitters, ic_a, spec, generators=generators), folder,
+                             name="rbp_term", expect=expect)
+    if abs(figures["ic_a"] - ic_a) > 0.01 * ic_a:
+        raise AalnaError(f"{folder}: the bias reached {figures['ic_a']:.4g} A, not {ic_a:.4g} A")
+
+    with_rbp, without_rbp = [], []
+    for k, zs in enumerate(noise.SOURCE_IMPEDANCES):
+        inoise = figures[f"inoise_{k}"]
+        rbp = [figures[f"onoise_{k}_{j}"] for j in range(len(generators))]
+        with_rbp.append(noise.noise_factor(inoise, zs))
+        without_rbp.append(noise.noise_factor(noise.inoise_without(inoise, figures[f"onoise_{k}"], rbp), zs))
+    nfmin_with = noise.db(noise.noise_parameters(noise.SOURCE_IMPEDANCES, with_rbp)[0])
+    nfmin_without = noise.db(noise.noise_parameters(noise.SOURCE_IMPEDANCES, without_rbp)[0])
+    nf50_with, nf50_without = noise.db(with_rbp[0]), noise.db(without_rbp[0])
+    return {
+        "emitters": emitters,
+        "devices": len(instances),
+        "ic_ma": ic_a * 1e3,
+        "nfmin_db": nfmin_with,
+        "nfmin_without_rbp_db": nfmin_without,
+        "nfmin_rbp_term_db": nfmin_with - nfmin_without,
+        "nf50_db": nf50_with,
+        "nf50_without_rbp_db": nf50_without,
+        "nf50_rbp_term_db": nf50_with - nf50_without,
+    }

@@ -8,6 +8,22 @@ KIT = "ihp-sg13g2"
 ROOT = Path(__file__).resolve().parent.parent
 
 
+def check_pdk_setting():
+    """Refuse a PDK setting that names another kit instead of replacing it."""
+    value = os.environ.get("PDK", "")
+    if value and value != KIT:
+        raise AalnaError(f"PDK={value} is not supported; aalna-sizer is drawn on {KIT} only, so set PDK={KIT} "
+                         "or leave it unset")
+
+
+def usable_cores():
+    """The cores this process may run on (its CPU affinity), never simply every core of the machine."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def pdk_root():
     value = os.environ.get("PDK_ROOT", "")
     if not value:
@@ -47,6 +63,18 @@ def environment(kit=KIT):
     env["PDK"] = kit
     env["KLAYOUT_PATH"] = str(klayout_path(kit))
     return env
+
+
+def input_file(path, what="file"):
+    """A path that must name a readable file; anything else stops with one line naming it."""
+    path = Path(path)
+    if path.is_dir():
+        raise AalnaError(f"{path}: is a folder, not a {what}")
+    if not path.is_file():
+        raise AalnaError(f"{path}: {what} not found")
+    if not os.access(path, os.R_OK):
+        raise AalnaError(f"{path}: {what} cannot be read")
+    return path
 
 
 def load_toml(path):

@@ -1,8 +1,11 @@
+import os
+import tempfile
 from pathlib import Path
 
 from aalna import AalnaError
 from aalna import hbt
 from aalna import kit
+from aalna import spec as specification
 
 STUDY = Path("build/study/lna")
 
@@ -33,7 +36,7 @@ def toml_value(value):
     return '"' + text.replace("\\", "\\\\").replace('"', '\\"') + '"'
 
 
-def write_sizes(path, sizes):
+def sizes_text(sizes):
     lines = ["# written by aalna size lna and aalna sweep lna from specs/lna.toml; each table names the step that",
              "# chose it"]
     order = ["nfmin_vs_jc", "zopt_vs_emitter", "transformer_nk", "lna_q1core", "lna_tin"]
@@ -41,11 +44,32 @@ def write_sizes(path, sizes):
         values = sizes[section]
         lines += ["", f"[{section}]"]
         lines += [f"{key} = {toml_value(value)}" for key, value in values.items()]
-    Path(path).write_text("\n".join(lines) + "\n")
+    return "\n".join(lines) + "\n"
+
+
+def write_sizes(path, sizes):
+    """Replace the sizes file in one step, and leave it alone when its text would not change."""
+    path = Path(path)
+    text = sizes_text(sizes)
+    if path.is_file() and path.read_text() == text:
+        return False
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+        os.replace(temporary, path)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
+    return True
+
+
+def read_sizes(path):
+    return kit.load_toml(path) if Path(path).exists() else {}
 
 
 def update_sizes(path, section, values):
-    sizes = kit.load_toml(path) if Path(path).exists() else {}
+    sizes = read_sizes(path)
     sizes[section] = values
     write_sizes(path, sizes)
 
@@ -121,38 +145,46 @@ def sweep_nfmin_jc(spec, out_dir, sizes_path=None, short=False, workers=1):
                   JC_COLUMNS)
     plot_nfmin(rows, pick, Path(out_dir) / f"{name}.png")
     if sizes_path:
-        update_sizes(sizes_path, "nfmin_vs_jc", {
-            "step": "aalna sweep lna nfmin-jc: least NFmin at 20 GHz",
-            "ie_ma": pick["ie_ma"],
-            "jc_ma_per_um2": round(pick["jc_ma_per_um2"], 4),
-            "nfmin_db": round(pick["nfmin_db"], 4),
-            "points": len(rows),
-        })
+        update_sizes(sizes_path, "nfmin_vs_jc", nfmin_choice(rows, pick))
     return rows, pick
+
+
+def nfmin_choice(rows, pick):
+    return {
+        "step": "aalna sweep lna nfmin-jc: least NFmin at 20 GHz",
+        "ie_ma": pick["ie_ma"],
+        "jc_ma_per_um2": round(pick["jc_ma_per_um2"], 4),
+        "nfmin_db": round(pick["nfmin_db"], 4),
+        "points": len(rows),
+    }
 
 
 def sweep_zopt_length(spec, out_dir, ie_ma, sizes_path=None, short=False, workers=1):
     counts = SHORT_EMITTER_COUNTS if short else FULL_EMITTER_COUNTS
     rows = hbt.zopt_vs_emitters(spec, counts, ie_ma, Path(out_dir) / "runs" / "zopt_length", workers)
-    cap = hbt.stage1_current_cap_ma(spec)
+    cap = specification.stage1_current_cap_ma(spec)
     pick = hbt.pick_zopt_nearest(rows, spec["sizing"]["source_ohm"], cap)
     name = "zopt_vs_emitter_short" if short else "zopt_vs_emitter"
     hbt.write_csv(rows, Path(out_dir) / f"{name}.csv", f"aalna sweep lna zopt-length{' --short' if short else ''}",
                   LENGTH_COLUMNS)
     plot_zopt(rows, pick, Path(out_dir) / f"{name}.png")
     if sizes_path:
-        update_sizes(sizes_path, "zopt_vs_emitter", {
-            "step": "aalna sweep lna zopt-length: Re(Zopt) nearest 50 ohm under the stage-1 current cap",
-            "emitters": int(pick["emitters"]),
-            "length_um": round(pick["length_um"], 4),
-            "ic_ma": round(pick["ic_ma"], 4),
-            "current_cap_ma": round(cap, 4),
-            "zopt_re_ohm": round(pick["zopt_re_ohm"], 3),
-            "zopt_im_ohm": round(pick["zopt_im_ohm"], 3),
-            "nfmin_db": round(pick["nfmin_db"], 4),
-            "points": len(rows),
-        })
+        update_sizes(sizes_path, "zopt_vs_emitter", zopt_choice(rows, pick, cap))
     return rows, pick
+
+
+def zopt_choice(rows, pick, cap):
+    return {
+        "step": "aalna sweep lna zopt-length: Re(Zopt) nearest 50 ohm under the stage-1 current cap",
+        "emitters": int(pick["emitters"]),
+        "length_um": round(pick["length_um"], 4),
+        "ic_ma": round(pick["ic_ma"], 4),
+        "current_cap_ma": round(cap, 4),
+        "zopt_re_ohm": round(pick["zopt_re_ohm"], 3),
+        "zopt_im_ohm": round(pick["zopt_im_ohm"], 3),
+        "nfmin_db": round(pick["nfmin_db"], 4),
+        "points": len(rows),
+    }
 
 
 def sweep_y21_nk(spec, out_dir, emitters, ie_ma, sizes_path=None, short=False):
@@ -168,13 +200,17 @@ def sweep_y21_nk(spec, out_dir, emitters, ie_ma, sizes_path=None, short=False):
                   NK_COLUMNS)
     plot_nk(gm, zin, n_over_k, Path(out_dir) / f"{name}.png")
     if sizes_path:
-        update_sizes(sizes_path, "transformer_nk", {
-            "step": f"aalna sweep lna y21-nk: gm = Re(Y21) at {Y21_FREQUENCY_HZ / 1e9:g} GHz, "
-                    "Zin = (1/gm)(n/k)^2/((n/k)+1) = 50 ohm",
-            "gm_ms": round(gm * 1e3, 3),
-            "n_over_k": round(n_over_k, 4),
-        })
+        update_sizes(sizes_path, "transformer_nk", nk_choice(row))
     return row
+
+
+def nk_choice(row):
+    return {
+        "step": f"aalna sweep lna y21-nk: gm = Re(Y21) at {Y21_FREQUENCY_HZ / 1e9:g} GHz, "
+                "Zin = (1/gm)(n/k)^2/((n/k)+1) = 50 ohm",
+        "gm_ms": round(row["y21_re_ms"], 3),
+        "n_over_k": round(row["n_over_k"], 4),
+    }
 
 
 def core_sizes(emitters, ie_ma):
@@ -202,8 +238,14 @@ def core_sizes(emitters, ie_ma):
 
 
 def size(spec_path, sizes_path, out_dir=STUDY, workers=1):
-    spec = kit.load_toml(spec_path)
-    _, jc_pick = sweep_nfmin_jc(spec, out_dir, sizes_path, workers=workers)
-    _, length_pick = sweep_zopt_length(spec, out_dir, jc_pick["ie_ma"], sizes_path, workers=workers)
-    sweep_y21_nk(spec, out_dir, length_pick["emitters"], jc_pick["ie_ma"], sizes_path)
-    update_sizes(sizes_path, "lna_q1core", core_sizes(length_pick["emitters"], jc_pick["ie_ma"]))
+    """Every step in order; the sizes file is replaced only once all of them have succeeded."""
+    spec = specification.load(spec_path)
+    sizes = read_sizes(sizes_path)
+    jc_rows, jc_pick = sweep_nfmin_jc(spec, out_dir, workers=workers)
+    length_rows, length_pick = sweep_zopt_length(spec, out_dir, jc_pick["ie_ma"], workers=workers)
+    nk_row = sweep_y21_nk(spec, out_dir, length_pick["emitters"], jc_pick["ie_ma"])
+    sizes["nfmin_vs_jc"] = nfmin_choice(jc_rows, jc_pick)
+    sizes["zopt_vs_emitter"] = zopt_choice(length_rows, length_pick, specification.stage1_current_cap_ma(spec))
+    sizes["transformer_nk"] = nk_choice(nk_row)
+    sizes["lna_q1core"] = core_sizes(length_pick["emitters"], jc_pick["ie_ma"])
+    return write_sizes(sizes_path, sizes)

@@ -37,8 +37,13 @@ def source_lines(frequency_hz, node="in"):
     ])
 
 
-def noise_commands(frequency_hz, output="out", impedances=SOURCE_IMPEDANCES):
-    """Control lines: one .noise run per source impedance, each printing inoise_K."""
+def noise_commands(frequency_hz, output="out", impedances=SOURCE_IMPEDANCES, generators=()):
+    """Control lines: one .noise run per source impedance, each printing inoise_K.
+
+    generators are ngspice's names of single noise sources (the vector name without onoise_). With them,
+    each run also prints the total output noise as onoise_K and each source's output noise as onoise_K_J.
+    """
+    summary = " 1" if generators else ""
     lines = []
     for index, zs in enumerate(impedances):
         r, l, c = source_element_values(complex(zs), frequency_hz)
@@ -46,10 +51,14 @@ def noise_commands(frequency_hz, output="out", impedances=SOURCE_IMPEDANCES):
             f"alter rsrc = {r!r}",
             f"alter lsrc = {l!r}",
             f"alter csrc = {c!r}",
-            f"noise v({output}) vin lin 1 {frequency_hz!r} {frequency_hz!r}",
+            f"noise v({output}) vin lin 1 {frequency_hz!r} {frequency_hz!r}{summary}",
             f"let inoise_{index} = inoise_spectrum",
             f"print inoise_{index}",
         ]
+        if generators:
+            lines += [f"let onoise_{index} = onoise_spectrum", f"print onoise_{index}"]
+        for number, name in enumerate(generators):
+            lines += [f"let onoise_{index}_{number} = onoise_{name}", f"print onoise_{index}_{number}"]
     return "\n".join(lines)
 
 
@@ -100,3 +109,28 @@ def noise_parameters(impedances, factors):
 def noise_factor_at(zs, f_min, y_opt, rn):
     ys = 1 / complex(zs)
     return f_min + rn / ys.real * abs(ys - y_opt) ** 2
+
+
+def input_share(inoise_v, onoise_v, part_v, zs):
+    """One noise source's share of F: its output noise referred to the input by the stage's gain, over 4kT0 Re(Zs)."""
+    zs = complex(zs)
+    if zs.real <= 0:
+        raise AalnaError(f"source impedance {zs} has no positive real part")
+    for name, value in (("input-referred", inoise_v), ("output", onoise_v), ("source output", part_v)):
+        if not math.isfinite(value) or value < 0:
+            raise AalnaError(f"{name} noise {value} V/rtHz is not a finite positive number")
+    if onoise_v == 0 or part_v > onoise_v:
+        raise AalnaError(f"source output noise {part_v} V/rtHz does not fit in the total of {onoise_v} V/rtHz")
+    return (inoise_v * part_v / onoise_v) ** 2 / (4 * K_BOLTZMANN * T0_K * zs.real)
+
+
+def inoise_without(inoise_v, onoise_v, parts_v):
+    """Input-referred noise with some sources taken out; ngspice adds uncorrelated powers, so they subtract."""
+    if not math.isfinite(onoise_v) or onoise_v <= 0:
+        raise AalnaError(f"output noise {onoise_v} V/rtHz is not a finite positive number")
+    if any(not math.isfinite(part) or part < 0 for part in parts_v):
+        raise AalnaError(f"source output noise {list(parts_v)} V/rtHz holds a value that is not a finite positive number")
+    remaining = 1 - sum((part / onoise_v) ** 2 for part in parts_v)
+    if remaining <= 0:
+        raise AalnaError(f"the sources taken out hold {1 - remaining:.4g} of the output noise power, not less than all")
+    return inoise_v * math.sqrt(remaining)

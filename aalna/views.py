@@ -6,6 +6,7 @@ import jinja2
 from aalna import AalnaError
 from aalna import kit
 from aalna import passives
+from aalna import sizes as checked
 
 sys.path.insert(0, str(kit.ROOT / "layout"))
 import coils  # noqa: E402
@@ -40,28 +41,11 @@ def rppd_length_um(w_um, ohm):
 
 
 def core_context(sizes, source="design/lna.sizes.toml"):
-    try:
-        core = sizes["lna_q1core"]
-        numbers = {key: core[key] for key in (
-            "ic_ma", "q1_nx", "q1_instances", "q2_nx", "q2_instances",
-            "rb_w_um", "rb_l_um", "ccas_w_um", "ccas_l_um")}
-        step = core["step"]
-    except KeyError as missing:
-        raise AalnaError(f"{source}: [lna_q1core] has no {missing}") from None
-    for key, value in numbers.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-            raise AalnaError(f"{source}: [lna_q1core] {key} = {value!r} must be a positive number")
-    for key in ("q1_nx", "q2_nx"):
-        if int(numbers[key]) != numbers[key] or not 1 <= numbers[key] <= 10:
-            raise AalnaError(f"{source}: [lna_q1core] {key} = {numbers[key]} must be a whole number from 1 to 10")
-    for key in ("q1_instances", "q2_instances"):
-        if int(numbers[key]) != numbers[key]:
-            raise AalnaError(f"{source}: [lna_q1core] {key} = {numbers[key]} must be a whole number")
-
+    numbers = checked.core(sizes, source)
     q1_emitters = numbers["q1_nx"] * numbers["q1_instances"]
     rb_ohm = rppd_ohm(numbers["rb_w_um"], numbers["rb_l_um"])
     return {
-        "step": step,
+        "step": numbers["step"],
         "q1_nx": numbers["q1_nx"],
         "q1_instances": numbers["q1_instances"],
         "q2_nx": numbers["q2_nx"],
@@ -78,21 +62,8 @@ def core_context(sizes, source="design/lna.sizes.toml"):
 
 
 def tin_context(sizes, source="design/lna.sizes.toml"):
-    try:
-        tin = sizes["lna_tin"]
-        numbers = {key: tin[key] for key in ("lb_d_um", "le_d_um", "w_um")}
-        step = tin["step"]
-    except KeyError as missing:
-        raise AalnaError(f"{source}: [lna_tin] has no {missing}") from None
-    for key, value in numbers.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-            raise AalnaError(f"{source}: [lna_tin] {key} = {value!r} must be a positive number")
-    offset = tin.get("le_offset_um")
-    if isinstance(offset, bool) or not isinstance(offset, (int, float)):
-        raise AalnaError(f"{source}: [lna_tin] le_offset_um = {offset!r} must be a number")
-    if tin.get("le_leads") not in ("up", "down"):
-        raise AalnaError(f"{source}: [lna_tin] le_leads = {tin.get('le_leads')!r} must be \"up\" or \"down\"")
-    return {"tin_step": step, "tin_w": f"{numbers['w_um']}e-6", "lb_d": f"{numbers['lb_d_um']}e-6",
+    numbers = checked.tin(sizes, source)
+    return {"tin_step": numbers["step"], "tin_w": f"{numbers['w_um']}e-6", "lb_d": f"{numbers['lb_d_um']}e-6",
             "le_d": f"{numbers['le_d_um']}e-6"}
 
 

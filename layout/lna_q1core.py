@@ -1,9 +1,13 @@
 # klayout -zz -r layout/lna_q1core.py -rd sizes=design/lna.sizes.toml -rd gds=build/gds/lna_q1core.gds
-import tomllib
+import os
+import sys
+
 import klayout.db as db
 
-with open(sizes, "rb") as handle:
-    size = tomllib.load(handle)["lna_q1core"]
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import inputs  # noqa: E402
+
+size = inputs.read(sizes, "core")
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
@@ -58,7 +62,7 @@ def via_stack(bottom, top_metal, xc, yc, side=1.0):
 
 
 def place(name, params, x, y, rotation=0):
-    cell = layout.create_cell(name, "SG13_dev", params)
+    cell = inputs.pcell(layout, name, params)
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, False, db.DVector(x, y))))
     return cell
 
@@ -73,7 +77,7 @@ def pins(cell, dx, dy):
 
 
 # Q1, the input device, as a row of PCells inside one guard ring
-q1_cell = layout.create_cell("npn13G2", "SG13_dev", {"Nx": size["q1_nx"]})
+q1_cell = inputs.pcell(layout, "npn13G2", {"Nx": size["q1_nx"]})
 frame = q1_cell.dbbox()
 q1_pitch = frame.width() + 0.4
 q1_pins = []
@@ -119,7 +123,7 @@ box(METAL[1], c1.left, c1.bottom, c1.right, c1.top)
 box(METAL[2], e1.left, e1.bottom, e1.right, e1.top)
 
 # Q2, a row of devices above Q1, centred on it, sharing emitter, base and collector buses
-q2_cell = layout.create_cell("npn13G2", "SG13_dev", {"Nx": size["q2_nx"]})
+q2_cell = inputs.pcell(layout, "npn13G2", {"Nx": size["q2_nx"]})
 frame2 = q2_cell.dbbox()
 q2_pitch = frame2.width() + 0.4
 strip2 = pins(q2_cell, 0, 0)["B"]

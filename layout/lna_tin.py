@@ -1,16 +1,19 @@
 # klayout -zz -r layout/lna_tin.py -rd sizes=design/lna.sizes.toml -rd gds=build/gds/lna_tin.gds
 import os
 import sys
-import tomllib
 
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import coil_draw  # noqa: E402
 import coils  # noqa: E402
+import inputs  # noqa: E402
 
-with open(sizes, "rb") as handle:
-    size = tomllib.load(handle)["lna_tin"]
+size = inputs.read(sizes, "tin")
+# only leads that go up leave room for the Metal5 exit under Lb
+if size["le_leads"] != "up":
+    inputs.stop(f"{sizes}: [lna_tin] le_leads = {size['le_leads']!r} cannot be drawn; only \"up\" leaves room for "
+                "the Metal5 exit")
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
@@ -35,8 +38,6 @@ for (x1, y1, x2, y2), name in zip(lb_pins, ("in", "base")):
 le_y = size["le_offset_um"]
 le_pins, _ = coil_draw.draw_coil(top, size["le_d_um"], w, 0, le_y, coils.LEAD_GAP_UM, coils.TIN_LE_LEAD_UM,
                                   size["le_leads"], coils.TIN_MARGIN_UM)
-if size["le_leads"] != "up":
-    raise ValueError(f"{sizes}: [lna_tin] le_leads = {size['le_leads']!r}; only 'up' leaves room for the Metal5 exit")
 reach = size["lb_d_um"] / 2 + w + 8.0 - le_pins[0][3]
 for pin, name in zip(le_pins, ("emit", "gnd")):
     x, y = coil_draw.lead_to_metal5(top, pin, +1, reach)

@@ -1,9 +1,12 @@
 import math
+import subprocess
+import sys
 
 import pytest
 
 from aalna import AalnaError
 from aalna import extract
+from aalna import kit
 
 import coil_cases
 
@@ -59,8 +62,22 @@ def test_lead_inductance_by_hand():
 
 
 def test_missing_gds_fails(tmp_path):
-    with pytest.raises(AalnaError, match="absent.gds: cannot read"):
+    with pytest.raises(AalnaError, match="absent.gds: GDS file not found"):
         extract.write(tmp_path / "x.spice", "coils", tmp_path / "absent.gds", tmp_path / "absent.spice")
+
+
+@pytest.mark.parametrize("schematic, message", [("absent.spice", "schematic netlist not found"),
+                                                (".", "is a folder, not a schematic netlist")])
+def test_cli_names_bad_schematic(tmp_path, schematic, message):
+    gds = tmp_path / "coils.gds"
+    coil_cases.write_coils(gds, pair=False)
+    path = tmp_path / schematic
+    result = subprocess.run([sys.executable, "-m", "aalna.extract", str(gds), "--cell", "coils", "--schematic",
+                             str(path), "--out", str(tmp_path / "x.spice")], cwd=kit.ROOT, capture_output=True,
+                            text=True)
+    assert result.returncode == 1
+    assert result.stderr.strip().splitlines() == [f"extract: error: {path}: {message}"]
+    assert not (tmp_path / "x.spice").exists()
 
 
 def test_garbled_gds_fails(tmp_path):

@@ -136,12 +136,13 @@ def garbled(tmp_path):
     "make, cell, message",
     [
         (lambda tmp: tmp / "absent.gds", cases.TOP, "file not found"),
+        (lambda tmp: tmp, cases.TOP, "is a folder, not a GDS file"),
         (garbled, cases.TOP, "cannot read layout"),
         (lambda tmp: cases.write_case(tmp, "good"), "lna_missing", "cell 'lna_missing' not found"),
         (lambda tmp: cases.write_case(tmp, "no_input_label"), cases.TOP, "label 'in' not found"),
         (lambda tmp: cases.write_case(tmp, "no_device"), cases.TOP, "no TRANS device found"),
     ],
-    ids=["missing_file", "garbled", "missing_cell", "missing_label", "no_device"],
+    ids=["missing_file", "folder", "garbled", "missing_cell", "missing_label", "no_device"],
 )
 def test_bad_input_raises(tmp_path, make, cell, message):
     path = make(tmp_path)

@@ -59,10 +59,6 @@ def test_zopt_current_cap():
         hbt.pick_zopt_nearest(rows_cap, 50, 4.8)
 
 
-def test_current_cap_from_budget():
-    assert hbt.stage1_current_cap_ma(SPEC) == pytest.approx(5.4)
-
-
 def test_transformer_ratio_against_reference_design():
     # the reference design's first pass: gm of 0.15 S and Zin of 50 ohm gave n/k of 8.4
     assert hbt.transformer_n_over_k(0.15, 50) == pytest.approx(8.4, abs=0.05)

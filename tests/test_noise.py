@@ -6,6 +6,7 @@ from aalna import AalnaError
 from aalna import hbt
 from aalna import kit
 from aalna import noise
+from aalna.checks import nf_hand
 
 F_MIN, Y_OPT, R_N = 1.25, complex(0.012, -0.004), 18.0
 
@@ -83,3 +84,67 @@ def test_nf_at_zopt_and_away(tmp_path):
     assert at_opt == pytest.approx(point["nfmin_db"], abs=0.1)
     assert at_double == pytest.approx(predicted, abs=0.1)
     assert at_double > at_opt + 0.2
+
+
+def test_inoise_without_by_hand():
+    # a source with a quarter of the output noise power takes a quarter of the input noise power along
+    assert noise.inoise_without(2.0, 4.0, [2.0]) == pytest.approx(2.0 * math.sqrt(0.75))
+    assert noise.inoise_without(2.0, 4.0, [1.0, 1.0]) == pytest.approx(2.0 * math.sqrt(0.875))
+
+
+@pytest.mark.parametrize("parts, removable", [([3.9999], True), ([4.0], False), ([2.0, 3.4641], True),
+                                              ([2.0, 3.4642], False)])
+def test_inoise_without_limit(parts, removable):
+    if removable:
+        assert noise.inoise_without(2.0, 4.0, parts) > 0
+    else:
+        with pytest.raises(AalnaError, match="not less than all"):
+            noise.inoise_without(2.0, 4.0, parts)
+
+
+@pytest.mark.parametrize("onoise, parts", [(0.0, [1.0]), (math.nan, [1.0]), (4.0, [math.nan]), (4.0, [-1.0])])
+def test_inoise_without_garbled_fails(onoise, parts):
+    with pytest.raises(AalnaError, match="not a finite positive"):
+        noise.inoise_without(2.0, onoise, parts)
+
+
+@pytest.mark.parametrize("inoise, onoise, part, zs, message", [
+    (1e-9, 1e-9, 1.0001e-9, 50, "does not fit"), (1e-9, 0.0, 0.0, 50, "does not fit"),
+    (math.nan, 1e-9, 1e-10, 50, "not a finite positive"), (1e-9, 1e-9, -1e-10, 50, "not a finite positive"),
+    (1e-9, 1e-9, 1e-10, 25j, "no positive real part")])
+def test_input_share_garbled_fails(inoise, onoise, part, zs, message):
+    with pytest.raises(AalnaError, match=message):
+        noise.input_share(inoise, onoise, part, zs)
+
+
+def test_rbp_term_at_20ghz(tmp_path):
+    # with every RBP source counted the figures are the flow's own, from a second run of noise_point
+    result = nf_hand.stage1_rbp_term(tmp_path / "term")
+    spec = kit.load_toml(kit.ROOT / "specs" / "lna.toml")
+    point = hbt.noise_point(result["emitters"], result["ic_ma"] * 1e-3, spec, tmp_path / "flow")
+    assert result["emitters"] == 14 and result["devices"] == 4
+    assert result["nfmin_db"] == pytest.approx(point["nfmin_db"], abs=0.001)
+    assert result["nf50_db"] == pytest.approx(point["nf50_db"], abs=0.001)
+    assert 0 < result["nfmin_rbp_term_db"] < result["nf50_rbp_term_db"]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("[lna_q1core]", "[lna_q1core_old]"), "no \\[lna_q1core\\] table"),
+    (lambda text: text.replace("q1_nx = 7", 'q1_nx = "seven"'), "q1_nx = 'seven' must be a number"),
+    (lambda text: text.replace("q1_nx = 7", "q1_nx = 7.5"), "must be a whole number")])
+def test_rbp_term_garbled_sizes_fail(tmp_path, edit, message):
+    sizes = tmp_path / "lna.sizes.toml"
+    sizes.write_text(edit((kit.ROOT / "design" / "lna.sizes.toml").read_text()))
+    with pytest.raises(AalnaError, match=message):
+        nf_hand.stage1_rbp_term(tmp_path / "term", sizes_path=sizes)
+
+
+def test_rbp_term_missing_sizes_fail(tmp_path):
+    with pytest.raises(AalnaError, match="file not found"):
+        nf_hand.stage1_rbp_term(tmp_path / "term", sizes_path=tmp_path / "lna.sizes.toml")
+
+
+def test_rbp_term_report(tmp_path, capsys):
+    assert nf_hand.main(["--rbp-20g", "--out", str(tmp_path)]) == 0
+    figures = hbt.spice.parse_figures(capsys.readouterr().out)
+    assert {"nfmin_db", "nfmin_without_rbp_db", "nfmin_rbp_term_db", "nf50_rbp_term_db"} <= figures.keys()

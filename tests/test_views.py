@@ -54,7 +54,7 @@ GOOD = CASE.read_text()
     ("q1_nx = 8", "q1_nx = 0", "must be a positive number"),
     ("rb_l_um = 3.6", "rb_l_um = -3.6", "must be a positive number"),
     ("q2_instances = 3", "q2_instances = 2.5", "must be a whole number"),
-    ("ic_ma = 5.0", "ic_ma = \"five\"", "must be a positive number"),
+    ("ic_ma = 5.0", "ic_ma = \"five\"", "must be a number"),
     ("ic_ma = 5.0\n", "", "has no 'ic_ma'"),
 ])
 def test_bad_sizes_fail(tmp_path, old, new, message):

@@ -57,6 +57,8 @@ def _um(box, dbu):
 
 def _load(gds_path, cell_name):
     path = Path(gds_path)
+    if path.is_dir():
+        raise GuardRingError(f"{path}: is a folder, not a GDS file")
     if not path.is_file():
         raise GuardRingError(f"{path}: file not found")
     layout = db.Layout()

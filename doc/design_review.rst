@@ -2,11 +2,13 @@
 Review table
 ============
 
-This table holds every finding of the design review of the plan (R1 to R10 and B1 to B5)
-and every case of the second review of the plan (S1 to S4). Each row gives the failing
-case, its severity, the fix or the reason for none, and the test or run that covers it.
-Where the covering test is not built yet, the row says so and its item stays in
-``signoff/pending``.
+This table holds every finding of the design review of the plan (R1 to R10 and B1 to B5),
+every case of the second review of the plan (S1 to S4), and the cases of the third review
+of the plan (W1 to W6) with its checks of the landed figures (C1 to C5). Each row gives the
+failing case, its severity, the fix or the reason for none, and the test or run that covers
+it. Where the covering test is not built yet, the row says so and its item stays in
+``signoff/pending``. The figures of the W and C rows come from the short ngspice runs and
+hand sums of the third review, not from the project's testbenches.
 
 .. list-table::
    :header-rows: 1
@@ -243,3 +245,155 @@ Where the covering test is not built yet, the row says so and its item stays in
        coils across their ends. ``tests/test_extract.py`` holds a lone coil and a coupled
        pair to hand values within 15 % and 10 %.
      - Held for the plan. Fixed.
+   * - W1
+     - With the usual output match (a coil to the supply and a series capacitor to the pad),
+       \|S22\| tends to 1 at 0.1 GHz. mu reads 1.000003 at tt, fast_cold and slow_hot and
+       stays under 1.001 up to 1.8 GHz at fast_cold, so ``mu_min`` fails on a stable design.
+     - High
+     - A resistive path to ground is placed at the output pad (2 kohm gives mu of 1.05 at
+       0.1 GHz for 0.1 dB of gain), and likewise behind any series DC block at the input
+       for mu'. The sp testbench starts at 0.1 GHz at every corner.
+     - Not built yet. The output match, the whole-LNA sp testbench and its mu and mu' rows
+       do not exist, and the stage-1 core's sp bench runs at 20 GHz only.
+     - Not built. Pending as ``open:lna:cell/output_match``, ``open:lna:bench/sp``,
+       ``lna:spec:mu_min`` and ``lna:spec:mu_prime_min``.
+   * - W2
+     - With concentric coils and k23 of 0.47, C3 chosen for 28.5 GHz by 1/sqrt(L3 C3) puts
+       the notch at 33.6 GHz, outside the stop band. The zero lies at
+       1/sqrt(L3 C3 (1 - k13 k23 / k12)), which is higher for any winding sense and 2.04
+       times higher with L3 between L1 and L2. The bcs and wcs corners of cap_cmim alone
+       move the notch from 27.1 to 30.0 GHz.
+     - High
+     - C3 is computed from the whole coupling matrix with the lead and loop of L3 counted,
+       L3 is never placed between L1 and L2, and the stop band is held at the capacitor
+       corners. A second notch is added where one notch cannot hold it. A test compares the
+       formula with the simulated notch, and the rejection row runs at every corner.
+     - Not built yet. No test computes the notch, and no bench measures rejection.
+     - Not built. Pending as ``open:lna:cell/interstage_transformer`` and
+       ``lna:spec:rejection_db``.
+   * - W3
+     - With the stage-1 devices, k of 0.45 and Q of 12, the best S11 at n/k of 7 is -8.9 dB
+       at tt and -7.0 dB at fast_cold. A match needs Le(1 + n k) of 45 to 55 pH, so Le
+       must be 10 to 25 pH at k of 0.45. That is shorter than the 28 pH of the present
+       leads, and so small a turn couples to a 500 pH Lb by only 0.01 to 0.03.
+     - High
+     - n/k stays the first pass. An optuna search over drawable transformers with their
+       leads counted, together with the emitter count and density of Q1, finds the match at
+       tt, fast_cold and slow_hot. Stage-1 S11 and NF rows hold it at every corner.
+     - The first pass only. ``tests/test_hbt.py`` checks the n/k formula
+       (``test_transformer_ratio_against_reference_design``), and ``tests/test_sweeps.py``
+       re-runs the short n/k sweep against ``tests/cases/``
+       (``test_short_sweeps_match_cases``). The optuna search and the stage-1 S11 and NF
+       rows are not built yet.
+     - Not built. Pending as ``open:lna:cell/input_transformer``, and for the whole LNA
+       as ``lna:spec:s11_max_db`` and ``lna:spec:nf_max_db``.
+   * - W4
+     - ngspice 45 reads a resistor with ``temp=16.85`` at 317 K at every circuit
+       temperature. That adds 0.093 to F, so a true NF of 3.32 dB reads above the 3.5 dB
+       limit.
+     - High
+     - The noise testbench uses the method of the sizing flow. The source resistor is
+       noiseless and 4kT0 Re(Zs) is added by the script. A testbench test against a matched
+       attenuator checks the method.
+     - The method is built in ``aalna/noise.py`` (``source_lines`` and ``noise_factor``).
+       ``tests/test_noise.py`` checks the 4kT0 Re(Zs) reference in
+       ``test_noise_factor_reference`` and simulates NF at Zopt and at twice Zopt with the
+       noiseless source against the fitted noise parameters in
+       ``test_nf_at_zopt_and_away``. ``tests/test_nf_hand.py`` holds the script to a hand
+       sum at 1 GHz (``test_script_matches_hand_calculation``). No test runs the method on
+       an attenuator or another passive network, and the whole-LNA noise testbench is not
+       built.
+     - Built for the sizing flow. The testbench is pending as ``open:lna:bench/noise``.
+   * - W5
+     - The stack and replica of stage 1 take 0.66 mA of the 0.8 mA reference budget at tt,
+       and the rppd and sg13_hv reference runs 18 % high at fast_cold. By hand, pdc_mw
+       comes to about 19.4 mW, 0.6 mW from the limit.
+     - Medium
+     - One stack feeds both cascode bases from a mirrored current, and pdc_mw is held at
+       fast_cold as well as at fast_hot. The op testbench runs at every corner and in the
+       crossings.
+     - Row ``core_ic_ma`` in ``signoff/lna.toml`` holds the stage-1 collector current at 4
+       to 6 mA at every corner, but the core's cascode base comes from its testbench. No
+       reference current is simulated, because the ``lna_bias`` cell and the whole-LNA op
+       testbench are not built.
+     - Not built. Pending as ``open:lna:cell/bias``, ``open:lna:bench/op`` and
+       ``lna:spec:pdc_mw``.
+   * - W6
+     - A lumped probe of both stages (kit HBT, RES and CAP corners, coils of Q 12, every k
+       at 0.5, C3 and the matching capacitors as cap_cmim), tuned for the worst rejection
+       over nine corners, reached 21.8 dB with one notch at 21.0 dB of least in-band S21.
+       The notch sat at or above 30 GHz at most corners, and the rejection came from a
+       steep passband edge (5.7 dB/GHz). The 1.8 dB of margin over the 20 dB row is likely
+       lost at k of 0.45 or after extraction.
+     - High
+     - A second notch is designed in from the start, a parallel L and C tank in the
+       emitter of stage 2, which gave 28.5 dB in the same probe. The two-stage rejection
+       row runs at every corner and in the capacitor crossings. The gain slope stretch row
+       stands against the steep edge and is expected to be missed.
+     - Not built yet. Neither stage 2 nor the notch transformer exists, and no bench
+       measures rejection.
+     - Not built. Pending as ``open:lna:cell/stage2``,
+       ``open:lna:cell/interstage_transformer`` and ``lna:spec:rejection_db``. The slope
+       row is ``open:lna:stretch/slope_max_db_per_ghz``.
+   * - C1
+     - The four-run noise parameters were recomputed on an asymmetric lossy network and on
+       3 and 6 dB attenuators and agree with passive-network theory (F = 1/Ga) within
+       0.0001 dB and 0.001 ohm.
+     - Low
+     - None needed, because the figures agree.
+     - The check was made outside the project's code by the third review, and no project
+       test repeats it yet. ``tests/test_noise.py`` (``test_parameters_recovered``) checks
+       only the four-point solve on noise factors formed from known parameters.
+     - Agreed. No fix.
+   * - C2
+     - The NF hand check meets the script only with a term that mirrors the placement of
+       the RBP noise across RE in ngspice. The textbook hand value is 0.59 dB below the
+       script (4.17 against 4.75 dB at 1 GHz), beyond the 0.3 dB limit.
+     - Medium
+     - The check prints both hand values and the textbook miss is listed with its figure.
+       The RBP-across-RE term is measured on the stage-1 cascode at 20 GHz.
+     - ``aalna/checks/nf_hand.py`` (``make check-nf-hand``) prints the mirrored and the
+       textbook value. ``tests/test_nf_hand.py`` keeps the mirrored comparison in
+       ``test_script_matches_hand_calculation``, which the fault ``nf_noise_term_halved``
+       breaks, and a further test in the same file asserts that the textbook miss is still
+       there and that ``signoff/pending`` holds its row with the figure. The term on the
+       stage-1 cascode at 20 GHz is measured from the noise of each source in ngspice and
+       printed in ``doc/lna_sizing.rst``.
+     - Miss listed as ``open:lna:check/nf_hand_textbook``.
+   * - C3
+     - Modified Wheeler is 7 to 10 % above a filament sum with the 3 um metal thickness on
+       the ``lna_tin`` coils, and the Greenhouse check is within 2.3 % of that sum. The
+       filament M agrees within 0.01 %, but divided by the Wheeler L it gives k of 0.45
+       where the filament sum alone gives 0.50. The extraction also adds the lead
+       inductance to the coil, so the K line overstates M by 7.6 %.
+     - Medium
+     - K values hold the filament M with the leads included, lead pairs carry their
+       mutual, and the geometric k is printed beside the model k.
+     - Not built yet. ``tests/test_passives.py`` holds the filament mutual to the closed
+       form of coaxial loops (``test_coaxial_loops``) and Greenhouse to Wheeler
+       (``test_greenhouse_against_wheeler``), but no test checks a K line with leads. The
+       fix is item 1 of the input-match work.
+     - Not built. Pending as ``open:lna:cell/input_transformer``.
+   * - C4
+     - The extracted capacitance of one net agrees to four digits with a hand sum from the
+       Magic table of the kit. The winding capacitance uses the least gap over the whole
+       run (16.7 fF where the local gaps give 11.1 fF), and Metal5 leads under a coil get
+       no coupling to it.
+     - Medium
+     - The winding capacitance is taken over the local gaps, and the overlap of each lead
+       with the coil above it is extracted.
+     - Not built yet. ``tests/test_extract.py`` holds the capacitance of a net to a hand
+       sum from the kit table within 1 % (``test_coupling_between_nets_by_hand``) and the
+       winding capacitance of a concentric pair with one even gap within 10 %
+       (``test_coupled_pair_against_hand``). Local gaps and lead-to-coil overlap are item
+       1 of the input-match work.
+     - Not built. Pending as ``open:lna:cell/input_transformer``.
+   * - C5
+     - The operating power gain of the stage-1 core at tt was recomputed with a second deck
+       and agrees within 0.05 dB.
+     - Low
+     - None needed, because the figures agree.
+     - The check was made outside the project's code by the third review, and no project
+       test repeats it yet. The figure itself is held by row ``core_gp_20g_db`` in
+       ``signoff/lna.toml`` (at least 15 dB at every corner).
+     - Agreed. No fix.

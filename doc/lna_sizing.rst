@@ -6,9 +6,11 @@ The stage-1 core is sized by the flow of *17-21 GHz Low-Noise Amplifier with Emb
 Rejection*, sections 4.1.1 to 4.1.3, carried out on npn13G2 by ``aalna size lna``. Each step is also a
 command of its own (``aalna sweep lna nfmin-jc``, ``zopt-length``, ``y21-nk``), writes a CSV table and a PNG
 plot under ``build/study/lna/``, and records its choice with the step that made it in
-``design/lna.sizes.toml``. Every figure on this page is from ``aalna size lna`` on the typical HBT model at
-27 C, as recorded in that file and in the tables of ``build/study/lna/``. The full flow is 27 ngspice runs
-(108 ``.noise`` analyses and one ``.sp``), spread over the cores with ``--workers``, about 2 s on 8 cores.
+``design/lna.sizes.toml``. The flow's figures on this page are from ``aalna size lna`` on the typical HBT
+model at 27 C, as recorded in that file and in the tables of ``build/study/lna/``. The other figures name
+the command that gave them. The full flow is 27 ngspice runs
+(108 ``.noise`` analyses and one ``.sp``), spread over the cores that the process may use (``--workers``
+sets another number), about 2 s on 8 cores.
 
 Noise figure method
 ===================
@@ -48,10 +50,19 @@ and the model's ``re``, ``rbx`` and ``rbp``::
 
 with rb = rbx + 1/gx, 1/Zpi = gpi + j w cbe, and T the circuit temperature. The second term is not a
 physical noise source. ngspice 45 evaluates the thermal noise of the VBIC parasitic base resistance RBP
-across the nodes of RE (read in a stored copy of its ``vbicnoise.c``), so a current of 4kT/rbp flows
-through re. The simulator's own breakdown of the noise in ngspice 45 agrees: the RBP share of the output
-noise equals that term within 0.1 %. The
-NF of every npn13G2 bench on this simulator is therefore pessimistic by this term.
+across the nodes of RE, so a current of 4kT/rbp flows through re. The hand value with this term is called
+the mirrored value, and the value without it the textbook value.
+
+The check prints both, with the script's value, as ``nf_script_db``, ``nf_hand_mirrored_db`` and
+``nf_hand_textbook_db``. Its verdict and exit code follow the mirrored comparison only, because that is the
+comparison that finds a fault in the script. The textbook comparison misses the 0.3 dB limit and is printed
+as a listed miss on a line of its own, naming the pending row ``open:lna:check/nf_hand_textbook``. It is not
+a pass.
+
+The RBP term is also computed a second way. The check's ``.noise`` run gives ngspice's output noise of each
+noise source (the RBP source of the device is ``onoise_q.xq.qnpn13g2_rbp``). That source's output noise,
+referred to the input by the ratio of input to output noise and divided by 4kT0 Rs, is its share of F. It
+must equal the hand term within 1 %.
 
 .. list-table:: Hand check, from ``make check-nf-hand``
    :header-rows: 1
@@ -70,19 +81,53 @@ NF of every npn13G2 bench on this simulator is therefore pessimistic by this ter
      - 1.2063
    * - term of rbp across re
      - 0.3763
+   * - RBP share of F from ngspice's own noise sources (limit 1 % from the term above)
+     - 0.3763 (ratio 1.0002)
    * - base shot noise term
      - 0.0065
    * - collector shot noise term
      - 0.3969
-   * - NF by hand
-     - 4.751 dB
    * - NF from the script
      - 4.751 dB
-   * - difference (limit 0.3 dB)
-     - +0.000 dB
+   * - NF by hand, mirrored (limit 0.3 dB from the script)
+     - 4.751 dB (difference +0.000 dB)
+   * - NF by hand, textbook (listed miss)
+     - 4.166 dB (difference +0.585 dB)
 
-Without the RBP term the hand figure is 4.17 dB. The test ``tests/test_nf_hand.py`` holds the 0.3 dB limit,
-and the fault ``nf_noise_term_halved`` (half the noise power in the noise factor) makes it fail.
+``tests/test_nf_hand.py`` holds the 0.3 dB limit on the mirrored value and the 1 % limit on the RBP
+share. It also holds the textbook miss. The test fails if the script and the textbook value come within
+0.3 dB of each other, or if the pending row does not carry the run's textbook and script values to 0.01 dB
+as "4.17 against 4.75 dB", so the row is dropped or renewed when the figures move. The fault
+``nf_noise_term_halved`` (half the noise power in the noise factor) makes the mirrored test fail.
+
+RBP term at 20 GHz
+------------------
+
+Every NF of the flow carries the RBP noise of each device across its RE. Its size at the stage-1 core is
+found by ``python -m aalna.checks.nf_hand --rbp-20g``, which runs the flow's cascode pair at the size and
+bias of Q1 (14 emitters as two Nx=7 devices for each of Q1 and Q2, 4.9 mA, 100 pH) with the four source
+impedances. The RBP output noise of all four devices is taken out of the input-referred noise before the
+noise factors and noise parameters are formed.
+
+.. list-table:: RBP term of the stage-1 core at 20 GHz, from ``python -m aalna.checks.nf_hand --rbp-20g``
+   :header-rows: 1
+
+   * - Quantity
+     - With RBP across RE (as the flow)
+     - Without
+     - Term
+   * - NFmin
+     - 0.805 dB
+     - 0.725 dB
+     - 0.080 dB
+   * - NF at 50 ohm
+     - 1.285 dB
+     - 1.113 dB
+     - 0.173 dB
+
+The values with the term equal the flow's own for 14 emitters (``tests/test_noise.py`` compares them with a
+run of the flow's noise point within 0.001 dB). The other NF and NFmin figures of this page carry the
+same kind of term, measured at this point only.
 
 Step 1: NFmin against current density
 =====================================
@@ -140,7 +185,9 @@ emitter of npn13G2 is 0.07 x 0.9 um (0.063 um2).
      - 116 + 36j
 
 The least NFmin, 0.811 dB, lies at 0.35 mA per emitter (5.56 mA/um2, or 0.39 mA per um of emitter
-length). The curve is flat within 0.011 dB from 0.25 to 0.40 mA per emitter. This density is kept.
+length). The curve is flat within 0.011 dB from 0.25 to 0.40 mA per emitter. This density is kept. These NFmin figures
+include the RBP noise across RE, which is 0.080 dB of NFmin at the chosen 14 emitters and 4.9 mA (``python
+-m aalna.checks.nf_hand --rbp-20g``, see the hand check above).
 
 Step 2: Zopt against emitter length
 ===================================
@@ -189,8 +236,9 @@ more are repeated devices of equal Nx. Re(Zopt) falls as the emitter grows, and 
 
 Re(Zopt) reaches 50 ohm near 30 emitters (27 um), which would take 10.5 mA. The stage-1 current cap of
 the budget is 9.2 - 3.0 - 0.8 = 5.4 mA (``specs/lna.toml``), so 14 emitters (12.6 um, two Nx=7 devices,
-4.9 mA) are chosen, with Zopt of 101 + 70j ohm. The input transformer ratio takes up the rest of the
-transformation from 50 ohm.
+4.9 mA) are chosen, with Zopt of 101 + 70j ohm and NFmin of 0.805 dB. Without the RBP noise across RE,
+NFmin of this choice is 0.725 dB, 0.080 dB lower (``python -m aalna.checks.nf_hand --rbp-20g``). The input
+transformer ratio takes up the rest of the transformation from 50 ohm.
 
 Step 3: transformer ratio from Y21
 ==================================

@@ -11,12 +11,28 @@ in `doc/lna_q1core.rst`. The input transformer `lna_tin` comes from the coupled-
 
 On a fresh machine with the kit under `$PDK_ROOT`, from the repository root:
 
+    export PDK=ihp-sg13g2
     make lna     # sizes the stage-1 core, writes views, builds layout and netlists, runs signoff run signoff/lna.toml
     make test    # the test command
 
-`make` creates `.venv` from the pinned `requirements.txt` on first use. The packages named in the plan are
-all served for this machine's Python 3.11, though at the newest versions that support it (numpy 2.4.6,
-scipy 1.17.1, scikit-rf 2.3.0, optuna 5.1.0).
+`make` refuses any `PDK` other than `ihp-sg13g2` (an unset `PDK` is taken as `ihp-sg13g2`), and so does
+`aalna`, because the project is drawn on that kit alone. This machine's default `PDK` names another kit,
+so set it first.
+
+The first `make` creates `.venv` from the pinned `requirements.txt` and spends about half a minute on pip
+before anything else happens. Of the packages named in the plan, these are in use now: numpy, scipy,
+scikit-rf (the Smith chart of the Zopt sweep), jinja2, matplotlib, klayout and pytest. optuna comes with
+the input-match search and spicelib with the benches that sweep frequency, and each is pinned on the day
+that code lands.
+
+`design/lna.sizes.toml` is written by `aalna size lna` (`make size`). Edit the specification in
+`specs/lna.toml` and size again rather than editing the sizes file. The file is replaced only when the
+whole flow succeeds, and it is left untouched (with its time) when its content does not change, so a
+repeated `make lna` rebuilds no layout.
+
+Sweeps run as many ngspice processes at once as the cores this process may use (its CPU affinity, as
+`taskset` sets it), never every core of the machine. `make size WORKERS=N` and `make lna WORKERS=N` set
+the number.
 
 ## Tools the project needs
 
@@ -30,7 +46,7 @@ scipy 1.17.1, scikit-rf 2.3.0, optuna 5.1.0).
 
 | target | does |
 |---|---|
-| `make size` | `aalna size lna`: the reference sizing flow (NFmin against density, Zopt against emitter length, n/k from Y21), 27 ngspice runs, into `design/lna.sizes.toml` and `build/study/lna/` |
+| `make size` | `aalna size lna`: the reference sizing flow (NFmin against density, Zopt against emitter length, n/k from Y21), 27 ngspice runs, into `design/lna.sizes.toml` and `build/study/lna/`; `WORKERS=N` sets the ngspice runs at once |
 | `make all` | views (`aalna views lna`: schematics, benches, coil models and coupling), schematic netlists (xschem), layout (klayout.db), and the own extraction of cells with coils. Never runs signoff. |
 | `make extract` | `aalna/extract.py` on every cell that holds coils, into `build/extracted/` |
 | `make lna` | `make size`, `make all`, then `signoff run signoff/lna.toml` |
@@ -46,14 +62,18 @@ scipy 1.17.1, scikit-rf 2.3.0, optuna 5.1.0).
 | command | does |
 |---|---|
 | `aalna size lna` | the three sizing steps in order, then the core's sizes, into `design/lna.sizes.toml` |
-| `aalna sweep lna nfmin-jc`, `zopt-length`, `y21-nk` | one step; `--short` runs a few points and leaves the sizes alone; `--workers N` spreads the runs over N cores |
+| `aalna sweep lna nfmin-jc`, `zopt-length`, `y21-nk` | one step; `--short` runs a few points and leaves the sizes alone; `--workers N` runs N ngspice processes at once (default: the cores this process may use) |
 | `aalna views lna` | schematics, benches and coil models from the sizes, into `build/views/` |
 | `python -m aalna.checks.guard_ring GDS --cell CELL` | the guard-ring check; exit 0 pass, 1 fail, 2 for a file it cannot read |
-| `python -m aalna.checks.nf_hand` | the NF hand check |
+| `python -m aalna.checks.nf_hand` | the NF hand check; prints the script, mirrored and textbook values |
+| `python -m aalna.checks.nf_hand --rbp-20g` | NFmin of the stage-1 cascode at 20 GHz with and without the RBP noise that ngspice 45 places across RE |
 | `python -m aalna.extract GDS --cell CELL --schematic NETLIST --out FILE` | the own extraction of a cell with coils |
 
-Each command stops with a message that names the file at fault and a non-zero exit on bad input (a missing
-`PDK_ROOT`, an unknown kit, an unreadable sizes file or an ngspice output it cannot parse).
+Each command stops with one line that names the file, key or setting at fault and a non-zero exit on bad
+input: a missing `PDK_ROOT` or one without the kit, a `PDK` other than `ihp-sg13g2`, a missing or
+unreadable file, a specification or sizes file with a missing key, a word where a number is due or values
+out of order (an inverted band, a stop band not above the band), and an ngspice output it cannot parse.
+`make layout` reads the sizes through the same checks as `aalna views`.
 
 ## CI
 
@@ -72,5 +92,9 @@ the table.
 The times are from `.ci/run` on a clean clone of commit 1cac880, run under `taskset -c 0,1` with an
 empty HOME. Two earlier runs of the same script on this machine took 55 s (commit faf54b7) and 79 s
 (commit 1cac880, while another run was being stopped). The sizing flow is not run in CI; `make test` runs its short form against `tests/cases/`.
+
+The lock comparison (`signoff lock`, and the lock item of `signoff run`) reads the shared folder beside
+the checkout, `../shared/lock`. Without that folder the comparison has nothing to compare and is not
+applicable, so a clone checked alone does not prove the locked files unchanged.
 
 Only `signoff/pending` lists what is not met or not built. A row leaves it on the day it is met.

@@ -31,8 +31,7 @@ def test_bad_sizes_stop_layout(tmp_path, case):
     result = make_layout(tmp_path, sizes)
     assert result.returncode != 0
     errors = [line for line in result.stderr.splitlines() if line.startswith("layout: error:")]
-    assert errors == [f"layout: error: {sizes}: {case['says']}"] or (
-        len(errors) == 1 and errors[0].startswith(f"layout: error: {sizes}: {case['says']}")), result.stderr
+    assert len(errors) == 1 and errors[0].startswith(f"layout: error: {sizes}: {case['says']}"), result.stderr
     assert "Traceback" not in result.stderr + result.stdout
     cell = case["says"].split("]")[0].strip("[")
     assert not (tmp_path / "gds" / f"{cell}.gds").exists()

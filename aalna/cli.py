@@ -41,6 +41,7 @@ def parser():
     view.add_argument("block", choices=sorted(views.VIEWS))
     view.add_argument("--sizes", default="design/lna.sizes.toml")
     view.add_argument("--out", default="build/views")
+    view.add_argument("--spec", default="specs/lna.toml")
 
     sizing = commands.add_parser("size", help="run every step of the sizing flow and write the sizes")
     sizing.add_argument("block", choices=["lna"])
@@ -65,7 +66,7 @@ def main(argv=None):
     try:
         kit.check_pdk_setting()
         if arguments.command == "views":
-            for path in views.write_views(arguments.block, arguments.sizes, arguments.out):
+            for path in views.write_views(arguments.block, arguments.sizes, arguments.out, arguments.spec):
                 print(f"wrote {path}")
             return 0
         if arguments.workers < 1:

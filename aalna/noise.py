@@ -134,3 +134,10 @@ def inoise_without(inoise_v, onoise_v, parts_v):
     if remaining <= 0:
         raise AalnaError(f"the sources taken out hold {1 - remaining:.4g} of the output noise power, not less than all")
     return inoise_v * math.sqrt(remaining)
+
+
+def band_noise_figures(frequency_hz, inoise_v, points, source_ohm=50.0):
+    """Highest NF over the band points, from the input-referred noise of a noiseless source."""
+    nf_db = np.array([db(noise_factor(abs(value), source_ohm)) for value in np.asarray(inoise_v)[points]])
+    worst = int(np.argmax(nf_db))
+    return {"nf_max_db": float(nf_db[worst]), "nf_max_ghz": float(np.asarray(frequency_hz)[points][worst] / 1e9)}

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -7,6 +8,7 @@ from aalna import AalnaError
 from aalna import kit
 from aalna import passives
 from aalna import sizes as checked
+from aalna import spec as specification
 
 sys.path.insert(0, str(kit.ROOT / "layout"))
 import coils  # noqa: E402
@@ -17,6 +19,7 @@ TEMPLATES = kit.ROOT / "templates"
 RPPD_HEAD_OHM_UM = 70.0
 RPPD_SHEET_OHM = 260.0
 RPPD_BIAS_UM = 0.006
+BAND_STEP_GHZ = 0.1
 
 VIEWS = {
     "lna": [
@@ -25,6 +28,8 @@ VIEWS = {
         ("lna_q1core_sp.sp.j2", "benches/lna_q1core_sp.sp"),
         ("lna_q1core_kick.sp.j2", "benches/lna_q1core_kick.sp"),
         ("lna_tin.sch.j2", "xschem/lna_tin.sch"),
+        ("stage1_sp.sp.j2", "benches/stage1_sp.sp"),
+        ("stage1_noise.sp.j2", "benches/stage1_noise.sp"),
     ],
 }
 
@@ -92,16 +97,26 @@ def coupling_text(sizes):
     ])
 
 
+def band_context(spec):
+    band = spec["band"]
+    # at most 0.1 GHz between points, both edges included
+    points = math.ceil(round((band["high_ghz"] - band["low_ghz"]) / BAND_STEP_GHZ, 6)) + 1
+    return {"band_low_hz": f"{band['low_ghz']:g}e9", "band_high_hz": f"{band['high_ghz']:g}e9",
+            "band_points": points}
+
+
 def suffix(index, count):
     return "" if count == 1 else f"_{index}"
 
 
-def write_views(block, sizes_path, out_dir):
+def write_views(block, sizes_path, out_dir, spec_path=kit.ROOT / "specs" / "lna.toml"):
     if block not in VIEWS:
         raise AalnaError(f"no views for block '{block}' (known: {', '.join(VIEWS)})")
     sizes = kit.load_toml(sizes_path)
     context = core_context(sizes, source=str(sizes_path))
     context.update(tin_context(sizes, source=str(sizes_path)))
+    context.update(band_context(specification.load(spec_path)))
+    context["tin_k"] = f"{tin_coupling(sizes)[0]:.4f}"
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True)

@@ -6,15 +6,7 @@ lna_q1core sp bench, written by aalna views from templates/lna_q1core_sp.sp.j2 a
 vdd vdd 0 {vdd}
 lchoke vdd out 10n
 
-iref vdd ref {{ iref_a }}
-xqr ref rbase 0 0 npn13G2 Nx=1
-xrr vbias rbase 0 rppd w={{ rb_w }} l={{ rr_l }} b=0 m=1
-ebuf vbias 0 ref 0 1
-
-rcas vdd vcas {{ rcas_ohm }}
-xqc1 vcas vcas stack 0 npn13G2 Nx=1
-xqc2 stack stack 0 0 npn13G2 Nx=1
-
+{% include "core_bias.sp.j2" %}
 vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
 cblock1 p1 in 10p
 vp2 p2 0 dc 0 ac 1 portnum 2 z0 50

@@ -75,3 +75,11 @@ def test_cli_names_unreadable_file(tmp_path):
          "--out", str(tmp_path)], cwd=kit.ROOT, capture_output=True, text=True)
     assert result.returncode == 1
     assert "absent.toml: file not found" in result.stderr
+
+
+def test_stage1_sweep_follows_specification_band(tmp_path):
+    spec = tmp_path / "lna.toml"
+    spec.write_text((kit.ROOT / "specs" / "lna.toml").read_text().replace("low_ghz = 17.7", "low_ghz = 18.05"))
+    views.write_views("lna", SIZES, tmp_path / "out", spec)
+    assert "sp lin 33 18.05e9 21.2e9" in (tmp_path / "out" / "benches" / "stage1_sp.sp").read_text()
+    assert "noise v(load) vin lin 33 18.05e9 21.2e9" in (tmp_path / "out" / "benches" / "stage1_noise.sp").read_text()

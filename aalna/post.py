@@ -1,0 +1,44 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from aalna import AalnaError
+from aalna import noise
+from aalna import rf
+from aalna import spec as specification
+
+RAW = {"stage1-sp": "stage1_sp.raw", "stage1-noise": "stage1_noise.raw"}
+SOURCE_OHM = 50.0
+
+
+def figures(bench, folder, spec_path):
+    band = specification.load(spec_path)["band"]
+    path = Path(folder) / RAW[bench]
+    if bench == "stage1-sp":
+        return rf.stage1_sp_figures(rf.read_raw(path, ["s_1_1", "s_2_1", "s_1_2", "s_2_2"]), band, str(path))
+    traces = rf.read_raw(path, ["inoise_spectrum"])
+    points = rf.band_points(traces["frequency"], band["low_ghz"], band["high_ghz"], str(path))
+    return noise.band_noise_figures(traces["frequency"], traces["inoise_spectrum"], points, SOURCE_OHM)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m aalna.post",
+                                     description="figures of a bench from the raw file that its deck wrote")
+    parser.add_argument("bench", choices=sorted(RAW))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."),
+                        help="folder of the raw file (default: $SIGNOFF_DIR)")
+    parser.add_argument("--spec", default="specs/lna.toml")
+    arguments = parser.parse_args(argv)
+    try:
+        values = figures(arguments.bench, arguments.dir, arguments.spec)
+    except AalnaError as error:
+        print(f"post: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,78 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+from aalna import AalnaError
+
+GRID_MAX_GHZ = 0.25
+EDGE_TOLERANCE_GHZ = 1e-6
+
+
+def read_raw(path, names):
+    """Traces of an ngspice raw file by name, as complex arrays, with the frequency axis first."""
+    from spicelib import RawRead
+
+    path = Path(path)
+    if path.is_dir():
+        raise AalnaError(f"{path}: is a folder, not a raw file")
+    if not path.is_file():
+        raise AalnaError(f"{path}: raw file not found")
+    try:
+        raw = RawRead(str(path), dialect="ngspice", verbose=False)
+        found = raw.get_trace_names()
+    except Exception as error:
+        raise AalnaError(f"{path}: cannot read the raw file ({error})") from None
+    missing = [name for name in ["frequency", *names] if name not in found]
+    if missing:
+        raise AalnaError(f"{path}: no trace {', '.join(missing)} (it holds {', '.join(found)})")
+    traces = {name: np.asarray(raw.get_trace(name).get_wave(), dtype=complex) for name in ["frequency", *names]}
+    for name, values in traces.items():
+        if values.size == 0 or not np.all(np.isfinite(values)):
+            raise AalnaError(f"{path}: trace {name} is empty or not finite")
+    traces["frequency"] = traces["frequency"].real
+    return traces
+
+
+def band_points(frequency_hz, low_ghz, high_ghz, source="raw file"):
+    """Indices of the points in the band; the sweep must reach both edges and step at most 0.25 GHz there."""
+    ghz = np.asarray(frequency_hz) / 1e9
+    if np.any(np.diff(ghz) <= 0):
+        raise AalnaError(f"{source}: the frequencies do not rise")
+    inside = np.flatnonzero((ghz >= low_ghz - EDGE_TOLERANCE_GHZ) & (ghz <= high_ghz + EDGE_TOLERANCE_GHZ))
+    if inside.size < 2 or ghz[inside[0]] > low_ghz + EDGE_TOLERANCE_GHZ or \
+            ghz[inside[-1]] < high_ghz - EDGE_TOLERANCE_GHZ:
+        raise AalnaError(f"{source}: the sweep does not cover {low_ghz} to {high_ghz} GHz")
+    step = np.max(np.diff(ghz[inside]))
+    if step > GRID_MAX_GHZ + EDGE_TOLERANCE_GHZ:
+        raise AalnaError(f"{source}: the sweep steps {step:.3g} GHz in the band, more than {GRID_MAX_GHZ} GHz")
+    return inside
+
+
+def network(traces, z0_ohm=50.0):
+    import skrf
+
+    frequency = skrf.Frequency.from_f(traces["frequency"], unit="Hz")
+    s = np.empty((len(traces["frequency"]), 2, 2), dtype=complex)
+    for i in range(2):
+        for j in range(2):
+            s[:, i, j] = traces[f"s_{i + 1}_{j + 1}"]
+    return skrf.Network(frequency=frequency, s=s, z0=z0_ohm)
+
+
+def worst(values_db, frequency_hz, points, highest):
+    """The highest (or lowest) value over the points, with its frequency in GHz."""
+    picked = points[np.argmax(values_db[points])] if highest else points[np.argmin(values_db[points])]
+    return float(values_db[picked]), float(frequency_hz[picked] / 1e9)
+
+
+def stage1_sp_figures(traces, band, source="raw file"):
+    points = band_points(traces["frequency"], band["low_ghz"], band["high_ghz"], source)
+    net = network(traces)
+    s11_db = net.s_db[:, 0, 0]
+    s21_db = net.s_db[:, 1, 0]
+    s11_max, s11_at = worst(s11_db, net.f, points, highest=True)
+    s21_min, s21_at = worst(s21_db, net.f, points, highest=False)
+    if not math.isfinite(s11_max) or not math.isfinite(s21_min):
+        raise AalnaError(f"{source}: S11 or S21 in the band is not finite")
+    return {"s11_max_db": s11_max, "s11_max_ghz": s11_at, "s21_min_db": s21_min, "s21_min_ghz": s21_at}

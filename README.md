@@ -21,9 +21,9 @@ so set it first.
 
 The first `make` creates `.venv` from the pinned `requirements.txt` and spends about half a minute on pip
 before anything else happens. Of the packages named in the plan, these are in use now: numpy, scipy,
-scikit-rf (the Smith chart of the Zopt sweep), jinja2, matplotlib, klayout and pytest. optuna comes with
-the input-match search and spicelib with the benches that sweep frequency, and each is pinned on the day
-that code lands.
+scikit-rf (the Smith chart of the Zopt sweep and the S-parameter figures of the stage-1 benches), spicelib
+(the raw files of the benches that sweep frequency), jinja2, matplotlib, klayout and pytest. optuna comes
+with the input-match search and is pinned on the day that code lands.
 
 `design/lna.sizes.toml` is written by `aalna size lna` (`make size`). Edit the specification in
 `specs/lna.toml` and size again rather than editing the sizes file. The file is replaced only when the

@@ -55,7 +55,7 @@ $(GDS_DIR)/%.gds: layout/%.py layout/inputs.py aalna/sizes.py $(SIZES)
 COIL_CELLS := lna_tin
 extract: $(COIL_CELLS:%=build/extracted/%.spice)
 
-build/extracted/%.spice: $(GDS_DIR)/%.gds build/netlist/%.spice aalna/extract.py .venv/ready
+build/extracted/%.spice: $(GDS_DIR)/%.gds build/netlist/%.spice aalna/extract.py aalna/passives.py .venv/ready
 	mkdir -p build/extracted
 	$(PYTHON) -m aalna.extract $< --cell $* --schematic build/netlist/$*.spice --out $@
 

@@ -1,5 +1,4 @@
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
@@ -8,6 +7,7 @@ import klayout.db as db
 
 from aalna import AalnaError
 from aalna import kit
+from aalna import passives
 
 # sheet resistance (ohm/sq), area capacitance (aF/um2), perimeter capacitance (aF/um) to substrate and
 # thickness (um), typical values of the kit's Magic extraction rules
@@ -28,8 +28,10 @@ STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMeta
 SIDEWALL = {"Metal1": (28.735, -0.057), "Metal2": (40.981, -0.033), "Metal3": (37.679, -0.045),
             "Metal4": (49.526, 0.004), "Metal5": (53.129, 0.021), "TopMetal1": (162.172, 0.343),
             "TopMetal2": (227.323, 1.893)}
-SIDEWALL_TM2 = SIDEWALL["TopMetal2"]
 SIDEWALL_REACH_UM = 3.0
+# facing edges of two coils further apart than this are taken as uncoupled; the widest gap of the drawn
+# pairs is 15 um
+WINDING_REACH_UM = 20.0
 # overlap capacitance between an upper and a lower metal, aF/um2
 OVERLAP = {
     ("Metal2", "Metal1"): 67.225, ("Metal3", "Metal1"): 23.122, ("Metal3", "Metal2"): 67.225,
@@ -42,15 +44,6 @@ OVERLAP = {
 }
 IND, IND_PIN, DEVICE_TEXT = (27, 0), (27, 2), (63, 0)
 MIM = (36, 0)
-MU0 = 4e-7 * math.pi
-
-
-def bar_inductance_h(length_um, width_um, thickness_um):
-    """Self inductance of a straight rectangular bar (Greenhouse), lengths in um."""
-    if length_um <= 0:
-        return 0.0
-    l, wt = length_um * 1e-6, (width_um + thickness_um) * 1e-6
-    return MU0 / (2 * math.pi) * l * (math.log(2 * l / wt) + 0.50049 + wt / (3 * l))
 
 
 def squares(polygon):
@@ -110,8 +103,8 @@ def connect_stack(layout, cell, core_marker=None):
     return l2n, wires, cuts
 
 
-def extract(gds, cell_name, schematic):
-    layout, cell = open_cell(gds, cell_name)
+def find_coils(layout, cell, source):
+    """Wire nets and coils of a cell, one coil for each IND marker with its inductor2 text and two pins."""
     um = layout.dbu
 
     def shapes(layer):
@@ -119,7 +112,7 @@ def extract(gds, cell_name, schematic):
 
     markers = shapes(IND)
     if markers.is_empty():
-        raise AalnaError(f"{gds}: {cell_name} has no IND marker, so it holds no coil")
+        raise AalnaError(f"{source}: {cell.name} has no IND marker, so it holds no coil")
 
     # wires: every metal, less the coil core that lies inside a marker on the top metals
     l2n, wires, cuts = connect_stack(layout, cell, IND)
@@ -131,6 +124,47 @@ def extract(gds, cell_name, schematic):
                 return net
         return None
 
+    # devices: one per marker, terminals where its pins leave the marker
+    pins = shapes(IND_PIN)
+    texts = db.Texts(cell.begin_shapes_rec(layout.layer(*DEVICE_TEXT)))
+    top_metal = shapes(METALS["TopMetal2"]["layer"])
+    core_tm2 = top_metal & markers
+    found = []
+    for marker in markers.each():
+        marker_region = db.Region(marker)
+        if not any(marker_region.interacting(db.Region(t.bbox().enlarged(1, 1))).count() for t in texts.each()
+                   if t.string.startswith("inductor2")):
+            raise AalnaError(f"{source}: IND marker at {marker.bbox().to_dtype(um)} carries no inductor2 text")
+        marker_pins = [p for p in pins.each() if db.Region(p).interacting(db.Region(marker).edges()).count()]
+        if len(marker_pins) != 2:
+            raise AalnaError(f"{source}: IND marker at {marker.bbox().to_dtype(um)} has {len(marker_pins)} pins, not 2")
+        terminals = []
+        for pin in sorted(marker_pins, key=lambda p: (p.bbox().center().x, p.bbox().center().y)):
+            outside = db.Region(pin) - marker_region
+            if outside.is_empty():
+                raise AalnaError(f"{source}: a pin at {pin.bbox().to_dtype(um)} does not leave its marker")
+            point = outside.bbox().center().to_dtype(um)
+            net = net_at((point.x, point.y))
+            if net is None:
+                raise AalnaError(f"{source}: no wire at the pin {pin.bbox().to_dtype(um)}")
+            terminals.append(net)
+        core = core_tm2 & marker_region
+        box = core.bbox()
+        left_edge = [e for e in core.edges().each() if e.x1 == box.left and e.x2 == box.left]
+        y_mid = (left_edge[0].y1 + left_edge[0].y2) / 2 if left_edge else box.center().y
+        strip = core & db.Region(db.Box(box.left, int(y_mid) - 500, box.center().x, int(y_mid) + 500))
+        width = strip.bbox().width() * um
+        diameter = box.width() * um - 2 * width
+        # edges cut by the marker are no metal sidewall, so the winding capacitance takes the drawn edges only
+        found.append({"marker": marker, "terminals": terminals, "w": width, "d": diameter,
+                      "turns": core.count(), "core": core, "edges": top_metal.edges() & marker_region})
+    return l2n, found, wires, cuts
+
+
+def extract(gds, cell_name, schematic):
+    layout, cell = open_cell(gds, cell_name)
+    l2n, found, wires, cuts = find_coils(layout, cell, gds)
+
     ports, wanted = read_schematic(schematic)
     port_nets = {}
     for net in l2n.netlist().top_circuit().each_net():
@@ -140,39 +174,6 @@ def extract(gds, cell_name, schematic):
     missing = [port for port in ports if port not in port_nets]
     if missing:
         raise AalnaError(f"{gds}: no label for port {', '.join(missing)} on a wire of {cell_name}")
-
-    # devices: one per marker, terminals where its pins leave the marker
-    pins = shapes(IND_PIN)
-    texts = db.Texts(cell.begin_shapes_rec(layout.layer(*DEVICE_TEXT)))
-    core_tm2 = shapes(METALS["TopMetal2"]["layer"]) & markers
-    found = []
-    for marker in markers.each():
-        marker_region = db.Region(marker)
-        if not any(marker_region.interacting(db.Region(t.bbox().enlarged(1, 1))).count() for t in texts.each()
-                   if t.string.startswith("inductor2")):
-            raise AalnaError(f"{gds}: IND marker at {marker.bbox().to_dtype(um)} carries no inductor2 text")
-        marker_pins = [p for p in pins.each() if db.Region(p).interacting(db.Region(marker).edges()).count()]
-        if len(marker_pins) != 2:
-            raise AalnaError(f"{gds}: IND marker at {marker.bbox().to_dtype(um)} has {len(marker_pins)} pins, not 2")
-        terminals = []
-        for pin in sorted(marker_pins, key=lambda p: (p.bbox().center().x, p.bbox().center().y)):
-            outside = db.Region(pin) - marker_region
-            if outside.is_empty():
-                raise AalnaError(f"{gds}: a pin at {pin.bbox().to_dtype(um)} does not leave its marker")
-            point = outside.bbox().center().to_dtype(um)
-            net = net_at((point.x, point.y))
-            if net is None:
-                raise AalnaError(f"{gds}: no wire at the pin {pin.bbox().to_dtype(um)}")
-            terminals.append(net)
-        core = core_tm2 & marker_region
-        box = core.bbox()
-        left_edge = [e for e in core.edges().each() if e.x1 == box.left and e.x2 == box.left]
-        y_mid = (left_edge[0].y1 + left_edge[0].y2) / 2 if left_edge else box.center().y
-        strip = core & db.Region(db.Box(box.left, int(y_mid) - 500, box.center().x, int(y_mid) + 500))
-        width = strip.bbox().width() * um
-        diameter = box.width() * um - 2 * width
-        found.append({"marker": marker, "terminals": terminals, "w": width, "d": diameter,
-                      "turns": core.count(), "core": core})
 
     # name each device after the schematic inductor on the same two nets
     names = {}
@@ -187,26 +188,60 @@ def extract(gds, cell_name, schematic):
     if len(names) != len(found) or len(found) != len(wanted):
         raise AalnaError(f"{gds}: {len(found)} coils in the layout, {len(wanted)} in {schematic}, "
                          f"{len(names)} matched by their nets")
-    return l2n, found, names, wanted, ports, wires, cuts, um
+    return l2n, found, names, wanted, ports, wires, cuts, layout.dbu
+
+
+def net_bars(l2n, net, wires, um):
+    """Every merged polygon of a wire net as a straight bar along the longer side of its box, or a pad if square."""
+    bars = []
+    for name in STACK:
+        for polygon in l2n.shapes_of_net(net, wires[name], True).merged().each():
+            box = polygon.bbox()
+            if box.width() == box.height():
+                axis = None
+            else:
+                axis = "x" if box.width() > box.height() else "y"
+            box = box.to_dtype(um)
+            if axis == "y":
+                bars.append(passives.bar(axis, box.center().x, box.bottom, box.top, box.width(), METALS[name]["t"]))
+            else:
+                bars.append(passives.bar(axis, box.center().y, box.left, box.right, box.height(), METALS[name]["t"]))
+    return bars
+
+
+def lead_figures(l2n, terminals, wires, um):
+    """Inductance of each lead of a coil, their mutual, and the pair in series with opposite currents."""
+    first, second = (net_bars(l2n, net, wires, um) for net in terminals)
+    own = [sum(passives.bar_inductance_h(b.end_um - b.start_um, b.w_um, b.t_um) for b in bars)
+           for bars in (first, second)]
+    return {"own": own, "mutual": passives.bars_mutual_h(first, second),
+            "lead": passives.lead_pair_inductance_h(first, second)}
+
+
+def lead_inductances(layout, cell, source):
+    """Lead inductance of every coil of a drawn cell, keyed by the names of its two terminal nets."""
+    l2n, found, wires, _ = find_coils(layout, cell, source)
+    leads = {}
+    for item in found:
+        nets = frozenset(net.name for net in item["terminals"])
+        leads[nets] = lead_figures(l2n, item["terminals"], wires, layout.dbu)["lead"]
+    return leads
 
 
 def net_parasitics(l2n, net, wires, cuts, um):
-    """Resistance, inductance and capacitance to substrate of one wire net, by area, fringe and squares."""
-    resistance = inductance = capacitance_af = 0.0
+    """Resistance and capacitance to substrate of one wire net, by squares, area and fringe."""
+    resistance = capacitance_af = 0.0
     for name in STACK:
         region = l2n.shapes_of_net(net, wires[name], True)
         metal = METALS[name]
         for polygon in region.merged().each():
-            box = polygon.bbox()
-            long_side, short_side = max(box.width(), box.height()) * um, min(box.width(), box.height()) * um
             resistance += metal["sheet"] * squares(polygon)
-            inductance += bar_inductance_h(long_side, short_side, metal["t"])
             capacitance_af += metal["area"] * polygon.area() * um * um + metal["fringe"] * polygon.perimeter() * um
     for name, _, cut_ohm in VIAS:
         count = l2n.shapes_of_net(net, cuts[name], True).count()
         if count:
             resistance += cut_ohm / count
-    return resistance, inductance, capacitance_af * 1e-18
+    return resistance, capacitance_af * 1e-18
 
 
 def net_coupling(l2n, nets, wires, um, devices=None):
@@ -236,65 +271,105 @@ def net_coupling(l2n, nets, wires, um, devices=None):
     return coupling
 
 
-def gap_um(core_a, core_b, um, limit_um=200.0):
-    low, high = 0.0, limit_um
-    for _ in range(30):
-        middle = (low + high) / 2
-        if core_a.sized(round(middle / 2 / um)).interacting(core_b.sized(round(middle / 2 / um))).is_empty():
-            low = middle
-        else:
-            high = middle
-    return high
+def winding_capacitance_f(edges_a, edges_b, um):
+    """TopMetal2 sidewall capacitance of two coils, from the local gap of every stretch of facing edges."""
+    side, offset = SIDEWALL["TopMetal2"]
+    total = 0.0
+    reach = round(WINDING_REACH_UM / um)
+    for pair in edges_a.separation_check(edges_b, reach, False, db.Metrics.Projection).each():
+        run = min(pair.first.length(), pair.second.length()) * um
+        total += side / (pair.distance() * um + offset) * run
+    return total * 1e-18
+
+
+def under_coil_capacitance_f(l2n, net, wires, core, um):
+    """Overlap capacitance of a wire net's metal under the TopMetal2 of a coil."""
+    total = 0.0
+    for (upper, lower), value in OVERLAP.items():
+        if upper == "TopMetal2":
+            total += value * (l2n.shapes_of_net(net, wires[lower], True).merged() & core).area() * um * um
+    return total * 1e-18
+
+
+def capacitance_f(path):
+    """Sum of every capacitor of a netlist."""
+    total = 0.0
+    for line in kit.input_file(path, "extracted netlist").read_text().splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "cC":
+            continue
+        try:
+            total += float(words[3])
+        except (IndexError, ValueError):
+            raise AalnaError(f"{path}: '{line}' does not end in a number") from None
+    return total
 
 
 def write(path, cell_name, gds, schematic):
     l2n, found, names, wanted, ports, wires, cuts, um = extract(gds, cell_name, schematic)
     ground = "gnd" if "gnd" in ports else "0"
-    lines = [f"* {cell_name}, extracted by aalna/extract.py from {gds}: the kit-style coils of the layout with",
-             "* the series resistance and inductance of their leads, and the capacitance of leads and coil metal",
-             f".subckt {cell_name} {' '.join(ports)}"]
+    figures = []
+    lines = [f".subckt {cell_name} {' '.join(ports)}"]
     device_node = {}
-    lead_inductance = {}
-    for net in sorted({id(t): t for item in found for t in item["terminals"]}.values(), key=lambda n: n.name):
-        r, l, c = net_parasitics(l2n, net, wires, cuts, um)
+    wire_nets = sorted({id(t): t for item in found for t in item["terminals"]}.values(), key=lambda n: n.name)
+    for net in wire_nets:
+        r, c = net_parasitics(l2n, net, wires, cuts, um)
         node = f"{net.name}__coil"
         device_node[net.name] = node
-        lead_inductance[net.name] = l
         lines.append(f"Rw_{net.name} {net.name} {node} {max(r, 1e-3):.6g}")
         if net.name != ground:
             lines.append(f"Cw_{net.name}_port {net.name} {ground} {c / 2:.6g}")
         lines.append(f"Cw_{net.name}_coil {node} {ground} {c / 2:.6g}")
-    wire_nets = sorted({id(t): t for item in found for t in item["terminals"]}.values(), key=lambda n: n.name)
     for (net_a, net_b), value in net_coupling(l2n, wire_nets, wires, um).items():
         lines.append(f"Cw_{net_a.name}_{net_b.name} {net_a.name} {net_b.name} {value:.6g}")
+
     for index, item in enumerate(found):
         name = names[index]
         parameters = wanted[name]["parameters"]
         area = item["core"].area() * um * um
         perimeter = item["core"].perimeter() * um
         core_c = (METALS["TopMetal2"]["area"] * area + METALS["TopMetal2"]["fringe"] * perimeter) * 1e-18
-        a, b = (device_node[t.name] for t in item["terminals"])
+        ends = [device_node[t.name] for t in item["terminals"]]
+
         # signoff takes only kit devices, resistors and capacitors in an extracted netlist, so the
         # inductance of the two leads rides on the coil model as its lead parameter
-        lead = sum(lead_inductance[t.name] for t in item["terminals"])
-        lines += [f"{name} {a} {b} {wanted[name]['pins'][2]} inductor w={item['w']:.5g}e-6 "
-                  f"s={parameters.get('s', '2.1e-6')} d={item['d']:.5g}e-6 nr_r={item['turns']} lead={lead:.4g}",
-                  f"Cw_{name}_core_a {a} {ground} {core_c / 2:.6g}",
-                  f"Cw_{name}_core_b {b} {ground} {core_c / 2:.6g}"]
+        leads = lead_figures(l2n, item["terminals"], wires, um)
+        own_a, own_b = (value * 1e12 for value in leads["own"])
+        figures.append(f"* {name} leads {own_a:.2f} and {own_b:.2f} pH, less twice their mutual of "
+                       f"{leads['mutual'] * 1e12:.2f} pH, {leads['lead'] * 1e12:.2f} pH in series")
+        lines += [f"{name} {ends[0]} {ends[1]} {wanted[name]['pins'][2]} inductor w={item['w']:.5g}e-6 "
+                  f"s={parameters.get('s', '2.1e-6')} d={item['d']:.5g}e-6 nr_r={item['turns']} "
+                  f"lead={leads['lead']:.4g}",
+                  f"Cw_{name}_core_a {ends[0]} {ground} {core_c / 2:.6g}",
+                  f"Cw_{name}_core_b {ends[1]} {ground} {core_c / 2:.6g}"]
+
+        # wires under the coil couple to it, half at each end
+        for net in wire_nets:
+            under = under_coil_capacitance_f(l2n, net, wires, item["core"], um)
+            if under == 0:
+                continue
+            figures.append(f"* {net.name} under {name}: {under * 1e15:.3f} fF")
+            for end, node in enumerate(ends):
+                if node != device_node[net.name]:
+                    lines.append(f"Cw_{name}_{net.name}_{end} {device_node[net.name]} {node} {under / 2:.6g}")
+
     for first in range(len(found)):
         for second in range(first + 1, len(found)):
-            core_a, core_b = found[first]["core"], found[second]["core"]
-            gap = gap_um(core_a, core_b, um)
-            run = min(core_a.perimeter(), core_b.perimeter()) * um / 2
-            coupling = SIDEWALL_TM2[0] / (gap + SIDEWALL_TM2[1]) * run * 1e-18
+            coupling = winding_capacitance_f(found[first]["edges"], found[second]["edges"], um)
+            if coupling == 0:
+                continue
             name_a, name_b = names[first], names[second]
+            figures.append(f"* winding {name_a} to {name_b}: {coupling * 1e15:.2f} fF")
             for end in (0, 1):
                 node_a = device_node[found[first]["terminals"][end].name]
                 node_b = device_node[found[second]["terminals"][end].name]
                 lines.append(f"Cw_{name_a}_{name_b}_{end} {node_a} {node_b} {coupling / 2:.6g}")
     lines += [f".ends {cell_name}", ""]
+
+    header = [f"* {cell_name}, extracted by aalna/extract.py from {gds}: the kit-style coils of the layout with",
+              "* the series resistance and inductance of their leads, and the capacitance of leads and coil metal"]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(lines))
+    Path(path).write_text("\n".join(header + figures + lines))
     return path
 
 
@@ -306,7 +381,7 @@ def net_summary(gds, cell_name):
     summary = {}
     nets = [net for net in l2n.netlist().top_circuit().each_net() if net.name]
     for net in nets:
-        r, _, c = net_parasitics(l2n, net, wires, cuts, layout.dbu)
+        r, c = net_parasitics(l2n, net, wires, cuts, layout.dbu)
         summary[net.name] = [c * 1e15, r]
     mim = db.Region(cell.begin_shapes_rec(layout.layer(*MIM))).merged().sized(round(1.0 / layout.dbu))
     for (net_a, net_b), value in net_coupling(l2n, nets, wires, layout.dbu, mim).items():
@@ -355,10 +430,17 @@ def main(argv=None):
         if not (arguments.schematic and arguments.out):
             parser.error("--schematic and --out are needed to write an extraction")
         write(arguments.out, arguments.cell, arguments.gds, arguments.schematic)
+        text = Path(arguments.out).read_text()
+        total = capacitance_f(arguments.out)
     except AalnaError as error:
         print(f"extract: error: {error}", file=sys.stderr)
         return 1
     print(f"wrote {arguments.out}")
+    for line in text.splitlines()[2:]:
+        if not line.startswith("*"):
+            break
+        print(line[2:])
+    print(f"capacitance in all: {total * 1e15:.2f} fF")
     return 0
 
 

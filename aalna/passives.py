@@ -1,3 +1,4 @@
+import collections
 import math
 import numbers
 
@@ -30,6 +31,12 @@ def is_number(value):
 def positive(name, value):
     if not is_number(value) or value <= 0:
         raise AalnaError(f"{name} {value!r} must be a positive number")
+    return float(value)
+
+
+def not_negative(name, value):
+    if not is_number(value) or value < 0:
+        raise AalnaError(f"{name} {value!r} must be a number of at least 0")
     return float(value)
 
 
@@ -178,10 +185,15 @@ def mutual_inductance_h(path_a_um, path_b_um, closed=False):
     return float(neumann_matrix(a_points, b_points).sum())
 
 
-def bar_inductance_h(length_m, w_um, t_um):
-    # Greenhouse (IEEE Trans. PHP 1974) after Grover, straight bar of rectangular section
-    section = (w_um + t_um) * 1e-6
-    return 2e-7 * length_m * (math.log(2 * length_m / section) + 0.50049 + section / (3 * length_m))
+def bar_inductance_h(length_um, w_um, t_um):
+    """Self inductance of a straight bar of rectangular section (Greenhouse, IEEE Trans. PHP 1974, after Grover)."""
+    not_negative("bar length (um)", length_um)
+    positive("bar width (um)", w_um)
+    positive("bar thickness (um)", t_um)
+    if length_um == 0:
+        return 0.0
+    length, section = length_um * 1e-6, (w_um + t_um) * 1e-6
+    return MU0 / (2 * math.pi) * length * (math.log(2 * length / section) + 0.50049 + section / (3 * length))
 
 
 def greenhouse_inductance_h(path_um, w_um, t_um=3.0, closed=False):
@@ -191,13 +203,102 @@ def greenhouse_inductance_h(path_um, w_um, t_um=3.0, closed=False):
     points = path_points(path_um, closed, "path")
     _, _, lengths = segments(points)
     mutual = neumann_matrix(points, points, same=True)
-    return sum(bar_inductance_h(length, w_um, t_um) for length in lengths) + float(mutual.sum())
+    return sum(bar_inductance_h(length * 1e6, w_um, t_um) for length in lengths) + float(mutual.sum())
 
 
 def coupling(path_a_um, path_b_um, la_h, lb_h):
     positive("self inductance La (H)", la_h)
     positive("self inductance Lb (H)", lb_h)
     return mutual_inductance_h(path_a_um, path_b_um) / math.sqrt(la_h * lb_h)
+
+
+def model_coupling(mutual_h, la_h, lead_a_h, lb_h, lead_b_h):
+    """K of a SPICE K line between two model coils whose inductors hold L plus the leads, so that the
+    simulated mutual is exactly mutual_h."""
+    if not is_number(mutual_h):
+        raise AalnaError(f"mutual inductance {mutual_h!r} H is not a number")
+    total_a = positive("self inductance La (H)", la_h) + not_negative("lead inductance of a (H)", lead_a_h)
+    total_b = positive("self inductance Lb (H)", lb_h) + not_negative("lead inductance of b (H)", lead_b_h)
+    k = mutual_h / math.sqrt(total_a * total_b)
+    if abs(k) >= 1:
+        raise AalnaError(f"mutual inductance {mutual_h * 1e12:.2f} pH of coils of {total_a * 1e12:.2f} and "
+                         f"{total_b * 1e12:.2f} pH gives a coupling of {k:.4f}, which a K line cannot hold")
+    return k
+
+
+# leads
+
+Bar = collections.namedtuple("Bar", "axis across_um start_um end_um w_um t_um")
+# Grover's series for the geometric mean distance of two equal strips side by side, d/w from 1 up
+GMD_SERIES = (12, 60, 168, 360, 660)
+
+
+def bar(axis, across_um, start_um, end_um, w_um, t_um):
+    """A straight bar along axis x or y, its centre line at across_um on the other axis.
+
+    A bar of axis None is a square pad, whose current runs through the via stack rather than along it,
+    so it has self inductance but no mutual.
+    """
+    if axis not in ("x", "y", None):
+        raise AalnaError(f"bar axis {axis!r} must be 'x', 'y' or None")
+    for name, value in (("bar position (um)", across_um), ("bar start (um)", start_um), ("bar end (um)", end_um)):
+        if not is_number(value):
+            raise AalnaError(f"{name} {value!r} is not a number")
+    if end_um <= start_um:
+        raise AalnaError(f"bar from {start_um} to {end_um} um has no length")
+    return Bar(axis, float(across_um), float(start_um), float(end_um), positive("bar width (um)", w_um),
+               positive("bar thickness (um)", t_um))
+
+
+def filament_mutual_h(length_a_um, length_b_um, offset_um, distance_um):
+    """Mutual inductance of two parallel filaments distance_um apart with currents the same way (Grover),
+    b starting offset_um along the axis from the start of a."""
+    length_a = positive("filament length a (um)", length_a_um)
+    length_b = positive("filament length b (um)", length_b_um)
+    distance = positive("filament distance (um)", distance_um)
+    if not is_number(offset_um):
+        raise AalnaError(f"filament offset {offset_um!r} um is not a number")
+
+    def term(x):
+        return x * math.asinh(x / distance) - math.hypot(x, distance)
+
+    total = term(offset_um + length_b) - term(offset_um + length_b - length_a) - term(offset_um) \
+        + term(offset_um - length_a)
+    return MU0 / (4 * math.pi) * total * 1e-6
+
+
+def strips_gmd_um(distance_um, w_um):
+    ratio = positive("strip distance (um)", distance_um) / positive("strip width (um)", w_um)
+    if ratio < 1:
+        raise AalnaError(f"strips of {w_um} um with centres {distance_um} um apart overlap")
+    return distance_um * math.exp(-sum(1 / (c * ratio ** (2 * n)) for n, c in enumerate(GMD_SERIES, 1)))
+
+
+def bars_mutual_h(bars_a, bars_b):
+    """Mutual inductance of two groups of bars, currents the same way along each axis.
+
+    Bars at right angles and pads have none. Bars whose plans overlap across their axis (end to end on
+    one line, or stacked) are left out. In an extraction these are lead ends, whose current does not run
+    along the longer side that names their axis.
+    """
+    total = 0.0
+    for a in bars_a:
+        for b in bars_b:
+            if a.axis is None or a.axis != b.axis:
+                continue
+            distance = abs(a.across_um - b.across_um)
+            width = (a.w_um + b.w_um) / 2
+            if distance < width:
+                continue
+            total += filament_mutual_h(a.end_um - a.start_um, b.end_um - b.start_um, b.start_um - a.start_um,
+                                       strips_gmd_um(distance, width))
+    return total
+
+
+def lead_pair_inductance_h(bars_a, bars_b):
+    """Inductance of a coil's two leads, which carry opposite currents: La + Lb - 2 Mab."""
+    own = sum(bar_inductance_h(b.end_um - b.start_um, b.w_um, b.t_um) for b in list(bars_a) + list(bars_b))
+    return own - 2 * bars_mutual_h(bars_a, bars_b)
 
 
 def circle_loop_um(radius_um, sides=128, z_um=0.0):

@@ -5,6 +5,7 @@ from pathlib import Path
 import jinja2
 
 from aalna import AalnaError
+from aalna import extract
 from aalna import kit
 from aalna import passives
 from aalna import sizes as checked
@@ -12,8 +13,11 @@ from aalna import spec as specification
 
 sys.path.insert(0, str(kit.ROOT / "layout"))
 import coils  # noqa: E402
+import lna_tin  # noqa: E402
 
 TEMPLATES = kit.ROOT / "templates"
+# terminal nets of Lb and Le in lna_tin
+TIN_LEAD_NETS = (("in", "base"), ("emit", "gnd"))
 
 # rppd resistance of the kit symbol: head term plus 260 ohm per square of body
 RPPD_HEAD_OHM_UM = 70.0
@@ -72,29 +76,93 @@ def tin_context(sizes, source="design/lna.sizes.toml"):
             "le_d": f"{numbers['le_d_um']}e-6"}
 
 
-def tin_coupling(sizes):
-    """Signed coupling of Lb and Le of lna_tin, from their drawn centre lines, each run from pin p to pin m."""
-    tin = sizes["lna_tin"]
+def tin_filaments(sizes, source="design/lna.sizes.toml"):
+    """Centre lines of Lb and Le of lna_tin as drawn, each run from pin p to pin m, and their mutual inductance."""
+    tin = checked.tin(sizes, source)
     w = tin["w_um"]
     gap = coils.LEAD_GAP_UM
     _, lb_path, _, _ = coils.coil_shapes(tin["lb_d_um"], w, 0, 0, gap, coils.TIN_LB_LEAD_UM, "down")
     _, le_path, _, _ = coils.coil_shapes(tin["le_d_um"], w, 0, tin["le_offset_um"], gap, coils.TIN_LE_LEAD_UM,
                                          tin["le_leads"])
-    lb = passives.wheeler_inductance_h(tin["lb_d_um"], w, gap, 1)
-    le = passives.wheeler_inductance_h(tin["le_d_um"], w, gap, 1)
-    return passives.coupling(lb_path, le_path, lb, le), lb, le
+    return lb_path, le_path, passives.mutual_inductance_h(lb_path, le_path)
+
+
+def tin_leads(sizes, source="design/lna.sizes.toml"):
+    """Lead inductance of Lb and Le, extracted from lna_tin drawn in memory by its own layout script."""
+    layout, cell = lna_tin.draw(checked.tin(sizes, source))
+    leads = extract.lead_inductances(layout, cell, "lna_tin as drawn by layout/lna_tin.py")
+    try:
+        return tuple(leads[frozenset(nets)] for nets in TIN_LEAD_NETS)
+    except KeyError:
+        raise AalnaError(f"lna_tin as drawn has coils on {sorted(sorted(nets) for nets in leads)}, not on "
+                         f"{[sorted(nets) for nets in TIN_LEAD_NETS]}") from None
+
+
+def tin_coupling(sizes, source="design/lna.sizes.toml"):
+    """K of the line between Lb and Le of lna_tin, their Wheeler inductances, and the figures behind K.
+
+    The model inductors hold L plus the leads, so K is the filament mutual over the square root of both
+    totals, which makes the simulated mutual equal the filament mutual.
+    """
+    tin = checked.tin(sizes, source)
+    w = tin["w_um"]
+    lb_path, le_path, mutual = tin_filaments(sizes, source)
+    lb = passives.wheeler_inductance_h(tin["lb_d_um"], w, coils.LEAD_GAP_UM, 1)
+    le = passives.wheeler_inductance_h(tin["le_d_um"], w, coils.LEAD_GAP_UM, 1)
+    lead_b, lead_e = tin_leads(sizes, source)
+    thickness = extract.METALS["TopMetal2"]["t"]
+    self_b = passives.greenhouse_inductance_h(lb_path, w, thickness)
+    self_e = passives.greenhouse_inductance_h(le_path, w, thickness)
+    figures = {"mutual": mutual, "lead_b": lead_b, "lead_e": lead_e, "self_b": self_b, "self_e": self_e,
+               "geometric": mutual / math.sqrt(self_b * self_e)}
+    return passives.model_coupling(mutual, lb, lead_b, le, lead_e), lb, le, figures
 
 
 def coupling_text(sizes):
-    k, lb, le = tin_coupling(sizes)
+    k, lb, le, figures = tin_coupling(sizes)
+    ph = {name: value * 1e12 for name, value in figures.items() if name != "geometric"}
     return "\n".join([
-        "* written by aalna views from design/lna.sizes.toml and the coil outlines of layout/coils.py",
-        f"* Lb {lb * 1e12:.1f} pH and Le {le * 1e12:.1f} pH by the modified Wheeler formula, k from the filament",
-        "* mutual inductance of their drawn centre lines, each walked from pin p to pin m, so its sign follows",
-        "* the winding. Only the whole-LNA testbenches include this file, with the LNA as xdut.",
+        "* written by aalna views from design/lna.sizes.toml, the coil outlines of layout/coils.py and the",
+        "* leads of layout/lna_tin.py",
+        f"* M {ph['mutual']:.2f} pH is the filament mutual inductance of the drawn centre lines of Lb and Le,",
+        "* each walked from pin p to pin m, so its sign follows the winding.",
+        f"* geometric k {figures['geometric']:.4f} = M / sqrt(Lself_b Lself_e), with the Greenhouse self inductance",
+        f"* of each centre line (Lb {ph['self_b']:.1f} pH, Le {ph['self_e']:.1f} pH)",
+        f"* model K {k:.4f} = M / sqrt((Lb + lead_b)(Le + lead_e)), with Lb {lb * 1e12:.1f} pH and Le "
+        f"{le * 1e12:.1f} pH by the",
+        f"* modified Wheeler formula and lead_b {ph['lead_b']:.2f} pH and lead_e {ph['lead_e']:.2f} pH extracted "
+        "from lna_tin as drawn",
+        "* The extracted netlist carries the leads and simulates M. A schematic netlist (lead=0) simulates",
+        "* M sqrt(Lb Le / ((Lb + lead_b)(Le + lead_e))).",
+        "* Only the whole-LNA testbenches include this file, with the LNA as xdut.",
         f"klb_le l.xdut.xlb.l1 l.xdut.xle.l1 {k:.4f}",
         "",
     ])
+
+
+def read_coupling_text(text, source="coupling file"):
+    """K lines as (name, inductor, inductor, k); ngspice takes a K line without a value as 0, so this fails."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "kK":
+            continue
+        try:
+            if len(words) != 4:
+                raise ValueError
+            k = float(words[3])
+        except ValueError:
+            raise AalnaError(f"{source}: '{line}' is not a K line of two inductors and a number") from None
+        if not abs(k) < 1:
+            raise AalnaError(f"{source}: '{line}' holds a coupling of magnitude 1 or more")
+        lines.append((words[0], words[1], words[2], k))
+    if not lines:
+        raise AalnaError(f"{source}: no K line")
+    return lines
+
+
+def read_coupling(path):
+    return read_coupling_text(kit.input_file(path, "coupling file").read_text(), str(path))
 
 
 def band_context(spec):

@@ -26,9 +26,10 @@ Attempts
 ========
 
 Every attempt is drawn by ``study/coils/coil_study.py`` (``make coil-study``) and run with
-``signoff run signoff/lna_coils.toml --only drc,lvs``. The coupling k is the filament estimate of
-``aalna/passives.py`` along the drawn centre lines, each walked from its first pin to its second, so its
-sign follows the winding.
+``signoff run signoff/lna_coils.toml --only drc,lvs``. The coupling k of the study is the filament mutual
+inductance M of ``aalna/passives.py`` along the drawn centre lines over the square root of the two Wheeler
+inductances. Each centre line is walked from its first pin to its second, so the sign of k follows the
+winding. The model K and the geometric k of ``lna_tin`` are given under `Coupling in the model`_.
 
 .. list-table::
    :header-rows: 1
@@ -99,6 +100,66 @@ holds the capacitance. The parameter ``lead`` adds the inductance of the coil's 
 only kit devices, resistors and capacitors in an extracted netlist, so the own extraction puts the lead
 inductance there.
 
+Coupling in the model
+---------------------
+
+A K line scales with the inductors that it names, and the ``l1`` of each model coil holds L plus its
+``lead``. ``aalna views`` therefore writes
+
+    K = M / sqrt((Lb + lead_b)(Le + lead_e))
+
+into ``models/lna_coupling.spice``, so that the extracted ``lna_tin``, whose coils carry their leads,
+simulates exactly the filament mutual M. The lead inductances come from ``lna_tin`` drawn in memory by
+``layout/lna_tin.py`` and passed through the lead calculation of the own extraction, so the coupling file
+and ``build/extracted/lna_tin.spice`` hold the same leads (``tests/test_coupling.py`` compares them). A
+schematic netlist has ``lead=0`` and simulates M sqrt(Lb Le / ((Lb + lead_b)(Le + lead_e))), 5.4 % less
+than M for ``lna_tin``.
+
+The geometric k is M over the square root of the two Greenhouse self inductances of the drawn centre lines
+(3 um TopMetal2). Both figures are written as comment lines in the coupling file. For ``lna_tin``
+(``make views``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Lb
+     - Le
+     - Pair
+   * - Wheeler L (pH)
+     - 251.2
+     - 198.8
+     -
+   * - Greenhouse self inductance of the centre line (pH)
+     - 232.9
+     - 179.0
+     -
+   * - Leads in series (pH)
+     - 3.37
+     - 20.32
+     -
+   * - Filament mutual M (pH)
+     -
+     -
+     - -100.27
+   * - Geometric k
+     -
+     -
+     - -0.4910
+   * - Model K
+     -
+     -
+     - -0.4245
+
+The K line held M / sqrt(Lb Le) = -0.4487 before, which leaves the leads out and overstates the simulated
+mutual (by more than 4 % for leads of 3.4 and 20.3 pH in ``tests/test_passives.py``). With the committed
+coupling file, the inductor models and the leads above, ngspice gives a mutual of -100.26 pH at 20 GHz
+from the open-circuit voltage of Le (``pytest -s
+tests/test_coupling.py::test_committed_k_simulates_the_mutual``).
+
+Greenhouse and Wheeler
+----------------------
+
 The kit PCell's ``lEstim`` does not follow its geometry in this kit (every inductor2 reads 33.3 pH and
 every inductor3 221.5 pH), so Wheeler is compared with it at the two default cells only (+5.5 % and
 -2.8 %). A Greenhouse sum (segment self inductance plus signed Neumann mutuals) is the second calculation
@@ -119,22 +180,59 @@ net gets:
   (Magic's typical values of the kit: Metal1 0.110, Metal2 to Metal5 0.088, TopMetal1 0.018 and
   TopMetal2 0.011 ohm/sq; 9, 2.2 and 1.1 ohm for Via1 to Via4, TopVia1 and TopVia2),
 - the capacitance to substrate by area and fringe, half at the port and half at the coil end,
-- the inductance of its straight pieces (Greenhouse bar formula), carried on the coil as ``lead``,
+- the inductance of its straight pieces (Greenhouse bar formula),
 - capacitance to every other wire net, by overlap of metals one above the other and sidewall within 3 um.
 
-The coil's own TopMetal2 inside the marker gets its area and fringe capacitance, half at each end, and two
-concentric coils get the TopMetal2 sidewall capacitance of the rules (227.3 aF um / (gap + 1.893 um) per
-um of the inner coil's edge), half between each pair of ends. ``tests/test_extract.py`` holds a lone coil
-and a coupled pair to hand values of these sums within 15 % and 10 %.
+Each merged polygon of a lead is taken as a bar along the longer side of its box, and a square polygon (a
+via pad) as a pad without direction. The two leads of a coil carry opposite currents, so the coil's
+``lead`` is L_a + L_b - 2 M_ab. M_ab sums Grover's mutual inductance of parallel filaments over every pair
+of parallel bars of the two leads that lie side by side, at the geometric mean distance of the two strips.
+Bars at right angles, bars on one line (end to end or stacked) and pads add no mutual. The same
+calculation gives the leads of the coupling file.
 
-For ``lna_tin`` the extraction gives 71.4 fF of wiring and coil capacitance (signoff's pex figure). Each lead of
-Le has 2.5 ohm, and the two together 28 pH (their Metal5 run under Lb). Each lead of Lb has 0.06 ohm,
-and the two 3.4 pH.
+The coil's own TopMetal2 inside the marker gets its area and fringe capacitance, half at each end. Two
+coils get the TopMetal2 sidewall capacitance of the rules, 227.3 aF um / (gap + 1.893 um), summed over
+every stretch of facing coil edges within 20 um, each at its own gap and over the shorter of the two
+edges. Edges where the marker cuts the TopMetal2 are not sidewalls and are left out. The winding
+capacitance is put half between each pair of ends. A wire net under the TopMetal2 of a coil couples to it
+by the overlap rule, half to each end of the coil, from the wire's coil-side node.
+
+``tests/test_extract.py`` holds a lone coil and coupled pairs (centred, offset, and either side of the
+20 um reach) to hand values of these sums, and two opposite Metal5 bars to Grover's closed form.
+
+For ``lna_tin``, ``make extract`` (``python -m aalna.extract build/gds/lna_tin.gds --cell lna_tin
+--schematic build/netlist/lna_tin.spice --out build/extracted/lna_tin.spice``) prints the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Lb (``in``, ``base``)
+     - Le (``emit``, ``gnd``)
+   * - Resistance of each lead (ohm)
+     - 0.057
+     - 2.48
+   * - Inductance of each lead (pH)
+     - 1.68
+     - 14.08
+   * - Mutual of the two leads (pH)
+     - 0
+     - 3.92
+   * - Leads in series, the coil's ``lead`` (pH)
+     - 3.37
+     - 20.32
+
+The Metal5 pair of Le runs 19.1 um side by side at a pitch of 7.1 um, which gives its mutual. Outside its
+marker each lead of Lb is a piece 5 um wide and 1 um long, taken as a bar across the lead, and the two
+such bars lie on one line, so they have none. The winding capacitance of Lb to Le
+is 11.12 fF by the local gaps, where the least gap (2 um) over the whole run gave 16.7 fF. Each Metal5
+lead of Le adds 0.071 fF to Lb. The netlist holds 65.92 fF of wiring and coil capacitance in all (the sum
+of its capacitors, printed by the same command). The least-gap rule gave 71.4 fF.
 
 The capacitance moves the tuning as the second review feared. Seen from its ports at 20 GHz, Le of the
-extracted ``lna_tin`` (199 pH of model L and 28 pH of leads) looks like 245.6 pH in ngspice, because of the
-22 fF on its emitter side; the hand value L / (1 - w^2 L C) is 246.4 pH (``tests/test_extract.py``,
-``test_extracted_coil_cell_simulates``).
+extracted ``lna_tin`` (198.8 pH of model L and 20.3 pH of leads) looks like 234.3 pH in ngspice, because of
+the 19.3 fF on its emitter side. The hand value L / (1 - w^2 L C) is 234.8 pH (``pytest -s
+tests/test_extract.py::test_extracted_coil_cell_simulates``).
 
 The same sums were compared once with Magic's RC extraction of ``lna_q1core`` (``python -m aalna.extract
 build/gds/lna_q1core.gds --cell lna_q1core --compare-magic build/signoff/lna/netlists/lna_q1core.spice``,
@@ -193,3 +291,6 @@ Not done yet
 
 Interleaved multi-turn windings, the input match at the flow's n/k, and a test that compares a notch frequency of the schematic and the extracted netlist
 (design review R10) are not built.
+
+The sidewall capacitance between a lead and a coil that it passes is not taken. In ``lna_tin`` the
+TopMetal2 ends of Le's leads, outside its marker, lie 2.1 um from the inner edge of Lb.

@@ -68,6 +68,45 @@ def draw_coil(cell, d_um, w_um, xc, yc, gap_um=coils.LEAD_GAP_UM, lead_length_um
     return pins, path
 
 
+def draw_spiral(cell, d_um, w_um, s_um, turns, xc, yc, lead_length_um=3.0, leads="down", margin_um=1.0):
+    """Draw one coil of one to three turns; returns the pin boxes (LA, LB) and the centre line."""
+    layout = cell.layout()
+    shapes, path = coils.spiral_shapes(d_um, w_um, s_um, turns, xc, yc, lead_length_um, leads, margin_um)
+
+    track = db.Region()
+    for outer, inner in shapes["rings"]:
+        track += region(layout, outer) - region(layout, inner)
+    for box in shapes["cuts"]:
+        track = track - box_region(layout, *box)
+    for points in shapes["bridges"]:
+        track += region(layout, points)
+    for box in shapes["leads"]:
+        track += box_region(layout, *box)
+    track.merge()
+    insert(cell, TOPMETAL2, track)
+
+    crossunders = db.Region()
+    for points in shapes["crossunders"]:
+        crossunders += region(layout, points)
+    insert(cell, TOPMETAL1, crossunders.merged())
+    for box in shapes["vias"]:
+        insert(cell, TOPVIA2, box_region(layout, *box))
+
+    outer, inner, lead_box = shapes["marker"]
+    marker = region(layout, outer) - region(layout, inner) + box_region(layout, *lead_box)
+    marker.merge()
+    insert(cell, IND, marker)
+    insert(cell, PWELL_BLOCK, marker)
+    for layer in NOFILL:
+        insert(cell, layer, marker)
+
+    for box, label in zip(shapes["pins"], ("LA", "LB")):
+        insert(cell, IND_PIN, box_region(layout, *box))
+        text(cell, IND_TEXT, label, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+    text(cell, TEXT, "inductor2", *shapes["text"])
+    return shapes["pins"], path
+
+
 def lead_to_metal5(cell, pin, direction, reach_um, width_um=2.2):
     """Carry a coil lead from its pin down to Metal5 just past the marker and run it reach_um further.
 

@@ -8,39 +8,48 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import coil_draw  # noqa: E402
 import coils  # noqa: E402
 import inputs  # noqa: E402
-
-size = inputs.read(sizes, "tin")
-# only leads that go up leave room for the Metal5 exit under Lb
-if size["le_leads"] != "up":
-    inputs.stop(f"{sizes}: [lna_tin] le_leads = {size['le_leads']!r} cannot be drawn; only \"up\" leaves room for "
-                "the Metal5 exit")
-
-layout = db.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("lna_tin")
-w = size["w_um"]
+from aalna import AalnaError  # noqa: E402
 
 
-def label(layer, name, x, y):
+def label(cell, layer, name, x, y):
     metal = (layer[0], 0)
-    coil_draw.insert(top, metal, coil_draw.box_region(layout, x - 0.5, y - 0.5, x + 0.5, y + 0.5))
-    coil_draw.text(top, layer, name, x, y)
+    coil_draw.insert(cell, metal, coil_draw.box_region(cell.layout(), x - 0.5, y - 0.5, x + 0.5, y + 0.5))
+    coil_draw.text(cell, layer, name, x, y)
 
 
-# Lb, the primary in the base path, outside; leads down to the input and the base
-lb_pins, _ = coil_draw.draw_coil(top, size["lb_d_um"], w, 0, 0, coils.LEAD_GAP_UM, coils.TIN_LB_LEAD_UM, "down",
-                                  coils.TIN_MARGIN_UM)
-for (x1, y1, x2, y2), name in zip(lb_pins, ("in", "base")):
-    label(coil_draw.TOPMETAL2_LABEL, name, (x1 + x2) / 2, (y1 + y2) / 2)
+def draw(size):
+    """lna_tin in a new layout from its checked sizes; aalna views draws it too, for the lead inductance."""
+    # only leads that go up leave room for the Metal5 exit under Lb
+    if size["le_leads"] != "up":
+        raise AalnaError(f"[lna_tin] le_leads = {size['le_leads']!r} cannot be drawn; only \"up\" leaves room for "
+                         "the Metal5 exit")
+    layout = db.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    top = layout.create_cell("lna_tin")
+    w = size["w_um"]
 
-# Le, the degeneration, inside; its leads go up and leave under Lb on Metal5
-le_y = size["le_offset_um"]
-le_pins, _ = coil_draw.draw_coil(top, size["le_d_um"], w, 0, le_y, coils.LEAD_GAP_UM, coils.TIN_LE_LEAD_UM,
-                                  size["le_leads"], coils.TIN_MARGIN_UM)
-reach = size["lb_d_um"] / 2 + w + 8.0 - le_pins[0][3]
-for pin, name in zip(le_pins, ("emit", "gnd")):
-    x, y = coil_draw.lead_to_metal5(top, pin, +1, reach)
-    label(coil_draw.METAL5_LABEL, name, x, y - 1.0)
+    # Lb, the primary in the base path, outside; leads down to the input and the base
+    lb_pins, _ = coil_draw.draw_coil(top, size["lb_d_um"], w, 0, 0, coils.LEAD_GAP_UM, coils.TIN_LB_LEAD_UM, "down",
+                                      coils.TIN_MARGIN_UM)
+    for (x1, y1, x2, y2), name in zip(lb_pins, ("in", "base")):
+        label(top, coil_draw.TOPMETAL2_LABEL, name, (x1 + x2) / 2, (y1 + y2) / 2)
 
-layout.write(gds)
+    # Le, the degeneration, inside; its leads go up and leave under Lb on Metal5
+    le_y = size["le_offset_um"]
+    le_pins, _ = coil_draw.draw_coil(top, size["le_d_um"], w, 0, le_y, coils.LEAD_GAP_UM, coils.TIN_LE_LEAD_UM,
+                                      size["le_leads"], coils.TIN_MARGIN_UM)
+    reach = size["lb_d_um"] / 2 + w + 8.0 - le_pins[0][3]
+    for pin, name in zip(le_pins, ("emit", "gnd")):
+        x, y = coil_draw.lead_to_metal5(top, pin, +1, reach)
+        label(top, coil_draw.METAL5_LABEL, name, x, y - 1.0)
+    return layout, top
+
+
+if __name__ == "__main__":
+    size = inputs.read(sizes, "tin")  # noqa: F821
+    try:
+        layout, _ = draw(size)
+    except AalnaError as error:
+        inputs.stop(f"{sizes}: {error}")  # noqa: F821
+    layout.write(gds)  # noqa: F821

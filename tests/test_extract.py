@@ -40,25 +40,112 @@ def test_lone_coil_against_hand(tmp_path):
     assert core == pytest.approx(ring_capacitance_f(60, 5), rel=0.15)
 
 
+def winding(values):
+    if "Cw_XLA_XLB_0" in values:
+        return values["Cw_XLA_XLB_0"] + values["Cw_XLA_XLB_1"]
+    return values.get("Cw_XLB_XLA_0", 0.0) + values.get("Cw_XLB_XLA_1", 0.0)
+
+
+def sidewall_af(gap_um, run_um):
+    return 227.323 / (gap_um + 1.893) * run_um
+
+
 def test_coupled_pair_against_hand(tmp_path):
     netlist = coil_cases.write_coils(tmp_path / "pair.gds", pair=True)
     out = extract.write(tmp_path / "pair_extracted.spice", "coils", tmp_path / "pair.gds", netlist)
     values = elements(out)
-    coupling = values["Cw_XLA_XLB_0"] + values["Cw_XLA_XLB_1"] if "Cw_XLA_XLB_0" in values else \
-        values["Cw_XLB_XLA_0"] + values["Cw_XLB_XLA_1"]
-    # sidewall rule 227.323 aF um / (gap + 1.893 um) over half the inner ring's edge length, gap 15 um
-    run = 16 * TAN * (35 + 30) / 2
-    assert coupling == pytest.approx(227.323 / (15 + 1.893) * run * 1e-18, rel=0.1)
+    # gap 15 um all round, over the outer edge of the inner ring less the outer coil's 2.1 um slot and the
+    # 12.1 um where the inner coil's leads leave
+    run = 16 * TAN * 35 - 2.1 - 12.1
+    assert winding(values) == pytest.approx(sidewall_af(15, run) * 1e-18, rel=0.02)
     assert "lead=" in out.read_text()
     # the inner coil's leads cross under the outer coil on Metal5, so they carry more resistance
     assert values["Rw_b_p"] > values["Rw_a_p"]
 
 
-def test_lead_inductance_by_hand():
-    # 30 um of 2.2 um Metal5: 2e-7 * 30e-6 * (ln(60 / 2.69) + 0.50049 + 2.69 / 90)
-    expected = 2e-7 * 30e-6 * (math.log(60 / 2.69) + 0.50049 + 2.69 / 90)
-    assert extract.bar_inductance_h(30, 2.2, 0.49) == pytest.approx(expected)
-    assert extract.bar_inductance_h(0, 2.2, 0.49) == 0
+def test_winding_from_local_gaps(tmp_path):
+    # inner ring of outer apothem 45 um, 2.5 um below the centre of the outer ring of inner apothem 50 um
+    netlist = coil_cases.write_coils(tmp_path / "pair.gds", pair=True, inner_d=80, inner_y=-2.5)
+    out = extract.write(tmp_path / "pair_extracted.spice", "coils", tmp_path / "pair.gds", netlist)
+    side = 2 * 45 * TAN
+    drop = 2.5 / math.sqrt(2)
+    hand = (sidewall_af(2.5, side - 2.1) + sidewall_af(7.5, side - 12.1) + 2 * sidewall_af(5, side)
+            + 2 * sidewall_af(5 - drop, side) + 2 * sidewall_af(5 + drop, side))
+    assert winding(elements(out)) == pytest.approx(hand * 1e-18, rel=0.02)
+    # the least gap over the whole run is what the extraction took before
+    assert winding(elements(out)) < 0.75 * sidewall_af(2.5, side * 8 - 14.2) * 1e-18
+
+
+@pytest.mark.parametrize("inner_d, coupled", [(50.2, True), (49.8, False)])
+def test_winding_reach(tmp_path, inner_d, coupled):
+    # gaps of 19.9 and 20.1 um, either side of the 20 um reach
+    assert (50 - inner_d / 2 - 5 < extract.WINDING_REACH_UM) == coupled
+    netlist = coil_cases.write_coils(tmp_path / "pair.gds", pair=True, inner_d=inner_d)
+    out = extract.write(tmp_path / "pair_extracted.spice", "coils", tmp_path / "pair.gds", netlist)
+    gap = 50 - inner_d / 2 - 5
+    expected = sidewall_af(gap, 16 * TAN * (inner_d / 2 + 5) - 14.2) * 1e-18 if coupled else 0.0
+    assert winding(elements(out)) == pytest.approx(expected, rel=0.02)
+
+
+def test_leads_under_a_coil(tmp_path):
+    # each 2.2 um Metal5 lead of the inner coil crosses the 5 um track of the outer coil
+    netlist = coil_cases.write_coils(tmp_path / "pair.gds", pair=True)
+    out = extract.write(tmp_path / "pair_extracted.spice", "coils", tmp_path / "pair.gds", netlist)
+    values = elements(out)
+    for net in ("b_p", "b_m"):
+        under = values[f"Cw_XLA_{net}_0"] + values[f"Cw_XLA_{net}_1"]
+        assert under == pytest.approx(6.425 * 2.2 * 5 * 1e-18, rel=0.01)
+    lone = coil_cases.write_coils(tmp_path / "lone.gds", pair=False)
+    text = extract.write(tmp_path / "lone.spice", "coils", tmp_path / "lone.gds", lone).read_text()
+    assert not [line for line in text.splitlines() if line.startswith("Cw_XLA_a_")]
+
+
+def bars_layout(pitch_um, layer_b=67):
+    # two 20 um bars, 2.2 um wide, pitch_um apart, on nets a (Metal5) and b
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("bars")
+    for x, layer, name in ((0.0, 67, "a"), (pitch_um, layer_b, "b")):
+        cell.shapes(layout.layer(layer, 0)).insert(db.DBox(x - 1.1, 0, x + 1.1, 20))
+        cell.shapes(layout.layer(layer, 25)).insert(db.DText(name, db.DTrans(db.DVector(x, 10))))
+    l2n, wires, _ = extract.connect_stack(layout, cell)
+    nets = {net.name: net for net in l2n.netlist().top_circuit().each_net()}
+    return l2n, [nets["a"], nets["b"]], wires, layout.dbu
+
+
+def test_opposite_bars_by_hand():
+    l2n, nets, wires, um = bars_layout(7.1)
+    figures = extract.lead_figures(l2n, nets, wires, um)
+    own = 2e-7 * 20e-6 * (math.log(40 / 2.69) + 0.50049 + 2.69 / 60)
+    assert figures["own"] == pytest.approx([own, own])
+    # Grover's parallel filaments 20 um long, 7.1 um apart, against the bars at their geometric mean distance
+    ratio = 7.1 / 20
+    grover = 2e-7 * 20e-6 * (math.asinh(1 / ratio) - math.sqrt(1 + ratio ** 2) + ratio)
+    assert figures["mutual"] == pytest.approx(grover, rel=0.02)
+    assert figures["lead"] == pytest.approx(2 * own - 2 * figures["mutual"])
+
+
+def test_stacked_bars_get_no_mutual():
+    # b on Metal4 right under a, and b just beside a on Metal4
+    l2n, nets, wires, um = bars_layout(0.0, layer_b=50)
+    assert extract.lead_figures(l2n, nets, wires, um)["mutual"] == 0
+    l2n, nets, wires, um = bars_layout(2.2, layer_b=50)
+    assert extract.lead_figures(l2n, nets, wires, um)["mutual"] > 0
+
+
+def test_capacitance_sum(tmp_path):
+    netlist = tmp_path / "x.spice"
+    netlist.write_text("* C1 a b 5\n.subckt x a b\nC1 a b 1.5e-15\nCw2 a 0 0.5e-15\nR1 a b 2\n.ends\n")
+    assert extract.capacitance_f(netlist) == pytest.approx(2e-15)
+    netlist.write_text(".subckt x a b\nC1 a b 1.5f\n.ends\n")
+    with pytest.raises(AalnaError, match="does not end in a number"):
+        extract.capacitance_f(netlist)
+    netlist.write_text(".subckt x a b\nC1 a b\n.ends\n")
+    with pytest.raises(AalnaError, match="does not end in a number"):
+        extract.capacitance_f(netlist)
+    with pytest.raises(AalnaError, match="extracted netlist not found"):
+        extract.capacitance_f(tmp_path / "absent.spice")
 
 
 def test_missing_gds_fails(tmp_path):
@@ -122,7 +209,7 @@ def test_extracted_coil_cell_simulates():
     from aalna import kit, passives, spice
 
     extracted = kit.ROOT / "build" / "extracted" / "lna_tin.spice"
-    lead = float(re_search(r"XLE .* lead=(\S+)", extracted.read_text()))
+    lead = float(re_search(r"^XLE .* lead=(\S+)", extracted.read_text()))
     deck = "\n".join([
         "Le of the extracted lna_tin at 20 GHz",
         f".include {kit.ROOT / 'models' / 'inductors.spice'}",
@@ -148,16 +235,18 @@ def test_extracted_coil_cell_simulates():
     # Lb, whose far end is near ground through 50 ohm) raises the apparent L by 1 / (1 - w^2 L C)
     values = elements(extracted)
     capacitance = (values["Cw_emit_port"] + values["Cw_emit_coil"] + values["Cw_XLE_core_a"]
-                   + values["Cw_XLE_XLB_0"])
+                   + values["Cw_XLE_XLB_0"] + values["Cw_XLB_emit_0"] + values["Cw_XLB_emit_1"])
     omega = 2 * math.pi * 20e9
     expected = inductance / (1 - omega ** 2 * inductance * capacitance) * 1e12
+    print(f"Le {inductance * 1e12:.1f} pH with its lead, {capacitance * 1e15:.2f} fF on the emit side: "
+          f"ngspice {figures['l_ph']:.1f} pH, by hand {expected:.1f} pH")
     assert figures["l_ph"] == pytest.approx(expected, rel=0.03)
     assert figures["l_ph"] > inductance * 1e12
 
 
 def re_search(pattern, text):
     import re
-    match = re.search(pattern, text)
+    match = re.search(pattern, text, re.MULTILINE)
     assert match, pattern
     return match.group(1)
 

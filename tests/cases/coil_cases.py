@@ -14,7 +14,7 @@ def label(cell, layer, name, x, y):
     coil_draw.text(cell, layer, name, x, y)
 
 
-def write_coils(path, pair=True, marker_text=True, label_m=True):
+def write_coils(path, pair=True, marker_text=True, label_m=True, inner_d=60, inner_y=0.0):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("coils")
@@ -26,11 +26,11 @@ def write_coils(path, pair=True, marker_text=True, label_m=True):
     schematic = [".subckt coils a_p a_m" + (" b_p b_m" if pair else ""),
                  f"XLA a_p a_m sub inductor w=5e-6 s=2.1e-6 d={100 if pair else 60}e-6 nr_r=1"]
     if pair:
-        inner, _ = coil_draw.draw_coil(cell, 60, 5, 0, 0, leads="up", lead_length_um=2.0)
+        inner, _ = coil_draw.draw_coil(cell, inner_d, 5, 0, inner_y, leads="up", lead_length_um=2.0)
         for pin, name in zip(inner, ("b_p", "b_m")):
             x, y = coil_draw.lead_to_metal5(cell, pin, +1, 25.0)
             label(cell, coil_draw.METAL5_LABEL, name, x, y - 1.0)
-        schematic.append("XLB b_p b_m sub inductor w=5e-6 s=2.1e-6 d=60e-6 nr_r=1")
+        schematic.append(f"XLB b_p b_m sub inductor w=5e-6 s=2.1e-6 d={inner_d}e-6 nr_r=1")
     if not marker_text:
         cell.shapes(layout.layer(*coil_draw.TEXT)).clear()
     layout.write(str(path))

@@ -19,7 +19,7 @@ GDS_DIR ?= build/gds
 WORKERS ?=
 WORKERS_FLAG := $(if $(WORKERS),--workers $(WORKERS))
 
-.PHONY: all lna size crossings coil-study venv views netlist layout extract signoff test test-nf-hand check-guard-ring check-nf-hand clean
+.PHONY: all lna size input-match crossings coil-study venv views netlist layout extract signoff test test-nf-hand check-guard-ring check-nf-hand clean
 
 all: views netlist layout extract
 
@@ -63,6 +63,10 @@ build/extracted/%.spice: $(GDS_DIR)/%.gds build/netlist/%.spice aalna/extract.py
 size: .venv/ready
 	$(PYTHON) -m aalna size lna --spec specs/lna.toml --sizes $(SIZES) $(WORKERS_FLAG)
 
+# outside CI: step 4, the TPE search over drawable input transformers (300 trials, about 5 minutes on 3 cores)
+input-match: .venv/ready
+	$(PYTHON) -m aalna sweep lna input-match --spec specs/lna.toml --sizes $(SIZES) $(WORKERS_FLAG)
+
 lna: size
 	$(MAKE) all
 	signoff run signoff/lna.toml
@@ -99,6 +103,8 @@ crossings: all
 coil-study: layout extract
 	klayout -zz -r study/coils/coil_study.py -rd out=build/study/coils
 	signoff run signoff/lna_coils.toml --only drc,lvs -v
+	klayout -zz -r study/coils/multiturn_study.py -rd out=build/study/multiturn
+	signoff run signoff/lna_multiturn.toml --only drc,lvs -v
 
 clean:
 	rm -rf build

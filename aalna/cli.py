@@ -3,12 +3,13 @@ import sys
 from pathlib import Path
 
 from aalna import AalnaError
+from aalna import input_match
 from aalna import kit
 from aalna import lna
 from aalna import spec as specification
 from aalna import views
 
-SWEEPS = ("nfmin-jc", "zopt-length", "y21-nk")
+SWEEPS = ("nfmin-jc", "zopt-length", "y21-nk", "input-match")
 
 
 def sweep(arguments):
@@ -26,6 +27,16 @@ def sweep(arguments):
         rows, pick = lna.sweep_zopt_length(spec, out, ie_ma, sizes_path, arguments.short, arguments.workers)
         print(f"{pick['emitters']:.0f} emitters ({pick['length_um']:.1f} um) at {pick['ic_ma']:.3g} mA, "
               f"Zopt {pick['zopt_re_ohm']:.1f}{pick['zopt_im_ohm']:+.1f}j ohm, {len(rows)} points")
+        return
+    if arguments.step == "input-match":
+        trials = arguments.trials
+        if trials is None:
+            trials = input_match.SHORT_TRIALS if arguments.short else input_match.TRIALS
+        best = lna.sweep_input_match(spec, out, sizes, sizes_path, arguments.short, trials, arguments.workers,
+                                     arguments.extracted_core)
+        print(f"trial {best['trial']}: S11 {best['s11_max_db']:.2f} dB ({best['worst_s11_corner']}), NF "
+              f"{best['nf_max_db']:.2f} dB ({best['worst_nf_corner']}), n/k {best['n_over_k']:.2f} against the "
+              f"flow's first pass of {sizes['transformer_nk']['n_over_k']:.2f}")
         return
     emitters = lna.chosen(sizes, "zopt_vs_emitter", "emitters", arguments.sizes)
     row = lna.sweep_y21_nk(spec, out, emitters, ie_ma, sizes_path, arguments.short)
@@ -58,6 +69,10 @@ def parser():
     step.add_argument("--out", default=str(lna.STUDY))
     step.add_argument("--short", action="store_true", help="a few points, written beside the full tables, sizes untouched")
     step.add_argument("--workers", type=int, default=kit.usable_cores(), help=workers_help)
+    step.add_argument("--extracted-core", metavar="NETLIST",
+                      help="input-match: run each trial's stage-1 benches on its own extracted lna_tin and this "
+                           "extracted lna_q1core, keeping the core's emitter count")
+    step.add_argument("--trials", type=int, help="trials of the input-match search (default: 300, or 6 with --short)")
     return top
 
 

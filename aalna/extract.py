@@ -153,11 +153,15 @@ def find_coils(layout, cell, source):
         left_edge = [e for e in core.edges().each() if e.x1 == box.left and e.x2 == box.left]
         y_mid = (left_edge[0].y1 + left_edge[0].y2) / 2 if left_edge else box.center().y
         strip = core & db.Region(db.Box(box.left, int(y_mid) - 500, box.center().x, int(y_mid) + 500))
-        width = strip.bbox().width() * um
-        diameter = box.width() * um - 2 * width
+        # one piece of the strip for each turn, outermost first
+        pieces = sorted((piece.bbox() for piece in strip.each()), key=lambda piece: piece.left)
+        width = pieces[0].width() * um
+        spacing = (pieces[1].left - pieces[0].right) * um if len(pieces) > 1 else None
+        turns = core.count()
+        diameter = box.width() * um - 2 * turns * width - 2 * (turns - 1) * (spacing or 0.0)
         # edges cut by the marker are no metal sidewall, so the winding capacitance takes the drawn edges only
-        found.append({"marker": marker, "terminals": terminals, "w": width, "d": diameter,
-                      "turns": core.count(), "core": core, "edges": top_metal.edges() & marker_region})
+        found.append({"marker": marker, "terminals": terminals, "w": width, "d": diameter, "s": spacing,
+                      "turns": turns, "core": core, "edges": top_metal.edges() & marker_region})
     return l2n, found, wires, cuts
 
 
@@ -329,7 +333,11 @@ def write(path, cell_name, gds, schematic):
         area = item["core"].area() * um * um
         perimeter = item["core"].perimeter() * um
         core_c = (METALS["TopMetal2"]["area"] * area + METALS["TopMetal2"]["fringe"] * perimeter) * 1e-18
-        ends = [device_node[t.name] for t in item["terminals"]]
+        # ends in the order of the schematic's pins, because the sign of every K line follows it
+        terminals = sorted(item["terminals"], key=lambda t: wanted[name]["pins"][:2].index(t.name)
+                           if t.name in wanted[name]["pins"][:2] else 0)
+        ends = [device_node[t.name] for t in terminals]
+        spacing = parameters.get("s", "2.1e-6") if item["s"] is None else f"{item['s']:.5g}e-6"
 
         # signoff takes only kit devices, resistors and capacitors in an extracted netlist, so the
         # inductance of the two leads rides on the coil model as its lead parameter
@@ -338,7 +346,7 @@ def write(path, cell_name, gds, schematic):
         figures.append(f"* {name} leads {own_a:.2f} and {own_b:.2f} pH, less twice their mutual of "
                        f"{leads['mutual'] * 1e12:.2f} pH, {leads['lead'] * 1e12:.2f} pH in series")
         lines += [f"{name} {ends[0]} {ends[1]} {wanted[name]['pins'][2]} inductor w={item['w']:.5g}e-6 "
-                  f"s={parameters.get('s', '2.1e-6')} d={item['d']:.5g}e-6 nr_r={item['turns']} "
+                  f"s={spacing} d={item['d']:.5g}e-6 nr_r={item['turns']} "
                   f"lead={leads['lead']:.4g}",
                   f"Cw_{name}_core_a {ends[0]} {ground} {core_c / 2:.6g}",
                   f"Cw_{name}_core_b {ends[1]} {ground} {core_c / 2:.6g}"]

@@ -119,14 +119,15 @@ def noise_point(emitters, ic_a, spec, folder):
     }
 
 
-def run_points(jobs, workers, label):
+def run_points(jobs, workers, label, quiet=False):
     """Run (function, args, folder) jobs over a pool, one ngspice thread each, with progress."""
     results = [None] * len(jobs)
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         futures = {pool.submit(function, *arguments): index for index, (function, arguments) in enumerate(jobs)}
         for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
             results[futures[future]] = future.result()
-            print(f"{label}: {done}/{len(jobs)} points", file=sys.stderr, flush=True)
+            if not quiet:
+                print(f"{label}: {done}/{len(jobs)} points", file=sys.stderr, flush=True)
     return results
 
 

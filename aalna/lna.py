@@ -1,10 +1,13 @@
+import math
 import os
 import tempfile
 from pathlib import Path
 
 from aalna import AalnaError
 from aalna import hbt
+from aalna import input_match
 from aalna import kit
+from aalna import rf
 from aalna import spec as specification
 
 STUDY = Path("build/study/lna")
@@ -39,7 +42,7 @@ def toml_value(value):
 def sizes_text(sizes):
     lines = ["# written by aalna size lna and aalna sweep lna from specs/lna.toml; each table names the step that",
              "# chose it"]
-    order = ["nfmin_vs_jc", "zopt_vs_emitter", "transformer_nk", "lna_q1core", "lna_tin"]
+    order = ["nfmin_vs_jc", "zopt_vs_emitter", "transformer_nk", "input_match", "lna_q1core", "lna_tin"]
     for section in sorted(sizes, key=lambda name: order.index(name) if name in order else len(order)):
         values = sizes[section]
         lines += ["", f"[{section}]"]
@@ -237,6 +240,12 @@ def core_sizes(emitters, ie_ma):
     }
 
 
+def matched_core(ic_ma, emitters):
+    return {**core_sizes(emitters, ic_ma / emitters),
+            "step": "aalna sweep lna input-match: Q1's emitter count from the input match, at the current of the "
+                    "zopt_vs_emitter step, Q2 three times its area"}
+
+
 def size(spec_path, sizes_path, out_dir=STUDY, workers=1):
     """Every step in order; the sizes file is replaced only once all of them have succeeded."""
     spec = specification.load(spec_path)
@@ -248,4 +257,74 @@ def size(spec_path, sizes_path, out_dir=STUDY, workers=1):
     sizes["zopt_vs_emitter"] = zopt_choice(length_rows, length_pick, specification.stage1_current_cap_ma(spec))
     sizes["transformer_nk"] = nk_choice(nk_row)
     sizes["lna_q1core"] = core_sizes(length_pick["emitters"], jc_pick["ie_ma"])
+    # the input-match search, run on its own, owns Q1's emitter count once it has chosen one
+    if "input_match" in sizes:
+        emitters = chosen(sizes, "input_match", "emitters", sizes_path)
+        sizes["lna_q1core"] = matched_core(sizes["lna_q1core"]["ic_ma"], emitters)
     return write_sizes(sizes_path, sizes)
+
+
+def plot_input_match(rows, best, folder, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import skrf
+
+    figure, (history, chart) = plt.subplots(1, 2, figsize=(11, 5))
+    history.plot([row["trial"] for row in rows], [row["s11_max_db"] for row in rows], ".", label="worst S11")
+    history.plot([row["trial"] for row in rows], [row["nf_max_db"] for row in rows], ".", label="worst NF")
+    history.axhline(-10, color="gray", linestyle="--")
+    history.set_xlabel("trial")
+    history.set_ylabel("dB over the band and the search corners")
+    history.grid(True)
+    history.legend()
+    skrf.plotting.smith(ax=chart, chart_type="z", ref_imm=50.0, draw_labels=True)
+    for corner in input_match.CORNERS:
+        traces = rf.read_raw(Path(folder) / corner / "sp" / "stage1_sp.raw", ["s_1_1"])
+        chart.plot(traces["s_1_1"].real, traces["s_1_1"].imag, label=corner)
+    chart.set_title(f"S11 of trial {best['trial']} over the band")
+    chart.legend(loc="lower left")
+    figure.tight_layout()
+    figure.savefig(path, dpi=120)
+    plt.close(figure)
+
+
+def input_match_choice(best, trials, n_over_k, extracted):
+    figures = {f"{corner}_{key}": round(values[key], 3) for corner, values in best["figures"].items()
+               for key in ("s11_max_db", "nf_max_db", "s21_min_db")}
+    bench = ("the stage-1 benches on the own extraction of lna_tin and the extracted lna_q1core" if extracted
+             else "the lumped stage 1")
+    return {
+        "step": f"aalna sweep lna input-match: least cost of worst S11 and NF over the band at tt, fast_cold and "
+                f"slow_hot, on {bench}",
+        "sampler": "TPE",
+        "seed": input_match.SEED,
+        "trials": trials,
+        "dropped": best["failed"],
+        "trial": best["trial"],
+        "cost": round(best["cost"], 4),
+        "emitters": best["emitters"],
+        "k_model": round(best["k_model"], 4),
+        "k_geometric": round(best["k_geometric"], 4),
+        "n_over_k": round(best["n_over_k"], 3),
+        "n_over_k_first_pass": round(n_over_k, 3),
+        **figures,
+    }
+
+
+def sweep_input_match(spec, out_dir, sizes, sizes_path=None, short=False, trials=input_match.TRIALS, workers=1,
+                      core_netlist=None):
+    if trials < 1:
+        raise AalnaError(f"--trials {trials} must be at least 1")
+    rows, best, n_over_k = input_match.run_search(spec, sizes, out_dir, trials, workers, short, core_netlist)
+    best["n_over_k"] = math.sqrt(best["lb_ph"] / best["le_ph"]) / abs(best["k_model"]) if best["k_model"] else math.inf
+    name = ("input_match_short" if short else "input_match") + ("_extracted" if core_netlist else "")
+    plot_input_match(rows, best, Path(out_dir) / "runs" / name / f"trial_{best['trial']:03d}",
+                     Path(out_dir) / f"{name}.png")
+    if sizes_path:
+        chosen_sizes = read_sizes(sizes_path)
+        chosen_sizes["input_match"] = input_match_choice(best, trials, n_over_k, bool(core_netlist))
+        chosen_sizes["lna_tin"] = {**best["tin"], "step": "aalna sweep lna input-match (see [input_match])"}
+        chosen_sizes["lna_q1core"] = matched_core(chosen_sizes["lna_q1core"]["ic_ma"], best["emitters"])
+        write_sizes(sizes_path, chosen_sizes)
+    return best

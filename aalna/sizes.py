@@ -8,8 +8,15 @@ from aalna import kit
 MAX_NX = 10
 CORE_NUMBERS = ("ic_ma", "q1_nx", "q1_instances", "q2_nx", "q2_instances", "rb_w_um", "rb_l_um", "ccas_w_um",
                 "ccas_l_um")
-TIN_NUMBERS = ("lb_d_um", "le_d_um", "w_um")
+TIN_NUMBERS = ("lb_d_um", "lb_w_um", "lb_s_um", "le_d_um", "le_w_um")
+MAX_TURNS = 3
 LEAD_DIRECTIONS = ("up", "down")
+PLACEMENTS = ("inside", "beside")
+LEAD_SIDES = ("left", "right")
+# Le inside Lb: TopMetal2 space below it, and room above it for its leads and their via stack to Metal5
+INSIDE_BOTTOM_UM = 2.0
+INSIDE_TOP_UM = 7.0
+BESIDE_GAP_UM = 2.0
 
 
 def load(path):
@@ -66,14 +73,36 @@ def core(sizes, source):
     return checked
 
 
+def choice(section, name, key, source, allowed):
+    entry = value(section, name, key, source)
+    if entry not in allowed:
+        raise AalnaError(f"{source}: [{name}] {key} = {entry!r} must be one of {', '.join(map(repr, allowed))}")
+    return entry
+
+
 def tin(sizes, source):
-    """The input transformer's sizes, every one checked."""
+    """The input transformer's sizes, every one checked, with the fit of Le against Lb."""
     section = table(sizes, "lna_tin", source)
     checked = {key: number(section, "lna_tin", key, source) for key in TIN_NUMBERS}
-    checked["le_offset_um"] = number(section, "lna_tin", "le_offset_um", source, positive=False)
-    leads = value(section, "lna_tin", "le_leads", source)
-    if leads not in LEAD_DIRECTIONS:
-        raise AalnaError(f"{source}: [lna_tin] le_leads = {leads!r} must be \"up\" or \"down\"")
-    checked["le_leads"] = leads
+    checked["lb_turns"] = whole(section, "lna_tin", "lb_turns", source, 1, MAX_TURNS)
+    checked["placement"] = choice(section, "lna_tin", "placement", source, PLACEMENTS)
+    checked["le_leads"] = choice(section, "lna_tin", "le_leads", source, LEAD_DIRECTIONS)
+    checked["le_emit_lead"] = choice(section, "lna_tin", "le_emit_lead", source, LEAD_SIDES)
     checked["step"] = text(section, "lna_tin", "step", source)
+
+    le_outer = checked["le_d_um"] / 2 + checked["le_w_um"]
+    if checked["placement"] == "inside":
+        offset = checked["le_offset_um"] = number(section, "lna_tin", "le_offset_um", source, positive=False)
+        inner = checked["lb_d_um"] / 2
+        below, above = inner - le_outer + offset, inner - le_outer - offset
+        if below < INSIDE_BOTTOM_UM - 1e-6 or above < INSIDE_TOP_UM - 1e-6:
+            raise AalnaError(f"{source}: [lna_tin] Le (le_d_um = {checked['le_d_um']}, le_w_um = {checked['le_w_um']}, "
+                             f"le_offset_um = {offset}) does not fit inside Lb (lb_d_um = {checked['lb_d_um']}): "
+                             f"{below:.2f} um below and {above:.2f} um above, against {INSIDE_BOTTOM_UM} and "
+                             f"{INSIDE_TOP_UM} um")
+    else:
+        checked["le_gap_um"] = number(section, "lna_tin", "le_gap_um", source)
+        if checked["le_gap_um"] < BESIDE_GAP_UM:
+            raise AalnaError(f"{source}: [lna_tin] le_gap_um = {checked['le_gap_um']} must be at least "
+                             f"{BESIDE_GAP_UM} um")
     return checked

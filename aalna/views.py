@@ -72,18 +72,23 @@ def core_context(sizes, source="design/lna.sizes.toml"):
 
 def tin_context(sizes, source="design/lna.sizes.toml"):
     numbers = checked.tin(sizes, source)
-    return {"tin_step": numbers["step"], "tin_w": f"{numbers['w_um']}e-6", "lb_d": f"{numbers['lb_d_um']}e-6",
+    return {"tin_step": numbers["step"], "lb_w": f"{numbers['lb_w_um']}e-6", "lb_s": f"{numbers['lb_s_um']}e-6",
+            "lb_turns": numbers["lb_turns"], "le_w": f"{numbers['le_w_um']}e-6", "lb_d": f"{numbers['lb_d_um']}e-6",
             "le_d": f"{numbers['le_d_um']}e-6"}
 
 
 def tin_filaments(sizes, source="design/lna.sizes.toml"):
     """Centre lines of Lb and Le of lna_tin as drawn, each run from pin p to pin m, and their mutual inductance."""
     tin = checked.tin(sizes, source)
-    w = tin["w_um"]
-    gap = coils.LEAD_GAP_UM
-    _, lb_path, _, _ = coils.coil_shapes(tin["lb_d_um"], w, 0, 0, gap, coils.TIN_LB_LEAD_UM, "down")
-    _, le_path, _, _ = coils.coil_shapes(tin["le_d_um"], w, 0, tin["le_offset_um"], gap, coils.TIN_LE_LEAD_UM,
+    _, lb_path = coils.spiral_shapes(tin["lb_d_um"], tin["lb_w_um"], tin["lb_s_um"], tin["lb_turns"], 0, 0,
+                                     coils.TIN_LB_LEAD_UM, "down", coils.TIN_MARGIN_UM)
+    le_x, le_y = lna_tin.le_centre(tin)
+    lead = coils.TIN_LE_LEAD_UM if tin["placement"] == "inside" else coils.TIN_LB_LEAD_UM
+    _, le_path, _, _ = coils.coil_shapes(tin["le_d_um"], tin["le_w_um"], le_x, le_y, coils.LEAD_GAP_UM, lead,
                                          tin["le_leads"])
+    # pin p of Le is the emitter, so the walk runs from the emitter lead
+    if tin["le_emit_lead"] == "right":
+        le_path = le_path[::-1]
     return lb_path, le_path, passives.mutual_inductance_h(lb_path, le_path)
 
 
@@ -105,14 +110,13 @@ def tin_coupling(sizes, source="design/lna.sizes.toml"):
     totals, which makes the simulated mutual equal the filament mutual.
     """
     tin = checked.tin(sizes, source)
-    w = tin["w_um"]
     lb_path, le_path, mutual = tin_filaments(sizes, source)
-    lb = passives.wheeler_inductance_h(tin["lb_d_um"], w, coils.LEAD_GAP_UM, 1)
-    le = passives.wheeler_inductance_h(tin["le_d_um"], w, coils.LEAD_GAP_UM, 1)
+    lb = passives.wheeler_inductance_h(tin["lb_d_um"], tin["lb_w_um"], tin["lb_s_um"], tin["lb_turns"])
+    le = passives.wheeler_inductance_h(tin["le_d_um"], tin["le_w_um"], coils.LEAD_GAP_UM, 1)
     lead_b, lead_e = tin_leads(sizes, source)
     thickness = extract.METALS["TopMetal2"]["t"]
-    self_b = passives.greenhouse_inductance_h(lb_path, w, thickness)
-    self_e = passives.greenhouse_inductance_h(le_path, w, thickness)
+    self_b = passives.greenhouse_inductance_h(lb_path, tin["lb_w_um"], thickness)
+    self_e = passives.greenhouse_inductance_h(le_path, tin["le_w_um"], thickness)
     figures = {"mutual": mutual, "lead_b": lead_b, "lead_e": lead_e, "self_b": self_b, "self_e": self_e,
                "geometric": mutual / math.sqrt(self_b * self_e)}
     return passives.model_coupling(mutual, lb, lead_b, le, lead_e), lb, le, figures
@@ -177,18 +181,28 @@ def suffix(index, count):
     return "" if count == 1 else f"_{index}"
 
 
-def write_views(block, sizes_path, out_dir, spec_path=kit.ROOT / "specs" / "lna.toml"):
-    if block not in VIEWS:
-        raise AalnaError(f"no views for block '{block}' (known: {', '.join(VIEWS)})")
-    sizes = kit.load_toml(sizes_path)
-    context = core_context(sizes, source=str(sizes_path))
-    context.update(tin_context(sizes, source=str(sizes_path)))
-    context.update(band_context(specification.load(spec_path)))
-    context["tin_k"] = f"{tin_coupling(sizes)[0]:.4f}"
+def templates():
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True)
     environment.globals["suffix"] = suffix
+    return environment
+
+
+def bench_context(sizes, spec, source="design/lna.sizes.toml"):
+    context = core_context(sizes, source)
+    context.update(tin_context(sizes, source))
+    context.update(band_context(spec))
+    context["tin_k"] = f"{tin_coupling(sizes, source)[0]:.4f}"
+    return context
+
+
+def write_views(block, sizes_path, out_dir, spec_path=kit.ROOT / "specs" / "lna.toml"):
+    if block not in VIEWS:
+        raise AalnaError(f"no views for block '{block}' (known: {', '.join(VIEWS)})")
+    sizes = kit.load_toml(sizes_path)
+    context = bench_context(sizes, specification.load(spec_path), str(sizes_path))
+    environment = templates()
     written = []
     for text, target in ((passives.model_text(), "models/inductors.spice"),
                          (coupling_text(sizes), "models/lna_coupling.spice")):

@@ -1,15 +1,15 @@
 lna_q1core op bench, written by aalna views from templates/lna_q1core_op.sp.j2 and design/lna.sizes.toml
-* Q1 is biased as the stage-1 mirror will bias it: a one-emitter replica at 1/14 of the current,
-* its base fed through 14 times the base feed resistance by a buffer, so that base current drops match.
+* Q1 is biased as the stage-1 mirror will bias it: a one-emitter replica at 1/16 of the current,
+* its base fed through 16 times the base feed resistance by a buffer, so that base current drops match.
 * The cascode base comes from two stacked diode-connected HBTs fed from vdd through 470 ohm.
 
 vdd vdd 0 {vdd}
 vsense vdd col 0
 lchoke col out 10n
 
-iref vdd ref 0.35m
+iref vdd ref 0.30625m
 xqr ref rbase 0 0 npn13G2 Nx=1
-xrr vbias rbase 0 rppd w=0.5e-6 l=53.942e-6 b=0 m=1
+xrr vbias rbase 0 rppd w=0.5e-6 l=61.687e-6 b=0 m=1
 ebuf vbias 0 ref 0 1
 
 rcas vdd vcas 470

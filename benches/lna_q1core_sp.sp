@@ -6,9 +6,9 @@ lna_q1core sp bench, written by aalna views from templates/lna_q1core_sp.sp.j2 a
 vdd vdd 0 {vdd}
 lchoke vdd out 10n
 
-iref vdd ref 0.35m
+iref vdd ref 0.30625m
 xqr ref rbase 0 0 npn13G2 Nx=1
-xrr vbias rbase 0 rppd w=0.5e-6 l=53.942e-6 b=0 m=1
+xrr vbias rbase 0 rppd w=0.5e-6 l=61.687e-6 b=0 m=1
 ebuf vbias 0 ref 0 1
 
 rcas vdd vcas 470

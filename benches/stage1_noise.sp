@@ -6,9 +6,9 @@ stage1 noise bench, written by aalna views from templates/stage1_noise.sp.j2, de
 vdd vdd 0 {vdd}
 lchoke vdd out 10n
 
-iref vdd ref 0.35m
+iref vdd ref 0.30625m
 xqr ref rbase 0 0 npn13G2 Nx=1
-xrr vbias rbase 0 rppd w=0.5e-6 l=53.942e-6 b=0 m=1
+xrr vbias rbase 0 rppd w=0.5e-6 l=61.687e-6 b=0 m=1
 ebuf vbias 0 ref 0 1
 
 rcas vdd vcas 470
@@ -23,7 +23,7 @@ rload load 0 50 noisy=0
 
 xtin rfin base emit 0 lna_tin
 xdut base emit out vcas vbias 0 lna_q1core
-ktin l.xtin.xlb.l1 l.xtin.xle.l1 -0.4245
+ktin l.xtin.xlb.l1 l.xtin.xle.l1 0.0311
 
 .control
 set num_threads=1

@@ -1,12 +1,12 @@
 * written by aalna views from design/lna.sizes.toml, the coil outlines of layout/coils.py and the
 * leads of layout/lna_tin.py
-* M -100.27 pH is the filament mutual inductance of the drawn centre lines of Lb and Le,
+* M 4.49 pH is the filament mutual inductance of the drawn centre lines of Lb and Le,
 * each walked from pin p to pin m, so its sign follows the winding.
-* geometric k -0.4910 = M / sqrt(Lself_b Lself_e), with the Greenhouse self inductance
-* of each centre line (Lb 232.9 pH, Le 179.0 pH)
-* model K -0.4245 = M / sqrt((Lb + lead_b)(Le + lead_e)), with Lb 251.2 pH and Le 198.8 pH by the
-* modified Wheeler formula and lead_b 3.37 pH and lead_e 20.32 pH extracted from lna_tin as drawn
+* geometric k 0.0354 = M / sqrt(Lself_b Lself_e), with the Greenhouse self inductance
+* of each centre line (Lb 436.9 pH, Le 36.8 pH)
+* model K 0.0311 = M / sqrt((Lb + lead_b)(Le + lead_e)), with Lb 436.6 pH and Le 45.7 pH by the
+* modified Wheeler formula and lead_b 3.37 pH and lead_e 1.62 pH extracted from lna_tin as drawn
 * The extracted netlist carries the leads and simulates M. A schematic netlist (lead=0) simulates
 * M sqrt(Lb Le / ((Lb + lead_b)(Le + lead_e))).
 * Only the whole-LNA testbenches include this file, with the LNA as xdut.
-klb_le l.xdut.xlb.l1 l.xdut.xle.l1 -0.4245
+klb_le l.xdut.xlb.l1 l.xdut.xle.l1 0.0311

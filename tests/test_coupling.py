@@ -11,21 +11,32 @@ from aalna import views
 
 SIZES = kit.load_toml(kit.ROOT / "design" / "lna.sizes.toml")
 COUPLING = kit.ROOT / "models" / "lna_coupling.spice"
+# Le inside Lb, strongly coupled, so that a flip shows
+CASE = kit.load_toml(kit.ROOT / "tests" / "cases" / "lna_sizes_case.toml")
 
 
 def test_flipped_coil_reverses_coupling():
-    _, _, mutual = views.tin_filaments(SIZES)
-    flipped = {**SIZES, "lna_tin": {**SIZES["lna_tin"], "le_leads": "down"}}
+    _, _, mutual = views.tin_filaments(CASE)
+    flipped = {**CASE, "lna_tin": {**CASE["lna_tin"], "le_leads": "down"}}
     _, _, mutual_flipped = views.tin_filaments(flipped)
     assert mutual_flipped == pytest.approx(-mutual, rel=0.05)
-    k, _, _, figures = views.tin_coupling(SIZES)
+    k, _, _, figures = views.tin_coupling(CASE)
     assert abs(k) > 0.3 and abs(figures["geometric"]) > 0.3
 
 
 def test_flipped_coil_cannot_be_drawn():
-    flipped = {**SIZES, "lna_tin": {**SIZES["lna_tin"], "le_leads": "down"}}
+    flipped = {**CASE, "lna_tin": {**CASE["lna_tin"], "le_leads": "down"}}
     with pytest.raises(AalnaError, match="le_leads = 'down' cannot be drawn"):
         views.tin_coupling(flipped)
+
+
+def test_flipped_emitter_lead_reverses_coupling():
+    beside = {**CASE["lna_tin"], "placement": "beside", "le_leads": "down", "le_gap_um": 5.0}
+    del beside["le_offset_um"]
+    _, _, mutual = views.tin_filaments({"lna_tin": beside})
+    _, _, swapped = views.tin_filaments({"lna_tin": {**beside, "le_emit_lead": "right"}})
+    assert swapped == pytest.approx(-mutual)
+    assert abs(mutual) > 0
 
 
 def test_k_holds_the_leads():
@@ -60,8 +71,9 @@ def coils_deck(lead_b, lead_e, coupling_file):
         "Lb and Le of lna_tin with their leads and the committed K line, mutual from the open-circuit voltage",
         ".include inductors.spice",
         ".subckt tin in base emit gnd",
-        f"xlb in base 0 inductor w={tin['w_um']}e-6 s=2.1e-6 d={tin['lb_d_um']}e-6 nr_r=1 lead={lead_b:.6g}",
-        f"xle emit gnd 0 inductor w={tin['w_um']}e-6 s=2.1e-6 d={tin['le_d_um']}e-6 nr_r=1 lead={lead_e:.6g}",
+        f"xlb in base 0 inductor w={tin['lb_w_um']}e-6 s={tin['lb_s_um']}e-6 d={tin['lb_d_um']}e-6 "
+        f"nr_r={tin['lb_turns']} lead={lead_b:.6g}",
+        f"xle emit gnd 0 inductor w={tin['le_w_um']}e-6 s=2.1e-6 d={tin['le_d_um']}e-6 nr_r=1 lead={lead_e:.6g}",
         ".ends tin",
         "xdut in 0 emit 0 tin",
         f".include {coupling_file}",

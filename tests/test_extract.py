@@ -204,11 +204,13 @@ def test_magic_summary_garbled_fails(tmp_path):
     assert resistance["a"] == pytest.approx(2.0)
 
 
-def test_extracted_coil_cell_simulates():
-    # make test builds build/extracted/lna_tin.spice; Le seen from its ports is the model L plus its lead
-    from aalna import kit, passives, spice
+def test_extracted_coil_cell_simulates(tmp_path):
+    # lna_tin of the fixed case (Le of 80 um inside Lb of 99 um), drawn and extracted here; Le seen from its
+    # ports is the model L plus its lead
+    from aalna import input_match, kit, passives, spice
 
-    extracted = kit.ROOT / "build" / "extracted" / "lna_tin.spice"
+    case = kit.load_toml(kit.ROOT / "tests" / "cases" / "lna_sizes_case.toml")["lna_tin"]
+    extracted = input_match.extracted_tin(case, tmp_path / "tin")
     lead = float(re_search(r"^XLE .* lead=(\S+)", extracted.read_text()))
     deck = "\n".join([
         "Le of the extracted lna_tin at 20 GHz",
@@ -227,9 +229,7 @@ def test_extracted_coil_cell_simulates():
         ".end",
         "",
     ])
-    import tempfile
-    with tempfile.TemporaryDirectory() as folder:
-        figures = spice.run_deck(deck, folder, expect=["l_ph"])
+    figures = spice.run_deck(deck, tmp_path / "run", expect=["l_ph"])
     inductance = passives.wheeler_inductance_h(80, 5, 2.1, 1) + lead
     # by hand: the capacitance on the emit side (port, coil end, coil metal and the winding capacitance to
     # Lb, whose far end is near ground through 50 ohm) raises the apparent L by 1 / (1 - w^2 L C)

@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -122,7 +123,9 @@ def test_rbp_term_at_20ghz(tmp_path):
     result = nf_hand.stage1_rbp_term(tmp_path / "term")
     spec = kit.load_toml(kit.ROOT / "specs" / "lna.toml")
     point = hbt.noise_point(result["emitters"], result["ic_ma"] * 1e-3, spec, tmp_path / "flow")
-    assert result["emitters"] == 14 and result["devices"] == 4
+    core = kit.load_toml(kit.ROOT / "design" / "lna.sizes.toml")["lna_q1core"]
+    assert result["emitters"] == core["q1_nx"] * core["q1_instances"]
+    assert result["devices"] == 2 * core["q1_instances"]
     assert result["nfmin_db"] == pytest.approx(point["nfmin_db"], abs=0.001)
     assert result["nf50_db"] == pytest.approx(point["nf50_db"], abs=0.001)
     assert 0 < result["nfmin_rbp_term_db"] < result["nf50_rbp_term_db"]
@@ -130,8 +133,8 @@ def test_rbp_term_at_20ghz(tmp_path):
 
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("[lna_q1core]", "[lna_q1core_old]"), "no \\[lna_q1core\\] table"),
-    (lambda text: text.replace("q1_nx = 7", 'q1_nx = "seven"'), "q1_nx = 'seven' must be a number"),
-    (lambda text: text.replace("q1_nx = 7", "q1_nx = 7.5"), "must be a whole number")])
+    (lambda text: re.sub(r"q1_nx = \d+", 'q1_nx = "seven"', text), "q1_nx = 'seven' must be a number"),
+    (lambda text: re.sub(r"q1_nx = \d+", "q1_nx = 7.5", text), "must be a whole number")])
 def test_rbp_term_garbled_sizes_fail(tmp_path, edit, message):
     sizes = tmp_path / "lna.sizes.toml"
     sizes.write_text(edit((kit.ROOT / "design" / "lna.sizes.toml").read_text()))

@@ -27,8 +27,8 @@ def test_short_sweeps_match_cases(tmp_path):
 def test_committed_sizes_follow_the_flow():
     sizes = kit.load_toml(kit.ROOT / "design" / "lna.sizes.toml")
     core = sizes["lna_q1core"]
-    emitters = sizes["zopt_vs_emitter"]["emitters"]
+    emitters = sizes["input_match"]["emitters"]
     assert core["q1_nx"] * core["q1_instances"] == emitters
     assert core["q2_nx"] * core["q2_instances"] == 3 * emitters
-    assert core["ic_ma"] == pytest.approx(emitters * sizes["nfmin_vs_jc"]["ie_ma"])
+    assert core["ic_ma"] == pytest.approx(sizes["zopt_vs_emitter"]["emitters"] * sizes["nfmin_vs_jc"]["ie_ma"])
     assert sizes["zopt_vs_emitter"]["ic_ma"] <= sizes["zopt_vs_emitter"]["current_cap_ma"]

@@ -6,16 +6,16 @@ K {}
 V {}
 S {}
 E {}
-T {lna_tin: input transformer, Lb in the base path coupled to Le in the emitter, coupled-coil study: single-turn concentric coils as close as disjoint markers and the Metal5 exit allow} 0 -220 0 0 0.4 0.4 {}
+T {lna_tin: input transformer, Lb in the base path coupled to Le in the emitter, aalna sweep lna input-match (see [input_match])} 0 -220 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -160 0 0 {name=p1 lab=in}
 C {iopin.sym} -400 -120 0 0 {name=p2 lab=base}
 C {iopin.sym} -400 -80 0 0 {name=p3 lab=emit}
 C {iopin.sym} -400 -40 0 0 {name=p4 lab=gnd}
-C {sg13g2_pr/inductor.sym} 0 0 0 0 {name=LB device=inductor spiceprefix=X w=5.0e-6 s=2.1e-6 d=99.0e-6 nr_r=1 m=1}
+C {sg13g2_pr/inductor.sym} 0 0 0 0 {name=LB device=inductor spiceprefix=X w=5.0e-6 s=2.1e-6 d=165.5e-6 nr_r=1 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=llbp lab=in}
 C {lab_pin.sym} 0 30 0 0 {name=llbm lab=base}
 C {lab_pin.sym} 30 30 0 1 {name=llbs lab=sub}
-C {sg13g2_pr/inductor.sym} 200 0 0 0 {name=LE device=inductor spiceprefix=X w=5.0e-6 s=2.1e-6 d=80.0e-6 nr_r=1 m=1}
+C {sg13g2_pr/inductor.sym} 200 0 0 0 {name=LE device=inductor spiceprefix=X w=3.0e-6 s=2.1e-6 d=20.5e-6 nr_r=1 m=1}
 C {lab_pin.sym} 200 -30 0 0 {name=llep lab=emit}
 C {lab_pin.sym} 200 30 0 0 {name=llem lab=gnd}
 C {lab_pin.sym} 230 30 0 1 {name=lles lab=sub}

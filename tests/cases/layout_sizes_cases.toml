@@ -37,9 +37,19 @@ new = "q1_instances = 0"
 says = "[lna_q1core] q1_instances = 0 must be a positive number"
 
 [[refused]]
-old = "w_um = 5.0"
-new = "w_um = true"
-says = "[lna_tin] w_um = True must be a number"
+old = "le_w_um = 5.0"
+new = "le_w_um = true"
+says = "[lna_tin] le_w_um = True must be a number"
+
+[[refused]]
+old = "le_offset_um = -2.5"
+new = "le_offset_um = -2.51"
+says = "[lna_tin] Le (le_d_um = 80.0, le_w_um = 5.0, le_offset_um = -2.51) does not fit inside Lb"
+
+[[refused]]
+old = "lb_turns = 1"
+new = "lb_turns = 4"
+says = "[lna_tin] lb_turns = 4 must be a whole number from 1 to 3"
 
 [[refused]]
 old = "le_leads = \"up\""

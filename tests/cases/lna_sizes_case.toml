@@ -23,8 +23,13 @@ is about 28 mV lower, which moves the headroom deficit at slow_cold onto Q2. The
 
 [lna_tin]
 step = "fixed case"
+lb_turns = 1
 lb_d_um = 99.0
+lb_w_um = 5.0
+lb_s_um = 2.1
 le_d_um = 80.0
-w_um = 5.0
+le_w_um = 5.0
+placement = "inside"
 le_offset_um = -2.5
 le_leads = "up"
+le_emit_lead = "left"

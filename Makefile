@@ -19,7 +19,7 @@ GDS_DIR ?= build/gds
 WORKERS ?=
 WORKERS_FLAG := $(if $(WORKERS),--workers $(WORKERS))
 
-.PHONY: all lna size input-match crossings coil-study venv views netlist layout extract signoff test test-nf-hand check-guard-ring check-nf-hand clean
+.PHONY: all lna size input-match input-match-extracted crossings coil-study venv views netlist layout extract signoff test test-nf-hand check-guard-ring check-nf-hand clean
 
 all: views netlist layout extract
 
@@ -63,9 +63,16 @@ build/extracted/%.spice: $(GDS_DIR)/%.gds build/netlist/%.spice aalna/extract.py
 size: .venv/ready
 	$(PYTHON) -m aalna size lna --spec specs/lna.toml --sizes $(SIZES) $(WORKERS_FLAG)
 
-# outside CI: step 4, the TPE search over drawable input transformers (300 trials, about 5 minutes on 3 cores)
+# outside CI: step 4, the TPE search over drawable input transformers, first on the lumped stage 1 (300 trials,
+# which also choose Q1's emitter count), then on the extracted cells of the last signoff run (150 trials)
+CORE_NETLIST := build/signoff/lna/netlists/lna_q1core.spice
 input-match: .venv/ready
 	$(PYTHON) -m aalna sweep lna input-match --spec specs/lna.toml --sizes $(SIZES) $(WORKERS_FLAG)
+
+input-match-extracted: .venv/ready
+	@test -s $(CORE_NETLIST) || { echo "$(CORE_NETLIST) is missing; run make signoff after make input-match" >&2; exit 1; }
+	$(PYTHON) -m aalna sweep lna input-match --spec specs/lna.toml --sizes $(SIZES) --trials 150 \
+	  --extracted-core $(CORE_NETLIST) $(WORKERS_FLAG)
 
 lna: size
 	$(MAKE) all

@@ -87,8 +87,10 @@ pin m. ``tests/test_coupling.py`` holds that drawing Le with its leads down inst
 the sign. The polarity that the input match needs is fixed when the transformer is sized, by choosing
 which lead of Le goes to the emitter.
 
-The coils of ``lna_tin`` by the modified Wheeler formula are Lb 251 pH and Le 199 pH. These are the
-study's sizes, not those of the input match (the flow asks for n/k of 7).
+The coils of attempt 5 by the modified Wheeler formula are Lb 251 pH and Le 199 pH. These are the
+study's sizes, not those of the input match. Attempt 5 is kept as the fixed case
+``tests/cases/lna_sizes_case.toml``, and the ``lna_tin`` figures of the sections below up to `The chosen
+transformer`_ are of that geometry, as drawn when they were taken.
 
 Lumped model
 ============
@@ -286,11 +288,46 @@ of the whole net, which overstates a net that is a wide plate or a bus (``vcas``
 resistance in wires to an npn13G2 and lumps the substrate under the bias resistor into ``gnd``, so neither
 resistance column checks the other. ``lna_q1core`` keeps Magic's extraction in signoff.
 
+The chosen transformer
+======================
+
+The input-match search (``doc/lna_sizing.rst``, step 4) drew ``lna_tin`` anew: Lb is one turn of 5 um
+TopMetal2 with an inner diameter of 165.5 um, and Le one turn of 3 um with 20.5 um, placed beside Lb 3 um
+from its outer edge with both sets of leads down. The emitter takes Le's right lead. The cell passes
+DRC and LVS through ``signoff run signoff/lna.toml``, and ``make views`` and ``make extract`` give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Lb
+     - Le
+   * - modified Wheeler L
+     - 436.6 pH
+     - 45.7 pH
+   * - Greenhouse L of the drawn centre line
+     - 436.9 pH
+     - 36.8 pH
+   * - leads in series (own extraction)
+     - 3.37 pH
+     - 1.62 pH
+   * - filament mutual M
+     - 4.49 pH
+     -
+   * - geometric k and model K
+     - +0.0354 and +0.0311
+     -
+
+The wiring and coil capacitance of the cell is 53.45 fF, and the winding capacitance between the two coils
+1.41 fF. Note that Wheeler and the Greenhouse sum differ by 24 % on this small Le, against 7 to 11 % on
+the larger coils, so Le carries more model error than Lb. Multi-turn coils are drawn
+(``doc/multiturn_coils.rst``), and the search weighed two and three turns of Lb, but the kept design has one.
+
 Not done yet
 ============
 
-Interleaved multi-turn windings, the input match at the flow's n/k, and a test that compares a notch frequency of the schematic and the extracted netlist
-(design review R10) are not built.
+A test that compares a notch frequency of the schematic and the extracted netlist (design review R10)
+is not built.
 
 The sidewall capacitance between a lead and a coil that it passes is not taken. In ``lna_tin`` the
-TopMetal2 ends of Le's leads, outside its marker, lie 2.1 um from the inner edge of Lb.
+TopMetal2 ends of Le's leads of the study geometry, outside its marker, lie 2.1 um from the inner edge of Lb.

@@ -46,7 +46,7 @@ hand sums of the third review, not from the project's testbenches.
      - ``doc/coupled_coils.rst`` (five attempts) and the LVS item of ``lna_tin`` in
        ``signoff/lna.toml``, which passes with coils drawn by the project with disjoint
        markers.
-     - Built. The input match itself is pending as ``open:lna:cell/input_transformer``.
+     - Built. The input match drew ``lna_tin`` anew with its coils side by side (``doc/lna_sizing.rst``, step 4).
    * - R3
      - A ``make all`` that called signoff, followed by ``.ci/run`` calling it again,
        would run about 45 minutes of sign-off twice and break the 60 minute CI limit.
@@ -71,8 +71,10 @@ hand sums of the third review, not from the project's testbenches.
        ``signoff/lna.toml`` compare ``xschem/*.sch`` and ``benches/*.sp`` with it.
        ``tests/test_sweeps.py`` re-runs the short form of the first three sizing steps
        against ``tests/cases/`` and checks that the committed core sizes follow the
-       committed choices. optuna (step 5) is not built, so no seed is recorded yet.
-     - Built for views and sizing steps 1 to 3. optuna comes with
+       committed choices. The input-match search (step 4) records its sampler, seed 20261222,
+       trial count and chosen trial in ``[input_match]`` of ``design/lna.sizes.toml``, and
+       ``tests/test_input_match.py`` runs its short form (``test_short_search_leaves_sizes_alone``).
+     - Built for views and sizing steps 1 to 4. The optuna refinement of step 5 comes with
        ``open:lna:cell/interstage_transformer``.
    * - R5
      - Corners closed on the seven locked corners alone leave slow and cold, fast and
@@ -280,13 +282,14 @@ hand sums of the third review, not from the project's testbenches.
      - n/k stays the first pass. An optuna search over drawable transformers with their
        leads counted, together with the emitter count and density of Q1, finds the match at
        tt, fast_cold and slow_hot. Stage-1 S11 and NF rows hold it at every corner.
-     - The first pass only. ``tests/test_hbt.py`` checks the n/k formula
-       (``test_transformer_ratio_against_reference_design``), and ``tests/test_sweeps.py``
-       re-runs the short n/k sweep against ``tests/cases/``
-       (``test_short_sweeps_match_cases``). The optuna search and the stage-1 S11 and NF
-       rows are not built yet.
-     - Not built. Pending as ``open:lna:cell/input_transformer``, and for the whole LNA
-       as ``lna:spec:s11_max_db`` and ``lna:spec:nf_max_db``.
+     - ``aalna sweep lna input-match`` searches drawable transformers with Q1's emitter count
+       (``doc/lna_sizing.rst``, step 4). Rows ``stage1_s11_max_db`` and ``stage1_nf_max_db``
+       of ``signoff/lna.toml`` run the stage-1 benches on the extracted ``lna_tin`` and
+       ``lna_q1core`` at every corner, and the fault ``emitter_length_halved`` is caught by
+       the first.
+     - Built for stage 1 (S11 -13.12 to -11.63 dB, NF 1.51 to 2.52 dB, from ``signoff run
+       signoff/lna.toml``). The whole LNA is pending as ``lna:spec:s11_max_db`` and
+       ``lna:spec:nf_max_db``.
    * - W4
      - ngspice 45 reads a resistor with ``temp=16.85`` at 317 K at every circuit
        temperature. That adds 0.093 to F, so a true NF of 3.32 dB reads above the 3.5 dB
@@ -300,10 +303,13 @@ hand sums of the third review, not from the project's testbenches.
        ``test_noise_factor_reference`` and simulates NF at Zopt and at twice Zopt with the
        noiseless source against the fitted noise parameters in
        ``test_nf_at_zopt_and_away``. ``tests/test_nf_hand.py`` holds the script to a hand
-       sum at 1 GHz (``test_script_matches_hand_calculation``). No test runs the method on
-       an attenuator or another passive network, and the whole-LNA noise testbench is not
-       built.
-     - Built for the sizing flow. The testbench is pending as ``open:lna:bench/noise``.
+       sum at 1 GHz (``test_script_matches_hand_calculation``). The stage-1 noise testbench
+       (row ``stage1_nf_max_db``) uses the same method, and ``tests/test_post.py`` runs its
+       post script on a resistor in series with the noiseless source, against F = 1 + (R/Rs)
+       (T/T0) by hand (``test_series_resistor_noise_by_hand``). No test runs a matched
+       attenuator.
+     - Built for the sizing flow and stage 1. The whole-LNA noise testbench is pending as
+       ``open:lna:bench/noise``.
    * - W5
      - The stack and replica of stage 1 take 0.66 mA of the 0.8 mA reference budget at tt,
        and the rppd and sg13_hv reference runs 18 % high at fast_cold. By hand, pdc_mw
@@ -369,11 +375,13 @@ hand sums of the third review, not from the project's testbenches.
      - Medium
      - K values hold the filament M with the leads included, lead pairs carry their
        mutual, and the geometric k is printed beside the model k.
-     - Not built yet. ``tests/test_passives.py`` holds the filament mutual to the closed
-       form of coaxial loops (``test_coaxial_loops``) and Greenhouse to Wheeler
-       (``test_greenhouse_against_wheeler``), but no test checks a K line with leads. The
-       fix is item 1 of the input-match work.
-     - Not built. Pending as ``open:lna:cell/input_transformer``.
+     - ``tests/test_passives.py`` holds a K line rescaled by a lead
+       (``test_k_rescaled_by_lead``), its simulated mutual (``test_k_with_leads_simulates_mutual``)
+       and two opposite bars against Grover (``test_opposite_bars_against_grover``).
+       ``tests/test_coupling.py`` holds the committed K line to the filament mutual in ngspice
+       (``test_committed_k_simulates_the_mutual``) and the coupling file's leads to the
+       extraction (``test_leads_equal_the_extraction``).
+     - Fixed. Both k figures are in ``models/lna_coupling.spice``.
    * - C4
      - The extracted capacitance of one net agrees to four digits with a hand sum from the
        Magic table of the kit. The winding capacitance uses the least gap over the whole
@@ -382,12 +390,11 @@ hand sums of the third review, not from the project's testbenches.
      - Medium
      - The winding capacitance is taken over the local gaps, and the overlap of each lead
        with the coil above it is extracted.
-     - Not built yet. ``tests/test_extract.py`` holds the capacitance of a net to a hand
-       sum from the kit table within 1 % (``test_coupling_between_nets_by_hand``) and the
-       winding capacitance of a concentric pair with one even gap within 10 %
-       (``test_coupled_pair_against_hand``). Local gaps and lead-to-coil overlap are item
-       1 of the input-match work.
-     - Not built. Pending as ``open:lna:cell/input_transformer``.
+     - ``tests/test_extract.py`` holds the winding capacitance over local gaps
+       (``test_winding_from_local_gaps``, ``test_winding_reach``) and the overlap of leads
+       under a coil (``test_leads_under_a_coil``) to hand sums.
+     - Fixed. The sidewall capacitance between a lead and a coil that it passes is still
+       left out (``doc/coupled_coils.rst``, Not done yet).
    * - C5
      - The operating power gain of the stage-1 core at tt was recomputed with a second deck
        and agrees within 0.05 dB.

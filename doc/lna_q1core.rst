@@ -49,11 +49,12 @@ The sizes in ``design/lna.sizes.toml`` come from the reference sizing flow (``aa
      - Size
      - Reason
    * - Q1
-     - two npn13G2, Nx=7 each (12.6 um of emitter)
-     - 4.9 mA at 0.35 mA per emitter, the density of least NFmin at 20 GHz. The length whose Re(Zopt)
-       is nearest 50 ohm without taking stage 1 over its 5.4 mA cap.
+     - two npn13G2, Nx=8 each (14.4 um of emitter)
+     - 4.9 mA, the current of 14 emitters at the density of least NFmin at 20 GHz, which is the length
+       whose Re(Zopt) is nearest 50 ohm under the 5.4 mA cap. The input-match search (step 4) then
+       chose 16 emitters at that current.
    * - Q2
-     - six npn13G2, Nx=7 each
+     - six npn13G2, Nx=8 each
      - Three times the area of Q1, so its VBE is about 28 mV lower and the headroom deficit at
        slow_cold falls on Q2 (design review B3).
    * - RB
@@ -142,8 +143,8 @@ The rows of the core in ``signoff/lna.toml`` hold at every corner of the locked 
 Results
 =======
 
-From ``.ci/run`` on a clean clone of commit 06255ef under ``taskset -c 0,1`` (signoff 1.6c, Magic RC
-extraction):
+From ``.ci/run`` on a clean clone of commit 71c4558 under ``taskset -c 0,1`` (signoff 1.6c, Magic RC
+extraction), with Q1 of 16 emitters:
 
 .. list-table::
    :header-rows: 1
@@ -155,53 +156,51 @@ extraction):
      - gp_20g_db
      - kick_decay_ratio
    * - tt
-     - 4.939
-     - -0.027
+     - 4.940
+     - -0.036
      - -0.148
-     - 23.34
-     - 0.0027
+     - 22.66
+     - 0.0030
    * - typ_cold
-     - 4.945
-     - 0.003
+     - 4.947
+     - -0.004
      - -0.094
-     - 24.83
-     - 0.0026
+     - 24.18
+     - 0.0029
    * - typ_hot
-     - 4.937
-     - -0.066
+     - 4.938
+     - -0.076
      - -0.218
-     - 21.68
-     - 0.0028
+     - 20.95
+     - 0.0031
    * - fast_cold
-     - 4.973
-     - -0.002
-     - -0.102
-     - 26.68
-     - 0.0024
+     - 4.975
+     - -0.010
+     - -0.103
+     - 26.03
+     - 0.0026
    * - fast_hot
      - 4.964
-     - -0.069
+     - -0.079
      - -0.233
-     - 23.50
-     - 0.0025
-   * - slow_cold
-     - 4.921
-     - 0.011
-     - -0.085
-     - 22.99
+     - 22.77
      - 0.0028
+   * - slow_cold
+     - 4.923
+     - 0.003
+     - -0.085
+     - 22.34
+     - 0.0032
    * - slow_hot
-     - 4.913
-     - -0.060
+     - 4.915
+     - -0.071
      - -0.202
-     - 19.84
-     - 0.0031
+     - 19.11
+     - 0.0035
 
-The same run gave DRC with no violation, LVS with 10 devices and 6 ports matched, 102.8 fF of wiring
-capacitance, an area of 4973 um2, and both faults caught (``guard_ring_missing`` by
-``make check-guard-ring``, ``nf_noise_term_halved`` by the NF hand check). The magnitude of Y21 at 20 GHz
-is 118.0 mS at tt against a DC gm near 190 mS, because the emitter and base resistances of the model take
-part of it.
+The same run gave DRC with no violation, LVS clean on both cells, an area of 5361 um2, and all three faults
+caught. The figures of the 14-emitter core of commit 06255ef (LVS with 10 devices and 6 ports, 102.8 fF of
+wiring, an area of 4973 um2, Y21 of 118.0 mS at 20 GHz at tt) are not repeated for 16 emitters here.
 
 The kick bench was tried once against a known oscillator, with the hand-estimate sizes of commit 7f419c4.
 The slow_hot run folder of

@@ -105,7 +105,7 @@ RBP term at 20 GHz
 
 Every NF of the flow carries the RBP noise of each device across its RE. Its size at the stage-1 core is
 found by ``python -m aalna.checks.nf_hand --rbp-20g``, which runs the flow's cascode pair at the size and
-bias of Q1 (14 emitters as two Nx=7 devices for each of Q1 and Q2, 4.9 mA, 100 pH) with the four source
+bias of Q1 (16 emitters as two Nx=8 devices for each of Q1 and Q2, 4.9 mA, 100 pH) with the four source
 impedances. The RBP output noise of all four devices is taken out of the input-referred noise before the
 noise factors and noise parameters are formed.
 
@@ -117,15 +117,15 @@ noise factors and noise parameters are formed.
      - Without
      - Term
    * - NFmin
-     - 0.805 dB
-     - 0.725 dB
-     - 0.080 dB
+     - 0.806 dB
+     - 0.728 dB
+     - 0.078 dB
    * - NF at 50 ohm
-     - 1.285 dB
-     - 1.113 dB
-     - 0.173 dB
+     - 1.209 dB
+     - 1.055 dB
+     - 0.154 dB
 
-The values with the term equal the flow's own for 14 emitters (``tests/test_noise.py`` compares them with a
+The values with the term equal the flow's own for 16 emitters (``tests/test_noise.py`` compares them with a
 run of the flow's noise point within 0.001 dB). The other NF and NFmin figures of this page carry the
 same kind of term, measured at this point only.
 
@@ -186,7 +186,7 @@ emitter of npn13G2 is 0.07 x 0.9 um (0.063 um2).
 
 The least NFmin, 0.811 dB, lies at 0.35 mA per emitter (5.56 mA/um2, or 0.39 mA per um of emitter
 length). The curve is flat within 0.011 dB from 0.25 to 0.40 mA per emitter. This density is kept. These NFmin figures
-include the RBP noise across RE, which is 0.080 dB of NFmin at the chosen 14 emitters and 4.9 mA (``python
+include the RBP noise across RE, which is 0.078 dB of NFmin at Q1's 16 emitters and 4.9 mA (``python
 -m aalna.checks.nf_hand --rbp-20g``, see the hand check above).
 
 Step 2: Zopt against emitter length
@@ -236,15 +236,125 @@ more are repeated devices of equal Nx. Re(Zopt) falls as the emitter grows, and 
 
 Re(Zopt) reaches 50 ohm near 30 emitters (27 um), which would take 10.5 mA. The stage-1 current cap of
 the budget is 9.2 - 3.0 - 0.8 = 5.4 mA (``specs/lna.toml``), so 14 emitters (12.6 um, two Nx=7 devices,
-4.9 mA) are chosen, with Zopt of 101 + 70j ohm and NFmin of 0.805 dB. Without the RBP noise across RE,
-NFmin of this choice is 0.725 dB, 0.080 dB lower (``python -m aalna.checks.nf_hand --rbp-20g``). The input
-transformer ratio takes up the rest of the transformation from 50 ohm.
+4.9 mA) are chosen, with Zopt of 101 + 70j ohm and NFmin of 0.805 dB. The input transformer ratio takes up
+the rest of the transformation from 50 ohm. Step 4 later moves Q1 to 16 emitters at the same current.
 
 Step 3: transformer ratio from Y21
 ==================================
 
 The degenerated stage of step 2 gives Re(Y21) = 122.3 mS at 0.5 GHz. With
 Zin = (1/gm)(n/k)^2/((n/k)+1) = 50 ohm, n/k = 6.99.
+
+Step 4: input match
+===================
+
+n/k of 6.99 gives no input match with the stage-1 devices (case W3 of the review table), so the input
+transformer is found by a search. ``aalna sweep lna input-match`` runs optuna's TPE sampler with one worker,
+seed 20261222, and keeps the study as SQLite under ``build/study/lna/``. Each trial draws a transformer that
+``layout/lna_tin.py`` can draw and checks it as ``aalna views`` checks the sizes. The search space is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - turns of Lb
+     - 1 to 3, s of 2.1 um
+   * - width and inner diameter of Lb
+     - 3 to 10 um, and from the least diameter for the turns to 150 um above it
+   * - width and inner diameter of Le (one turn)
+     - 3 to 10 um, and from the least diameter to 100 um above it
+   * - placement of Le
+     - inside Lb, 2 um above its inner bottom with its leads out on Metal5, or beside Lb at a gap of 2 to
+       30 um
+   * - lead of Le on the emitter
+     - left or right, which sets the sign of k
+   * - emitters of Q1 (first pass only)
+     - 8 to 30, at the 4.9 mA of step 2
+
+The lead inductance of each coil comes from the candidate drawn in memory and the own extraction's lead
+rule, and k from the filament mutual of the drawn centre lines with the leads counted. Each trial runs an
+sp and a noise bench over the band every 0.25 GHz at tt, fast_cold and slow_hot. The cost is the worst S11
+over -12 dB, plus twice the worst NF over 2.6 dB, plus a tenth of the worst NF. The first trial is the
+flow's n/k: Le a single turn of the least diameter and Lb of two turns with (0.45 n/k)^2 times its
+inductance, Le inside.
+
+.. list-table:: Attempts, each run as named
+   :header-rows: 1
+
+   * - Attempt
+     - Bench of each trial
+     - Chosen
+     - Search figures (3 corners)
+     - Signoff on the extracted cells (7 corners)
+   * - 1, ``make input-match`` (300 trials, 1 dropped where ngspice found no operating point)
+     - lumped stage 1: the coil model with leads and a capacitance estimate, the flow's cascode with Q2 of
+       three times Q1, bias by a DC sweep
+     - trial 194: Lb two turns, d 75.5 um, w 6.5 um (644 pH), Le d 23 um, w 3.5 um (51 pH) inside with
+       54 pH of Metal5 leads, k -0.080, Q1 of 16 emitters
+     - S11 -16.2 to -12.0 dB, NF 1.30 to 2.43 dB
+     - S11 -9.86 to -8.62 dB, NF 2.29 to 3.50 dB (``signoff run signoff/lna.toml`` on those sizes)
+   * - 2, ``aalna sweep lna input-match --trials 150 --extracted-core ...``, first trial taken from attempt 1
+     - the stage-1 benches on the own extraction of each candidate ``lna_tin`` and Magic's extraction of
+       the 16-emitter ``lna_q1core``
+     - trial 148: Lb two turns, d 51 um, w 3.5 um (442 pH), Le d 25.5 um, w 3.5 um (57 pH) beside it
+     - S11 -15.4 to -12.3 dB, NF 1.54 to 2.54 dB
+     - S11 -15.40 to -12.29 dB, NF 1.54 to 2.54 dB
+   * - 3, ``make input-match-extracted`` (150 trials, 1 dropped), first trial from n/k
+     - as attempt 2
+     - trial 128: Lb one turn, d 165.5 um, w 5 um, Le d 20.5 um, w 3 um beside it at 3 um, emitter on the
+       right lead, k +0.031 (geometric +0.035)
+     - S11 -12.6 to -12.0 dB, NF 1.51 to 2.52 dB
+     - S11 -13.12 to -11.63 dB (worst at fast_hot), NF 1.51 to 2.52 dB (worst at slow_hot)
+
+The lumped bench of attempt 1 leaves out the extracted wiring of the core (its base and emitter feeds) and
+the resistance of Le's Metal5 leads. On the extracted cells its choice lost 1.07 dB of NF and 3.4 dB of
+S11 at the worst corners. Running
+the benches themselves in the loop (attempts 2 and 3) closes that gap: the search's figures at its three
+corners equal those of signoff. Attempt 2 met both rows but began from attempt 1's result, so a rerun from
+the committed sizes would start elsewhere. Attempt 3 begins from n/k as step 4 requires, so it is the one
+kept. Both searches on the extracted cells chose Le beside Lb, nearly uncoupled, over Le inside Lb. Inside,
+Le's leads must run under Lb on Metal5, and their inductance and resistance come with the coupling. The
+chosen n/k, sqrt(Lb/Le)/k, is 99 against the first pass of 6.99, a figure that means little at k of 0.03.
+
+.. figure:: figures/input_match.png
+
+   Attempt 3: worst S11 and NF of every trial, and S11 of trial 128 over the band at the three search
+   corners (``make input-match-extracted``).
+
+The stage-1 rows (S11 at most -10 dB, NF at most 3.0 dB over the band) hold on the extracted cells at
+every corner, from ``.ci/run`` on a clean clone of commit 71c4558:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``stage1_s11_max_db``
+     - ``stage1_nf_max_db``
+   * - tt
+     - -12.61 dB
+     - 1.91 dB
+   * - typ_cold
+     - -12.77 dB
+     - 1.60 dB
+   * - typ_hot
+     - -12.20 dB
+     - 2.31 dB
+   * - fast_cold
+     - -12.02 dB
+     - 1.51 dB
+   * - fast_hot
+     - -11.63 dB
+     - 2.18 dB
+   * - slow_cold
+     - -13.12 dB
+     - 1.74 dB
+   * - slow_hot
+     - -12.45 dB
+     - 2.52 dB
+
+The fault ``emitter_length_halved`` (Q1 of one Nx=8 device, through the sizes into the schematic and the
+layout) moves S11 to -6.41 to -5.02 dB and is caught by ``stage1_s11_max_db``.
 
 Reference design
 ================
@@ -296,6 +406,6 @@ these three steps.
 Stage-1 core
 ============
 
-``aalna size lna`` writes the core's sizes from these steps: Q1 is two npn13G2 of Nx=7, Q2 is six of
-Nx=7 (three times the area of Q1), and the core runs 4.9 mA. The core's own rows and layout are in
+The core runs the 4.9 mA of step 2 with the emitter count of step 4: Q1 is two npn13G2 of Nx=8 and Q2 six
+of Nx=8 (three times the area of Q1). ``aalna size lna`` keeps that count once step 4 has recorded it. The core's own rows and layout are in
 ``doc/lna_q1core.rst``.

@@ -4,8 +4,10 @@ aalna-sizer sizes circuits on the IHP SG13G2 process kit from a written specific
 sizes, xschem schematics, ngspice testbenches and klayout.db layout, and hands the result to the machine's
 `signoff` command. Its first block is the stage-1 cascode core `lna_q1core` of a 17.7 to 21.2 GHz LNA with
 an embedded 27 to 30 GHz notch, sized by the reference sizing flow (`doc/lna_sizing.rst`) and documented
-in `doc/lna_q1core.rst`. The input transformer `lna_tin` comes from the coupled-coil study
-(`doc/coupled_coils.rst`). The project's review table is `doc/design_review.rst`.
+in `doc/lna_q1core.rst`. The input transformer `lna_tin` is found by the input-match search (step 4 of
+`doc/lna_sizing.rst`) among coils drawn as in the coupled-coil study (`doc/coupled_coils.rst`,
+`doc/multiturn_coils.rst`), and stage 1 is held to its S11 and NF rows on the extracted cells at every
+corner. The project's review table is `doc/design_review.rst`.
 
 ## Set-up
 
@@ -52,7 +54,9 @@ the number.
 | `make lna` | `make size`, `make all`, then `signoff run signoff/lna.toml` |
 | `make crossings` | outside CI: the core's op and sp benches where the corners cross |
 | `make check-nf-hand` | the NF script against a hand-worked common-emitter stage at 1 GHz |
-| `make coil-study` | outside CI: the attempts of the coupled-coil study through DRC and LVS |
+| `make input-match` | outside CI: step 4 on the lumped stage 1, 300 trials, which also choose Q1's emitter count |
+| `make input-match-extracted` | outside CI: step 4 again, 150 trials, each on the stage-1 benches with its own extracted `lna_tin` and the `lna_q1core` of the last signoff run; this pass chose the committed `lna_tin` |
+| `make coil-study` | outside CI: the attempts of the coupled-coil study and the multi-turn study cells through DRC and LVS |
 | `make signoff` | `signoff run` once for each configuration |
 | `make test` | pytest, after building the layout that some tests read |
 | `make check-guard-ring` | the guard-ring check on the built `lna_q1core` |
@@ -63,11 +67,13 @@ the number.
 |---|---|
 | `aalna size lna` | the three sizing steps in order, then the core's sizes, into `design/lna.sizes.toml` |
 | `aalna sweep lna nfmin-jc`, `zopt-length`, `y21-nk` | one step; `--short` runs a few points and leaves the sizes alone; `--workers N` runs N ngspice processes at once (default: the cores this process may use) |
+| `aalna sweep lna input-match` | step 4, the TPE search over drawable input transformers; `--trials N`, `--short` (6 trials, sizes untouched), `--extracted-core NETLIST` |
 | `aalna views lna` | schematics, benches and coil models from the sizes, into `build/views/` |
 | `python -m aalna.checks.guard_ring GDS --cell CELL` | the guard-ring check; exit 0 pass, 1 fail, 2 for a file it cannot read |
 | `python -m aalna.checks.nf_hand` | the NF hand check; prints the script, mirrored and textbook values |
 | `python -m aalna.checks.nf_hand --rbp-20g` | NFmin of the stage-1 cascode at 20 GHz with and without the RBP noise that ngspice 45 places across RE |
 | `python -m aalna.extract GDS --cell CELL --schematic NETLIST --out FILE` | the own extraction of a cell with coils |
+| `python -m aalna.post stage1-sp`, `stage1-noise` | the post scripts of the stage-1 benches: S11, S21 and NF over the band from the raw file in `$SIGNOFF_DIR` |
 
 Each command stops with one line that names the file, key or setting at fault and a non-zero exit on bad
 input: a missing `PDK_ROOT` or one without the kit, a `PDK` other than `ihp-sg13g2`, a missing or

@@ -216,7 +216,7 @@ Crossings
 ``make crossings`` runs the op and sp benches once, outside CI, where the corners cross: slow_cold and
 fast_hot at 1.71 V, and fast HBTs (bcs, ff) against slow passives (RES and CAP wcs) and the reverse, each
 at -20 and 85 C (``signoff/lna_crossings.toml``). Every row of the core held. The figures below are from
-that run on commit 06255ef.
+that run on the 16-emitter core of commit 71c4558 (``make crossings``).
 
 .. list-table::
    :header-rows: 1
@@ -227,35 +227,35 @@ that run on commit 06255ef.
      - vbc_q2_v
      - gp_20g_db
    * - slow_cold, 1.71 V
-     - 4.907
-     - 0.055
+     - 4.910
+     - 0.047
      - -0.039
-     - 22.92
+     - 22.26
    * - fast_hot, 1.71 V
-     - 4.952
-     - -0.042
+     - 4.954
+     - -0.052
      - -0.170
-     - 23.43
+     - 22.70
    * - HBT bcs, RES and CAP wcs, -20 C
-     - 4.978
-     - -0.002
+     - 4.980
+     - -0.009
      - -0.103
-     - 27.22
+     - 26.59
    * - HBT bcs, RES and CAP wcs, 85 C
-     - 4.972
-     - -0.069
+     - 4.973
+     - -0.079
      - -0.233
-     - 23.92
+     - 23.20
    * - HBT wcs, RES and CAP bcs, -20 C
-     - 4.906
-     - 0.011
+     - 4.908
+     - 0.003
      - -0.085
-     - 22.58
+     - 21.92
    * - HBT wcs, RES and CAP bcs, 85 C
-     - 4.892
-     - -0.060
+     - 4.893
+     - -0.071
      - -0.202
-     - 19.52
+     - 18.78
 
 The bias of these runs is the testbench's, so the crossings must be run again once the ``lna_bias`` cell
 replaces it.

@@ -89,15 +89,15 @@ the table.
 
 | step | runs | time |
 |---|---|---|
-| install (apt packages, venv) | none | 33 s |
-| `make all` | none (views, xschem netlists, klayout.db layout, own extraction of `lna_tin`) | 4 s |
-| `make test` | 135 tests, 16 ngspice runs (short sweeps, NF hand check, noise-parameter check, coil model, extracted coil) | 5 s |
-| `make signoff` (`signoff/lna.toml`) | DRC, LVS and extraction of 2 cells, 3 benches at 7 corners (21 ngspice runs), 2 faults | 21 s |
-| `.ci/run` whole | | 63 s |
+| install (apt packages, venv) | none | 54 s |
+| `make all` | none (views, xschem netlists, klayout.db layout, own extraction of `lna_tin`) | 8 s |
+| `make test` | 315 tests: short sweeps and a 3-trial input-match search, NF hand check, noise parameters, coil model and coupling, extraction, post scripts on hand-known decks, and `make layout` on 11 bad sizes files and one at the Nx limit | 90 s |
+| `make signoff` (`signoff/lna.toml`) | DRC, LVS and extraction of 2 cells, 5 benches at 7 corners (35 deck runs), 3 faults | 62 s |
+| `.ci/run` whole | | 214 s |
 
-The times are from `.ci/run` on a clean clone of commit 1cac880, run under `taskset -c 0,1` with an
-empty HOME. Two earlier runs of the same script on this machine took 55 s (commit faf54b7) and 79 s
-(commit 1cac880, while another run was being stopped). The sizing flow is not run in CI; `make test` runs its short form against `tests/cases/`.
+The times are from `.ci/run` on a clean clone of commit eebb797, run under `taskset -c 0,1` with an empty
+HOME and the shared folder beside it. The run of commit 71c4558 under the same conditions took 232 s. The
+sizing flow and the input-match search are not run in CI; `make test` runs their short forms.
 
 The lock comparison (`signoff lock`, and the lock item of `signoff run`) reads the shared folder beside
 the checkout, `../shared/lock`. Without that folder the comparison has nothing to compare and is not

@@ -6,9 +6,8 @@ from aalna import AalnaError
 from aalna import extract
 from aalna import hbt
 from aalna import kit
-from aalna import noise
 from aalna import passives
-from aalna import rf
+from aalna import post
 from aalna import sizes as checked
 from aalna import spice
 from aalna import views
@@ -22,7 +21,6 @@ CORNERS = {
     "fast_cold": {"hbt": "hbt_bcs", "res": "res_bcs", "temp": -20},
     "slow_hot": {"hbt": "hbt_wcs", "res": "res_wcs", "temp": 85},
 }
-SOURCE_OHM = 50.0
 FEED_OHM = 1990.0
 Q2_AREA_RATIO = 3
 BAND_STEP_GHZ = 0.25
@@ -37,7 +35,7 @@ def stage1_lines(point, corner):
     return [
         f".lib cornerHBT.lib {CORNERS[corner]['hbt']}",
         f".options temp={CORNERS[corner]['temp']}",
-        f".include {Path(__file__).resolve().parent.parent / 'models' / 'inductors.spice'}",
+        f".include {kit.ROOT / 'models' / 'inductors.spice'}",
         f"vcc vcc 0 {point['vdd_v']}",
         "vbias bias 0 0.85",
         f"rfeed bias in {FEED_OHM}",
@@ -57,9 +55,12 @@ def stage1_lines(point, corner):
     ]
 
 
+def band_sweep(band):
+    count = round((band["high_ghz"] - band["low_ghz"]) / BAND_STEP_GHZ) + 1
+    return f"lin {count} {band['low_ghz']}e9 {band['high_ghz']}e9"
+
+
 def sp_deck(point, corner, band):
-    step = BAND_STEP_GHZ
-    count = round((band["high_ghz"] - band["low_ghz"]) / step) + 1
     return "\n".join([
         f"lumped stage 1 sp at {corner}, written by aalna/input_match.py",
         *stage1_lines(point, corner),
@@ -70,7 +71,7 @@ def sp_deck(point, corner, band):
         ".control",
         "set num_threads=1",
         hbt.bias_lines(point["ic_ma"] * 1e-3),
-        f"sp lin {count} {band['low_ghz']}e9 {band['high_ghz']}e9",
+        f"sp {band_sweep(band)}",
         "write stage1_sp.raw s_1_1 s_2_1 s_1_2 s_2_2",
         ".endc",
         ".end",
@@ -79,20 +80,18 @@ def sp_deck(point, corner, band):
 
 
 def noise_deck(point, corner, band):
-    step = BAND_STEP_GHZ
-    count = round((band["high_ghz"] - band["low_ghz"]) / step) + 1
     return "\n".join([
         f"lumped stage 1 noise at {corner}, written by aalna/input_match.py",
         *stage1_lines(point, corner),
         "vin src 0 dc 0 ac 1",
-        f"rsrc src srcb {SOURCE_OHM} noisy=0",
+        f"rsrc src srcb {post.SOURCE_OHM} noisy=0",
         "cblock1 srcb rfin 10p",
         "cblock2 c load 10p",
         "rload load 0 50 noisy=0",
         ".control",
         "set num_threads=1",
         hbt.bias_lines(point["ic_ma"] * 1e-3),
-        f"noise v(load) vin lin {count} {band['low_ghz']}e9 {band['high_ghz']}e9",
+        f"noise v(load) vin {band_sweep(band)}",
         "setplot noise1",
         "write stage1_noise.raw inoise_spectrum onoise_spectrum",
         ".endc",
@@ -108,11 +107,8 @@ def corner_figures(point, corner, band, folder):
         run = spice.run_deck(deck(point, corner, band), folder / name, name=f"stage1_{name}", expect=["ic_a"])
         if abs(run["ic_a"] - point["ic_ma"] * 1e-3) > 0.01 * point["ic_ma"] * 1e-3:
             raise AalnaError(f"{folder}: the bias reached {run['ic_a']:.4g} A, not {point['ic_ma']:.4g} mA")
-    sp = rf.read_raw(folder / "sp" / "stage1_sp.raw", ["s_1_1", "s_2_1", "s_1_2", "s_2_2"])
-    figures.update(rf.stage1_sp_figures(sp, band, str(folder / "sp")))
-    traces = rf.read_raw(folder / "noise" / "stage1_noise.raw", ["inoise_spectrum"])
-    points = rf.band_points(traces["frequency"], band["low_ghz"], band["high_ghz"], str(folder / "noise"))
-    figures.update(noise.band_noise_figures(traces["frequency"], traces["inoise_spectrum"], points, SOURCE_OHM))
+    figures.update(post.sp_figures(folder / "sp" / "stage1_sp.raw", band))
+    figures.update(post.noise_figures(folder / "noise" / "stage1_noise.raw", band))
     return figures
 
 
@@ -348,13 +344,10 @@ def bench_corner(deck_template, raw, context, netlists, corner, folder):
 
 def extracted_corner_figures(context, netlists, corner, band, folder):
     folder = Path(folder)
-    sp = rf.read_raw(bench_corner("stage1_sp.sp.j2", "stage1_sp.raw", context, netlists, corner, folder / "sp"),
-                     ["s_1_1", "s_2_1", "s_1_2", "s_2_2"])
-    figures = rf.stage1_sp_figures(sp, band, str(folder / "sp"))
-    traces = rf.read_raw(bench_corner("stage1_noise.sp.j2", "stage1_noise.raw", context, netlists, corner,
-                                      folder / "noise"), ["inoise_spectrum"])
-    points = rf.band_points(traces["frequency"], band["low_ghz"], band["high_ghz"], str(folder / "noise"))
-    figures.update(noise.band_noise_figures(traces["frequency"], traces["inoise_spectrum"], points, SOURCE_OHM))
+    figures = post.sp_figures(bench_corner("stage1_sp.sp.j2", "stage1_sp.raw", context, netlists, corner,
+                                           folder / "sp"), band)
+    figures.update(post.noise_figures(bench_corner("stage1_noise.sp.j2", "stage1_noise.raw", context, netlists,
+                                                   corner, folder / "noise"), band))
     return figures
 
 

@@ -12,14 +12,20 @@ RAW = {"stage1-sp": "stage1_sp.raw", "stage1-noise": "stage1_noise.raw"}
 SOURCE_OHM = 50.0
 
 
-def figures(bench, folder, spec_path):
-    band = specification.load(spec_path)["band"]
-    path = Path(folder) / RAW[bench]
-    if bench == "stage1-sp":
-        return rf.stage1_sp_figures(rf.read_raw(path, ["s_1_1", "s_2_1", "s_1_2", "s_2_2"]), band, str(path))
+def sp_figures(path, band):
+    return rf.stage1_sp_figures(rf.read_raw(path, ["s_1_1", "s_2_1", "s_1_2", "s_2_2"]), band, str(path))
+
+
+def noise_figures(path, band):
     traces = rf.read_raw(path, ["inoise_spectrum"])
     points = rf.band_points(traces["frequency"], band["low_ghz"], band["high_ghz"], str(path))
     return noise.band_noise_figures(traces["frequency"], traces["inoise_spectrum"], points, SOURCE_OHM)
+
+
+def figures(bench, folder, spec_path):
+    band = specification.load(spec_path)["band"]
+    path = Path(folder) / RAW[bench]
+    return sp_figures(path, band) if bench == "stage1-sp" else noise_figures(path, band)
 
 
 def main(argv=None):

@@ -11,7 +11,7 @@ export PDK
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-CELLS := lna_q1core lna_tin
+CELLS := lna_q1core lna_tin lna_q2core lna_itx
 CONFIGS := signoff/lna.toml
 SIZES ?= design/lna.sizes.toml
 GDS_DIR ?= build/gds
@@ -19,7 +19,7 @@ GDS_DIR ?= build/gds
 WORKERS ?=
 WORKERS_FLAG := $(if $(WORKERS),--workers $(WORKERS))
 
-.PHONY: all lna size input-match input-match-extracted crossings coil-study venv views netlist layout extract signoff test test-nf-hand check-guard-ring check-nf-hand clean
+.PHONY: all lna size input-match input-match-extracted interstage interstage-extracted interstage-refined crossings coil-study venv views netlist layout extract signoff test test-nf-hand check-guard-ring check-nf-hand clean
 
 all: views netlist layout extract
 
@@ -44,6 +44,11 @@ build/netlist/%.spice: xschem/%.sch
 
 layout: $(CELLS:%=$(GDS_DIR)/%.gds)
 
+# both cascode cores are drawn by one shared module
+$(GDS_DIR)/lna_q1core.gds $(GDS_DIR)/lna_q2core.gds: layout/cascode.py
+
+$(GDS_DIR)/lna_itx.gds: layout/coils.py layout/coil_draw.py
+
 $(GDS_DIR)/%.gds: layout/%.py layout/inputs.py aalna/sizes.py $(SIZES)
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	@test -d "$(KLAYOUT_PATH)/tech" || { echo "PDK_ROOT=$(PDK_ROOT) holds no ihp-sg13g2 kit ($(KLAYOUT_PATH)/tech is missing)" >&2; exit 1; }
@@ -52,7 +57,7 @@ $(GDS_DIR)/%.gds: layout/%.py layout/inputs.py aalna/sizes.py $(SIZES)
 	test -s $@
 
 # Magic cannot extract the kit inductors, so cells that hold coils get the project's own extraction
-COIL_CELLS := lna_tin
+COIL_CELLS := lna_tin lna_itx
 extract: $(COIL_CELLS:%=build/extracted/%.spice)
 
 build/extracted/%.spice: $(GDS_DIR)/%.gds build/netlist/%.spice aalna/extract.py aalna/passives.py .venv/ready
@@ -73,6 +78,27 @@ input-match-extracted: .venv/ready
 	@test -s $(CORE_NETLIST) || { echo "$(CORE_NETLIST) is missing; run make signoff after make input-match" >&2; exit 1; }
 	$(PYTHON) -m aalna sweep lna input-match --spec specs/lna.toml --sizes $(SIZES) --trials 150 \
 	  --extracted-core $(CORE_NETLIST) $(WORKERS_FLAG)
+
+# outside CI: step 5, the interstage; the first pass from the extracted stage 1 of the last signoff run, then the
+# TPE search with the transformer notch alone (200 trials) and with the stage-2 emitter tank (300 trials)
+STAGE1_NETLISTS := build/signoff/lna/netlists/lna_tin.spice build/signoff/lna/netlists/lna_q1core.spice
+interstage: .venv/ready
+	@for netlist in $(STAGE1_NETLISTS); do test -s $$netlist || { echo "$$netlist is missing; run make signoff first" >&2; exit 1; }; done
+	$(PYTHON) -m aalna sweep lna interstage --one-notch --trials 200 --spec specs/lna.toml --sizes $(SIZES) $(WORKERS_FLAG)
+	$(PYTHON) -m aalna sweep lna interstage --spec specs/lna.toml --sizes $(SIZES) $(WORKERS_FLAG)
+
+# outside CI: step 5 again, 200 trials, each on its own extracted lna_itx and the lna_q2core of the last signoff run
+CORE2_NETLIST := build/signoff/lna/netlists/lna_q2core.spice
+interstage-extracted: .venv/ready
+	@for netlist in $(STAGE1_NETLISTS) $(CORE2_NETLIST); do test -s $$netlist || { echo "$$netlist is missing; run make signoff first" >&2; exit 1; }; done
+	$(PYTHON) -m aalna sweep lna interstage --trials 200 --extracted-core2 $(CORE2_NETLIST) --spec specs/lna.toml \
+	  --sizes $(SIZES) $(WORKERS_FLAG)
+
+# outside CI: step 5 once more, 150 trials in a box round the committed interstage, on the extraction
+interstage-refined: .venv/ready
+	@for netlist in $(STAGE1_NETLISTS) $(CORE2_NETLIST); do test -s $$netlist || { echo "$$netlist is missing; run make signoff first" >&2; exit 1; }; done
+	$(PYTHON) -m aalna sweep lna interstage --trials 150 --refine --extracted-core2 $(CORE2_NETLIST) \
+	  --spec specs/lna.toml --sizes $(SIZES) $(WORKERS_FLAG)
 
 lna: size
 	$(MAKE) all
@@ -105,6 +131,12 @@ crossings: all
 	    signoff sim signoff/lna_crossings.toml $$bench --corner $$corner || exit 1; \
 	  done; \
 	done 2>&1 | tee build/crossings/report.txt
+	{ for corner in slow_cold fast_hot; do \
+	    signoff sim signoff/lna.toml twostage_sp --corner $$corner --at vdd=1.71 || exit 1; \
+	  done; \
+	  for corner in cap_fast cap_slow hbt_fast_rc_slow_cold hbt_fast_rc_slow_hot hbt_slow_rc_fast_cold hbt_slow_rc_fast_hot; do \
+	    signoff sim signoff/lna_crossings.toml twostage_sp --corner $$corner || exit 1; \
+	  done; } 2>&1 | tee build/crossings/twostage.txt
 
 # outside CI: the attempts of the coupled-coil study; attempt 3 fails LVS by design (doc/coupled_coils.rst)
 coil-study: layout extract

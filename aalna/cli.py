@@ -4,12 +4,13 @@ from pathlib import Path
 
 from aalna import AalnaError
 from aalna import input_match
+from aalna import interstage
 from aalna import kit
 from aalna import lna
 from aalna import spec as specification
 from aalna import views
 
-SWEEPS = ("nfmin-jc", "zopt-length", "y21-nk", "input-match")
+SWEEPS = ("nfmin-jc", "zopt-length", "y21-nk", "input-match", "interstage")
 
 
 def sweep(arguments):
@@ -37,6 +38,19 @@ def sweep(arguments):
         print(f"trial {best['trial']}: S11 {best['s11_max_db']:.2f} dB ({best['worst_s11_corner']}), NF "
               f"{best['nf_max_db']:.2f} dB ({best['worst_nf_corner']}), n/k {best['n_over_k']:.2f} against the "
               f"flow's first pass of {sizes['transformer_nk']['n_over_k']:.2f}")
+        return
+    if arguments.step == "interstage":
+        trials = arguments.trials
+        if trials is None:
+            trials = interstage.SHORT_TRIALS if arguments.short else interstage.TRIALS
+        first, best = lna.sweep_interstage(spec, out, sizes, sizes_path, arguments.short, trials, arguments.workers,
+                                           not arguments.one_notch, arguments.extracted_core2, arguments.refine)
+        print(f"first pass: L1 {first['l1'] * 1e12:.0f} pH, L2 {first['l2'] * 1e12:.0f} pH at k12 {first['k12']:.3f}, "
+              f"k13 {first['k13']:.3f}; reference design L1 {interstage.REFERENCE['l1_first_ph']:.0f} pH, "
+              f"L2 {interstage.REFERENCE['l2_first_ph']:.0f} pH")
+        print(f"trial {best['trial']}: S21 {best['s21_min_db']:.2f} dB ({best['worst_s21_corner']}), rejection "
+              f"{best['rejection_db']:.2f} dB ({best['worst_rejection_corner']}), notch {best['notch_ghz_low']:.2f} to "
+              f"{best['notch_ghz_high']:.2f} GHz")
         return
     emitters = lna.chosen(sizes, "zopt_vs_emitter", "emitters", arguments.sizes)
     row = lna.sweep_y21_nk(spec, out, emitters, ie_ma, sizes_path, arguments.short)
@@ -72,7 +86,15 @@ def parser():
     step.add_argument("--extracted-core", metavar="NETLIST",
                       help="input-match: run each trial's stage-1 benches on its own extracted lna_tin and this "
                            "extracted lna_q1core, keeping the core's emitter count")
-    step.add_argument("--trials", type=int, help="trials of the input-match search (default: 300, or 6 with --short)")
+    step.add_argument("--trials", type=int,
+                      help="trials of the search (input-match: 300, or 6 with --short; interstage: 300, or 4)")
+    step.add_argument("--extracted-core2", metavar="NETLIST",
+                      help="interstage: run each trial on the own extraction of its lna_itx and this extracted "
+                           "lna_q2core, starting from the committed interstage")
+    step.add_argument("--refine", action="store_true",
+                      help="interstage: with --extracted-core2, search a box round the committed interstage")
+    step.add_argument("--one-notch", action="store_true",
+                      help="interstage: the transformer notch alone, with the stage-2 emitter grounded")
     return top
 
 

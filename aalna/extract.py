@@ -43,7 +43,9 @@ OVERLAP = {
     ("TopMetal2", "Metal4"): 5.434, ("TopMetal2", "Metal5"): 6.425, ("TopMetal2", "TopMetal1"): 12.965,
 }
 IND, IND_PIN, DEVICE_TEXT = (27, 0), (27, 2), (63, 0)
-MIM = (36, 0)
+MIM, VMIM = (36, 0), (129, 0)
+# the Metal5 plate of a cap_cmim stands this far outside its MIM
+PLATE_UM = 0.6
 
 
 def squares(polygon):
@@ -53,8 +55,8 @@ def squares(polygon):
 
 
 def read_schematic(path):
-    """Inductors of a SPICE subcircuit: instance name, pins and w, s, d, nr_r."""
-    devices, ports = {}, []
+    """Inductors and cap_cmim of a SPICE subcircuit: instance name, pins and parameters."""
+    devices, caps, ports = {}, {}, []
     for line in kit.input_file(path, "schematic netlist").read_text().splitlines():
         words = line.split()
         if not words:
@@ -64,9 +66,12 @@ def read_schematic(path):
         elif words[0][0] in "xX" and len(words) >= 5 and words[4].lower() == "inductor":
             parameters = dict(word.split("=", 1) for word in words[5:] if "=" in word)
             devices[words[0]] = {"pins": words[1:4], "parameters": parameters}
+        elif words[0][0] in "xX" and len(words) >= 4 and words[3].lower() == "cap_cmim":
+            parameters = dict(word.split("=", 1) for word in words[4:] if "=" in word)
+            caps[words[0]] = {"pins": words[1:3], "parameters": parameters}
     if not ports:
         raise AalnaError(f"{path}: no .subckt line")
-    return ports, devices
+    return ports, devices, caps
 
 
 def open_cell(gds, cell_name):
@@ -121,8 +126,8 @@ def find_coils(layout, cell, source):
         for name in ("TopMetal2", "TopMetal1", "Metal5"):
             net = l2n.probe_net(wires[name], db.DPoint(*point_um))
             if net is not None:
-                return net
-        return None
+                return net, name
+        return None, None
 
     # devices: one per marker, terminals where its pins leave the marker
     pins = shapes(IND_PIN)
@@ -138,16 +143,17 @@ def find_coils(layout, cell, source):
         marker_pins = [p for p in pins.each() if db.Region(p).interacting(db.Region(marker).edges()).count()]
         if len(marker_pins) != 2:
             raise AalnaError(f"{source}: IND marker at {marker.bbox().to_dtype(um)} has {len(marker_pins)} pins, not 2")
-        terminals = []
+        terminals, starts = [], []
         for pin in sorted(marker_pins, key=lambda p: (p.bbox().center().x, p.bbox().center().y)):
             outside = db.Region(pin) - marker_region
             if outside.is_empty():
                 raise AalnaError(f"{source}: a pin at {pin.bbox().to_dtype(um)} does not leave its marker")
             point = outside.bbox().center().to_dtype(um)
-            net = net_at((point.x, point.y))
+            net, metal = net_at((point.x, point.y))
             if net is None:
                 raise AalnaError(f"{source}: no wire at the pin {pin.bbox().to_dtype(um)}")
             terminals.append(net)
+            starts.append((metal, point))
         core = core_tm2 & marker_region
         box = core.bbox()
         left_edge = [e for e in core.edges().each() if e.x1 == box.left and e.x2 == box.left]
@@ -160,16 +166,62 @@ def find_coils(layout, cell, source):
         turns = core.count()
         diameter = box.width() * um - 2 * turns * width - 2 * (turns - 1) * (spacing or 0.0)
         # edges cut by the marker are no metal sidewall, so the winding capacitance takes the drawn edges only
-        found.append({"marker": marker, "terminals": terminals, "w": width, "d": diameter, "s": spacing,
-                      "turns": turns, "core": core, "edges": top_metal.edges() & marker_region})
+        found.append({"marker": marker, "terminals": terminals, "starts": starts, "w": width, "d": diameter,
+                      "s": spacing,
+                      "turns": turns, "core": core, "edges": top_metal.edges() & marker_region,
+                      "sides": list(terminals)})
     return l2n, found, wires, cuts
+
+
+def plates(layout, cell):
+    """Region of every cap_cmim with its Metal5 plate, where a lead ends."""
+    mim = db.Region(cell.begin_shapes_rec(layout.layer(*MIM))).merged()
+    return mim.sized(round(PLATE_UM / layout.dbu))
+
+
+def find_caps(layout, cell, l2n, wires, source):
+    """cap_cmim devices: w and l of each MIM box, the top plate's net through Vmim on TopMetal1, the bottom's
+    on Metal5."""
+    um = layout.dbu
+    vmim = db.Region(cell.begin_shapes_rec(layout.layer(*VMIM)))
+    found = []
+    for mim in db.Region(cell.begin_shapes_rec(layout.layer(*MIM))).merged().each():
+        box = mim.bbox().to_dtype(um)
+        if not mim.is_box():
+            raise AalnaError(f"{source}: MIM at {box} is not a rectangle")
+        cuts = vmim & db.Region(mim)
+        if cuts.is_empty():
+            raise AalnaError(f"{source}: MIM at {box} has no Vmim, so its top plate is open")
+        top = l2n.probe_net(wires["TopMetal1"], cuts.bbox().center().to_dtype(um))
+        bottom = l2n.probe_net(wires["Metal5"], box.center())
+        if top is None or bottom is None:
+            raise AalnaError(f"{source}: MIM at {box} has no {'TopMetal1' if top is None else 'Metal5'} plate")
+        found.append({"w": box.width(), "l": box.height(), "terminals": [top, bottom], "box": box})
+    return found
+
+
+def name_caps(caps, wanted, gds, schematic):
+    """Name each cap after the schematic cap_cmim on the same two nets, top plate first."""
+    names = {}
+    for name, device in wanted.items():
+        for index, item in enumerate(caps):
+            nets = [net.name for net in item["terminals"]]
+            if set(nets) == set(device["pins"]):
+                if nets != device["pins"]:
+                    raise AalnaError(f"{gds}: the top plate of {name} at {item['box']} is on {nets[0]}, where "
+                                     f"{schematic} puts {device['pins'][0]}")
+                names[index] = name
+    if len(names) != len(caps) or len(caps) != len(wanted):
+        raise AalnaError(f"{gds}: {len(caps)} cap_cmim in the layout, {len(wanted)} in {schematic}, {len(names)} "
+                         "matched by their nets")
+    return names
 
 
 def extract(gds, cell_name, schematic):
     layout, cell = open_cell(gds, cell_name)
     l2n, found, wires, cuts = find_coils(layout, cell, gds)
 
-    ports, wanted = read_schematic(schematic)
+    ports, wanted, wanted_caps = read_schematic(schematic)
     port_nets = {}
     for net in l2n.netlist().top_circuit().each_net():
         if net.name:
@@ -189,17 +241,53 @@ def extract(gds, cell_name, schematic):
                 names[index] = name
                 if item["terminals"][0].name != device["pins"][0]:
                     item["terminals"].reverse()
+                    item["starts"].reverse()
     if len(names) != len(found) or len(found) != len(wanted):
         raise AalnaError(f"{gds}: {len(found)} coils in the layout, {len(wanted)} in {schematic}, "
                          f"{len(names)} matched by their nets")
-    return l2n, found, names, wanted, ports, wires, cuts, layout.dbu
+    caps = find_caps(layout, cell, l2n, wires, gds)
+    for item, name in name_caps(caps, wanted_caps, gds, schematic).items():
+        caps[item]["name"] = name
+    return l2n, found, names, wanted, ports, wires, cuts, layout.dbu, caps, plates(layout, cell)
 
 
-def net_bars(l2n, net, wires, um):
+def lead_polygons(l2n, net, wires, cuts, start, stop, um):
+    """Merged polygons of a net, per metal, that its coil's pin reaches without passing through a cap's plate.
+
+    The plates (TopMetal1 and Metal5 inside stop) are cut out, so a lead ends where it lands on a cap.
+    """
+    polygons = {}
+    for name in STACK:
+        shapes = l2n.shapes_of_net(net, wires[name], True)
+        polygons[name] = list((shapes - stop if name in ("TopMetal1", "Metal5") else shapes).merged().each())
+    metal, point = start
+    probe = db.Region(db.Box(point.to_itype(um), point.to_itype(um)).enlarged(1, 1))
+    reached = {(metal, index) for index, polygon in enumerate(polygons[metal])
+               if db.Region(polygon).interacting(probe).count()}
+    queue = list(reached)
+    while queue:
+        metal, index = queue.pop()
+        level = STACK.index(metal)
+        here = db.Region(polygons[metal][index])
+        for other in (level - 1, level + 1):
+            if not 0 <= other < len(STACK):
+                continue
+            through = l2n.shapes_of_net(net, cuts[VIAS[min(level, other)][0]], True) & here
+            for index_other, polygon in enumerate(polygons[STACK[other]]):
+                node = (STACK[other], index_other)
+                if node not in reached and not (through & db.Region(polygon)).is_empty():
+                    reached.add(node)
+                    queue.append(node)
+    return {name: [polygon for index, polygon in enumerate(polygons[name]) if (name, index) in reached]
+            for name in STACK}
+
+
+def net_bars(l2n, net, wires, um, polygons=None):
     """Every merged polygon of a wire net as a straight bar along the longer side of its box, or a pad if square."""
     bars = []
     for name in STACK:
-        for polygon in l2n.shapes_of_net(net, wires[name], True).merged().each():
+        for polygon in (l2n.shapes_of_net(net, wires[name], True).merged().each() if polygons is None
+                        else polygons[name]):
             box = polygon.bbox()
             if box.width() == box.height():
                 axis = None
@@ -213,9 +301,16 @@ def net_bars(l2n, net, wires, um):
     return bars
 
 
-def lead_figures(l2n, terminals, wires, um):
-    """Inductance of each lead of a coil, their mutual, and the pair in series with opposite currents."""
-    first, second = (net_bars(l2n, net, wires, um) for net in terminals)
+def lead_figures(l2n, terminals, wires, um, starts=None, cuts=None, stop=None):
+    """Inductance of each lead of a coil, their mutual, and the pair in series with opposite currents.
+
+    A lead is the whole net, or with stop (the cap plates of the cell) what the pin reaches before a plate.
+    """
+    if stop is None or stop.is_empty():
+        first, second = (net_bars(l2n, net, wires, um) for net in terminals)
+    else:
+        first, second = (net_bars(l2n, net, wires, um, lead_polygons(l2n, net, wires, cuts, start, stop, um))
+                         for net, start in zip(terminals, starts))
     own = [sum(passives.bar_inductance_h(b.end_um - b.start_um, b.w_um, b.t_um) for b in bars)
            for bars in (first, second)]
     return {"own": own, "mutual": passives.bars_mutual_h(first, second),
@@ -224,23 +319,51 @@ def lead_figures(l2n, terminals, wires, um):
 
 def lead_inductances(layout, cell, source):
     """Lead inductance of every coil of a drawn cell, keyed by the names of its two terminal nets."""
-    l2n, found, wires, _ = find_coils(layout, cell, source)
+    l2n, found, wires, cuts = find_coils(layout, cell, source)
+    stop = plates(layout, cell)
     leads = {}
     for item in found:
         nets = frozenset(net.name for net in item["terminals"])
-        leads[nets] = lead_figures(l2n, item["terminals"], wires, layout.dbu)["lead"]
+        leads[nets] = lead_figures(l2n, item["terminals"], wires, layout.dbu, item["starts"], cuts, stop)["lead"]
     return leads
 
 
-def net_parasitics(l2n, net, wires, cuts, um):
-    """Resistance and capacitance to substrate of one wire net, by squares, area and fringe."""
+def lead_resistance(l2n, net, cuts, leads):
+    """Series resistance of the leads of a net (lead_polygons of each coil end on it), by squares and cuts."""
+    resistance = 0.0
+    reached = {}
+    for name in STACK:
+        reached[name] = db.Region()
+        for lead in leads:
+            for polygon in lead[name]:
+                reached[name].insert(polygon)
+        for polygon in reached[name].merged().each():
+            resistance += METALS[name]["sheet"] * squares(polygon)
+    for index, (name, _, cut_ohm) in enumerate(VIAS):
+        ends = reached[STACK[index]] + reached[STACK[index + 1]]
+        count = l2n.shapes_of_net(net, cuts[name], True).interacting(ends).count()
+        if count:
+            resistance += cut_ohm / count
+    return resistance
+
+
+def net_parasitics(l2n, net, wires, cuts, um, devices=None):
+    """Resistance and capacitance to substrate of one wire net, by squares, area and fringe.
+
+    A cap's top plate (the TopMetal1 inside devices) faces its own bottom plate, so it adds no capacitance.
+    """
     resistance = capacitance_af = 0.0
     for name in STACK:
         region = l2n.shapes_of_net(net, wires[name], True)
         metal = METALS[name]
         for polygon in region.merged().each():
             resistance += metal["sheet"] * squares(polygon)
+            if devices is not None and name == "TopMetal1":
+                continue
             capacitance_af += metal["area"] * polygon.area() * um * um + metal["fringe"] * polygon.perimeter() * um
+        if devices is not None and name == "TopMetal1":
+            for polygon in (region - devices).merged().each():
+                capacitance_af += metal["area"] * polygon.area() * um * um + metal["fringe"] * polygon.perimeter() * um
     for name, _, cut_ohm in VIAS:
         count = l2n.shapes_of_net(net, cuts[name], True).count()
         if count:
@@ -310,21 +433,32 @@ def capacitance_f(path):
 
 
 def write(path, cell_name, gds, schematic):
-    l2n, found, names, wanted, ports, wires, cuts, um = extract(gds, cell_name, schematic)
+    l2n, found, names, wanted, ports, wires, cuts, um, caps, stop = extract(gds, cell_name, schematic)
     ground = "gnd" if "gnd" in ports else "0"
     figures = []
     lines = [f".subckt {cell_name} {' '.join(ports)}"]
     device_node = {}
-    wire_nets = sorted({id(t): t for item in found for t in item["terminals"]}.values(), key=lambda n: n.name)
+    devices = stop if caps else None
+    wire_nets = sorted({t.cluster_id: t for item in found + caps for t in item["terminals"]}.values(),
+                       key=lambda n: n.name)
+    # with caps in the cell, a net's resistance is that of its coils' leads up to the plates, because a net
+    # such as gnd also holds plates and buses that carry none of a coil's current
+    leads = {net.cluster_id: [] for net in wire_nets}
+    if caps:
+        for item in found:
+            for net, start in zip(item["terminals"], item["starts"]):
+                leads[net.cluster_id].append(lead_polygons(l2n, net, wires, cuts, start, stop, um))
     for net in wire_nets:
-        r, c = net_parasitics(l2n, net, wires, cuts, um)
+        r, c = net_parasitics(l2n, net, wires, cuts, um, devices)
+        if leads[net.cluster_id]:
+            r = lead_resistance(l2n, net, cuts, leads[net.cluster_id])
         node = f"{net.name}__coil"
         device_node[net.name] = node
         lines.append(f"Rw_{net.name} {net.name} {node} {max(r, 1e-3):.6g}")
         if net.name != ground:
             lines.append(f"Cw_{net.name}_port {net.name} {ground} {c / 2:.6g}")
         lines.append(f"Cw_{net.name}_coil {node} {ground} {c / 2:.6g}")
-    for (net_a, net_b), value in net_coupling(l2n, wire_nets, wires, um).items():
+    for (net_a, net_b), value in net_coupling(l2n, wire_nets, wires, um, devices).items():
         lines.append(f"Cw_{net_a.name}_{net_b.name} {net_a.name} {net_b.name} {value:.6g}")
 
     for index, item in enumerate(found):
@@ -341,7 +475,7 @@ def write(path, cell_name, gds, schematic):
 
         # signoff takes only kit devices, resistors and capacitors in an extracted netlist, so the
         # inductance of the two leads rides on the coil model as its lead parameter
-        leads = lead_figures(l2n, item["terminals"], wires, um)
+        leads = lead_figures(l2n, item["terminals"], wires, um, item["starts"], cuts, stop)
         own_a, own_b = (value * 1e12 for value in leads["own"])
         figures.append(f"* {name} leads {own_a:.2f} and {own_b:.2f} pH, less twice their mutual of "
                        f"{leads['mutual'] * 1e12:.2f} pH, {leads['lead'] * 1e12:.2f} pH in series")
@@ -368,14 +502,22 @@ def write(path, cell_name, gds, schematic):
                 continue
             name_a, name_b = names[first], names[second]
             figures.append(f"* winding {name_a} to {name_b}: {coupling * 1e15:.2f} fF")
+            # the left lead of one coil faces the left lead of the other, whatever their schematic order
             for end in (0, 1):
-                node_a = device_node[found[first]["terminals"][end].name]
-                node_b = device_node[found[second]["terminals"][end].name]
+                node_a = device_node[found[first]["sides"][end].name]
+                node_b = device_node[found[second]["sides"][end].name]
                 lines.append(f"Cw_{name_a}_{name_b}_{end} {node_a} {node_b} {coupling / 2:.6g}")
+
+    # caps sit at the far end of their nets' wires from the coils
+    for item in sorted(caps, key=lambda item: item["name"]):
+        top, bottom = (net.name for net in item["terminals"])
+        lines.append(f"{item['name']} {top} {bottom} cap_cmim w={item['w']:.5g}e-6 l={item['l']:.5g}e-6")
     lines += [f".ends {cell_name}", ""]
 
     header = [f"* {cell_name}, extracted by aalna/extract.py from {gds}: the kit-style coils of the layout with",
               "* the series resistance and inductance of their leads, and the capacitance of leads and coil metal"]
+    if caps:
+        header.append("* and the cap_cmim of its MIM boxes; a lead ends where it lands on a cap's plate")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(header + figures + lines))
     return path

@@ -3,9 +3,12 @@ import os
 import tempfile
 from pathlib import Path
 
+import numpy as np
+
 from aalna import AalnaError
 from aalna import hbt
 from aalna import input_match
+from aalna import interstage
 from aalna import kit
 from aalna import rf
 from aalna import spec as specification
@@ -19,6 +22,8 @@ FULL_EMITTER_COUNTS = (2, 4, 6, 8, 10, 12, 14, 16, 18, 20, 24, 30)
 SHORT_EMITTER_COUNTS = (8, 16)
 Y21_FREQUENCY_HZ = 0.5e9
 Q2_AREA_RATIO = 3
+# stage-2 current at tt, under the budget's cap
+STAGE2_MA = 2.9
 
 JC_COLUMNS = ["ie_ma", "jc_ma_per_um2", "emitters", "ic_ma", "nfmin_db", "nf50_db", "zopt_re_ohm", "zopt_im_ohm",
               "rn_ohm"]
@@ -42,7 +47,9 @@ def toml_value(value):
 def sizes_text(sizes):
     lines = ["# written by aalna size lna and aalna sweep lna from specs/lna.toml; each table names the step that",
              "# chose it"]
-    order = ["nfmin_vs_jc", "zopt_vs_emitter", "transformer_nk", "input_match", "lna_q1core", "lna_tin"]
+    order = ["nfmin_vs_jc", "zopt_vs_emitter", "transformer_nk", "input_match", "lna_q1core", "lna_tin",
+             "stage2_emitters", "lna_q2core", "interstage_first_pass", "interstage_one_notch", "interstage",
+             "interstage_extracted", "interstage_refined", "lna_itx"]
     for section in sorted(sizes, key=lambda name: order.index(name) if name in order else len(order)):
         values = sizes[section]
         lines += ["", f"[{section}]"]
@@ -257,6 +264,11 @@ def size(spec_path, sizes_path, out_dir=STUDY, workers=1):
     sizes["zopt_vs_emitter"] = zopt_choice(length_rows, length_pick, specification.stage1_current_cap_ma(spec))
     sizes["transformer_nk"] = nk_choice(nk_row)
     sizes["lna_q1core"] = core_sizes(length_pick["emitters"], jc_pick["ie_ma"])
+    stage2_ma = min(STAGE2_MA, spec["budget"]["stage2_ma_max"])
+    stage2_rows = interstage.stage2_sweep(spec, stage2_ma, Path(out_dir) / "stage2", workers)
+    stage2_pick = interstage.stage2_choice(stage2_rows)
+    sizes["stage2_emitters"] = stage2_choice_table(stage2_rows, stage2_pick)
+    sizes["lna_q2core"] = stage2_sizes(stage2_pick, stage2_ma)
     # the input-match search, run on its own, owns Q1's emitter count once it has chosen one
     if "input_match" in sizes:
         emitters = chosen(sizes, "input_match", "emitters", sizes_path)
@@ -328,3 +340,122 @@ def sweep_input_match(spec, out_dir, sizes, sizes_path=None, short=False, trials
         chosen_sizes["lna_q1core"] = matched_core(chosen_sizes["lna_q1core"]["ic_ma"], best["emitters"])
         write_sizes(sizes_path, chosen_sizes)
     return best
+
+
+def stage2_choice_table(rows, pick):
+    return {
+        "step": f"aalna size lna: operating power gain at 20 GHz of the stage-2 cascode at its current; the shortest "
+                f"emitter within {interstage.STAGE2_GAIN_WINDOW_DB:g} dB of the best",
+        "emitters": pick["emitters"],
+        "ic_ma": round(pick["ic_ma"], 4),
+        "gp_20g_db": round(pick["gp_db"], 3),
+        "best_gp_20g_db": round(max(row["gp_db"] for row in rows), 3),
+        "zin_re_ohm": round(pick["zin_re_ohm"], 3),
+        "zin_im_ohm": round(pick["zin_im_ohm"], 3),
+        "points": len(rows),
+    }
+
+
+def stage2_sizes(pick, ic_ma):
+    nx, instances = hbt.emitter_split(pick["emitters"])
+    return {
+        "step": "aalna size lna: stage-2 Q1 from stage2_emitters at the stage-2 current, Q2 three times its area",
+        "ic_ma": ic_ma, "q1_nx": nx, "q1_instances": instances, "q2_nx": nx, "q2_instances": instances * Q2_AREA_RATIO,
+        "rb_w_um": 0.5, "rb_l_um": 3.6, "ccas_w_um": 35.0, "ccas_l_um": 35.0,
+        "reason": (
+            "Stage 2 takes the shortest emitter whose operating power gain at 20 GHz lies within 1 dB of the best\n"
+            "of the stage2_emitters sweep, because a short emitter has the least Cmu, which bounds the gain left at a\n"
+            "notch. Q2 has three times the emitter area of Q1, as in stage 1 (design review B3)."),
+    }
+
+
+def first_pass_table(result):
+    parts = result["parts"]
+    reference = interstage.REFERENCE
+    return {
+        "step": "aalna sweep lna interstage: Zout1 from the extracted stage 1 at tt, Zs2 the conjugate of the stage-2 "
+                "input, L1 and L2 from the equivalent circuit at the couplings of the first geometry",
+        "zout1_re_ohm": round(result["zout1"].real, 3), "zout1_im_ohm": round(result["zout1"].imag, 3),
+        "zs2_re_ohm": round(result["zs2"].real, 3), "zs2_im_ohm": round(result["zs2"].imag, 3),
+        "k12": round(result["k12"], 4), "k13": round(result["k13"], 4), "k23": round(result["k23"], 4),
+        "notch_factor": round(result["factor"], 4),
+        "l1_ph": round(result["l1"] * 1e12, 1), "l2_ph": round(result["l2"] * 1e12, 1),
+        "leq_ph": round(parts["leq"] * 1e12, 1), "l12p_minus_m_ph": round(parts["l12p_minus_m"] * 1e12, 1),
+        "m_ph": round(parts["m"] * 1e12, 1), "l2_minus_m_ph": round(parts["l2_minus_m"] * 1e12, 1),
+        "reference_l1_ph": reference["l1_first_ph"], "reference_l2_ph": reference["l2_first_ph"],
+        "reference_leq_ph": reference["leq_ph"], "reference_l12p_minus_m_ph": reference["l12p_minus_m_ph"],
+        "reference_m_ph": reference["m_ph"], "reference_l2_minus_m_ph": reference["l2_minus_m_ph"],
+    }
+
+
+def interstage_table(best, trials, tank, extracted=False):
+    figures = {f"{corner}_{key}": round(values[key], 3) for corner, values in best["figures"].items()
+               for key in ("s21_min_db", "rejection_db", "notch_ghz")}
+    return {
+        "step": "aalna sweep lna interstage: most margin of the two-stage S21 and rejection rows at the worst of "
+                f"{len(interstage.CORNERS)} corners, on "
+                + ("the own extraction of lna_itx with the stage-2 emitter tank, the extracted lna_q2core"
+                   if extracted else
+                   f"the lumped lna_itx{' with the stage-2 emitter tank' if tank else ''}, the lumped stage 2")
+                + " and the extracted stage 1",
+        "sampler": "TPE", "seed": interstage.SEED, "trials": trials, "dropped": best["failed"], "trial": best["trial"],
+        "cost": round(best["cost"], 4), "notch_ghz": best["notch_ghz"],
+        **({"tank_ghz": best["tank_ghz"]} if tank else {}),
+        "k12": round(best["k12"], 4), "k13": round(best["k13"], 4), "k23": round(best["k23"], 4),
+        "s21_min_db": round(best["s21_min_db"], 3), "rejection_db": round(best["rejection_db"], 3),
+        **figures,
+    }
+
+
+def plot_interstage(best, folder, path, spec):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(8, 5))
+    for corner in best["figures"]:
+        traces = rf.read_raw(Path(folder) / corner / "twostage_sp.raw", ["s_2_1"])
+        axis.plot(traces["frequency"] / 1e9, 20 * np.log10(abs(traces["s_2_1"])), label=corner)
+    for name, colour in (("band", "green"), ("stop_band", "red")):
+        axis.axvspan(spec[name]["low_ghz"], spec[name]["high_ghz"], color=colour, alpha=0.1)
+    axis.axhline(20, color="gray", linestyle="--")
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("S21 (dB)")
+    axis.set_title(f"two stages, trial {best['trial']} of the interstage search")
+    axis.grid(True)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=120)
+    plt.close(figure)
+
+
+def sweep_interstage(spec, out_dir, sizes, sizes_path=None, short=False, trials=interstage.TRIALS, workers=1,
+                     tank=True, core2_netlist=None, refine=False):
+    if trials < 1:
+        raise AalnaError(f"--trials {trials} must be at least 1")
+    if core2_netlist and not tank:
+        raise AalnaError("the search on the extraction runs with the stage-2 emitter tank only")
+    first = interstage.first_pass(sizes, spec, out_dir, workers)
+    if refine and not core2_netlist:
+        raise AalnaError("--refine runs on the extraction, so it needs --extracted-core2")
+    around = interstage.seed_parameters(sizes) if refine else None
+    rows, best = interstage.run_search(spec, sizes, out_dir, trials, workers, tank, short,
+                                       core2_netlist=core2_netlist, around=around)
+    name = "interstage" + ("_tank" if tank else "_one_notch") + ("_short" if short else "") + \
+        ("_extracted" if core2_netlist else "") + ("_refined" if refine else "")
+    plot_interstage(best, Path(out_dir) / "runs" / name / f"trial_{best['trial']:03d}", Path(out_dir) / f"{name}.png",
+                    spec)
+    if sizes_path:
+        chosen_sizes = read_sizes(sizes_path)
+        chosen_sizes["interstage_first_pass"] = first_pass_table(first)
+        table = "interstage_refined" if refine else "interstage_extracted" if core2_netlist else \
+            "interstage" if tank else "interstage_one_notch"
+        chosen_sizes[table] = interstage_table(best, trials, tank, bool(core2_netlist))
+        if refine:
+            chosen_sizes[table]["step"] += (", in a box round the lna_itx committed before the run, whose point the "
+                                            "around keys give")
+            chosen_sizes[table].update({f"around_{name}": around[name] for name in interstage.REFINE})
+        if tank:
+            chosen_sizes["lna_itx"] = {**best["itx"], "step": f"aalna sweep lna interstage (see [{table}])"}
+        write_sizes(sizes_path, chosen_sizes)
+    return first, best

@@ -8,7 +8,7 @@ from aalna import noise
 from aalna import rf
 from aalna import spec as specification
 
-RAW = {"stage1-sp": "stage1_sp.raw", "stage1-noise": "stage1_noise.raw"}
+RAW = {"stage1-sp": "stage1_sp.raw", "stage1-noise": "stage1_noise.raw", "twostage-sp": "twostage_sp.raw"}
 SOURCE_OHM = 50.0
 
 
@@ -22,10 +22,17 @@ def noise_figures(path, band):
     return noise.band_noise_figures(traces["frequency"], traces["inoise_spectrum"], points, SOURCE_OHM)
 
 
+def twostage_figures(path, spec):
+    traces = rf.read_raw(path, ["s_1_1", "s_2_1", "s_1_2", "s_2_2"])
+    return rf.twostage_sp_figures(traces, spec["band"], spec["stop_band"], str(path))
+
+
 def figures(bench, folder, spec_path):
-    band = specification.load(spec_path)["band"]
+    spec = specification.load(spec_path)
     path = Path(folder) / RAW[bench]
-    return sp_figures(path, band) if bench == "stage1-sp" else noise_figures(path, band)
+    if bench == "twostage-sp":
+        return twostage_figures(path, spec)
+    return sp_figures(path, spec["band"]) if bench == "stage1-sp" else noise_figures(path, spec["band"])
 
 
 def main(argv=None):

@@ -66,6 +66,30 @@ def worst(values_db, frequency_hz, points, highest):
     return float(values_db[picked]), float(frequency_hz[picked] / 1e9)
 
 
+def twostage_sp_figures(traces, band, stop_band, source="raw file"):
+    """Least S21 in the band, highest S21 in the stop band, their difference, and the deepest dip above the band."""
+    points = band_points(traces["frequency"], band["low_ghz"], band["high_ghz"], source)
+    stop = band_points(traces["frequency"], stop_band["low_ghz"], stop_band["high_ghz"], source)
+    net = network(traces)
+    s21_db = net.s_db[:, 1, 0]
+    s11_db = net.s_db[:, 0, 0]
+    s21_min, s21_at = worst(s21_db, net.f, points, highest=False)
+    stop_max, stop_at = worst(s21_db, net.f, stop, highest=True)
+    s11_max, _ = worst(s11_db, net.f, points, highest=True)
+    # the notch is the deepest dip above the band; a response that only falls away towards the sweep's end has none
+    inner = np.arange(1, len(s21_db) - 1)
+    dips = inner[(s21_db[inner] < s21_db[inner - 1]) & (s21_db[inner] < s21_db[inner + 1]) &
+                 (net.f[inner] > band["high_ghz"] * 1e9)]
+    if dips.size == 0:
+        raise AalnaError(f"{source}: S21 has no dip above the band, so there is no notch")
+    notch_db, notch_at = worst(s21_db, net.f, dips, highest=False)
+    figures = {"s21_min_db": s21_min, "s21_min_ghz": s21_at, "s21_stop_max_db": stop_max, "s21_stop_max_ghz": stop_at,
+               "rejection_db": s21_min - stop_max, "notch_ghz": notch_at, "notch_db": notch_db, "s11_max_db": s11_max}
+    if not all(math.isfinite(value) for value in figures.values()):
+        raise AalnaError(f"{source}: a two-stage figure is not finite")
+    return figures
+
+
 def stage1_sp_figures(traces, band, source="raw file"):
     points = band_points(traces["frequency"], band["low_ghz"], band["high_ghz"], source)
     net = network(traces)

@@ -1,4 +1,5 @@
 import math
+import sys
 
 from aalna import AalnaError
 from aalna import kit
@@ -61,16 +62,20 @@ def text(section, name, key, source):
     return entry
 
 
-def core(sizes, source):
-    """The stage-1 core's sizes, every one checked."""
-    section = table(sizes, "lna_q1core", source)
-    checked = {key: number(section, "lna_q1core", key, source) for key in CORE_NUMBERS}
+def core(sizes, source, name="lna_q1core"):
+    """A cascode core's sizes from its own table, every one checked."""
+    section = table(sizes, name, source)
+    checked = {key: number(section, name, key, source) for key in CORE_NUMBERS}
     for key in ("q1_nx", "q2_nx"):
-        checked[key] = whole(section, "lna_q1core", key, source, 1, MAX_NX)
+        checked[key] = whole(section, name, key, source, 1, MAX_NX)
     for key in ("q1_instances", "q2_instances"):
-        checked[key] = whole(section, "lna_q1core", key, source, 1)
-    checked["step"] = text(section, "lna_q1core", "step", source)
+        checked[key] = whole(section, name, key, source, 1)
+    checked["step"] = text(section, name, "step", source)
     return checked
+
+
+def q2core(sizes, source):
+    return core(sizes, source, "lna_q2core")
 
 
 def choice(section, name, key, source, allowed):
@@ -105,4 +110,88 @@ def tin(sizes, source):
         if checked["le_gap_um"] < BESIDE_GAP_UM:
             raise AalnaError(f"{source}: [lna_tin] le_gap_um = {checked['le_gap_um']} must be at least "
                              f"{BESIDE_GAP_UM} um")
+    return checked
+
+
+ITX_NUMBERS = ("l1_d_um", "l1_w_um", "l2_w_um", "l2_s_um", "l3_w_um", "gap_um", "c3_w_um", "c3_l_um", "cdec_w_um",
+               "cdec_l_um", "lt_d_um", "lt_w_um", "ct_w_um", "ct_l_um", "tank_gap_um")
+ITX_SIDES = ("l1_out_lead", "l2_base_lead", "l3_cap_lead", "lt_emit_lead")
+ITX_TRACKS = ("l1_w_um", "l2_w_um", "l2_s_um", "l3_w_um", "lt_w_um")
+ITX_CAPS = (("c3_w_um", "c3_l_um"), ("cdec_w_um", "cdec_l_um"), ("ct_w_um", "ct_l_um"))
+# a MIM side must hold two Vmim columns, so that its top plate lands a TopVia2 with its enclosure; MIM.g
+# bounds the area
+MIM_LEAST_UM = 2.5
+MIM_MOST_UM2 = 5625.0
+# a TopMetal2 track wider than the 30 um of Slt.c needs slits, and a 45 degree side can come out up to 4 nm
+# wider on the grid
+TRACK_MOST_UM = 29.99
+
+
+def layout_geometry():
+    """layout/coils.py, plain Python like this module, from the layout folder."""
+    folder = str(kit.ROOT / "layout")
+    if folder not in sys.path:
+        sys.path.insert(0, folder)
+    import coils
+    return coils
+
+
+def itx(sizes, source):
+    """The interstage transformer's sizes, every one checked, with the fit of the coils into one another."""
+    coils = layout_geometry()
+    name = "lna_itx"
+    section = table(sizes, name, source)
+    checked = {key: number(section, name, key, source) for key in ITX_NUMBERS}
+    checked["l2_turns"] = whole(section, name, "l2_turns", source, 1, MAX_TURNS)
+    for key in ITX_SIDES:
+        checked[key] = choice(section, name, key, source, LEAD_SIDES)
+    checked["step"] = text(section, name, "step", source)
+
+    # coils are drawn about their centres, so their half sizes and every cap side lie on the 5 nm grid; no
+    # track is narrower than TM2.a allows on a 45 degree side
+    sides = {key for pair in ITX_CAPS for key in pair}
+    for key in ITX_NUMBERS:
+        step = 0.005 if key in sides else 0.01
+        if abs(checked[key] / step - round(checked[key] / step)) > 1e-6:
+            raise AalnaError(f"{source}: [{name}] {key} = {checked[key]!r} must be a multiple of {step} um")
+    for key in ITX_TRACKS:
+        if checked[key] < coils.TOPMETAL2_MIN_UM - 1e-9:
+            raise AalnaError(f"{source}: [{name}] {key} = {checked[key]!r} must be at least "
+                             f"{coils.TOPMETAL2_MIN_UM} um")
+        if key.endswith("_w_um") and checked[key] > TRACK_MOST_UM + 1e-9:
+            raise AalnaError(f"{source}: [{name}] {key} = {checked[key]!r} must be at most {TRACK_MOST_UM} um, "
+                             "the widest TopMetal2 without slits")
+    for key, least, reason in (("gap_um", coils.ITX_LEAST_GAP_UM, "a lead and its via stack down to Metal5"),
+                               ("tank_gap_um", coils.ITX_LEAST_TANK_GAP_UM, "the TopMetal2 space")):
+        if checked[key] < least - 1e-9:
+            raise AalnaError(f"{source}: [{name}] {key} = {checked[key]!r} must be at least {least} um, the room "
+                             f"for {reason}")
+    for width, length in ITX_CAPS:
+        for key in (width, length):
+            if checked[key] < MIM_LEAST_UM - 1e-9:
+                raise AalnaError(f"{source}: [{name}] {key} = {checked[key]!r} must be at least {MIM_LEAST_UM} um")
+        if checked[width] * checked[length] > MIM_MOST_UM2 + 1e-6:
+            raise AalnaError(f"{source}: [{name}] {width} x {length} = {checked[width] * checked[length]:.2f} um2 "
+                             f"is more than the {MIM_MOST_UM2:g} um2 of one MIM")
+
+    # L3 sits gap_um inside L1 and L2 gap_um outside it; L1's leads stand apart for L3's Metal5 leads
+    turns, w2, s2, gap = checked["l2_turns"], checked["l2_w_um"], checked["l2_s_um"], checked["gap_um"]
+    w3 = checked["l3_w_um"]
+    lead_gap = coils.itx_l1_lead_gap_um(w3, coils.LEAD_GAP_UM)
+    d3 = round(checked["l1_d_um"] - 2 * gap - 2 * w3, 2)
+    d2 = round(checked["l1_d_um"] + 2 * checked["l1_w_um"] + 2 * gap, 2)
+    least = coils.least_diameter_um(w2, s2, turns)
+    if d2 < least - 1e-6:
+        raise AalnaError(f"{source}: [{name}] L2 of {turns} turn(s) (l2_w_um = {w2}, l2_s_um = {s2}) round L1 "
+                         f"(l1_d_um = {checked['l1_d_um']}, gap_um = {gap}) would have an inner diameter of "
+                         f"{d2:.2f} um, below the least of {least:.2f} um")
+    for key, diameter, width, spacing in (("l1_d_um", checked["l1_d_um"], "l1_w_um", lead_gap),
+                                          ("lt_d_um", checked["lt_d_um"], "lt_w_um", coils.LEAD_GAP_UM),
+                                          ("l1_d_um", d3, "l3_w_um", coils.LEAD_GAP_UM)):
+        least = coils.least_diameter_um(checked[width], spacing, 1)
+        if diameter < least - 1e-6:
+            raise AalnaError(f"{source}: [{name}] {key} = {checked[key]!r} leaves a coil of {diameter:.2f} um, below "
+                             f"{least:.2f} um, the least that one turn of {width} = {checked[width]} with leads "
+                             f"{spacing:.2f} um apart holds")
+    checked.update({"l1_lead_gap_um": lead_gap, "l2_d_um": d2, "l3_d_um": d3})
     return checked

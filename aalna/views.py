@@ -13,25 +13,38 @@ from aalna import spec as specification
 
 sys.path.insert(0, str(kit.ROOT / "layout"))
 import coils  # noqa: E402
+import lna_itx  # noqa: E402
 import lna_tin  # noqa: E402
 
 TEMPLATES = kit.ROOT / "templates"
 # terminal nets of Lb and Le in lna_tin
 TIN_LEAD_NETS = (("in", "base"), ("emit", "gnd"))
+# the coils of lna_itx and their terminal nets in the order of the schematic's pins
+ITX_COILS = {"XL1": ("out1", "vdd"), "XL2": ("base2", "cold"), "XL3": ("n3", "gnd"), "XLT": ("emit2", "gnd")}
 
 # rppd resistance of the kit symbol: head term plus 260 ohm per square of body
 RPPD_HEAD_OHM_UM = 70.0
 RPPD_SHEET_OHM = 260.0
 RPPD_BIAS_UM = 0.006
 BAND_STEP_GHZ = 0.1
+# stage of each cascode core and the network that will match its input
+CORE_STAGES = {"lna_q1core": (1, "the input transformer"), "lna_q2core": (2, "the interstage network")}
 
+# a third entry names the core table that a core template is rendered for, lna_q1core when there is none
 VIEWS = {
     "lna": [
         ("lna_q1core.sch.j2", "xschem/lna_q1core.sch"),
         ("lna_q1core_op.sp.j2", "benches/lna_q1core_op.sp"),
         ("lna_q1core_sp.sp.j2", "benches/lna_q1core_sp.sp"),
         ("lna_q1core_kick.sp.j2", "benches/lna_q1core_kick.sp"),
+        ("lna_q1core.sch.j2", "xschem/lna_q2core.sch", "lna_q2core"),
+        ("lna_q1core_op.sp.j2", "benches/lna_q2core_op.sp", "lna_q2core"),
+        ("lna_q1core_sp.sp.j2", "benches/lna_q2core_sp.sp", "lna_q2core"),
+        ("lna_q1core_kick.sp.j2", "benches/lna_q2core_kick.sp", "lna_q2core"),
         ("lna_tin.sch.j2", "xschem/lna_tin.sch"),
+        ("lna_itx.sch.j2", "xschem/lna_itx.sch"),
+        ("twostage_sp.sp.j2", "benches/twostage_sp.sp"),
+        ("twostage_kick.sp.j2", "benches/twostage_kick.sp"),
         ("stage1_sp.sp.j2", "benches/stage1_sp.sp"),
         ("stage1_noise.sp.j2", "benches/stage1_noise.sp"),
     ],
@@ -49,11 +62,15 @@ def rppd_length_um(w_um, ohm):
     return length
 
 
-def core_context(sizes, source="design/lna.sizes.toml"):
-    numbers = checked.core(sizes, source)
+def core_context(sizes, source="design/lna.sizes.toml", name="lna_q1core"):
+    numbers = checked.core(sizes, source, name)
     q1_emitters = numbers["q1_nx"] * numbers["q1_instances"]
     rb_ohm = rppd_ohm(numbers["rb_w_um"], numbers["rb_l_um"])
+    stage, matched_by = CORE_STAGES[name]
     return {
+        "cell": name,
+        "stage": stage,
+        "matched_by": matched_by,
         "step": numbers["step"],
         "q1_nx": numbers["q1_nx"],
         "q1_instances": numbers["q1_instances"],
@@ -144,6 +161,64 @@ def coupling_text(sizes):
     ])
 
 
+def itx_context(sizes, source="design/lna.sizes.toml"):
+    numbers = checked.itx(sizes, source)
+    context = {"itx_step": numbers["step"], "l1_s": f"{numbers['l1_lead_gap_um']}e-6",
+               "l2_turns": numbers["l2_turns"]}
+    for name, key in (("l1_w", "l1_w_um"), ("l1_d", "l1_d_um"), ("l2_w", "l2_w_um"), ("l2_s", "l2_s_um"),
+                      ("l2_d", "l2_d_um"), ("l3_w", "l3_w_um"), ("l3_d", "l3_d_um"), ("lt_w", "lt_w_um"),
+                      ("lt_d", "lt_d_um"), ("c3_w", "c3_w_um"), ("c3_l", "c3_l_um"), ("cdec_w", "cdec_w_um"),
+                      ("cdec_l", "cdec_l_um"), ("ct_w", "ct_w_um"), ("ct_l", "ct_l_um")):
+        context[name] = f"{numbers[key]}e-6"
+    return context
+
+
+def itx_leads(sizes, source="design/lna.sizes.toml"):
+    """Lead inductance of every coil of lna_itx, extracted from the cell drawn in memory by its layout script."""
+    layout, cell = lna_itx.draw(checked.itx(sizes, source))
+    leads = extract.lead_inductances(layout, cell, "lna_itx as drawn by layout/lna_itx.py")
+    try:
+        return {name: leads[frozenset(nets)] for name, nets in ITX_COILS.items()}
+    except KeyError:
+        raise AalnaError(f"lna_itx as drawn has coils on {sorted(sorted(nets) for nets in leads)}, not on "
+                         f"{[sorted(nets) for nets in ITX_COILS.values()]}") from None
+
+
+def itx_coupling(sizes, source="design/lna.sizes.toml"):
+    """K of every pair of the four coils of lna_itx, and the figures behind them.
+
+    As for lna_tin, K is the filament mutual of the drawn centre lines over the square root of both model
+    inductances with their leads. Returns K and the figures, each keyed by a pair of instance names.
+    """
+    size = checked.itx(sizes, source)
+    paths = lna_itx.centre_lines(size)
+    shapes = {"XL1": (size["l1_d_um"], size["l1_w_um"], size["l1_lead_gap_um"], 1),
+              "XL2": (size["l2_d_um"], size["l2_w_um"], size["l2_s_um"], size["l2_turns"]),
+              "XL3": (size["l3_d_um"], size["l3_w_um"], coils.LEAD_GAP_UM, 1),
+              "XLT": (size["lt_d_um"], size["lt_w_um"], coils.LEAD_GAP_UM, 1)}
+    wheeler = {name: passives.wheeler_inductance_h(*shape) for name, shape in shapes.items()}
+    leads = itx_leads(sizes, source)
+    thickness = extract.METALS["TopMetal2"]["t"]
+    own = {name: passives.greenhouse_inductance_h(paths[name], shapes[name][1], thickness) for name in shapes}
+    k, mutual, geometric = {}, {}, {}
+    names = list(ITX_COILS)
+    for index, first in enumerate(names):
+        for second in names[index + 1:]:
+            pair = (first, second)
+            mutual[pair] = passives.mutual_inductance_h(paths[first], paths[second])
+            geometric[pair] = mutual[pair] / math.sqrt(own[first] * own[second])
+            k[pair] = passives.model_coupling(mutual[pair], wheeler[first], leads[first], wheeler[second],
+                                              leads[second])
+    return k, {"mutual": mutual, "geometric": geometric, "wheeler": wheeler, "leads": leads, "self": own}
+
+
+def itx_coupling_lines(sizes, prefix, source="design/lna.sizes.toml"):
+    """K lines of lna_itx for an instance path such as xdut, one for every pair of its coils."""
+    k, _ = itx_coupling(sizes, source)
+    return [f"k_{first[1:].lower()}_{second[1:].lower()} l.{prefix}.{first.lower()}.l1 l.{prefix}.{second.lower()}.l1 "
+            f"{value:.4f}" for (first, second), value in k.items()]
+
+
 def read_coupling_text(text, source="coupling file"):
     """K lines as (name, inductor, inductor, k); ngspice takes a K line without a value as 0, so this fails."""
     lines = []
@@ -197,11 +272,26 @@ def bench_context(sizes, spec, source="design/lna.sizes.toml"):
     return context
 
 
+TWOSTAGE_SWEEP_GHZ = (10.0, 40.0)
+
+
+def twostage_context(sizes, source="design/lna.sizes.toml"):
+    """Bias of both cores and the sweep of the two-stage benches; the K lines come with the interstage."""
+    second = core_context(sizes, source, "lna_q2core")
+    low, high = TWOSTAGE_SWEEP_GHZ
+    return {"iref2_a": second["iref_a"], "rb2_w": second["rb_w"], "rr2_l": second["rr_l"],
+            "sweep_low_hz": f"{low:g}e9", "sweep_high_hz": f"{high:g}e9",
+            "sweep_points": round((high - low) / BAND_STEP_GHZ) + 1}
+
+
 def write_views(block, sizes_path, out_dir, spec_path=kit.ROOT / "specs" / "lna.toml"):
     if block not in VIEWS:
         raise AalnaError(f"no views for block '{block}' (known: {', '.join(VIEWS)})")
     sizes = kit.load_toml(sizes_path)
     context = bench_context(sizes, specification.load(spec_path), str(sizes_path))
+    context.update(itx_context(sizes, str(sizes_path)))
+    context.update(twostage_context(sizes, str(sizes_path)))
+    context["itx_k_lines"] = itx_coupling_lines(sizes, "xitx", str(sizes_path))
     environment = templates()
     written = []
     for text, target in ((passives.model_text(), "models/inductors.spice"),
@@ -210,9 +300,10 @@ def write_views(block, sizes_path, out_dir, spec_path=kit.ROOT / "specs" / "lna.
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
         written.append(path)
-    for template, target in VIEWS[block]:
+    for template, target, *core in VIEWS[block]:
+        values = {**context, **core_context(sizes, str(sizes_path), *core)} if core else context
         path = Path(out_dir) / target
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(environment.get_template(template).render(**context))
+        path.write_text(environment.get_template(template).render(**values))
         written.append(path)
     return written

@@ -4,7 +4,8 @@ Review table
 
 This table holds every finding of the design review of the plan (R1 to R10 and B1 to B5),
 every case of the second review of the plan (S1 to S4), and the cases of the third review
-of the plan (W1 to W6) with its checks of the landed figures (C1 to C5). Each row gives the
+of the plan (W1 to W6) with its checks of the landed figures (C1 to C5), and the cases found while the
+interstage was built (I1 to I5). Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. Where the covering test is not built yet, the row says so and its item stays in
 ``signoff/pending``. The figures of the W and C rows come from the short ngspice runs and
@@ -128,9 +129,13 @@ hand sums of the third review, not from the project's testbenches.
        extraction. The sizer's own pre-layout decks add an estimate (the plan, Coils and
        coupling).
      - ``models/inductors.spice`` holds L and R only, and the own extraction adds the
-       coil metal's capacitance (``tests/test_extract.py``). The notch test comes with
-       the interstage transformer.
-     - Partly built. Pending as ``open:lna:cell/interstage_transformer``.
+       coil metal's capacitance (``tests/test_extract.py``). The notch test of
+       ``tests/test_interstage.py`` runs the sizer's lumped ``lna_itx`` and its own
+       extraction in one isolated deck.
+     - Missed. In the isolated notch deck the lumped cell notches at 29.04 GHz and the
+       extraction at 26.83 GHz, 7.6 % apart, because the estimate leaves out the winding
+       capacitance between the coils (``doc/interstage.rst``). Pending as
+       ``open:lna:cell/interstage_transformer``.
    * - B1
      - One LNA pass is 189 runs at 7 corners, 168 of them ``p1db`` transients of 3 to
        5 s. Five faults that each repeat the pass would take 45 to 74 minutes against a
@@ -270,9 +275,13 @@ hand sums of the third review, not from the project's testbenches.
        L3 is never placed between L1 and L2, and the stop band is held at the capacitor
        corners. A second notch is added where one notch cannot hold it. A test compares the
        formula with the simulated notch, and the rejection row runs at every corner.
-     - Not built yet. No test computes the notch, and no bench measures rejection.
-     - Not built. Pending as ``open:lna:cell/interstage_transformer`` and
-       ``lna:spec:rejection_db``.
+     - ``tests/test_interstage.py`` holds the formula against the simulated zero within
+       2 %, and the one-coupling formula and its factor. C3 is sized by the formula with the
+       drawn leads counted, and L3 is the innermost coil. Row ``twostage_rejection_db``
+       runs at every corner, and ``make crossings`` adds the cap_cmim corners against
+       typical transistors.
+     - Built. Row ``twostage_rejection_db`` is met at every corner on the extracted cells
+       (least 20.65 dB at fast_hot). The whole LNA is pending as ``lna:spec:rejection_db``.
    * - W3
      - With the stage-1 devices, k of 0.45 and Q of 12, the best S11 at n/k of 7 is -8.9 dB
        at tt and -7.0 dB at fast_cold. A match needs Le(1 + n k) of 45 to 55 pH, so Le
@@ -336,11 +345,14 @@ hand sums of the third review, not from the project's testbenches.
        emitter of stage 2, which gave 28.5 dB in the same probe. The two-stage rejection
        row runs at every corner and in the capacitor crossings. The gain slope stretch row
        stands against the steep edge and is expected to be missed.
-     - Not built yet. Neither stage 2 nor the notch transformer exists, and no bench
-       measures rejection.
-     - Not built. Pending as ``open:lna:cell/stage2``,
-       ``open:lna:cell/interstage_transformer`` and ``lna:spec:rejection_db``. The slope
-       row is ``open:lna:stretch/slope_max_db_per_ghz``.
+     - ``aalna sweep lna interstage`` with and without the tank (``doc/interstage.rst``,
+       Attempts), and rows ``twostage_s21_min_db``, ``twostage_rejection_db`` and
+       ``twostage_kick_decay`` of ``signoff/lna.toml`` on the extracted cells.
+     - Confirmed and fixed for two stages. One notch reached 17.37 dB on the lumped
+       interstage. With the tank, after seven recorded attempts, the extracted cells give
+       20.60 dB of least S21 and 20.65 dB of rejection at their worst corners. The whole LNA
+       is pending as ``lna:spec:rejection_db``, and the slope row as
+       ``open:lna:stretch/slope_max_db_per_ghz``.
    * - C1
      - The four-run noise parameters were recomputed on an asymmetric lossy network and on
        3 and 6 dB attenuators and agree with passive-network theory (F = 1/Ga) within
@@ -404,3 +416,56 @@ hand sums of the third review, not from the project's testbenches.
        test repeats it yet. The figure itself is held by row ``core_gp_20g_db`` in
        ``signoff/lna.toml`` (at least 15 dB at every corner).
      - Agreed. No fix.
+   * - I1
+     - The conjugate match from Zout1 (4.58 - j62.3 ohm) to stage 2 (45.3 + j212.3 ohm)
+       needs L2 about 3.6 times L1 (338.3 and 1213.5 pH at k12 0.396 and k13 0.344), so
+       the secondary cannot sit inside the primary.
+     - Medium
+     - L2 is the outermost coil, L1 lies inside it and L3 innermost, which keeps L3 out of
+       the space between L1 and L2. L3's leads cross L1 and L2 on Metal5, and their
+       inductance (56.2 pH on the committed cell) is counted when C3 is sized.
+     - ``[interstage_first_pass]`` of ``design/lna.sizes.toml``, ``layout/lna_itx.py`` and
+       signoff's DRC and LVS of ``lna_itx``.
+     - Fixed.
+   * - I2
+     - A loop of L3 and C3 with no DC path to ground leaves ngspice a singular matrix (seen
+       on a probe, "singular matrix: check node n3a"), and any ngspice error voids a run.
+     - Medium
+     - L3 is tied to ground at one end, and C3 closes the loop to ground.
+     - The two-stage testbenches run at every corner on the extracted ``lna_itx``.
+     - Fixed.
+   * - I3
+     - The parallel tank in the stage-2 emitter is a capacitance above its resonance, which
+       gives stage 2 a negative input resistance. The first cell of the lumped search rang
+       at 43 GHz on the extraction, with a kick decay ratio of up to 19.7 at fast_hot.
+     - High
+     - Every trial that would lead the search is kicked at tt, fast_hot and slow_cold, and
+       a ringing one is put behind every stable one. LT starts at the least coil that holds
+       its leads. Row ``twostage_kick_decay`` holds the kick at every corner.
+     - ``aalna/interstage.py`` (the kick in ``run_search``) and row ``twostage_kick_decay``
+       (at most 0.00033 on the committed cells).
+     - Fixed.
+   * - I4
+     - The own extraction split the winding capacitance between the two coils' ends in the
+       order of their schematic pins. Where the lead sides of two coils differ, that joins
+       ends that do not face each other.
+     - Medium
+     - The ends are paired by their side in the layout, left with left. The lead sides of
+       the three transformer coils are searched, because they decide whether a hot end
+       faces a hot end.
+     - ``aalna/extract.py`` (the winding capacitance in ``write``), and the extracted
+       netlists of ``lna_tin`` and ``lna_itx`` in signoff's runs.
+     - Fixed.
+   * - I5
+     - The winding capacitance between L1 and L3 fills the transformer's notch when the
+       capacitor end of L3 faces the out1 end of L1. On the best cell of attempt 3 the
+       extraction then had no dip from 20 to 40 GHz against 27.44 GHz in the lumped cell,
+       and turning L3 round gave a dip at 26.45 GHz.
+     - High
+     - The capacitor end of L3 always faces the supply end of L1, and every trial of the
+       later searches runs on the extraction. The sizer's lumped estimate still leaves the
+       winding capacitance out, which design review R10 finds.
+     - ``aalna/interstage.py`` (``FACING``), the two-stage rows on the extracted cells, and
+       the R10 notch test of ``tests/test_interstage.py``.
+     - Fixed for the committed cell. The estimate's gap is pending with R10 as
+       ``open:lna:cell/interstage_transformer``.

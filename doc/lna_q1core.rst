@@ -67,8 +67,9 @@ The sizes in ``design/lna.sizes.toml`` come from the reference sizing flow (``aa
 Layout
 ======
 
-``layout/lna_q1core.py`` places the kit PCells with klayout.db. The Q1 devices stand side by side inside
-one ring of Activ, pSD, Cont and Metal1, 0.62 um wide and 0.5 um outside the PCells' own uncontacted
+``layout/cascode.py`` places the kit PCells with klayout.db, for ``layout/lna_q1core.py`` and the stage-2
+core alike. The Q1 devices stand side by side inside one ring of Activ, pSD, Cont and Metal1, 0.62 um wide
+and 0.5 um outside the PCells' own uncontacted
 substrate rings, with one row of contacts at a 0.36 um pitch. Their bases, collectors and emitters are
 joined by buses across the devices, and every connection of Q1 leaves the ring on Metal2. The Q2 devices
 stand in a row above, centred on Q1. Their emitters share a Metal2 bus that meets the collector bus of Q1

@@ -8,6 +8,19 @@ LEAD_GAP_UM = 2.1
 TIN_LB_LEAD_UM = 3.0
 TIN_LE_LEAD_UM = 2.0
 TIN_MARGIN_UM = 0.5
+# lna_itx: lead length and marker margin of its coils. A lead that drops to Metal5 ends in 2.9 um of
+# TopMetal2 (coil_draw.lead_to_metal5), and that end must keep the 2 um TopMetal2 space to the coil around
+# it, so two concentric coils stand at least the lead, the end and the space apart.
+ITX_LEAD_UM = 2.0
+ITX_MARGIN_UM = 0.5
+ITX_LEAST_GAP_UM = 6.9
+ITX_LEAST_TANK_GAP_UM = 2.0
+
+
+def itx_l1_lead_gap_um(inner_w_um, inner_s_um):
+    """Gap between L1's leads, wide enough for the two 2.2 um Metal5 leads of the coil inside it with 1 um to
+    spare each side."""
+    return round(inner_s_um + inner_w_um + 2 * (1.1 + 1.0), 2)
 
 
 def snap(value, grid=0.005):

@@ -6,7 +6,7 @@ K {}
 V {}
 S {}
 E {}
-T {lna_q1core: stage-1 cascode core, {{ step }} sizes} 0 -220 0 0 0.4 0.4 {}
+T {{ "{" ~ cell }}: stage-{{ stage }} cascode core, {{ step }} sizes} 0 -220 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -160 0 0 {name=p1 lab=in}
 C {iopin.sym} -400 -120 0 0 {name=p2 lab=emit}
 C {iopin.sym} -400 -80 0 0 {name=p3 lab=out}

@@ -1,4 +1,4 @@
-lna_q1core kick bench, written by aalna views from templates/lna_q1core_kick.sp.j2 and design/lna.sizes.toml
+{{ cell }} kick bench, written by aalna views from templates/lna_q1core_kick.sp.j2 and design/lna.sizes.toml
 * No RF input. The op bench's bias and 50 ohm terminations through DC blocks at both ports, then a 5 ps current
 * kick of 100 uA into the base of Q1 and into the cascode base at 20 ps. A stable core rings down, so the peak
 * deviation of out between 1.0 and 1.5 ns must be well under the peak in the first 0.5 ns after the kick.
@@ -12,7 +12,7 @@ cblock1 p1 in 10p
 rload p2 0 50
 cblock2 p2 out 10p
 
-xdut in emit out vcas vbias 0 lna_q1core
+xdut in emit out vcas vbias 0 {{ cell }}
 vemit emit 0 0
 
 ikickin 0 in pulse(0 100u 20p 2p 2p 5p 10)

@@ -1,5 +1,5 @@
-lna_q1core op bench, written by aalna views from templates/lna_q1core_op.sp.j2 and design/lna.sizes.toml
-* Q1 is biased as the stage-1 mirror will bias it: a one-emitter replica at 1/{{ q1_emitters }} of the current,
+{{ cell }} op bench, written by aalna views from templates/lna_q1core_op.sp.j2 and design/lna.sizes.toml
+* Q1 is biased as the stage-{{ stage }} mirror will bias it: a one-emitter replica at 1/{{ q1_emitters }} of the current,
 * its base fed through {{ q1_emitters }} times the base feed resistance by a buffer, so that base current drops match.
 * The cascode base comes from two stacked diode-connected HBTs fed from vdd through {{ rcas_ohm }} ohm.
 
@@ -8,7 +8,7 @@ vsense vdd col 0
 lchoke col out 10n
 
 {% include "core_bias.sp.j2" %}
-xdut in emit out vcas vbias 0 lna_q1core
+xdut in emit out vcas vbias 0 {{ cell }}
 vemit emit 0 0
 
 .control

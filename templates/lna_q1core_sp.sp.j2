@@ -1,7 +1,7 @@
-lna_q1core sp bench, written by aalna views from templates/lna_q1core_sp.sp.j2 and design/lna.sizes.toml
+{{ cell }} sp bench, written by aalna views from templates/lna_q1core_sp.sp.j2 and design/lna.sizes.toml
 * The bias is the op bench's. Port 1 drives the base and port 2 takes the collector, both 50 ohm through
 * DC blocks, with the emitter grounded. gp_20g_db is the operating power gain |S21|^2/(1-|S11|^2): the gain
-* into 50 ohm once a lossless network matches the input conjugately, as the input transformer will.
+* into 50 ohm once a lossless network matches the input conjugately, as {{ matched_by }} will.
 
 vdd vdd 0 {vdd}
 lchoke vdd out 10n
@@ -12,7 +12,7 @@ cblock1 p1 in 10p
 vp2 p2 0 dc 0 ac 1 portnum 2 z0 50
 cblock2 p2 out 10p
 
-xdut in emit out vcas vbias 0 lna_q1core
+xdut in emit out vcas vbias 0 {{ cell }}
 vemit emit 0 0
 
 .control

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import tomllib
 
@@ -10,6 +11,10 @@ CASES = kit.ROOT / "tests" / "cases"
 BASE = (CASES / "lna_sizes_case.toml").read_text()
 with open(CASES / "layout_sizes_cases.toml", "rb") as handle:
     EDITS = tomllib.load(handle)
+
+
+def cell_of(case):
+    return re.search(r"\[(\w+)\]", case["says"]).group(1)
 
 
 def edited(tmp_path, case):
@@ -25,7 +30,7 @@ def make_layout(tmp_path, sizes, **settings):
                           cwd=kit.ROOT, env=env, capture_output=True, text=True)
 
 
-@pytest.mark.parametrize("case", EDITS["refused"], ids=lambda case: case["new"] or "missing")
+@pytest.mark.parametrize("case", EDITS["refused"], ids=lambda case: f"{cell_of(case)}: {case['new'] or 'missing'}")
 def test_bad_sizes_stop_layout(tmp_path, case):
     sizes = edited(tmp_path, case)
     result = make_layout(tmp_path, sizes)
@@ -33,15 +38,15 @@ def test_bad_sizes_stop_layout(tmp_path, case):
     errors = [line for line in result.stderr.splitlines() if line.startswith("layout: error:")]
     assert len(errors) == 1 and errors[0].startswith(f"layout: error: {sizes}: {case['says']}"), result.stderr
     assert "Traceback" not in result.stderr + result.stdout
-    cell = case["says"].split("]")[0].strip("[")
-    assert not (tmp_path / "gds" / f"{cell}.gds").exists()
+    assert not (tmp_path / "gds" / f"{cell_of(case)}.gds").exists()
 
 
-@pytest.mark.parametrize("case", EDITS["drawn"], ids=lambda case: case["new"])
+@pytest.mark.parametrize("case", EDITS["drawn"], ids=lambda case: case["old"])
 def test_sizes_at_limit_are_drawn(tmp_path, case):
     result = make_layout(tmp_path, edited(tmp_path, case))
     assert result.returncode == 0, result.stderr
-    assert (tmp_path / "gds" / "lna_q1core.gds").stat().st_size > 0
+    for cell in ("lna_q1core", "lna_q2core"):
+        assert (tmp_path / "gds" / f"{cell}.gds").stat().st_size > 0
 
 
 def test_unknown_kit_refused(tmp_path):

@@ -92,3 +92,13 @@ def test_cli_refuses_other_kit(tmp_path):
 
 def test_zero_workers_refused():
     assert cli.main(["size", "lna", "--workers", "0"]) == 1
+
+
+def test_make_interstage_passes_workers():
+    env = {**os.environ, "PDK": "ihp-sg13g2"}
+    result = subprocess.run(["make", "-n", "interstage", "WORKERS=3"], cwd=kit.ROOT, env=env, capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stderr
+    assert ("aalna sweep lna interstage --one-notch --trials 200 --spec specs/lna.toml --sizes design/lna.sizes.toml "
+            "--workers 3") in result.stdout
+    assert "aalna sweep lna interstage --spec specs/lna.toml --sizes design/lna.sizes.toml --workers 3" in result.stdout

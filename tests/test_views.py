@@ -83,3 +83,31 @@ def test_stage1_sweep_follows_specification_band(tmp_path):
     views.write_views("lna", SIZES, tmp_path / "out", spec)
     assert "sp lin 33 18.05e9 21.2e9" in (tmp_path / "out" / "benches" / "stage1_sp.sp").read_text()
     assert "noise v(load) vin lin 33 18.05e9 21.2e9" in (tmp_path / "out" / "benches" / "stage1_noise.sp").read_text()
+
+
+def test_stage2_views_follow_own_table(tmp_path):
+    views.write_views("lna", CASE, tmp_path)
+    schematic = (tmp_path / "xschem" / "lna_q2core.sch").read_text()
+    assert "T {lna_q2core: stage-2 cascode core, fixed case of stage 2 sizes}" in schematic
+    assert schematic.count("sg13g2_pr/npn13G2.sym") == 8
+    assert "Nx=8" not in schematic and " m=2" not in schematic
+    for bench in ("op", "sp", "kick"):
+        text = (tmp_path / "benches" / f"lna_q2core_{bench}.sp").read_text()
+        assert text.startswith(f"lna_q2core {bench} bench, written by aalna views")
+        assert "xdut in emit out vcas vbias 0 lna_q2core\n" in text
+        # 2.5 mA over eight emitters
+        assert "iref vdd ref 0.3125m\n" in text
+    assert "stage-2 mirror" in (tmp_path / "benches" / "lna_q2core_op.sp").read_text()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("q1_nx = 4", "q1_nx = 11", r"\[lna_q2core\] q1_nx = 11 must be a whole number from 1 to 10"),
+    ("q2_instances = 6", "q2_instances = 0", r"\[lna_q2core\] q2_instances = 0 must be a positive number"),
+    ("ic_ma = 2.5\n", "", r"\[lna_q2core\] has no 'ic_ma'"),
+    ("[lna_q2core]", "[lna_q2core_old]", r"no \[lna_q2core\] table"),
+])
+def test_bad_stage2_sizes_fail(tmp_path, old, new, message):
+    assert GOOD.count(old) == 1
+    path = write_sizes(tmp_path, GOOD.replace(old, new))
+    with pytest.raises(AalnaError, match=message):
+        views.write_views("lna", path, tmp_path / "out")

@@ -37,6 +37,41 @@ new = "q1_instances = 0"
 says = "[lna_q1core] q1_instances = 0 must be a positive number"
 
 [[refused]]
+old = "q1_nx = 4"
+new = "q1_nx = 11"
+says = "[lna_q2core] q1_nx = 11 must be a whole number from 1 to 10"
+
+[[refused]]
+old = "q2_nx = 4"
+new = "q2_nx = 0"
+says = "[lna_q2core] q2_nx = 0 must be a positive number"
+
+[[refused]]
+old = "q1_instances = 2"
+new = "q1_instances = 0"
+says = "[lna_q2core] q1_instances = 0 must be a positive number"
+
+[[refused]]
+old = "q2_instances = 6"
+new = "q2_instances = 1.5"
+says = "[lna_q2core] q2_instances = 1.5 must be a whole number of at least 1"
+
+[[refused]]
+old = "ccas_w_um = 30.0"
+new = "ccas_w_um = \"wide\""
+says = "[lna_q2core] ccas_w_um = 'wide' must be a number"
+
+[[refused]]
+old = "ic_ma = 2.5"
+new = ""
+says = "[lna_q2core] has no 'ic_ma'"
+
+[[refused]]
+old = "[lna_q2core]"
+new = "[lna_q2core_old]"
+says = "no [lna_q2core] table"
+
+[[refused]]
 old = "le_w_um = 5.0"
 new = "le_w_um = true"
 says = "[lna_tin] le_w_um = True must be a number"
@@ -59,4 +94,8 @@ says = "[lna_tin] le_leads = 'down' cannot be drawn"
 # the largest Nx of one npn13G2 is drawn
 [[drawn]]
 old = "q1_nx = 8"
+new = "q1_nx = 10"
+
+[[drawn]]
+old = "q1_nx = 4"
 new = "q1_nx = 10"

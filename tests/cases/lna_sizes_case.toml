@@ -33,3 +33,40 @@ placement = "inside"
 le_offset_um = -2.5
 le_leads = "up"
 le_emit_lead = "left"
+
+# stage 2 (two Nx=4 Q1, six Nx=4 Q2), with numbers unlike those of lna_q1core so that an edit finds one line
+[lna_q2core]
+step = "fixed case of stage 2"
+ic_ma = 2.5
+q1_nx = 4
+q1_instances = 2
+q2_nx = 4
+q2_instances = 6
+rb_w_um = 0.6
+rb_l_um = 3.2
+ccas_w_um = 30.0
+ccas_l_um = 30.0
+
+# the interstage at the placeholder sizes of the first [lna_itx] table, two turns of L2
+[lna_itx]
+step = "fixed case of the interstage"
+l1_d_um = 130.0
+l1_w_um = 5.0
+l1_out_lead = "left"
+l2_turns = 2
+l2_w_um = 4.0
+l2_s_um = 2.1
+l2_base_lead = "left"
+l3_w_um = 5.0
+l3_cap_lead = "right"
+gap_um = 7.0
+c3_w_um = 9.3
+c3_l_um = 9.3
+cdec_w_um = 35.0
+cdec_l_um = 35.0
+lt_d_um = 40.0
+lt_w_um = 5.0
+lt_emit_lead = "left"
+ct_w_um = 18.0
+ct_l_um = 18.0
+tank_gap_um = 20.0

@@ -7,7 +7,10 @@ an embedded 27 to 30 GHz notch, sized by the reference sizing flow (`doc/lna_siz
 in `doc/lna_q1core.rst`. The input transformer `lna_tin` is found by the input-match search (step 4 of
 `doc/lna_sizing.rst`) among coils drawn as in the coupled-coil study (`doc/coupled_coils.rst`,
 `doc/multiturn_coils.rst`), and stage 1 is held to its S11 and NF rows on the extracted cells at every
-corner. The project's review table is `doc/design_review.rst`.
+corner. The interstage `lna_itx` (a three-coil notch transformer with a stage-2 emitter tank) and the
+stage-2 core `lna_q2core` follow from step 5 (`doc/interstage.rst`), and both stages are held to their gain,
+rejection and kick rows on the extracted cells at every corner. The project's review table is
+`doc/design_review.rst`.
 
 ## Set-up
 
@@ -48,14 +51,16 @@ the number.
 
 | target | does |
 |---|---|
-| `make size` | `aalna size lna`: the reference sizing flow (NFmin against density, Zopt against emitter length, n/k from Y21), 27 ngspice runs, into `design/lna.sizes.toml` and `build/study/lna/`; `WORKERS=N` sets the ngspice runs at once |
+| `make size` | `aalna size lna`: the reference sizing flow (NFmin against density, Zopt against emitter length, n/k from Y21) and the stage-2 emitter sweep, 32 ngspice runs, into `design/lna.sizes.toml` and `build/study/lna/`; `WORKERS=N` sets the ngspice runs at once |
 | `make all` | views (`aalna views lna`: schematics, benches, coil models and coupling), schematic netlists (xschem), layout (klayout.db), and the own extraction of cells with coils. Never runs signoff. |
 | `make extract` | `aalna/extract.py` on every cell that holds coils, into `build/extracted/` |
 | `make lna` | `make size`, `make all`, then `signoff run signoff/lna.toml` |
-| `make crossings` | outside CI: the core's op and sp benches where the corners cross |
+| `make crossings` | outside CI: the core's op and sp benches where the corners cross, and the two-stage sp bench at the crossings and at cap_cmim bcs and wcs against typical transistors |
 | `make check-nf-hand` | the NF script against a hand-worked common-emitter stage at 1 GHz |
 | `make input-match` | outside CI: step 4 on the lumped stage 1, 300 trials, which also choose Q1's emitter count |
 | `make input-match-extracted` | outside CI: step 4 again, 150 trials, each on the stage-1 benches with its own extracted `lna_tin` and the `lna_q1core` of the last signoff run; this pass chose the committed `lna_tin` |
+| `make interstage` | outside CI: step 5, the first pass of the interstage and its TPE search on the lumped cell, 200 trials with the transformer notch alone and 300 with the stage-2 emitter tank |
+| `make interstage-extracted` | outside CI: step 5 again, 200 trials, each on its own extracted `lna_itx` and the `lna_q2core` of the last signoff run, with a kick transient on every trial that would lead the search; this pass chose the committed `lna_itx` |
 | `make coil-study` | outside CI: the attempts of the coupled-coil study and the multi-turn study cells through DRC and LVS |
 | `make signoff` | `signoff run` once for each configuration |
 | `make test` | pytest, after building the layout that some tests read |
@@ -68,12 +73,13 @@ the number.
 | `aalna size lna` | the three sizing steps in order, then the core's sizes, into `design/lna.sizes.toml` |
 | `aalna sweep lna nfmin-jc`, `zopt-length`, `y21-nk` | one step; `--short` runs a few points and leaves the sizes alone; `--workers N` runs N ngspice processes at once (default: the cores this process may use) |
 | `aalna sweep lna input-match` | step 4, the TPE search over drawable input transformers; `--trials N`, `--short` (6 trials, sizes untouched), `--extracted-core NETLIST` |
+| `aalna sweep lna interstage` | step 5: the first pass (stage-2 sweep, Zout1, L1 and L2 from the equivalent circuit) and the TPE search over drawable interstages; `--one-notch`, `--trials N`, `--short`, `--extracted-core2 NETLIST` |
 | `aalna views lna` | schematics, benches and coil models from the sizes, into `build/views/` |
 | `python -m aalna.checks.guard_ring GDS --cell CELL` | the guard-ring check; exit 0 pass, 1 fail, 2 for a file it cannot read |
 | `python -m aalna.checks.nf_hand` | the NF hand check; prints the script, mirrored and textbook values |
 | `python -m aalna.checks.nf_hand --rbp-20g` | NFmin of the stage-1 cascode at 20 GHz with and without the RBP noise that ngspice 45 places across RE |
 | `python -m aalna.extract GDS --cell CELL --schematic NETLIST --out FILE` | the own extraction of a cell with coils |
-| `python -m aalna.post stage1-sp`, `stage1-noise` | the post scripts of the stage-1 benches: S11, S21 and NF over the band from the raw file in `$SIGNOFF_DIR` |
+| `python -m aalna.post stage1-sp`, `stage1-noise`, `twostage-sp` | the post scripts of the stage-1 and two-stage benches: S11, S21 and NF over the band, and the two-stage rejection and notch, from the raw file in `$SIGNOFF_DIR` |
 
 Each command stops with one line that names the file, key or setting at fault and a non-zero exit on bad
 input: a missing `PDK_ROOT` or one without the kit, a `PDK` other than `ihp-sg13g2`, a missing or

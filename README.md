@@ -95,15 +95,15 @@ the table.
 
 | step | runs | time |
 |---|---|---|
-| install (apt packages, venv) | none | 54 s |
-| `make all` | none (views, xschem netlists, klayout.db layout, own extraction of `lna_tin`) | 8 s |
-| `make test` | 315 tests: short sweeps and a 3-trial input-match search, NF hand check, noise parameters, coil model and coupling, extraction, post scripts on hand-known decks, and `make layout` on 11 bad sizes files and one at the Nx limit | 90 s |
-| `make signoff` (`signoff/lna.toml`) | DRC, LVS and extraction of 2 cells, 5 benches at 7 corners (35 deck runs), 3 faults | 62 s |
-| `.ci/run` whole | | 214 s |
+| install (apt packages, venv) | none | 55 s |
+| `make all` | none (views, xschem netlists, klayout.db layout of 4 cells, own extraction of `lna_tin` and `lna_itx`) | 16 s |
+| `make test` | 411 tests: short sweeps, a 3-trial input-match search and a 2-trial interstage search at tt, NF hand check, noise parameters, the notch formula against simulated zeros, coil model and coupling, extraction, post scripts on hand-known decks and traces, and `make layout` on bad sizes files | 218 s |
+| `make signoff` (`signoff/lna.toml`) | DRC, LVS and extraction of 4 cells, 10 benches at 7 corners (70 deck runs), 5 faults | 102 s |
+| `.ci/run` whole | | 391 s |
 
-The times are from `.ci/run` on a clean clone of commit eebb797, run under `taskset -c 0,1` with an empty
-HOME and the shared folder beside it. The run of commit 71c4558 under the same conditions took 232 s. The
-sizing flow and the input-match search are not run in CI; `make test` runs their short forms.
+The times are from `.ci/run` on a clean clone of commit 4456855, run under `taskset -c 0,1` with an empty
+HOME and the shared folder beside it. The sizing flow and the searches of steps 4 and 5 are not run in CI;
+`make test` runs their short forms.
 
 The lock comparison (`signoff lock`, and the lock item of `signoff run`) reads the shared folder beside
 the checkout, `../shared/lock`. Without that folder the comparison has nothing to compare and is not

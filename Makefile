@@ -11,7 +11,7 @@ export PDK
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-CELLS := lna_q1core lna_tin lna_q2core lna_itx
+CELLS := lna_q1core lna_tin lna_q2core lna_itx lna_bias
 CONFIGS := signoff/lna.toml
 SIZES ?= design/lna.sizes.toml
 GDS_DIR ?= build/gds
@@ -33,13 +33,18 @@ venv: .venv/ready
 views: .venv/ready
 	$(PYTHON) -m aalna views lna --sizes $(SIZES) --out build/views
 
-# xschem exits 1 with no netlist where HOME has no .xschem folder
-netlist: $(CELLS:%=build/netlist/%.spice)
+# the lna top schematic is netlisted, and not yet laid out
+TOP := lna
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder, and finds the symbols of the project's cells
+# only in the folder that it runs in
+netlist: $(CELLS:%=build/netlist/%.spice) $(TOP:%=build/netlist/%.spice)
 
 build/netlist/%.spice: xschem/%.sch
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	mkdir -p build/netlist $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/netlist $(notdir $<)
 	test -s $@
 
 layout: $(CELLS:%=$(GDS_DIR)/%.gds)

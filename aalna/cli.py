@@ -7,10 +7,11 @@ from aalna import input_match
 from aalna import interstage
 from aalna import kit
 from aalna import lna
+from aalna import output_match
 from aalna import spec as specification
 from aalna import views
 
-SWEEPS = ("nfmin-jc", "zopt-length", "y21-nk", "input-match", "interstage")
+SWEEPS = ("nfmin-jc", "zopt-length", "y21-nk", "input-match", "interstage", "output-match")
 
 
 def sweep(arguments):
@@ -51,6 +52,16 @@ def sweep(arguments):
         print(f"trial {best['trial']}: S21 {best['s21_min_db']:.2f} dB ({best['worst_s21_corner']}), rejection "
               f"{best['rejection_db']:.2f} dB ({best['worst_rejection_corner']}), notch {best['notch_ghz_low']:.2f} to "
               f"{best['notch_ghz_high']:.2f} GHz")
+        return
+    if arguments.step == "output-match":
+        rows, pick, table = output_match.run(sizes, spec, out, arguments.workers)
+        if sizes_path:
+            chosen_sizes = lna.read_sizes(sizes_path)
+            chosen_sizes["lna_match"] = table
+            lna.write_sizes(sizes_path, chosen_sizes)
+        print(f"coil d {pick['d_um']:g} um w {pick['w_um']:g} um, cap {pick['c_um']:g} um square: S21 "
+              f"{pick['s21_min_db']:.2f} dB, rejection {pick['rejection_db']:.2f} dB, S22 {pick['s22_max_db']:.2f} dB "
+              f"over {len(rows)} points")
         return
     emitters = lna.chosen(sizes, "zopt_vs_emitter", "emitters", arguments.sizes)
     row = lna.sweep_y21_nk(spec, out, emitters, ie_ma, sizes_path, arguments.short)

@@ -49,7 +49,7 @@ def sizes_text(sizes):
              "# chose it"]
     order = ["nfmin_vs_jc", "zopt_vs_emitter", "transformer_nk", "input_match", "lna_q1core", "lna_tin",
              "stage2_emitters", "lna_q2core", "interstage_first_pass", "interstage_one_notch", "interstage",
-             "interstage_extracted", "interstage_refined", "lna_itx"]
+             "interstage_extracted", "interstage_refined", "lna_itx", "lna_match"]
     for section in sorted(sizes, key=lambda name: order.index(name) if name in order else len(order)):
         values = sizes[section]
         lines += ["", f"[{section}]"]

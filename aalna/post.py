@@ -8,7 +8,8 @@ from aalna import noise
 from aalna import rf
 from aalna import spec as specification
 
-RAW = {"stage1-sp": "stage1_sp.raw", "stage1-noise": "stage1_noise.raw", "twostage-sp": "twostage_sp.raw"}
+RAW = {"stage1-sp": "stage1_sp.raw", "stage1-noise": "stage1_noise.raw", "twostage-sp": "twostage_sp.raw",
+       "lna-sp": "lna_sp.raw"}
 SOURCE_OHM = 50.0
 
 
@@ -32,6 +33,9 @@ def figures(bench, folder, spec_path):
     path = Path(folder) / RAW[bench]
     if bench == "twostage-sp":
         return twostage_figures(path, spec)
+    if bench == "lna-sp":
+        traces = rf.read_raw(path, ["s_1_1", "s_2_1", "s_1_2", "s_2_2"])
+        return rf.lna_sp_figures(traces, spec["band"], spec["stop_band"], str(path))
     return sp_figures(path, spec["band"]) if bench == "stage1-sp" else noise_figures(path, spec["band"])
 
 

@@ -7,6 +7,8 @@ from aalna import AalnaError
 
 GRID_MAX_GHZ = 0.25
 EDGE_TOLERANCE_GHZ = 1e-6
+# mu and mu' are held over this span
+STABILITY_GHZ = (0.1, 60.0)
 
 
 def read_raw(path, names):
@@ -100,3 +102,41 @@ def stage1_sp_figures(traces, band, source="raw file"):
     if not math.isfinite(s11_max) or not math.isfinite(s21_min):
         raise AalnaError(f"{source}: S11 or S21 in the band is not finite")
     return {"s11_max_db": s11_max, "s11_max_ghz": s11_at, "s21_min_db": s21_min, "s21_min_ghz": s21_at}
+
+
+def edwards_sinsky(s):
+    """mu (load side) and mu' (source side) of an array of 2x2 S matrices."""
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    mu = (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
+    mu_prime = (1 - abs(s22) ** 2) / (abs(s11 - delta * np.conj(s22)) + abs(s12 * s21))
+    return mu, mu_prime
+
+
+def lna_sp_figures(traces, band, stop_band, source="raw file"):
+    """The figures of the whole LNA's sp bench: band and stop-band S-parameters, gain slope, and mu and mu'
+    over the whole sweep."""
+    points = band_points(traces["frequency"], band["low_ghz"], band["high_ghz"], source)
+    stop = band_points(traces["frequency"], stop_band["low_ghz"], stop_band["high_ghz"], source)
+    ghz = traces["frequency"] / 1e9
+    if ghz[0] > STABILITY_GHZ[0] + EDGE_TOLERANCE_GHZ or ghz[-1] < STABILITY_GHZ[1] - EDGE_TOLERANCE_GHZ:
+        raise AalnaError(f"{source}: the sweep runs from {ghz[0]:g} to {ghz[-1]:g} GHz, and mu needs "
+                         f"{STABILITY_GHZ[0]:g} to {STABILITY_GHZ[1]:g} GHz")
+    net = network(traces)
+    s21_db = net.s_db[:, 1, 0]
+    s21_min, s21_at = worst(s21_db, net.f, points, highest=False)
+    stop_max, stop_at = worst(s21_db, net.f, stop, highest=True)
+    s11_max, s11_at = worst(net.s_db[:, 0, 0], net.f, points, highest=True)
+    s22_max, s22_at = worst(net.s_db[:, 1, 1], net.f, points, highest=True)
+    slope = np.abs(np.diff(s21_db[points]) / np.diff(net.f[points] / 1e9))
+    mu, mu_prime = edwards_sinsky(net.s)
+    mu_at, mu_prime_at = int(np.argmin(mu)), int(np.argmin(mu_prime))
+    figures = {"s21_min_db": s21_min, "s21_min_ghz": s21_at, "s21_stop_max_db": stop_max,
+               "s21_stop_max_ghz": stop_at, "rejection_db": s21_min - stop_max, "s11_max_db": s11_max,
+               "s11_max_ghz": s11_at, "s22_max_db": s22_max, "s22_max_ghz": s22_at,
+               "slope_max_db_per_ghz": float(np.max(slope)), "mu_min": float(mu[mu_at]),
+               "mu_min_ghz": float(net.f[mu_at] / 1e9), "mu_prime_min": float(mu_prime[mu_prime_at]),
+               "mu_prime_min_ghz": float(net.f[mu_prime_at] / 1e9)}
+    if not all(math.isfinite(value) for value in figures.values()):
+        raise AalnaError(f"{source}: a figure of the LNA is not finite")
+    return figures

@@ -195,3 +195,56 @@ def itx(sizes, source):
                              f"{spacing:.2f} um apart holds")
     checked.update({"l1_lead_gap_um": lead_gap, "l2_d_um": d2, "l3_d_um": d3})
     return checked
+
+
+MATCH_NUMBERS = ("lout_d_um", "lout_w_um", "cout_um", "cin_um", "pad_w_um", "pad_l_um")
+
+
+def match(sizes, source):
+    """The output match, the input's DC block and the rppd paths at both pads, every one checked."""
+    section = table(sizes, "lna_match", source)
+    checked = {key: number(section, "lna_match", key, source) for key in MATCH_NUMBERS}
+    checked["step"] = text(section, "lna_match", "step", source)
+    return checked
+
+
+BIAS_NUMBERS = ("finger_w_um", "mirror_l_um", "ref_w_um", "ref_l_um", "feed_w_um", "feed1_l_um", "feed2_l_um",
+                "cap_w_um", "cap_l_um")
+BIAS_COUNTS = ("ref_fingers", "bias1_fingers", "bias2_fingers", "cas_fingers", "ref_segments", "feed1_segments",
+               "feed2_segments")
+# least sizes of the kit's sg13_hv pmos and rppd PCells
+BIAS_LEAST_UM = {"finger_w_um": (0.3, "sg13_hv pmos width"), "mirror_l_um": (0.4, "sg13_hv pmos length"),
+                 "ref_w_um": (0.5, "rppd width"), "ref_l_um": (0.5, "rppd length"), "feed_w_um": (0.5, "rppd width"),
+                 "feed1_l_um": (0.5, "rppd length"), "feed2_l_um": (0.5, "rppd length")}
+DRAWING_GRID_UM = 0.005
+
+
+def bias(sizes, source):
+    """The bias cell's sizes, every one checked against the kit's least devices and the drawing grid."""
+    name = "lna_bias"
+    section = table(sizes, name, source)
+    checked = {key: number(section, name, key, source) for key in BIAS_NUMBERS}
+    for key in BIAS_COUNTS:
+        checked[key] = whole(section, name, key, source, 1)
+    checked["stack_nx"] = whole(section, name, "stack_nx", source, 1, MAX_NX)
+    checked["step"] = text(section, name, "step", source)
+
+    # a chain of an even count is entered and left on the same side of the layout
+    for key in BIAS_COUNTS:
+        if key.endswith("_segments") and checked[key] % 2:
+            raise AalnaError(f"{source}: [{name}] {key} = {checked[key]!r} must be an even number")
+
+    for key in BIAS_NUMBERS:
+        if abs(checked[key] / DRAWING_GRID_UM - round(checked[key] / DRAWING_GRID_UM)) > 1e-6:
+            raise AalnaError(f"{source}: [{name}] {key} = {checked[key]!r} must be a multiple of {DRAWING_GRID_UM} um")
+    for key, (least, what) in BIAS_LEAST_UM.items():
+        if checked[key] < least - 1e-9:
+            raise AalnaError(f"{source}: [{name}] {key} = {checked[key]!r} must be at least {least} um, the least "
+                             f"{what} of the kit")
+    for key in ("cap_w_um", "cap_l_um"):
+        if checked[key] < MIM_LEAST_UM - 1e-9:
+            raise AalnaError(f"{source}: [{name}] {key} = {checked[key]!r} must be at least {MIM_LEAST_UM} um")
+    if checked["cap_w_um"] * checked["cap_l_um"] > MIM_MOST_UM2 + 1e-6:
+        raise AalnaError(f"{source}: [{name}] cap_w_um x cap_l_um = {checked['cap_w_um'] * checked['cap_l_um']:.2f} "
+                         f"um2 is more than the {MIM_MOST_UM2:g} um2 of one MIM")
+    return checked

@@ -43,8 +43,13 @@ VIEWS = {
         ("lna_q1core_kick.sp.j2", "benches/lna_q2core_kick.sp", "lna_q2core"),
         ("lna_tin.sch.j2", "xschem/lna_tin.sch"),
         ("lna_itx.sch.j2", "xschem/lna_itx.sch"),
+        ("lna_bias.sch.j2", "xschem/lna_bias.sch"),
+        ("lna_bias_op.sp.j2", "benches/lna_bias_op.sp"),
         ("twostage_sp.sp.j2", "benches/twostage_sp.sp"),
         ("twostage_kick.sp.j2", "benches/twostage_kick.sp"),
+        ("lna.sch.j2", "xschem/lna.sch"),
+        ("lna_sp.sp.j2", "benches/lna_sp.sp"),
+        ("lna_op.sp.j2", "benches/lna_op.sp"),
         ("stage1_sp.sp.j2", "benches/stage1_sp.sp"),
         ("stage1_noise.sp.j2", "benches/stage1_noise.sp"),
     ],
@@ -155,8 +160,9 @@ def coupling_text(sizes):
         "from lna_tin as drawn",
         "* The extracted netlist carries the leads and simulates M. A schematic netlist (lead=0) simulates",
         "* M sqrt(Lb Le / ((Lb + lead_b)(Le + lead_e))).",
-        "* Only the whole-LNA testbenches include this file, with the LNA as xdut.",
-        f"klb_le l.xdut.xlb.l1 l.xdut.xle.l1 {k:.4f}",
+        "* The K lines of lna_itx follow the same rule from layout/lna_itx.py, one for every pair of its coils.",
+        "* Only the whole-LNA testbenches use these lines, with the LNA as xdut.",
+        *lna_k_lines(sizes),
         "",
     ])
 
@@ -171,6 +177,34 @@ def itx_context(sizes, source="design/lna.sizes.toml"):
                       ("cdec_l", "cdec_l_um"), ("ct_w", "ct_w_um"), ("ct_l", "ct_l_um")):
         context[name] = f"{numbers[key]}e-6"
     return context
+
+
+# mirror outputs of lna_bias (instance, drain net, finger count) and its rppd chains (instance, first and last net,
+# width, length and segment count)
+BIAS_MIRRORS = (("MP0", "ref", "ref_fingers"), ("MP1", "vbias1", "bias1_fingers"),
+                ("MP2", "vbias2", "bias2_fingers"), ("MP3", "vcas", "cas_fingers"))
+BIAS_CHAINS = (("RREF", "ref", "gnd", "ref_w_um", "ref_l_um", "ref_segments"),
+               ("RF1", "vbias1", "base1", "feed_w_um", "feed1_l_um", "feed1_segments"),
+               ("RF2", "vbias2", "base2", "feed_w_um", "feed2_l_um", "feed2_segments"))
+
+
+def micro(value_um):
+    return f"{round(value_um, 4):g}e-6"
+
+
+def bias_context(sizes, source="design/lna.sizes.toml"):
+    numbers = checked.bias(sizes, source)
+    mirrors = [(name, net, micro(numbers["finger_w_um"] * numbers[key]), numbers[key])
+               for name, net, key in BIAS_MIRRORS]
+    chains = []
+    for name, first, last, width, length, count in BIAS_CHAINS:
+        segments = numbers[count]
+        nets = [first] + [f"{name.lower()}_{index}" for index in range(1, segments)] + [last]
+        chains.append([(f"{name}{suffix(index, segments)}", nets[index], nets[index + 1], micro(numbers[width]),
+                        micro(numbers[length])) for index in range(segments)])
+    return {"bias_step": numbers["step"], "mirror_l": micro(numbers["mirror_l_um"]), "mirrors": mirrors,
+            "chains": chains, "stack_nx": numbers["stack_nx"], "bias_cap_w": micro(numbers["cap_w_um"]),
+            "bias_cap_l": micro(numbers["cap_l_um"])}
 
 
 def itx_leads(sizes, source="design/lna.sizes.toml"):
@@ -273,6 +307,15 @@ def bench_context(sizes, spec, source="design/lna.sizes.toml"):
 
 
 TWOSTAGE_SWEEP_GHZ = (10.0, 40.0)
+LNA_SWEEP_GHZ = (0.1, 60.0)
+# cells that the lna schematic places as blocks, with their pins in netlist order and the nets they take there
+BLOCKS = [
+    ("lna_q1core", "xcore1", ("in", "emit", "out", "vcas", "vbias", "gnd"),
+     ("base", "emit", "out1", "vcas", "vbias1", "gnd")),
+    ("lna_q2core", "xcore2", ("in", "emit", "out", "vcas", "vbias", "gnd"),
+     ("base2", "emit2", "out2", "vcas", "vbias2", "gnd")),
+    ("lna_bias", "xbias", ("vdd", "gnd", "vbias1", "vbias2", "vcas"), ("vdd", "gnd", "vbias1", "vbias2", "vcas")),
+]
 
 
 def twostage_context(sizes, source="design/lna.sizes.toml"):
@@ -284,14 +327,34 @@ def twostage_context(sizes, source="design/lna.sizes.toml"):
             "sweep_points": round((high - low) / BAND_STEP_GHZ) + 1}
 
 
+def lna_k_lines(sizes, source="design/lna.sizes.toml"):
+    """Every K line of the whole LNA, for its coils placed flat in the lna schematic under xdut."""
+    return [f"klb_le l.xdut.xlb.l1 l.xdut.xle.l1 {tin_coupling(sizes, source)[0]:.4f}",
+            *itx_coupling_lines(sizes, "xdut", source)]
+
+
+def lna_context(sizes, source="design/lna.sizes.toml"):
+    numbers = checked.match(sizes, source)
+    low, high = LNA_SWEEP_GHZ
+    context = {"lna_k_lines": lna_k_lines(sizes, source), "lna_low_hz": f"{low:g}e9", "lna_high_hz": f"{high:g}e9",
+               "lna_points": round((high - low) / BAND_STEP_GHZ) + 1,
+               "blocks": [(cell, name, 400 * index, nets) for index, (cell, name, _, nets) in enumerate(BLOCKS)]}
+    for name, key in (("cin_w", "cin_um"), ("pad_w", "pad_w_um"), ("pad_l", "pad_l_um"), ("lout_w", "lout_w_um"),
+                      ("lout_d", "lout_d_um"), ("cout_w", "cout_um")):
+        context[name] = f"{numbers[key]}e-6"
+    return context
+
+
 def write_views(block, sizes_path, out_dir, spec_path=kit.ROOT / "specs" / "lna.toml"):
     if block not in VIEWS:
         raise AalnaError(f"no views for block '{block}' (known: {', '.join(VIEWS)})")
     sizes = kit.load_toml(sizes_path)
     context = bench_context(sizes, specification.load(spec_path), str(sizes_path))
     context.update(itx_context(sizes, str(sizes_path)))
+    context.update(bias_context(sizes, str(sizes_path)))
     context.update(twostage_context(sizes, str(sizes_path)))
     context["itx_k_lines"] = itx_coupling_lines(sizes, "xitx", str(sizes_path))
+    context.update(lna_context(sizes, str(sizes_path)))
     environment = templates()
     written = []
     for text, target in ((passives.model_text(), "models/inductors.spice"),
@@ -299,6 +362,11 @@ def write_views(block, sizes_path, out_dir, spec_path=kit.ROOT / "specs" / "lna.
         path = Path(out_dir) / target
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
+        written.append(path)
+    for cell, _, pins, _ in BLOCKS:
+        path = Path(out_dir) / "xschem" / f"{cell}.sym"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(environment.get_template("cell.sym.j2").render(pins=pins))
         written.append(path)
     for template, target, *core in VIEWS[block]:
         values = {**context, **core_context(sizes, str(sizes_path), *core)} if core else context

@@ -5,7 +5,7 @@ Review table
 This table holds every finding of the design review of the plan (R1 to R10 and B1 to B5),
 every case of the second review of the plan (S1 to S4), and the cases of the third review
 of the plan (W1 to W6) with its checks of the landed figures (C1 to C5), and the cases found while the
-interstage was built (I1 to I5). Each row gives the
+interstage and the bias cell were built (I1 to I7). Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. Where the covering test is not built yet, the row says so and its item stays in
 ``signoff/pending``. The figures of the W and C rows come from the short ngspice runs and
@@ -469,3 +469,25 @@ hand sums of the third review, not from the project's testbenches.
        the R10 notch test of ``tests/test_interstage.py``.
      - Fixed for the committed cell. The estimate's gap is pending with R10 as
        ``open:lna:cell/interstage_transformer``.
+   * - I6
+     - A buffer between the replica and vbias, as in the testbenches, leaves the sg13_hv
+       mirror output 0.12 V or less at slow_cold, out of saturation. With the plain replica
+       ratio, stage 2 rose 12 % at fast_hot and 18 % at fast_cold above tt, which breaks its
+       3.0 mA row for any tt current within 10 % of 2.9 mA.
+     - Medium
+     - The replicas are diode-connected through base feeds of 4.2 and 4.7 times the scaled
+       feed, so their base-current drop, which follows 1/beta, cancels most of the reference
+       spread. Stage 2 runs at 2.70 mA at tt from the cell.
+     - Rows ``bias_ic1_ma``, ``bias_ic2_ma``, ``bias_vbc1_q1_v``, ``bias_vbc2_q1_v`` and
+       ``bias_ref_ma`` of ``signoff/lna.toml`` at every corner (``doc/lna.rst``).
+     - Fixed. The stage currents now follow the kit's beta corners, and mismatch is not
+       simulated.
+   * - I7
+     - The lna schematic holds no coil capacitance, which the extraction carries and on which
+       the interstage was tuned. On the schematic with a stand-in bias the whole LNA gave only
+       9.6 to 17.7 dB of rejection, and mu fell to 0.79 at fast_cold.
+     - High
+     - Not fixed. The rows of the whole LNA must be judged with the coil capacitance, either
+       from the whole layout or from a schematic that carries it.
+     - ``doc/lna.rst`` (State).
+     - Open. Pending as ``open:lna:bench/sp``, ``open:lna:bench/op`` and the whole-LNA rows.

@@ -51,8 +51,9 @@ def test_k_holds_the_leads():
 def test_coupling_file_follows_the_drawing():
     k, _, _, figures = views.tin_coupling(SIZES)
     text = views.coupling_text(SIZES)
-    (_, _, _, written), = views.read_coupling_text(text)
-    assert written == pytest.approx(k, abs=1e-4)
+    lines = views.read_coupling_text(text)
+    assert [line[0] for line in lines] == ["klb_le", "k_l1_l2", "k_l1_l3", "k_l1_lt", "k_l2_l3", "k_l2_lt", "k_l3_lt"]
+    assert lines[0][3] == pytest.approx(k, abs=1e-4)
     assert float(re_search(r"\* geometric k (\S+) ", text)) == pytest.approx(figures["geometric"], abs=1e-4)
     assert float(re_search(r"\* model K (\S+) ", text)) == pytest.approx(k, abs=1e-4)
 
@@ -90,10 +91,14 @@ def coils_deck(lead_b, lead_e, coupling_file):
 
 
 def test_committed_k_simulates_the_mutual(tmp_path):
+    # the deck holds Lb and Le alone, so it takes the one K line of the file that couples them
     views.read_coupling(COUPLING)
     (tmp_path / "inductors.spice").write_text((kit.ROOT / "models" / "inductors.spice").read_text())
+    tin_line = [line for line in COUPLING.read_text().splitlines() if line.startswith("klb_le ")]
+    assert len(tin_line) == 1
+    (tmp_path / "coupling.spice").write_text(tin_line[0] + "\n")
     _, _, _, figures = views.tin_coupling(SIZES)
-    deck = coils_deck(figures["lead_b"], figures["lead_e"], COUPLING)
+    deck = coils_deck(figures["lead_b"], figures["lead_e"], tmp_path / "coupling.spice")
     simulated = spice.run_deck(deck, tmp_path, expect=["m_h"])["m_h"]
     print(f"simulated mutual {simulated * 1e12:.2f} pH, filament mutual {figures['mutual'] * 1e12:.2f} pH")
     assert simulated == pytest.approx(figures["mutual"], rel=0.01)
@@ -138,9 +143,12 @@ def test_every_coupled_coil_exists_in_both_netlists():
     coupled = set()
     for _, first, second, _ in views.read_coupling(COUPLING):
         coupled |= {re.match(r"l\.xdut\.(\w+)\.l1", word.lower()).group(1) for word in (first, second)}
-    assert coupled == {"xlb", "xle"}
-    assert coupled <= coil_names(kit.ROOT / "build" / "netlist" / "lna_tin.spice")
-    assert coupled <= coil_names(kit.ROOT / "build" / "extracted" / "lna_tin.spice")
+    assert coupled == {"xlb", "xle", "xl1", "xl2", "xl3", "xlt"}
+    schematic = coil_names(kit.ROOT / "build" / "netlist" / "lna.spice")
+    extracted = coil_names(kit.ROOT / "build" / "extracted" / "lna_tin.spice") | \
+        coil_names(kit.ROOT / "build" / "extracted" / "lna_itx.spice")
+    assert coupled <= schematic
+    assert coupled <= extracted
 
 
 def re_search(pattern, text):

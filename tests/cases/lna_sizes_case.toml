@@ -70,3 +70,34 @@ lt_emit_lead = "left"
 ct_w_um = 18.0
 ct_l_um = 18.0
 tank_gap_um = 20.0
+
+# the bias cell at sizes near those of the design, each line unlike any other in this file
+[lna_bias]
+step = "fixed case of the bias cell"
+finger_w_um = 4.5
+mirror_l_um = 2.5
+ref_fingers = 1
+bias1_fingers = 11
+bias2_fingers = 29
+cas_fingers = 5
+ref_w_um = 0.9
+ref_l_um = 55.0
+ref_segments = 2
+feed_w_um = 0.6
+feed1_l_um = 60.0
+feed1_segments = 4
+feed2_l_um = 32.0
+feed2_segments = 2
+stack_nx = 2
+cap_w_um = 28.0
+cap_l_um = 28.0
+
+# the output match of the first [lna_match] table
+[lna_match]
+step = "fixed case of the output match"
+lout_d_um = 320.0
+lout_w_um = 4.0
+cout_um = 6.0
+cin_um = 35.0
+pad_w_um = 0.5
+pad_l_um = 11.0

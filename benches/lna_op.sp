@@ -1,0 +1,26 @@
+op bench, written by aalna views from templates/lna_op.sp.j2 and design/lna.sizes.toml
+* The whole LNA with its bias cell from the supply, both ports on 50 ohm. pdc_mw is the power drawn from vdd,
+* and each vbc line the base-collector voltage of an HBT of the two cascodes (Q1 common emitter, Q2 common
+* base); the bias cell's HBTs are diode-connected or replicas whose collector sits at their base or above.
+
+vdd vdd 0 {vdd}
+vsense vdd supply 0
+rsource in 0 50
+rload out 0 50
+xdut in out supply 0 lna
+
+.control
+set num_threads=1
+op
+let pdc_mw = v(supply) * i(vsense) * 1000
+let vbc_stage1_q1_v = v(xdut.base) - v(xdut.xcore1.mid)
+let vbc_stage1_q2_v = v(xdut.vcas) - v(xdut.out1)
+let vbc_stage2_q1_v = v(xdut.base2) - v(xdut.xcore2.mid)
+let vbc_stage2_q2_v = v(xdut.vcas) - v(xdut.out2)
+print pdc_mw
+print vbc_stage1_q1_v
+print vbc_stage1_q2_v
+print vbc_stage2_q1_v
+print vbc_stage2_q2_v
+.endc
+.end

@@ -9,7 +9,8 @@ in `doc/lna_q1core.rst`. The input transformer `lna_tin` is found by the input-m
 `doc/multiturn_coils.rst`), and stage 1 is held to its S11 and NF rows on the extracted cells at every
 corner. The interstage `lna_itx` (a three-coil notch transformer with a stage-2 emitter tank) and the
 stage-2 core `lna_q2core` follow from step 5 (`doc/interstage.rst`), and both stages are held to their gain,
-rejection and kick rows on the extracted cells at every corner. The project's review table is
+rejection and kick rows on the extracted cells at every corner. The bias cell `lna_bias`, the output match
+and the top schematic `lna` are described in `doc/lna.rst`. The project's review table is
 `doc/design_review.rst`.
 
 ## Set-up
@@ -74,12 +75,13 @@ the number.
 | `aalna sweep lna nfmin-jc`, `zopt-length`, `y21-nk` | one step; `--short` runs a few points and leaves the sizes alone; `--workers N` runs N ngspice processes at once (default: the cores this process may use) |
 | `aalna sweep lna input-match` | step 4, the TPE search over drawable input transformers; `--trials N`, `--short` (6 trials, sizes untouched), `--extracted-core NETLIST` |
 | `aalna sweep lna interstage` | step 5: the first pass (stage-2 sweep, Zout1, L1 and L2 from the equivalent circuit) and the TPE search over drawable interstages; `--one-notch`, `--trials N`, `--short`, `--extracted-core2 NETLIST` |
+| `aalna sweep lna output-match` | the output match on the two stages: a grid of coils and series caps at tt, fast_hot and slow_hot, into `[lna_match]` |
 | `aalna views lna` | schematics, benches and coil models from the sizes, into `build/views/` |
 | `python -m aalna.checks.guard_ring GDS --cell CELL` | the guard-ring check; exit 0 pass, 1 fail, 2 for a file it cannot read |
 | `python -m aalna.checks.nf_hand` | the NF hand check; prints the script, mirrored and textbook values |
 | `python -m aalna.checks.nf_hand --rbp-20g` | NFmin of the stage-1 cascode at 20 GHz with and without the RBP noise that ngspice 45 places across RE |
 | `python -m aalna.extract GDS --cell CELL --schematic NETLIST --out FILE` | the own extraction of a cell with coils |
-| `python -m aalna.post stage1-sp`, `stage1-noise`, `twostage-sp` | the post scripts of the stage-1 and two-stage benches: S11, S21 and NF over the band, and the two-stage rejection and notch, from the raw file in `$SIGNOFF_DIR` |
+| `python -m aalna.post stage1-sp`, `stage1-noise`, `twostage-sp`, `lna-sp` | the post scripts of the stage-1, two-stage and whole-LNA sp benches: S11, S21, S22 and NF over the band, rejection, slope, the notch, and mu and mu' over 0.1 to 60 GHz, from the raw file in `$SIGNOFF_DIR` |
 
 Each command stops with one line that names the file, key or setting at fault and a non-zero exit on bad
 input: a missing `PDK_ROOT` or one without the kit, a `PDK` other than `ihp-sg13g2`, a missing or

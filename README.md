@@ -97,15 +97,15 @@ the table.
 
 | step | runs | time |
 |---|---|---|
-| install (apt packages, venv) | none | 55 s |
-| `make all` | none (views, xschem netlists, klayout.db layout of 4 cells, own extraction of `lna_tin` and `lna_itx`) | 16 s |
-| `make test` | 411 tests: short sweeps, a 3-trial input-match search and a 2-trial interstage search at tt, NF hand check, noise parameters, the notch formula against simulated zeros, coil model and coupling, extraction, post scripts on hand-known decks and traces, and `make layout` on bad sizes files | 218 s |
-| `make signoff` (`signoff/lna.toml`) | DRC, LVS and extraction of 4 cells, 10 benches at 7 corners (70 deck runs), 5 faults | 102 s |
-| `.ci/run` whole | | 391 s |
+| install (apt packages, venv) | none | 45 s |
+| `make all` | none (views, xschem netlists of 5 cells and the `lna` top schematic, klayout.db layout of 5 cells, own extraction of `lna_tin` and `lna_itx`) | 19 s |
+| `make test` | 449 tests: short sweeps, a 3-trial input-match search, a 2-trial interstage search at tt and a one-point output match, NF hand check, noise parameters, the notch formula against simulated zeros, mu and mu' by hand, coil model and coupling, extraction, post scripts on hand-known decks and traces, and `make layout` on bad sizes files | 187 s |
+| `make signoff` (`signoff/lna.toml`) | DRC, LVS and extraction of 5 cells, 11 benches at 7 corners (77 deck runs), 7 faults | 100 s |
+| `.ci/run` whole | | 350 s |
 
-The times are from `.ci/run` on a clean clone of commit 4456855, run under `taskset -c 0,1` with an empty
-HOME and the shared folder beside it. The sizing flow and the searches of steps 4 and 5 are not run in CI;
-`make test` runs their short forms.
+The times are from `.ci/run` on a clean clone of commit cf8c58d, run under `taskset -c 0,1` with an empty
+HOME and the shared folder beside it. The sizing flow, the searches of steps 4 and 5 and the output-match
+grid are not run in CI; `make test` runs their short forms.
 
 The lock comparison (`signoff lock`, and the lock item of `signoff run`) reads the shared folder beside
 the checkout, `../shared/lock`. Without that folder the comparison has nothing to compare and is not

@@ -302,8 +302,13 @@ def run_search(spec, sizes, out_dir, trials, workers=1, short=False, core_netlis
 # second attempt: the stage-1 benches themselves, on the own extraction of each candidate lna_tin and the
 # Magic extraction of the committed lna_q1core
 def corner_lines(corner):
-    limits = kit.load_toml(kit.ROOT / "signoff" / "lna.limits.toml")
-    settings = {entry["name"]: entry for entry in limits["corner"]}[corner]
+    """Model lines and supply of a corner of the specification or of the crossings run."""
+    entries = kit.load_toml(kit.ROOT / "signoff" / "lna.limits.toml")["corner"] + \
+        kit.load_toml(kit.ROOT / "signoff" / "lna_crossings.toml")["corner"]
+    found = [entry for entry in entries if entry["name"] == corner]
+    if not found:
+        raise AalnaError(f"no corner '{corner}' in signoff/lna.limits.toml or signoff/lna_crossings.toml")
+    settings = found[0]
     mos = settings["process"]
     return [f".lib cornerMOSlv.lib mos_{mos}", f".lib cornerMOShv.lib mos_{mos}",
             f".lib cornerRES.lib res_{settings['res']}", f".lib cornerCAP.lib cap_{settings['cap']}",
@@ -333,12 +338,17 @@ def extracted_tin(tin, folder):
     return folder / "lna_tin.spice"
 
 
-def bench_corner(deck_template, raw, context, netlists, corner, folder):
+def bench_run(deck_template, name, context, netlists, corner, folder, expect=()):
+    """A bench template at one corner on the given netlists, as signoff would run it; returns its figures."""
     lines, vdd = corner_lines(corner)
     text = views.templates().get_template(deck_template).render(**context).replace("{vdd}", str(vdd))
     title, body = text.split("\n", 1)
     models = [f".include {kit.ROOT / 'models' / 'inductors.spice'}", *[f".include {Path(path).resolve()}" for path in netlists]]
-    spice.run_deck("\n".join([title, *lines, *models, body]), folder, name=Path(raw).stem)
+    return spice.run_deck("\n".join([title, *lines, *models, body]), folder, name=name, expect=expect)
+
+
+def bench_corner(deck_template, raw, context, netlists, corner, folder):
+    bench_run(deck_template, Path(raw).stem, context, netlists, corner, folder)
     return Path(folder) / raw
 
 

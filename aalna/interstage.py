@@ -265,23 +265,6 @@ CORNERS = ("tt", "typ_cold", "typ_hot", "fast_cold", "fast_hot", "slow_cold", "s
 STAGE1_NETLISTS = ("build/signoff/lna/netlists/lna_tin.spice", "build/signoff/lna/netlists/lna_q1core.spice")
 
 
-def corner_settings(name):
-    entries = kit.load_toml(kit.ROOT / "signoff" / "lna.limits.toml")["corner"] + \
-        kit.load_toml(kit.ROOT / "signoff" / "lna_crossings.toml")["corner"]
-    for entry in entries:
-        if entry["name"] == name:
-            return entry
-    raise AalnaError(f"no corner '{name}' in signoff/lna.limits.toml or signoff/lna_crossings.toml")
-
-
-def corner_lines(name):
-    settings = corner_settings(name)
-    mos = settings["process"]
-    return [f".lib cornerMOSlv.lib mos_{mos}", f".lib cornerMOShv.lib mos_{mos}",
-            f".lib cornerRES.lib res_{settings['res']}", f".lib cornerCAP.lib cap_{settings['cap']}",
-            f".lib cornerHBT.lib hbt_{settings['hbt']}", f".options temp={settings['temp']}"], settings["vdd"]
-
-
 def core_text(name, core):
     """A cascode core as its schematic netlists it, for a search that runs before the cell is drawn."""
     lines = [f".subckt {name} in emit out vcas vbias gnd"]
@@ -307,13 +290,8 @@ def render(template, context):
 
 
 def run_twostage(context, netlists, corner, folder):
-    lines, vdd = corner_lines(corner)
-    text = render("twostage_sp.sp.j2", context).replace("{vdd}", str(vdd))
-    title, body = text.split("\n", 1)
-    includes = [f".include {kit.ROOT / 'models' / 'inductors.spice'}",
-                *[f".include {Path(path).resolve()}" for path in netlists]]
-    spice.run_deck("\n".join([title, *lines, *includes, body]), folder, name="twostage_sp")
-    return post.twostage_figures(Path(folder) / "twostage_sp.raw", context["spec"])
+    raw = input_match.bench_corner("twostage_sp.sp.j2", "twostage_sp.raw", context, netlists, corner, folder)
+    return post.twostage_figures(raw, context["spec"])
 
 
 def evaluate(context, netlists, folder, workers=1, corners=CORNERS):
@@ -640,7 +618,7 @@ def first_pass(sizes, spec, out_dir, workers=1, stage1=STAGE1_NETLISTS):
 def itx_notch_deck(netlist, k_text, sweep=(20e9, 40e9, 2001)):
     """lna_itx between stage 1 as a current source of 850 ohm and 127 fF, and stage 2 as 47 ohm and 37 fF in
     series, the input of lna_q2core at 20 GHz; the tank's emitter end is left open."""
-    lines, _ = corner_lines("tt")
+    lines, _ = input_match.corner_lines("tt")
     return "\n".join([
         "lna_itx notch, written by aalna/interstage.py",
         *lines,
@@ -696,14 +674,8 @@ KICK_CORNERS = ("tt", "fast_hot", "slow_cold")
 
 
 def run_kick(context, netlists, corner, folder):
-    lines, vdd = corner_lines(corner)
-    text = render("twostage_kick.sp.j2", context).replace("{vdd}", str(vdd))
-    title, body = text.split("\n", 1)
-    includes = [f".include {kit.ROOT / 'models' / 'inductors.spice'}",
-                *[f".include {Path(path).resolve()}" for path in netlists]]
-    run = spice.run_deck("\n".join([title, *lines, *includes, body]), folder, name="twostage_kick",
-                         expect=["kick_decay_ratio"])
-    return run["kick_decay_ratio"]
+    return input_match.bench_run("twostage_kick.sp.j2", "twostage_kick", context, netlists, corner, folder,
+                                 expect=["kick_decay_ratio"])["kick_decay_ratio"]
 
 
 def kick(context, netlists, folder, workers=1, corners=KICK_CORNERS):

@@ -5,6 +5,7 @@ import numpy as np
 
 from aalna import AalnaError
 from aalna import hbt
+from aalna import input_match
 from aalna import interstage
 from aalna import kit
 from aalna import post
@@ -34,7 +35,7 @@ def network_lines(point):
 
 def deck(context, point, corner, netlists):
     """The two-stage sp bench with its choke and DC block replaced by the output match."""
-    lines, vdd = interstage.corner_lines(corner)
+    lines, vdd = input_match.corner_lines(corner)
     text = interstage.render("twostage_sp.sp.j2", context).replace("{vdd}", str(vdd))
     if CHOKE not in text or BLOCK not in text:
         raise AalnaError("templates/twostage_sp.sp.j2 no longer holds the choke and DC block that the match replaces")

@@ -124,7 +124,8 @@ check-nf-hand: .venv/ready
 check-guard-ring: .venv/ready $(GDS_DIR)/lna_q1core.gds
 	$(PYTHON) -m aalna.checks.guard_ring $(GDS_DIR)/lna_q1core.gds --cell lna_q1core --input in --ground gnd
 
-# outside CI: the core's shortest benches where corners cross, once before the corners count as closed
+# outside CI: the core's shortest benches where corners cross, once before the corners count as closed; then the
+# two-stage sp bench, and the whole LNA's sp and op benches on its schematic
 CROSSING_BENCHES := core_op core_sp
 crossings: all
 	mkdir -p build/crossings
@@ -142,6 +143,14 @@ crossings: all
 	  for corner in cap_fast cap_slow hbt_fast_rc_slow_cold hbt_fast_rc_slow_hot hbt_slow_rc_fast_cold hbt_slow_rc_fast_hot; do \
 	    signoff sim signoff/lna_crossings.toml twostage_sp --corner $$corner || exit 1; \
 	  done; } 2>&1 | tee build/crossings/twostage.txt
+	for bench in sp op; do \
+	  for corner in slow_cold fast_hot; do \
+	    signoff sim signoff/lna.toml $$bench --corner $$corner --at vdd=1.71 || exit 1; \
+	  done; \
+	  for corner in cap_fast cap_slow hbt_fast_rc_slow_cold hbt_fast_rc_slow_hot hbt_slow_rc_fast_cold hbt_slow_rc_fast_hot; do \
+	    signoff sim signoff/lna_crossings.toml $$bench --corner $$corner || exit 1; \
+	  done; \
+	done 2>&1 | tee build/crossings/lna.txt
 
 # outside CI: the attempts of the coupled-coil study; attempt 3 fails LVS by design (doc/coupled_coils.rst)
 coil-study: layout extract

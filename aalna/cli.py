@@ -7,11 +7,12 @@ from aalna import input_match
 from aalna import interstage
 from aalna import kit
 from aalna import lna
+from aalna import lna_cells
 from aalna import output_match
 from aalna import spec as specification
 from aalna import views
 
-SWEEPS = ("nfmin-jc", "zopt-length", "y21-nk", "input-match", "interstage", "output-match")
+SWEEPS = ("nfmin-jc", "zopt-length", "y21-nk", "input-match", "interstage", "output-match", "output-load")
 
 
 def sweep(arguments):
@@ -62,6 +63,17 @@ def sweep(arguments):
         print(f"coil d {pick['d_um']:g} um w {pick['w_um']:g} um, cap {pick['c_um']:g} um square: S21 "
               f"{pick['s21_min_db']:.2f} dB, rejection {pick['rejection_db']:.2f} dB, S22 {pick['s22_max_db']:.2f} dB "
               f"over {len(rows)} points")
+        return
+    if arguments.step == "output-load":
+        points, pick = lna_cells.load_sweep(out / "lna_cells", arguments.workers)
+        if sizes_path:
+            chosen_sizes = lna.read_sizes(sizes_path)
+            chosen_sizes["lna_load"] = lna_cells.load_table(points, pick)
+            lna.write_sizes(sizes_path, chosen_sizes)
+        for point in points:
+            print(f"{point['ohm']:g} ohm: margin {point['margin_cells_db']:.2f} dB in the cells view, mu "
+                  f"{point['mu_cells']:.4f} there and {point['mu_schematic']:.4f} on the schematic")
+        print(f"chosen: {pick['ohm']:g} ohm, rppd w {pick['w_um']:g} um l {pick['l_um']:g} um")
         return
     emitters = lna.chosen(sizes, "zopt_vs_emitter", "emitters", arguments.sizes)
     row = lna.sweep_y21_nk(spec, out, emitters, ie_ma, sizes_path, arguments.short)

@@ -208,6 +208,18 @@ def match(sizes, source):
     return checked
 
 
+def output_load(sizes, source):
+    """The stage-2 collector's shunt rppd, no narrower or shorter than the kit's least rppd."""
+    name = "lna_load"
+    section = table(sizes, name, source)
+    checked = {key: number(section, name, key, source) for key in ("w_um", "l_um")}
+    for key in ("w_um", "l_um"):
+        if checked[key] < 0.5:
+            raise AalnaError(f"{source}: [{name}] {key} = {checked[key]} is under the kit's least rppd of 0.5 um")
+    checked["step"] = text(section, name, "step", source)
+    return checked
+
+
 BIAS_NUMBERS = ("finger_w_um", "mirror_l_um", "ref_w_um", "ref_l_um", "feed_w_um", "feed1_l_um", "feed2_l_um",
                 "cap_w_um", "cap_l_um")
 BIAS_COUNTS = ("ref_fingers", "bias1_fingers", "bias2_fingers", "cas_fingers", "ref_segments", "feed1_segments",

@@ -176,6 +176,8 @@ def itx_context(sizes, source="design/lna.sizes.toml"):
                       ("lt_d", "lt_d_um"), ("c3_w", "c3_w_um"), ("c3_l", "c3_l_um"), ("cdec_w", "cdec_w_um"),
                       ("cdec_l", "cdec_l_um"), ("ct_w", "ct_w_um"), ("ct_l", "ct_l_um")):
         context[name] = f"{numbers[key]}e-6"
+    load = checked.output_load(sizes, source)
+    context["load_w"], context["load_l"] = f"{load['w_um']}e-6", f"{load['l_um']}e-6"
     return context
 
 
@@ -342,6 +344,8 @@ def lna_context(sizes, source="design/lna.sizes.toml"):
     for name, key in (("cin_w", "cin_um"), ("pad_w", "pad_w_um"), ("pad_l", "pad_l_um"), ("lout_w", "lout_w_um"),
                       ("lout_d", "lout_d_um"), ("cout_w", "cout_um")):
         context[name] = f"{numbers[key]}e-6"
+    load = checked.output_load(sizes, source)
+    context["load_w"], context["load_l"] = f"{load['w_um']}e-6", f"{load['l_um']}e-6"
     return context
 
 

@@ -5,7 +5,7 @@ Review table
 This table holds every finding of the design review of the plan (R1 to R10 and B1 to B5),
 every case of the second review of the plan (S1 to S4), and the cases of the third review
 of the plan (W1 to W6) with its checks of the landed figures (C1 to C5), and the cases found while the
-interstage and the bias cell were built (I1 to I7). Each row gives the
+interstage, the bias cell and the whole-LNA schematic were built (I1 to I9). Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. Where the covering test is not built yet, the row says so and its item stays in
 ``signoff/pending``. The figures of the W and C rows come from the short ngspice runs and
@@ -34,7 +34,9 @@ hand sums of the third review, not from the project's testbenches.
        ``models/lna_coupling.spice`` is in the schematic netlist and in the own extracted
        netlist of ``lna_tin``, whose extraction names each coil after the schematic
        inductor on the same nets.
-     - Built for ``lna_tin``. The flat ``lna`` top is not built.
+     - Built. ``test_every_coupled_coil_exists_in_both_netlists`` of the same file checks every K
+       line against the ``lna`` top schematic, and ``tests/test_lna_cells.py`` checks the K lines
+       of the sp testbench against the cells view.
    * - R2
      - Two kit inductor cells placed one inside the other merge their IND markers, and
        the kit LVS deck extracts one two-terminal device where the schematic has two.
@@ -487,7 +489,42 @@ hand sums of the third review, not from the project's testbenches.
        the interstage was tuned. On the schematic with a stand-in bias the whole LNA gave only
        9.6 to 17.7 dB of rejection, and mu fell to 0.79 at fast_cold.
      - High
-     - Not fixed. The rows of the whole LNA must be judged with the coil capacitance, either
-       from the whole layout or from a schematic that carries it.
-     - ``doc/lna.rst`` (State).
-     - Open. Pending as ``open:lna:bench/sp``, ``open:lna:bench/op`` and the whole-LNA rows.
+     - Not fixed on the schematic, and the coil model keeps L and R only (R10). The sp and op
+       testbenches judge the schematic in signoff, where rejection_db gives 8.76 to 16.93 dB.
+       Three attempts at C3 and CT (``study/lna/schematic_notch.py``) reach 18.21 dB on the
+       schematic at best, and then the cells view falls to 14.89 dB. Until the LNA is laid
+       out, ``python -m aalna.lna_cells`` runs the same testbenches on the LNA with every cell
+       extracted (the cells view), where the row gives 22.50 dB or more.
+     - ``signoff run signoff/lna.toml`` (rejection_db/schematic), ``doc/lna.rst`` (Rows, and
+       Rejection on the schematic).
+     - Open. Pending as ``lna:spec:rejection_db/schematic`` with its best figure, and the whole
+       layout as ``open:lna:layout/whole``.
+   * - I8
+     - In the cells view the whole LNA read mu 0.974 and mu' 0.874 at fast_cold at 21.9 and
+       22 GHz, in the band: the output match left S22 at -2.6 dB and the gain at 32 dB, and
+       the extracted cores' reverse path was enough. The schematic also fell to mu 0.92 and
+       mu' 0.58 at fast_cold near 24 GHz.
+     - High
+     - RL, an rppd from vdd to the stage-2 collector, chosen by ``aalna sweep lna
+       output-load`` at 1000 ohm over five values in both views. It costs about 2 dB of gain
+       and carries no DC current. The least of mu and mu' is now 1.0159 in both views.
+     - ``signoff run signoff/lna.toml`` (mu_min/schematic, mu_prime_min/schematic), the cells
+       view, and ``tests/test_lna_cells.py`` for the choice.
+     - Fixed on the schematic and in the cells view. The extracted items wait for the layout.
+   * - I9
+     - The DC drop of the emitter coils lowers the stage currents: ``lna_bias_op`` grounds both
+       emitters, and in the LNA LE and LT carry them, with the coil model's R (Q 12 at 20 GHz)
+       standing at DC. At tt the schematic's emitters sit at 2.25 and 2.71 mV, and pdc_mw is
+       4 % below 1.8 V times the currents of ``lna_bias_op``. In the cells view the stage-2
+       emitter current also crosses the 2.76 ohm gnd lead of the ``lna_itx`` extraction, the
+       emitter sits at 9.0 mV and stage 2 runs at 2.26 mA, 12 % under the schematic's 2.57 mA.
+     - Low
+     - No fix. The model's R at DC is above the winding's own: LE has 0.48 ohm in the model
+       (2.25 mV at 4.70 mA) against about 0.29 ohm by hand (26 squares of TopMetal2 at
+       0.011 ohm), so the simulated stage currents lie a few percent low, on the side of less
+       power. ``pdc_mw`` is compared with the sum of the bias testbench's currents, below it by
+       less than 6 %. The gnd of the whole layout must return stage 2's emitter current
+       without the cell's long lead.
+     - ``tests/test_lna_cells.py`` (``test_pdc_equals_the_sum_of_the_branch_currents``); the
+       layout of the whole LNA for the gnd lead.
+     - Open for the gnd lead, which waits for ``open:lna:layout/whole``.

@@ -19,7 +19,7 @@ cores and the bias cell are blocks.
    * - ``out``
      - the output pad: COUT from the stage-2 collector, and ROUT, an rppd to ground
    * - ``vdd``
-     - L1, LOUT and ``lna_bias``
+     - L1, LOUT, RL and ``lna_bias``
    * - ``gnd``
      - every ground
 
@@ -54,6 +54,45 @@ With the match, the two stages give at least 24.58 dB of S21 in the band and 24.
 three corners, against 20.60 and 20.65 dB with the bench's choke and DC block. S22 stays at -1.44 dB or
 worse, because the cascode's output resistance is far above 50 ohm and one section does not bring it down.
 S22 is a stretch row.
+
+Shunt load
+----------
+
+The whole LNA with every cell extracted (the cells view below) read mu 0.974 and mu' 0.874 at fast_cold, at
+21.9 and 22 GHz, inside the band, with the match alone: the two stages give 32 dB there, S22 stood at -2.6
+dB, and with |S22| near 1 the reverse path of the extracted cores is enough to bring mu under 1 (design
+review I8). RL, an rppd from vdd to the stage-2 collector, lowers the collector's resistance, which lowers
+the gain and brings S22 down. It carries no DC current, because both its ends sit at vdd through LOUT.
+
+``aalna sweep lna output-load`` tries five values, each on the schematic and in the cells view at the seven
+corners, and keeps the one of most margin of the S21, rejection and S11 rows in the cells view among those
+whose mu and mu' stay at 1.001 or more in both (table ``[lna_load]`` of ``design/lna.sizes.toml``).
+
+.. list-table:: Shunt loads (``aalna sweep lna output-load``, cells view and schematic at seven corners)
+   :header-rows: 1
+
+   * - RL
+     - Least margin in the cells view
+     - Least of mu and mu', both views
+   * - 500 ohm
+     - 0.39 dB
+     - 1.0159
+   * - 700 ohm
+     - 0.61 dB
+     - 1.0159
+   * - 1000 ohm (chosen, rppd 2 x 7.45 um)
+     - 0.83 dB
+     - 1.0159
+   * - 1400 ohm
+     - 0.83 dB
+     - 1.0159
+   * - 2000 ohm
+     - 0.71 dB
+     - 1.0159
+
+The least margin of every value is that of S11 (``build/study/lna/lna_cells/load/load.csv``), which RL moves
+by 0.44 dB over the five values. 1000 and 1400 ohm differ by 0.001 dB. Without RL the least of mu and mu' in
+the cells view was 0.874.
 
 Bias cell
 =========
@@ -146,13 +185,243 @@ formulas::
 network round to show that mu and mu' swap, and checks rejection and slope on cases with a known answer.
 A sweep that does not reach from 0.1 to 60 GHz, or that skips the band or the stop band, is refused.
 
+Rows
+====
+
+The sp and op testbenches (``benches/lna_sp.sp``, ``benches/lna_op.sp``) run in ``signoff/lna.toml`` with
+``cell = "lna"``. The LNA has no layout yet, so signoff judges each row on the schematic, as the item
+ROW/schematic, and the extracted item fails with no netlist and stands on ``signoff/pending``. The schematic's
+coils are L and R only (design review R10), and the bias is the ``lna_bias`` cell, with no ideal element.
+
+The **cells view** (``python -m aalna.lna_cells``) runs the same two committed decks on the LNA with every cell
+extracted: the flat coils and caps of ``lna_tin`` and ``lna_itx`` are replaced by the project's own
+extraction of those cells, under the schematic's instance names so that the K lines still find them, and the
+cores and the bias cell come from signoff's RC extraction of its last run. The wires between the cells are the
+schematic's, with no parasitics, so the cells view is not the layout of the whole LNA and does not stand in
+for its items. It is where the interstage was tuned, and the nearest view to the chip until the layout exists.
+
+.. list-table:: Rows of the whole LNA at the seven corners: the schematic (``signoff run signoff/lna.toml``) and
+   the cells view (``python -m aalna.lna_cells``), both on the tree committed with this table
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Schematic, least to greatest
+     - Worst corner
+     - Cells view, least to greatest
+   * - ``s21_min_db``
+     - at least 20 dB
+     - 32.60 to 37.14
+     - slow_hot
+     - 23.41 to 29.97
+   * - ``s11_max_db``
+     - at most -10 dB
+     - -19.73 to -12.26
+     - fast_cold
+     - -11.48 to -10.83
+   * - ``rejection_db``
+     - at least 20 dB
+     - **8.76** to 16.93, missed at every corner
+     - fast_cold
+     - 22.50 to 26.90
+   * - ``mu_min``
+     - at least 1.001
+     - 1.0159 to 1.0197
+     - slow_hot
+     - 1.016 to 1.020
+   * - ``mu_prime_min``
+     - at least 1.001
+     - 1.0531 to 1.0626
+     - typ_cold
+     - 1.050 to 1.060
+   * - ``pdc_mw``
+     - at most 20 mW
+     - 13.51 to 15.06
+     - typ_hot
+     - 12.90 to 14.49
+   * - ``slope_max_db_per_ghz`` (stretch)
+     - at most 2.5 dB/GHz
+     - 1.11 to 1.86
+     - slow_cold
+     - 1.09 to 2.92, missed at slow_cold and slow_hot
+   * - ``s22_max_db`` (stretch)
+     - at most -10 dB
+     - -9.35 to -5.03, missed at every corner
+     - slow_hot
+     - -6.48 to -3.50, missed at every corner
+
+.. list-table:: The schematic's rows at each corner (``signoff run signoff/lna.toml``, ``spec/values.csv``)
+   :header-rows: 1
+
+   * - Corner
+     - s21_min_db
+     - s11_max_db
+     - rejection_db
+     - mu_min
+     - mu_prime_min
+     - pdc_mw
+   * - tt
+     - 36.26
+     - -16.41
+     - 14.03
+     - 1.0176
+     - 1.0575
+     - 14.44
+   * - typ_cold
+     - 37.14
+     - -15.90
+     - 14.01
+     - 1.0177
+     - 1.0531
+     - 13.64
+   * - typ_hot
+     - 35.05
+     - -16.58
+     - 13.99
+     - 1.0174
+     - 1.0610
+     - 15.06
+   * - fast_cold
+     - 36.68
+     - -12.26
+     - 8.76
+     - 1.0197
+     - 1.0582
+     - 13.99
+   * - fast_hot
+     - 34.71
+     - -12.65
+     - 8.91
+     - 1.0194
+     - 1.0559
+     - 14.92
+   * - slow_cold
+     - 35.50
+     - -19.69
+     - 16.93
+     - 1.0161
+     - 1.0595
+     - 13.51
+   * - slow_hot
+     - 32.60
+     - -19.73
+     - 16.18
+     - 1.0159
+     - 1.0626
+     - 15.03
+
+.. figure:: figures/lna_sp.png
+
+   S21, S11, S22 and the least of mu and mu' at tt, fast_cold and slow_hot: the schematic (dashed, from the
+   raw files of ``signoff run signoff/lna.toml``) and the cells view (solid), drawn by ``python -m
+   aalna.lna_cells --plot doc/figures/lna_sp.png``. The band is green and the stop band red.
+
+On the schematic the notches sit above the stop band (figure), because its coils carry none
+of the winding and wire capacitance of the extraction: 101 fF on the two ends of L2, 39 fF on L1 and 36 fF on
+L3 in the extraction of ``lna_itx``, and 22 fF of winding between L1 and L2 and L3 and L1. In the cells view
+they sit where the interstage was tuned, and the rejection holds by 2.50 dB at fast_cold. S11 holds by 0.83
+dB in the cells view, against 2.26 dB on the schematic: the extraction of ``lna_tin`` adds 45 fF on the ends
+of Lb. pdc_mw is 0.7 mW lower in the cells view at tt (13.74 against 14.44 mW). A run of the op deck at tt that
+printed the coil currents and emitter voltages gives the reason: in the cells view the stage-2 emitter
+current returns through LT and the gnd lead of the ``lna_itx`` extraction (2.76 ohm), whose far end sits at
+6.3 mV, so the stage-2 emitter stands at 9.0 mV against 2.7 mV on the schematic, and stage 2 runs at 2.26
+mA against 2.57 mA (stage 1 at 4.62 against 4.69 mA). The gnd of the whole layout decides how much of that
+stays (design review I9).
+
+Crossings
+---------
+
+``make crossings`` runs the sp and op testbenches on the schematic once outside CI where the corners cross:
+slow_cold and fast_hot at 1.71 V, cap_cmim at bcs and at wcs against typical transistors, and the four
+corners where HBTs and passives part (``build/crossings/lna.txt``). Every row but rejection_db is met at all
+eight; the rejection lies at 9.08 (fast_hot, 1.71 V) to 16.78 dB (slow_cold, 1.71 V) there, and pdc_mw at
+11.04 and 12.50 mW at 1.71 V. The cells view at the six crossings of ``signoff/lna_crossings.toml`` (a run of
+``aalna.lna_cells.run`` with those corners) meets every row: S21 24.82 dB or more, S11 -10.06 dB or less
+(hbt_fast_rc_slow_cold, 0.06 dB from the limit), rejection 23.11 dB or more, mu and mu' 1.016 or more and
+pdc_mw at most 15.41 mW.
+
+Rejection on the schematic
+--------------------------
+
+The rejection row is missed on the schematic at every corner. Three attempts are recorded, each run on the
+schematic and in the cells view at the seven corners (``study/lna/schematic_notch.py``, with the shunt load
+in place):
+
+1. The committed interstage, tuned on the extraction in seven attempts (``doc/interstage.rst``): 8.76 dB on
+   the schematic at fast_cold, 22.50 dB in the cells view.
+2. A grid of C3 (7 to 11 um square, 9 sides) and CT (12.5 to 16.5 um, 5 sides), 45 points. The best on the
+   schematic is 17.53 dB (C3 9.5 um, CT 13.5 um), where the cells view falls to 15.50 dB. The best of both
+   views together is 15.86 and 15.85 dB (C3 9.5 um, CT 12.5 um).
+3. A finer grid round that point (C3 9 to 10 um in 0.25 um, CT 12.75 to 14.25 um in 0.25 um), 35 points. The
+   best on the schematic is 18.21 dB (C3 9.75 um, CT 13.5 um), where the cells view gives 14.89 dB and
+   S21 17.86 dB. The best of both views is 16.21 and 15.96 dB.
+
+No C3 and CT meet the row in both views, and none meets it on the schematic alone. The deepest dip of S21
+above the band lies at 33.0, 34.8 and 31.5 GHz on the schematic at tt, fast_cold and slow_hot, and at 27.3,
+28.2 and 26.4 GHz in the cells view (the raw files of the two runs above), 19 to 23 % apart, twice the 10 %
+width of the stop band. A design that holds 20 dB in both views would need notches far less sensitive to the
+coils' capacitance and leads. The row
+stays on ``signoff/pending`` as ``lna:spec:rejection_db/schematic`` with the committed design's 8.76 dB and
+the best schematic figure of 18.21 dB; the layout of the whole LNA, where the row is signed off, is the next
+step.
+
+The reference design
+====================
+
+The reference design is the two LNAs of the thesis *17 - 21 GHz Low-Noise Amplifier with Embedded Interference
+Rejection* (section 4.3, Table 4.4), drawn in the reference design's process and simulated with full
+electromagnetic models of the passives. Its Design 1 is single-ended like this LNA, and its Design 2 rejects
+27 to 30 GHz like this one.
+
+.. list-table:: The reference design's simulated figures beside this LNA's (cells view and schematic, seven corners)
+   :header-rows: 1
+
+   * - Figure
+     - Reference Design 1
+     - Reference Design 2
+     - This LNA, cells view
+     - This LNA, schematic
+   * - Gain in the band
+     - 28.8 dB (peak)
+     - 26.8 dB (peak)
+     - 23.41 dB least (slow_hot), 28.15 dB least at tt
+     - 32.60 dB least
+   * - Small-signal rejection
+     - more than 21.7 dB (24 to 30 GHz)
+     - 31.8 dB (27 to 30 GHz)
+     - 22.50 dB least (27 to 30 GHz)
+     - 8.76 dB least
+   * - Input return loss in the band
+     - below -12 dB
+     - below -12 dB
+     - -10.83 dB worst
+     - -12.26 dB worst
+   * - Output return loss in the band
+     - below -10 dB
+     - below -8 dB
+     - -3.50 dB worst
+     - -5.03 dB worst
+   * - Gain slope in the band
+     - below 3 dB/GHz
+     - below 2.5 dB/GHz
+     - 2.92 dB/GHz worst
+     - 1.86 dB/GHz worst
+   * - DC power
+     - 13.8 mW
+     - 14.9 mW
+     - 12.90 to 14.49 mW
+     - 13.51 to 15.06 mW
+
+The reference design's figures are at its typical corner, and this LNA's at seven corners from -20 to 85 C.
+The reference's gains are peaks, and this LNA's the least over the band. Noise figure is not yet measured on
+the whole LNA (``lna:spec:nf_max_db`` on ``signoff/pending``).
+
 State
 =====
 
-The bias cell, the top schematic and the sp and op testbenches exist as views, and the rows of the
-specification are not yet measured on the schematic. On the schematic netlist with a stand-in for the bias
-(ideal sources, outside the repository) at tt, slow_hot and fast_cold, the whole LNA gave 34.4 to 38.8 dB of least S21 but only 9.6 to
-17.7 dB of rejection, and mu fell to 0.79 at fast_cold. The schematic holds no capacitance of the coils,
-which the extraction carries and on which the interstage was tuned, so its notches lie far above those of
-the extracted cells. Judging the rows on the schematic therefore needs the coil capacitance in it, or the
-rows wait for the whole layout. The items stand on ``signoff/pending``.
+- The sp and op testbenches judge the schematic in signoff. s21_min_db, s11_max_db, mu_min, mu_prime_min and
+  pdc_mw are met on it at every corner; rejection_db is missed (above), and every extracted item waits for
+  the layout of the whole LNA.
+- The cells view meets all six rows at every corner, with the thinnest margin on S11 (0.83 dB, fast_cold).
+- The whole-LNA noise, kick and P1dB testbenches are not built, nor the layout of the whole LNA
+  (``signoff/pending``).

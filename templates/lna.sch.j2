@@ -30,6 +30,7 @@ C {lab_pin.sym} {{ x }} 30 0 0 {name=l{{ name|lower }}m lab={{ bottom }}}
 {{ two("cap_cmim", 600, "CT", "emit2", "gnd", "model=cap_cmim w=" ~ ct_w ~ " l=" ~ ct_l ~ " m=1 spiceprefix=X") }}
 {{ two("inductor", 700, "LOUT", "vdd", "out2", "device=inductor spiceprefix=X w=" ~ lout_w ~ " s=2.1e-6 d=" ~ lout_d ~ " nr_r=1 m=1") }}
 {{ two("cap_cmim", 800, "COUT", "out2", "out", "model=cap_cmim w=" ~ cout_w ~ " l=" ~ cout_w ~ " m=1 spiceprefix=X") }}
+{{ two("rppd", 1000, "RL", "vdd", "out2", "w=" ~ load_w ~ " l=" ~ load_l ~ " model=rppd body=gnd spiceprefix=X b=0 m=1") }}
 {{ two("rppd", 900, "ROUT", "out", "gnd", "w=" ~ pad_w ~ " l=" ~ pad_l ~ " model=rppd body=gnd spiceprefix=X b=0 m=1") }}
 {% for cell, name, x, nets in blocks %}C {{ '{' }}{{ cell }}.sym{{ '}' }} {{ x }} 400 0 0 {name={{ name }}}
 {% for net in nets %}C {lab_pin.sym} {{ x - 80 }} {{ 400 + 20 * loop.index0 - 20 * nets|length }} 0 0 {name=l{{ name }}_{{ loop.index0 }} lab={{ net }}}

@@ -71,6 +71,10 @@ C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=COUT model=cap_cmim w=6.0e-6 l=6.0e-6
 C {lab_pin.sym} 800 -30 0 0 {name=lcoutp lab=out2}
 C {lab_pin.sym} 800 30 0 0 {name=lcoutm lab=out}
 
+C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=RL w=2.0e-6 l=7.45e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -30 0 0 {name=lrlp lab=vdd}
+C {lab_pin.sym} 1000 30 0 0 {name=lrlm lab=out2}
+
 C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=ROUT w=0.5e-6 l=11.0e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -30 0 0 {name=lroutp lab=out}
 C {lab_pin.sym} 900 30 0 0 {name=lroutm lab=gnd}

@@ -101,3 +101,9 @@ cout_um = 6.0
 cin_um = 35.0
 pad_w_um = 0.5
 pad_l_um = 11.0
+
+[lna_load]
+step = "fixed case of the shunt load"
+w_um = 2.0
+l_um = 7.45
+ohm = 1000.0

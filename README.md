@@ -56,7 +56,7 @@ the number.
 | `make all` | views (`aalna views lna`: schematics, benches, coil models and coupling), schematic netlists (xschem), layout (klayout.db), and the own extraction of cells with coils. Never runs signoff. |
 | `make extract` | `aalna/extract.py` on every cell that holds coils, into `build/extracted/` |
 | `make lna` | `make size`, `make all`, then `signoff run signoff/lna.toml` |
-| `make crossings` | outside CI: the core's op and sp benches where the corners cross, and the two-stage sp bench at the crossings and at cap_cmim bcs and wcs against typical transistors |
+| `make crossings` | outside CI: the core's op and sp benches where the corners cross, the two-stage sp bench and the whole LNA's sp and op benches on its schematic at the crossings and at cap_cmim bcs and wcs against typical transistors |
 | `make check-nf-hand` | the NF script against a hand-worked common-emitter stage at 1 GHz |
 | `make input-match` | outside CI: step 4 on the lumped stage 1, 300 trials, which also choose Q1's emitter count |
 | `make input-match-extracted` | outside CI: step 4 again, 150 trials, each on the stage-1 benches with its own extracted `lna_tin` and the `lna_q1core` of the last signoff run; this pass chose the committed `lna_tin` |
@@ -76,6 +76,9 @@ the number.
 | `aalna sweep lna input-match` | step 4, the TPE search over drawable input transformers; `--trials N`, `--short` (6 trials, sizes untouched), `--extracted-core NETLIST` |
 | `aalna sweep lna interstage` | step 5: the first pass (stage-2 sweep, Zout1, L1 and L2 from the equivalent circuit) and the TPE search over drawable interstages; `--one-notch`, `--trials N`, `--short`, `--extracted-core2 NETLIST` |
 | `aalna sweep lna output-match` | the output match on the two stages: a grid of coils and series caps at tt, fast_hot and slow_hot, into `[lna_match]` |
+| `aalna sweep lna output-load` | the stage-2 collector's shunt rppd: five values on the schematic and in the cells view at seven corners, into `[lna_load]` (after `make signoff`) |
+| `python -m aalna.lna_cells [--plot PNG]` | the cells view: the whole LNA with every cell extracted (own extraction of the coil cells, signoff's of the cores and the bias cell), the sp and op benches at seven corners, rows in `build/study/lna_cells/rows.csv` (after `make signoff`) |
+| `.venv/bin/python study/lna/schematic_notch.py` | the attempts at rejection_db on the schematic: C3 and CT on the schematic and in the cells view (`doc/lna.rst`) |
 | `aalna views lna` | schematics, benches and coil models from the sizes, into `build/views/` |
 | `python -m aalna.checks.guard_ring GDS --cell CELL` | the guard-ring check; exit 0 pass, 1 fail, 2 for a file it cannot read |
 | `python -m aalna.checks.nf_hand` | the NF hand check; prints the script, mirrored and textbook values |

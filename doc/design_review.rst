@@ -503,7 +503,7 @@ hand sums of the third review, not from the project's testbenches.
      - In the cells view the whole LNA read mu 0.974 and mu' 0.874 at fast_cold at 21.9 and
        22 GHz, in the band: the output match left S22 at -2.6 dB and the gain at 32 dB, and
        the extracted cores' reverse path was enough. The schematic also fell to mu 0.92 and
-       mu' 0.58 at fast_cold near 24 GHz.
+       mu' 0.58 at fast_cold, at 23.9 and 25 GHz.
      - High
      - RL, an rppd from vdd to the stage-2 collector, chosen by ``aalna sweep lna
        output-load`` at 1000 ohm over five values in both views. It costs about 2 dB of gain

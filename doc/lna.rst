@@ -310,6 +310,11 @@ for its items. It is where the interstage was tuned, and the nearest view to the
      - 1.0626
      - 15.03
 
+The op testbench also prints the base-collector voltage of every HBT that is not diode-connected. At tt on
+the schematic (``signoff sim signoff/lna.toml op --corner tt``) the common-emitter Q1 of stage 1 and stage 2
+sit at 0.084 and 0.141 V, both cascode Q2 at -0.25 V, and the bias cell's replicas QR1 and QR2 at -0.030 and
+-0.023 V.
+
 .. figure:: figures/lna_sp.png
 
    S21, S11, S22 and the least of mu and mu' at tt, fast_cold and slow_hot: the schematic (dashed, from the

@@ -24,16 +24,18 @@ def edited(tmp_path, case):
     return path
 
 
-def make_layout(tmp_path, sizes, **settings):
+def make_layout(tmp_path, sizes, cells=None, **settings):
+    """make layout, or with cells only those cells' GDS targets, which go through the same rule."""
     env = {**os.environ, "PDK": "ihp-sg13g2", **settings}
-    return subprocess.run(["make", "-s", "layout", f"SIZES={sizes}", f"GDS_DIR={tmp_path / 'gds'}"],
+    targets = [str(tmp_path / "gds" / f"{cell}.gds") for cell in cells] if cells else ["layout"]
+    return subprocess.run(["make", "-s", *targets, f"SIZES={sizes}", f"GDS_DIR={tmp_path / 'gds'}"],
                           cwd=kit.ROOT, env=env, capture_output=True, text=True)
 
 
 @pytest.mark.parametrize("case", EDITS["refused"], ids=lambda case: f"{cell_of(case)}: {case['new'] or 'missing'}")
 def test_bad_sizes_stop_layout(tmp_path, case):
     sizes = edited(tmp_path, case)
-    result = make_layout(tmp_path, sizes)
+    result = make_layout(tmp_path, sizes, [cell_of(case)])
     assert result.returncode != 0
     errors = [line for line in result.stderr.splitlines() if line.startswith("layout: error:")]
     assert len(errors) == 1 and errors[0].startswith(f"layout: error: {sizes}: {case['says']}"), result.stderr
@@ -43,7 +45,7 @@ def test_bad_sizes_stop_layout(tmp_path, case):
 
 @pytest.mark.parametrize("case", EDITS["drawn"], ids=lambda case: case["old"])
 def test_sizes_at_limit_are_drawn(tmp_path, case):
-    result = make_layout(tmp_path, edited(tmp_path, case))
+    result = make_layout(tmp_path, edited(tmp_path, case), ["lna_q1core", "lna_q2core"])
     assert result.returncode == 0, result.stderr
     for cell in ("lna_q1core", "lna_q2core"):
         assert (tmp_path / "gds" / f"{cell}.gds").stat().st_size > 0

@@ -198,10 +198,12 @@ extracted: the flat coils and caps of ``lna_tin`` and ``lna_itx`` are replaced b
 extraction of those cells, under the schematic's instance names so that the K lines still find them, and the
 cores and the bias cell come from signoff's RC extraction of its last run. The wires between the cells are the
 schematic's, with no parasitics, so the cells view is not the layout of the whole LNA and does not stand in
-for its items. It is where the interstage was tuned, and the nearest view to the chip until the layout exists.
+for its items. Its coil cells are the extraction on which the interstage was tuned, and it is the nearest view
+to the chip until the layout exists.
 
 .. list-table:: Rows of the whole LNA at the seven corners: the schematic (``signoff run signoff/lna.toml``) and
-   the cells view (``python -m aalna.lna_cells``), both on the tree committed with this table
+   the cells view (``python -m aalna.lna_cells``), both on the tree of 59373f2; the clean CI run of 05be419
+   gave the same schematic values
    :header-rows: 1
 
    * - Row
@@ -323,7 +325,8 @@ sit at 0.084 and 0.141 V, both cascode Q2 at -0.25 V, and the bias cell's replic
 
 On the schematic the notches sit above the stop band (figure), because its coils carry none
 of the winding and wire capacitance of the extraction: 101 fF on the two ends of L2, 39 fF on L1 and 36 fF on
-L3 in the extraction of ``lna_itx``, and 22 fF of winding between L1 and L2 and L3 and L1. In the cells view
+L3 in the extraction of ``lna_itx``, and 22 fF of winding between L1 and L2 and L3 and L1; nor do they carry
+the leads that the extraction puts in series with each coil (56 pH with L3, 31 pH with L1). In the cells view
 they sit where the interstage was tuned, and the rejection holds by 2.50 dB at fast_cold. S11 holds by 0.83
 dB in the cells view, against 2.26 dB on the schematic: the extraction of ``lna_tin`` adds 45 fF on the ends
 of Lb. pdc_mw is 0.7 mW lower in the cells view at tt (13.74 against 14.44 mW). A run of the op deck at tt that

@@ -100,14 +100,17 @@ the table.
 
 | step | runs | time |
 |---|---|---|
-| install (apt packages, venv) | none | 45 s |
-| `make all` | none (views, xschem netlists of 5 cells and the `lna` top schematic, klayout.db layout of 5 cells, own extraction of `lna_tin` and `lna_itx`) | 19 s |
-| `make test` | 449 tests: short sweeps, a 3-trial input-match search, a 2-trial interstage search at tt and a one-point output match, NF hand check, noise parameters, the notch formula against simulated zeros, mu and mu' by hand, coil model and coupling, extraction, post scripts on hand-known decks and traces, and `make layout` on bad sizes files | 187 s |
-| `make signoff` (`signoff/lna.toml`) | DRC, LVS and extraction of 5 cells, 11 benches at 7 corners (77 deck runs), 7 faults | 100 s |
-| `.ci/run` whole | | 350 s |
+| install (apt packages, venv) | none | 53 s |
+| `make all` | none (views, xschem netlists of 5 cells and the `lna` top schematic, klayout.db layout of 5 cells, own extraction of `lna_tin` and `lna_itx`) | 23 s |
+| `make test` | 463 tests: short sweeps, a 3-trial input-match search, a 2-trial interstage search at tt and a one-point output match, NF hand check, noise parameters, the notch formula against simulated zeros, mu and mu' by hand, pdc_mw against the bias bench's currents, the cells view's netlist and the shunt-load choice, coil model and coupling, extraction, post scripts on hand-known decks and traces, and the layout make rule on bad sizes files | 114 s |
+| `make signoff` (`signoff/lna.toml`) | DRC, LVS and extraction of 5 cells, 13 benches at 7 corners (91 deck runs, the whole LNA's sp and op on its schematic), 7 faults | 104 s |
+| `.ci/run` whole | | 294 s |
 
-The times are from `.ci/run` on a clean clone of commit cf8c58d, run under `taskset -c 0,1` with an empty
-HOME and the shared folder beside it. The sizing flow, the searches of steps 4 and 5 and the output-match
+The times are from `.ci/run` on a clean clone of commit 05be419, run under `taskset -c 0,1` with an empty
+HOME and the shared folder beside it. The clean run of the commit before it, 59373f2, took 538 s, with 308 s
+of `make test`, over the plan's 5 minutes for that step: its install and `make all` also ran 1.6 times
+slower than on cf8c58d, and the bad-sizes layout tests ran `make layout` for every cell. They now make only
+the cell that they test. The sizing flow, the searches of steps 4 and 5 and the output-match
 grid are not run in CI; `make test` runs their short forms.
 
 The lock comparison (`signoff lock`, and the lock item of `signoff run`) reads the shared folder beside

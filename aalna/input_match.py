@@ -338,13 +338,19 @@ def extracted_tin(tin, folder):
     return folder / "lna_tin.spice"
 
 
+def corner_deck(text, corner, netlists):
+    """A bench deck's text at one corner on the given netlists, as signoff would run it: the corner's model
+    lines and supply, the coil model and the netlists after the title line."""
+    lines, vdd = corner_lines(corner)
+    title, body = text.replace("{vdd}", str(vdd)).split("\n", 1)
+    models = [f".include {kit.ROOT / 'models' / 'inductors.spice'}", *[f".include {Path(path).resolve()}" for path in netlists]]
+    return "\n".join([title, *lines, *models, body])
+
+
 def bench_run(deck_template, name, context, netlists, corner, folder, expect=()):
     """A bench template at one corner on the given netlists, as signoff would run it; returns its figures."""
-    lines, vdd = corner_lines(corner)
-    text = views.templates().get_template(deck_template).render(**context).replace("{vdd}", str(vdd))
-    title, body = text.split("\n", 1)
-    models = [f".include {kit.ROOT / 'models' / 'inductors.spice'}", *[f".include {Path(path).resolve()}" for path in netlists]]
-    return spice.run_deck("\n".join([title, *lines, *models, body]), folder, name=name, expect=expect)
+    text = views.templates().get_template(deck_template).render(**context)
+    return spice.run_deck(corner_deck(text, corner, netlists), folder, name=name, expect=expect)
 
 
 def bench_corner(deck_template, raw, context, netlists, corner, folder):

@@ -18,6 +18,7 @@ from aalna import input_match
 from aalna import kit
 from aalna import post
 from aalna import spice
+from aalna import views
 
 OUT = Path("build/study/lna_cells")
 SCHEMATIC = Path("build/netlist/lna.spice")
@@ -127,21 +128,13 @@ def check_coils(netlist_text, deck_text, source):
         raise AalnaError(f"{source}: the K lines name {', '.join(missing)}, which the cells view does not hold")
 
 
-def deck(bench_text, corner, netlists):
-    lines, vdd = input_match.corner_lines(corner)
-    title, body = bench_text.replace("{vdd}", str(vdd)).split("\n", 1)
-    includes = [f".include {kit.ROOT / 'models' / 'inductors.spice'}",
-                *[f".include {Path(path).resolve()}" for path in netlists]]
-    return "\n".join([title, *lines, *includes, body])
-
-
 def run_corner(corner, netlists, folder):
     folder = Path(folder)
     sp_text = kit.input_file(kit.ROOT / "benches" / "lna_sp.sp", "sp bench").read_text()
     op_text = kit.input_file(kit.ROOT / "benches" / "lna_op.sp", "op bench").read_text()
-    spice.run_deck(deck(sp_text, corner, netlists), folder / "sp", name="lna_sp")
+    spice.run_deck(input_match.corner_deck(sp_text, corner, netlists), folder / "sp", name="lna_sp")
     figures = post.figures("lna-sp", folder / "sp", str(kit.ROOT / "specs" / "lna.toml"))
-    figures.update(spice.run_deck(deck(op_text, corner, netlists), folder / "op", name="lna_op", expect=("pdc_mw",)))
+    figures.update(spice.run_deck(input_match.corner_deck(op_text, corner, netlists), folder / "op", name="lna_op", expect=("pdc_mw",)))
     return {"corner": corner, **figures}
 
 
@@ -185,8 +178,6 @@ def load_choice(points):
 def load_sweep(out_dir=OUT, workers=1, values=LOAD_OHM, corners=CORNERS, blocks=BLOCK_NETLISTS):
     """Each shunt load at every corner, on the cells view and on the schematic; returns the points and the
     choice."""
-    from aalna import views
-
     out_dir = Path(out_dir) / "load"
     schematic = kit.input_file(kit.ROOT / SCHEMATIC, "lna schematic netlist (make netlist)").read_text()
     cells = read_cells()

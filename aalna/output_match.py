@@ -35,15 +35,11 @@ def network_lines(point):
 
 def deck(context, point, corner, netlists):
     """The two-stage sp bench with its choke and DC block replaced by the output match."""
-    lines, vdd = input_match.corner_lines(corner)
-    text = interstage.render("twostage_sp.sp.j2", context).replace("{vdd}", str(vdd))
+    text = interstage.render("twostage_sp.sp.j2", context)
     if CHOKE not in text or BLOCK not in text:
         raise AalnaError("templates/twostage_sp.sp.j2 no longer holds the choke and DC block that the match replaces")
     text = text.replace(CHOKE, "").replace(BLOCK, "\n".join(network_lines(point)))
-    title, body = text.split("\n", 1)
-    includes = [f".include {kit.ROOT / 'models' / 'inductors.spice'}",
-                *[f".include {Path(path).resolve()}" for path in netlists]]
-    return "\n".join([title, *lines, *includes, body])
+    return input_match.corner_deck(text, corner, netlists)
 
 
 def corner_figures(context, point, corner, netlists, folder):

@@ -176,8 +176,6 @@ def itx_context(sizes, source="design/lna.sizes.toml"):
                       ("lt_d", "lt_d_um"), ("c3_w", "c3_w_um"), ("c3_l", "c3_l_um"), ("cdec_w", "cdec_w_um"),
                       ("cdec_l", "cdec_l_um"), ("ct_w", "ct_w_um"), ("ct_l", "ct_l_um")):
         context[name] = f"{numbers[key]}e-6"
-    load = checked.output_load(sizes, source)
-    context["load_w"], context["load_l"] = f"{load['w_um']}e-6", f"{load['l_um']}e-6"
     return context
 
 

@@ -49,8 +49,8 @@ build/netlist/%.spice: xschem/%.sch
 
 layout: $(CELLS:%=$(GDS_DIR)/%.gds)
 
-# both cascode cores are drawn by one shared module
-$(GDS_DIR)/lna_q1core.gds $(GDS_DIR)/lna_q2core.gds: layout/cascode.py
+# both cascode cores are drawn by one shared module, whose canvas lna_bias also draws on
+$(GDS_DIR)/lna_q1core.gds $(GDS_DIR)/lna_q2core.gds $(GDS_DIR)/lna_bias.gds: layout/cascode.py
 
 $(GDS_DIR)/lna_itx.gds: layout/coils.py layout/coil_draw.py
 

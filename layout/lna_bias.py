@@ -5,14 +5,11 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import cascode  # noqa: E402
 import inputs  # noqa: E402
+from cascode import ACTIV, CONT, METAL, METAL1_PIN, PSD, VIA, snap  # noqa: E402
 
-GRID_UM = 0.005
-ACTIV, GATPOLY, CONT, PSD, NWELL, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
-LABEL = {1: (8, 25), 2: (10, 25), 3: (30, 25)}
-METAL1_PIN = (8, 2)
+GATPOLY, NWELL, TGO = (5, 0), (31, 0), (44, 0)
 
 # cut sizes and pitches, with the metal enclosure that every array keeps
 VIA_UM, VIA_PITCH_UM = 0.19, 0.5
@@ -29,23 +26,8 @@ CHAIN_SPACE_UM = 1.0
 PMOS_GAP_UM = 2.04
 
 
-def snap(value):
-    return round(value / GRID_UM) * GRID_UM
-
-
-class Canvas:
-    def __init__(self, name):
-        self.layout = db.Layout()
-        self.layout.technology_name = "sg13g2"
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell(name)
-
-    def box(self, layer, x1, y1, x2, y2):
-        x1, y1, x2, y2 = (snap(value) for value in (x1, y1, x2, y2))
-        self.top.shapes(self.layout.layer(*layer)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def label(self, metal, text, x, y):
-        self.top.shapes(self.layout.layer(*LABEL[metal])).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+class Canvas(cascode.Canvas):
+    """The cascode cores' canvas, with cut arrays, metal stacks and PCells placed by name."""
 
     def cuts(self, layer, x1, y1, x2, y2, size, pitch):
         # an array of square cuts centred in the box, at least one in each direction
@@ -74,7 +56,7 @@ class Canvas:
         self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
         return cell, trans
 
-    def place(self, name, params, x, y, rotation=0):
+    def place_pcell(self, name, params, x, y, rotation=0):
         return self.insert(inputs.pcell(self.layout, name, params), x, y, rotation)
 
     def shapes_of(self, cell, trans, layer):
@@ -98,14 +80,14 @@ def draw_pmos(canvas, cell, x, y):
 
 def draw_npn(canvas, nx, xc, yc):
     """An npn13G2 PCell centred on (xc, yc); returns its base and collector strips and its emitter pad."""
-    cell, trans = canvas.place("npn13G2", {"Nx": nx}, xc, yc)
+    cell, trans = canvas.place_pcell("npn13G2", {"Nx": nx}, xc, yc)
     metal1 = sorted(canvas.shapes_of(cell, trans, METAL1_PIN), key=lambda item: item.bottom)
     return {"B": metal1[0], "C": metal1[-1], "E": canvas.shapes_of(cell, trans, METAL[2])[0]}
 
 
 def draw_rppd(canvas, w, l, x, yc):
     """An rppd PCell laid along x from x, centred on yc; returns its left and right contact heads."""
-    cell, trans = canvas.place("rppd", {"w": f"{w:g}u", "l": f"{l:g}u", "b": 0}, x, yc + w / 2, rotation=3)
+    cell, trans = canvas.place_pcell("rppd", {"w": f"{w:g}u", "l": f"{l:g}u", "b": 0}, x, yc + w / 2, rotation=3)
     heads = canvas.shapes_of(cell, trans, METAL1_PIN)
     return heads[0], heads[-1]
 
@@ -114,7 +96,7 @@ def draw_cap(canvas, size, x):
     """A cap_cmim from (x, 0), its top plate brought out on TopMetal1 to a Metal5 strip above it, and a gnd column
     on its bottom plate; returns the strip."""
     side_w, side_l = size["cap_w_um"], size["cap_l_um"]
-    canvas.place("cmim", {"w": f"{side_w:g}u", "l": f"{side_l:g}u"}, x, 0)
+    canvas.place_pcell("cmim", {"w": f"{side_w:g}u", "l": f"{side_l:g}u"}, x, 0)
 
     # top plate to the strip
     strip = db.DBox(x, side_l + 1.4, x + side_w, side_l + 2.8)

@@ -174,8 +174,10 @@ hand sums of the third review, not from the project's testbenches.
        every corner, held by rows ``core_vbc_q1_v`` (at most 0.3 V) and
        ``core_vbc_q2_v`` (at most 0.5 V). Its cascode base comes from two stacked
        diode-connected HBTs in the testbench. ``make crossings`` ran the core at slow_cold
-       and 1.71 V with every row met. The ``lna_bias`` cell is not built.
-     - Partly built. Pending as ``open:lna:cell/bias``.
+       and 1.71 V with every row met. ``lna_bias`` feeds one stack to both cascode bases,
+       and ``benches/lna_op.sp`` prints the base-collector voltage of every HBT of the whole
+       LNA that is not diode-connected (``doc/lna.rst``, Rows).
+     - Built on the schematic. The extracted whole LNA waits for ``open:lna:layout/whole``.
    * - B4
      - Feed resistance of 2 to 3 ohm in the base and emitter of Q1 adds 0.13 to 0.19 dB
        of NF. A design at 3.41 dB after a capacitance-only extraction is at 3.60 dB with
@@ -262,9 +264,10 @@ hand sums of the third review, not from the project's testbenches.
      - A resistive path to ground is placed at the output pad (2 kohm gives mu of 1.05 at
        0.1 GHz for 0.1 dB of gain), and likewise behind any series DC block at the input
        for mu'. The sp testbench starts at 0.1 GHz at every corner.
-     - Not built yet. The output match, the whole-LNA sp testbench and its mu and mu' rows
-       do not exist, and the stage-1 core's sp bench runs at 20 GHz only.
-     - Not built. Pending as ``open:lna:cell/output_match``, ``open:lna:bench/sp``,
+     - ``benches/lna_sp.sp`` from 0.1 to 60 GHz in ``signoff/lna.toml``: rppd of 5.79
+       kohm at both pads, mu and mu' met on the schematic at every corner, mu least at 0.1 GHz
+       and mu' at 0.1 to 0.3 GHz (``signoff run signoff/lna.toml``, ``doc/lna.rst``, Rows).
+     - Built on the schematic. The extracted items wait for the layout, as
        ``lna:spec:mu_min`` and ``lna:spec:mu_prime_min``.
    * - W2
      - With concentric coils and k23 of 0.47, C3 chosen for 28.5 GHz by 1/sqrt(L3 C3) puts
@@ -329,11 +332,10 @@ hand sums of the third review, not from the project's testbenches.
      - One stack feeds both cascode bases from a mirrored current, and pdc_mw is held at
        fast_cold as well as at fast_hot. The op testbench runs at every corner and in the
        crossings.
-     - Row ``core_ic_ma`` in ``signoff/lna.toml`` holds the stage-1 collector current at 4
-       to 6 mA at every corner, but the core's cascode base comes from its testbench. No
-       reference current is simulated, because the ``lna_bias`` cell and the whole-LNA op
-       testbench are not built.
-     - Not built. Pending as ``open:lna:cell/bias``, ``open:lna:bench/op`` and
+     - Rows ``bias_ref_ma``, ``bias_ic1_ma`` and ``bias_ic2_ma`` of ``lna_bias`` at every
+       corner, and ``pdc_mw`` on the whole LNA's schematic: 13.51 to 15.06 mW at the seven
+       corners and 11.04 and 12.50 mW at 1.71 V in the crossings (``doc/lna.rst``).
+     - Built on the schematic. The extracted item waits for the layout, as
        ``lna:spec:pdc_mw``.
    * - W6
      - A lumped probe of both stages (kit HBT, RES and CAP corners, coils of Q 12, every k

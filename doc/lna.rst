@@ -166,8 +166,9 @@ HBT beta corners, and mismatch has not been simulated.
 The limit of ``bias_ref_ma`` is the 0.8 mA budget at tt raised by the 18 % that an rppd and sg13_hv reference
 gains at fast_cold. At tt the cell draws 0.736 mA and stage 2 runs at 2.70 mA, 7 % under the 2.9 mA that the
 two-stage benches give it from their ideal bias, so that its fast corners stay under 3.0 mA. The fault
-``bias_resistor_open`` cuts the first rppd of the stage-1 replica feed, and LVS catches it. Its second entry
-waits for the whole-LNA sp testbench.
+``bias_resistor_open`` cuts the first rppd of the stage-1 replica feed, and LVS catches it. Its second entry,
+on ``spec:s21_min_db``, waits for the layout of the whole LNA: the fault cuts the layout of ``lna_bias``, which
+the row's schematic item does not see, and its extracted item fails without the fault.
 
 Figures of the sp testbench
 ===========================

@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 from aalna import AalnaError
+from aalna import decks
 from aalna import extract
 from aalna import hbt
 from aalna import kit
@@ -301,20 +302,6 @@ def run_search(spec, sizes, out_dir, trials, workers=1, short=False, core_netlis
 
 # second attempt: the stage-1 benches themselves, on the own extraction of each candidate lna_tin and the
 # Magic extraction of the committed lna_q1core
-def corner_lines(corner):
-    """Model lines and supply of a corner of the specification or of the crossings run."""
-    entries = kit.load_toml(kit.ROOT / "signoff" / "lna.limits.toml")["corner"] + \
-        kit.load_toml(kit.ROOT / "signoff" / "lna_crossings.toml")["corner"]
-    found = [entry for entry in entries if entry["name"] == corner]
-    if not found:
-        raise AalnaError(f"no corner '{corner}' in signoff/lna.limits.toml or signoff/lna_crossings.toml")
-    settings = found[0]
-    mos = settings["process"]
-    return [f".lib cornerMOSlv.lib mos_{mos}", f".lib cornerMOShv.lib mos_{mos}",
-            f".lib cornerRES.lib res_{settings['res']}", f".lib cornerCAP.lib cap_{settings['cap']}",
-            f".lib cornerHBT.lib hbt_{settings['hbt']}", f".options temp={settings['temp']}"], settings["vdd"]
-
-
 def schematic_text(tin):
     return "\n".join([
         ".subckt lna_tin in base emit gnd",
@@ -338,31 +325,11 @@ def extracted_tin(tin, folder):
     return folder / "lna_tin.spice"
 
 
-def corner_deck(text, corner, netlists):
-    """A bench deck's text at one corner on the given netlists, as signoff would run it: the corner's model
-    lines and supply, the coil model and the netlists after the title line."""
-    lines, vdd = corner_lines(corner)
-    title, body = text.replace("{vdd}", str(vdd)).split("\n", 1)
-    models = [f".include {kit.ROOT / 'models' / 'inductors.spice'}", *[f".include {Path(path).resolve()}" for path in netlists]]
-    return "\n".join([title, *lines, *models, body])
-
-
-def bench_run(deck_template, name, context, netlists, corner, folder, expect=()):
-    """A bench template at one corner on the given netlists, as signoff would run it; returns its figures."""
-    text = views.templates().get_template(deck_template).render(**context)
-    return spice.run_deck(corner_deck(text, corner, netlists), folder, name=name, expect=expect)
-
-
-def bench_corner(deck_template, raw, context, netlists, corner, folder):
-    bench_run(deck_template, Path(raw).stem, context, netlists, corner, folder)
-    return Path(folder) / raw
-
-
 def extracted_corner_figures(context, netlists, corner, band, folder):
     folder = Path(folder)
-    figures = post.sp_figures(bench_corner("stage1_sp.sp.j2", "stage1_sp.raw", context, netlists, corner,
+    figures = post.sp_figures(decks.bench_corner("stage1_sp.sp.j2", "stage1_sp.raw", context, netlists, corner,
                                            folder / "sp"), band)
-    figures.update(post.noise_figures(bench_corner("stage1_noise.sp.j2", "stage1_noise.raw", context, netlists,
+    figures.update(post.noise_figures(decks.bench_corner("stage1_noise.sp.j2", "stage1_noise.raw", context, netlists,
                                                    corner, folder / "noise"), band))
     return figures
 

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from aalna import AalnaError
+from aalna import decks
 from aalna import hbt
 from aalna import input_match
 from aalna import kit
@@ -290,7 +291,7 @@ def render(template, context):
 
 
 def run_twostage(context, netlists, corner, folder):
-    raw = input_match.bench_corner("twostage_sp.sp.j2", "twostage_sp.raw", context, netlists, corner, folder)
+    raw = decks.bench_corner("twostage_sp.sp.j2", "twostage_sp.raw", context, netlists, corner, folder)
     return post.twostage_figures(raw, context["spec"])
 
 
@@ -592,7 +593,7 @@ def stage1_zout(sizes, spec, folder, stage1=STAGE1_NETLISTS):
     context = views.bench_context(sizes, spec)
     netlists = [kit.input_file(kit.ROOT / path, "extracted stage-1 netlist (run make signoff first)")
                 for path in stage1]
-    raw = input_match.bench_corner("stage1_sp.sp.j2", "stage1_sp.raw", context, netlists, "tt", folder)
+    raw = decks.bench_corner("stage1_sp.sp.j2", "stage1_sp.raw", context, netlists, "tt", folder)
     traces = rf.read_raw(raw, ["s_2_2"])
     return 1 / stage1_output_admittance(traces, spec["sizing"]["frequency_ghz"] * 1e9)
 
@@ -618,7 +619,7 @@ def first_pass(sizes, spec, out_dir, workers=1, stage1=STAGE1_NETLISTS):
 def itx_notch_deck(netlist, k_text, sweep=(20e9, 40e9, 2001)):
     """lna_itx between stage 1 as a current source of 850 ohm and 127 fF, and stage 2 as 47 ohm and 37 fF in
     series, the input of lna_q2core at 20 GHz; the tank's emitter end is left open."""
-    lines, _ = input_match.corner_lines("tt")
+    lines, _ = decks.corner_lines("tt")
     return "\n".join([
         "lna_itx notch, written by aalna/interstage.py",
         *lines,
@@ -674,7 +675,7 @@ KICK_CORNERS = ("tt", "fast_hot", "slow_cold")
 
 
 def run_kick(context, netlists, corner, folder):
-    return input_match.bench_run("twostage_kick.sp.j2", "twostage_kick", context, netlists, corner, folder,
+    return decks.bench_run("twostage_kick.sp.j2", "twostage_kick", context, netlists, corner, folder,
                                  expect=["kick_decay_ratio"])["kick_decay_ratio"]
 
 

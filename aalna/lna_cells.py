@@ -13,8 +13,8 @@ import sys
 from pathlib import Path
 
 from aalna import AalnaError
+from aalna import decks
 from aalna import hbt
-from aalna import input_match
 from aalna import kit
 from aalna import post
 from aalna import spice
@@ -132,9 +132,9 @@ def run_corner(corner, netlists, folder):
     folder = Path(folder)
     sp_text = kit.input_file(kit.ROOT / "benches" / "lna_sp.sp", "sp bench").read_text()
     op_text = kit.input_file(kit.ROOT / "benches" / "lna_op.sp", "op bench").read_text()
-    spice.run_deck(input_match.corner_deck(sp_text, corner, netlists), folder / "sp", name="lna_sp")
+    spice.run_deck(decks.corner_deck(sp_text, corner, netlists), folder / "sp", name="lna_sp")
     figures = post.figures("lna-sp", folder / "sp", str(kit.ROOT / "specs" / "lna.toml"))
-    figures.update(spice.run_deck(input_match.corner_deck(op_text, corner, netlists), folder / "op", name="lna_op", expect=("pdc_mw",)))
+    figures.update(spice.run_deck(decks.corner_deck(op_text, corner, netlists), folder / "op", name="lna_op", expect=("pdc_mw",)))
     return {"corner": corner, **figures}
 
 

@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 
 from aalna import AalnaError
+from aalna import decks
 from aalna import hbt
-from aalna import input_match
 from aalna import interstage
 from aalna import kit
 from aalna import post
@@ -39,7 +39,7 @@ def deck(context, point, corner, netlists):
     if CHOKE not in text or BLOCK not in text:
         raise AalnaError("templates/twostage_sp.sp.j2 no longer holds the choke and DC block that the match replaces")
     text = text.replace(CHOKE, "").replace(BLOCK, "\n".join(network_lines(point)))
-    return input_match.corner_deck(text, corner, netlists)
+    return decks.corner_deck(text, corner, netlists)
 
 
 def corner_figures(context, point, corner, netlists, folder):

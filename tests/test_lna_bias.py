@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from aalna import AalnaError
-from aalna import input_match
+from aalna import decks
 from aalna import kit
 from aalna import sizes
 from aalna import spice
@@ -104,7 +104,7 @@ def test_layout_names_a_trunk_that_cannot_land(tmp_path):
 def run_bench(tmp_path, extra=""):
     # the committed bench on the schematic netlists at tt, as signoff would assemble it
     title, body = BENCH.read_text().split("\n", 1)
-    lines, vdd = input_match.corner_lines("tt")
+    lines, vdd = decks.corner_lines("tt")
     cells = "".join(path.read_text() for path in NETLISTS)
     body = body.replace(".endc", f"{extra}.endc")
     return spice.run_deck("\n".join([title, *lines, f".param vdd={vdd}", cells, body]), tmp_path,

@@ -1,7 +1,7 @@
 import pytest
 
 from aalna import AalnaError
-from aalna import input_match
+from aalna import decks
 from aalna import kit
 from aalna import lna_cells
 from aalna import spice
@@ -142,9 +142,9 @@ def test_pdc_equals_the_sum_of_the_branch_currents(tmp_path):
     2.25 and 2.71 mV, which lower the stage currents by about 5 % (4.69 and 2.57 mA in the LNA). The LNA's
     power therefore lies below the sum, by less than 6 %."""
     schematic = kit.ROOT / "build" / "netlist" / "lna.spice"
-    op = spice.run_deck(input_match.corner_deck(netlist("benches/lna_op.sp"), "tt", [schematic]), tmp_path / "op",
+    op = spice.run_deck(decks.corner_deck(netlist("benches/lna_op.sp"), "tt", [schematic]), tmp_path / "op",
                         name="lna_op", expect=("pdc_mw",))
-    bias = spice.run_deck(input_match.corner_deck(netlist("benches/lna_bias_op.sp"), "tt", [schematic]), tmp_path / "bias",
+    bias = spice.run_deck(decks.corner_deck(netlist("benches/lna_bias_op.sp"), "tt", [schematic]), tmp_path / "bias",
                           name="bias_op", expect=("ibias_ma", "ic1_ma", "ic2_ma"))
     hand_mw = 1.8 * (bias["ibias_ma"] + bias["ic1_ma"] + bias["ic2_ma"])
     assert 0.94 * hand_mw < op["pdc_mw"] < hand_mw

@@ -1,4 +1,3 @@
-import cmath
 import math
 import subprocess
 import sys

@@ -4,6 +4,10 @@ PYTHON := .venv/bin/python
 
 # the project is drawn on one kit; any other PDK setting is refused rather than replaced
 PDK ?= ihp-sg13g2
+# an empty PDK is taken as unset, as aalna takes it
+ifeq ($(strip $(PDK)),)
+override PDK := ihp-sg13g2
+endif
 ifneq ($(PDK),ihp-sg13g2)
 $(error PDK=$(PDK) is not supported; aalna-sizer is drawn on ihp-sg13g2 only, so set PDK=ihp-sg13g2 or leave it unset)
 endif
@@ -42,6 +46,7 @@ netlist: $(CELLS:%=build/netlist/%.spice) $(TOP:%=build/netlist/%.spice)
 
 build/netlist/%.spice: xschem/%.sch
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	@test -f "$(XSCHEMRC)" || { echo "PDK_ROOT=$(PDK_ROOT) holds no ihp-sg13g2 kit ($(XSCHEMRC) is missing)" >&2; exit 1; }
 	mkdir -p build/netlist $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/netlist $(notdir $<)
@@ -54,12 +59,18 @@ $(GDS_DIR)/lna_q1core.gds $(GDS_DIR)/lna_q2core.gds $(GDS_DIR)/lna_bias.gds: lay
 
 $(GDS_DIR)/lna_itx.gds: layout/coils.py layout/coil_draw.py
 
+# the kit's PCell library writes its preprocessed modules under one fixed name in the temp folder and deletes
+# them after loading, so KLayout runs that start together get a temp folder each
 $(GDS_DIR)/%.gds: layout/%.py layout/inputs.py aalna/sizes.py $(SIZES)
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	@test -d "$(KLAYOUT_PATH)/tech" || { echo "PDK_ROOT=$(PDK_ROOT) holds no ihp-sg13g2 kit ($(KLAYOUT_PATH)/tech is missing)" >&2; exit 1; }
-	mkdir -p $(GDS_DIR)
-	klayout -zz -r $< -rd sizes=$(SIZES) -rd gds=$@
+	mkdir -p $(GDS_DIR) build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* klayout -zz -r $< -rd sizes=$(SIZES) -rd gds=$@
 	test -s $@
+
+# a sizes file that is not there is an error, never a reason to keep an old GDS
+$(SIZES):
+	@echo "SIZES=$(SIZES): sizes file not found" >&2; exit 1
 
 # Magic cannot extract the kit inductors, so cells that hold coils get the project's own extraction
 COIL_CELLS := lna_tin lna_itx
@@ -108,6 +119,8 @@ interstage-refined: .venv/ready
 lna: size
 	$(MAKE) all
 	signoff run signoff/lna.toml
+	@echo "=== signoff/pending"
+	@cat signoff/pending
 
 signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -15,18 +15,38 @@ from aalna import views
 SWEEPS = ("nfmin-jc", "zopt-length", "y21-nk", "input-match", "interstage", "output-match", "output-load")
 
 
+# flags that only some steps take
+STEP_FLAGS = {"extracted_core": ("--extracted-core", ("input-match",)),
+              "trials": ("--trials", ("input-match", "interstage")),
+              "extracted_core2": ("--extracted-core2", ("interstage",)),
+              "refine": ("--refine", ("interstage",)),
+              "one_notch": ("--one-notch", ("interstage",))}
+
+
 def sweep(arguments):
+    for attribute, (flag, steps) in STEP_FLAGS.items():
+        if getattr(arguments, attribute) not in (None, False) and arguments.step not in steps:
+            raise AalnaError(f"{flag} belongs to {' and '.join(steps)}, not to {arguments.step}")
+    if arguments.trials is not None and arguments.trials < 1:
+        raise AalnaError(f"--trials {arguments.trials} must be at least 1")
     spec = specification.load(arguments.spec)
     sizes_path = None if arguments.short else arguments.sizes
     out = Path(arguments.out)
+    if out.exists() and not out.is_dir():
+        raise AalnaError(f"--out {out} is a file, not a folder")
     if arguments.step == "nfmin-jc":
+        # the step starts a sizes file, but one that exists must read before the runs
+        if sizes_path and Path(sizes_path).exists():
+            kit.load_toml(sizes_path)
         rows, pick = lna.sweep_nfmin_jc(spec, out, sizes_path, arguments.short, arguments.workers)
         print(f"least NFmin {pick['nfmin_db']:.3f} dB at {pick['ie_ma']:g} mA per emitter "
               f"({pick['jc_ma_per_um2']:.3f} mA/um2), {len(rows)} points")
         return
     sizes = kit.load_toml(arguments.sizes)
-    ie_ma = lna.chosen(sizes, "nfmin_vs_jc", "ie_ma", arguments.sizes)
+    lna.step_inputs(arguments.step, sizes, spec, arguments.sizes, arguments.extracted_core, arguments.extracted_core2,
+                    arguments.refine, not arguments.one_notch)
     if arguments.step == "zopt-length":
+        ie_ma = lna.chosen(sizes, "nfmin_vs_jc", "ie_ma", arguments.sizes)
         rows, pick = lna.sweep_zopt_length(spec, out, ie_ma, sizes_path, arguments.short, arguments.workers)
         print(f"{pick['emitters']:.0f} emitters ({pick['length_um']:.1f} um) at {pick['ic_ma']:.3g} mA, "
               f"Zopt {pick['zopt_re_ohm']:.1f}{pick['zopt_im_ohm']:+.1f}j ohm, {len(rows)} points")
@@ -75,7 +95,8 @@ def sweep(arguments):
                   f"{point['mu_cells']:.4f} there and {point['mu_schematic']:.4f} on the schematic")
         print(f"chosen: {pick['ohm']:g} ohm, rppd w {pick['w_um']:g} um l {pick['l_um']:g} um")
         return
-    emitters = lna.chosen(sizes, "zopt_vs_emitter", "emitters", arguments.sizes)
+    ie_ma = lna.chosen(sizes, "nfmin_vs_jc", "ie_ma", arguments.sizes)
+    emitters = lna.chosen_emitters(sizes, "zopt_vs_emitter", "emitters", arguments.sizes)
     row = lna.sweep_y21_nk(spec, out, emitters, ie_ma, sizes_path, arguments.short)
     print(f"gm {row['y21_re_ms']:.1f} mS, n/k {row['n_over_k']:.3f}")
 

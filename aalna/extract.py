@@ -579,6 +579,8 @@ def main(argv=None):
             return 0
         if not (arguments.schematic and arguments.out):
             parser.error("--schematic and --out are needed to write an extraction")
+        if Path(arguments.out).is_dir():
+            raise AalnaError(f"--out {arguments.out} is a folder; give the netlist file to write")
         write(arguments.out, arguments.cell, arguments.gds, arguments.schematic)
         text = Path(arguments.out).read_text()
         total = capacitance_f(arguments.out)

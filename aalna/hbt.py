@@ -162,10 +162,12 @@ def pick_least_nfmin(rows):
     return min(rows, key=lambda row: (row["nfmin_db"], row["ie_ma"]))
 
 
-def pick_zopt_nearest(rows, target_ohm, current_cap_ma):
-    allowed = [row for row in rows if row["ic_ma"] <= current_cap_ma]
+def pick_zopt_nearest(rows, target_ohm, current_cap_ma, tolerance_ma=1e-9):
+    allowed = [row for row in rows if row["ic_ma"] <= current_cap_ma + tolerance_ma]
     if not allowed:
-        raise AalnaError(f"no emitter length keeps stage 1 at or under {current_cap_ma} mA")
+        least = min(row["ic_ma"] for row in rows) if rows else math.nan
+        raise AalnaError(f"no emitter length keeps stage 1 at or under {current_cap_ma:.4g} mA; the least point "
+                         f"draws {least:.4g} mA")
     return min(allowed, key=lambda row: (abs(row["zopt_re_ohm"] - target_ohm), row["emitters"]))
 
 

@@ -232,6 +232,8 @@ def run_search(spec, sizes, out_dir, trials, workers=1, short=False, core_netlis
 
     out_dir = Path(out_dir)
     name = ("input_match_short" if short else "input_match") + ("_extracted" if core_netlist else "")
+    if core_netlist:
+        kit.input_file(core_netlist, "extracted lna_q1core")
     out_dir.mkdir(parents=True, exist_ok=True)
     database = out_dir / f"{name}.db"
     database.unlink(missing_ok=True)

@@ -406,13 +406,13 @@ TRIAL_COLUMNS = ["trial", "cost", "l1_d_um", "l1_w_um", "l2_turns", "l2_w_um", "
                  "worst_s21_corner", "worst_rejection_corner", "notch_ghz_low", "notch_ghz_high"]
 
 
-def chosen_table(sizes):
+def chosen_table(sizes, source="sizes"):
     """Name of the search table that chose the committed lna_itx, as its step gives it."""
     step = sizes["lna_itx"].get("step", "")
     for name in ("interstage_refined", "interstage_extracted", "interstage"):
-        if f"[{name}]" in step:
+        if f"[{name}]" in step and name in sizes:
             return name
-    raise AalnaError(f"[lna_itx] step = {step!r} names no interstage search table")
+    raise AalnaError(f"{source}: [lna_itx] step = {step!r} names no interstage search table of the file")
 
 
 def seed_parameters(sizes):

@@ -11,7 +11,9 @@ from aalna import input_match
 from aalna import interstage
 from aalna import kit
 from aalna import rf
+from aalna import sizes as checked
 from aalna import spec as specification
+from aalna import views
 
 STUDY = Path("build/study/lna")
 
@@ -85,10 +87,56 @@ def update_sizes(path, section, values):
 
 
 def chosen(sizes, section, key, path):
+    """A positive number that an earlier step of the flow wrote."""
+    if not isinstance(sizes.get(section), dict) or key not in sizes[section]:
+        raise AalnaError(f"{path}: no [{section}] {key}; run the earlier sizing step first")
+    return checked.number(sizes[section], section, key, str(path))
+
+
+def chosen_emitters(sizes, section, key, path):
+    """An emitter count that an earlier step wrote, one that whole npn13G2 devices can hold."""
+    chosen(sizes, section, key, path)
+    emitters = checked.whole(sizes[section], section, key, str(path), 1)
     try:
-        return sizes[section][key]
-    except KeyError:
-        raise AalnaError(f"{path}: no [{section}] {key}; run the earlier sizing step first") from None
+        hbt.emitter_split(emitters)
+    except AalnaError as error:
+        raise AalnaError(f"{path}: [{section}] {key} = {emitters}: {error}") from None
+    return emitters
+
+
+def step_inputs(step, sizes, spec, path, extracted_core=None, extracted_core2=None, refine=False, tank=True):
+    """Every number and file that a step reads, checked before its first run."""
+    source = str(path)
+    if step in ("zopt-length", "y21-nk"):
+        chosen(sizes, "nfmin_vs_jc", "ie_ma", source)
+    if step == "y21-nk":
+        chosen_emitters(sizes, "zopt_vs_emitter", "emitters", source)
+    if step == "input-match":
+        chosen(sizes, "transformer_nk", "n_over_k", source)
+        checked.core(sizes, source)
+        if extracted_core:
+            kit.input_file(extracted_core, "--extracted-core netlist")
+    if step == "interstage":
+        if refine and not extracted_core2:
+            raise AalnaError("--refine searches round the committed interstage on its extraction, so it needs "
+                             "--extracted-core2")
+        if extracted_core2 and not tank:
+            raise AalnaError("--extracted-core2 runs with the stage-2 emitter tank, so it cannot go with --one-notch")
+        views.bench_context(sizes, spec, source)
+        views.twostage_context(sizes, source)
+        for netlist in interstage.STAGE1_NETLISTS:
+            kit.input_file(kit.ROOT / netlist, "extracted stage-1 netlist (run make signoff first)")
+        if extracted_core2:
+            kit.input_file(extracted_core2, "--extracted-core2 netlist")
+        if refine:
+            checked.itx(sizes, source)
+            table = interstage.chosen_table(sizes, source)
+            for key in ("notch_ghz", "tank_ghz"):
+                chosen(sizes, table, key, source)
+    if step == "output-match":
+        views.bench_context(sizes, spec, source)
+        views.twostage_context(sizes, source)
+        views.itx_coupling_lines(sizes, "xitx", source)
 
 
 def plot_nfmin(rows, pick, path):
@@ -115,13 +163,20 @@ def plot_zopt(rows, pick, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     import skrf
-    figure, axis = plt.subplots(figsize=(6, 6))
+    figure, axis = plt.subplots(figsize=(7, 7))
     skrf.plotting.smith(ax=axis, chart_type="z", ref_imm=50.0, draw_labels=True)
-    for row in rows:
-        gamma = (complex(row["zopt_re_ohm"], row["zopt_im_ohm"]) - 50) / (complex(row["zopt_re_ohm"], row["zopt_im_ohm"]) + 50)
-        marker = "r*" if row is pick else "bo"
-        axis.plot(gamma.real, gamma.imag, marker, markersize=12 if row is pick else 5)
-        axis.annotate(f"{row['length_um']:.1f}", (gamma.real, gamma.imag), fontsize=7)
+    ordered = sorted(rows, key=lambda row: row["length_um"])
+    gammas = [(complex(row["zopt_re_ohm"], row["zopt_im_ohm"]) - 50) / (complex(row["zopt_re_ohm"], row["zopt_im_ohm"]) + 50)
+              for row in ordered]
+    axis.plot([g.real for g in gammas], [g.imag for g in gammas], "-", color="tab:blue", linewidth=0.8)
+    # neighbouring lengths lie close on the chart, so their labels alternate above and below the trace
+    for index, (row, gamma) in enumerate(zip(ordered, gammas)):
+        chosen = row["emitters"] == pick["emitters"]
+        axis.plot(gamma.real, gamma.imag, "r*" if chosen else "bo", markersize=14 if chosen else 5, zorder=3)
+        offset = (0, 18 + 10 * (index % 4 == 1)) if index % 2 else (0, -22 - 10 * (index % 4 == 2))
+        axis.annotate(f"{row['length_um']:.1f}", (gamma.real, gamma.imag), xytext=offset, textcoords="offset points",
+                      ha="center", fontsize=8, color="red" if chosen else "black",
+                      arrowprops={"arrowstyle": "-", "color": "gray", "linewidth": 0.5})
     axis.set_title("Zopt at 20 GHz against emitter length (um), chosen in red")
     figure.tight_layout()
     figure.savefig(path, dpi=120)
@@ -171,9 +226,13 @@ def nfmin_choice(rows, pick):
 
 def sweep_zopt_length(spec, out_dir, ie_ma, sizes_path=None, short=False, workers=1):
     counts = SHORT_EMITTER_COUNTS if short else FULL_EMITTER_COUNTS
-    rows = hbt.zopt_vs_emitters(spec, counts, ie_ma, Path(out_dir) / "runs" / "zopt_length", workers)
     cap = specification.stage1_current_cap_ma(spec)
-    pick = hbt.pick_zopt_nearest(rows, spec["sizing"]["source_ohm"], cap)
+    least = min(counts) * ie_ma
+    if least > cap + specification.CURRENT_TOLERANCE_MA:
+        raise AalnaError(f"{spec['source']}: {specification.budget_text(spec, f'{cap:.4g} mA')}, and the fewest "
+                         f"emitters of the sweep ({min(counts)} at {ie_ma:g} mA each) draw {least:.4g} mA")
+    rows = hbt.zopt_vs_emitters(spec, counts, ie_ma, Path(out_dir) / "runs" / "zopt_length", workers)
+    pick = hbt.pick_zopt_nearest(rows, spec["sizing"]["source_ohm"], cap, specification.CURRENT_TOLERANCE_MA)
     name = "zopt_vs_emitter_short" if short else "zopt_vs_emitter"
     hbt.write_csv(rows, Path(out_dir) / f"{name}.csv", f"aalna sweep lna zopt-length{' --short' if short else ''}",
                   LENGTH_COLUMNS)
@@ -257,6 +316,13 @@ def size(spec_path, sizes_path, out_dir=STUDY, workers=1):
     """Every step in order; the sizes file is replaced only once all of them have succeeded."""
     spec = specification.load(spec_path)
     sizes = read_sizes(sizes_path)
+    if "input_match" in sizes:
+        chosen_emitters(sizes, "input_match", "emitters", sizes_path)
+    cap = specification.stage1_current_cap_ma(spec)
+    least = min(FULL_EMITTER_COUNTS) * min(FULL_CURRENTS_PER_EMITTER_MA)
+    if least > cap + specification.CURRENT_TOLERANCE_MA:
+        raise AalnaError(f"{spec['source']}: {specification.budget_text(spec, f'{cap:.4g} mA')}, under the "
+                         f"{least:.4g} mA of the least point of the sweeps")
     jc_rows, jc_pick = sweep_nfmin_jc(spec, out_dir, workers=workers)
     length_rows, length_pick = sweep_zopt_length(spec, out_dir, jc_pick["ie_ma"], workers=workers)
     nk_row = sweep_y21_nk(spec, out_dir, length_pick["emitters"], jc_pick["ie_ma"])
@@ -271,7 +337,7 @@ def size(spec_path, sizes_path, out_dir=STUDY, workers=1):
     sizes["lna_q2core"] = stage2_sizes(stage2_pick, stage2_ma)
     # the input-match search, run on its own, owns Q1's emitter count once it has chosen one
     if "input_match" in sizes:
-        emitters = chosen(sizes, "input_match", "emitters", sizes_path)
+        emitters = chosen_emitters(sizes, "input_match", "emitters", sizes_path)
         sizes["lna_q1core"] = matched_core(sizes["lna_q1core"]["ic_ma"], emitters)
     return write_sizes(sizes_path, sizes)
 
@@ -435,9 +501,9 @@ def sweep_interstage(spec, out_dir, sizes, sizes_path=None, short=False, trials=
         raise AalnaError(f"--trials {trials} must be at least 1")
     if core2_netlist and not tank:
         raise AalnaError("the search on the extraction runs with the stage-2 emitter tank only")
-    first = interstage.first_pass(sizes, spec, out_dir, workers)
     if refine and not core2_netlist:
         raise AalnaError("--refine runs on the extraction, so it needs --extracted-core2")
+    first = interstage.first_pass(sizes, spec, out_dir, workers)
     around = interstage.seed_parameters(sizes) if refine else None
     rows, best = interstage.run_search(spec, sizes, out_dir, trials, workers, tank, short,
                                        core2_netlist=core2_netlist, around=around)

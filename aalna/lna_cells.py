@@ -300,6 +300,22 @@ def plot(path, cells_dir=OUT, schematic_dir=SIGNOFF_SP, corners=PLOT_CORNERS):
     return path
 
 
+def plot_path(path):
+    """A plot file that matplotlib can write, in a folder that exists."""
+    from matplotlib.figure import Figure
+
+    path = Path(path)
+    kinds = Figure().canvas.get_supported_filetypes()
+    if path.suffix.lstrip(".").lower() not in kinds:
+        raise AalnaError(f"--plot {path}: '{path.suffix or 'no suffix'}' is no plot format; give one of "
+                         f"{', '.join('.' + kind for kind in sorted(kinds))}")
+    if path.is_dir():
+        raise AalnaError(f"--plot {path} is a folder; give the file to write")
+    if not path.parent.is_dir():
+        raise AalnaError(f"--plot {path}: the folder {path.parent} does not exist")
+    return path
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m aalna.lna_cells",
                                      description="the whole LNA with every cell extracted, at every corner")
@@ -309,6 +325,12 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         kit.check_pdk_setting()
+        if arguments.workers < 1:
+            raise AalnaError(f"--workers {arguments.workers} must be at least 1")
+        if Path(arguments.out).exists() and not Path(arguments.out).is_dir():
+            raise AalnaError(f"--out {arguments.out} is a file, not a folder")
+        if arguments.plot:
+            plot_path(arguments.plot)
         rows = run(arguments.out, arguments.workers)
         if arguments.plot:
             print(f"wrote {plot(arguments.plot, arguments.out)}")

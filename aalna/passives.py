@@ -1,11 +1,16 @@
 import collections
 import math
 import numbers
+import sys
 
 import numpy as np
 from scipy.special import ellipe, ellipk
 
 from aalna import AalnaError
+from aalna import kit
+
+sys.path.insert(0, str(kit.ROOT / "layout"))
+from coils import kit_least_diameter_um as minimum_diameter_um  # noqa: E402
 
 MU0 = 4e-7 * math.pi
 Q_AT_20GHZ = 12.0
@@ -59,21 +64,6 @@ def check_coil(d_um, w_um, s_um, turns):
             f"coil diameter {d_um} um is below {smallest:.2f} um, the least that {turns} turns of "
             f"w={w_um} um and s={s_um} um need")
     return turns
-
-
-def grid_fix(value_um):
-    return math.floor(value_um / 0.005 + 0.001) * 0.005
-
-
-def minimum_diameter_um(w_um, s_um, turns):
-    """Least d the kit PCell draws for these turns, its inductor_minD rounded the same way."""
-    root = 1 + math.sqrt(2)
-    crossing = grid_fix(w_um / math.sqrt(2) + s_um / 2) + grid_fix(s_um * 0.4143)
-    if turns == 1:
-        return grid_fix((s_um + 2 * w_um) * root / 2 + 0.02) * 2
-    if turns == 2:
-        return grid_fix((crossing + 0.02 + w_um) * 2 * root + 0.01)
-    return grid_fix((2 * crossing + 2 * s_um + 4 * w_um) * root)
 
 
 def outer_diameter_um(d_um, w_um, s_um, turns):

@@ -95,6 +95,21 @@ def tin(sizes, source):
     checked["le_emit_lead"] = choice(section, "lna_tin", "le_emit_lead", source, LEAD_SIDES)
     checked["step"] = text(section, "lna_tin", "step", source)
 
+    coils = layout_geometry()
+    for coil, keys, spacing, turns in (("Lb", ("lb_d_um", "lb_w_um", "lb_s_um", "lb_turns"), checked["lb_s_um"],
+                                        checked["lb_turns"]),
+                                       ("Le", ("le_d_um", "le_w_um"), coils.LEAD_GAP_UM, 1)):
+        drawn = ", ".join(f"{key} = {checked[key]!r}" for key in keys)
+        d_um, w_um = checked[keys[0]], checked[keys[1]]
+        try:
+            coils.check_spiral(d_um, w_um, spacing, turns)
+        except ValueError as error:
+            raise AalnaError(f"{source}: [lna_tin] {coil} ({drawn}) cannot be drawn: {error}") from None
+        kit_least = coils.kit_least_diameter_um(w_um, spacing, turns)
+        if d_um < kit_least - 1e-6:
+            raise AalnaError(f"{source}: [lna_tin] {keys[0]} = {d_um!r} is below {kit_least:.2f} um, the least d of "
+                             f"the kit inductor with {drawn}")
+
     le_outer = checked["le_d_um"] / 2 + checked["le_w_um"]
     if checked["placement"] == "inside":
         offset = checked["le_offset_um"] = number(section, "lna_tin", "le_offset_um", source, positive=False)
@@ -193,6 +208,14 @@ def itx(sizes, source):
             raise AalnaError(f"{source}: [{name}] {key} = {checked[key]!r} leaves a coil of {diameter:.2f} um, below "
                              f"{least:.2f} um, the least that one turn of {width} = {checked[width]} with leads "
                              f"{spacing:.2f} um apart holds")
+    for coil, diameter, width, spacing, turns in (("L1", checked["l1_d_um"], "l1_w_um", lead_gap, 1),
+                                                 ("L2", d2, "l2_w_um", s2, turns),
+                                                 ("L3", d3, "l3_w_um", coils.LEAD_GAP_UM, 1),
+                                                 ("LT", checked["lt_d_um"], "lt_w_um", coils.LEAD_GAP_UM, 1)):
+        kit_least = coils.kit_least_diameter_um(checked[width], spacing, turns)
+        if diameter < kit_least - 1e-6:
+            raise AalnaError(f"{source}: [{name}] {coil} would have d = {diameter:.2f} um, below {kit_least:.2f} um, "
+                             f"the least d of the kit inductor with {width} = {checked[width]}")
     checked.update({"l1_lead_gap_um": lead_gap, "l2_d_um": d2, "l3_d_um": d3})
     return checked
 

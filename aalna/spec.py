@@ -17,7 +17,7 @@ def load(path):
     """The LNA specification with every key that the sizer uses checked."""
     source = str(path)
     raw = kit.load_toml(path)
-    spec = {}
+    spec = {"source": source}
     for name, keys in KEYS.items():
         section = table(raw, name, source)
         spec[name] = {key: number(section, name, key, source) for key in keys}
@@ -36,12 +36,19 @@ def load(path):
     if sizing["cascode_base_v"] >= spec["supply"]["vdd_v"]:
         raise AalnaError(f"{source}: [sizing] cascode_base_v = {sizing['cascode_base_v']} must be below "
                          f"[supply] vdd_v = {spec['supply']['vdd_v']}")
-    if stage1_current_cap_ma(spec) <= 0:
-        budget = spec["budget"]
-        raise AalnaError(f"{source}: [budget] total_ma = {budget['total_ma']} leaves nothing for stage 1 after "
-                         f"stage2_ma_max = {budget['stage2_ma_max']} and references_ma_max = "
-                         f"{budget['references_ma_max']}")
+    if stage1_current_cap_ma(spec) <= CURRENT_TOLERANCE_MA:
+        raise AalnaError(f"{source}: {budget_text(spec, 'nothing')}")
     return spec
+
+
+# budgets are differences of decimal currents, so a cap is met within a femtoampere of rounding
+CURRENT_TOLERANCE_MA = 1e-9
+
+
+def budget_text(spec, left):
+    budget = spec["budget"]
+    return (f"[budget] total_ma = {budget['total_ma']:g} leaves {left} for stage 1 after stage2_ma_max = "
+            f"{budget['stage2_ma_max']:g} and references_ma_max = {budget['references_ma_max']:g}")
 
 
 def stage1_current_cap_ma(spec):

@@ -142,6 +142,21 @@ def crossing_reach_um(w_um, s_um):
     return snap_up(s_um * (math.sqrt(2) - 0.5) + rise)
 
 
+def grid_fix(value_um):
+    return math.floor(value_um / 0.005 + 0.001) * 0.005
+
+
+def kit_least_diameter_um(w_um, s_um, turns):
+    """Least d the kit PCell draws for these turns, its inductor_minD rounded the same way."""
+    root = 1 + math.sqrt(2)
+    crossing = grid_fix(w_um / math.sqrt(2) + s_um / 2) + grid_fix(s_um * 0.4143)
+    if turns == 1:
+        return grid_fix((s_um + 2 * w_um) * root / 2 + 0.02) * 2
+    if turns == 2:
+        return grid_fix((crossing + 0.02 + w_um) * 2 * root + 0.01)
+    return grid_fix((2 * crossing + 2 * s_um + 4 * w_um) * root)
+
+
 def least_diameter_um(w_um, s_um, turns):
     """Least d whose innermost flat holds the leads (one turn) or a crossing with its via landing."""
     if turns == 1:

@@ -167,5 +167,7 @@ def test_cli_exit_codes(tmp_path, name, code, verdict):
     command = [sys.executable, "-m", "aalna.checks.guard_ring", str(path), "--cell", cases.TOP]
     run_result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert run_result.returncode == code
-    lines = run_result.stdout.splitlines()
+    # a verdict goes to stdout, a refusal to stderr alone
+    lines = (run_result.stderr if code == 2 else run_result.stdout).splitlines()
     assert len(lines) == 1 and lines[0].startswith(verdict)
+    assert (run_result.stdout if code == 2 else run_result.stderr) == ""

@@ -30,7 +30,7 @@ def test_failing_flow_leaves_sizes_alone(tmp_path, short_flow):
     spec = tmp_path / "lna.toml"
     base = (kit.ROOT / "specs" / "lna.toml").read_text()
     spec.write_text(base.replace(NO_EMITTER_FITS["old"], NO_EMITTER_FITS["new"]))
-    with pytest.raises(AalnaError, match="no emitter length keeps stage 1"):
+    with pytest.raises(AalnaError, match=r"\[budget\] total_ma = 4 leaves 0.2 mA for stage 1"):
         lna.size(spec, sizes, tmp_path / "study", workers=2)
     assert sizes.read_bytes() == before
     assert [path.name for path in tmp_path.iterdir() if path.name.endswith(".tmp")] == []

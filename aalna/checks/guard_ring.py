@@ -227,12 +227,12 @@ def main(argv=None):
     try:
         result = check(args.gds, args.cell, args.input, args.ground)
     except GuardRingError as error:
-        print(f"guard_ring: ERROR {error}")
+        print(f"guard_ring: ERROR {error}", file=sys.stderr)
         return 2
     except Exception as error:
         # a crash must not read as a layout failure, so it reports as an error
         traceback.print_exc()
-        print(f"guard_ring: ERROR {args.gds}: check crashed ({error})")
+        print(f"guard_ring: ERROR {args.gds}: check crashed ({error})", file=sys.stderr)
         return 2
 
     if result.passed:

@@ -92,6 +92,24 @@ says = "[lna_itx] l3_w_um = 30.0 must be at most 29.99 um"
 edits = [["l3_w_um = 5.0", "l3_w_um = 29.99"], ["l1_d_um = 130.0", "l1_d_um = 223.85"]]
 says = "[lna_itx] l1_d_um = 223.85 leaves a coil of 149.87 um, below 149.88 um"
 
+# the coil model takes no d under the kit inductor's least, which lies above the drawing's least: 280.82 um for
+# three turns of 20 um, 116.67 um for a 20 um L1, 29.25 um for a 5 um LT and 149.91 um for a 29.99 um L3
+[[refused]]
+edits = [["l1_d_um = 130.0", "l1_d_um = 256.81"], ["l2_turns = 2", "l2_turns = 3"], ["l2_w_um = 4.0", "l2_w_um = 20.0"]]
+says = "[lna_itx] L2 would have d = 280.81 um, below 280.82 um, the least d of the kit inductor"
+
+[[refused]]
+edits = [["l1_d_um = 130.0", "l1_d_um = 116.66"], ["l1_w_um = 5.0", "l1_w_um = 20.0"], ["l3_w_um = 5.0", "l3_w_um = 2.01"]]
+says = "[lna_itx] L1 would have d = 116.66 um, below 116.67 um, the least d of the kit inductor"
+
+[[refused]]
+edits = [["lt_d_um = 40.0", "lt_d_um = 29.24"]]
+says = "[lna_itx] LT would have d = 29.24 um, below 29.25 um, the least d of the kit inductor"
+
+[[refused]]
+edits = [["l3_w_um = 5.0", "l3_w_um = 29.99"], ["l1_d_um = 130.0", "l1_d_um = 223.88"]]
+says = "[lna_itx] L3 would have d = 149.90 um, below 149.91 um, the least d of the kit inductor"
+
 [[drawn]]
 edits = [["gap_um = 7.0", "gap_um = 6.9"]]
 
@@ -105,16 +123,16 @@ edits = [["ct_l_um = 18.0", "ct_l_um = 2.5"], ["c3_w_um = 9.3", "c3_w_um = 2.5"]
 edits = [["cdec_w_um = 35.0", "cdec_w_um = 75.0"], ["cdec_l_um = 35.0", "cdec_l_um = 75.0"]]
 
 [[drawn]]
-edits = [["l1_d_um = 130.0", "l1_d_um = 150.12"], ["l2_turns = 2", "l2_turns = 3"], ["l2_w_um = 4.0", "l2_w_um = 20.0"]]
+edits = [["l1_d_um = 130.0", "l1_d_um = 256.82"], ["l2_turns = 2", "l2_turns = 3"], ["l2_w_um = 4.0", "l2_w_um = 20.0"]]
 
 [[drawn]]
-edits = [["l1_d_um = 130.0", "l1_d_um = 116.64"], ["l1_w_um = 5.0", "l1_w_um = 20.0"], ["l3_w_um = 5.0", "l3_w_um = 2.01"]]
+edits = [["l1_d_um = 130.0", "l1_d_um = 116.67"], ["l1_w_um = 5.0", "l1_w_um = 20.0"], ["l3_w_um = 5.0", "l3_w_um = 2.01"]]
 
 [[drawn]]
-edits = [["lt_d_um = 40.0", "lt_d_um = 29.22"]]
+edits = [["lt_d_um = 40.0", "lt_d_um = 29.25"]]
 
 [[drawn]]
-edits = [["l3_w_um = 5.0", "l3_w_um = 29.99"], ["l1_d_um = 130.0", "l1_d_um = 223.86"]]
+edits = [["l3_w_um = 5.0", "l3_w_um = 29.99"], ["l1_d_um = 130.0", "l1_d_um = 223.89"]]
 
 [[drawn]]
 edits = [["l2_turns = 2", "l2_turns = 3"], ["l1_d_um = 130.0", "l1_d_um = 180.0"]]

@@ -1,4 +1,4 @@
-"""DC current of the shunt load RL (rppd from vdd to out2) on the lna schematic, at every corner.
+"""DC current of the shunt load RL (rppd from vdd to out2) on the lna schematic or the cells view, at every corner.
 
 RL stands in parallel with the output coil LOUT, whose model keeps its 20 GHz series resistance at DC, so RL
 takes a share of the stage-2 collector current. The study puts a 0 V source in series with each of the two,
@@ -6,6 +6,8 @@ runs the committed op bench benches/lna_op.sp with lines that print their curren
 the current divider of the coil model's resistance and rppd_ohm. Run from the project's root after make all:
 
     .venv/bin/python study/lna/rl_current.py --out build/study/lna_rl_current --workers 2
+
+With --cells it runs on the cells view (python -m aalna.lna_cells), which needs make signoff first.
 """
 import argparse
 import sys
@@ -78,25 +80,30 @@ def hand_share(text, source):
     return {"lout_ohm": coil_ohm, "rl_ohm": load_ohm, "hand_share": coil_ohm / (coil_ohm + load_ohm)}
 
 
-def run_corner(corner, netlist, folder, deck_text):
-    figures = spice.run_deck(decks.corner_deck(deck_text, corner, [netlist]), folder, name="lna_op_rl",
+def run_corner(corner, netlists, folder, deck_text):
+    figures = spice.run_deck(decks.corner_deck(deck_text, corner, netlists), folder, name="lna_op_rl",
                                    expect=("rl_ua", "lout_ma", "rl_mv"))
     total_ua = figures["rl_ua"] + 1e3 * figures["lout_ma"]
     return {"corner": corner, "rl_ua": figures["rl_ua"], "rl_mv": figures["rl_mv"], "ic2_ma": total_ua / 1e3,
             "share": figures["rl_ua"] / total_ua}
 
 
-def run(out_dir=OUT, workers=1, corners=lna_cells.CORNERS, schematic=lna_cells.SCHEMATIC):
+def run(out_dir=OUT, workers=1, corners=lna_cells.CORNERS, schematic=lna_cells.SCHEMATIC, cells=False):
     out_dir = Path(out_dir)
     source = kit.input_file(kit.ROOT / schematic, "lna schematic netlist (make netlist)")
     text = source.read_text()
     bench = kit.input_file(kit.ROOT / "benches" / "lna_op.sp", "op bench")
     deck_text = with_prints(bench.read_text(), str(bench))
+    blocks = []
+    if cells:
+        text = lna_cells.compose(text, lna_cells.read_cells(), str(source))
+        blocks = [kit.input_file(kit.ROOT / path, "extracted cell (run make signoff first)")
+                  for path in lna_cells.BLOCK_NETLISTS]
     out_dir.mkdir(parents=True, exist_ok=True)
     netlist = out_dir / "lna_sensed.spice"
     netlist.write_text(with_sense(text, str(source)))
     hand = hand_share(text, str(source))
-    jobs = [(run_corner, (corner, netlist, out_dir / corner, deck_text)) for corner in corners]
+    jobs = [(run_corner, (corner, [*blocks, netlist], out_dir / corner, deck_text)) for corner in corners]
     return hand, hbt.run_points(jobs, workers, "rl current")
 
 
@@ -105,10 +112,11 @@ def main(argv=None):
     parser.add_argument("--out", default=str(OUT))
     parser.add_argument("--workers", type=int, default=kit.usable_cores())
     parser.add_argument("--corners", nargs="+", default=lna_cells.CORNERS)
+    parser.add_argument("--cells", action="store_true", help="the cells view instead of the schematic")
     arguments = parser.parse_args(argv)
     try:
         kit.check_pdk_setting()
-        hand, rows = run(arguments.out, arguments.workers, arguments.corners)
+        hand, rows = run(arguments.out, arguments.workers, arguments.corners, cells=arguments.cells)
     except AalnaError as error:
         print(f"rl_current: error: {error}", file=sys.stderr)
         return 1

@@ -28,13 +28,14 @@ Output match
 
 The stage-2 collector is fed from the supply through LOUT, a kit-style coil, and reaches the pad through
 COUT, a series cap_cmim. The pad has an rppd of 5.79 kohm (0.5 x 11 um) to ground, so that |S22| does not
-tend to 1 at low frequency and mu stays above 1 there (design review W1). The input's DC block CIN
-(35 x 35 um, 1.84 pF, 4.3 ohm at 20 GHz) has the same rppd behind it for mu'.
+tend to 1 at low frequency and mu stays above 1 there (design review W1). The input pad has the same rppd
+to ground for mu', in front of its DC block CIN (35 x 35 um, 1.84 pF, 4.3 ohm at 20 GHz).
 
 ``aalna sweep lna output-match`` runs the two-stage sp testbench with the match in place of its choke and DC
-block, on the extracted cells of the last signoff run, over a grid of coil diameters (240 to 400 um), coil
-widths (4 to 8 um) and cap sides (4 to 8 um) at tt, fast_hot and slow_hot. It keeps the point of most margin
-of the two-stage S21 and rejection rows (table ``[lna_match]`` of ``design/lna.sizes.toml``).
+block, on the extracted cells (``lna_tin`` and both cores from the last signoff run, and the own extraction of
+``lna_itx``), over a grid of coil diameters (240 to 400 um), coil widths (4 to 8 um) and cap sides (4 to 8 um)
+at tt, fast_hot and slow_hot. It keeps the point of most margin of the two-stage S21 and rejection rows (table
+``[lna_match]`` of ``design/lna.sizes.toml``).
 
 .. list-table:: Output match (``aalna sweep lna output-match``, 75 points)
    :header-rows: 1
@@ -62,7 +63,16 @@ The whole LNA with every cell extracted (the cells view below) read mu 0.974 and
 21.9 and 22 GHz, inside the band, with the match alone: the two stages give 32 dB there, S22 stood at -2.6
 dB, and with |S22| near 1 the reverse path of the extracted cores is enough to bring mu under 1 (design
 review I8). RL, an rppd from vdd to the stage-2 collector, lowers the collector's resistance, which lowers
-the gain and brings S22 down. It carries no DC current, because both its ends sit at vdd through LOUT.
+the gain and brings S22 down.
+
+RL also carries DC current. It stands in parallel with LOUT, and the coil model keeps its series resistance
+for a Q of 12 at 20 GHz at DC as well (9.19 ohm for LOUT), so the stage-2 collector current divides between
+that resistance and the 1000.6 ohm of RL. By that divider RL takes 0.91 % of it. At tt on the schematic RL
+carries 23.7 uA of the 2.59 mA collector current, with 23.6 mV across it, which is 0.56 uW. Over the seven
+corners it carries 20.1 (slow_cold) to 27.1 uA (fast_hot) on the schematic and 17.8 to 23.7 uA in the cells
+view. These figures are from ``.venv/bin/python study/lna/rl_current.py``, with ``--cells`` for the cells
+view. The study puts a 0 V source in series with RL and with LOUT and runs ``benches/lna_op.sp`` at each
+corner. ``tests/test_rl_current.py`` holds RL's share at tt within 5 % of the divider.
 
 ``aalna sweep lna output-load`` tries five values, each on the schematic and in the cells view at the seven
 corners, and keeps the one of most margin of the S21, rejection and S11 rows in the cells view among those
@@ -100,9 +110,9 @@ Bias cell
 ``lna_bias`` feeds the base feeds of both cores (``vbias1``, ``vbias2``) and their shared cascode base
 (``vcas``) from kit devices only. An sg13_hv pmos diode and an rppd of 31 kohm to ground set a reference of
 15.6 uA at tt, and three mirror outputs of 12, 31 and 4 fingers feed the two replicas and the cascode stack.
-Each replica is a one-emitter npn13G2, diode-connected through its own rppd base feed, and its base node is
-the vbias of its stage. The stack is two diode-connected npn13G2 in series, one for both cascode bases
-(design review W5). cap_cmim of 30 x 30 um decouples vbias1, vbias2, vcas and vdd.
+Each replica is a one-emitter npn13G2, diode-connected through its own rppd base feed, and its collector,
+which the mirror feeds, is the vbias of its stage. The stack is two diode-connected npn13G2 in series, one for
+both cascode bases (design review W5). cap_cmim of 30 x 30 um decouples vbias1, vbias2, vcas and vdd.
 
 .. list-table:: Devices of ``lna_bias`` (table ``[lna_bias]``)
    :header-rows: 1
@@ -134,12 +144,12 @@ the vbias of its stage. The stack is two diode-connected npn13G2 in series, one 
 
 A follower between replica and vbias, as the testbenches' ideal buffer does, leaves the pmos mirror output
 0.12 V or less at slow_cold, out of saturation, so the replicas are diode-connected and the cores' base
-currents come out of the mirror current. The replica feeds are 4.2 (stage 1) and 4.7 (stage 2) times the
-emitter count times the core's 1990 ohm feed, which sets each replica below its stage's current density by
-its own base-current drop. That drop follows 1/beta, which rises at the fast corners, and cancels most of the
-spread of the rppd and sg13_hv reference. It also keeps the cell inside its current budget, because a
-stage-2 replica at the core's density alone would draw 0.725 mA. The stage currents then follow the kit's
-HBT beta corners, and mismatch has not been simulated.
+currents come out of the mirror current. The replica feeds are 4.2 (stage 1, 16 emitters) and 4.5 (stage 2, 4
+emitters) times the emitter count times the core's 1990 ohm feed, which sets each replica below its stage's
+current density by its own base-current drop. That drop follows 1/beta, and beta rises at the fast corners, so
+the drop cancels most of the spread of the rppd and sg13_hv reference. It also keeps the cell inside its
+current budget, because a stage-2 replica at the core's density alone would draw 0.725 mA. The stage currents
+then follow the kit's HBT beta corners, and mismatch has not been simulated.
 
 .. list-table:: Rows of ``lna_bias`` with both cores (``signoff run signoff/lna.toml``, bench ``bias_op``)
    :header-rows: 1
@@ -173,11 +183,12 @@ the row's schematic item does not see, and its extracted item fails without the 
 Figures of the sp testbench
 ===========================
 
-``python -m aalna.post lna-sp`` reads the raw file of ``benches/lna_sp.sp`` (0.1 to 60 GHz every 0.1 GHz)
-with spicelib and forms the figures with scikit-rf: the least S21 and highest S11 and S22 in the band, the
-rejection (least S21 in the band less highest S21 in the stop band), the largest slope of S21 between
-neighbouring points in the band, and the least mu and mu' over the whole sweep by the Edwards-Sinsky
-formulas::
+``.venv/bin/python -m aalna.post lna-sp`` reads the raw file of ``benches/lna_sp.sp`` (0.1 to 60 GHz every 0.1
+GHz) with spicelib into a scikit-rf Network. From the Network it takes the least S21 and highest S11 and S22
+in the band, the rejection (least S21 in the band less highest S21 in the stop band) and the largest slope of
+S21 between neighbouring points in the band. The rows ``mu_min`` and ``mu_prime_min`` are the least mu and mu'
+over the whole sweep, worked by the Edwards-Sinsky formulas in numpy on the Network's S-parameters
+(``edwards_sinsky`` in ``aalna/rf.py``), because scikit-rf has no mu of its own::
 
     mu  = (1 - |S11|^2) / (|S22 - Delta conj(S11)| + |S12 S21|)
     mu' = (1 - |S22|^2) / (|S11 - Delta conj(S22)| + |S12 S21|)
@@ -194,8 +205,8 @@ The sp and op testbenches (``benches/lna_sp.sp``, ``benches/lna_op.sp``) run in 
 ROW/schematic, and the extracted item fails with no netlist and stands on ``signoff/pending``. The schematic's
 coils are L and R only (design review R10), and the bias is the ``lna_bias`` cell, with no ideal element.
 
-The **cells view** (``python -m aalna.lna_cells``) runs the same two committed decks on the LNA with every cell
-extracted: the flat coils and caps of ``lna_tin`` and ``lna_itx`` are replaced by the project's own
+The **cells view** (``.venv/bin/python -m aalna.lna_cells``) runs the same two committed decks on the LNA with
+every cell extracted: the flat coils and caps of ``lna_tin`` and ``lna_itx`` are replaced by the project's own
 extraction of those cells, under the schematic's instance names so that the K lines still find them, and the
 cores and the bias cell come from signoff's RC extraction of its last run. The wires between the cells are the
 schematic's, with no parasitics, so the cells view is not the layout of the whole LNA and does not stand in
@@ -203,8 +214,8 @@ for its items. Its coil cells are the extraction on which the interstage was tun
 to the chip until the layout exists.
 
 .. list-table:: Rows of the whole LNA at the seven corners: the schematic (``signoff run signoff/lna.toml``) and
-   the cells view (``python -m aalna.lna_cells``), both on the tree of 59373f2; the clean CI run of 05be419
-   gave the same schematic values
+   the cells view (``.venv/bin/python -m aalna.lna_cells``), both on the tree of 59373f2; the clean CI run of
+   05be419 gave the same schematic values
    :header-rows: 1
 
    * - Row
@@ -253,7 +264,8 @@ to the chip until the layout exists.
      - slow_hot
      - -6.48 to -3.50, missed at every corner
 
-.. list-table:: The schematic's rows at each corner (``signoff run signoff/lna.toml``, ``spec/values.csv``)
+.. list-table:: The schematic's rows at each corner (``signoff run signoff/lna.toml``,
+   ``build/signoff/lna/spec/values.csv``)
    :header-rows: 1
 
    * - Corner
@@ -321,21 +333,21 @@ sit at 0.084 and 0.141 V, both cascode Q2 at -0.25 V, and the bias cell's replic
 .. figure:: figures/lna_sp.png
 
    S21, S11, S22 and the least of mu and mu' at tt, fast_cold and slow_hot: the schematic (dashed, from the
-   raw files of ``signoff run signoff/lna.toml``) and the cells view (solid), drawn by ``python -m
+   raw files of ``signoff run signoff/lna.toml``) and the cells view (solid), drawn by ``.venv/bin/python -m
    aalna.lna_cells --plot doc/figures/lna_sp.png``. The band is green and the stop band red.
 
-On the schematic the notches sit above the stop band (figure), because its coils carry none
-of the winding and wire capacitance of the extraction: 101 fF on the two ends of L2, 39 fF on L1 and 36 fF on
-L3 in the extraction of ``lna_itx``, and 22 fF of winding between L1 and L2 and L3 and L1; nor do they carry
-the leads that the extraction puts in series with each coil (56 pH with L3, 31 pH with L1). In the cells view
-they sit where the interstage was tuned, and the rejection holds by 2.50 dB at fast_cold. S11 holds by 0.83
-dB in the cells view, against 2.26 dB on the schematic: the extraction of ``lna_tin`` adds 45 fF on the ends
-of Lb. pdc_mw is 0.7 mW lower in the cells view at tt (13.74 against 14.44 mW). A run of the op deck at tt that
-printed the coil currents and emitter voltages gives the reason: in the cells view the stage-2 emitter
-current returns through LT and the gnd lead of the ``lna_itx`` extraction (2.76 ohm), whose far end sits at
-6.3 mV, so the stage-2 emitter stands at 9.0 mV against 2.7 mV on the schematic, and stage 2 runs at 2.26
-mA against 2.57 mA (stage 1 at 4.62 against 4.69 mA). The gnd of the whole layout decides how much of that
-stays (design review I9).
+On the schematic the notches sit above the stop band (figure), because its coils carry none of the winding and
+wire capacitance of the extraction: 101 fF on the two ends of L2, 39 fF on L1 and 36 fF on L3 in the
+extraction of ``lna_itx``, and 22 fF of winding between L1 and L2 and L3 and L1; nor do they carry the leads
+that the extraction puts in series with each coil (56 pH with L3, 31 pH with L1). In the cells view they sit
+where the interstage was tuned, and the rejection holds by 2.50 dB at fast_cold. S11 holds by 0.83 dB in the
+cells view, against 2.26 dB on the schematic: the extraction of ``lna_tin`` adds 45 fF on the ends of Lb.
+pdc_mw is 0.7 mW lower in the cells view at tt (13.74 against 14.44 mW). A run of the op deck at tt that
+printed the coil currents and emitter voltages gives the reason: in the cells view the stage-2 emitter current
+returns through LT and the gnd lead of the ``lna_itx`` extraction (2.76 ohm), whose far end sits at 6.3 mV, so
+the stage-2 emitter stands at 9.0 mV against 2.7 mV on the schematic. The stage-2 collector current, LOUT's
+and RL's together, is 2.28 mA against 2.59 mA (``study/lna/rl_current.py``), and stage 1 runs at 4.62 against
+4.69 mA. The gnd of the whole layout decides how much of that stays (design review I9).
 
 Crossings
 ---------

@@ -94,7 +94,7 @@ prose, `aalna` stands for `.venv/bin/python -m aalna`.
 
 | command | does |
 |---|---|
-| `.venv/bin/python -m aalna size lna` | the three sizing steps in order, then the core's sizes, into `design/lna.sizes.toml` |
+| `.venv/bin/python -m aalna size lna` | the three sizing steps and the stage-2 emitter sweep in order, then the cores' sizes, into `design/lna.sizes.toml` |
 | `.venv/bin/python -m aalna sweep lna nfmin-jc`, `zopt-length`, `y21-nk` | one step; `--short` runs a few points and leaves the sizes alone; `--workers N` runs N ngspice processes at once (default: the cores this process may use) |
 | `.venv/bin/python -m aalna sweep lna input-match` | step 4, the TPE search over drawable input transformers; `--trials N`, `--short` (6 trials, sizes untouched), `--extracted-core NETLIST` |
 | `.venv/bin/python -m aalna sweep lna interstage` | step 5: the first pass (stage-2 sweep, Zout1, L1 and L2 from the equivalent circuit) and the TPE search over drawable interstages; `--one-notch`, `--trials N`, `--short`, `--extracted-core2 NETLIST`, and `--refine` (with `--extracted-core2` only), which searches a box round the committed interstage and writes `[interstage_refined]` |

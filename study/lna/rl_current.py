@@ -7,7 +7,7 @@ the current divider of the coil model's resistance and rppd_ohm. Run from the pr
 
     .venv/bin/python study/lna/rl_current.py --out build/study/lna_rl_current --workers 2
 
-With --cells it runs on the cells view (python -m aalna.lna_cells), which needs make signoff first.
+With --cells it runs on the cells view (.venv/bin/python -m aalna.lna_cells), which needs make signoff first.
 """
 import argparse
 import sys
@@ -31,7 +31,7 @@ PRINTS = ["let rl_ua = i(v.xdut.vrl) * 1e6", "let lout_ma = i(v.xdut.vlout) * 1e
 
 
 def element(text, name, source):
-    """Nodes and parameters (in um where they are lengths) of the one line of an instance."""
+    """Line, first two nodes and numeric parameters (in SI units) of the one line of an instance."""
     lines = [line for line in text.splitlines() if line.split()[:1] == [name]]
     if len(lines) != 1:
         raise AalnaError(f"{source}: {len(lines)} lines of {name}, not one")

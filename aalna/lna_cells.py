@@ -29,7 +29,7 @@ BLOCK_NETLISTS = ("build/signoff/lna/netlists/lna_q1core.spice", "build/signoff/
 CORNERS = ("tt", "typ_cold", "typ_hot", "fast_cold", "fast_hot", "slow_cold", "slow_hot")
 # the models that end an instance's node list in these netlists
 MODELS = ("inductor", "cap_cmim", "rppd")
-# the stage-2 collector's shunt rppd to vdd: a width for current-free AC use, and the values tried
+# the stage-2 collector's shunt rppd to vdd, beside LOUT: its width and the values tried
 LOAD_W_UM = 2.0
 LOAD_OHM = (500.0, 700.0, 1000.0, 1400.0, 2000.0)
 LOAD_NAME = "XRL"

@@ -508,8 +508,10 @@ hand sums of the third review, not from the project's testbenches.
        mu' 0.58 at fast_cold, at 23.9 and 25 GHz.
      - High
      - RL, an rppd from vdd to the stage-2 collector, chosen by ``aalna sweep lna
-       output-load`` at 1000 ohm over five values in both views. It costs about 2 dB of gain
-       and carries no DC current. The least of mu and mu' is now 1.0159 in both views.
+       output-load`` at 1000 ohm over five values in both views. It costs about 2 dB of gain.
+       It stands beside LOUT, whose model resistance also holds at DC, so it carries 23.7 uA of
+       the stage-2 current at tt (``study/lna/rl_current.py``). The least of mu and mu' is now
+       1.0159 in both views.
      - ``signoff run signoff/lna.toml`` (mu_min/schematic, mu_prime_min/schematic), the cells
        view, and ``tests/test_lna_cells.py`` for the choice.
      - Fixed on the schematic and in the cells view. The extracted items wait for the layout.

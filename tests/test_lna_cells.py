@@ -139,7 +139,7 @@ def test_pdc_equals_the_sum_of_the_branch_currents(tmp_path):
 
     lna_bias_op grounds both emitters, and in the LNA they reach ground through LE and LT, whose model R
     (Q 12 at 20 GHz) also stands at DC: a run of lna_op at tt that printed v(xdut.emit) and v(xdut.emit2) read
-    2.25 and 2.71 mV, which lower the stage currents by about 5 % (4.69 and 2.57 mA in the LNA). The LNA's
+    2.25 and 2.71 mV, which lower the stage currents by about 5 % (4.69 and 2.59 mA in the LNA, stage 2's through LOUT and RL together). The LNA's
     power therefore lies below the sum, by less than 6 %."""
     schematic = kit.ROOT / "build" / "netlist" / "lna.spice"
     op = spice.run_deck(decks.corner_deck(netlist("benches/lna_op.sp"), "tt", [schematic]), tmp_path / "op",

@@ -1,13 +1,7 @@
 """DC current of the shunt load RL (rppd from vdd to out2) on the lna schematic or the cells view, at every corner.
 
-RL stands in parallel with the output coil LOUT, whose model keeps its 20 GHz series resistance at DC, so RL
-takes a share of the stage-2 collector current. The study puts a 0 V source in series with each of the two,
-runs the committed op bench benches/lna_op.sp with lines that print their currents, and sets the share beside
-the current divider of the coil model's resistance and rppd_ohm. Run from the project's root after make all:
-
-    .venv/bin/python study/lna/rl_current.py --out build/study/lna_rl_current --workers 2
-
-With --cells it runs on the cells view (.venv/bin/python -m aalna.lna_cells), which needs make signoff first.
+RL stands beside the output coil LOUT, whose model keeps its 20 GHz series resistance at DC, so RL takes a share
+of the stage-2 collector current. A 0 V source in series with each of the two measures it.
 """
 import argparse
 import sys
@@ -82,7 +76,7 @@ def hand_share(text, source):
 
 def run_corner(corner, netlists, folder, deck_text):
     figures = spice.run_deck(decks.corner_deck(deck_text, corner, netlists), folder, name="lna_op_rl",
-                                   expect=("rl_ua", "lout_ma", "rl_mv"))
+                             expect=("rl_ua", "lout_ma", "rl_mv"))
     total_ua = figures["rl_ua"] + 1e3 * figures["lout_ma"]
     return {"corner": corner, "rl_ua": figures["rl_ua"], "rl_mv": figures["rl_mv"], "ic2_ma": total_ua / 1e3,
             "share": figures["rl_ua"] / total_ua}

@@ -5,7 +5,8 @@ Review table
 This table holds every finding of the design review of the plan (R1 to R10 and B1 to B5),
 every case of the second review of the plan (S1 to S4), and the cases of the third review
 of the plan (W1 to W6) with its checks of the landed figures (C1 to C5), and the cases found while the
-interstage, the bias cell and the whole-LNA schematic were built (I1 to I9). Each row gives the
+interstage, the bias cell and the whole-LNA schematic were built (I1 to I9), and the cases of a review
+of the landed head by use and by recomputation (U1 to U6). Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. Where the covering test is not built yet, the row says so and its item stays in
 ``signoff/pending``. The figures of the W and C rows come from the short ngspice runs and
@@ -532,3 +533,60 @@ hand sums of the third review, not from the project's testbenches.
      - ``tests/test_lna_cells.py`` (``test_pdc_equals_the_sum_of_the_branch_currents``); the
        layout of the whole LNA for the gnd lead.
      - Open for the gnd lead, which waits for ``open:lna:layout/whole``.
+   * - U1
+     - Tried as a new user would, 13 bad inputs ended in a traceback, in an error that named no
+       file or key, or were taken: a negative ``ie_ma`` ran ngspice at -4.9 mA and rewrote
+       ``[transformer_nk]``, ``make layout`` with a missing sizes file kept a stale GDS, a small
+       ``lb_d_um`` or a missing ``[lna_q2core] ic_ma`` raised a Python error, and the checks of
+       ``--extracted-core``, ``--refine`` and ``--plot`` came after the runs they guard.
+     - Medium
+     - Every number and file that a step reads is checked before its first run, with one line
+       that names the file and key or the flag. The coil diameters of ``lna_tin`` and
+       ``lna_itx`` are held to the larger of the drawing's and the kit inductor's least d, so
+       that ``make layout`` and ``aalna views`` refuse the same sizes. ``make`` refuses a missing
+       sizes file and a ``PDK_ROOT`` without the kit, and takes an empty ``PDK`` as ``aalna``
+       does.
+     - ``tests/test_bad_inputs.py`` on the cases of ``tests/cases/bad_inputs.toml``, with the
+       limits of ``tests/cases/itx_sizes_cases.toml``.
+     - Fixed.
+   * - U2
+     - mu' of the whole LNA dips between 0.18 and 0.23 GHz, which the 0.1 GHz grid of the sp
+       testbench steps over (1.0532 on the grid, 1.0468 on a 0.01 GHz grid at fast_cold in the
+       cells view).
+     - Medium
+     - The sp testbench sweeps 50 points a decade from 0.1 to 1 GHz and 0.1 GHz steps above, and
+       mu and mu' are taken over both sweeps.
+     - U2_COVER
+     - Fixed.
+   * - U3
+     - ``notch_cap_halved_rejection`` cannot be caught, because its patch breaks LVS and signoff
+       then gives the rejection row no value.
+     - Medium
+     - The entry stays with its listed miss. ``notch_cap_halved_design`` halves C3 in the sizes,
+       so the schematic and the layout both change.
+     - ``signoff run signoff/lna.toml`` (faults): caught by ``spec:twostage_rejection_db``, 14.78
+       dB at fast_cold and 14.78 to 19.65 dB over the seven corners.
+     - Fixed.
+   * - U4
+     - ``doc/lna.rst`` and row I8 said that RL carries no DC current. It stands beside LOUT,
+       whose model resistance holds at DC, so it carries 23.7 uA of the stage-2 current at tt.
+     - Low
+     - The documents give the current, measured by ``study/lna/rl_current.py``.
+     - ``tests/test_rl_current.py`` against the divider of LOUT's model resistance and RL.
+     - Fixed.
+   * - U5
+     - ``bias_resistor_open`` failed to build in one ``signoff run``: the kit's PCell library
+       writes its preprocessed modules to one fixed name in the temp folder and deletes them,
+       and two KLayout runs of the fault builds shared that folder.
+     - Medium
+     - ``make`` gives each KLayout run of the layout a temp folder of its own under ``build/tmp``.
+     - ``signoff run signoff/lna.toml`` (faults), whose builds run side by side.
+     - Fixed.
+   * - U6
+     - The sp testbench's raw file of the whole LNA is the one input of the mu rows that the post
+       script cannot check for coverage below 1 GHz, so a deck with the old grid would pass
+       unseen.
+     - Low
+     - The post script refuses a sweep with fewer than 50 points a decade below 1 GHz.
+     - U6_COVER
+     - Fixed.

@@ -10,11 +10,14 @@ from aalna import spec as specification
 
 RAW = {"stage1-sp": "stage1_sp.raw", "stage1-noise": "stage1_noise.raw", "twostage-sp": "twostage_sp.raw",
        "lna-sp": "lna_sp.raw"}
+# the whole-LNA sp bench also writes its sweep below 1 GHz to a file of its own
+LNA_LOW_RAW = "lna_sp_low.raw"
+S_TRACES = ["s_1_1", "s_2_1", "s_1_2", "s_2_2"]
 SOURCE_OHM = 50.0
 
 
 def sp_figures(path, band):
-    return rf.stage1_sp_figures(rf.read_raw(path, ["s_1_1", "s_2_1", "s_1_2", "s_2_2"]), band, str(path))
+    return rf.stage1_sp_figures(rf.read_raw(path, S_TRACES), band, str(path))
 
 
 def noise_figures(path, band):
@@ -24,8 +27,15 @@ def noise_figures(path, band):
 
 
 def twostage_figures(path, spec):
-    traces = rf.read_raw(path, ["s_1_1", "s_2_1", "s_1_2", "s_2_2"])
+    traces = rf.read_raw(path, S_TRACES)
     return rf.twostage_sp_figures(traces, spec["band"], spec["stop_band"], str(path))
+
+
+def lna_traces(folder):
+    """Both raw files of the whole-LNA sp bench in a folder, joined into one sweep, and the name of the pair."""
+    low_path, high_path = Path(folder) / LNA_LOW_RAW, Path(folder) / RAW["lna-sp"]
+    low, high = rf.read_raw(low_path, S_TRACES), rf.read_raw(high_path, S_TRACES)
+    return rf.join_sweeps(low, high, str(low_path), str(high_path)), f"{low_path} and {high_path.name}"
 
 
 def figures(bench, folder, spec_path):
@@ -34,17 +44,17 @@ def figures(bench, folder, spec_path):
     if bench == "twostage-sp":
         return twostage_figures(path, spec)
     if bench == "lna-sp":
-        traces = rf.read_raw(path, ["s_1_1", "s_2_1", "s_1_2", "s_2_2"])
-        return rf.lna_sp_figures(traces, spec["band"], spec["stop_band"], str(path))
+        traces, source = lna_traces(folder)
+        return rf.lna_sp_figures(traces, spec["band"], spec["stop_band"], source)
     return sp_figures(path, spec["band"]) if bench == "stage1-sp" else noise_figures(path, spec["band"])
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m aalna.post",
-                                     description="figures of a bench from the raw file that its deck wrote")
+                                     description="figures of a bench from the raw files that its deck wrote")
     parser.add_argument("bench", choices=sorted(RAW))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."),
-                        help="folder of the raw file (default: $SIGNOFF_DIR)")
+                        help="folder of the raw files (default: $SIGNOFF_DIR)")
     parser.add_argument("--spec", default="specs/lna.toml")
     arguments = parser.parse_args(argv)
     try:

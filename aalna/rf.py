@@ -7,8 +7,11 @@ from aalna import AalnaError
 
 GRID_MAX_GHZ = 0.25
 EDGE_TOLERANCE_GHZ = 1e-6
-# mu and mu' are held over this span
+# mu and mu' are held over this span, with points at least this dense below the split
 STABILITY_GHZ = (0.1, 60.0)
+DENSE_BELOW_GHZ = 1.0
+DECADE_POINTS_MIN = 50
+SHARED_POINT_TOLERANCE = 1e-6
 
 
 def read_raw(path, names):
@@ -28,7 +31,11 @@ def read_raw(path, names):
     missing = [name for name in ["frequency", *names] if name not in found]
     if missing:
         raise AalnaError(f"{path}: no trace {', '.join(missing)} (it holds {', '.join(found)})")
-    traces = {name: np.asarray(raw.get_trace(name).get_wave(), dtype=complex) for name in ["frequency", *names]}
+    # spicelib reads the data only here, so a file cut short fails here and not when it is opened
+    try:
+        traces = {name: np.asarray(raw.get_trace(name).get_wave(), dtype=complex) for name in ["frequency", *names]}
+    except Exception as error:
+        raise AalnaError(f"{path}: cannot read the raw file ({error})") from None
     for name, values in traces.items():
         if values.size == 0 or not np.all(np.isfinite(values)):
             raise AalnaError(f"{path}: trace {name} is empty or not finite")
@@ -113,6 +120,40 @@ def edwards_sinsky(s):
     return mu, mu_prime
 
 
+def join_sweeps(low, high, low_source="low raw file", high_source="raw file"):
+    """One rising sweep from two, the first ending on the first point of the second, which is kept once."""
+    for traces, source in ((low, low_source), (high, high_source)):
+        if np.any(np.diff(traces["frequency"]) <= 0):
+            raise AalnaError(f"{source}: the frequencies do not rise")
+    end, start = low["frequency"][-1] / 1e9, high["frequency"][0] / 1e9
+    if end > start + EDGE_TOLERANCE_GHZ:
+        raise AalnaError(f"{low_source}: runs to {end:g} GHz, past the start of {high_source} at {start:g} GHz, "
+                         f"so the sweeps overlap")
+    if end < start - EDGE_TOLERANCE_GHZ:
+        raise AalnaError(f"{low_source}: ends at {end:g} GHz, short of the start of {high_source} at {start:g} GHz, "
+                         f"so the sweeps leave a gap")
+    # both sweeps hold the shared point, and a stale file of another run differs there
+    for name in high:
+        if name != "frequency" and abs(low[name][-1] - high[name][0]) > SHARED_POINT_TOLERANCE:
+            raise AalnaError(f"{low_source}: {name} at {start:g} GHz differs from {high_source} by "
+                             f"{abs(low[name][-1] - high[name][0]):.3g}, so the files are not of one run")
+    return {name: np.concatenate([low[name][:-1], high[name]]) for name in high}
+
+
+def check_dense(frequency_hz, source="raw file"):
+    """Every step that starts below DENSE_BELOW_GHZ must be at most one DECADE_POINTS_MIN-th of a decade."""
+    ghz = np.asarray(frequency_hz) / 1e9
+    steps = np.flatnonzero(ghz[:-1] < DENSE_BELOW_GHZ - EDGE_TOLERANCE_GHZ)
+    if steps.size == 0:
+        raise AalnaError(f"{source}: no points below {DENSE_BELOW_GHZ:g} GHz")
+    ratios = ghz[steps + 1] / ghz[steps]
+    widest = steps[np.argmax(ratios)]
+    if ratios.max() > 10 ** (1 / DECADE_POINTS_MIN) * (1 + 1e-9):
+        raise AalnaError(f"{source}: the sweep steps from {ghz[widest]:.4g} to {ghz[widest + 1]:.4g} GHz, "
+                         f"{1 / np.log10(ratios.max()):.3g} points a decade, and mu needs {DECADE_POINTS_MIN} "
+                         f"a decade up to {DENSE_BELOW_GHZ:g} GHz")
+
+
 def lna_sp_figures(traces, band, stop_band, source="raw file"):
     """The figures of the whole LNA's sp bench: band and stop-band S-parameters, gain slope, and mu and mu'
     over the whole sweep."""
@@ -122,6 +163,7 @@ def lna_sp_figures(traces, band, stop_band, source="raw file"):
     if ghz[0] > STABILITY_GHZ[0] + EDGE_TOLERANCE_GHZ or ghz[-1] < STABILITY_GHZ[1] - EDGE_TOLERANCE_GHZ:
         raise AalnaError(f"{source}: the sweep runs from {ghz[0]:g} to {ghz[-1]:g} GHz, and mu needs "
                          f"{STABILITY_GHZ[0]:g} to {STABILITY_GHZ[1]:g} GHz")
+    check_dense(traces["frequency"], source)
     net = network(traces)
     s21_db = net.s_db[:, 1, 0]
     s21_min, s21_at = worst(s21_db, net.f, points, highest=False)

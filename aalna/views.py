@@ -307,7 +307,10 @@ def bench_context(sizes, spec, source="design/lna.sizes.toml"):
 
 
 TWOSTAGE_SWEEP_GHZ = (10.0, 40.0)
-LNA_SWEEP_GHZ = (0.1, 60.0)
+# mu' of the LNA has a dip below 1 GHz that is narrower than a band step, so the sweep takes a fixed number
+# of points a decade up to the split and band steps above it
+LNA_SWEEP_GHZ = (0.1, 1.0, 60.0)
+LNA_POINTS_PER_DECADE = 50
 # cells that the lna schematic places as blocks, with their pins in netlist order and the nets they take there
 BLOCKS = [
     ("lna_q1core", "xcore1", ("in", "emit", "out", "vcas", "vbias", "gnd"),
@@ -335,9 +338,10 @@ def lna_k_lines(sizes, source="design/lna.sizes.toml"):
 
 def lna_context(sizes, source="design/lna.sizes.toml"):
     numbers = checked.match(sizes, source)
-    low, high = LNA_SWEEP_GHZ
-    context = {"lna_k_lines": lna_k_lines(sizes, source), "lna_low_hz": f"{low:g}e9", "lna_high_hz": f"{high:g}e9",
-               "lna_points": round((high - low) / BAND_STEP_GHZ) + 1,
+    low, split, high = LNA_SWEEP_GHZ
+    context = {"lna_k_lines": lna_k_lines(sizes, source), "lna_low_hz": f"{low:g}e9", "lna_split_hz": f"{split:g}e9",
+               "lna_high_hz": f"{high:g}e9", "lna_split_ghz": f"{split:g}", "lna_step_ghz": f"{BAND_STEP_GHZ:g}",
+               "lna_decade_points": LNA_POINTS_PER_DECADE, "lna_points": round((high - split) / BAND_STEP_GHZ) + 1,
                "blocks": [(cell, name, 400 * index, nets) for index, (cell, name, _, nets) in enumerate(BLOCKS)]}
     for name, key in (("cin_w", "cin_um"), ("pad_w", "pad_w_um"), ("pad_l", "pad_l_um"), ("lout_w", "lout_w_um"),
                       ("lout_d", "lout_d_um"), ("cout_w", "cout_um")):

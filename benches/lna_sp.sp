@@ -1,7 +1,8 @@
 sp bench, written by aalna views from templates/lna_sp.sp.j2, design/lna.sizes.toml and specs/lna.toml
 * The whole LNA between 50 ohm ports from 0.1 to 60 GHz. The LNA holds its own DC blocks and the rppd paths
 * to ground at both pads, so the ports connect straight to in and out. The K lines couple the coils that
-* the lna schematic places flat. S-parameters go to lna_sp.raw, which the post script reads.
+* the lna schematic places flat. S-parameters up to 1 GHz, 50 points a decade, go to lna_sp_low.raw,
+* and those from 1 GHz in 0.1 GHz steps to lna_sp.raw. The post script joins both.
 
 vdd vdd 0 {vdd}
 vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
@@ -17,7 +18,9 @@ k_l3_lt l.xdut.xl3.l1 l.xdut.xlt.l1 0.0065
 
 .control
 set num_threads=1
-sp lin 600 0.1e9 60e9
+sp dec 50 0.1e9 1e9
+write lna_sp_low.raw s_1_1 s_2_1 s_1_2 s_2_2
+sp lin 591 1e9 60e9
 write lna_sp.raw s_1_1 s_2_1 s_1_2 s_2_2
 .endc
 .end

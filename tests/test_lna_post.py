@@ -39,8 +39,14 @@ def test_turned_network_swaps_mu_and_mu_prime():
     assert forward[0][0] != pytest.approx(forward[1][0])
 
 
-def sweep(s21_db_of_ghz, low=0.1, high=60.0, step=0.1, s11=0.1, s22=0.2, s12=1e-3):
-    ghz = np.round(np.arange(low, high + step / 2, step), 6)
+def grid(low=0.1, high=60.0, step=0.1, decade=50):
+    """decade points a decade from low to 1 GHz, then step to high, as the whole-LNA sp bench sweeps."""
+    dense = low * 10 ** (np.arange(round(decade * math.log10(1.0 / low))) / decade)
+    return np.concatenate([dense, np.round(np.arange(1.0, high + step / 2, step), 6)])
+
+
+def sweep(s21_db_of_ghz, low=0.1, high=60.0, step=0.1, s11=0.1, s22=0.2, s12=1e-3, decade=50):
+    ghz = grid(low, high, step, decade)
     s21 = 10 ** (np.array([s21_db_of_ghz(f) for f in ghz]) / 20)
     return {"frequency": ghz * 1e9, "s_1_1": np.full(ghz.size, complex(s11)), "s_2_1": s21.astype(complex),
             "s_1_2": np.full(ghz.size, complex(s12)), "s_2_2": np.full(ghz.size, complex(s22))}
@@ -87,7 +93,7 @@ def test_reflections_by_hand():
 
 
 def test_mu_least_over_the_sweep_in_both_orders():
-    low = sweep(lambda ghz: 30.0 if ghz < 0.15 else 10.0)
+    low = sweep(lambda ghz: 30.0 if ghz < 0.101 else 10.0)
     high = sweep(lambda ghz: 30.0 if ghz > 59.95 else 10.0)
     for traces, at in ((low, 0.1), (high, 60.0)):
         figures = rf.lna_sp_figures(traces, BAND, STOP)
@@ -109,3 +115,89 @@ def test_missing_trace_fails(tmp_path):
     (tmp_path / "lna_sp.raw").write_text("garbled\n")
     with pytest.raises(AalnaError):
         rf.read_raw(tmp_path / "lna_sp.raw", ["s_1_1"])
+
+
+def test_sparse_step_below_1_ghz_fails():
+    rf.lna_sp_figures(sweep(lambda ghz: 25.0), BAND, STOP)
+    with pytest.raises(AalnaError, match="49 points a decade"):
+        rf.lna_sp_figures(sweep(lambda ghz: 25.0, decade=49), BAND, STOP)
+    # one point left out of a dense sweep is a step of a 25th of a decade
+    traces = sweep(lambda ghz: 25.0)
+    kept = np.arange(traces["frequency"].size) != 20
+    with pytest.raises(AalnaError, match="25 points a decade"):
+        rf.lna_sp_figures({name: values[kept] for name, values in traces.items()}, BAND, STOP)
+
+
+def test_step_across_1_ghz_counts_below_it():
+    ghz = np.array([0.1 * 10 ** (step / 50) for step in range(50)] + [1.0, 1.1])
+    rf.check_dense(ghz * 1e9)
+    with pytest.raises(AalnaError, match="from 0.955 to 1.1 GHz"):
+        rf.check_dense(np.delete(ghz, -2) * 1e9)
+    with pytest.raises(AalnaError, match="no points below 1 GHz"):
+        rf.check_dense(np.array([1.0, 1.1]) * 1e9)
+
+
+@pytest.mark.parametrize("left_out, named", [((10, 30, 31), "from 0.3802 to 0.4365 GHz"),
+                                              ((10, 11, 30), "from 0.1514 to 0.1738 GHz")])
+def test_widest_step_is_named_in_both_orders(left_out, named):
+    ghz = np.delete(np.array([0.1 * 10 ** (step / 50) for step in range(50)] + [1.0]), left_out)
+    with pytest.raises(AalnaError, match=f"{named}, 16.7 points a decade"):
+        rf.check_dense(ghz * 1e9)
+
+
+def split(traces, at_ghz=1.0):
+    """The part of a sweep up to at_ghz and the part from it, both holding that point."""
+    ghz = traces["frequency"] / 1e9
+    low, high = ghz <= at_ghz + 1e-9, ghz >= at_ghz - 1e-9
+    return {name: values[low] for name, values in traces.items()}, {name: values[high] for name, values in traces.items()}
+
+
+def test_join_keeps_the_shared_point_once():
+    whole = sweep(lambda ghz: 20.0 + ghz)
+    joined = rf.join_sweeps(*split(whole))
+    for name, values in whole.items():
+        assert np.array_equal(joined[name], values)
+
+
+@pytest.mark.parametrize("shift, message", [
+    (1.5e-6, "past the start of raw file at 1 GHz, so the sweeps overlap"),
+    (-1.5e-6, "short of the start of raw file at 1 GHz, so the sweeps leave a gap"),
+    (0.5e-6, None),
+    (-0.5e-6, None),
+])
+def test_join_refuses_an_overlap_or_a_gap(shift, message):
+    low, high = split(sweep(lambda ghz: 25.0))
+    # a kHz and a half either way of the shared point, against the 1 kHz tolerance of the band edges
+    low["frequency"] = low["frequency"] + np.where(np.arange(low["frequency"].size) == low["frequency"].size - 1,
+                                                   shift * 1e9, 0.0)
+    if message is None:
+        assert rf.join_sweeps(low, high)["frequency"].size == low["frequency"].size + high["frequency"].size - 1
+        return
+    with pytest.raises(AalnaError, match=message):
+        rf.join_sweeps(low, high)
+
+
+def test_join_refuses_a_wider_overlap_and_unsorted_points():
+    low, high = split(sweep(lambda ghz: 25.0), 2.0)
+    with pytest.raises(AalnaError, match="overlap"):
+        rf.join_sweeps(low, split(sweep(lambda ghz: 25.0))[1])
+    turned = {name: values[::-1] for name, values in low.items()}
+    with pytest.raises(AalnaError, match="low raw file: the frequencies do not rise"):
+        rf.join_sweeps(turned, high)
+    swapped = dict(high)
+    swapped["frequency"] = high["frequency"].copy()
+    swapped["frequency"][[3, 4]] = swapped["frequency"][[4, 3]]
+    with pytest.raises(AalnaError, match="^raw file: the frequencies do not rise"):
+        rf.join_sweeps(low, swapped)
+
+
+@pytest.mark.parametrize("change, message", [(2e-6, "s_2_1 at 1 GHz differs"), (0.5e-6, None)])
+def test_join_refuses_files_of_two_runs(change, message):
+    low, high = split(sweep(lambda ghz: 25.0))
+    low["s_2_1"] = low["s_2_1"].copy()
+    low["s_2_1"][-1] += change
+    if message is None:
+        rf.join_sweeps(low, high)
+        return
+    with pytest.raises(AalnaError, match=message):
+        rf.join_sweeps(low, high)

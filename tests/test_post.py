@@ -9,6 +9,7 @@ from aalna import AalnaError
 from aalna import kit
 from aalna import noise
 from aalna import post
+from aalna import rf
 from aalna import spice
 
 import post_cases
@@ -93,3 +94,100 @@ def test_raw_without_trace_fails(tmp_path):
                                                       "write stage1_sp.raw s_1_1")
     with pytest.raises(AalnaError, match="no trace s_2_1"):
         post.figures("stage1-sp", run(tmp_path, deck), kit.ROOT / "specs" / "lna.toml")
+
+
+def lna_figures(folder):
+    return post.figures("lna-sp", folder, kit.ROOT / "specs" / "lna.toml")
+
+
+def hand_mu(shunt_ohm):
+    # with S21 near zero mu' is 1/|S11| (and mu 1/|S22|) of the port's shunt against 50 ohm
+    return abs((shunt_ohm + 50) / (shunt_ohm - 50))
+
+
+@pytest.mark.parametrize("node, dipped, flat", [("p1", "mu_prime", "mu"), ("p2", "mu", "mu_prime")])
+def test_narrow_dip_below_1_ghz_is_found(tmp_path, node, dipped, flat):
+    # 5 ohm across 100 ohm at resonance
+    deck = post_cases.lna_sp_deck(post_cases.resonator(node, "dip"))
+    figures = lna_figures(run(tmp_path / "dense", deck))
+    assert figures[f"{dipped}_min"] == pytest.approx(hand_mu(1 / (1 / 100 + 1 / 5)), rel=1e-4)
+    assert figures[f"{dipped}_min_ghz"] == pytest.approx(post_cases.DIP_GHZ, rel=1e-6)
+    assert figures[f"{flat}_min"] == pytest.approx(hand_mu(100.0), rel=1e-4)
+    # the same network on 0.1 GHz steps alone sees nothing of the dip
+    coarse = run(tmp_path / "coarse", post_cases.lna_sp_deck(post_cases.resonator(node, "dip"), low="",
+                                                              high="lin 600 0.1e9 60e9"))
+    mu, mu_prime = rf.edwards_sinsky(rf.network(rf.read_raw(coarse / "lna_sp.raw", post.S_TRACES)).s)
+    assert min(mu_prime if dipped == "mu_prime" else mu) > 2.5
+
+
+def test_lna_sweep_joins_at_1_ghz(tmp_path):
+    figures = lna_figures(run(tmp_path, post_cases.lna_sp_deck()))
+    assert figures["mu_min"] == pytest.approx(hand_mu(100.0), rel=1e-4)
+    traces, _ = post.lna_traces(tmp_path)
+    ghz = traces["frequency"] / 1e9
+    # 50 points below 1 GHz, 1 GHz once, and 590 above
+    assert ghz.size == 50 + 1 + 590
+    assert np.count_nonzero(np.abs(ghz - 1.0) < 1e-6) == 1
+    assert np.all(np.diff(ghz) > 0)
+
+
+@pytest.mark.parametrize("low, message", [
+    ("dec 49 0.1e9 1e9", "49 points a decade, and mu needs 50 a decade up to 1 GHz"),
+    ("lin 10 0.1e9 1e9", "points a decade, and mu needs 50"),
+])
+def test_coarse_low_sweep_fails(tmp_path, low, message):
+    with pytest.raises(AalnaError, match=message):
+        lna_figures(run(tmp_path, post_cases.lna_sp_deck(low=low)))
+
+
+@pytest.mark.parametrize("low, message", [
+    ("dec 50 0.1e9 1.2e9", "past the start of .*lna_sp.raw at 1 GHz, so the sweeps overlap"),
+    ("dec 50 0.1e9 0.9e9", "short of the start of .*lna_sp.raw at 1 GHz, so the sweeps leave a gap"),
+])
+def test_low_sweep_must_end_where_the_other_starts(tmp_path, low, message):
+    with pytest.raises(AalnaError, match=message):
+        lna_figures(run(tmp_path, post_cases.lna_sp_deck(low=low)))
+
+
+def test_missing_low_raw_fails(tmp_path):
+    run(tmp_path, post_cases.lna_sp_deck(low=""))
+    result = subprocess.run([sys.executable, "-m", "aalna.post", "lna-sp", "--dir", str(tmp_path)], cwd=kit.ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stderr.strip() == f"post: error: {tmp_path / post.LNA_LOW_RAW}: raw file not found"
+    assert result.stdout == ""
+
+
+def test_missing_raw_beside_the_low_one_fails(tmp_path):
+    run(tmp_path, post_cases.lna_sp_deck())
+    (tmp_path / "lna_sp.raw").unlink()
+    with pytest.raises(AalnaError, match=f"{tmp_path / 'lna_sp.raw'}: raw file not found"):
+        lna_figures(tmp_path)
+
+
+def test_garbled_low_raw_fails(tmp_path):
+    run(tmp_path, post_cases.lna_sp_deck())
+    whole = (tmp_path / "lna_sp_low.raw").read_bytes()
+    (tmp_path / "lna_sp_low.raw").write_bytes(whole[:len(whole) - 100])
+    result = subprocess.run([sys.executable, "-m", "aalna.post", "lna-sp", "--dir", str(tmp_path)], cwd=kit.ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert len(result.stderr.splitlines()) == 1
+    assert result.stderr.startswith(f"post: error: {tmp_path / 'lna_sp_low.raw'}: cannot read the raw file")
+
+
+def test_low_raw_without_trace_fails(tmp_path):
+    with pytest.raises(AalnaError, match="lna_sp_low.raw: no trace s_2_1, s_1_2, s_2_2"):
+        lna_figures(run(tmp_path, post_cases.lna_sp_deck(low_traces="s_1_1")))
+
+
+def test_committed_lna_sweeps_land_on_every_edge(tmp_path):
+    sweeps = [line.split(None, 1)[1] for line in (kit.ROOT / "benches" / "lna_sp.sp").read_text().splitlines()[1:]
+              if line.startswith("sp ")]
+    assert len(sweeps) == 2 and sweeps[0].startswith("dec 50 ")
+    lna_figures(run(tmp_path, post_cases.lna_sp_deck(low=sweeps[0], high=sweeps[1])))
+    ghz = rf.read_raw(tmp_path / "lna_sp.raw", post.S_TRACES)["frequency"] / 1e9
+    spec = kit.load_toml(kit.ROOT / "specs" / "lna.toml")
+    for edge in (spec["band"]["low_ghz"], spec["band"]["high_ghz"], spec["stop_band"]["low_ghz"],
+                 spec["stop_band"]["high_ghz"]):
+        assert np.min(np.abs(ghz - edge)) <= rf.EDGE_TOLERANCE_GHZ

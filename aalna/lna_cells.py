@@ -132,6 +132,9 @@ def run_corner(corner, netlists, folder):
     folder = Path(folder)
     sp_text = kit.input_file(kit.ROOT / "benches" / "lna_sp.sp", "sp bench").read_text()
     op_text = kit.input_file(kit.ROOT / "benches" / "lna_op.sp", "op bench").read_text()
+    # ngspice can exit 0 with an sp analysis left unwritten, so raw files of an earlier run must not stay behind
+    for name in (post.LNA_LOW_RAW, post.RAW["lna-sp"]):
+        (folder / "sp" / name).unlink(missing_ok=True)
     spice.run_deck(decks.corner_deck(sp_text, corner, netlists), folder / "sp", name="lna_sp")
     figures = post.figures("lna-sp", folder / "sp", str(kit.ROOT / "specs" / "lna.toml"))
     figures.update(spice.run_deck(decks.corner_deck(op_text, corner, netlists), folder / "op", name="lna_op", expect=("pdc_mw",)))
@@ -256,17 +259,17 @@ def plot(path, cells_dir=OUT, schematic_dir=SIGNOFF_SP, corners=PLOT_CORNERS):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    import matplotlib.ticker
     import numpy as np
 
     from aalna import rf
 
     spec = kit.load_toml(kit.ROOT / "specs" / "lna.toml")
-    figure, axes = plt.subplots(2, 2, figsize=(11, 8))
+    figure, axes = plt.subplots(2, 2, figsize=(11, 8.4))
     colours = dict(zip(corners, ("tab:blue", "tab:red", "tab:green")))
     for view, folder, style in (("schematic", Path(schematic_dir), "--"), ("cells view", Path(cells_dir), "-")):
         for corner in corners:
-            raw = folder / corner / "lna_sp.raw" if view == "schematic" else folder / corner / "sp" / "lna_sp.raw"
-            traces = rf.read_raw(raw, ["s_1_1", "s_2_1", "s_1_2", "s_2_2"])
+            traces, _ = post.lna_traces(folder / corner if view == "schematic" else folder / corner / "sp")
             net = rf.network(traces)
             ghz = net.f / 1e9
             mu, mu_prime = rf.edwards_sinsky(net.s)
@@ -276,8 +279,9 @@ def plot(path, cells_dir=OUT, schematic_dir=SIGNOFF_SP, corners=PLOT_CORNERS):
             axes[1][0].plot(ghz, net.s_db[:, 1, 1], style, color=colours[corner], label=label)
             axes[1][1].plot(ghz, np.minimum(mu, mu_prime), style, color=colours[corner], label=label)
     band, stop = spec["band"], spec["stop_band"]
-    for axis, title, limit in ((axes[0][0], "S21 (dB)", None), (axes[0][1], "S11 (dB)", -10.0),
-                               (axes[1][0], "S22 (dB)", -10.0), (axes[1][1], "least of mu and mu'", MU_LEAST)):
+    for axis, title, limit in ((axes[0][0], "S21 (dB)", ROWS["s21_min_db"][1]),
+                               (axes[0][1], "S11 (dB)", ROWS["s11_max_db"][1]), (axes[1][0], "S22 (dB)", -10.0),
+                               (axes[1][1], "least of mu and mu'", MU_LEAST)):
         axis.axvspan(band["low_ghz"], band["high_ghz"], color="green", alpha=0.12)
         axis.axvspan(stop["low_ghz"], stop["high_ghz"], color="red", alpha=0.12)
         if limit is not None:
@@ -290,10 +294,17 @@ def plot(path, cells_dir=OUT, schematic_dir=SIGNOFF_SP, corners=PLOT_CORNERS):
     for axis in (axes[0][1], axes[1][0]):
         axis.set_xlim(5, 45)
         axis.set_ylim(-30, 2)
+    # a log axis shows the sweep below 1 GHz, where mu and mu' are least
+    axes[1][1].set_xscale("log")
+    axes[1][1].xaxis.set_major_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
+    axes[1][1].set_xlim(0.1, 60)
     axes[1][1].set_ylim(0.9, 1.5)
     axes[0][0].legend(fontsize=7)
     figure.suptitle("lna: the schematic (dashed, signoff run) and the cells view (solid, python -m aalna.lna_cells)")
-    figure.tight_layout()
+    figure.text(0.5, 0.005, f"green: the band of specs/lna.toml ({band['low_ghz']:g} to {band['high_ghz']:g} GHz), "
+                f"red: its stop band ({stop['low_ghz']:g} to {stop['high_ghz']:g} GHz), gray: the limit of each "
+                f"row", ha="center", va="bottom", fontsize=9)
+    figure.tight_layout(rect=(0, 0.025, 1, 1))
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=100)
     plt.close(figure)

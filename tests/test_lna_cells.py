@@ -166,3 +166,30 @@ def test_output_load_sizes_are_checked():
         checked.output_load(table, "test")
     with pytest.raises(AalnaError, match=r"no \[lna_load\] table"):
         checked.output_load({}, "test")
+
+
+def test_run_corner_reads_no_raw_file_of_an_earlier_run(tmp_path, monkeypatch):
+    # a run that writes nothing, as ngspice does with exit 0 when an sp analysis fails
+    monkeypatch.setattr(spice, "run_deck", lambda *arguments, **options: {"pdc_mw": 15.0})
+    (tmp_path / "sp").mkdir()
+    for name in ("lna_sp_low.raw", "lna_sp.raw"):
+        (tmp_path / "sp" / name).write_text("left from an earlier run\n")
+    with pytest.raises(AalnaError, match="lna_sp_low.raw: raw file not found"):
+        lna_cells.run_corner("tt", [], tmp_path)
+    assert not (tmp_path / "sp" / "lna_sp.raw").exists()
+
+
+def test_plot_reads_both_raw_files_of_each_view(tmp_path):
+    import post_cases
+
+    deck = post_cases.lna_sp_deck()
+    for corner in lna_cells.PLOT_CORNERS:
+        spice.run_deck(deck, tmp_path / "schematic" / corner, name="case")
+        spice.run_deck(deck, tmp_path / "cells" / corner / "sp", name="case")
+    png = tmp_path / "lna_sp.png"
+    lna_cells.plot(png, tmp_path / "cells", tmp_path / "schematic")
+    assert png.read_bytes().startswith(b"\x89PNG")
+    missing = tmp_path / "cells" / "slow_hot" / "sp" / "lna_sp_low.raw"
+    missing.unlink()
+    with pytest.raises(AalnaError, match=f"{missing}: raw file not found"):
+        lna_cells.plot(png, tmp_path / "cells", tmp_path / "schematic")

@@ -173,18 +173,24 @@ the row's schematic item does not see, and its extracted item fails without the 
 Figures of the sp testbench
 ===========================
 
-``python -m aalna.post lna-sp`` reads the raw file of ``benches/lna_sp.sp`` (0.1 to 60 GHz every 0.1 GHz)
-with spicelib and forms the figures with scikit-rf: the least S21 and highest S11 and S22 in the band, the
-rejection (least S21 in the band less highest S21 in the stop band), the largest slope of S21 between
-neighbouring points in the band, and the least mu and mu' over the whole sweep by the Edwards-Sinsky
-formulas::
+``benches/lna_sp.sp`` runs two sweeps: 50 points a decade from 0.1 to 1 GHz into ``lna_sp_low.raw``, and
+0.1 GHz steps from 1 to 60 GHz into ``lna_sp.raw``, on which every edge of the band and the stop band falls.
+``python -m aalna.post lna-sp`` reads both files with spicelib, joins them at 1 GHz (kept once), and forms the
+figures with scikit-rf: the least S21 and highest S11 and S22 in the band, the rejection (least S21 in the band
+less highest S21 in the stop band), the largest slope of S21 between neighbouring points in the band, and the
+least mu and mu' over the whole sweep by the Edwards-Sinsky formulas::
 
     mu  = (1 - |S11|^2) / (|S22 - Delta conj(S11)| + |S12 S21|)
     mu' = (1 - |S22|^2) / (|S11 - Delta conj(S22)| + |S12 S21|)
 
 ``tests/test_lna_post.py`` works mu and mu' by hand at one frequency from printed S-parameters, turns the
 network round to show that mu and mu' swap, and checks rejection and slope on cases with a known answer.
-A sweep that does not reach from 0.1 to 60 GHz, or that skips the band or the stop band, is refused.
+A sweep that does not reach from 0.1 to 60 GHz, or that skips the band or the stop band, is refused. So are
+two files that overlap, leave a gap or differ at 1 GHz, and a sweep with fewer than 50 points a decade below
+1 GHz, because 0.1 GHz steps pass over the least mu' of the schematic, which lies between 0.16 and 0.26 GHz
+at six of the seven corners.
+``tests/test_post.py`` places a 3 MHz wide dip of mu and of mu' at 0.151 GHz, which the post script finds on
+the bench's grid and 0.1 GHz steps miss.
 
 Rows
 ====

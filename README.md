@@ -84,7 +84,7 @@ the number.
 | `python -m aalna.checks.nf_hand` | the NF hand check; prints the script, mirrored and textbook values |
 | `python -m aalna.checks.nf_hand --rbp-20g` | NFmin of the stage-1 cascode at 20 GHz with and without the RBP noise that ngspice 45 places across RE |
 | `python -m aalna.extract GDS --cell CELL --schematic NETLIST --out FILE` | the own extraction of a cell with coils |
-| `python -m aalna.post stage1-sp`, `stage1-noise`, `twostage-sp`, `lna-sp` | the post scripts of the stage-1, two-stage and whole-LNA sp benches: S11, S21, S22 and NF over the band, rejection, slope, the notch, and mu and mu' over 0.1 to 60 GHz, from the raw file in `$SIGNOFF_DIR` |
+| `python -m aalna.post stage1-sp`, `stage1-noise`, `twostage-sp`, `lna-sp` | the post scripts of the stage-1, two-stage and whole-LNA sp benches: S11, S21, S22 and NF over the band, rejection, slope, the notch, and mu and mu' over 0.1 to 60 GHz (50 points a decade below 1 GHz), from the raw files in `$SIGNOFF_DIR` |
 
 Each command stops with one line that names the file, key or setting at fault and a non-zero exit on bad
 input: a missing `PDK_ROOT` or one without the kit, a `PDK` other than `ihp-sg13g2`, a missing or

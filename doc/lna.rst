@@ -328,7 +328,7 @@ sit at 0.084 and 0.141 V, both cascode Q2 at -0.25 V, and the bias cell's replic
 
    S21, S11, S22 and the least of mu and mu' at tt, fast_cold and slow_hot: the schematic (dashed, from the
    raw files of ``signoff run signoff/lna.toml``) and the cells view (solid), drawn by ``python -m
-   aalna.lna_cells --plot doc/figures/lna_sp.png``, both runs on the tree of 41986fc. The band is green, the
+   aalna.lna_cells --plot doc/figures/lna_sp.png``, both runs on the tree of ad5806c. The band is green, the
    stop band red, and the gray lines are the limits of the S21, S11, S22 and mu rows.
 
 On the schematic the notches sit above the stop band (figure), because its coils carry none

@@ -183,11 +183,13 @@ the row's schematic item does not see, and its extracted item fails without the 
 Figures of the sp testbench
 ===========================
 
-``.venv/bin/python -m aalna.post lna-sp`` reads the raw file of ``benches/lna_sp.sp`` (0.1 to 60 GHz every 0.1
-GHz) with spicelib into a scikit-rf Network. From the Network it takes the least S21 and highest S11 and S22
-in the band, the rejection (least S21 in the band less highest S21 in the stop band) and the largest slope of
-S21 between neighbouring points in the band. The rows ``mu_min`` and ``mu_prime_min`` are the least mu and mu'
-over the whole sweep, worked by the Edwards-Sinsky formulas in numpy on the Network's S-parameters
+``benches/lna_sp.sp`` runs two sweeps: 50 points a decade from 0.1 to 1 GHz into ``lna_sp_low.raw``, and
+0.1 GHz steps from 1 to 60 GHz into ``lna_sp.raw``, on which every edge of the band and the stop band falls.
+``.venv/bin/python -m aalna.post lna-sp`` reads both files with spicelib, joins them at 1 GHz (kept once), and
+forms a scikit-rf Network. From the Network it takes the least S21 and highest S11 and S22 in the band, the
+rejection (least S21 in the band less highest S21 in the stop band) and the largest slope of S21 between
+neighbouring points in the band. The rows ``mu_min`` and ``mu_prime_min`` are the least mu and mu' over the
+whole joined sweep, worked by the Edwards-Sinsky formulas in numpy on the Network's S-parameters
 (``edwards_sinsky`` in ``aalna/rf.py``), because scikit-rf has no mu of its own::
 
     mu  = (1 - |S11|^2) / (|S22 - Delta conj(S11)| + |S12 S21|)
@@ -195,7 +197,12 @@ over the whole sweep, worked by the Edwards-Sinsky formulas in numpy on the Netw
 
 ``tests/test_lna_post.py`` works mu and mu' by hand at one frequency from printed S-parameters, turns the
 network round to show that mu and mu' swap, and checks rejection and slope on cases with a known answer.
-A sweep that does not reach from 0.1 to 60 GHz, or that skips the band or the stop band, is refused.
+A sweep that does not reach from 0.1 to 60 GHz, or that skips the band or the stop band, is refused. So are
+two files that overlap, leave a gap or differ at 1 GHz, and a sweep with fewer than 50 points a decade below
+1 GHz, because 0.1 GHz steps pass over the least mu' of the schematic, which lies between 0.16 and 0.26 GHz
+at six of the seven corners.
+``tests/test_post.py`` places a 3 MHz wide dip of mu and of mu' at 0.151 GHz, which the post script finds on
+the bench's grid and 0.1 GHz steps miss.
 
 Rows
 ====
@@ -334,7 +341,8 @@ sit at 0.084 and 0.141 V, both cascode Q2 at -0.25 V, and the bias cell's replic
 
    S21, S11, S22 and the least of mu and mu' at tt, fast_cold and slow_hot: the schematic (dashed, from the
    raw files of ``signoff run signoff/lna.toml``) and the cells view (solid), drawn by ``.venv/bin/python -m
-   aalna.lna_cells --plot doc/figures/lna_sp.png``. The band is green and the stop band red.
+   aalna.lna_cells --plot doc/figures/lna_sp.png``, both runs on the tree of ad5806c. The band is green, the
+   stop band red, and the gray lines are the limits of the S21, S11, S22 and mu rows.
 
 On the schematic the notches sit above the stop band (figure), because its coils carry none of the winding and
 wire capacitance of the extraction: 101 fF on the two ends of L2, 39 fF on L1 and 36 fF on L3 in the

@@ -6,7 +6,7 @@ This table holds every finding of the design review of the plan (R1 to R10 and B
 every case of the second review of the plan (S1 to S4), and the cases of the third review
 of the plan (W1 to W6) with its checks of the landed figures (C1 to C5), and the cases found while the
 interstage, the bias cell and the whole-LNA schematic were built (I1 to I9), and the cases of a review
-of the landed head by use and by recomputation (U1 to U6). Each row gives the
+of the landed head by use and by recomputation (U1 to U5). Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. Where the covering test is not built yet, the row says so and its item stays in
 ``signoff/pending``. The figures of the W and C rows come from the short ngspice runs and
@@ -555,8 +555,13 @@ hand sums of the third review, not from the project's testbenches.
        cells view).
      - Medium
      - The sp testbench sweeps 50 points a decade from 0.1 to 1 GHz and 0.1 GHz steps above, and
-       mu and mu' are taken over both sweeps.
-     - U2_COVER
+       mu and mu' are taken over both sweeps. The post script refuses a sweep with fewer than 50
+       points a decade below 1 GHz, so a deck on the old grid fails rather than passing unseen.
+       On the schematic mu' now reads 1.0491 at 0.25 GHz at fast_cold, against 1.0582 at 0.3 GHz
+       on the old grid (``signoff run signoff/lna.toml``).
+     - ``tests/test_lna_post.py`` and ``tests/test_post.py``: a dip of mu' and one of mu 3 MHz wide
+       at 0.151 GHz, between two points of a 0.1 GHz grid, found at their hand value, and sweeps
+       just under 50 points a decade, overlapping, with a gap or from two runs refused.
      - Fixed.
    * - U3
      - ``notch_cap_halved_rejection`` cannot be caught, because its patch breaks LVS and signoff
@@ -581,12 +586,4 @@ hand sums of the third review, not from the project's testbenches.
      - Medium
      - ``make`` gives each KLayout run of the layout a temp folder of its own under ``build/tmp``.
      - ``signoff run signoff/lna.toml`` (faults), whose builds run side by side.
-     - Fixed.
-   * - U6
-     - The sp testbench's raw file of the whole LNA is the one input of the mu rows that the post
-       script cannot check for coverage below 1 GHz, so a deck with the old grid would pass
-       unseen.
-     - Low
-     - The post script refuses a sweep with fewer than 50 points a decade below 1 GHz.
-     - U6_COVER
      - Fixed.

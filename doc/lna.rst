@@ -222,7 +222,8 @@ to the chip until the layout exists.
 
 .. list-table:: Rows of the whole LNA at the seven corners: the schematic (``signoff run signoff/lna.toml``) and
    the cells view (``.venv/bin/python -m aalna.lna_cells``), both on the tree of 59373f2; the clean CI run of
-   05be419 gave the same schematic values
+   05be419 gave the same schematic values. ``mu_prime_min`` is from both runs again on the tree of b84ab7d, whose
+   sweep holds 50 points a decade below 1 GHz
    :header-rows: 1
 
    * - Row
@@ -252,9 +253,9 @@ to the chip until the layout exists.
      - 1.016 to 1.020
    * - ``mu_prime_min``
      - at least 1.001
-     - 1.0531 to 1.0626
-     - typ_cold
-     - 1.050 to 1.060
+     - 1.0491 to 1.0626
+     - fast_cold
+     - 1.047 to 1.060
    * - ``pdc_mw``
      - at most 20 mW
      - 13.51 to 15.06
@@ -272,7 +273,7 @@ to the chip until the layout exists.
      - -6.48 to -3.50, missed at every corner
 
 .. list-table:: The schematic's rows at each corner (``signoff run signoff/lna.toml``,
-   ``build/signoff/lna/spec/values.csv``)
+   ``build/signoff/lna/spec/values.csv``; mu_prime_min from the run on b84ab7d)
    :header-rows: 1
 
    * - Corner
@@ -287,42 +288,42 @@ to the chip until the layout exists.
      - -16.41
      - 14.03
      - 1.0176
-     - 1.0575
+     - 1.0571
      - 14.44
    * - typ_cold
      - 37.14
      - -15.90
      - 14.01
      - 1.0177
-     - 1.0531
+     - 1.0530
      - 13.64
    * - typ_hot
      - 35.05
      - -16.58
      - 13.99
      - 1.0174
-     - 1.0610
+     - 1.0602
      - 15.06
    * - fast_cold
      - 36.68
      - -12.26
      - 8.76
      - 1.0197
-     - 1.0582
+     - 1.0491
      - 13.99
    * - fast_hot
      - 34.71
      - -12.65
      - 8.91
      - 1.0194
-     - 1.0559
+     - 1.0548
      - 14.92
    * - slow_cold
      - 35.50
      - -19.69
      - 16.93
      - 1.0161
-     - 1.0595
+     - 1.0575
      - 13.51
    * - slow_hot
      - 32.60

@@ -140,28 +140,32 @@ check-guard-ring: .venv/ready $(GDS_DIR)/lna_q1core.gds
 # outside CI: the core's shortest benches where corners cross, once before the corners count as closed; then the
 # two-stage sp bench, and the whole LNA's sp and op benches on its schematic
 CROSSING_BENCHES := core_op core_sp
+# signoff sim exits 1 when a row is missed, and the crossings record such a run and go on; any other failure,
+# and a failure that names no missed row, stops them. pipefail keeps tee from hiding the stop
+SIM := sim() { out=$$(signoff sim "$$@" 2>&1); status=$$?; printf '%s\n' "$$out"; [ $$status -eq 0 ] || \
+  { [ $$status -eq 1 ] && printf '%s\n' "$$out" | grep -q '^row .*, missed'; }; };
 crossings: all
 	mkdir -p build/crossings
-	for bench in $(CROSSING_BENCHES); do \
+	set -o pipefail; $(SIM) for bench in $(CROSSING_BENCHES); do \
 	  for corner in slow_cold fast_hot; do \
-	    signoff sim signoff/lna.toml $$bench --corner $$corner --at vdd=1.71 || exit 1; \
+	    sim signoff/lna.toml $$bench --corner $$corner --at vdd=1.71 || exit 1; \
 	  done; \
 	  for corner in hbt_fast_rc_slow_cold hbt_fast_rc_slow_hot hbt_slow_rc_fast_cold hbt_slow_rc_fast_hot; do \
-	    signoff sim signoff/lna_crossings.toml $$bench --corner $$corner || exit 1; \
+	    sim signoff/lna_crossings.toml $$bench --corner $$corner || exit 1; \
 	  done; \
 	done 2>&1 | tee build/crossings/report.txt
-	{ for corner in slow_cold fast_hot; do \
-	    signoff sim signoff/lna.toml twostage_sp --corner $$corner --at vdd=1.71 || exit 1; \
+	set -o pipefail; $(SIM) { for corner in slow_cold fast_hot; do \
+	    sim signoff/lna.toml twostage_sp --corner $$corner --at vdd=1.71 || exit 1; \
 	  done; \
 	  for corner in cap_fast cap_slow hbt_fast_rc_slow_cold hbt_fast_rc_slow_hot hbt_slow_rc_fast_cold hbt_slow_rc_fast_hot; do \
-	    signoff sim signoff/lna_crossings.toml twostage_sp --corner $$corner || exit 1; \
+	    sim signoff/lna_crossings.toml twostage_sp --corner $$corner || exit 1; \
 	  done; } 2>&1 | tee build/crossings/twostage.txt
-	for bench in sp op; do \
+	set -o pipefail; $(SIM) for bench in sp op; do \
 	  for corner in slow_cold fast_hot; do \
-	    signoff sim signoff/lna.toml $$bench --corner $$corner --at vdd=1.71 || exit 1; \
+	    sim signoff/lna.toml $$bench --corner $$corner --at vdd=1.71 || exit 1; \
 	  done; \
 	  for corner in cap_fast cap_slow hbt_fast_rc_slow_cold hbt_fast_rc_slow_hot hbt_slow_rc_fast_cold hbt_slow_rc_fast_hot; do \
-	    signoff sim signoff/lna_crossings.toml $$bench --corner $$corner || exit 1; \
+	    sim signoff/lna_crossings.toml $$bench --corner $$corner || exit 1; \
 	  done; \
 	done 2>&1 | tee build/crossings/lna.txt
 

@@ -6,7 +6,7 @@ This table holds every finding of the design review of the plan (R1 to R10 and B
 every case of the second review of the plan (S1 to S4), and the cases of the third review
 of the plan (W1 to W6) with its checks of the landed figures (C1 to C5), and the cases found while the
 interstage, the bias cell and the whole-LNA schematic were built (I1 to I9), and the cases of a review
-of the landed head by use and by recomputation (U1 to U5). Each row gives the
+of the landed head by use and by recomputation (U1 to U6). Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. Where the covering test is not built yet, the row says so and its item stays in
 ``signoff/pending``. The figures of the W and C rows come from the short ngspice runs and
@@ -586,4 +586,14 @@ hand sums of the third review, not from the project's testbenches.
      - Medium
      - ``make`` gives each KLayout run of the layout a temp folder of its own under ``build/tmp``.
      - ``signoff run signoff/lna.toml`` (faults), whose builds run side by side.
+     - Fixed.
+   * - U6
+     - ``make crossings`` stopped the whole-LNA sp and op runs at the first corner, slow_cold at
+       1.71 V, because ``signoff sim`` exits 1 on the missed rejection row, and ``tee`` hid that
+       exit from make, which reported success with one corner of sixteen written.
+     - Medium
+     - A run that exits 1 and names a missed row is recorded and the next corner follows; any
+       other failure stops the target, and ``pipefail`` carries it past ``tee``.
+     - ``make crossings``, outside CI: 16 runs in ``build/crossings/lna.txt``, every row but
+       rejection_db met (``doc/lna.rst``, Crossings).
      - Fixed.

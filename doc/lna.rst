@@ -366,12 +366,13 @@ slow_cold and fast_hot at 1.71 V, cap_cmim at bcs and at wcs against typical tra
 corners where HBTs and passives part (``build/crossings/lna.txt``). Every row but rejection_db is met at all
 eight; the rejection lies at 9.08 (fast_hot, 1.71 V) to 16.78 dB (slow_cold, 1.71 V) there, and pdc_mw at
 11.04 and 12.50 mW at 1.71 V. On the sweep that is dense below 1 GHz, mu' is least at hbt_fast_rc_slow_cold
-(1.0444), and mu at hbt_fast_rc_slow_hot (1.0159), in a run of ``make crossings`` on the tree that added that
-sweep. A missed row makes ``signoff sim`` exit 1, and ``make crossings`` records such a run and goes on to the
+(1.0444), and mu at hbt_fast_rc_slow_hot (1.0159), in a run of ``make crossings`` on the tree of 2a47fcd. A
+missed row makes ``signoff sim`` exit 1, and ``make crossings`` records such a run and goes on to the
 next corner; any other failure stops it. The cells view at the six crossings of ``signoff/lna_crossings.toml`` (a run of
 ``aalna.lna_cells.run`` with those corners) meets every row: S21 24.82 dB or more, S11 -10.06 dB or less
 (hbt_fast_rc_slow_cold, 0.06 dB from the limit), rejection 23.11 dB or more, mu and mu' 1.016 or more and
-pdc_mw at most 15.41 mW.
+pdc_mw at most 15.41 mW. A second such run on the tree of b84ab7d, with the sweep dense below 1 GHz, gives mu'
+of 1.0422 or more there.
 
 Rejection on the schematic
 --------------------------

@@ -29,7 +29,9 @@ alone. An unset `PDK` and an empty one (`PDK=`) are both taken as `ihp-sg13g2`, 
 This machine's default `PDK` names another kit, so set it first.
 
 The first `make` creates `.venv` from the pinned `requirements.txt` before anything else happens. `make venv` on
-a clean tree took 29 s on this machine (`rm -rf .venv && time make venv`). Every pinned package is in use:
+a clean tree took 29 s on this machine (`rm -rf .venv && time make venv`, with pip's cache of an earlier
+install), and the whole install step of a clean CI run, apt packages included, 37 s (the run named under the
+CI table). Every pinned package is in use:
 
 | package | use |
 |---|---|
@@ -124,18 +126,16 @@ the table.
 
 | step | runs | time |
 |---|---|---|
-| install (apt packages, venv) | none | 53 s |
-| `make all` | none (views, xschem netlists of 5 cells and the `lna` top schematic, klayout.db layout of 5 cells, own extraction of `lna_tin` and `lna_itx`) | 23 s |
-| `make test` | 463 tests: short sweeps, a 3-trial input-match search, a 2-trial interstage search at tt and a one-point output match, NF hand check, noise parameters, the notch formula against simulated zeros, mu and mu' by hand, pdc_mw against the bias bench's currents, the cells view's netlist and the shunt-load choice, coil model and coupling, extraction, post scripts on hand-known decks and traces, and the layout make rule on bad sizes files | 114 s |
-| `make signoff` (`signoff/lna.toml`) | DRC, LVS and extraction of 5 cells, 13 benches at 7 corners (91 deck runs, the whole LNA's sp and op on its schematic), 7 faults | 104 s |
-| `.ci/run` whole | | 294 s |
+| install (apt packages, venv) | none | 37 s |
+| `make all` | none (views, xschem netlists of 5 cells and the `lna` top schematic, klayout.db layout of 5 cells, own extraction of `lna_tin` and `lna_itx`) | 16 s |
+| `make test` | 529 tests: short sweeps, a 3-trial input-match search, a 2-trial interstage search at tt and a one-point output match, NF hand check, noise parameters, the notch formula against simulated zeros, mu and mu' by hand and on a narrow dip below 1 GHz, pdc_mw against the bias bench's currents, RL's DC current against its divider, the cells view's netlist and the shunt-load choice, coil model and coupling, extraction, post scripts on hand-known decks and traces, the bad inputs of `tests/cases/bad_inputs.toml`, and the layout make rule on bad sizes files | 123 s |
+| `make signoff` (`signoff/lna.toml`) | DRC, LVS and extraction of 5 cells, 13 benches at 7 corners (91 deck runs, the whole LNA's sp and op on its schematic), 8 faults | 97 s |
+| `.ci/run` whole | | 273 s |
 
-The times are from `.ci/run` on a clean clone of commit 05be419, run under `taskset -c 0,1` with an empty
-HOME and the shared folder beside it. The clean run of the commit before it, 59373f2, took 538 s, with 308 s
-of `make test`, over the plan's 5 minutes for that step: its install and `make all` also ran 1.6 times
-slower than on cf8c58d, and the bad-sizes layout tests ran `make layout` for every cell. They now make only
-the cell that they test. The sizing flow, the searches of steps 4 and 5 and the output-match
-grid are not run in CI; `make test` runs their short forms.
+The times are from `.ci/run` on a clean clone of commit 152986e, run under `taskset -c 0,1` with an empty
+HOME and the shared folder beside it. It ended in SIGNOFF OPEN, with every failing item on `signoff/pending`.
+The commit after it changes this file alone. The sizing flow, the searches of steps 4 and 5 and the
+output-match grid are not run in CI; `make test` runs their short forms.
 
 The lock comparison (`signoff lock`, and the lock item of `signoff run`) reads the lock of the shared
 folder beside the checkout. Without that folder the comparison has nothing to compare and is not

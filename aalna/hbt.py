@@ -8,6 +8,7 @@ from aalna import AalnaError
 from aalna import noise
 from aalna import spice
 from aalna.sizes import MAX_NX
+from aalna.spec import CURRENT_TOLERANCE_MA
 
 
 def emitter_split(emitters):
@@ -162,7 +163,7 @@ def pick_least_nfmin(rows):
     return min(rows, key=lambda row: (row["nfmin_db"], row["ie_ma"]))
 
 
-def pick_zopt_nearest(rows, target_ohm, current_cap_ma, tolerance_ma=1e-9):
+def pick_zopt_nearest(rows, target_ohm, current_cap_ma, tolerance_ma=CURRENT_TOLERANCE_MA):
     allowed = [row for row in rows if row["ic_ma"] <= current_cap_ma + tolerance_ma]
     if not allowed:
         least = min(row["ic_ma"] for row in rows) if rows else math.nan

@@ -232,7 +232,7 @@ def sweep_zopt_length(spec, out_dir, ie_ma, sizes_path=None, short=False, worker
         raise AalnaError(f"{spec['source']}: {specification.budget_text(spec, f'{cap:.4g} mA')}, and the fewest "
                          f"emitters of the sweep ({min(counts)} at {ie_ma:g} mA each) draw {least:.4g} mA")
     rows = hbt.zopt_vs_emitters(spec, counts, ie_ma, Path(out_dir) / "runs" / "zopt_length", workers)
-    pick = hbt.pick_zopt_nearest(rows, spec["sizing"]["source_ohm"], cap, specification.CURRENT_TOLERANCE_MA)
+    pick = hbt.pick_zopt_nearest(rows, spec["sizing"]["source_ohm"], cap)
     name = "zopt_vs_emitter_short" if short else "zopt_vs_emitter"
     hbt.write_csv(rows, Path(out_dir) / f"{name}.csv", f"aalna sweep lna zopt-length{' --short' if short else ''}",
                   LENGTH_COLUMNS)

@@ -134,17 +134,10 @@ def test_lna_sweep_joins_at_1_ghz(tmp_path):
 @pytest.mark.parametrize("low, message", [
     ("dec 49 0.1e9 1e9", "49 points a decade, and mu needs 50 a decade up to 1 GHz"),
     ("lin 10 0.1e9 1e9", "points a decade, and mu needs 50"),
-])
-def test_coarse_low_sweep_fails(tmp_path, low, message):
-    with pytest.raises(AalnaError, match=message):
-        lna_figures(run(tmp_path, post_cases.lna_sp_deck(low=low)))
-
-
-@pytest.mark.parametrize("low, message", [
     ("dec 50 0.1e9 1.2e9", "past the start of .*lna_sp.raw at 1 GHz, so the sweeps overlap"),
     ("dec 50 0.1e9 0.9e9", "short of the start of .*lna_sp.raw at 1 GHz, so the sweeps leave a gap"),
 ])
-def test_low_sweep_must_end_where_the_other_starts(tmp_path, low, message):
+def test_low_sweep_coarse_or_apart_from_the_other_fails(tmp_path, low, message):
     with pytest.raises(AalnaError, match=message):
         lna_figures(run(tmp_path, post_cases.lna_sp_deck(low=low)))
 

@@ -1,4 +1,5 @@
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -29,6 +30,8 @@ SIDEWALL = {"Metal1": (28.735, -0.057), "Metal2": (40.981, -0.033), "Metal3": (3
             "Metal4": (49.526, 0.004), "Metal5": (53.129, 0.021), "TopMetal1": (162.172, 0.343),
             "TopMetal2": (227.323, 1.893)}
 SIDEWALL_REACH_UM = 3.0
+# half of a crossing window of layout/coils.py, crossing_reach_um, is s (sqrt(2) - 1/2) + w / sqrt(2)
+CROSSING_S, CROSSING_W = math.sqrt(2) - 0.5, 1 / math.sqrt(2)
 # facing edges of two coils further apart than this are taken as uncoupled; the widest gap of the drawn
 # pairs is 15 um
 WINDING_REACH_UM = 20.0
@@ -44,8 +47,38 @@ OVERLAP = {
 }
 IND, IND_PIN, DEVICE_TEXT = (27, 0), (27, 2), (63, 0)
 MIM, VMIM = (36, 0), (129, 0)
+ACTIV, PSD = (1, 0), (14, 0)
 # the Metal5 plate of a cap_cmim stands this far outside its MIM
 PLATE_UM = 0.6
+
+
+# a coil's own capacitance, which its model in models/inductors.spice carries as the same formulas
+TRACK_PER_APOTHEM = 16 * math.tan(math.pi / 8)
+
+
+def coil_turn_runs_um(d_um, w_um, s_um, turns):
+    """Centre-line length of every turn, and the run along which neighbouring turns face each other."""
+    turns = int(turns)
+    track = TRACK_PER_APOTHEM * (turns * (d_um + w_um) / 2 + (w_um + s_um) * turns * (turns - 1) / 2)
+    facing = (turns - 1) * (TRACK_PER_APOTHEM * ((d_um + w_um) / 2 + (w_um + s_um) * (turns - 1) / 2)
+                            - 2 * (CROSSING_S * s_um + CROSSING_W * w_um))
+    return track, facing
+
+
+def coil_capacitance_f(d_um, w_um, s_um, turns):
+    """Capacitance of a coil's own TopMetal2 track (F): to the substrate, and between its two ends.
+
+    The substrate term is the area and fringe of every turn less the slot that the leads leave by. Neighbouring
+    turns face each other across s with the sidewall figure, and with the voltage falling evenly along the
+    track each pair sees 1/turns of the coil's voltage, so their share between the ends is 1/turns^2.
+    """
+    metal = METALS["TopMetal2"]
+    side, offset = SIDEWALL["TopMetal2"]
+    track, facing = coil_turn_runs_um(d_um, w_um, s_um, turns)
+    per_um = w_um * metal["area"] + 2 * metal["fringe"]
+    substrate = (track - s_um) * per_um + 2 * w_um * metal["fringe"]
+    ends = side * facing / (s_um + offset) / int(turns) ** 2
+    return substrate * 1e-18, ends * 1e-18
 
 
 def squares(polygon):
@@ -179,6 +212,15 @@ def plates(layout, cell):
     return mim.sized(round(PLATE_UM / layout.dbu))
 
 
+def ties(layout, cell):
+    """Region of every substrate tie (ptap), whose via stack stands exactly over it and carries none of a coil's
+    current."""
+    def shapes(layer):
+        return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+
+    return shapes(ACTIV) & shapes(PSD)
+
+
 def find_caps(layout, cell, l2n, wires, source):
     """cap_cmim devices: w and l of each MIM box, the top plate's net through Vmim on TopMetal1, the bottom's
     on Metal5."""
@@ -248,17 +290,19 @@ def extract(gds, cell_name, schematic):
     caps = find_caps(layout, cell, l2n, wires, gds)
     for item, name in name_caps(caps, wanted_caps, gds, schematic).items():
         caps[item]["name"] = name
-    return l2n, found, names, wanted, ports, wires, cuts, layout.dbu, caps, plates(layout, cell)
+    return l2n, found, names, wanted, ports, wires, cuts, layout.dbu, caps, plates(layout, cell), ties(layout, cell)
 
 
-def lead_polygons(l2n, net, wires, cuts, start, stop, um):
+def lead_polygons(l2n, net, wires, cuts, start, stop, um, tied=None):
     """Merged polygons of a net, per metal, that its coil's pin reaches without passing through a cap's plate.
 
-    The plates (TopMetal1 and Metal5 inside stop) are cut out, so a lead ends where it lands on a cap.
+    The plates (TopMetal1 and Metal5 inside stop) are cut out, so a lead ends where it lands on a cap. The
+    substrate ties (every metal inside tied) are cut out too.
     """
+    tied = tied if tied is not None else db.Region()
     polygons = {}
     for name in STACK:
-        shapes = l2n.shapes_of_net(net, wires[name], True)
+        shapes = l2n.shapes_of_net(net, wires[name], True) - tied
         polygons[name] = list((shapes - stop if name in ("TopMetal1", "Metal5") else shapes).merged().each())
     metal, point = start
     probe = db.Region(db.Box(point.to_itype(um), point.to_itype(um)).enlarged(1, 1))
@@ -301,15 +345,17 @@ def net_bars(l2n, net, wires, um, polygons=None):
     return bars
 
 
-def lead_figures(l2n, terminals, wires, um, starts=None, cuts=None, stop=None):
+def lead_figures(l2n, terminals, wires, um, starts=None, cuts=None, stop=None, tied=None):
     """Inductance of each lead of a coil, their mutual, and the pair in series with opposite currents.
 
-    A lead is the whole net, or with stop (the cap plates of the cell) what the pin reaches before a plate.
+    A lead is the whole net, or with stop (the cap plates of the cell) or tied (its substrate ties) what the pin
+    reaches before a plate or a tie.
     """
-    if stop is None or stop.is_empty():
+    if (stop is None or stop.is_empty()) and (tied is None or tied.is_empty()):
         first, second = (net_bars(l2n, net, wires, um) for net in terminals)
     else:
-        first, second = (net_bars(l2n, net, wires, um, lead_polygons(l2n, net, wires, cuts, start, stop, um))
+        stop = stop if stop is not None else db.Region()
+        first, second = (net_bars(l2n, net, wires, um, lead_polygons(l2n, net, wires, cuts, start, stop, um, tied))
                          for net, start in zip(terminals, starts))
     own = [sum(passives.bar_inductance_h(b.end_um - b.start_um, b.w_um, b.t_um) for b in bars)
            for bars in (first, second)]
@@ -320,12 +366,40 @@ def lead_figures(l2n, terminals, wires, um, starts=None, cuts=None, stop=None):
 def lead_inductances(layout, cell, source):
     """Lead inductance of every coil of a drawn cell, keyed by the names of its two terminal nets."""
     l2n, found, wires, cuts = find_coils(layout, cell, source)
-    stop = plates(layout, cell)
+    stop, tied = plates(layout, cell), ties(layout, cell)
     leads = {}
     for item in found:
         nets = frozenset(net.name for net in item["terminals"])
-        leads[nets] = lead_figures(l2n, item["terminals"], wires, layout.dbu, item["starts"], cuts, stop)["lead"]
+        leads[nets] = lead_figures(l2n, item["terminals"], wires, layout.dbu, item["starts"], cuts, stop,
+                                   tied)["lead"]
     return leads
+
+
+def winding_pairs(found, um):
+    """TopMetal2 capacitance between every two coils (F), with the pairs of ends that face each other.
+
+    The left lead of one coil faces the left lead of the other, whatever their schematic order, so each pair
+    holds (value, [(left end of a, left end of b), (right end of a, right end of b)]) with the ends as nets.
+    """
+    pairs = {}
+    for first in range(len(found)):
+        for second in range(first + 1, len(found)):
+            value = winding_capacitance_f(found[first]["edges"], found[second]["edges"], um)
+            if value > 0:
+                pairs[(first, second)] = (value, [(found[first]["sides"][end], found[second]["sides"][end])
+                                                  for end in (0, 1)])
+    return pairs
+
+
+def winding_capacitances(layout, cell, source):
+    """Capacitance between the coils of a drawn cell, keyed by the terminal nets of both coils."""
+    # the nets belong to l2n, which must stay bound while their names are read
+    l2n, found, _, _ = find_coils(layout, cell, source)
+    pairs = {}
+    for (a, b), (value, ends) in winding_pairs(found, layout.dbu).items():
+        key = tuple(frozenset(net.name for net in found[index]["terminals"]) for index in (a, b))
+        pairs[key] = (value, [(net_a.name, net_b.name) for net_a, net_b in ends])
+    return pairs
 
 
 def lead_resistance(l2n, net, cuts, leads):
@@ -345,6 +419,33 @@ def lead_resistance(l2n, net, cuts, leads):
         if count:
             resistance += cut_ohm / count
     return resistance
+
+
+def lead_capacitance_f(lead, um):
+    """Capacitance to substrate of one lead (lead_polygons of a coil end), by area and fringe."""
+    total = 0.0
+    for name in STACK:
+        for polygon in lead[name]:
+            total += METALS[name]["area"] * polygon.area() * um * um + METALS[name]["fringe"] * polygon.perimeter() * um
+    return total * 1e-18
+
+
+def lead_parasitics(layout, cell, source):
+    """Inductance and resistance of both leads of every coil of a drawn cell in series, and the capacitance of
+    each, keyed by the terminal nets; the capacitance is a dict of net name to farad."""
+    l2n, found, wires, cuts = find_coils(layout, cell, source)
+    stop, tied = plates(layout, cell), ties(layout, cell)
+    parasitics = {}
+    for item in found:
+        leads = [lead_polygons(l2n, net, wires, cuts, start, stop, layout.dbu, tied)
+                 for net, start in zip(item["terminals"], item["starts"])]
+        figures = lead_figures(l2n, item["terminals"], wires, layout.dbu, item["starts"], cuts, stop, tied)
+        parasitics[frozenset(net.name for net in item["terminals"])] = {
+            "lead": figures["lead"],
+            "r": sum(lead_resistance(l2n, net, cuts, [lead]) for net, lead in zip(item["terminals"], leads)),
+            "c": {net.name: lead_capacitance_f(lead, layout.dbu) for net, lead in zip(item["terminals"], leads)},
+        }
+    return parasitics
 
 
 def net_parasitics(l2n, net, wires, cuts, um, devices=None):
@@ -433,7 +534,7 @@ def capacitance_f(path):
 
 
 def write(path, cell_name, gds, schematic):
-    l2n, found, names, wanted, ports, wires, cuts, um, caps, stop = extract(gds, cell_name, schematic)
+    l2n, found, names, wanted, ports, wires, cuts, um, caps, stop, tied = extract(gds, cell_name, schematic)
     ground = "gnd" if "gnd" in ports else "0"
     figures = []
     lines = [f".subckt {cell_name} {' '.join(ports)}"]
@@ -444,10 +545,10 @@ def write(path, cell_name, gds, schematic):
     # with caps in the cell, a net's resistance is that of its coils' leads up to the plates, because a net
     # such as gnd also holds plates and buses that carry none of a coil's current
     leads = {net.cluster_id: [] for net in wire_nets}
-    if caps:
+    if caps or not tied.is_empty():
         for item in found:
             for net, start in zip(item["terminals"], item["starts"]):
-                leads[net.cluster_id].append(lead_polygons(l2n, net, wires, cuts, start, stop, um))
+                leads[net.cluster_id].append(lead_polygons(l2n, net, wires, cuts, start, stop, um, tied))
     for net in wire_nets:
         r, c = net_parasitics(l2n, net, wires, cuts, um, devices)
         if leads[net.cluster_id]:
@@ -464,26 +565,34 @@ def write(path, cell_name, gds, schematic):
     for index, item in enumerate(found):
         name = names[index]
         parameters = wanted[name]["parameters"]
-        area = item["core"].area() * um * um
-        perimeter = item["core"].perimeter() * um
-        core_c = (METALS["TopMetal2"]["area"] * area + METALS["TopMetal2"]["fringe"] * perimeter) * 1e-18
         # ends in the order of the schematic's pins, because the sign of every K line follows it
         terminals = sorted(item["terminals"], key=lambda t: wanted[name]["pins"][:2].index(t.name)
                            if t.name in wanted[name]["pins"][:2] else 0)
         ends = [device_node[t.name] for t in terminals]
-        spacing = parameters.get("s", "2.1e-6") if item["s"] is None else f"{item['s']:.5g}e-6"
+        spacing = float(parameters.get("s", "2.1e-6")) * 1e6 if item["s"] is None else item["s"]
+
+        # the model holds the capacitance of the turns; the leads inside the marker hold what the drawn track
+        # has beyond it, half at each end
+        area = item["core"].area() * um * um
+        perimeter = item["core"].perimeter() * um
+        drawn = (METALS["TopMetal2"]["area"] * area + METALS["TopMetal2"]["fringe"] * perimeter) * 1e-18
+        model, _ = coil_capacitance_f(item["d"], item["w"], spacing, item["turns"])
+        figures.append(f"* {name} track {drawn * 1e15:.2f} fF to substrate, {model * 1e15:.2f} fF of it in the "
+                       f"model, {drawn * 1e15 - model * 1e15:.2f} fF on the leads inside the marker"
+                       + ("" if drawn > model else ", so none written"))
 
         # signoff takes only kit devices, resistors and capacitors in an extracted netlist, so the
         # inductance of the two leads rides on the coil model as its lead parameter
-        leads = lead_figures(l2n, item["terminals"], wires, um, item["starts"], cuts, stop)
+        leads = lead_figures(l2n, item["terminals"], wires, um, item["starts"], cuts, stop, tied)
         own_a, own_b = (value * 1e12 for value in leads["own"])
         figures.append(f"* {name} leads {own_a:.2f} and {own_b:.2f} pH, less twice their mutual of "
                        f"{leads['mutual'] * 1e12:.2f} pH, {leads['lead'] * 1e12:.2f} pH in series")
-        lines += [f"{name} {ends[0]} {ends[1]} {wanted[name]['pins'][2]} inductor w={item['w']:.5g}e-6 "
-                  f"s={spacing} d={item['d']:.5g}e-6 nr_r={item['turns']} "
-                  f"lead={leads['lead']:.4g}",
-                  f"Cw_{name}_core_a {ends[0]} {ground} {core_c / 2:.6g}",
-                  f"Cw_{name}_core_b {ends[1]} {ground} {core_c / 2:.6g}"]
+        lines.append(f"{name} {ends[0]} {ends[1]} {ground} inductor w={item['w']:.5g}e-6 "
+                     f"s={spacing:.5g}e-6 d={item['d']:.5g}e-6 nr_r={item['turns']} "
+                     f"lead={leads['lead']:.4g}")
+        if drawn > model:
+            lines += [f"Cw_{name}_lead_a {ends[0]} {ground} {(drawn - model) / 2:.6g}",
+                      f"Cw_{name}_lead_b {ends[1]} {ground} {(drawn - model) / 2:.6g}"]
 
         # wires under the coil couple to it, half at each end
         for net in wire_nets:
@@ -495,18 +604,12 @@ def write(path, cell_name, gds, schematic):
                 if node != device_node[net.name]:
                     lines.append(f"Cw_{name}_{net.name}_{end} {device_node[net.name]} {node} {under / 2:.6g}")
 
-    for first in range(len(found)):
-        for second in range(first + 1, len(found)):
-            coupling = winding_capacitance_f(found[first]["edges"], found[second]["edges"], um)
-            if coupling == 0:
-                continue
-            name_a, name_b = names[first], names[second]
-            figures.append(f"* winding {name_a} to {name_b}: {coupling * 1e15:.2f} fF")
-            # the left lead of one coil faces the left lead of the other, whatever their schematic order
-            for end in (0, 1):
-                node_a = device_node[found[first]["sides"][end].name]
-                node_b = device_node[found[second]["sides"][end].name]
-                lines.append(f"Cw_{name_a}_{name_b}_{end} {node_a} {node_b} {coupling / 2:.6g}")
+    for (first, second), (coupling, facing) in winding_pairs(found, um).items():
+        name_a, name_b = names[first], names[second]
+        figures.append(f"* winding {name_a} to {name_b}: {coupling * 1e15:.2f} fF")
+        for end, (net_a, net_b) in enumerate(facing):
+            lines.append(f"Cw_{name_a}_{name_b}_{end} {device_node[net_a.name]} {device_node[net_b.name]} "
+                         f"{coupling / 2:.6g}")
 
     # caps sit at the far end of their nets' wires from the coils
     for item in sorted(caps, key=lambda item: item["name"]):
@@ -515,7 +618,8 @@ def write(path, cell_name, gds, schematic):
     lines += [f".ends {cell_name}", ""]
 
     header = [f"* {cell_name}, extracted by aalna/extract.py from {gds}: the kit-style coils of the layout with",
-              "* the series resistance and inductance of their leads, and the capacitance of leads and coil metal"]
+              "* the series resistance, inductance and capacitance of their leads, and the capacitance between",
+              "* coils; each coil's model holds the capacitance of its own turns"]
     if caps:
         header.append("* and the cap_cmim of its MIM boxes; a lead ends where it lands on a cap's plate")
     Path(path).parent.mkdir(parents=True, exist_ok=True)

@@ -45,9 +45,6 @@ def stage1_lines(point, corner):
         f"xle e 0 0 inductor w={point['le_w_um']}e-6 s=2.1e-6 d={point['le_d_um']}e-6 nr_r=1 "
         f"lead={point['le_lead_h']!r}",
         f"klb_le l.xlb.l1 l.xle.l1 {point['k']:.5f}",
-        f"clb_a rfin 0 {point['lb_c_f'] / 2!r}",
-        f"clb_b in 0 {point['lb_c_f'] / 2!r}",
-        f"cle_a e 0 {point['le_c_f'] / 2!r}",
         hbt.devices("q1", "mid", "in", "e", point["emitters"]),
         *q2,
         f"vcas cas 0 {point['cascode_base_v']}",
@@ -171,24 +168,15 @@ def candidate(parameters):
     return tin
 
 
-def coil_capacitance_f(path_um, w_um):
-    """TopMetal2 area and fringe capacitance of a coil track, an estimate the own extraction replaces."""
-    length = sum(math.dist(a, b) for a, b in zip(path_um, path_um[1:]))
-    metal = extract.METALS["TopMetal2"]
-    return (metal["area"] * length * w_um + metal["fringe"] * 2 * length) * 1e-18
-
-
 def lumped_point(tin, emitters, ic_ma, spec):
     sizes = {"lna_tin": tin}
     k, lb, le, figures = views.tin_coupling(sizes, "candidate")
-    lb_path, le_path, _ = views.tin_filaments(sizes, "candidate")
     return {
         "emitters": emitters, "ic_ma": ic_ma, "vdd_v": spec["supply"]["vdd_v"],
         "cascode_base_v": spec["sizing"]["cascode_base_v"],
         "lb_turns": tin["lb_turns"], "lb_d_um": tin["lb_d_um"], "lb_w_um": tin["lb_w_um"], "lb_s_um": tin["lb_s_um"],
         "le_d_um": tin["le_d_um"], "le_w_um": tin["le_w_um"],
         "lb_lead_h": figures["lead_b"], "le_lead_h": figures["lead_e"], "k": k,
-        "lb_c_f": coil_capacitance_f(lb_path, tin["lb_w_um"]), "le_c_f": coil_capacitance_f(le_path, tin["le_w_um"]),
         "lb_h": lb, "le_h": le, "k_geometric": figures["geometric"],
     }
 
@@ -307,9 +295,9 @@ def run_search(spec, sizes, out_dir, trials, workers=1, short=False, core_netlis
 def schematic_text(tin):
     return "\n".join([
         ".subckt lna_tin in base emit gnd",
-        f"XLB in base sub inductor w={tin['lb_w_um']}e-6 s={tin['lb_s_um']}e-6 d={tin['lb_d_um']}e-6 "
+        f"XLB in base gnd inductor w={tin['lb_w_um']}e-6 s={tin['lb_s_um']}e-6 d={tin['lb_d_um']}e-6 "
         f"nr_r={tin['lb_turns']} m=1",
-        f"XLE emit gnd sub inductor w={tin['le_w_um']}e-6 s=2.1e-6 d={tin['le_d_um']}e-6 nr_r=1 m=1",
+        f"XLE emit gnd gnd inductor w={tin['le_w_um']}e-6 s=2.1e-6 d={tin['le_d_um']}e-6 nr_r=1 m=1",
         ".ends",
         "",
     ])

@@ -7,7 +7,6 @@ import numpy as np
 from aalna import AalnaError
 from aalna import decks
 from aalna import hbt
-from aalna import input_match
 from aalna import kit
 from aalna import passives
 from aalna import post
@@ -164,7 +163,9 @@ FIRST_CAP_UM = 10.0
 
 
 def coil_figures(itx):
-    """Wheeler L, extracted leads, filament mutuals and model K of the four coils of a candidate lna_itx."""
+    """Wheeler L, extracted leads, filament mutuals, model K and the capacitance between coils of the four coils
+    of a candidate lna_itx."""
+    from aalna import extract
     from aalna import sizes as checked
     from aalna import views
     import lna_itx
@@ -172,7 +173,10 @@ def coil_figures(itx):
     sizes = {"lna_itx": itx}
     size = checked.itx(sizes, "candidate")
     k, figures = views.itx_coupling(sizes, "candidate")
-    paths = lna_itx.centre_lines(size)
+    layout, cell = lna_itx.draw(size)
+    coils_by_nets = {frozenset(nets): name[1:].lower() for name, nets in views.ITX_COILS.items()}
+    winding = [(coils_by_nets[a], coils_by_nets[b], value, ends)
+               for (a, b), (value, ends) in extract.winding_capacitances(layout, cell, "candidate lna_itx").items()]
     widths = {"l1": size["l1_w_um"], "l2": size["l2_w_um"], "l3": size["l3_w_um"], "lt": size["lt_w_um"]}
     key = {name: f"X{name.upper()}" for name in COILS}
     return {
@@ -180,7 +184,7 @@ def coil_figures(itx):
         "lead": {name: figures["leads"][key[name]] for name in COILS},
         "m": {(a, b): figures["mutual"][(key[a], key[b])] for a, b in PAIRS},
         "k": {(a, b): k[(key[a], key[b])] for a, b in PAIRS},
-        "c": {name: input_match.coil_capacitance_f(paths[key[name]], widths[name]) for name in COILS},
+        "winding": winding,
         "d": {"l1": size["l1_d_um"], "l2": size["l2_d_um"], "l3": size["l3_d_um"], "lt": size["lt_d_um"]},
         "w": widths,
         "turns": {"l1": 1, "l2": size["l2_turns"], "l3": 1, "lt": 1},
@@ -202,14 +206,14 @@ def itx_schematic_text(itx):
     size = checked.itx({"lna_itx": itx}, "candidate")
     return "\n".join([
         ".subckt lna_itx out1 vdd base2 emit2 gnd",
-        f"XL1 out1 vdd sub inductor w={size['l1_w_um']}e-6 s={size['l1_lead_gap_um']}e-6 d={size['l1_d_um']}e-6 "
+        f"XL1 out1 vdd gnd inductor w={size['l1_w_um']}e-6 s={size['l1_lead_gap_um']}e-6 d={size['l1_d_um']}e-6 "
         "nr_r=1 m=1",
-        f"XL2 base2 cold sub inductor w={size['l2_w_um']}e-6 s={size['l2_s_um']}e-6 d={size['l2_d_um']}e-6 "
+        f"XL2 base2 cold gnd inductor w={size['l2_w_um']}e-6 s={size['l2_s_um']}e-6 d={size['l2_d_um']}e-6 "
         f"nr_r={size['l2_turns']} m=1",
         f"XCDEC cold gnd cap_cmim w={size['cdec_w_um']}e-6 l={size['cdec_l_um']}e-6 m=1",
-        f"XL3 n3 gnd sub inductor w={size['l3_w_um']}e-6 s={coils.LEAD_GAP_UM}e-6 d={size['l3_d_um']}e-6 nr_r=1 m=1",
+        f"XL3 n3 gnd gnd inductor w={size['l3_w_um']}e-6 s={coils.LEAD_GAP_UM}e-6 d={size['l3_d_um']}e-6 nr_r=1 m=1",
         f"XC3 n3 gnd cap_cmim w={size['c3_w_um']}e-6 l={size['c3_l_um']}e-6 m=1",
-        f"XLT emit2 gnd sub inductor w={size['lt_w_um']}e-6 s={coils.LEAD_GAP_UM}e-6 d={size['lt_d_um']}e-6 nr_r=1 m=1",
+        f"XLT emit2 gnd gnd inductor w={size['lt_w_um']}e-6 s={coils.LEAD_GAP_UM}e-6 d={size['lt_d_um']}e-6 nr_r=1 m=1",
         f"XCT emit2 gnd cap_cmim w={size['ct_w_um']}e-6 l={size['ct_l_um']}e-6 m=1",
         ".ends",
         "",
@@ -237,19 +241,20 @@ def k_lines(figures, prefix="xitx", tank=True):
 
 
 def lumped_itx_text(itx, figures, tank=True):
-    """lna_itx as the sizer simulates it before layout: the coil model with leads, an estimate of each coil's
-    capacitance to substrate, and the kit cap_cmim."""
+    """lna_itx as the sizer simulates it before layout: the coil model with the leads and the capacitance between
+    coils of the candidate as drawn, and the kit cap_cmim."""
     lines = [".subckt lna_itx out1 vdd base2 emit2 gnd"]
     pins = {"l1": ("out1", "vdd"), "l2": ("base2", "cold"), "l3": ("n3", "gnd"), "lt": ("emit2", "gnd")}
     for name in COILS:
         if name == "lt" and not tank:
             continue
         a, b = pins[name]
-        lines.append(f"x{name} {a} {b} sub inductor w={figures['w'][name]}e-6 s={figures['s'][name]}e-6 "
+        lines.append(f"x{name} {a} {b} gnd inductor w={figures['w'][name]}e-6 s={figures['s'][name]}e-6 "
                      f"d={figures['d'][name]:.4f}e-6 nr_r={figures['turns'][name]} lead={figures['lead'][name]!r}")
-        for end in (a, b):
-            if end != "gnd":
-                lines.append(f"c{name}_{end} {end} gnd {figures['c'][name] / 2!r}")
+    for first, second, value, ends in figures["winding"]:
+        if not tank and "lt" in (first, second):
+            continue
+        lines += [f"cwind_{first}_{second}_{end} {net_a} {net_b} {value / 2!r}" for end, (net_a, net_b) in enumerate(ends)]
     lines += [f"xc3 n3 gnd cap_cmim w={itx['c3_w_um']}e-6 l={itx['c3_l_um']}e-6",
               f"xcdec cold gnd cap_cmim w={itx['cdec_w_um']}e-6 l={itx['cdec_l_um']}e-6"]
     if tank:

@@ -1,11 +1,11 @@
-"""The whole LNA with every cell extracted: the cells view.
+"""The whole LNA with every cell extracted (the cells view), beside its schematic.
 
-The lna schematic places the coils and caps of lna_tin and lna_itx flat, and its coil model holds L and R only
-(design review R10), so the schematic has none of the coil and wire capacitance on which the interstage was
-tuned. Until the LNA is laid out whole, this study replaces those flat devices by the project's own extraction of
-their cells, keeps the schematic's coil instance names (so the K lines of the benches still find them), and
-takes the cores and the bias cell from signoff's RC extraction. The wires between the cells are the schematic's,
-with no parasitics. It runs the committed sp and op decks at every corner and prints the rows' figures.
+The lna schematic places the coils and caps of lna_tin and lna_itx flat. Until the LNA is laid out whole, this
+study replaces those flat devices by the project's own extraction of their cells, keeps the schematic's coil
+instance names (so the K lines of the benches still find them), and takes the cores and the bias cell from
+signoff's RC extraction. The wires between the cells are the schematic's, with no parasitics. The benches' lines
+of capacitance between coils stand in for it on the schematic only, because each cell's extraction holds its own.
+It runs the committed decks at every corner on both views and prints each row of both and their difference.
 """
 import argparse
 import re
@@ -17,6 +17,8 @@ from aalna import decks
 from aalna import hbt
 from aalna import kit
 from aalna import post
+from aalna import rf
+from aalna import spec as specification
 from aalna import spice
 from aalna import views
 
@@ -36,7 +38,14 @@ LOAD_NAME = "XRL"
 ROWS = {"s21_min_db": ("min", 20.0), "rejection_db": ("min", 20.0), "s11_max_db": ("max", -10.0)}
 MU_LEAST = 1.001
 COLUMNS = ["corner", "s21_min_db", "s11_max_db", "rejection_db", "mu_min", "mu_prime_min", "pdc_mw",
-           "s22_max_db", "slope_max_db_per_ghz", "s21_stop_max_ghz", "mu_min_ghz", "mu_prime_min_ghz"]
+           "s22_max_db", "slope_max_db_per_ghz", "s21_stop_max_ghz", "mu_min_ghz", "mu_prime_min_ghz", "notch_ghz",
+           "notch_db"]
+VIEWS = ("schematic", "cells")
+# the schematic's notch must lie this close to the cells view's, as a fraction
+NOTCH_AGREEMENT = 0.03
+# the benches' capacitance between coils, which the cells' extractions hold already
+WINDING_PREFIX = "cwind_"
+NOTCH_CAP = "XC3"
 
 
 def subckt(text, name, source):
@@ -128,16 +137,50 @@ def check_coils(netlist_text, deck_text, source):
         raise AalnaError(f"{source}: the K lines name {', '.join(missing)}, which the cells view does not hold")
 
 
-def run_corner(corner, netlists, folder):
-    folder = Path(folder)
-    sp_text = kit.input_file(kit.ROOT / "benches" / "lna_sp.sp", "sp bench").read_text()
-    op_text = kit.input_file(kit.ROOT / "benches" / "lna_op.sp", "op bench").read_text()
+def for_view(deck_text, view):
+    """A bench's text for one view: the cells view drops the lines of capacitance between coils."""
+    if view not in VIEWS:
+        raise AalnaError(f"no view {view!r} (known: {', '.join(VIEWS)})")
+    if view == "schematic":
+        return deck_text
+    return "\n".join(line for line in deck_text.splitlines()
+                     if not line.lower().startswith(WINDING_PREFIX)) + "\n"
+
+
+def without_notch_cap(netlist_text, source):
+    """The lna subcircuit of a netlist without its notch capacitor XC3."""
+    lines = netlist_text.splitlines()
+    kept = [line for line in lines if line.split()[:1] != [NOTCH_CAP] and line.split()[:1] != [NOTCH_CAP.lower()]]
+    if len(kept) != len(lines) - 1:
+        raise AalnaError(f"{source}: {len(lines) - len(kept)} lines of {NOTCH_CAP}, not one, so the notch cannot be "
+                         "taken apart from the roll-off")
+    return "\n".join(kept) + "\n"
+
+
+def run_sp(text, corner, netlists, folder):
     # ngspice can exit 0 with an sp analysis left unwritten, so raw files of an earlier run must not stay behind
     for name in (post.LNA_LOW_RAW, post.RAW["lna-sp"]):
-        (folder / "sp" / name).unlink(missing_ok=True)
-    spice.run_deck(decks.corner_deck(sp_text, corner, netlists), folder / "sp", name="lna_sp")
-    figures = post.figures("lna-sp", folder / "sp", str(kit.ROOT / "specs" / "lna.toml"))
-    figures.update(spice.run_deck(decks.corner_deck(op_text, corner, netlists), folder / "op", name="lna_op", expect=("pdc_mw",)))
+        (folder / name).unlink(missing_ok=True)
+    spice.run_deck(decks.corner_deck(text, corner, netlists), folder, name="lna_sp")
+    return post.lna_traces(folder)
+
+
+def run_corner(corner, netlists, folder, view="cells"):
+    """The sp and op rows of one view at one corner, and the notch: the deepest dip above the band of S21 over
+    S21 with XC3 taken out, so that the roll-off of the second stage does not hide it."""
+    folder = Path(folder)
+    spec = specification.load(kit.ROOT / "specs" / "lna.toml")
+    sp_text = for_view(kit.input_file(kit.ROOT / "benches" / "lna_sp.sp", "sp bench").read_text(), view)
+    op_text = for_view(kit.input_file(kit.ROOT / "benches" / "lna_op.sp", "op bench").read_text(), view)
+    traces, source = run_sp(sp_text, corner, netlists, folder / "sp")
+    figures = rf.lna_sp_figures(traces, spec["band"], spec["stop_band"], source)
+    (folder / "no_c3").mkdir(parents=True, exist_ok=True)
+    opened = folder / "no_c3" / Path(netlists[-1]).name
+    opened.write_text(without_notch_cap(Path(netlists[-1]).read_text(), str(netlists[-1])))
+    open_traces, _ = run_sp(sp_text, corner, [*netlists[:-1], opened], folder / "no_c3")
+    figures["notch_db"], figures["notch_ghz"] = rf.notch_ratio(traces, open_traces, spec["band"], source)
+    figures.update(spice.run_deck(decks.corner_deck(op_text, corner, netlists), folder / "op", name="lna_op",
+                                  expect=("pdc_mw",)))
     return {"corner": corner, **figures}
 
 
@@ -195,8 +238,10 @@ def load_sweep(out_dir=OUT, workers=1, values=LOAD_OHM, corners=CORNERS, blocks=
         (folder / "lna_cells.spice").write_text(compose(loaded, cells))
         points.append({"ohm": ohm, "w_um": LOAD_W_UM, "l_um": l_um})
         for corner in corners:
-            jobs.append((run_corner, (corner, [*block_netlists, folder / "lna_cells.spice"], folder / "cells" / corner)))
-            jobs.append((run_corner, (corner, [folder / "lna_schematic.spice"], folder / "schematic" / corner)))
+            jobs.append((run_corner, (corner, [*block_netlists, folder / "lna_cells.spice"], folder / "cells" / corner,
+                                      "cells")))
+            jobs.append((run_corner, (corner, [folder / "lna_schematic.spice"], folder / "schematic" / corner,
+                                      "schematic")))
     results = hbt.run_points(jobs, workers, "output load")
     step = 2 * len(corners)
     for index, point in enumerate(points):
@@ -234,28 +279,57 @@ def read_cells():
 
 
 def run(out_dir=OUT, workers=1, corners=CORNERS, blocks=BLOCK_NETLISTS):
+    """Rows of both views at every corner: {view: [row of each corner]}."""
     out_dir = Path(out_dir)
     cells = read_cells()
-    schematic = kit.input_file(kit.ROOT / SCHEMATIC, "lna schematic netlist (make netlist)").read_text()
-    text = compose(schematic, cells)
+    schematic_path = kit.input_file(kit.ROOT / SCHEMATIC, "lna schematic netlist (make netlist)")
+    text = compose(schematic_path.read_text(), cells)
     check_coils(text, (kit.ROOT / "benches" / "lna_sp.sp").read_text(), "benches/lna_sp.sp")
     out_dir.mkdir(parents=True, exist_ok=True)
     (out_dir / "lna_cells.spice").write_text(text)
-    netlists = [kit.input_file(kit.ROOT / path, "extracted cell (run make signoff first)") for path in blocks]
-    netlists.append(out_dir / "lna_cells.spice")
-    jobs = [(run_corner, (corner, netlists, out_dir / corner)) for corner in corners]
-    rows = hbt.run_points(jobs, workers, "lna cells view")
-    hbt.write_csv(rows, out_dir / "rows.csv", "python -m aalna.lna_cells", COLUMNS)
+    netlists = {"cells": [*(kit.input_file(kit.ROOT / path, "extracted cell (run make signoff first)")
+                            for path in blocks), out_dir / "lna_cells.spice"],
+                "schematic": [schematic_path]}
+    jobs = [(run_corner, (corner, netlists[view], out_dir / (corner if view == "cells" else f"schematic/{corner}"),
+                          view))
+            for corner in corners for view in VIEWS]
+    results = hbt.run_points(jobs, workers, "lna schematic and cells view")
+    rows = {view: results[index::len(VIEWS)] for index, view in enumerate(VIEWS)}
+    hbt.write_csv(rows["cells"], out_dir / "rows.csv", "python -m aalna.lna_cells", COLUMNS)
+    hbt.write_csv(rows["schematic"], out_dir / "schematic" / "rows.csv", "python -m aalna.lna_cells", COLUMNS)
     return rows
 
 
+def notch_apart(schematic_row, cells_row):
+    """How far the schematic's notch lies from the cells view's, as a fraction of the latter."""
+    for name, row in (("schematic", schematic_row), ("cells view", cells_row)):
+        if not row.get("notch_ghz", 0) > 0:
+            raise AalnaError(f"the {name} row at {row.get('corner', '?')} holds no notch frequency")
+    return schematic_row["notch_ghz"] / cells_row["notch_ghz"] - 1
+
+
+def side_by_side(rows, columns=COLUMNS):
+    """Lines of every row of both views at each corner, with the difference, and the notch agreement."""
+    lines = []
+    for schematic_row, cells_row in zip(rows["schematic"], rows["cells"]):
+        if schematic_row["corner"] != cells_row["corner"]:
+            raise AalnaError(f"the views' rows are of {schematic_row['corner']} and {cells_row['corner']}")
+        lines.append(f"corner {cells_row['corner']}: row, schematic, cells view, schematic less cells view")
+        for name in columns[1:]:
+            first, second = schematic_row[name], cells_row[name]
+            lines.append(f"  {name} {first:.4g} {second:.4g} {first - second:+.4g}")
+        apart = notch_apart(schematic_row, cells_row)
+        verdict = "within" if abs(apart) <= NOTCH_AGREEMENT else "outside"
+        lines.append(f"  notch of the schematic {apart * 100:+.2f} % from the cells view's, {verdict} "
+                     f"{NOTCH_AGREEMENT * 100:g} %")
+    return lines
+
+
 PLOT_CORNERS = ("tt", "fast_cold", "slow_hot")
-SIGNOFF_SP = Path("build/signoff/lna/spec/sp")
 
 
-def plot(path, cells_dir=OUT, schematic_dir=SIGNOFF_SP, corners=PLOT_CORNERS):
-    """S21, S11, S22, mu and mu' of both views at three corners: the schematic from signoff's last run, the
-    cells view from this study's."""
+def plot(path, cells_dir=OUT, schematic_dir=OUT / "schematic", corners=PLOT_CORNERS):
+    """S21, S11, S22, mu and mu' of both views at three corners, from this study's runs."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -269,7 +343,7 @@ def plot(path, cells_dir=OUT, schematic_dir=SIGNOFF_SP, corners=PLOT_CORNERS):
     colours = dict(zip(corners, ("tab:blue", "tab:red", "tab:green")))
     for view, folder, style in (("schematic", Path(schematic_dir), "--"), ("cells view", Path(cells_dir), "-")):
         for corner in corners:
-            traces, _ = post.lna_traces(folder / corner if view == "schematic" else folder / corner / "sp")
+            traces, _ = post.lna_traces(folder / corner / "sp")
             net = rf.network(traces)
             ghz = net.f / 1e9
             mu, mu_prime = rf.edwards_sinsky(net.s)
@@ -300,7 +374,7 @@ def plot(path, cells_dir=OUT, schematic_dir=SIGNOFF_SP, corners=PLOT_CORNERS):
     axes[1][1].set_xlim(0.1, 60)
     axes[1][1].set_ylim(0.9, 1.5)
     axes[0][0].legend(fontsize=7)
-    figure.suptitle("lna: the schematic (dashed, signoff run) and the cells view (solid, python -m aalna.lna_cells)")
+    figure.suptitle("lna: the schematic (dashed) and the cells view (solid), python -m aalna.lna_cells")
     figure.text(0.5, 0.005, f"green: the band of specs/lna.toml ({band['low_ghz']:g} to {band['high_ghz']:g} GHz), "
                 f"red: its stop band ({stop['low_ghz']:g} to {stop['high_ghz']:g} GHz), gray: the limit of each "
                 f"row", ha="center", va="bottom", fontsize=9)
@@ -343,14 +417,13 @@ def main(argv=None):
         if arguments.plot:
             plot_path(arguments.plot)
         rows = run(arguments.out, arguments.workers)
+        lines = side_by_side(rows)
         if arguments.plot:
-            print(f"wrote {plot(arguments.plot, arguments.out)}")
+            print(f"wrote {plot(arguments.plot, arguments.out, Path(arguments.out) / 'schematic')}")
     except AalnaError as error:
         print(f"lna_cells: error: {error}", file=sys.stderr)
         return 1
-    for row in rows:
-        print(" ".join(f"{key} = {row[key]:.4g}" if isinstance(row[key], float) else f"corner {row[key]}"
-                       for key in COLUMNS))
+    print("\n".join(lines))
     return 0
 
 

@@ -16,7 +16,7 @@ from aalna import views
 # the one-section match: a coil from the supply to the stage-2 collector, a series cap_cmim to the pad, and an
 # rppd from the pad to ground so that |S22| stays below 1 at low frequency (design review W1)
 CORNERS = ("tt", "fast_hot", "slow_hot")
-D_UM = (240.0, 280.0, 320.0, 360.0, 400.0)
+D_UM = (120.0, 160.0, 200.0, 240.0, 280.0, 320.0, 360.0, 400.0)
 W_UM = (4.0, 6.0, 8.0)
 C_UM = (4.0, 5.0, 6.0, 7.0, 8.0)
 # the input's DC block, 1.84 pF, is 4.3 ohm at 20 GHz
@@ -27,7 +27,7 @@ BLOCK = "cblock2 p2 out2 10p"
 
 
 def network_lines(point):
-    return [f"xlout vdd out2 sub inductor w={point['w_um']}e-6 s=2.1e-6 d={point['d_um']}e-6 nr_r=1",
+    return [f"xlout vdd out2 0 inductor w={point['w_um']}e-6 s=2.1e-6 d={point['d_um']}e-6 nr_r=1",
             f"xcout out2 pad cap_cmim w={point['c_um']}e-6 l={point['c_um']}e-6",
             f"xrout pad 0 0 rppd w={PAD_RPPD['w_um']}e-6 l={PAD_RPPD['l_um']}e-6 b=0 m=1",
             "rport p2 pad 1m"]

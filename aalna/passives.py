@@ -338,23 +338,55 @@ def wheeler_lines():
     ]
 
 
+def capacitance_lines():
+    """.param lines of a coil's own capacitance, the formulas of extract.coil_capacitance_f in metres."""
+    from aalna import extract
+
+    metal = extract.METALS["TopMetal2"]
+    side, offset = extract.SIDEWALL["TopMetal2"]
+    apothem = f"{extract.TRACK_PER_APOTHEM:.9f}"
+    return [
+        f".param track={{{apothem}*(nr_r*(d+w)/2+(w+s)*nr_r*(nr_r-1)/2)}}",
+        f".param facing={{(nr_r-1)*({apothem}*((d+w)/2+(w+s)*(nr_r-1)/2)"
+        f"-2*({extract.CROSSING_S:.9f}*s+{extract.CROSSING_W:.9f}*w))}}",
+        f".param csub={{(track-s)*(w*{metal['area'] * 1e-6:.6g}+2*{metal['fringe'] * 1e-12:.6g})"
+        f"+2*w*{metal['fringe'] * 1e-12:.6g}}}",
+        f".param cends={{{side * 1e-18:.6g}*facing/(s+{offset * 1e-6:.6g})/(nr_r*nr_r)}}",
+    ]
+
+
 def model_text():
-    """Text of models/inductors.spice, lumped L and R of the kit inductor2 and inductor3 symbols."""
+    """Text of models/inductors.spice: L, R and the track's own capacitance of the kit inductor2 symbol, and
+    L and R of the inductor3 symbol."""
+    from aalna import extract
+
     loss = f"{2 * math.pi:.10f}*{Q_FREQUENCY_HZ / 1e9:g}e9/{Q_AT_20GHZ:g}"
+    metal = extract.METALS["TopMetal2"]
+    side, offset = extract.SIDEWALL["TopMetal2"]
     return "\n".join([
         "* written by aalna/passives.py (model_text), lumped coils for the SG13G2 inductor and inductor3",
         "* symbols. L is the modified Wheeler value of an octagonal spiral (Mohan et al., IEEE JSSC 1999)",
         f"* with d the inner diameter across flats, and R = 2 pi {Q_FREQUENCY_HZ / 1e9:g} GHz L / {Q_AT_20GHZ:g}.",
-        "* Substrate and winding capacitance come from the extraction, so the substrate pin is left open.",
-        "* lead is the inductance of the coil's own leads, which the project's extraction sets and a schematic",
-        "* leaves at zero.",
+        "* The track's own capacitance follows aalna/extract.py (coil_capacitance_f). csub is the TopMetal2",
+        f"* area ({metal['area']:g} aF/um2) and fringe ({metal['fringe']:g} aF/um) of every turn less the lead slot,",
+        "* half at each end to the substrate pin b. cends joins the ends: neighbouring turns face each other",
+        f"* across s at {side:g} aF / (s + {offset:g} um) per um of run, and each pair sees 1/nr_r of the",
+        "* coil's voltage. The own extraction writes only what lies outside this model (leads, wiring and the",
+        "* capacitance between coils). lead and rlead are the inductance and resistance of the coil's two",
+        "* leads in series as drawn, and clead_p and clead_m the capacitance of each lead. The extraction sets",
+        "* lead only, because its own elements hold the leads' resistance and capacitance, and a schematic sets",
+        "* all four from the drawn cell.",
         "",
-        ".subckt inductor p m b w=2e-6 s=2.1e-6 d=15.48e-6 nr_r=1 lead=0",
+        ".subckt inductor p m b w=2e-6 s=2.1e-6 d=15.48e-6 nr_r=1 lead=0 rlead=0 clead_p=0 clead_m=0",
         *wheeler_lines(),
         f".param rcoil={{{loss}*lcoil}}",
+        *capacitance_lines(),
         "l1 p mid {lcoil+lead}",
-        "r1 mid m {rcoil}",
-        ".ends inductor",
+        "r1 mid m {rcoil+rlead}",
+        "csub_p p b {csub/2+clead_p}",
+        "csub_m m b {csub/2+clead_m}",
+        "cends p m {cends}",
+".ends inductor",
         "",
         "* The halves LA-LC and LC-LB share the Wheeler total between LA and LB, so each is",
         f"* L/(2(1+k)) with k={K_HALVES:g}. The filament model of aalna/passives.py gives 0.52 to 0.67",

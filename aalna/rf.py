@@ -75,6 +75,27 @@ def worst(values_db, frequency_hz, points, highest):
     return float(values_db[picked]), float(frequency_hz[picked] / 1e9)
 
 
+def notch(s21_db, frequency_hz, band, source="raw file"):
+    """Depth (dB) and frequency (GHz) of the deepest dip of S21 above the band."""
+    # a response that only falls away towards the sweep's end has no dip, so no notch
+    inner = np.arange(1, len(s21_db) - 1)
+    dips = inner[(s21_db[inner] < s21_db[inner - 1]) & (s21_db[inner] < s21_db[inner + 1]) &
+                 (frequency_hz[inner] > band["high_ghz"] * 1e9)]
+    if dips.size == 0:
+        raise AalnaError(f"{source}: S21 has no dip above the band, so there is no notch")
+    return worst(s21_db, frequency_hz, dips, highest=False)
+
+
+def notch_ratio(traces, open_traces, band, source="raw file"):
+    """Depth (dB) and frequency (GHz) of the deepest dip above the band of S21 over S21 with the notch's
+    capacitor taken out; both sweeps must share their frequencies."""
+    if len(traces["frequency"]) != len(open_traces["frequency"]) or \
+            np.any(np.abs(traces["frequency"] - open_traces["frequency"]) > 1.0):
+        raise AalnaError(f"{source}: the sweeps with and without the notch's capacitor are not on one grid")
+    ratio_db = 20 * np.log10(np.abs(traces["s_2_1"]) / np.abs(open_traces["s_2_1"]))
+    return notch(ratio_db, np.asarray(traces["frequency"]), band, source)
+
+
 def twostage_sp_figures(traces, band, stop_band, source="raw file"):
     """Least S21 in the band, highest S21 in the stop band, their difference, and the deepest dip above the band."""
     points = band_points(traces["frequency"], band["low_ghz"], band["high_ghz"], source)
@@ -85,13 +106,7 @@ def twostage_sp_figures(traces, band, stop_band, source="raw file"):
     s21_min, s21_at = worst(s21_db, net.f, points, highest=False)
     stop_max, stop_at = worst(s21_db, net.f, stop, highest=True)
     s11_max, _ = worst(s11_db, net.f, points, highest=True)
-    # the notch is the deepest dip above the band; a response that only falls away towards the sweep's end has none
-    inner = np.arange(1, len(s21_db) - 1)
-    dips = inner[(s21_db[inner] < s21_db[inner - 1]) & (s21_db[inner] < s21_db[inner + 1]) &
-                 (net.f[inner] > band["high_ghz"] * 1e9)]
-    if dips.size == 0:
-        raise AalnaError(f"{source}: S21 has no dip above the band, so there is no notch")
-    notch_db, notch_at = worst(s21_db, net.f, dips, highest=False)
+    notch_db, notch_at = notch(s21_db, net.f, band, source)
     figures = {"s21_min_db": s21_min, "s21_min_ghz": s21_at, "s21_stop_max_db": stop_max, "s21_stop_max_ghz": stop_at,
                "rejection_db": s21_min - stop_max, "notch_ghz": notch_at, "notch_db": notch_db, "s11_max_db": s11_max}
     if not all(math.isfinite(value) for value in figures.values()):

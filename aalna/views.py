@@ -27,6 +27,9 @@ RPPD_HEAD_OHM_UM = 70.0
 RPPD_SHEET_OHM = 260.0
 RPPD_BIAS_UM = 0.006
 BAND_STEP_GHZ = 0.1
+# the kit's inductor symbol netlists no lead parameter, so each coil instance carries this format of its own
+COIL_FORMAT = ('format="@spiceprefix@name @pinlist @device w=@w s=@s d=@d nr_r=@nr_r lead=@lead rlead=@rlead '
+               'clead_p=@clead_p clead_m=@clead_m m=@m"')
 # stage of each cascode core and the network that will match its input
 CORE_STAGES = {"lna_q1core": (1, "the input transformer"), "lna_q2core": (2, "the interstage network")}
 
@@ -94,9 +97,27 @@ def core_context(sizes, source="design/lna.sizes.toml", name="lna_q1core"):
 
 def tin_context(sizes, source="design/lna.sizes.toml"):
     numbers = checked.tin(sizes, source)
-    return {"tin_step": numbers["step"], "lb_w": f"{numbers['lb_w_um']}e-6", "lb_s": f"{numbers['lb_s_um']}e-6",
-            "lb_turns": numbers["lb_turns"], "le_w": f"{numbers['le_w_um']}e-6", "lb_d": f"{numbers['lb_d_um']}e-6",
-            "le_d": f"{numbers['le_d_um']}e-6"}
+    layout, cell = lna_tin.draw(numbers)
+    parasitics = extract.lead_parasitics(layout, cell, "lna_tin as drawn by layout/lna_tin.py")
+    context = {"tin_step": numbers["step"], "lb_w": f"{numbers['lb_w_um']}e-6", "lb_s": f"{numbers['lb_s_um']}e-6",
+               "lb_turns": numbers["lb_turns"], "le_w": f"{numbers['le_w_um']}e-6", "lb_d": f"{numbers['lb_d_um']}e-6",
+               "le_d": f"{numbers['le_d_um']}e-6", "coil_format": COIL_FORMAT}
+    context.update(lead_context(parasitics, dict(zip(("lb", "le"), TIN_LEAD_NETS)), "lna_tin"))
+    return context
+
+
+def lead_context(parasitics, coils_nets, cell):
+    """lead, rlead, clead_p and clead_m of each coil of a drawn cell, keyed like lb_rlead; coils_nets maps a
+    coil's short name to its (p, m) nets."""
+    context = {}
+    for name, (p, m) in coils_nets.items():
+        try:
+            figures = parasitics[frozenset((p, m))]
+        except KeyError:
+            raise AalnaError(f"{cell} as drawn has no coil on {p} and {m}") from None
+        context.update({f"{name}_lead": f"{figures['lead']:.4g}", f"{name}_rlead": f"{figures['r']:.4g}",
+                        f"{name}_clead_p": f"{figures['c'][p]:.4g}", f"{name}_clead_m": f"{figures['c'][m]:.4g}"})
+    return context
 
 
 def tin_filaments(sizes, source="design/lna.sizes.toml"):
@@ -176,6 +197,9 @@ def itx_context(sizes, source="design/lna.sizes.toml"):
                       ("lt_d", "lt_d_um"), ("c3_w", "c3_w_um"), ("c3_l", "c3_l_um"), ("cdec_w", "cdec_w_um"),
                       ("cdec_l", "cdec_l_um"), ("ct_w", "ct_w_um"), ("ct_l", "ct_l_um")):
         context[name] = f"{numbers[key]}e-6"
+    layout, cell = lna_itx.draw(numbers)
+    parasitics = extract.lead_parasitics(layout, cell, "lna_itx as drawn by layout/lna_itx.py")
+    context.update(lead_context(parasitics, {name[1:].lower(): nets for name, nets in ITX_COILS.items()}, "lna_itx"))
     return context
 
 
@@ -331,9 +355,47 @@ def twostage_context(sizes, source="design/lna.sizes.toml"):
 
 
 def lna_k_lines(sizes, source="design/lna.sizes.toml"):
-    """Every K line of the whole LNA, for its coils placed flat in the lna schematic under xdut."""
+    """Every K line of the whole LNA, for its coils placed flat in the lna schematic under xdut, and the
+    capacitance between its coils."""
     return [f"klb_le l.xdut.xlb.l1 l.xdut.xle.l1 {tin_coupling(sizes, source)[0]:.4f}",
-            *itx_coupling_lines(sizes, "xdut", source)]
+            *itx_coupling_lines(sizes, "xdut", source), *lna_winding_lines(sizes, source)]
+
+
+# nets of the coil cells as the lna schematic names them, and the bench nodes of the lna's ports
+TIN_TOP_NETS = {"in": "rfin"}
+LNA_PORT_NODES = {"vdd": "vdd", "gnd": "0"}
+
+
+def winding_lines(pairs, coils_by_nets, net_names, prefix="xdut"):
+    """C lines of the capacitance between coils, half at each pair of facing ends, on nodes under prefix."""
+    lines = []
+    for (nets_a, nets_b), (value, ends) in sorted(pairs.items(), key=lambda item: (sorted(item[0][0]),
+                                                                                     sorted(item[0][1]))):
+        try:
+            name_a, name_b = coils_by_nets[nets_a], coils_by_nets[nets_b]
+        except KeyError:
+            raise AalnaError(f"no coil of {sorted(coils_by_nets.values())} on the nets {sorted(nets_a)} and "
+                             f"{sorted(nets_b)}") from None
+        for end, (net_a, net_b) in enumerate(ends):
+            nodes = []
+            for net in (net_a, net_b):
+                net = net_names.get(net, net)
+                nodes.append(LNA_PORT_NODES.get(net, f"{prefix}.{net}"))
+            lines.append(f"cwind_{name_a[1:].lower()}_{name_b[1:].lower()}_{end} {nodes[0]} {nodes[1]} "
+                         f"{value / 2:.4g}")
+    return lines
+
+
+def lna_winding_lines(sizes, source="design/lna.sizes.toml"):
+    """Capacitance between the coils of lna_tin and of lna_itx, drawn in memory by their layout scripts, on the
+    nets of the lna schematic."""
+    tin_layout, tin_cell = lna_tin.draw(checked.tin(sizes, source))
+    itx_layout, itx_cell = lna_itx.draw(checked.itx(sizes, source))
+    tin_coils = {frozenset(nets): name for name, nets in zip(("XLB", "XLE"), TIN_LEAD_NETS)}
+    itx_coils = {frozenset(nets): name for name, nets in ITX_COILS.items()}
+    return (winding_lines(extract.winding_capacitances(tin_layout, tin_cell, "lna_tin as drawn"), tin_coils,
+                          TIN_TOP_NETS)
+            + winding_lines(extract.winding_capacitances(itx_layout, itx_cell, "lna_itx as drawn"), itx_coils, {}))
 
 
 def lna_context(sizes, source="design/lna.sizes.toml"):
@@ -346,6 +408,8 @@ def lna_context(sizes, source="design/lna.sizes.toml"):
     for name, key in (("cin_w", "cin_um"), ("pad_w", "pad_w_um"), ("pad_l", "pad_l_um"), ("lout_w", "lout_w_um"),
                       ("lout_d", "lout_d_um"), ("cout_w", "cout_um")):
         context[name] = f"{numbers[key]}e-6"
+    # LOUT is not drawn yet, so it has no leads
+    context.update({"lout_lead": "0", "lout_rlead": "0", "lout_clead_p": "0", "lout_clead_m": "0"})
     load = checked.output_load(sizes, source)
     context["load_w"], context["load_l"] = f"{load['w_um']}e-6", f"{load['l_um']}e-6"
     return context

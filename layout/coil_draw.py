@@ -129,3 +129,51 @@ def lead_to_metal5(cell, pin, direction, reach_um, width_um=2.2):
     end = pad_centre + direction * reach_um
     insert(cell, METAL5, box_region(layout, xc - half, pad_centre - direction * half, xc + half, end))
     return xc, end
+
+
+# substrate tie: ptap with a via stack from Metal1 to TopMetal2
+ACTIV, PSD, CONT = (1, 0), (14, 0), (6, 0)
+METALS_UP = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0)]
+VIAS_UP = [(19, 0), (29, 0), (49, 0), (66, 0)]
+PSD_ENCLOSURE_UM = 0.03
+TIE_UM = 4.0
+# cut, space and enclosure of Cont, Via1 to Via4 and TopVia1 in the tie
+CONT_CUT = (0.16, 0.2, 0.3)
+VIA_CUT = (0.19, 0.29, 0.3)
+TOPVIA1_CUT = (0.42, 0.42, 0.42)
+
+
+def cut_array(cell, layer, x1, y1, x2, y2, cut, space, enclosure):
+    layout = cell.layout()
+    starts = []
+    for low, high in ((x1, x2), (y1, y2)):
+        count = max(1, int((high - low - 2 * enclosure + space) / (cut + space) + 1e-9))
+        starts.append((coils.snap((low + high - count * (cut + space) + space) / 2), count))
+    (x0, nx), (y0, ny) = starts
+    for i in range(nx):
+        for j in range(ny):
+            x, y = x0 + i * (cut + space), y0 + j * (cut + space)
+            insert(cell, layer, box_region(layout, x, y, x + cut, y + cut))
+
+
+def substrate_tie(cell, x1, y1):
+    """A ptap of TIE_UM square with its lower left corner at (x1, y1), tied up to a TopMetal2 pad.
+
+    The substrate under a coil's marker is the coil's third terminal, so the tie puts it on the net of the
+    TopMetal2 that the pad touches.
+    """
+    layout = cell.layout()
+    x2, y2 = x1 + TIE_UM, y1 + TIE_UM
+    square = box_region(layout, x1, y1, x2, y2)
+    insert(cell, ACTIV, square)
+    insert(cell, PSD, box_region(layout, x1 - PSD_ENCLOSURE_UM, y1 - PSD_ENCLOSURE_UM, x2 + PSD_ENCLOSURE_UM,
+                                 y2 + PSD_ENCLOSURE_UM))
+    cut_array(cell, CONT, x1, y1, x2, y2, *CONT_CUT)
+    for metal in METALS_UP + [TOPMETAL1, TOPMETAL2]:
+        insert(cell, metal, square)
+    for via in VIAS_UP:
+        cut_array(cell, via, x1, y1, x2, y2, *VIA_CUT)
+    cut_array(cell, TOPVIA1, x1, y1, x2, y2, *TOPVIA1_CUT)
+    for via in coils.via_array(x1, y1, x2, y2):
+        insert(cell, TOPVIA2, box_region(layout, *via))
+    return x1, y1, x2, y2

@@ -284,6 +284,7 @@ def draw(size):
     for item in (top_bus, left_bus, low_bus):
         box(top, coil_draw.TOPMETAL2, *item)
     label(top, coil_draw.TOPMETAL2_LABEL, "gnd", bus_x, bus_bottom + BUS_UM / 2)
+    coil_draw.substrate_tie(top, bus_x - coil_draw.TIE_UM / 2, bus_bottom + (BUS_UM - coil_draw.TIE_UM) / 2)
 
     markers = db.Region(top.begin_shapes_rec(layout.layer(*coil_draw.IND))).merged()
     check_clear(layout, {"C3": [c3["metal5"], c3_stack], "CT": [ct["metal5"], drops[1], (drops[1][0], bus_top,

@@ -54,11 +54,20 @@ def draw(size):
         for pin, name in zip(le_pins, names):
             x, y = coil_draw.lead_to_metal5(top, pin, +1, reach)
             label(top, coil_draw.METAL5_LABEL, name, x, y - 1.0)
+            if name == "gnd":
+                coil_draw.substrate_tie(top, x - coil_draw.TIE_UM / 2, y - 1.0)
     else:
         le_pins, _ = coil_draw.draw_coil(top, size["le_d_um"], size["le_w_um"], le_x, le_y, coils.LEAD_GAP_UM,
                                           coils.TIN_LB_LEAD_UM, size["le_leads"], coils.TIN_MARGIN_UM)
         for (x1, y1, x2, y2), name in zip(le_pins, names):
             label(top, coil_draw.TOPMETAL2_LABEL, name, (x1 + x2) / 2, (y1 + y2) / 2)
+
+        # substrate tie on gnd, beyond the end of Le's gnd lead and flush with its inner edge
+        x1, y1, x2, y2 = le_pins[names.index("gnd")]
+        other = le_pins[1 - names.index("gnd")]
+        tie_x = x2 - coil_draw.TIE_UM if other[0] > x1 else x1
+        tie_y = y1 - coil_draw.TIE_UM if size["le_leads"] == "down" else y2
+        coil_draw.substrate_tie(top, tie_x, tie_y)
     return layout, top
 
 

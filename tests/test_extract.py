@@ -34,10 +34,17 @@ def test_lone_coil_against_hand(tmp_path):
     netlist = coil_cases.write_coils(tmp_path / "coils.gds", pair=False)
     out = extract.write(tmp_path / "coils_extracted.spice", "coils", tmp_path / "coils.gds", netlist)
     text = out.read_text()
-    assert "XLA a_p__coil a_m__coil sub inductor w=5e-6 s=2.1e-6 d=60e-6 nr_r=1" in text
+    assert "XLA a_p__coil a_m__coil 0 inductor w=5e-6 s=2.1e-6 d=60e-6 nr_r=1" in text
+    # the model holds the ring less the 2.1 um slot of the leads, whose two cut ends add fringe
+    substrate, ends = extract.coil_capacitance_f(60, 5, 2.1, 1)
+    slot = (2.1 * (5 * 3.233 + 2 * 31.175) - 2 * 5 * 31.175) * 1e-18
+    assert substrate == pytest.approx(ring_capacitance_f(60, 5) - slot, rel=1e-6)
+    assert ends == 0
+    # the extraction puts on the leads what the drawn track holds beyond the model, so the two add up to it
     values = elements(out)
-    core = values["Cw_XLA_core_a"] + values["Cw_XLA_core_b"]
-    assert core == pytest.approx(ring_capacitance_f(60, 5), rel=0.15)
+    leads = values["Cw_XLA_lead_a"] + values["Cw_XLA_lead_b"]
+    assert 0 < leads < 0.02 * substrate
+    assert substrate + leads == pytest.approx(ring_capacitance_f(60, 5), rel=0.15)
 
 
 def winding(values):
@@ -234,7 +241,8 @@ def test_extracted_coil_cell_simulates(tmp_path):
     # by hand: the capacitance on the emit side (port, coil end, coil metal and the winding capacitance to
     # Lb, whose far end is near ground through 50 ohm) raises the apparent L by 1 / (1 - w^2 L C)
     values = elements(extracted)
-    capacitance = (values["Cw_emit_port"] + values["Cw_emit_coil"] + values["Cw_XLE_core_a"]
+    capacitance = (values["Cw_emit_port"] + values["Cw_emit_coil"] + values["Cw_XLE_lead_a"]
+                   + extract.coil_capacitance_f(80, 5, 2.1, 1)[0] / 2
                    + values["Cw_XLE_XLB_0"] + values["Cw_XLB_emit_0"] + values["Cw_XLB_emit_1"])
     omega = 2 * math.pi * 20e9
     expected = inductance / (1 - omega ** 2 * inductance * capacitance) * 1e12

@@ -184,7 +184,7 @@ def test_plot_reads_both_raw_files_of_each_view(tmp_path):
 
     deck = post_cases.lna_sp_deck()
     for corner in lna_cells.PLOT_CORNERS:
-        spice.run_deck(deck, tmp_path / "schematic" / corner, name="case")
+        spice.run_deck(deck, tmp_path / "schematic" / corner / "sp", name="case")
         spice.run_deck(deck, tmp_path / "cells" / corner / "sp", name="case")
     png = tmp_path / "lna_sp.png"
     lna_cells.plot(png, tmp_path / "cells", tmp_path / "schematic")

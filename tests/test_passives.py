@@ -151,16 +151,16 @@ def test_path_limits():
 
 def deck(instance, node):
     return "\n".join([
-        "lumped coil model at 20 GHz",
+        "lumped coil model at 1 GHz, where the track's own capacitance takes under 0.1 % of the impedance",
         ".include inductors.spice",
         f"vin {node} 0 dc 0 ac 1",
         instance,
         ".control",
         "set num_threads=1",
         "op",
-        "ac lin 1 20e9 20e9",
+        "ac lin 1 1e9 1e9",
         f"let z = -v({node})/i(vin)",
-        "let l_h = imag(z)/(2*pi*20e9)",
+        "let l_h = imag(z)/(2*pi*1e9)",
         "let r_ohm = real(z)",
         "print l_h r_ohm",
         ".endc",
@@ -308,7 +308,7 @@ def test_k_limits():
 
 def two_coil_deck(k, leads):
     return "\n".join([
-        "two model coils with leads and a K line, mutual from the open-circuit voltage at 20 GHz",
+        "two model coils with leads and a K line, mutual from the open-circuit voltage at 1 GHz",
         ".include inductors.spice",
         f"xla a 0 0 inductor w=5e-6 s=2.1e-6 d=99e-6 nr_r=1 lead={leads[0]:.6g}",
         f"xlb b 0 0 inductor w=5e-6 s=2.1e-6 d=80e-6 nr_r=1 lead={leads[1]:.6g}",
@@ -316,8 +316,8 @@ def two_coil_deck(k, leads):
         "iin 0 a dc 0 ac 1",
         ".control",
         "set num_threads=1",
-        "ac lin 1 20e9 20e9",
-        "let m_h = imag(v(b)) / (2 * pi * 20e9)",
+        "ac lin 1 1e9 1e9",
+        "let m_h = imag(v(b)) / (2 * pi * 1e9)",
         "print m_h",
         ".endc",
         ".end",

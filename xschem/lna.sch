@@ -20,54 +20,54 @@ C {sg13g2_pr/rppd.sym} -300 0 0 0 {name=RIN w=0.5e-6 l=11.0e-6 model=rppd body=g
 C {lab_pin.sym} -300 -30 0 0 {name=lrinp lab=in}
 C {lab_pin.sym} -300 30 0 0 {name=lrinm lab=gnd}
 
-C {sg13g2_pr/inductor.sym} -200 0 0 0 {name=LB device=inductor spiceprefix=X w=5.0e-6 s=2.1e-6 d=165.5e-6 nr_r=1 m=1}
+C {sg13g2_pr/inductor.sym} -200 0 0 0 {name=LB device=inductor spiceprefix=X w=5.0e-6 s=2.1e-6 d=165.5e-6 nr_r=1 m=1 lead=3.367e-12 rlead=0.1144 clead_p=3.903e-16 clead_m=3.903e-16 format="@spiceprefix@name @pinlist @device w=@w s=@s d=@d nr_r=@nr_r lead=@lead rlead=@rlead clead_p=@clead_p clead_m=@clead_m m=@m"}
 C {lab_pin.sym} -200 -30 0 0 {name=llbp lab=rfin}
 C {lab_pin.sym} -200 30 0 0 {name=llbm lab=base}
-C {lab_pin.sym} -170 30 0 1 {name=llbs lab=sub}
+C {lab_pin.sym} -170 30 0 1 {name=llbs lab=gnd}
 
-C {sg13g2_pr/inductor.sym} -100 0 0 0 {name=LE device=inductor spiceprefix=X w=3.0e-6 s=2.1e-6 d=20.5e-6 nr_r=1 m=1}
+C {sg13g2_pr/inductor.sym} -100 0 0 0 {name=LE device=inductor spiceprefix=X w=3.0e-6 s=2.1e-6 d=20.5e-6 nr_r=1 m=1 lead=1.62e-12 rlead=0.07333 clead_p=2.591e-16 clead_m=2.591e-16 format="@spiceprefix@name @pinlist @device w=@w s=@s d=@d nr_r=@nr_r lead=@lead rlead=@rlead clead_p=@clead_p clead_m=@clead_m m=@m"}
 C {lab_pin.sym} -100 -30 0 0 {name=llep lab=emit}
 C {lab_pin.sym} -100 30 0 0 {name=llem lab=gnd}
-C {lab_pin.sym} -70 30 0 1 {name=lles lab=sub}
+C {lab_pin.sym} -70 30 0 1 {name=lles lab=gnd}
 
-C {sg13g2_pr/inductor.sym} 0 0 0 0 {name=L1 device=inductor spiceprefix=X w=3.5e-6 s=13.3e-6 d=158.0e-6 nr_r=1 m=1}
+C {sg13g2_pr/inductor.sym} 0 0 0 0 {name=L1 device=inductor spiceprefix=X w=3.5e-6 s=13.3e-6 d=158.0e-6 nr_r=1 m=1 lead=3.094e-11 rlead=5.559 clead_p=2.865e-15 clead_m=2.865e-15 format="@spiceprefix@name @pinlist @device w=@w s=@s d=@d nr_r=@nr_r lead=@lead rlead=@rlead clead_p=@clead_p clead_m=@clead_m m=@m"}
 C {lab_pin.sym} 0 -30 0 0 {name=ll1p lab=out1}
 C {lab_pin.sym} 0 30 0 0 {name=ll1m lab=vdd}
-C {lab_pin.sym} 30 30 0 1 {name=ll1s lab=sub}
+C {lab_pin.sym} 30 30 0 1 {name=ll1s lab=gnd}
 
-C {sg13g2_pr/inductor.sym} 100 0 0 0 {name=L2 device=inductor spiceprefix=X w=4.5e-6 s=2.1e-6 d=188.0e-6 nr_r=2 m=1}
+C {sg13g2_pr/inductor.sym} 100 0 0 0 {name=L2 device=inductor spiceprefix=X w=4.5e-6 s=2.1e-6 d=188.0e-6 nr_r=2 m=1 lead=6.751e-12 rlead=0.2719 clead_p=3.575e-16 clead_m=1.318e-15 format="@spiceprefix@name @pinlist @device w=@w s=@s d=@d nr_r=@nr_r lead=@lead rlead=@rlead clead_p=@clead_p clead_m=@clead_m m=@m"}
 C {lab_pin.sym} 100 -30 0 0 {name=ll2p lab=base2}
 C {lab_pin.sym} 100 30 0 0 {name=ll2m lab=cold}
-C {lab_pin.sym} 130 30 0 1 {name=ll2s lab=sub}
+C {lab_pin.sym} 130 30 0 1 {name=ll2s lab=gnd}
 
 C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CDEC model=cap_cmim w=35.0e-6 l=35.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=lcdecp lab=cold}
 C {lab_pin.sym} 200 30 0 0 {name=lcdecm lab=gnd}
 
-C {sg13g2_pr/inductor.sym} 300 0 0 0 {name=L3 device=inductor spiceprefix=X w=7.0e-6 s=2.1e-6 d=121.0e-6 nr_r=1 m=1}
+C {sg13g2_pr/inductor.sym} 300 0 0 0 {name=L3 device=inductor spiceprefix=X w=7.0e-6 s=2.1e-6 d=121.0e-6 nr_r=1 m=1 lead=5.615e-11 rlead=6.076 clead_p=7.281e-15 clead_m=4.825e-15 format="@spiceprefix@name @pinlist @device w=@w s=@s d=@d nr_r=@nr_r lead=@lead rlead=@rlead clead_p=@clead_p clead_m=@clead_m m=@m"}
 C {lab_pin.sym} 300 -30 0 0 {name=ll3p lab=n3}
 C {lab_pin.sym} 300 30 0 0 {name=ll3m lab=gnd}
-C {lab_pin.sym} 330 30 0 1 {name=ll3s lab=sub}
+C {lab_pin.sym} 330 30 0 1 {name=ll3s lab=gnd}
 
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C3 model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=lc3p lab=n3}
 C {lab_pin.sym} 400 30 0 0 {name=lc3m lab=gnd}
 
-C {sg13g2_pr/inductor.sym} 500 0 0 0 {name=LT device=inductor spiceprefix=X w=7.0e-6 s=2.1e-6 d=45.0e-6 nr_r=1 m=1}
+C {sg13g2_pr/inductor.sym} 500 0 0 0 {name=LT device=inductor spiceprefix=X w=7.0e-6 s=2.1e-6 d=45.0e-6 nr_r=1 m=1 lead=9.185e-12 rlead=0.926 clead_p=1.542e-15 clead_m=2.767e-15 format="@spiceprefix@name @pinlist @device w=@w s=@s d=@d nr_r=@nr_r lead=@lead rlead=@rlead clead_p=@clead_p clead_m=@clead_m m=@m"}
 C {lab_pin.sym} 500 -30 0 0 {name=lltp lab=emit2}
 C {lab_pin.sym} 500 30 0 0 {name=lltm lab=gnd}
-C {lab_pin.sym} 530 30 0 1 {name=llts lab=sub}
+C {lab_pin.sym} 530 30 0 1 {name=llts lab=gnd}
 
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CT model=cap_cmim w=12.605e-6 l=12.605e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=lctp lab=emit2}
 C {lab_pin.sym} 600 30 0 0 {name=lctm lab=gnd}
 
-C {sg13g2_pr/inductor.sym} 700 0 0 0 {name=LOUT device=inductor spiceprefix=X w=4.0e-6 s=2.1e-6 d=320.0e-6 nr_r=1 m=1}
+C {sg13g2_pr/inductor.sym} 700 0 0 0 {name=LOUT device=inductor spiceprefix=X w=4.0e-6 s=2.1e-6 d=200.0e-6 nr_r=1 m=1 lead=0 rlead=0 clead_p=0 clead_m=0 format="@spiceprefix@name @pinlist @device w=@w s=@s d=@d nr_r=@nr_r lead=@lead rlead=@rlead clead_p=@clead_p clead_m=@clead_m m=@m"}
 C {lab_pin.sym} 700 -30 0 0 {name=lloutp lab=vdd}
 C {lab_pin.sym} 700 30 0 0 {name=lloutm lab=out2}
-C {lab_pin.sym} 730 30 0 1 {name=llouts lab=sub}
+C {lab_pin.sym} 730 30 0 1 {name=llouts lab=gnd}
 
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=COUT model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=COUT model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=lcoutp lab=out2}
 C {lab_pin.sym} 800 30 0 0 {name=lcoutm lab=out}
 

@@ -1,13 +1,11 @@
-"""Attempts at rejection_db on the lna schematic: a grid of the notch caps C3 (lna_itx) and CT (the stage-2
-emitter tank) run on the schematic and on the cells view (python -m aalna.lna_cells) at every corner.
+"""Attempts at the rows of the lna schematic: a grid of the notch caps C3 (lna_itx) and CT (the stage-2 emitter
+tank) run on the schematic and on the cells view (python -m aalna.lna_cells) at every corner.
 
-The schematic's coils hold L and R only (design review R10), and the interstage was tuned on the cells' own
-extraction, so the schematic's notches lie higher. This study asks whether any C3 and CT meet the row in both
-views. Run from the project's root after make signoff; the first grid, then a finer one round its best point:
+This study asks whether any C3 and CT meet the rejection, S21 and S11 rows in both views. Only the caps' sizes
+change, so the cells view keeps the wiring of the drawn lna_itx. Run from the project's root after make signoff:
 
-    .venv/bin/python study/lna/schematic_notch.py --out build/study/lna_schematic_notch
-    .venv/bin/python study/lna/schematic_notch.py --out build/study/lna_schematic_notch_fine \
-        --c3 9.0 9.25 9.5 9.75 10.0 --ct 12.75 13.0 13.25 13.5 13.75 14.0 14.25
+    .venv/bin/python study/lna/schematic_notch.py --out build/study/lna_schematic_notch \
+        --c3 7.5 7.75 8.0 8.25 8.5 9.0 --ct 11.5 12.0 12.605 13.0 13.5
 """
 import argparse
 import re
@@ -22,8 +20,8 @@ from aalna import lna_cells  # noqa: E402
 
 C3_UM = (7.0, 7.5, 8.0, 8.5, 9.0, 9.5, 10.0, 10.5, 11.0)
 CT_UM = (12.5, 13.5, 14.5, 15.5, 16.5)
-COLUMNS = ["c3_um", "ct_um", "rejection_schematic_db", "mu_schematic", "rejection_cells_db", "s21_cells_db",
-           "mu_cells"]
+COLUMNS = ["c3_um", "ct_um", "rejection_schematic_db", "s21_schematic_db", "s11_schematic_db", "mu_schematic",
+           "rejection_cells_db", "s21_cells_db", "s11_cells_db", "mu_cells"]
 
 
 def with_caps(text, c3_um, ct_um):
@@ -57,27 +55,35 @@ def main(argv=None):
             (folder / "lna_cells.spice").write_text(composed)
             points.append({"c3_um": c3, "ct_um": ct})
             for corner in lna_cells.CORNERS:
-                jobs.append((lna_cells.run_corner, (corner, [folder / "lna_schematic.spice"], folder / "sch" / corner)))
+                jobs.append((lna_cells.run_corner, (corner, [folder / "lna_schematic.spice"], folder / "sch" / corner,
+                                                    "schematic")))
                 jobs.append((lna_cells.run_corner, (corner, [*blocks, folder / "lna_cells.spice"],
-                                                    folder / "cells" / corner)))
+                                                    folder / "cells" / corner, "cells")))
     results = hbt.run_points(jobs, arguments.workers, "schematic notch")
     step = 2 * len(lna_cells.CORNERS)
     for index, point in enumerate(points):
         mine = results[index * step:(index + 1) * step]
         schematic_rows, cells_rows = mine[0::2], mine[1::2]
-        point.update({"rejection_schematic_db": min(row["rejection_db"] for row in schematic_rows),
-                      "mu_schematic": lna_cells.least_mu(schematic_rows),
-                      "rejection_cells_db": min(row["rejection_db"] for row in cells_rows),
-                      "s21_cells_db": min(row["s21_min_db"] for row in cells_rows),
-                      "mu_cells": lna_cells.least_mu(cells_rows)})
+        for view, rows in (("schematic", schematic_rows), ("cells", cells_rows)):
+            point.update({f"rejection_{view}_db": min(row["rejection_db"] for row in rows),
+                          f"s21_{view}_db": min(row["s21_min_db"] for row in rows),
+                          f"s11_{view}_db": max(row["s11_max_db"] for row in rows),
+                          f"mu_{view}": lna_cells.least_mu(rows)})
     hbt.write_csv(points, out / "grid.csv", "study/lna/schematic_notch.py", COLUMNS)
     best = max(points, key=lambda point: point["rejection_schematic_db"])
-    both = max(points, key=lambda point: min(point["rejection_schematic_db"], point["rejection_cells_db"]))
+    both = max(points, key=lambda point: margin(point))
     for label, point in (("best on the schematic", best), ("best of both views", both)):
-        print(f"{label}: C3 {point['c3_um']:g} um, CT {point['ct_um']:g} um: rejection {point['rejection_schematic_db']:.2f} dB "
-              f"on the schematic (mu {point['mu_schematic']:.4f}), {point['rejection_cells_db']:.2f} dB in the cells "
-              f"view (S21 {point['s21_cells_db']:.2f} dB, mu {point['mu_cells']:.4f})")
+        print(f"{label}: C3 {point['c3_um']:g} um, CT {point['ct_um']:g} um, least margin {margin(point):.2f} dB")
+        for view in ("schematic", "cells"):
+            print(f"  {view}: rejection {point[f'rejection_{view}_db']:.2f} dB, S21 {point[f's21_{view}_db']:.2f} dB, "
+                  f"S11 {point[f's11_{view}_db']:.2f} dB, mu {point[f'mu_{view}']:.4f}")
     return 0
+
+
+def margin(point):
+    """Least margin of the rejection, S21 and S11 rows over both views (dB)."""
+    return min(min(point[f"rejection_{view}_db"] - 20.0, point[f"s21_{view}_db"] - 20.0,
+                   -10.0 - point[f"s11_{view}_db"]) for view in ("schematic", "cells"))
 
 
 if __name__ == "__main__":

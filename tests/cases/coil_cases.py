@@ -37,3 +37,21 @@ def write_coils(path, pair=True, marker_text=True, label_m=True, inner_d=60, inn
     netlist = Path(path).with_suffix(".spice")
     netlist.write_text("\n".join(schematic + [".ends", ""]))
     return netlist
+
+
+def write_lone_coil(path, d_um, w_um, s_um, turns):
+    """One kit-style coil from p to gnd, with a substrate tie at the end of its gnd lead, and its schematic."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("coil")
+    pins, _ = coil_draw.draw_spiral(cell, d_um, w_um, s_um, turns, 0, 0, lead_length_um=3.0, leads="down")
+    for (x1, y1, x2, y2), name in zip(pins, ("p", "gnd")):
+        label(cell, coil_draw.TOPMETAL2_LABEL, name, (x1 + x2) / 2, (y1 + y2) / 2)
+    x1, y1, _, _ = pins[1]
+    coil_draw.substrate_tie(cell, x1, y1 - coil_draw.TIE_UM)
+    layout.write(str(path))
+    netlist = Path(path).with_suffix(".spice")
+    netlist.write_text("\n".join([".subckt coil p gnd",
+                                  f"XL p gnd gnd inductor w={w_um}e-6 s={s_um}e-6 d={d_um}e-6 nr_r={turns}",
+                                  ".ends", ""]))
+    return layout, cell, netlist

@@ -136,8 +136,36 @@ def inoise_without(inoise_v, onoise_v, parts_v):
     return inoise_v * math.sqrt(remaining)
 
 
-def band_noise_figures(frequency_hz, inoise_v, points, source_ohm=50.0):
-    """Highest NF over the band points, from the input-referred noise of a noiseless source."""
+def band_worst(inoise_v, points, source_ohm=50.0):
+    """Index in the sweep of the point of highest NF among the band points, and that NF in dB, from the
+    input-referred noise of a noiseless source."""
+    points = np.asarray(points)
     nf_db = np.array([db(noise_factor(abs(value), source_ohm)) for value in np.asarray(inoise_v)[points]])
     worst = int(np.argmax(nf_db))
-    return {"nf_max_db": float(nf_db[worst]), "nf_max_ghz": float(np.asarray(frequency_hz)[points][worst] / 1e9)}
+    return int(points[worst]), float(nf_db[worst])
+
+
+def band_noise_figures(frequency_hz, inoise_v, points, source_ohm=50.0):
+    """Highest NF over the band points, from the input-referred noise of a noiseless source."""
+    picked, nf_db = band_worst(inoise_v, points, source_ohm)
+    return {"nf_max_db": nf_db, "nf_max_ghz": float(np.asarray(frequency_hz)[picked] / 1e9)}
+
+
+def output_share(onoise_v, parts_v):
+    """Share of the output noise power that some of the noise generators hold.
+
+    ngspice adds the generators' powers, uncorrelated, into the total, so the share is the sum of their squares
+    over its square. With a noiseless source the total is the circuit's own noise, and the share is that of F - 1.
+    """
+    if not math.isfinite(onoise_v) or onoise_v <= 0:
+        raise AalnaError(f"output noise {onoise_v} V/rtHz is not a finite positive number")
+    parts = list(parts_v)
+    if not parts:
+        raise AalnaError("no noise generator to take a share of the output noise")
+    if any(not math.isfinite(part) or part < 0 for part in parts):
+        raise AalnaError(f"generator output noise {parts} V/rtHz holds a value that is not a finite positive number")
+    share = sum((part / onoise_v) ** 2 for part in parts)
+    # the generators' powers add up to the total, so a share past 1 means traces of different runs or points
+    if share > 1 + 1e-9:
+        raise AalnaError(f"the generators hold {share:.4g} of the output noise power, more than all of it")
+    return share

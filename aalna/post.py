@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -9,7 +10,7 @@ from aalna import rf
 from aalna import spec as specification
 
 RAW = {"stage1-sp": "stage1_sp.raw", "stage1-noise": "stage1_noise.raw", "twostage-sp": "twostage_sp.raw",
-       "lna-sp": "lna_sp.raw"}
+       "lna-sp": "lna_sp.raw", "lna-noise": "lna_noise.raw"}
 # the whole-LNA sp bench also writes its sweep below 1 GHz to a file of its own
 LNA_LOW_RAW = "lna_sp_low.raw"
 S_TRACES = ["s_1_1", "s_2_1", "s_1_2", "s_2_2"]
@@ -24,6 +25,24 @@ def noise_figures(path, band):
     traces = rf.read_raw(path, ["inoise_spectrum"])
     points = rf.band_points(traces["frequency"], band["low_ghz"], band["high_ghz"], str(path))
     return noise.band_noise_figures(traces["frequency"], traces["inoise_spectrum"], points, SOURCE_OHM)
+
+
+# ngspice's output noise of the RBP thermal noise of stage 1's Q1, one trace for each instance in lna_q1core
+Q1_RBP = re.compile(r"onoise_q\.xdut\.xcore1\.xq1(_[0-9]+)?\.qnpn13g2_rbp")
+
+
+def lna_noise_figures(path, band, generators=Q1_RBP):
+    """Highest NF of the whole LNA over the band, where it lies, and the share of F - 1 that the generators
+    (every trace whose name matches) hold there."""
+    traces = rf.read_raw(path, ["inoise_spectrum", "onoise_spectrum"], matching=generators)
+    points = rf.band_points(traces["frequency"], band["low_ghz"], band["high_ghz"], str(path))
+    picked, nf_db = noise.band_worst(traces["inoise_spectrum"], points, SOURCE_OHM)
+    parts = [abs(traces[name][picked]) for name in traces if generators.fullmatch(name)]
+    try:
+        share = noise.output_share(abs(traces["onoise_spectrum"][picked]), parts)
+    except AalnaError as error:
+        raise AalnaError(f"{path}: {error}") from None
+    return {"nf_max_db": nf_db, "nf_max_ghz": float(traces["frequency"][picked] / 1e9), "nf_rbp_share": share}
 
 
 def twostage_figures(path, spec):
@@ -43,6 +62,8 @@ def figures(bench, folder, spec_path):
     path = Path(folder) / RAW[bench]
     if bench == "twostage-sp":
         return twostage_figures(path, spec)
+    if bench == "lna-noise":
+        return lna_noise_figures(path, spec["band"])
     if bench == "lna-sp":
         traces, source = lna_traces(folder)
         return rf.lna_sp_figures(traces, spec["band"], spec["stop_band"], source)

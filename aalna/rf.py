@@ -14,8 +14,12 @@ DECADE_POINTS_MIN = 50
 SHARED_POINT_TOLERANCE = 1e-6
 
 
-def read_raw(path, names):
-    """Traces of an ngspice raw file by name, as complex arrays, with the frequency axis first."""
+def read_raw(path, names, matching=None):
+    """Traces of an ngspice raw file by name, as complex arrays, with the frequency axis first.
+
+    With matching (a compiled pattern), every trace whose whole name it matches is read too, and at least one
+    must.
+    """
     from spicelib import RawRead
 
     path = Path(path)
@@ -28,12 +32,18 @@ def read_raw(path, names):
         found = raw.get_trace_names()
     except Exception as error:
         raise AalnaError(f"{path}: cannot read the raw file ({error})") from None
-    missing = [name for name in ["frequency", *names] if name not in found]
+    wanted = ["frequency", *names]
+    missing = [name for name in wanted if name not in found]
     if missing:
         raise AalnaError(f"{path}: no trace {', '.join(missing)} (it holds {', '.join(found)})")
+    if matching is not None:
+        matched = [name for name in found if matching.fullmatch(name) and name not in wanted]
+        if not matched:
+            raise AalnaError(f"{path}: no trace matches {matching.pattern} (it holds {', '.join(found)})")
+        wanted += matched
     # spicelib reads the data only here, so a file cut short fails here and not when it is opened
     try:
-        traces = {name: np.asarray(raw.get_trace(name).get_wave(), dtype=complex) for name in ["frequency", *names]}
+        traces = {name: np.asarray(raw.get_trace(name).get_wave(), dtype=complex) for name in wanted}
     except Exception as error:
         raise AalnaError(f"{path}: cannot read the raw file ({error})") from None
     for name, values in traces.items():

@@ -49,6 +49,7 @@ VIEWS = {
         ("twostage_kick.sp.j2", "benches/twostage_kick.sp"),
         ("lna.sch.j2", "xschem/lna.sch"),
         ("lna_sp.sp.j2", "benches/lna_sp.sp"),
+        ("lna_noise.sp.j2", "benches/lna_noise.sp"),
         ("lna_op.sp.j2", "benches/lna_op.sp"),
         ("stage1_sp.sp.j2", "benches/stage1_sp.sp"),
         ("stage1_noise.sp.j2", "benches/stage1_noise.sp"),

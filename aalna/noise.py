@@ -168,4 +168,4 @@ def output_share(onoise_v, parts_v):
     # the generators' powers add up to the total, so a share past 1 means traces of different runs or points
     if share > 1 + 1e-9:
         raise AalnaError(f"the generators hold {share:.4g} of the output noise power, more than all of it")
-    return share
+    return float(share)

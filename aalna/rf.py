@@ -27,11 +27,14 @@ def read_raw(path, names, matching=None):
         raise AalnaError(f"{path}: is a folder, not a raw file")
     if not path.is_file():
         raise AalnaError(f"{path}: raw file not found")
+    check_binary_size(path)
     try:
         raw = RawRead(str(path), dialect="ngspice", verbose=False)
         found = raw.get_trace_names()
     except Exception as error:
         raise AalnaError(f"{path}: cannot read the raw file ({error})") from None
+    if not found:
+        raise AalnaError(f"{path}: holds no trace, so it is no raw file or is cut short in its header")
     wanted = ["frequency", *names]
     missing = [name for name in wanted if name not in found]
     if missing:
@@ -51,6 +54,39 @@ def read_raw(path, names, matching=None):
             raise AalnaError(f"{path}: trace {name} is empty or not finite")
     traces["frequency"] = traces["frequency"].real
     return traces
+
+
+def check_binary_size(path):
+    """The data of a binary raw file must fill its points times its variables exactly, and its header must list
+    as many variables as it counts. spicelib reads a file whose header counts fewer points or more variables
+    than it holds without a word, so a garbled count could pass as a shorter sweep. An ASCII or unrecognised
+    file is left to spicelib."""
+    data = path.read_bytes()
+    marker = data.find(b"\nBinary:\n")
+    if marker < 0:
+        return
+    fields, listed, in_variables = {}, 0, False
+    for line in data[:marker].decode("latin-1").split("\n"):
+        if in_variables and line.startswith("\t"):
+            listed += 1
+            continue
+        key, colon, value = line.partition(":")
+        if colon:
+            fields[key.strip().lower()] = value.strip()
+            in_variables = key.strip().lower() == "variables"
+    try:
+        variables, points = int(fields["no. variables"]), int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise AalnaError(f"{path}: cannot read the raw file (its header has no whole No. Variables and "
+                         f"No. Points)") from None
+    if listed != variables:
+        raise AalnaError(f"{path}: cannot read the raw file (its header counts {variables} variables and lists "
+                         f"{listed})")
+    width = 16 if "complex" in fields.get("flags", "").lower() else 8
+    size = len(data) - marker - len(b"\nBinary:\n")
+    if size != variables * points * width:
+        raise AalnaError(f"{path}: cannot read the raw file ({size} bytes of data, where {points} points of "
+                         f"{variables} variables take {variables * points * width})")
 
 
 def band_points(frequency_hz, low_ghz, high_ghz, source="raw file"):

@@ -27,17 +27,31 @@ def noise_figures(path, band):
     return noise.band_noise_figures(traces["frequency"], traces["inoise_spectrum"], points, SOURCE_OHM)
 
 
-# ngspice's output noise of the RBP thermal noise of stage 1's Q1, one trace for each instance in lna_q1core
-Q1_RBP = re.compile(r"onoise_q\.xdut\.xcore1\.xq1(_[0-9]+)?\.qnpn13g2_rbp")
+# ngspice's output noise of the RBP thermal noise of stage 1's Q1, one trace for each instance in lna_q1core:
+# xq1 alone, or xq1_0 to xq1_N as the schematic names two or more
+Q1_RBP = re.compile(r"onoise_q\.xdut\.xcore1\.xq1(?:_([0-9]+))?\.qnpn13g2_rbp")
 
 
-def lna_noise_figures(path, band, generators=Q1_RBP):
-    """Highest NF of the whole LNA over the band, where it lies, and the share of F - 1 that the generators
-    (every trace whose name matches) hold there."""
-    traces = rf.read_raw(path, ["inoise_spectrum", "onoise_spectrum"], matching=generators)
+def q1_rbp_traces(names, source="raw file"):
+    """The RBP traces of stage 1's Q1 among the names; a set that the schematic's naming cannot give (xq1 beside
+    numbered instances, a lone xq1_0, a gap in the numbers) means a garbled file."""
+    found = {name: Q1_RBP.fullmatch(name) for name in names}
+    found = {name: match.group(1) for name, match in found.items() if match}
+    numbers = sorted(int(number) for number in found.values() if number is not None)
+    if list(found.values()) == [None] or (None not in found.values() and len(numbers) >= 2 and
+                                          numbers == list(range(len(numbers)))):
+        return list(found)
+    raise AalnaError(f"{source}: the RBP traces of stage 1's Q1 are {', '.join(found) or 'none'}, not xq1 alone or "
+                     f"xq1_0 to xq1_N")
+
+
+def lna_noise_figures(path, band):
+    """Highest NF of the whole LNA over the band, where it lies, and the share of F - 1 that the RBP noise of
+    stage 1's Q1 holds there."""
+    traces = rf.read_raw(path, ["inoise_spectrum", "onoise_spectrum"], matching=Q1_RBP)
     points = rf.band_points(traces["frequency"], band["low_ghz"], band["high_ghz"], str(path))
     picked, nf_db = noise.band_worst(traces["inoise_spectrum"], points, SOURCE_OHM)
-    parts = [abs(traces[name][picked]) for name in traces if generators.fullmatch(name)]
+    parts = [abs(traces[name][picked]) for name in q1_rbp_traces(traces, str(path))]
     try:
         share = noise.output_share(abs(traces["onoise_spectrum"][picked]), parts)
     except AalnaError as error:

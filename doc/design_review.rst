@@ -321,10 +321,13 @@ hand sums of the third review, not from the project's testbenches.
        sum at 1 GHz (``test_script_matches_hand_calculation``). The stage-1 noise testbench
        (row ``stage1_nf_max_db``) uses the same method, and ``tests/test_post.py`` runs its
        post script on a resistor in series with the noiseless source, against F = 1 + (R/Rs)
-       (T/T0) by hand (``test_series_resistor_noise_by_hand``). No test runs a matched
-       attenuator.
-     - Built for the sizing flow and stage 1. The whole-LNA noise testbench is pending as
-       ``open:lna:bench/noise``.
+       (T/T0) by hand (``test_series_resistor_noise_by_hand``). The whole-LNA noise
+       testbench ``benches/lna_noise.sp`` uses the same method, and ``tests/test_lna_noise.py``
+       runs its deck on a matched 3 dB pad (3.000 dB at 290 K), measures a resistor's noise
+       temperature in ngspice 45 (317 K with the instance's ``temp=16.85`` at 27, 16.85 and
+       -20 C), and holds a noisy 290 K source on the schematic at tt to the bench within 0.05 dB.
+     - Built for the sizing flow, stage 1 and the whole LNA, whose row ``nf_max_db`` is met on
+       the schematic at every corner, 1.27 to 2.24 dB (``doc/lna.rst``, Noise).
    * - W5
      - The stack and replica of stage 1 take 0.66 mA of the 0.8 mA reference budget at tt,
        and the rppd and sg13_hv reference runs 18 % high at fast_cold. By hand, pdc_mw

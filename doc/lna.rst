@@ -399,6 +399,133 @@ stays on ``signoff/pending`` as ``lna:spec:rejection_db/schematic`` with the com
 the best schematic figure of 18.21 dB; the layout of the whole LNA, where the row is signed off, is the next
 step.
 
+Noise
+=====
+
+``benches/lna_noise.sp`` (written by ``aalna views`` from ``templates/lna_noise.sp.j2``) drives the LNA as
+``xdut``, with the K lines of the sp testbench, from a noiseless 50 ohm source (``noisy=0``) into a noiseless
+50 ohm load, and runs ``.noise`` over the band of ``specs/lna.toml``: 36 points, 0.1 GHz apart, both edges
+included. It writes the input-referred and the output noise, and the RBP noise of stage 1's Q1, to
+``lna_noise.raw``. ``.venv/bin/python -m aalna.post lna-noise`` reads that file with spicelib, adds the source's
+own noise as 4kT0 Re(Zs) with T0 = 290 K at every point of the band::
+
+    F = 1 + inoise^2 / (4 k T0 50 ohm)
+
+and prints the highest NF over the band as ``nf_max_db`` (the row), where it lies as ``nf_max_ghz``, and
+``nf_rbp_share``. The source is noiseless because ngspice 45 does not give a resistor with ``temp=16.85`` a
+noise temperature of 290 K (design review W4). ``tests/test_lna_noise.py`` measures a 50 ohm resistor's noise
+temperature in ngspice 45. The circuit temperature sets it: ``.options temp=16.85`` and ``.temp 16.85`` both
+give 290.00 K. An instance's ``temp=16.85`` gives 317.00 K with the circuit at 27, 16.85 or -20 C, and
+``dtemp=-10.15`` with the circuit at 27 C gives 290.00 K.
+
+``nf_rbp_share`` is the output noise power of the RBP thermal noise of both instances of stage 1's Q1
+(ngspice's generators ``q.xdut.xcore1.xq1_0.qnpn13g2_rbp`` and the same on ``xq1_1``) over the total output noise
+power, at ``nf_max_ghz``. ngspice 45 places that noise across RE (``open:lna:check/nf_hand_textbook``). The
+source is noiseless, so the total is the LNA's own noise, and the share is the share of F - 1. At tt it is
+0.0774 of F - 1, which is 0.036 of F and 0.11 dB of the 1.65 dB.
+
+.. list-table:: NF of the whole LNA at every corner. These figures are from the **schematic with today's coil
+   models** (L and R only, design review R10), which will change once the coils carry their own
+   capacitances. ``signoff run signoff/lna.toml --only spec -v`` on the tree of 708f0e4
+   (``build/signoff/lna/spec/values.csv``, and each corner's ``post.log``; ``.venv/bin/python
+   study/lna/nf_band.py`` prints them again from the run's raw files)
+   :header-rows: 1
+
+   * - Corner
+     - nf_max_db
+     - nf_max_ghz
+     - nf_rbp_share
+   * - tt
+     - 1.65
+     - 17.7
+     - 0.077
+   * - typ_cold
+     - 1.39
+     - 17.7
+     - 0.093
+   * - typ_hot
+     - 1.98
+     - 17.7
+     - 0.063
+   * - fast_cold
+     - 1.27
+     - 17.7
+     - 0.057
+   * - fast_hot
+     - 1.82
+     - 17.7
+     - 0.039
+   * - slow_cold
+     - 1.54
+     - 21.2
+     - 0.104
+   * - slow_hot
+     - **2.24**
+     - 21.2
+     - 0.066
+
+The row (at most 3.5 dB) is met on the schematic at every corner, by 1.26 dB at slow_hot. Issue 17 gives 1.84
+(tt), 1.35 (fast_cold) and 2.66 dB (slow_hot) from an own noise deck on the cells view. The schematic reads 0.19,
+0.08 and 0.42 dB lower than that. NF varies by 0.02 to 0.05 dB across the band at each corner (figure), and the
+worst point falls on a band edge.
+
+.. figure:: figures/lna_nf.png
+
+   NF across the band at the seven corners, from the raw files of the run above, drawn by
+   ``.venv/bin/python study/lna/nf_band.py --plot doc/figures/lna_nf.png``. The dots mark each corner's
+   nf_max_db, and the dashed line is the limit.
+
+Checks of the method
+--------------------
+
+``tests/test_lna_noise.py`` runs the committed deck's own text with hand-known networks standing in for the LNA.
+Each stand-in holds the six coils that the K lines name and the two kit HBTs of Q1, all tied to ground, so that
+the deck runs unchanged. The tests:
+
+- a matched 3 dB T pad at 16.85 C reads 3.000 dB. At 27 C it reads 3.075 dB, which is 1 + (L - 1) T/T0 by hand,
+  so the script refers to 290 K and not to the circuit's temperature;
+- a series coil or capacitor followed by a 100 ohm shunt has F = 1 + |50 + jX|^2 / (100 x 50) by hand, worst
+  at 21.2 GHz with the coil and at 17.7 GHz with the capacitor, within 1e-4 dB;
+- a sweep that starts at 17.71 or 17.8 GHz, or stops at 21.19 or 21.1 GHz, is refused;
+- a missing raw file fails, and so do files cut short in the header or the data, and garbled ones: header
+  counts that do not fit the data, a renamed trace, one of Q1's two RBP traces missing, bytes that are not a
+  raw file. Each prints an error and no figure. ``rf.read_raw`` refuses a binary file whose data does not
+  fill its header's points times variables exactly, because spicelib reads a header that counts fewer points
+  than the data holds without a word;
+- hand-made raw files put the worst point first, last and in the middle, with RBP traces that differ at every
+  point. The share is (10^2 + 5^2)/20^2 = 0.3125 by hand, where one instance alone would give 0.25 and
+  unsquared values 0.75.
+
+The same file runs the schematic LNA at tt with a noisy 50 ohm source, whose noise ngspice counts itself, so that
+F = inoise^2 / (4 k T0 50 ohm) with nothing added:
+
+.. list-table:: NF of the schematic LNA at tt, noisy source against the bench (``tests/test_lna_noise.py``)
+   :header-rows: 1
+
+   * - Run
+     - nf_max_db
+   * - the bench at tt (27 C), noiseless source plus 4kT0 50 ohm
+     - 1.6478
+   * - noisy source, ``dtemp=-10.15`` (290 K) at 27 C
+     - 1.6478
+   * - noisy source, the whole circuit at 16.85 C (``.options temp=16.85``)
+     - 1.5911
+   * - the bench's method, the whole circuit at 16.85 C
+     - 1.5911
+   * - noisy source with ``temp=16.85`` on the instance (317 K) at 27 C, the W4 hazard
+     - 1.9160
+
+A noisy source with the circuit at 16.85 C is a 290 K source, but it also cools the LNA by 10.15 K. It reads
+0.057 dB under the bench at tt, which is more than 0.05 dB, and all of that gap is the LNA's own temperature: the
+bench's method at 16.85 C agrees with it to 1e-6 dB. The tests hold the noisy source to the bench within 0.05 dB
+at the LNA's own temperature both ways, with the source at 290 K through ``dtemp`` at tt and with the whole
+circuit at 16.85 C. The instance ``temp=16.85`` of W4 reads 0.27 dB high.
+
+``make crossings`` runs the noise bench beside sp and op. One run, ``signoff sim signoff/lna_crossings.toml
+noise --corner hbt_slow_rc_fast_hot``, gives 2.30 dB at 21.2 GHz (share 0.067), and ``signoff sim
+signoff/lna.toml noise --corner slow_cold --at vdd=1.71`` gives 1.56 dB. The whole crossings run has not been
+made with the noise bench yet.
+
 The reference design
 ====================
 
@@ -447,8 +574,8 @@ electromagnetic models of the passives. Its Design 1 is single-ended like this L
      - 13.51 to 15.06 mW
 
 The reference design's figures are at its typical corner, and this LNA's at seven corners from -20 to 85 C.
-The reference's gains are peaks, and this LNA's the least over the band. Noise figure is not yet measured on
-the whole LNA (``lna:spec:nf_max_db`` on ``signoff/pending``).
+The reference's gains are peaks, and this LNA's the least over the band. The whole LNA's noise figure is
+measured on the schematic only so far, 1.27 to 2.24 dB (Noise, above).
 
 State
 =====
@@ -457,5 +584,6 @@ State
   pdc_mw are met on it at every corner; rejection_db is missed (above), and every extracted item waits for
   the layout of the whole LNA.
 - The cells view meets all six rows at every corner, with the thinnest margin on S11 (0.83 dB, fast_cold).
-- The whole-LNA noise, kick and P1dB testbenches are not built, nor the layout of the whole LNA
+- The noise testbench judges the schematic in signoff: nf_max_db is met at every corner, 1.27 to 2.24 dB.
+- The whole-LNA kick and P1dB testbenches are not built, nor the layout of the whole LNA
   (``signoff/pending``).

@@ -142,19 +142,31 @@ def test_short_raw_fails(tmp_path, pad, where, message):
     (b"No. Variables: 5", b"No. Variables: 9", "counts 9 variables and lists 5"),
     (b"Flags: real", b"Flags: complex", "where 36 points of 5 variables take 2880"),
     (b"inoise_spectrum", b"inoise_spectrux", "no trace inoise_spectrum"),
-    (b"xq1_0.qnpn13g2_rbp", b"xq1_0.qnpn13g2_rbx", None),
+    # one of the two RBP traces renamed: a lone xq1_0, or xq1_1 without xq1_0
+    (b"xq1_1.qnpn13g2_rbp", b"xq1_1.qnpn13g2_rbx", "RBP traces of stage 1's Q1 are onoise_q.xdut.xcore1.xq1_0"),
+    (b"xq1_0.qnpn13g2_rbp", b"xq1_0.qnpn13g2_rbx", "RBP traces of stage 1's Q1 are onoise_q.xdut.xcore1.xq1_1"),
 ])
 def test_garbled_raw_fails(tmp_path, pad, old, new, message):
     data = (pad / "lna_noise.raw").read_bytes()
     assert data.count(old) == 1
     (tmp_path / "lna_noise.raw").write_bytes(data.replace(old, new))
-    if message is None:
-        # one RBP trace renamed leaves the other, so the file reads with one generator less
-        assert figures(tmp_path)["nf_rbp_share"] == 0.0
-        return
     printed = run_post(tmp_path)
     assert (printed.returncode, printed.stdout) == (1, "")
     assert message in printed.stderr
+
+
+@pytest.mark.parametrize("instances, good", [
+    (["xq1"], True), (["xq1_0", "xq1_1"], True), (["xq1_1", "xq1_0", "xq1_2"], True), (["xq1_0"], False),
+    (["xq1_1"], False), (["xq1_0", "xq1_2"], False), (["xq1", "xq1_0"], False), (["xq1", "xq1_0", "xq1_1"], False),
+    ([], False)])
+def test_q1_rbp_traces_follow_the_schematic_names(instances, good):
+    names = ["frequency", "inoise_spectrum", "onoise_q.xdut.xcore2.xq1.qnpn13g2_rbp",
+             *[f"onoise_q.xdut.xcore1.{name}.qnpn13g2_rbp" for name in instances]]
+    if good:
+        assert len(post.q1_rbp_traces(names)) == len(instances)
+        return
+    with pytest.raises(AalnaError, match="not xq1 alone or xq1_0 to xq1_N"):
+        post.q1_rbp_traces(names)
 
 
 def test_garbled_bytes_fail(tmp_path):

@@ -426,9 +426,9 @@ source is noiseless, so the total is the LNA's own noise, and the share is the s
 
 .. list-table:: NF of the whole LNA at every corner. These figures are from the **schematic with today's coil
    models** (L and R only, design review R10), which will change once the coils carry their own
-   capacitances. ``signoff run signoff/lna.toml --only spec -v`` on the tree of 708f0e4
-   (``build/signoff/lna/spec/values.csv``, and each corner's ``post.log``; ``.venv/bin/python
-   study/lna/nf_band.py`` prints them again from the run's raw files)
+   capacitances. ``signoff run signoff/lna.toml --only spec -v`` on the tree of 708f0e4, and the same values
+   again on e5a5c7e (``build/signoff/lna/spec/values.csv``, and each corner's ``post.log``;
+   ``.venv/bin/python study/lna/nf_band.py`` prints them again from the run's raw files)
    :header-rows: 1
 
    * - Corner

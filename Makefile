@@ -138,7 +138,7 @@ check-guard-ring: .venv/ready $(GDS_DIR)/lna_q1core.gds
 	$(PYTHON) -m aalna.checks.guard_ring $(GDS_DIR)/lna_q1core.gds --cell lna_q1core --input in --ground gnd
 
 # outside CI: the core's shortest benches where corners cross, once before the corners count as closed; then the
-# two-stage sp bench, and the whole LNA's sp and op benches on its schematic
+# two-stage sp bench, and the whole LNA's sp, op and kick benches on its schematic
 CROSSING_BENCHES := core_op core_sp
 # signoff sim exits 1 when a row is missed, and the crossings record such a run and go on; any other failure,
 # and a failure that names no missed row, stops them. pipefail keeps tee from hiding the stop
@@ -160,7 +160,7 @@ crossings: all
 	  for corner in cap_fast cap_slow hbt_fast_rc_slow_cold hbt_fast_rc_slow_hot hbt_slow_rc_fast_cold hbt_slow_rc_fast_hot; do \
 	    sim signoff/lna_crossings.toml twostage_sp --corner $$corner || exit 1; \
 	  done; } 2>&1 | tee build/crossings/twostage.txt
-	set -o pipefail; $(SIM) for bench in sp op; do \
+	set -o pipefail; $(SIM) for bench in sp op kick; do \
 	  for corner in slow_cold fast_hot; do \
 	    sim signoff/lna.toml $$bench --corner $$corner --at vdd=1.71 || exit 1; \
 	  done; \

@@ -49,6 +49,7 @@ VIEWS = {
         ("twostage_kick.sp.j2", "benches/twostage_kick.sp"),
         ("lna.sch.j2", "xschem/lna.sch"),
         ("lna_sp.sp.j2", "benches/lna_sp.sp"),
+        ("lna_kick.sp.j2", "benches/lna_kick.sp"),
         ("lna_op.sp.j2", "benches/lna_op.sp"),
         ("stage1_sp.sp.j2", "benches/stage1_sp.sp"),
         ("stage1_noise.sp.j2", "benches/stage1_noise.sp"),
@@ -336,6 +337,15 @@ def lna_k_lines(sizes, source="design/lna.sizes.toml"):
             *itx_coupling_lines(sizes, "xdut", source)]
 
 
+def kick_context():
+    """Nets of the lna schematic that its kick bench drives and watches: the stage-1 collector, every distinct
+    cascode base, and the stage-2 collector."""
+    nets = {name: dict(zip(pins, nodes)) for _, name, pins, nodes in BLOCKS}
+    cores = [name for cell, name, _, _ in BLOCKS if cell in CORE_STAGES]
+    return {"kick_interstage": nets["xcore1"]["out"], "kick_output": nets["xcore2"]["out"],
+            "kick_cascode": sorted({nets[core]["vcas"] for core in cores})}
+
+
 def lna_context(sizes, source="design/lna.sizes.toml"):
     numbers = checked.match(sizes, source)
     low, split, high = LNA_SWEEP_GHZ
@@ -361,6 +371,7 @@ def write_views(block, sizes_path, out_dir, spec_path=kit.ROOT / "specs" / "lna.
     context.update(twostage_context(sizes, str(sizes_path)))
     context["itx_k_lines"] = itx_coupling_lines(sizes, "xitx", str(sizes_path))
     context.update(lna_context(sizes, str(sizes_path)))
+    context.update(kick_context())
     environment = templates()
     written = []
     for text, target in ((passives.model_text(), "models/inductors.spice"),

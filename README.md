@@ -77,7 +77,7 @@ the number.
 | `make layout` | klayout.db layout of the five cells from `layout/` and the sizes, into `build/gds/` |
 | `make extract` | `aalna/extract.py` on every cell that holds coils, into `build/extracted/` |
 | `make lna` | `make size`, `make all`, then `signoff run signoff/lna.toml`, and prints `signoff/pending` at its end, as CI does |
-| `make crossings` | outside CI: the core's op and sp benches where the corners cross, the two-stage sp bench and the whole LNA's sp and op benches on its schematic at the crossings and at cap_cmim bcs and wcs against typical transistors |
+| `make crossings` | outside CI: the core's op and sp benches where the corners cross, the two-stage sp bench and the whole LNA's sp, op and kick benches on its schematic at the crossings and at cap_cmim bcs and wcs against typical transistors |
 | `make check-nf-hand` | the NF script against a hand-worked common-emitter stage at 1 GHz |
 | `make input-match` | outside CI: step 4 on the lumped stage 1, 300 trials, which also choose Q1's emitter count |
 | `make input-match-extracted` | outside CI: step 4 again, 150 trials, each on the stage-1 benches with its own extracted `lna_tin` and the `lna_q1core` of the last signoff run; this pass chose the committed `lna_tin` |
@@ -105,6 +105,7 @@ prose, `aalna` stands for `.venv/bin/python -m aalna`.
 | `.venv/bin/python -m aalna.lna_cells [--plot PNG]` | the cells view: the whole LNA with every cell extracted (own extraction of the coil cells, signoff's of the cores and the bias cell), the sp and op benches at seven corners, rows in `build/study/lna_cells/rows.csv` (after `make signoff`) |
 | `.venv/bin/python study/lna/schematic_notch.py` | the attempts at rejection_db on the schematic: C3 and CT on the schematic and in the cells view (`doc/lna.rst`) |
 | `.venv/bin/python study/lna/rl_current.py [--cells]` | the DC current of the shunt load RL at seven corners on the schematic, or in the cells view after `make signoff`, beside the current divider of LOUT's model resistance and RL (`doc/lna.rst`) |
+| `.venv/bin/python study/lna/kick_strap.py [--cells]` | the kick bench of the whole LNA with a shared ground strap of design review L2, beside the unmodified LNA, at fast_cold or `--corners`; `--strap SHARED_PH ONWARD_PH` repeatable (`doc/lna.rst`, Kick) |
 | `.venv/bin/python -m aalna views lna` | schematics, benches and coil models from the sizes, into `build/views/` |
 | `.venv/bin/python -m aalna.checks.guard_ring GDS --cell CELL` | the guard-ring check; exit 0 pass, 1 fail, 2 for a file it cannot read |
 | `.venv/bin/python -m aalna.checks.nf_hand` | the NF hand check; prints the script, mirrored and textbook values |

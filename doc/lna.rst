@@ -399,6 +399,156 @@ stays on ``signoff/pending`` as ``lna:spec:rejection_db/schematic`` with the com
 the best schematic figure of 18.21 dB; the layout of the whole LNA, where the row is signed off, is the next
 step.
 
+Kick
+====
+
+The sp testbench linearises the LNA about its operating point, so it cannot show an oscillation (second review,
+case S3). ``benches/lna_kick.sp`` therefore gives the LNA no RF input, terminates both ports in 50 ohm, takes the
+K lines of the sp testbench, and at 20 ps injects two current pulses of 100 uA for 5 ps: one into ``out1``, the
+stage-1 collector at L1 (the interstage), and one into ``vcas``. Both cores take their cascode base from the one
+net ``vcas`` of ``lna_bias``, so that net is kicked once. ``aalna views`` takes the kicked nets from the table of
+blocks in ``aalna/views.py`` from which it also writes the ``lna`` schematic, and kicks each distinct cascode
+base net once.
+
+.. list-table:: Figures of ``benches/lna_kick.sp``
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``kick_peak_mv``
+     - peak deviation of ``out2`` from its operating point between 20 and 520 ps
+   * - ``kick_decay_ratio``
+     - peak deviation of ``out2`` between 1.0 and 1.5 ns over ``kick_peak_mv``
+
+``out2``, the stage-2 collector, is watched rather than port 2, because COUT into 50 ohm passes little of a
+ringing below the band to the port. Row ``lna_kick_decay`` of ``signoff/lna.toml`` holds ``kick_decay_ratio``
+to at most 0.1 at every corner. The LNA has no layout yet, so signoff judges it as ``lna_kick_decay/schematic``.
+
+The transient runs in steps of 0.25 ps to 1.5 ns. The deviation is taken from the operating point at t = 0 and
+needs no settling time, because ``out2`` has no slow tail. The slowest pole is that of the decoupled ``vcas``,
+which in the cells view at tt still holds 59 uV of its 351 uV peak between 5 and 6 ns, while ``out2`` falls from
+10.5 mV in the first 0.5 ns to 1.3 uV between 1.0 and 1.5 ns and to 0.02 uV between 5 and 6 ns. Steps of 0.05
+ps and gear integration move the ratio by at most 1 %: 4.719, 4.709 and 4.765 on the schematic at tt, and
+1.369e-4, 1.365e-4 and 1.369e-4 in the cells view at fast_cold. These checks, and the ringing frequencies in the
+table below, come from one-off runs of the committed deck with its tran line changed or a wrdata line added, on
+the tree of 38d239a. They were not kept as a script.
+
+.. list-table:: ``kick`` at the seven corners, on the tree of 38d239a: the schematic from ``signoff sim
+   signoff/lna.toml kick --corner C``, and the cells view from ``.venv/bin/python study/lna/kick_strap.py --cells
+   --corners tt typ_cold typ_hot fast_cold fast_hot slow_cold slow_hot --strap 20 40 --workers 3`` (its
+   unmodified rows)
+   :header-rows: 1
+
+   * - Corner
+     - Schematic ``kick_peak_mv``
+     - Schematic ``kick_decay_ratio``
+     - Schematic ringing
+     - Cells view ``kick_peak_mv``
+     - Cells view ``kick_decay_ratio``
+   * - tt
+     - 77.24
+     - **4.719**
+     - 35.8 GHz
+     - 10.53
+     - 1.25e-4
+   * - typ_cold
+     - 140.29
+     - **2.993**
+     - 36.0 GHz
+     - 11.01
+     - 1.51e-4
+   * - typ_hot
+     - 27.44
+     - **10.511**
+     - 35.5 GHz
+     - 9.92
+     - 1.23e-4
+   * - fast_cold
+     - 254.63
+     - **1.869**
+     - 38.3 GHz
+     - 12.72
+     - 1.37e-4
+   * - fast_hot
+     - 59.44
+     - **5.569**
+     - 37.8 GHz
+     - 11.34
+     - 1.15e-4
+   * - slow_cold
+     - 66.68
+     - **5.608**
+     - 34.0 GHz
+     - 9.56
+     - 2.07e-4
+   * - slow_hot
+     - 15.92
+     - **15.095**
+     - 34.0 GHz
+     - 8.68
+     - 9.91e-5
+
+The schematic oscillates at every corner. Between 1.0 and 1.5 ns ``out2`` swings 0.43 (slow_hot) to 0.89 V
+(fast_cold) peak to peak, so the ringing has grown to a limit cycle, and the row is missed by a factor of 19 to
+151. mu_min and mu_prime_min pass on the same schematic, because they are taken from the linearised network. The
+cells view decays at every corner, by four orders of magnitude. One-off runs of the committed deck on the tree of
+38d239a narrow the difference down to ``lna_itx``. With only its own extraction in place of its flat coils and
+capacitors the schematic decays (1.16e-4 at tt, 1.09e-4 at fast_cold, 8.4e-5 at slow_hot). With only that of
+``lna_tin`` it oscillates as before (4.77 at tt). Neither the lead inductances of the ``lna_itx`` extraction put
+on the schematic's coils (2.21 at tt) nor its 2.76 ohm gnd lead put in series with the stage-2 returns (7.60 at
+tt) stop the ringing. The capacitance of the interstage coils and wiring, which the schematic's coil model does
+not hold, is therefore the likely difference, and the row is likely to move when the coil models carry their own
+capacitance.
+
+At the crossing hbt_slow_rc_fast_hot (``signoff sim signoff/lna_crossings.toml kick --corner
+hbt_slow_rc_fast_hot``, tree of 38d239a) the schematic rings down, with a peak of 17.81 mV and a ratio of 0.0917,
+just under the limit. ``make crossings`` runs the kick testbench at all eight crossings with sp and op. It was not
+run for this part.
+
+Shared ground strap
+-------------------
+
+The row was run once outside CI on an LNA made to oscillate by the shared ground strap of design review L2. The
+schematic already oscillates, so the strap is put into the cells view. ``study/lna/kick_strap.py`` moves the
+returns of stage 1 (Le, core 1 and the extraction of ``lna_tin``) to a node that the shared inductance joins to
+the gnd pin, and the returns of stage 2 (CDEC, L3, C3, LT, CT, core 2 and the extraction of ``lna_itx``) to a
+node a further 40 pH on. The pads' rppd and the bias cell stay on the pin, and the straps are ideal inductors.
+Each strapped netlist is a copy under ``build/study/lna_kick_strap/``, and the design is not changed.
+
+.. list-table:: The cells view with straps at fast_cold (``.venv/bin/python study/lna/kick_strap.py --cells
+   --workers 3``, tree of 38d239a)
+   :header-rows: 1
+
+   * - Shared, onward
+     - ``kick_peak_mv``
+     - ``kick_decay_ratio``
+   * - none (unmodified)
+     - 12.72
+     - 1.37e-4
+   * - 20 pH, 40 pH
+     - 13.59
+     - 1.21e-4
+   * - 40 pH, 40 pH
+     - 14.81
+     - 0.0204
+   * - 50 pH, 40 pH
+     - 15.84
+     - **0.167**
+   * - 60 pH, 40 pH
+     - 17.92
+     - **1.012**
+   * - 100 pH, 40 pH
+     - 246.44
+     - **5.894**
+
+The row fails from 50 pH of shared inductance, by 1.7 times its limit, and at 60 pH, where design review L2 found
+mu below zero, the ringing holds its amplitude and the ratio is 10 times the limit. At 100 pH it grows to 246 mV
+within the first 0.5 ns. The strap of 20 and 40 pH, which design review L2 found to cost 8 dB of S11, does not
+make the cells view ring at any of the seven corners (1.1e-5 to 1.2e-4, in the run of the corner table above).
+On the schematic the same straps at fast_cold give 0.93 to 1.65 against 1.87 unmodified
+(``.venv/bin/python study/lna/kick_strap.py --workers 3 --out build/study/lna_kick_strap_schematic``, tree of
+38d239a).
+
 The reference design
 ====================
 
@@ -457,5 +607,7 @@ State
   pdc_mw are met on it at every corner; rejection_db is missed (above), and every extracted item waits for
   the layout of the whole LNA.
 - The cells view meets all six rows at every corner, with the thinnest margin on S11 (0.83 dB, fast_cold).
-- The whole-LNA noise, kick and P1dB testbenches are not built, nor the layout of the whole LNA
+- The kick testbench runs in signoff, and its row is missed on the schematic at every corner, which
+  oscillates at 34 to 38 GHz, while the cells view decays at every corner (Kick).
+- The whole-LNA noise and P1dB testbenches are not built, nor the layout of the whole LNA
   (``signoff/pending``).

@@ -10,11 +10,11 @@ notch transformer `lna_itx` and the stage-2 core `lna_q2core` follow from step 5
 bias cell `lna_bias`, the output match with its shunt load, the top schematic `lna` and the cells view, which
 simulates the whole LNA with every cell extracted, are described in `doc/lna.rst`.
 
-The five cells are laid out and pass DRC, LVS and extraction in signoff, and stage 1 and the two stages are
-held to their rows on the extracted cells at every corner. The LNA is not laid out whole, so its own rows are
-judged on the `lna` schematic, where the rejection row is missed, and its noise, kick and P1dB benches are not
-built. The register file of the specification is not started. The review table is `doc/design_review.rst`, and
-`signoff/pending` lists what is open.
+The five cells are laid out and pass DRC, LVS and extraction in signoff, and stage 1 and the two stages are held
+to their rows on the extracted cells at every corner. The LNA is not laid out whole, so its own rows are judged
+on the `lna` schematic, where the rejection row is missed and the kick bench finds an oscillation at 34 to 38
+GHz, and its noise and P1dB benches are not built. The register file of the specification is not started. The
+review table is `doc/design_review.rst`, and `signoff/pending` lists what is open.
 
 ## Set-up
 

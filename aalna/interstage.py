@@ -177,6 +177,8 @@ def coil_figures(itx):
     coils_by_nets = {frozenset(nets): name[1:].lower() for name, nets in views.ITX_COILS.items()}
     winding = [(coils_by_nets[a], coils_by_nets[b], value, ends)
                for (a, b), (value, ends) in extract.winding_capacitances(layout, cell, "candidate lna_itx").items()]
+    parasitics = extract.lead_parasitics(layout, cell, "candidate lna_itx")
+    leads = {coils_by_nets[nets]: figures for nets, figures in parasitics.items()}
     widths = {"l1": size["l1_w_um"], "l2": size["l2_w_um"], "l3": size["l3_w_um"], "lt": size["lt_w_um"]}
     key = {name: f"X{name.upper()}" for name in COILS}
     return {
@@ -185,6 +187,8 @@ def coil_figures(itx):
         "m": {(a, b): figures["mutual"][(key[a], key[b])] for a, b in PAIRS},
         "k": {(a, b): k[(key[a], key[b])] for a, b in PAIRS},
         "winding": winding,
+        "rlead": {name: leads[name]["r"] for name in COILS},
+        "clead": {name: tuple(leads[name]["c"][net] for net in views.ITX_COILS[key[name]]) for name in COILS},
         "d": {"l1": size["l1_d_um"], "l2": size["l2_d_um"], "l3": size["l3_d_um"], "lt": size["lt_d_um"]},
         "w": widths,
         "turns": {"l1": 1, "l2": size["l2_turns"], "l3": 1, "lt": 1},
@@ -241,8 +245,8 @@ def k_lines(figures, prefix="xitx", tank=True):
 
 
 def lumped_itx_text(itx, figures, tank=True):
-    """lna_itx as the sizer simulates it before layout: the coil model with the leads and the capacitance between
-    coils of the candidate as drawn, and the kit cap_cmim."""
+    """lna_itx as the sizer simulates it before layout, as its schematic and the benches' lines of capacitance
+    between coils would: the coil model with the leads of the candidate as drawn, and the kit cap_cmim."""
     lines = [".subckt lna_itx out1 vdd base2 emit2 gnd"]
     pins = {"l1": ("out1", "vdd"), "l2": ("base2", "cold"), "l3": ("n3", "gnd"), "lt": ("emit2", "gnd")}
     for name in COILS:
@@ -250,7 +254,9 @@ def lumped_itx_text(itx, figures, tank=True):
             continue
         a, b = pins[name]
         lines.append(f"x{name} {a} {b} gnd inductor w={figures['w'][name]}e-6 s={figures['s'][name]}e-6 "
-                     f"d={figures['d'][name]:.4f}e-6 nr_r={figures['turns'][name]} lead={figures['lead'][name]!r}")
+                     f"d={figures['d'][name]:.4f}e-6 nr_r={figures['turns'][name]} lead={figures['lead'][name]!r} "
+                     f"rlead={figures['rlead'][name]!r} clead_p={figures['clead'][name][0]!r} "
+                     f"clead_m={figures['clead'][name][1]!r}")
     for first, second, value, ends in figures["winding"]:
         if not tank and "lt" in (first, second):
             continue

@@ -181,9 +181,11 @@ def coupling_text(sizes):
         f"{le * 1e12:.1f} pH by the",
         f"* modified Wheeler formula and lead_b {ph['lead_b']:.2f} pH and lead_e {ph['lead_e']:.2f} pH extracted "
         "from lna_tin as drawn",
-        "* The extracted netlist carries the leads and simulates M. A schematic netlist (lead=0) simulates",
-        "* M sqrt(Lb Le / ((Lb + lead_b)(Le + lead_e))).",
+        "* The schematic and the extracted netlist both carry the leads, so both simulate M.",
         "* The K lines of lna_itx follow the same rule from layout/lna_itx.py, one for every pair of its coils.",
+        "* The cwind lines are the TopMetal2 capacitance between coils of the drawn cells, half at each pair of",
+        "* facing ends, by the gap formula of aalna/extract.py. The cells' own extractions hold it too, so only",
+        "* the schematic takes these lines (python -m aalna.lna_cells drops them for the cells view).",
         "* Only the whole-LNA testbenches use these lines, with the LNA as xdut.",
         *lna_k_lines(sizes),
         "",

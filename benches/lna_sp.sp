@@ -1,7 +1,7 @@
 sp bench, written by aalna views from templates/lna_sp.sp.j2, design/lna.sizes.toml and specs/lna.toml
 * The whole LNA between 50 ohm ports from 0.1 to 60 GHz. The LNA holds its own DC blocks and the rppd paths
 * to ground at both pads, so the ports connect straight to in and out. The K lines couple the coils that
-* the lna schematic places flat. S-parameters up to 1 GHz, 50 points a decade, go to lna_sp_low.raw,
+* the lna schematic places flat, and the cwind lines hold the capacitance between them. S-parameters up to 1 GHz, 50 points a decade, go to lna_sp_low.raw,
 * and those from 1 GHz in 0.1 GHz steps to lna_sp.raw. The post script joins both.
 
 vdd vdd 0 {vdd}
@@ -10,9 +10,9 @@ vp2 p2 0 dc 0 ac 1 portnum 2 z0 50
 xdut p1 p2 vdd 0 lna
 klb_le l.xdut.xlb.l1 l.xdut.xle.l1 0.0311
 k_l1_l2 l.xdut.xl1.l1 l.xdut.xl2.l1 -0.4074
-k_l1_l3 l.xdut.xl1.l1 l.xdut.xl3.l1 -0.3449
+k_l1_l3 l.xdut.xl1.l1 l.xdut.xl3.l1 -0.3451
 k_l1_lt l.xdut.xl1.l1 l.xdut.xlt.l1 -0.0108
-k_l2_l3 l.xdut.xl2.l1 l.xdut.xl3.l1 0.2411
+k_l2_l3 l.xdut.xl2.l1 l.xdut.xl3.l1 0.2412
 k_l2_lt l.xdut.xl2.l1 l.xdut.xlt.l1 0.0203
 k_l3_lt l.xdut.xl3.l1 l.xdut.xlt.l1 0.0065
 cwind_le_lb_0 0 xdut.rfin 7.074e-16

@@ -6,15 +6,17 @@
 * of each centre line (Lb 436.9 pH, Le 36.8 pH)
 * model K 0.0311 = M / sqrt((Lb + lead_b)(Le + lead_e)), with Lb 436.6 pH and Le 45.7 pH by the
 * modified Wheeler formula and lead_b 3.37 pH and lead_e 1.62 pH extracted from lna_tin as drawn
-* The extracted netlist carries the leads and simulates M. A schematic netlist (lead=0) simulates
-* M sqrt(Lb Le / ((Lb + lead_b)(Le + lead_e))).
+* The schematic and the extracted netlist both carry the leads, so both simulate M.
 * The K lines of lna_itx follow the same rule from layout/lna_itx.py, one for every pair of its coils.
+* The cwind lines are the TopMetal2 capacitance between coils of the drawn cells, half at each pair of
+* facing ends, by the gap formula of aalna/extract.py. The cells' own extractions hold it too, so only
+* the schematic takes these lines (python -m aalna.lna_cells drops them for the cells view).
 * Only the whole-LNA testbenches use these lines, with the LNA as xdut.
 klb_le l.xdut.xlb.l1 l.xdut.xle.l1 0.0311
 k_l1_l2 l.xdut.xl1.l1 l.xdut.xl2.l1 -0.4074
-k_l1_l3 l.xdut.xl1.l1 l.xdut.xl3.l1 -0.3449
+k_l1_l3 l.xdut.xl1.l1 l.xdut.xl3.l1 -0.3451
 k_l1_lt l.xdut.xl1.l1 l.xdut.xlt.l1 -0.0108
-k_l2_l3 l.xdut.xl2.l1 l.xdut.xl3.l1 0.2411
+k_l2_l3 l.xdut.xl2.l1 l.xdut.xl3.l1 0.2412
 k_l2_lt l.xdut.xl2.l1 l.xdut.xlt.l1 0.0203
 k_l3_lt l.xdut.xl3.l1 l.xdut.xlt.l1 0.0065
 cwind_le_lb_0 0 xdut.rfin 7.074e-16

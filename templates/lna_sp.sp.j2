@@ -1,7 +1,7 @@
 sp bench, written by aalna views from templates/lna_sp.sp.j2, design/lna.sizes.toml and specs/lna.toml
 * The whole LNA between 50 ohm ports from 0.1 to 60 GHz. The LNA holds its own DC blocks and the rppd paths
 * to ground at both pads, so the ports connect straight to in and out. The K lines couple the coils that
-* the lna schematic places flat. S-parameters up to {{ lna_split_ghz }} GHz, {{ lna_decade_points }} points a decade, go to lna_sp_low.raw,
+* the lna schematic places flat, and the cwind lines hold the capacitance between them. S-parameters up to {{ lna_split_ghz }} GHz, {{ lna_decade_points }} points a decade, go to lna_sp_low.raw,
 * and those from {{ lna_split_ghz }} GHz in {{ lna_step_ghz }} GHz steps to lna_sp.raw. The post script joins both.
 
 vdd vdd 0 {vdd}

@@ -211,10 +211,10 @@ def committed_itx():
     return lna.read_sizes(kit.ROOT / "design" / "lna.sizes.toml")
 
 
-def test_extracted_notch_against_the_sizer_is_a_listed_miss(tmp_path):
-    # design review R10: the sizer's lumped cell (coil model, drawn leads, estimated coil capacitance) and the
-    # own extraction of the drawn cell should put the transformer's notch within 3 % of each other; the
-    # extraction adds the winding capacitance that the estimate leaves out, and lands more than 3 % lower
+def test_extracted_notch_against_the_sizer(tmp_path):
+    # design review R10: the sizer's lumped cell (coil model with the track's own capacitance, the drawn leads'
+    # L, R and C, and the capacitance between coils) and the own extraction of the drawn cell put the
+    # transformer's notch within 3 % of each other
     from aalna import kit, views
 
     sizes = committed_itx()
@@ -226,20 +226,28 @@ def test_extracted_notch_against_the_sizer_is_a_listed_miss(tmp_path):
     lumped_hz = interstage.itx_notch_hz(lumped, k_text, tmp_path / "lumped")
     extracted = kit.input_file(kit.ROOT / "build" / "extracted" / "lna_itx.spice", "extracted lna_itx (make extract)")
     extracted_hz = interstage.itx_notch_hz(extracted, k_text, tmp_path / "extracted")
-    assert extracted_hz < lumped_hz * 0.97
+    print(f"notch: sizer {lumped_hz / 1e9:.2f} GHz, extraction {extracted_hz / 1e9:.2f} GHz")
+    assert abs(lumped_hz / extracted_hz - 1) <= 0.03
     pending = (kit.ROOT / "signoff" / "pending").read_text()
-    assert "open:lna:cell/interstage_transformer lna_itx is built, but design review R10 is a listed miss" in pending
+    assert "R10 is a listed miss" not in pending
 
 
-def test_schematic_notch_lies_above_the_extracted(tmp_path):
-    # the schematic carries no leads and no wiring capacitance, so its notch lies higher
-    from aalna import kit, views
+def test_schematic_notch_against_the_extracted(tmp_path):
+    # the schematic of lna_itx with the benches' capacitance between its coils, against its own extraction
+    from aalna import extract, kit, views
+    from aalna import sizes as checked
+    import lna_itx
 
     sizes = committed_itx()
-    k_text = "\n".join(views.itx_coupling_lines(sizes, "xitx"))
+    layout, cell = lna_itx.draw(checked.itx(sizes, "sizes"))
+    coils = {frozenset(nets): name for name, nets in views.ITX_COILS.items()}
+    winding = views.winding_lines(extract.winding_capacitances(layout, cell, "lna_itx"), coils, {}, prefix="xitx")
+    k_text = "\n".join(views.itx_coupling_lines(sizes, "xitx") + winding)
     schematic = interstage.itx_notch_hz(kit.ROOT / "build" / "netlist" / "lna_itx.spice", k_text, tmp_path / "s")
-    extracted = interstage.itx_notch_hz(kit.ROOT / "build" / "extracted" / "lna_itx.spice", k_text, tmp_path / "e")
-    assert schematic > extracted
+    extracted = interstage.itx_notch_hz(kit.ROOT / "build" / "extracted" / "lna_itx.spice",
+                                        "\n".join(views.itx_coupling_lines(sizes, "xitx")), tmp_path / "e")
+    print(f"notch: schematic {schematic / 1e9:.2f} GHz, extraction {extracted / 1e9:.2f} GHz")
+    assert abs(schematic / extracted - 1) <= 0.03
 
 
 def test_notch_finder_refuses_a_transfer_without_a_dip(tmp_path):
@@ -277,14 +285,18 @@ def test_short_search_runs_and_records(tmp_path):
 
 
 def test_committed_interstage_follows_the_search():
-    # the committed lna_itx is the candidate that its search table names, with C3 and CT from the formulas
+    # the committed lna_itx is the candidate that its search table names; C3 and CT come from the formulas, or
+    # from the grid of study/lna/schematic_notch.py, which its step must then name
     sizes = committed_itx()
     itx, _ = interstage.candidate(interstage.seed_parameters(sizes))
     committed = sizes["lna_itx"]
+    caps = ("c3_w_um", "c3_l_um", "ct_w_um", "ct_l_um")
     for key, value in committed.items():
-        if key == "step":
+        if key == "step" or key in caps:
             continue
         assert itx[key] == (pytest.approx(value) if isinstance(value, float) else value), key
+    if any(itx[key] != pytest.approx(committed[key]) for key in caps):
+        assert "study/lna/schematic_notch.py" in committed["step"]
 
 
 def test_committed_stage2_follows_its_sweep():

@@ -44,21 +44,21 @@ C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CDEC model=cap_cmim w=35.0e-6 l=35.0e
 C {lab_pin.sym} 200 -30 0 0 {name=lcdecp lab=cold}
 C {lab_pin.sym} 200 30 0 0 {name=lcdecm lab=gnd}
 
-C {sg13g2_pr/inductor.sym} 300 0 0 0 {name=L3 device=inductor spiceprefix=X w=7.0e-6 s=2.1e-6 d=121.0e-6 nr_r=1 m=1 lead=5.615e-11 rlead=6.076 clead_p=7.281e-15 clead_m=4.825e-15 format="@spiceprefix@name @pinlist @device w=@w s=@s d=@d nr_r=@nr_r lead=@lead rlead=@rlead clead_p=@clead_p clead_m=@clead_m m=@m"}
+C {sg13g2_pr/inductor.sym} 300 0 0 0 {name=L3 device=inductor spiceprefix=X w=7.0e-6 s=2.1e-6 d=121.0e-6 nr_r=1 m=1 lead=5.581e-11 rlead=6.075 clead_p=7.274e-15 clead_m=4.825e-15 format="@spiceprefix@name @pinlist @device w=@w s=@s d=@d nr_r=@nr_r lead=@lead rlead=@rlead clead_p=@clead_p clead_m=@clead_m m=@m"}
 C {lab_pin.sym} 300 -30 0 0 {name=ll3p lab=n3}
 C {lab_pin.sym} 300 30 0 0 {name=ll3m lab=gnd}
 C {lab_pin.sym} 330 30 0 1 {name=ll3s lab=gnd}
 
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C3 model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C3 model=cap_cmim w=7.25e-6 l=7.25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=lc3p lab=n3}
 C {lab_pin.sym} 400 30 0 0 {name=lc3m lab=gnd}
 
-C {sg13g2_pr/inductor.sym} 500 0 0 0 {name=LT device=inductor spiceprefix=X w=7.0e-6 s=2.1e-6 d=45.0e-6 nr_r=1 m=1 lead=9.185e-12 rlead=0.926 clead_p=1.542e-15 clead_m=2.767e-15 format="@spiceprefix@name @pinlist @device w=@w s=@s d=@d nr_r=@nr_r lead=@lead rlead=@rlead clead_p=@clead_p clead_m=@clead_m m=@m"}
+C {sg13g2_pr/inductor.sym} 500 0 0 0 {name=LT device=inductor spiceprefix=X w=7.0e-6 s=2.1e-6 d=45.0e-6 nr_r=1 m=1 lead=9.209e-12 rlead=0.9576 clead_p=1.547e-15 clead_m=2.745e-15 format="@spiceprefix@name @pinlist @device w=@w s=@s d=@d nr_r=@nr_r lead=@lead rlead=@rlead clead_p=@clead_p clead_m=@clead_m m=@m"}
 C {lab_pin.sym} 500 -30 0 0 {name=lltp lab=emit2}
 C {lab_pin.sym} 500 30 0 0 {name=lltm lab=gnd}
 C {lab_pin.sym} 530 30 0 1 {name=llts lab=gnd}
 
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CT model=cap_cmim w=12.605e-6 l=12.605e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CT model=cap_cmim w=14.0e-6 l=14.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=lctp lab=emit2}
 C {lab_pin.sym} 600 30 0 0 {name=lctm lab=gnd}
 

@@ -6,7 +6,7 @@ K {}
 V {}
 S {}
 E {}
-T {lna_itx: interstage notch transformer (L1 to L2, L3 closed by C3) and the stage-2 emitter tank, aalna sweep lna interstage (see [interstage_refined])} 0 -220 0 0 0.4 0.4 {}
+T {lna_itx: interstage notch transformer (L1 to L2, L3 closed by C3) and the stage-2 emitter tank, aalna sweep lna interstage (see [interstage_refined]), then C3 and CT from study/lna/schematic_notch.py with the coil models that hold their own capacitance (doc/lna.rst, Rows on both views)} 0 -220 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -160 0 0 {name=p1 lab=out1}
 C {iopin.sym} -400 -120 0 0 {name=p2 lab=vdd}
 C {iopin.sym} -400 -80 0 0 {name=p3 lab=base2}
@@ -23,17 +23,17 @@ C {lab_pin.sym} 230 30 0 1 {name=ll2s lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 200 140 0 0 {name=CDEC model=cap_cmim w=35.0e-6 l=35.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 110 0 0 {name=lcdt lab=cold}
 C {lab_pin.sym} 200 170 0 0 {name=lcdb lab=gnd}
-C {sg13g2_pr/inductor.sym} 400 0 0 0 {name=L3 device=inductor spiceprefix=X w=7.0e-6 s=2.1e-6 d=121.0e-6 nr_r=1 m=1 lead=5.615e-11 rlead=6.076 clead_p=7.281e-15 clead_m=4.825e-15 format="@spiceprefix@name @pinlist @device w=@w s=@s d=@d nr_r=@nr_r lead=@lead rlead=@rlead clead_p=@clead_p clead_m=@clead_m m=@m"}
+C {sg13g2_pr/inductor.sym} 400 0 0 0 {name=L3 device=inductor spiceprefix=X w=7.0e-6 s=2.1e-6 d=121.0e-6 nr_r=1 m=1 lead=5.581e-11 rlead=6.075 clead_p=7.274e-15 clead_m=4.825e-15 format="@spiceprefix@name @pinlist @device w=@w s=@s d=@d nr_r=@nr_r lead=@lead rlead=@rlead clead_p=@clead_p clead_m=@clead_m m=@m"}
 C {lab_pin.sym} 400 -30 0 0 {name=ll3p lab=n3}
 C {lab_pin.sym} 400 30 0 0 {name=ll3m lab=gnd}
 C {lab_pin.sym} 430 30 0 1 {name=ll3s lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 400 140 0 0 {name=C3 model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 140 0 0 {name=C3 model=cap_cmim w=7.25e-6 l=7.25e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 110 0 0 {name=lc3t lab=n3}
 C {lab_pin.sym} 400 170 0 0 {name=lc3b lab=gnd}
-C {sg13g2_pr/inductor.sym} 600 0 0 0 {name=LT device=inductor spiceprefix=X w=7.0e-6 s=2.1e-6 d=45.0e-6 nr_r=1 m=1 lead=9.185e-12 rlead=0.926 clead_p=1.542e-15 clead_m=2.767e-15 format="@spiceprefix@name @pinlist @device w=@w s=@s d=@d nr_r=@nr_r lead=@lead rlead=@rlead clead_p=@clead_p clead_m=@clead_m m=@m"}
+C {sg13g2_pr/inductor.sym} 600 0 0 0 {name=LT device=inductor spiceprefix=X w=7.0e-6 s=2.1e-6 d=45.0e-6 nr_r=1 m=1 lead=9.209e-12 rlead=0.9576 clead_p=1.547e-15 clead_m=2.745e-15 format="@spiceprefix@name @pinlist @device w=@w s=@s d=@d nr_r=@nr_r lead=@lead rlead=@rlead clead_p=@clead_p clead_m=@clead_m m=@m"}
 C {lab_pin.sym} 600 -30 0 0 {name=lltp lab=emit2}
 C {lab_pin.sym} 600 30 0 0 {name=lltm lab=gnd}
 C {lab_pin.sym} 630 30 0 1 {name=llts lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 600 140 0 0 {name=CT model=cap_cmim w=12.605e-6 l=12.605e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 140 0 0 {name=CT model=cap_cmim w=14.0e-6 l=14.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 110 0 0 {name=lctt lab=emit2}
 C {lab_pin.sym} 600 170 0 0 {name=lctb lab=gnd}

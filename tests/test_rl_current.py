@@ -15,10 +15,10 @@ def schematic():
 
 
 def test_rl_share_follows_the_current_divider(tmp_path):
-    # LOUT's model R (Q 12 at 20 GHz, about 9.2 ohm) against RL's rppd of about 1 kohm: under 1 % of stage 2
+    # LOUT's model R (Q 12 at 20 GHz, about 5.6 ohm) against RL's rppd of about 1 kohm: under 1 % of stage 2
     hand, rows = rl_current.run(tmp_path, 1, ("tt",))
     row = rows[0]
-    assert hand["lout_ohm"] == pytest.approx(9.19, abs=0.05)
+    assert hand["lout_ohm"] == pytest.approx(5.65, abs=0.05)
     assert hand["rl_ohm"] == pytest.approx(1000.0, rel=0.01)
     assert row["share"] == pytest.approx(hand["hand_share"], rel=0.05)
     assert row["rl_ua"] == pytest.approx(1e3 * row["ic2_ma"] * hand["hand_share"], rel=0.05)
@@ -56,7 +56,7 @@ def test_hand_share_refuses_a_garbled_or_missing_size():
     with pytest.raises(AalnaError, match="w=wide, not a number"):
         rl_current.hand_share(text.replace("XRL vdd out2 gnd rppd w=", "XRL vdd out2 gnd rppd w=wide l="), "test")
     with pytest.raises(AalnaError, match="has no d"):
-        rl_current.hand_share(text.replace("d=320.0e-6", ""), "test")
+        rl_current.hand_share(text.replace("d=200.0e-6", ""), "test")
 
 
 def test_prints_need_one_endc():

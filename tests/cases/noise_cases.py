@@ -43,22 +43,34 @@ def series_noise_factor(element, frequency_hz, temperature_k, t0_k=290.0):
     return 1 + temperature_k / t0_k * abs(complex(50, series_reactance(element, frequency_hz))) ** 2 / (SHUNT_OHM * 50)
 
 
-def stand_in(network_lines):
+def stand_in(network_lines, nets=()):
     """A subcircuit lna that holds the network between in and out, and, tied to gnd where no signal and no noise
-    reaches in or out, the six coils that the deck's K lines name and the two kit HBTs of stage 1's Q1, so that the
-    committed deck runs on it unchanged (its RBP traces are then zero)."""
+    reaches in or out, the six coils that the deck's K lines name, the two kit HBTs of stage 1's Q1 and the nets
+    that the deck's lines of capacitance between coils reach, so that the committed deck runs on it unchanged
+    (its RBP traces are then zero)."""
     lines = [".subckt stand_in_coil gnd", "l1 gnd a 1n", "ra a gnd 1 noisy=0", ".ends",
              ".subckt stand_in_core gnd",
              *[f"{name} gnd gnd gnd gnd npn13G2 Nx=1" for name in Q1_INSTANCES], ".ends",
              ".subckt lna in out vdd gnd", *network_lines,
-             *[f"{name} gnd stand_in_coil" for name in COILS], "xcore1 gnd stand_in_core", ".ends"]
+             *[f"{name} gnd stand_in_coil" for name in COILS], "xcore1 gnd stand_in_core",
+             *[f"rtie_{net} {net} gnd 1 noisy=0" for net in nets], ".ends"]
     return "\n".join(lines)
+
+
+def winding_nets(bench_text):
+    """Nets inside xdut that the deck's lines of capacitance between coils reach."""
+    nets = set()
+    for line in bench_text.splitlines():
+        if line.lower().startswith("cwind_"):
+            nets.update(node.split(".", 1)[1] for node in line.split()[1:3] if node.lower().startswith("xdut."))
+    return sorted(nets)
 
 
 def deck(bench_text, network_lines, temp_c, vdd=1.8):
     """The committed bench's text on the stand-in at one circuit temperature, with the kit's typical HBT."""
     title, body = bench_text.replace("{vdd}", str(vdd)).split("\n", 1)
-    return "\n".join([title, ".lib cornerHBT.lib hbt_typ", f".options temp={temp_c}", stand_in(network_lines), body])
+    return "\n".join([title, ".lib cornerHBT.lib hbt_typ", f".options temp={temp_c}",
+                      stand_in(network_lines, winding_nets(bench_text)), body])
 
 
 def write_raw(path, frequency_hz, traces, title="noise raw file made by hand"):

@@ -135,10 +135,11 @@ hand sums of the third review, not from the project's testbenches.
        coil metal's capacitance (``tests/test_extract.py``). The notch test of
        ``tests/test_interstage.py`` runs the sizer's lumped ``lna_itx`` and its own
        extraction in one isolated deck.
-     - Missed. In the isolated notch deck the lumped cell notches at 29.04 GHz and the
-       extraction at 26.83 GHz, 7.6 % apart, because the estimate leaves out the winding
-       capacitance between the coils (``doc/interstage.rst``). Pending as
-       ``open:lna:cell/interstage_transformer``.
+     - Met since issue 17. The model holds the track's own capacitance and the drawn leads'
+       L, R and C, and the sizer's lumped cell adds the capacitance between coils of the drawn
+       candidate. The isolated notch deck gives 26.89 GHz for the lumped cell and 27.42 GHz for
+       the extraction, 1.9 % apart (``tests/test_interstage.py``, tree of ea9e3e2). Before, the
+       model held L and R only and the two lay 7.6 % apart.
    * - B1
      - One LNA pass is 189 runs at 7 corners, 168 of them ``p1db`` transients of 3 to
        5 s. Five faults that each repeat the pass would take 45 to 74 minutes against a
@@ -242,7 +243,10 @@ hand sums of the third review, not from the project's testbenches.
      - The rule is written into pending row ``open:lna:bench/sp``. The stage-1 core
        has its own kick bench now, row ``core_kick_decay`` in ``signoff/lna.toml``, which
        fails with 1 nH in series with the Q2 bases (doc/lna_q1core.rst).
-     - Held for the plan. Not built for the whole LNA.
+     - Built for the whole LNA on its schematic: ``benches/lna_kick.sp``, row
+       ``lna_kick_decay``, 6.1e-5 to 1.1e-4 at the seven corners (``doc/lna.rst``, Kick). With
+       coil models of L and R only the schematic oscillated at 34 to 38 GHz. The run on the
+       extracted netlist waits for the layout.
    * - S4
      - The kit deck takes TopMetal inside the IND marker as device core and cuts it from
        routing. Coil metal then gets no capacitance from the extraction, and capacitance
@@ -600,3 +604,51 @@ hand sums of the third review, not from the project's testbenches.
      - ``make crossings``, outside CI: 16 runs in ``build/crossings/lna.txt``, every row but
        rejection_db met (``doc/lna.rst``, Crossings).
      - Fixed.
+   * - C1
+     - The schematic's coils held L and R only, so the lna schematic's notch sat 19 to 23 %
+       above the cells view's and its rejection read 8.76 dB against 22.50 dB.
+     - High
+     - ``models/inductors.spice`` holds each coil's own capacitance, from the area, fringe
+       and gap formulas of the own extraction (``extract.coil_capacitance_f``), with the
+       substrate pin on gnd and a ptap tying the substrate to gnd in each coil cell. The
+       extraction writes only what the drawn track holds beyond the model, and the benches
+       of the whole LNA hold the capacitance between coils beside the K lines.
+     - ``tests/test_coil_model.py`` (one coil's model against the extraction of the same
+       coil drawn alone, within 0.3 % at 20 and 28.5 GHz), ``python -m aalna.lna_cells``
+       (the notch of the two views 1.45 to 2.35 % apart).
+     - Fixed.
+   * - C2
+     - With the track's capacitance alone, the schematic still read 4.5 dB more S21 than the
+       cells view at tt, because the Metal5 leads of L1 and L3 carry 5.6 and 6.1 ohm and
+       L3's lead to C3 holds 7.3 fF, none of which the schematic had. This changes the
+       plan's split between schematic and extraction, so it was reviewed here before it was
+       built.
+     - High
+     - The coil model takes the drawn leads' resistance and the capacitance of each lead
+       beside their inductance (``rlead``, ``clead_p``, ``clead_m``). ``aalna views`` reads them
+       from the cell drawn in memory with ``extract.lead_parasitics``, and the extraction sets
+       only ``lead``, because its own elements hold the rest.
+     - ``python -m aalna.lna_cells``: S21 of the two views within 0.5 to 1.3 dB at every
+       corner (tree of ea9e3e2).
+     - Fixed.
+   * - C3
+     - The own extraction gives a net that holds the leads of several coils one resistance,
+       from the squares of the merged leads. gnd of ``lna_itx`` reads 2.76 ohm, where the
+       leads of L3 and LT one by one read 3.74 and 0.78 ohm, and the cells view shares it
+       between the notch loop and the tank.
+     - Medium
+     - Found by reasoning on the difference of rejection between the two views (up to 4 dB).
+       Not fixed: a resistor for each coil's lead would need a node of its own for each
+       coil end in the extraction.
+     - The rejection rows of ``python -m aalna.lna_cells``.
+     - Listed miss, ``open:lna:check/extract_shared_lead``.
+   * - C4
+     - The two-stage rows of ``lna_itx`` and the whole LNA's rows pull C3 and CT apart once
+       the coils hold their own capacitance.
+     - Medium
+     - The committed C3 and CT meet the whole LNA's rejection in both views. A 60-trial
+       refinement met the two-stage rows and left the schematic's rejection at 15.33 dB
+       (``doc/lna.rst``, Rows).
+     - ``signoff run signoff/lna.toml``: twostage_s21_min_db 18.61 dB and
+       twostage_rejection_db 17.04 dB at slow_hot, so ``notch_cap_halved_design`` is not caught.
+     - Open, pending as ``lna:spec:twostage_*`` and ``lna:faults:notch_cap_halved_design``.

@@ -211,13 +211,10 @@ reverses the signs of its three K values (``tests/test_lna_itx.py``).
 The notch of ``lna_itx`` on its own is measured in a deck of ``aalna/interstage.py`` that drives L1 from
 a source of 850 ohm and 127 fF (stage 1) and loads L2 with 47 ohm and 37 fF in series (stage 2). The
 transfer into the stage-2 base is divided by the same transfer with C3 taken out, so that the roll-off of
-the secondary does not hide the notch, and the deepest dip of the ratio is the notch. On the committed cell
-the schematic (no leads, no wiring capacitance) notches at 35.39 GHz, the sizer's lumped cell at 29.04 GHz
-and the own extraction at 26.83 GHz. Design review R10 asks for the lumped cell and the extraction within
-3 %. They are 7.6 % apart, because the extraction holds the winding capacitance between the coils and the
-estimate does not, so R10 is a listed miss, held by ``tests/test_interstage.py`` and the pending row
-``open:lna:cell/interstage_transformer``. The search of attempts 3 to 7 runs on the extraction, so the
-miss does not reach the committed rows.
+the secondary does not hide the notch, and the deepest dip of the ratio is the notch. With coil models of L
+and R only, the committed cell's schematic (no leads, no wiring capacitance) notched at 35.39 GHz, the sizer's
+lumped cell at 29.04 GHz and the own extraction at 26.83 GHz, 7.6 % apart against the 3 % of design review
+R10. The coil models with their own capacitance meet R10 (Coil models with their own capacitance, below).
 
 The winding capacitance between L1 and L3 decides whether the transformer notch is seen at all. On the best
 cell of attempt 3, where the capacitor end of L3 faced the out1 end of L1, the plain transfer of the
@@ -442,3 +439,21 @@ The chain of attempts does not repeat from the committed tree by one command. At
 stage 2 at 2.5 mA, which the committed flow no longer sizes, and ``make interstage-refined`` takes the
 committed cell as the centre of its box, so a second run refines round attempt 7. The centre of attempt 7
 is recorded as the ``around_`` keys of ``[interstage_refined]`` with its seed and trial count.
+
+Coil models with their own capacitance
+======================================
+
+Since issue 17 the coil model holds the capacitance of each coil's own track and the drawn leads' L, R and C
+(``doc/lna.rst``, Rows), and the sizer's lumped ``lna_itx`` adds the capacitance between coils of the drawn
+candidate. The isolated notch deck then puts the lumped cell's notch at 26.89 GHz and the extraction's at
+27.42 GHz, 1.9 % apart (design review R10, ``tests/test_interstage.py``, tree of ea9e3e2). L2's two turns face
+each other across 2.1 um of TopMetal2, which puts 9.2 fF between its ends.
+
+The committed interstage was found with coil models of L and R only. On the new models the two-stage rows
+of ``signoff/lna.toml`` give 18.61 dB of S21 and 17.04 dB of rejection at slow_hot (``signoff run
+signoff/lna.toml``, tree of ea9e3e2), with the C3 and CT that meet the whole LNA's rows in both views. A
+refinement of 60 trials (``aalna sweep lna interstage --refine --trials 60 --extracted-core2
+build/signoff/lna/netlists/lna_q2core.spice``, outside CI, ``build/study/refine``) met both two-stage rows
+with trial 32 (20.19 and 20.50 dB at nine corners), and the whole LNA's schematic then read 15.33 dB of
+rejection. That design is not committed, and the two-stage rows stand on ``signoff/pending``.
+

@@ -33,27 +33,27 @@ to ground for mu', in front of its DC block CIN (35 x 35 um, 1.84 pF, 4.3 ohm at
 
 ``aalna sweep lna output-match`` runs the two-stage sp testbench with the match in place of its choke and DC
 block, on the extracted cells (``lna_tin`` and both cores from the last signoff run, and the own extraction of
-``lna_itx``), over a grid of coil diameters (240 to 400 um), coil widths (4 to 8 um) and cap sides (4 to 8 um)
+``lna_itx``), over a grid of coil diameters (120 to 400 um), coil widths (4 to 8 um) and cap sides (4 to 8 um)
 at tt, fast_hot and slow_hot. It keeps the point of most margin of the two-stage S21 and rejection rows (table
 ``[lna_match]`` of ``design/lna.sizes.toml``).
 
-.. list-table:: Output match (``aalna sweep lna output-match``, 75 points)
+.. list-table:: Output match (``aalna sweep lna output-match``, 120 points, with the coil models that hold their
+   own capacitance, tree of f2b7a6e)
    :header-rows: 1
 
    * - Part
      - Size
    * - LOUT
-     - 1 turn, d 320 um, w 4 um
+     - 1 turn, d 200 um, w 4 um
    * - COUT
-     - cap_cmim 6 x 6 um, 54.96 fF
+     - cap_cmim 7 x 7 um
    * - ROUT, RIN
      - rppd 0.5 x 11 um, 5.79 kohm
    * - CIN
      - cap_cmim 35 x 35 um, 1.84 pF
 
-With the match, the two stages give at least 24.58 dB of S21 in the band and 24.31 dB of rejection at the
-three corners, against 20.60 and 20.65 dB with the bench's choke and DC block. S22 stays at -1.44 dB or
-worse, because the cascode's output resistance is far above 50 ohm and one section does not bring it down.
+With the match, the two stages give at least 23.21 dB of S21 in the band and 24.00 dB of rejection at the
+three corners. S22 stays at -2.80 dB or worse on that testbench, because the cascode's output resistance is far above 50 ohm and one section does not bring it down.
 S22 is a stretch row.
 
 Shunt load
@@ -66,11 +66,11 @@ review I8). RL, an rppd from vdd to the stage-2 collector, lowers the collector'
 the gain and brings S22 down.
 
 RL also carries DC current. It stands in parallel with LOUT, and the coil model keeps its series resistance
-for a Q of 12 at 20 GHz at DC as well (9.19 ohm for LOUT), so the stage-2 collector current divides between
-that resistance and the 1000.6 ohm of RL. By that divider RL takes 0.91 % of it. At tt on the schematic RL
-carries 23.7 uA of the 2.59 mA collector current, with 23.6 mV across it, which is 0.56 uW. Over the seven
-corners it carries 20.1 (slow_cold) to 27.1 uA (fast_hot) on the schematic and 17.8 to 23.7 uA in the cells
-view. These figures are from ``.venv/bin/python study/lna/rl_current.py``, with ``--cells`` for the cells
+for a Q of 12 at 20 GHz at DC as well (5.65 ohm for LOUT), so the stage-2 collector current divides between
+that resistance and the 1000.6 ohm of RL. By that divider RL takes 0.56 % of it. At tt on the schematic RL
+carries 14.0 uA of the 2.49 mA collector current, with 14.0 mV across it, which is 0.20 uW. Over the seven
+corners it carries 11.9 (slow_cold) to 16.0 uA (fast_hot) on the schematic (tree of ea9e3e2). The cells-view
+figures of the study were not taken again for the re-swept LOUT. The figures are from ``.venv/bin/python study/lna/rl_current.py``, with ``--cells`` for the cells
 view. The study puts a 0 V source in series with RL and with LOUT and runs ``benches/lna_op.sp`` at each
 corner. ``tests/test_rl_current.py`` holds RL's share at tt within 5 % of the divider.
 
@@ -101,7 +101,8 @@ whose mu and mu' stay at 1.001 or more in both (table ``[lna_load]`` of ``design
      - 1.0159
 
 The least margin of every value is that of S11 (``build/study/lna/lna_cells/load/load.csv``), which RL moves
-by 0.44 dB over the five values. 1000 and 1400 ohm differ by 0.001 dB. Without RL the least of mu and mu' in
+by 0.44 dB over the five values. 1000 and 1400 ohm differ by 0.001 dB. This sweep ran before the coil models
+held their own capacitance and before LOUT was re-swept, and it has not been run again. Without RL the least of mu and mu' in
 the cells view was 0.874.
 
 Bias cell
@@ -207,197 +208,97 @@ the bench's grid and 0.1 GHz steps miss.
 Rows
 ====
 
-The sp and op testbenches (``benches/lna_sp.sp``, ``benches/lna_op.sp``) run in ``signoff/lna.toml`` with
-``cell = "lna"``. The LNA has no layout yet, so signoff judges each row on the schematic, as the item
-ROW/schematic, and the extracted item fails with no netlist and stands on ``signoff/pending``. The schematic's
-coils are L and R only (design review R10), and the bias is the ``lna_bias`` cell, with no ideal element.
+The sp, noise, op and kick testbenches run in ``signoff/lna.toml`` with ``cell = "lna"``. The LNA has no layout
+yet, so signoff judges each row on the schematic, as the item ROW/schematic, and the extracted item fails with
+no netlist and stands on ``signoff/pending``.
 
-The **cells view** (``.venv/bin/python -m aalna.lna_cells``) runs the same two committed decks on the LNA with
-every cell extracted: the flat coils and caps of ``lna_tin`` and ``lna_itx`` are replaced by the project's own
-extraction of those cells, under the schematic's instance names so that the K lines still find them, and the
-cores and the bias cell come from signoff's RC extraction of its last run. The wires between the cells are the
-schematic's, with no parasitics, so the cells view is not the layout of the whole LNA and does not stand in
-for its items. Its coil cells are the extraction on which the interstage was tuned, and it is the nearest view
-to the chip until the layout exists.
+Every coil instance of the schematic is the kit inductor symbol with the project's model
+(``models/inductors.spice``). The model holds the modified Wheeler L, R for a Q of 12 at 20 GHz, and the
+capacitance of the coil's own track: to the substrate pin (area and fringe of every turn, half at each end) and
+between the ends (the sidewall between neighbouring turns, a 1/nr_r^2 share of it). The substrate pin is on
+``gnd``, and a ptap with a via stack ties the substrate to ``gnd`` in ``lna_tin`` and ``lna_itx``, so that LVS sees
+the same net. Each instance also carries the leads of its cell as drawn (``lead``, ``rlead``, ``clead_p`` and
+``clead_m``, from ``extract.lead_parasitics`` on the cell that ``aalna views`` draws in memory). The sp, noise
+and kick testbenches hold the capacitance between coils (the ``cwind`` lines beside the K lines). The own
+extraction writes the leads, the wiring and the capacitance between coils, and leaves the track to the model,
+so nothing is counted twice. ``tests/test_coil_model.py`` holds one coil's model against the extraction of the
+same coil drawn alone at 20 and 28.5 GHz (within 0.3 %, against a 3 % limit), the model's capacitance against
+the formula, a coil just past a drawable limit and a garbled model line.
 
-.. list-table:: Rows of the whole LNA at the seven corners: the schematic (``signoff run signoff/lna.toml``) and
-   the cells view (``.venv/bin/python -m aalna.lna_cells``), both on the tree of 59373f2; the clean CI run of
-   05be419 gave the same schematic values. ``mu_prime_min`` is from both runs again on the tree of b84ab7d, whose
-   sweep holds 50 points a decade below 1 GHz
+The **cells view** (``.venv/bin/python -m aalna.lna_cells``) runs the committed sp and op decks on the LNA with
+every cell extracted: the flat coils and caps of ``lna_tin`` and ``lna_itx`` are replaced by the own extraction
+of those cells, under the schematic's instance names, and the cores and the bias cell come from signoff's RC
+extraction of its last run. It drops the ``cwind`` lines, because the cells' extractions hold them. The wires
+between the cells are the schematic's, so the cells view does not stand in for the layout's items. The command
+prints every row of both views at each corner with their difference, and the notch of each view, taken as the
+deepest dip above the band of S21 over S21 with XC3 taken out.
+
+.. list-table:: Rows of the whole LNA at the seven corners, the schematic and the cells view, both from
+   ``.venv/bin/python -m aalna.lna_cells`` on the tree of ea9e3e2; the schematic's values are those of
+   ``signoff run signoff/lna.toml`` on the same tree
    :header-rows: 1
 
    * - Row
      - Limit
      - Schematic, least to greatest
-     - Worst corner
      - Cells view, least to greatest
    * - ``s21_min_db``
      - at least 20 dB
-     - 32.60 to 37.14
-     - slow_hot
-     - 23.41 to 29.97
+     - 22.04 (slow_hot) to 28.06
+     - 21.32 (slow_hot) to 26.84
    * - ``s11_max_db``
      - at most -10 dB
-     - -19.73 to -12.26
-     - fast_cold
-     - -11.48 to -10.83
+     - -11.20 to **-8.94** (fast_cold), missed at typ_cold, fast_cold and fast_hot
+     - -11.15 to -10.12 (fast_cold)
    * - ``rejection_db``
      - at least 20 dB
-     - **8.76** to 16.93, missed at every corner
-     - fast_cold
-     - 22.50 to 26.90
+     - 20.18 (fast_hot) to 25.98
+     - 20.26 (slow_hot) to 23.51
    * - ``mu_min``
      - at least 1.001
      - 1.0159 to 1.0197
-     - slow_hot
      - 1.016 to 1.020
    * - ``mu_prime_min``
      - at least 1.001
-     - 1.0491 to 1.0626
-     - fast_cold
+     - 1.0476 to 1.0609
      - 1.047 to 1.060
    * - ``pdc_mw``
      - at most 20 mW
-     - 13.51 to 15.06
-     - typ_hot
-     - 12.90 to 14.49
+     - 13.29 to 14.86
+     - 12.90 to 14.48
    * - ``slope_max_db_per_ghz`` (stretch)
      - at most 2.5 dB/GHz
-     - 1.11 to 1.86
-     - slow_cold
-     - 1.09 to 2.92, missed at slow_cold and slow_hot
+     - 1.08 to 2.62, missed at slow_cold and slow_hot
+     - 1.30 to 3.26, missed at slow_cold and slow_hot
    * - ``s22_max_db`` (stretch)
      - at most -10 dB
-     - -9.35 to -5.03, missed at every corner
-     - slow_hot
-     - -6.48 to -3.50, missed at every corner
+     - -6.13 to -4.11, missed at every corner
+     - -6.41 to -4.47, missed at every corner
+   * - notch
+     - within 3 % of the cells view
+     - 1.45 % (fast corners) to 2.35 % (slow corners) above the cells view's
+     -
 
-.. list-table:: The schematic's rows at each corner (``signoff run signoff/lna.toml``,
-   ``build/signoff/lna/spec/values.csv``; mu_prime_min from the run on b84ab7d)
-   :header-rows: 1
+The schematic's S11 reads 0.5 to 1.2 dB above the cells view's at six corners. The input match was tuned on
+the extracted ``lna_q1core`` and ``lna_tin``, and the schematic's cores have none of their wiring. No attempt at
+S11 on the schematic has been made yet, and the row stands on ``signoff/pending``. The rejection of the two views
+differs by up to 4 dB in either sense, because the own extraction gives a net that holds the leads of several
+coils one resistance (design review C3).
 
-   * - Corner
-     - s21_min_db
-     - s11_max_db
-     - rejection_db
-     - mu_min
-     - mu_prime_min
-     - pdc_mw
-   * - tt
-     - 36.26
-     - -16.41
-     - 14.03
-     - 1.0176
-     - 1.0571
-     - 14.44
-   * - typ_cold
-     - 37.14
-     - -15.90
-     - 14.01
-     - 1.0177
-     - 1.0530
-     - 13.64
-   * - typ_hot
-     - 35.05
-     - -16.58
-     - 13.99
-     - 1.0174
-     - 1.0602
-     - 15.06
-   * - fast_cold
-     - 36.68
-     - -12.26
-     - 8.76
-     - 1.0197
-     - 1.0491
-     - 13.99
-   * - fast_hot
-     - 34.71
-     - -12.65
-     - 8.91
-     - 1.0194
-     - 1.0548
-     - 14.92
-   * - slow_cold
-     - 35.50
-     - -19.69
-     - 16.93
-     - 1.0161
-     - 1.0575
-     - 13.51
-   * - slow_hot
-     - 32.60
-     - -19.73
-     - 16.18
-     - 1.0159
-     - 1.0626
-     - 15.03
+The coil models moved the rows, so the design was re-sized in three steps, each recorded here:
 
-The op testbench also prints the base-collector voltage of every HBT that is not diode-connected. At tt on
-the schematic (``signoff sim signoff/lna.toml op --corner tt``) the common-emitter Q1 of stage 1 and stage 2
-sit at 0.084 and 0.141 V, both cascode Q2 at -0.25 V, and the bias cell's replicas QR1 and QR2 at -0.030 and
--0.023 V.
-
-.. figure:: figures/lna_sp.png
-
-   S21, S11, S22 and the least of mu and mu' at tt, fast_cold and slow_hot: the schematic (dashed, from the
-   raw files of ``signoff run signoff/lna.toml``) and the cells view (solid), drawn by ``.venv/bin/python -m
-   aalna.lna_cells --plot doc/figures/lna_sp.png``, both runs on the tree of ad5806c. The band is green, the
-   stop band red, and the gray lines are the limits of the S21, S11, S22 and mu rows.
-
-On the schematic the notches sit above the stop band (figure), because its coils carry none of the winding and
-wire capacitance of the extraction: 101 fF on the two ends of L2, 39 fF on L1 and 36 fF on L3 in the
-extraction of ``lna_itx``, and 22 fF of winding between L1 and L2 and L3 and L1; nor do they carry the leads
-that the extraction puts in series with each coil (56 pH with L3, 31 pH with L1). In the cells view they sit
-where the interstage was tuned, and the rejection holds by 2.50 dB at fast_cold. S11 holds by 0.83 dB in the
-cells view, against 2.26 dB on the schematic: the extraction of ``lna_tin`` adds 45 fF on the ends of Lb.
-pdc_mw is 0.7 mW lower in the cells view at tt (13.74 against 14.44 mW). A run of the op deck at tt that
-printed the coil currents and emitter voltages gives the reason: in the cells view the stage-2 emitter current
-returns through LT and the gnd lead of the ``lna_itx`` extraction (2.76 ohm), whose far end sits at 6.3 mV, so
-the stage-2 emitter stands at 9.0 mV against 2.7 mV on the schematic. The stage-2 collector current, LOUT's
-and RL's together, is 2.28 mA against 2.59 mA (``study/lna/rl_current.py``), and stage 1 runs at 4.62 against
-4.69 mA. The gnd of the whole layout decides how much of that stays (design review I9).
-
-Crossings
----------
-
-``make crossings`` runs the sp and op testbenches on the schematic once outside CI where the corners cross:
-slow_cold and fast_hot at 1.71 V, cap_cmim at bcs and at wcs against typical transistors, and the four
-corners where HBTs and passives part (``build/crossings/lna.txt``). Every row but rejection_db is met at all
-eight; the rejection lies at 9.08 (fast_hot, 1.71 V) to 16.78 dB (slow_cold, 1.71 V) there, and pdc_mw at
-11.04 and 12.50 mW at 1.71 V. On the sweep that is dense below 1 GHz, mu' is least at hbt_fast_rc_slow_cold
-(1.0444), and mu at hbt_fast_rc_slow_hot (1.0159), in a run of ``make crossings`` on the tree of 2a47fcd. A
-missed row makes ``signoff sim`` exit 1, and ``make crossings`` records such a run and goes on to the
-next corner; any other failure stops it. The cells view at the six crossings of ``signoff/lna_crossings.toml`` (a run of
-``aalna.lna_cells.run`` with those corners) meets every row: S21 24.82 dB or more, S11 -10.06 dB or less
-(hbt_fast_rc_slow_cold, 0.06 dB from the limit), rejection 23.11 dB or more, mu and mu' 1.016 or more and
-pdc_mw at most 15.41 mW. A second such run on the tree of b84ab7d, with the sweep dense below 1 GHz, gives mu'
-of 1.0422 or more there.
-
-Rejection on the schematic
---------------------------
-
-The rejection row is missed on the schematic at every corner. Three attempts are recorded, each run on the
-schematic and in the cells view at the seven corners (``study/lna/schematic_notch.py``, with the shunt load
-in place):
-
-1. The committed interstage, tuned on the extraction in seven attempts (``doc/interstage.rst``): 8.76 dB on
-   the schematic at fast_cold, 22.50 dB in the cells view.
-2. A grid of C3 (7 to 11 um square, 9 sides) and CT (12.5 to 16.5 um, 5 sides), 45 points. The best on the
-   schematic is 17.53 dB (C3 9.5 um, CT 13.5 um), where the cells view falls to 15.50 dB. The best of both
-   views together is 15.86 and 15.85 dB (C3 9.5 um, CT 12.5 um).
-3. A finer grid round that point (C3 9 to 10 um in 0.25 um, CT 12.75 to 14.25 um in 0.25 um), 35 points. The
-   best on the schematic is 18.21 dB (C3 9.75 um, CT 13.5 um), where the cells view gives 14.89 dB and
-   S21 17.86 dB. The best of both views is 16.21 and 15.96 dB.
-
-No C3 and CT meet the row in both views, and none meets it on the schematic alone. The deepest dip of S21
-above the band lies at 33.0, 34.8 and 31.5 GHz on the schematic at tt, fast_cold and slow_hot, and at 27.3,
-28.2 and 26.4 GHz in the cells view (the raw files of the two runs above), 19 to 23 % apart, twice the 10 %
-width of the stop band. A design that holds 20 dB in both views would need notches far less sensitive to the
-coils' capacitance and leads. The row
-stays on ``signoff/pending`` as ``lna:spec:rejection_db/schematic`` with the committed design's 8.76 dB and
-the best schematic figure of 18.21 dB; the layout of the whole LNA, where the row is signed off, is the next
-step.
+1. **Output match.** LOUT's own capacitance (80 fF at d 320 um) left S22 at -1 dB and S21 at 17.25 dB in the
+   cells view at slow_hot. ``aalna sweep lna output-match``, with its grid of coil diameters opened down to
+   120 um (120 points), chose LOUT of d 200 um and w 4 um with COUT of 7 x 7 um (table ``[lna_match]``).
+2. **Notch caps.** With that match, the cells view met every row, and the schematic missed rejection at
+   fast_cold and fast_hot (17.13 and 16.82 dB). ``study/lna/schematic_notch.py`` ran C3 and CT over 3, 16 and 12
+   points (``build/study/lna_schematic_notch``, ``_2`` and ``_3``). C3 of 7.25 um and CT of 14 um square meet
+   rejection in both views (20.18 and 20.26 dB), and the committed ``lna_itx`` takes them.
+3. **Interstage refinement.** ``aalna sweep lna interstage --refine --trials 60`` on the extracted candidates met
+   the two-stage rows (20.19 and 20.50 dB), but on the whole LNA the schematic's rejection fell to 15.33 dB, and
+   a grid of C3 and CT round it (12 points, ``build/study/lna_schematic_notch_4``) reached 19.40 dB on the
+   schematic where the cells view gave 19.59 dB. The committed design keeps step 2, and the two-stage rows of
+   ``lna_itx`` (18.61 dB of S21 and 17.04 dB of rejection at slow_hot) stand on ``signoff/pending``.
 
 Noise
 =====
@@ -422,13 +323,11 @@ give 290.00 K. An instance's ``temp=16.85`` gives 317.00 K with the circuit at 2
 (ngspice's generators ``q.xdut.xcore1.xq1_0.qnpn13g2_rbp`` and the same on ``xq1_1``) over the total output noise
 power, at ``nf_max_ghz``. ngspice 45 places that noise across RE (``open:lna:check/nf_hand_textbook``). The
 source is noiseless, so the total is the LNA's own noise, and the share is the share of F - 1. At tt it is
-0.0774 of F - 1, which is 0.036 of F and 0.11 dB of the 1.65 dB.
+0.056 of F - 1, which is 0.027 of F and 0.09 dB of the 1.74 dB.
 
-.. list-table:: NF of the whole LNA at every corner. These figures are from the **schematic with today's coil
-   models** (L and R only, design review R10), which will change once the coils carry their own
-   capacitances. ``signoff run signoff/lna.toml --only spec -v`` on the tree of 708f0e4, and the same values
-   again on e5a5c7e (``build/signoff/lna/spec/values.csv``, and each corner's ``post.log``;
-   ``.venv/bin/python study/lna/nf_band.py`` prints them again from the run's raw files)
+.. list-table:: NF of the schematic LNA at every corner, with the coil models that hold their own capacitance:
+   ``signoff run signoff/lna.toml`` on the tree of ea9e3e2 (``build/signoff/lna/spec/values.csv``, and each
+   corner's ``post.log``)
    :header-rows: 1
 
    * - Corner
@@ -436,42 +335,42 @@ source is noiseless, so the total is the LNA's own noise, and the share is the s
      - nf_max_ghz
      - nf_rbp_share
    * - tt
-     - 1.65
-     - 17.7
-     - 0.077
+     - 1.74
+     - 21.2
+     - 0.056
    * - typ_cold
-     - 1.39
-     - 17.7
-     - 0.093
+     - 1.45
+     - 21.2
+     - 0.069
    * - typ_hot
-     - 1.98
-     - 17.7
-     - 0.063
+     - 2.13
+     - 21.2
+     - 0.045
    * - fast_cold
-     - 1.27
-     - 17.7
-     - 0.057
+     - 1.29
+     - 21.2
+     - 0.044
    * - fast_hot
-     - 1.82
-     - 17.7
-     - 0.039
+     - 1.89
+     - 21.2
+     - 0.029
    * - slow_cold
-     - 1.54
+     - 1.66
      - 21.2
-     - 0.104
+     - 0.090
    * - slow_hot
-     - **2.24**
+     - **2.47**
      - 21.2
-     - 0.066
+     - 0.056
 
-The row (at most 3.5 dB) is met on the schematic at every corner, by 1.26 dB at slow_hot. Issue 17 gives 1.84
-(tt), 1.35 (fast_cold) and 2.66 dB (slow_hot) from an own noise deck on the cells view. The schematic reads 0.19,
-0.08 and 0.42 dB lower than that. NF varies by 0.02 to 0.05 dB across the band at each corner (figure), and the
-worst point falls on a band edge.
+The row (at most 3.5 dB) is met on the schematic at every corner, by 1.03 dB at slow_hot, and the worst point
+is the top of the band at every corner. Issue 17 gives 1.84 (tt), 1.35 (fast_cold) and 2.66 dB (slow_hot) from
+an own noise deck on the cells view of an earlier design. The plot below is of an earlier run, on the tree of
+708f0e4, whose coil models held L and R only (1.27 to 2.24 dB); it has not been drawn again.
 
 .. figure:: figures/lna_nf.png
 
-   NF across the band at the seven corners, from the raw files of the run above, drawn by
+   NF across the band at the seven corners, from the raw files of the run on the tree of 708f0e4, drawn by
    ``.venv/bin/python study/lna/nf_band.py --plot doc/figures/lna_nf.png``. The dots mark each corner's
    nf_max_db, and the dashed line is the limit.
 
@@ -560,7 +459,8 @@ ps and gear integration move the ratio by at most 1 %: 4.719, 4.709 and 4.765 on
 table below, come from one-off runs of the committed deck with its tran line changed or a wrdata line added, on
 the tree of 38d239a. They were not kept as a script.
 
-.. list-table:: ``kick`` at the seven corners, on the tree of 38d239a: the schematic from ``signoff sim
+.. list-table:: ``kick`` at the seven corners, on the tree of 38d239a, whose coil models held L and R only: the
+   schematic from ``signoff sim
    signoff/lna.toml kick --corner C``, and the cells view from ``.venv/bin/python study/lna/kick_strap.py --cells
    --corners tt typ_cold typ_hot fast_cold fast_hot slow_cold slow_hot --strap 20 40 --workers 3`` (its
    unmodified rows)
@@ -615,7 +515,7 @@ the tree of 38d239a. They were not kept as a script.
      - 8.68
      - 9.91e-5
 
-The schematic oscillates at every corner. Between 1.0 and 1.5 ns ``out2`` swings 0.43 (slow_hot) to 0.89 V
+With those models the schematic oscillated at every corner. Between 1.0 and 1.5 ns ``out2`` swings 0.43 (slow_hot) to 0.89 V
 (fast_cold) peak to peak, so the ringing has grown to a limit cycle, and the row is missed by a factor of 19 to
 151. mu_min and mu_prime_min pass on the same schematic, because they are taken from the linearised network. The
 cells view decays at every corner, by four orders of magnitude. One-off runs of the committed deck on the tree of
@@ -624,8 +524,11 @@ capacitors the schematic decays (1.16e-4 at tt, 1.09e-4 at fast_cold, 8.4e-5 at 
 ``lna_tin`` it oscillates as before (4.77 at tt). Neither the lead inductances of the ``lna_itx`` extraction put
 on the schematic's coils (2.21 at tt) nor its 2.76 ohm gnd lead put in series with the stage-2 returns (7.60 at
 tt) stop the ringing. The capacitance of the interstage coils and wiring, which the schematic's coil model does
-not hold, is therefore the likely difference, and the row is likely to move when the coil models carry their own
-capacitance.
+did not hold, was therefore the likely difference.
+
+With the coil models that hold their own capacitance and the drawn leads (Rows, above), the schematic decays at
+every corner: ``kick_decay_ratio`` is 6.1e-5 (slow_hot) to 1.1e-4 (typ_cold), with ``kick_peak_mv`` of 5.18 to
+7.75 (``signoff run signoff/lna.toml`` on the tree of ea9e3e2). The row is met on the schematic.
 
 At the crossing hbt_slow_rc_fast_hot (``signoff sim signoff/lna_crossings.toml kick --corner
 hbt_slow_rc_fast_hot``, tree of 38d239a) the schematic rings down, with a peak of 17.81 mV and a ratio of 0.0917,
@@ -695,47 +598,47 @@ electromagnetic models of the passives. Its Design 1 is single-ended like this L
    * - Gain in the band
      - 28.8 dB (peak)
      - 26.8 dB (peak)
-     - 23.41 dB least (slow_hot), 28.15 dB least at tt
-     - 32.60 dB least
+     - 21.32 dB least (slow_hot)
+     - 22.04 dB least (slow_hot)
    * - Small-signal rejection
      - more than 21.7 dB (24 to 30 GHz)
      - 31.8 dB (27 to 30 GHz)
-     - 22.50 dB least (27 to 30 GHz)
-     - 8.76 dB least
+     - 20.26 dB least (27 to 30 GHz)
+     - 20.18 dB least
    * - Input return loss in the band
      - below -12 dB
      - below -12 dB
-     - -10.83 dB worst
-     - -12.26 dB worst
+     - -10.12 dB worst
+     - -8.94 dB worst
    * - Output return loss in the band
      - below -10 dB
      - below -8 dB
-     - -3.50 dB worst
-     - -5.03 dB worst
+     - -4.47 dB worst
+     - -4.11 dB worst
    * - Gain slope in the band
      - below 3 dB/GHz
      - below 2.5 dB/GHz
-     - 2.92 dB/GHz worst
-     - 1.86 dB/GHz worst
+     - 3.26 dB/GHz worst
+     - 2.62 dB/GHz worst
    * - DC power
      - 13.8 mW
      - 14.9 mW
-     - 12.90 to 14.49 mW
-     - 13.51 to 15.06 mW
+     - 12.90 to 14.48 mW
+     - 13.29 to 14.86 mW
 
 The reference design's figures are at its typical corner, and this LNA's at seven corners from -20 to 85 C.
 The reference's gains are peaks, and this LNA's the least over the band. The whole LNA's noise figure is
-measured on the schematic only so far, 1.27 to 2.24 dB (Noise, above).
+measured on the schematic only so far, 1.29 to 2.47 dB (Noise, above). This LNA's columns are from the runs of
+the Rows table.
 
 State
 =====
 
-- The sp and op testbenches judge the schematic in signoff. s21_min_db, s11_max_db, mu_min, mu_prime_min and
-  pdc_mw are met on it at every corner; rejection_db is missed (above), and every extracted item waits for
-  the layout of the whole LNA.
-- The cells view meets all six rows at every corner, with the thinnest margin on S11 (0.83 dB, fast_cold).
-- The noise testbench judges the schematic in signoff: nf_max_db is met at every corner, 1.27 to 2.24 dB.
-- The kick testbench runs in signoff, and its row is missed on the schematic at every corner, which
-  oscillates at 34 to 38 GHz, while the cells view decays at every corner (Kick).
-- The whole-LNA P1dB testbench is not built, nor the layout of the whole LNA
-  (``signoff/pending``).
+- The sp, noise, op and kick testbenches judge the schematic in signoff. s21_min_db, nf_max_db, rejection_db,
+  mu_min, mu_prime_min, pdc_mw and lna_kick_decay are met on it at every corner, and s11_max_db is missed at
+  three (Rows). Every extracted item waits for the layout of the whole LNA.
+- The cells view meets every row that it runs at every corner, with the thinnest margins on rejection (0.26 dB,
+  slow_hot) and S11 (0.12 dB, fast_cold).
+- The two-stage rows of ``lna_itx`` are missed since the coil models hold their own capacitance, so the
+  notch-cap fault that they catch is not caught (``signoff/pending``).
+- The whole-LNA P1dB testbench is not built, nor the layout of the whole LNA (``signoff/pending``).

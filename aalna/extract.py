@@ -542,22 +542,42 @@ def write(path, cell_name, gds, schematic):
     devices = stop if caps else None
     wire_nets = sorted({t.cluster_id: t for item in found + caps for t in item["terminals"]}.values(),
                        key=lambda n: n.name)
-    # with caps in the cell, a net's resistance is that of its coils' leads up to the plates, because a net
-    # such as gnd also holds plates and buses that carry none of a coil's current
-    leads = {net.cluster_id: [] for net in wire_nets}
-    if caps or not tied.is_empty():
-        for item in found:
-            for net, start in zip(item["terminals"], item["starts"]):
-                leads[net.cluster_id].append(lead_polygons(l2n, net, wires, cuts, start, stop, um, tied))
+    # with caps or ties in the cell, a net's resistance is that of its coils' leads up to the plates, because a
+    # net such as gnd also holds plates and buses that carry none of a coil's current
+    ends_on = {net.cluster_id: [] for net in wire_nets}
+    for index, item in enumerate(found):
+        for net, start in zip(item["terminals"], item["starts"]):
+            lead = lead_polygons(l2n, net, wires, cuts, start, stop, um, tied) if caps or not tied.is_empty() else None
+            ends_on[net.cluster_id].append((index, lead))
+    node_of = {}
     for net in wire_nets:
         r, c = net_parasitics(l2n, net, wires, cuts, um, devices)
-        if leads[net.cluster_id]:
-            r = lead_resistance(l2n, net, cuts, leads[net.cluster_id])
-        node = f"{net.name}__coil"
-        device_node[net.name] = node
-        lines.append(f"Rw_{net.name} {net.name} {node} {max(r, 1e-3):.6g}")
+        coil_ends = ends_on[net.cluster_id]
+        # the leads of several coils on one net each run from the port to their own coil, with half of their
+        # capacitance at the coil and the rest of the net's at the port
+        if len(coil_ends) > 1 and all(lead is not None for _, lead in coil_ends):
+            device_node[net.name] = net.name
+            at_coils = 0.0
+            for index, lead in coil_ends:
+                node = f"{net.name}__{names[index]}"
+                node_of[(net.name, index)] = node
+                half = lead_capacitance_f(lead, um) / 2
+                at_coils += half
+                lines.append(f"Rw_{net.name}_{names[index]} {net.name} {node} "
+                             f"{max(lead_resistance(l2n, net, cuts, [lead]), 1e-3):.6g}")
+                lines.append(f"Cw_{net.name}_{names[index]} {node} {ground} {half:.6g}")
+            if net.name != ground:
+                lines.append(f"Cw_{net.name}_port {net.name} {ground} {max(c - at_coils, 0.0):.6g}")
+            continue
         if net.name != ground:
             lines.append(f"Cw_{net.name}_port {net.name} {ground} {c / 2:.6g}")
+        leads = [lead for _, lead in coil_ends if lead is not None]
+        if leads:
+            r = lead_resistance(l2n, net, cuts, leads)
+        node = f"{net.name}__coil"
+        device_node[net.name] = node
+        node_of.update({(net.name, index): node for index, _ in coil_ends})
+        lines.append(f"Rw_{net.name} {net.name} {node} {max(r, 1e-3):.6g}")
         lines.append(f"Cw_{net.name}_coil {node} {ground} {c / 2:.6g}")
     for (net_a, net_b), value in net_coupling(l2n, wire_nets, wires, um, devices).items():
         lines.append(f"Cw_{net_a.name}_{net_b.name} {net_a.name} {net_b.name} {value:.6g}")
@@ -568,7 +588,7 @@ def write(path, cell_name, gds, schematic):
         # ends in the order of the schematic's pins, because the sign of every K line follows it
         terminals = sorted(item["terminals"], key=lambda t: wanted[name]["pins"][:2].index(t.name)
                            if t.name in wanted[name]["pins"][:2] else 0)
-        ends = [device_node[t.name] for t in terminals]
+        ends = [node_of[(t.name, index)] for t in terminals]
         spacing = float(parameters.get("s", "2.1e-6")) * 1e6 if item["s"] is None else item["s"]
 
         # the model holds the capacitance of the turns; the leads inside the marker hold what the drawn track
@@ -608,7 +628,7 @@ def write(path, cell_name, gds, schematic):
         name_a, name_b = names[first], names[second]
         figures.append(f"* winding {name_a} to {name_b}: {coupling * 1e15:.2f} fF")
         for end, (net_a, net_b) in enumerate(facing):
-            lines.append(f"Cw_{name_a}_{name_b}_{end} {device_node[net_a.name]} {device_node[net_b.name]} "
+            lines.append(f"Cw_{name_a}_{name_b}_{end} {node_of[(net_a.name, first)]} {node_of[(net_b.name, second)]} "
                          f"{coupling / 2:.6g}")
 
     # caps sit at the far end of their nets' wires from the coils

@@ -632,16 +632,19 @@ hand sums of the third review, not from the project's testbenches.
        corner (tree of ea9e3e2).
      - Fixed.
    * - C3
-     - The own extraction gives a net that holds the leads of several coils one resistance,
-       from the squares of the merged leads. gnd of ``lna_itx`` reads 2.76 ohm, where the
-       leads of L3 and LT one by one read 3.74 and 0.78 ohm, and the cells view shares it
-       between the notch loop and the tank.
+     - The own extraction gave a net that holds the leads of several coils one resistance,
+       from the squares of the merged leads. gnd of ``lna_itx`` read 2.76 ohm, where the
+       leads of L3 and LT one by one read 3.74 and 0.81 ohm, and the cells view shared it
+       between the notch loop and the tank, so the rejection of the two views differed by up
+       to 6 dB.
      - Medium
-     - Found by reasoning on the difference of rejection between the two views (up to 4 dB).
-       Not fixed: a resistor for each coil's lead would need a node of its own for each
-       coil end in the extraction.
-     - The rejection rows of ``python -m aalna.lna_cells``.
-     - Listed miss, ``open:lna:check/extract_shared_lead``.
+     - Each coil's lead on such a net runs from the port to a node of its own, with the
+       resistance and half the capacitance of that lead alone, as the schematic's ``rlead``
+       and ``clead`` take it.
+     - ``tests/test_extract.py`` (``test_each_coil_on_a_shared_net_has_its_own_lead``), and
+       ``python -m aalna.lna_cells``, where the notch of the two views then lies 0.0 to 0.4 %
+       apart.
+     - Fixed.
    * - C4
      - The two-stage rows of ``lna_itx`` and the whole LNA's rows pull C3 and CT apart once
        the coils hold their own capacitance.

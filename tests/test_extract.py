@@ -285,3 +285,26 @@ def test_coupling_between_nets_by_hand(tmp_path):
     assert summary["b"][0] - summary["a"][0] == pytest.approx(0, abs=1e-9)
     substrate_c = (11.994 * 100 + 31.352 * 40) * 1e-3
     assert summary["c"][0] == pytest.approx(substrate_c + overlap, rel=0.01)
+
+
+def test_each_coil_on_a_shared_net_has_its_own_lead():
+    # gnd of lna_itx holds the leads of L3 and LT; each runs from the port to its own coil, with the resistance
+    # of its own lead, as the schematic's rlead takes it
+    from aalna import sizes as checked
+    from aalna import views
+    import lna_itx
+
+    sizes = kit.load_toml(kit.ROOT / "design" / "lna.sizes.toml")
+    layout, cell = lna_itx.draw(checked.itx(sizes, "sizes"))
+    leads = extract.lead_parasitics(layout, cell, "lna_itx")
+    values = elements(kit.input_file(kit.ROOT / "build" / "extracted" / "lna_itx.spice", "lna_itx (make extract)"))
+    assert "Rw_gnd" not in values
+    own = {}
+    for name, nets in views.ITX_COILS.items():
+        if "gnd" in nets:
+            own[name] = values[f"Rw_gnd_{name}"]
+    assert set(own) == {"XL3", "XLT"}
+    # the gnd lead alone of each coil: its two leads in series less the lead on its other net
+    assert own["XL3"] == pytest.approx(leads[frozenset(("n3", "gnd"))]["r"] - values["Rw_n3"], rel=1e-3)
+    assert own["XLT"] == pytest.approx(leads[frozenset(("emit2", "gnd"))]["r"] - values["Rw_emit2"], rel=1e-3)
+    assert own["XL3"] > 2 * own["XLT"]

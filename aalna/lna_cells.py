@@ -165,13 +165,13 @@ def run_sp(text, corner, netlists, folder):
     return post.lna_traces(folder)
 
 
-def run_corner(corner, netlists, folder, view="cells"):
+def run_corner(corner, netlists, folder, view="cells", benches=kit.ROOT / "benches"):
     """The sp and op rows of one view at one corner, and the notch: the deepest dip above the band of S21 over
     S21 with XC3 taken out, so that the roll-off of the second stage does not hide it."""
     folder = Path(folder)
     spec = specification.load(kit.ROOT / "specs" / "lna.toml")
-    sp_text = for_view(kit.input_file(kit.ROOT / "benches" / "lna_sp.sp", "sp bench").read_text(), view)
-    op_text = for_view(kit.input_file(kit.ROOT / "benches" / "lna_op.sp", "op bench").read_text(), view)
+    sp_text = for_view(kit.input_file(Path(benches) / "lna_sp.sp", "sp bench").read_text(), view)
+    op_text = for_view(kit.input_file(Path(benches) / "lna_op.sp", "op bench").read_text(), view)
     traces, source = run_sp(sp_text, corner, netlists, folder / "sp")
     figures = rf.lna_sp_figures(traces, spec["band"], spec["stop_band"], source)
     (folder / "no_c3").mkdir(parents=True, exist_ok=True)

@@ -370,8 +370,9 @@ TIN_TOP_NETS = {"in": "rfin"}
 LNA_PORT_NODES = {"vdd": "vdd", "gnd": "0"}
 
 
-def winding_lines(pairs, coils_by_nets, net_names, prefix="xdut"):
-    """C lines of the capacitance between coils, half at each pair of facing ends, on nodes under prefix."""
+def winding_lines(pairs, coils_by_nets, net_names, prefix="xdut", ports=LNA_PORT_NODES):
+    """C lines of the capacitance between coils, half at each pair of facing ends, on nodes under prefix; ports
+    maps the nets that are ports of the instance to the bench's nodes."""
     lines = []
     for (nets_a, nets_b), (value, ends) in sorted(pairs.items(), key=lambda item: (sorted(item[0][0]),
                                                                                      sorted(item[0][1]))):
@@ -384,7 +385,7 @@ def winding_lines(pairs, coils_by_nets, net_names, prefix="xdut"):
             nodes = []
             for net in (net_a, net_b):
                 net = net_names.get(net, net)
-                nodes.append(LNA_PORT_NODES.get(net, f"{prefix}.{net}"))
+                nodes.append(ports.get(net, f"{prefix}.{net}"))
             lines.append(f"cwind_{name_a[1:].lower()}_{name_b[1:].lower()}_{end} {nodes[0]} {nodes[1]} "
                          f"{value / 2:.4g}")
     return lines
@@ -428,17 +429,23 @@ def lna_context(sizes, source="design/lna.sizes.toml"):
     return context
 
 
+def views_context(sizes, spec, source="design/lna.sizes.toml"):
+    """Everything that the templates of the lna block take."""
+    context = bench_context(sizes, spec, source)
+    context.update(itx_context(sizes, source))
+    context.update(bias_context(sizes, source))
+    context.update(twostage_context(sizes, source))
+    context["itx_k_lines"] = itx_coupling_lines(sizes, "xitx", source)
+    context.update(lna_context(sizes, source))
+    context.update(kick_context())
+    return context
+
+
 def write_views(block, sizes_path, out_dir, spec_path=kit.ROOT / "specs" / "lna.toml"):
     if block not in VIEWS:
         raise AalnaError(f"no views for block '{block}' (known: {', '.join(VIEWS)})")
     sizes = kit.load_toml(sizes_path)
-    context = bench_context(sizes, specification.load(spec_path), str(sizes_path))
-    context.update(itx_context(sizes, str(sizes_path)))
-    context.update(bias_context(sizes, str(sizes_path)))
-    context.update(twostage_context(sizes, str(sizes_path)))
-    context["itx_k_lines"] = itx_coupling_lines(sizes, "xitx", str(sizes_path))
-    context.update(lna_context(sizes, str(sizes_path)))
-    context.update(kick_context())
+    context = views_context(sizes, specification.load(spec_path), str(sizes_path))
     environment = templates()
     written = []
     for text, target in ((passives.model_text(), "models/inductors.spice"),

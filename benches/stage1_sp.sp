@@ -22,7 +22,7 @@ cblock2 p2 out 10p
 
 xtin rfin base emit 0 lna_tin
 xdut base emit out vcas vbias 0 lna_q1core
-ktin l.xtin.xlb.l1 l.xtin.xle.l1 0.0311
+ktin l.xtin.xlb.l1 l.xtin.xle.l1 0.0310
 
 .control
 set num_threads=1

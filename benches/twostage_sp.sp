@@ -31,7 +31,7 @@ xtin rfin base emit 0 lna_tin
 xcore1 base emit out1 vcas vbias 0 lna_q1core
 xitx out1 vdd base2 emit2 0 lna_itx
 xcore2 base2 emit2 out2 vcas vbias2 0 lna_q2core
-ktin l.xtin.xlb.l1 l.xtin.xle.l1 0.0311
+ktin l.xtin.xlb.l1 l.xtin.xle.l1 0.0310
 k_l1_l2 l.xitx.xl1.l1 l.xitx.xl2.l1 -0.4074
 k_l1_l3 l.xitx.xl1.l1 l.xitx.xl3.l1 -0.3451
 k_l1_lt l.xitx.xl1.l1 l.xitx.xlt.l1 -0.0108

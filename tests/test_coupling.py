@@ -69,7 +69,8 @@ def test_leads_equal_the_extraction():
 def coils_deck(lead_b, lead_e, coupling_file):
     tin = SIZES["lna_tin"]
     return "\n".join([
-        "Lb and Le of lna_tin with their leads and the committed K line, mutual from the open-circuit voltage",
+        "Lb and Le of lna_tin with their leads and the committed K line, mutual from the open-circuit voltage at",
+        "* 1 GHz, where the coils' own capacitance takes a negligible part",
         ".include inductors.spice",
         ".subckt tin in base emit gnd",
         f"xlb in base 0 inductor w={tin['lb_w_um']}e-6 s={tin['lb_s_um']}e-6 d={tin['lb_d_um']}e-6 "
@@ -81,8 +82,8 @@ def coils_deck(lead_b, lead_e, coupling_file):
         "iin 0 in dc 0 ac 1",
         ".control",
         "set num_threads=1",
-        "ac lin 1 20e9 20e9",
-        "let m_h = imag(v(emit)) / (2 * pi * 20e9)",
+        "ac lin 1 1e9 1e9",
+        "let m_h = imag(v(emit)) / (2 * pi * 1e9)",
         "print m_h",
         ".endc",
         ".end",

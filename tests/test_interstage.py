@@ -241,7 +241,10 @@ def test_schematic_notch_against_the_extracted(tmp_path):
     sizes = committed_itx()
     layout, cell = lna_itx.draw(checked.itx(sizes, "sizes"))
     coils = {frozenset(nets): name for name, nets in views.ITX_COILS.items()}
-    winding = views.winding_lines(extract.winding_capacitances(layout, cell, "lna_itx"), coils, {}, prefix="xitx")
+    # the notch deck places lna_itx as xitx with its ports on nodes of the same names, and gnd on 0
+    ports = {"out1": "out1", "vdd": "vdd", "base2": "base2", "emit2": "emit2", "gnd": "0"}
+    winding = views.winding_lines(extract.winding_capacitances(layout, cell, "lna_itx"), coils, {}, prefix="xitx",
+                                  ports=ports)
     k_text = "\n".join(views.itx_coupling_lines(sizes, "xitx") + winding)
     schematic = interstage.itx_notch_hz(kit.ROOT / "build" / "netlist" / "lna_itx.spice", k_text, tmp_path / "s")
     extracted = interstage.itx_notch_hz(kit.ROOT / "build" / "extracted" / "lna_itx.spice",

@@ -87,7 +87,9 @@ def test_strap_moves_the_returns_of_each_stage():
 def test_strap_in_the_cells_view_moves_each_cell_to_its_stage():
     text = lna_cells.compose(schematic(), lna_cells.read_cells())
     lines = lines_of(kick_strap.with_strap(text, 20, 40, "test"))
-    assert lines["Rw_gnd_lna_itx"][1] == "gnd_stage2"
+    # each coil's lead on gnd in lna_itx has a resistor of its own
+    itx_gnd = [words for name, words in lines.items() if name.startswith("Rw_gnd_") and name.endswith("_lna_itx")]
+    assert itx_gnd and all(words[1] == "gnd_stage2" for words in itx_gnd)
     assert "gnd_stage1" in lines["Rw_gnd_lna_tin"][1:3]
     assert "gnd" not in [node for name, words in lines.items() if name.endswith(("_lna_tin", "_lna_itx"))
                          for node in words[1:3]]

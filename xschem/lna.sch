@@ -20,12 +20,12 @@ C {sg13g2_pr/rppd.sym} -300 0 0 0 {name=RIN w=0.5e-6 l=11.0e-6 model=rppd body=g
 C {lab_pin.sym} -300 -30 0 0 {name=lrinp lab=in}
 C {lab_pin.sym} -300 30 0 0 {name=lrinm lab=gnd}
 
-C {sg13g2_pr/inductor.sym} -200 0 0 0 {name=LB device=inductor spiceprefix=X w=5.0e-6 s=2.1e-6 d=165.5e-6 nr_r=1 m=1 lead=3.367e-12 rlead=0.1144 clead_p=3.903e-16 clead_m=3.903e-16 format="@spiceprefix@name @pinlist @device w=@w s=@s d=@d nr_r=@nr_r lead=@lead rlead=@rlead clead_p=@clead_p clead_m=@clead_m m=@m"}
+C {sg13g2_pr/inductor.sym} -200 0 0 0 {name=LB device=inductor spiceprefix=X w=5.0e-6 s=2.1e-6 d=191.0e-6 nr_r=1 m=1 lead=3.367e-12 rlead=0.1144 clead_p=3.903e-16 clead_m=3.903e-16 format="@spiceprefix@name @pinlist @device w=@w s=@s d=@d nr_r=@nr_r lead=@lead rlead=@rlead clead_p=@clead_p clead_m=@clead_m m=@m"}
 C {lab_pin.sym} -200 -30 0 0 {name=llbp lab=rfin}
 C {lab_pin.sym} -200 30 0 0 {name=llbm lab=base}
 C {lab_pin.sym} -170 30 0 1 {name=llbs lab=gnd}
 
-C {sg13g2_pr/inductor.sym} -100 0 0 0 {name=LE device=inductor spiceprefix=X w=3.0e-6 s=2.1e-6 d=20.5e-6 nr_r=1 m=1 lead=1.62e-12 rlead=0.07333 clead_p=2.591e-16 clead_m=2.591e-16 format="@spiceprefix@name @pinlist @device w=@w s=@s d=@d nr_r=@nr_r lead=@lead rlead=@rlead clead_p=@clead_p clead_m=@clead_m m=@m"}
+C {sg13g2_pr/inductor.sym} -100 0 0 0 {name=LE device=inductor spiceprefix=X w=3.0e-6 s=2.1e-6 d=22.0e-6 nr_r=1 m=1 lead=1.62e-12 rlead=0.07333 clead_p=2.591e-16 clead_m=2.591e-16 format="@spiceprefix@name @pinlist @device w=@w s=@s d=@d nr_r=@nr_r lead=@lead rlead=@rlead clead_p=@clead_p clead_m=@clead_m m=@m"}
 C {lab_pin.sym} -100 -30 0 0 {name=llep lab=emit}
 C {lab_pin.sym} -100 30 0 0 {name=llem lab=gnd}
 C {lab_pin.sym} -70 30 0 1 {name=lles lab=gnd}

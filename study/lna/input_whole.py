@@ -1,0 +1,108 @@
+"""Lb and Le of lna_tin on the whole LNA: the schematic and the cells view at every corner.
+
+The input-match search ranks lna_tin on the stage-1 testbenches, whose load is a choke. On the whole LNA the
+match is centred above the band and S11 is highest at its lower edge. This study puts a grid of Lb and Le
+diameters into the lna schematic (the coil lines as aalna views writes them, with the drawn leads) and into the
+cells view (the own extraction of each candidate lna_tin), renders the sp and op testbenches with each
+candidate's K lines and coupling lines, and prints the least margin of the S21, rejection and S11 rows in each
+view. Run from the project's root after make signoff, outside CI:
+
+    .venv/bin/python study/lna/input_whole.py --lb 165.5 170 175 180 --le 20.5 --out build/study/input_whole
+"""
+import argparse
+import copy
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from aalna import AalnaError  # noqa: E402
+from aalna import hbt  # noqa: E402
+from aalna import input_match  # noqa: E402
+from aalna import kit  # noqa: E402
+from aalna import lna  # noqa: E402
+from aalna import lna_cells  # noqa: E402
+from aalna import sizes as checked  # noqa: E402
+from aalna import spec as specification  # noqa: E402
+from aalna import views  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from interstage_whole import ROWS, margin  # noqa: E402
+
+
+def schematic_with(text, context):
+    """The lna schematic netlist with Lb and Le replaced by the candidate's."""
+    joined = re.sub(r"\n\+", "", text)
+    for name, nodes, key, spacing, turns in (("XLB", "rfin base gnd", "lb", context["lb_s"], context["lb_turns"]),
+                                             ("XLE", "emit gnd gnd", "le", "2.1e-6", 1)):
+        line = (f"{name} {nodes} inductor w={context[key + '_w']} s={spacing} d={context[key + '_d']} nr_r={turns} "
+                f"lead={context[key + '_lead']} rlead={context[key + '_rlead']} clead_p={context[key + '_clead_p']} "
+                f"clead_m={context[key + '_clead_m']} m=1")
+        joined, count = re.subn(rf"^{name} .*$", line, joined, flags=re.MULTILINE)
+        if count != 1:
+            raise SystemExit(f"input_whole: {count} lines of {name} in the lna schematic, not one")
+    return joined
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--sizes", default="design/lna.sizes.toml")
+    parser.add_argument("--out", default="build/study/input_whole")
+    parser.add_argument("--lb", type=float, nargs="+", required=True, help="inner diameters of Lb (um)")
+    parser.add_argument("--le", type=float, nargs="+", required=True, help="inner diameters of Le (um)")
+    parser.add_argument("--workers", type=int, default=kit.usable_cores())
+    arguments = parser.parse_args(argv)
+    out = Path(arguments.out)
+    spec = specification.load(kit.ROOT / "specs" / "lna.toml")
+    sizes = lna.read_sizes(kit.ROOT / arguments.sizes)
+    schematic = (kit.ROOT / lna_cells.SCHEMATIC).read_text()
+    cells = lna_cells.read_cells()
+    blocks = [kit.ROOT / path for path in lna_cells.BLOCK_NETLISTS]
+    environment = views.templates()
+    points, jobs = [], []
+    for lb in arguments.lb:
+        for le in arguments.le:
+            folder = out / f"lb_{lb:g}_le_{le:g}"
+            candidate = copy.deepcopy(sizes)
+            candidate["lna_tin"].update({"lb_d_um": lb, "le_d_um": le})
+            try:
+                tin = checked.tin(candidate, "candidate")
+            except AalnaError as error:
+                print(f"Lb {lb:g} um, Le {le:g} um: not drawn, {error}")
+                continue
+            (folder / "benches").mkdir(parents=True, exist_ok=True)
+            context = views.views_context(candidate, spec, "candidate")
+            for template, target in (("lna_sp.sp.j2", "lna_sp.sp"), ("lna_op.sp.j2", "lna_op.sp")):
+                (folder / "benches" / target).write_text(environment.get_template(template).render(**context))
+            text = schematic_with(schematic, context)
+            (folder / "lna_schematic.spice").write_text(text)
+            extracted = input_match.extracted_tin(tin, folder / "tin")
+            composed = lna_cells.compose(text, {"lna_tin": (input_match.schematic_text(tin), extracted.read_text()),
+                                                "lna_itx": cells["lna_itx"]})
+            (folder / "lna_cells.spice").write_text(composed)
+            points.append({"lb_d_um": lb, "le_d_um": le})
+            for corner in lna_cells.CORNERS:
+                jobs.append((lna_cells.run_corner, (corner, [folder / "lna_schematic.spice"], folder / "sch" / corner,
+                                                    "schematic", folder / "benches")))
+                jobs.append((lna_cells.run_corner, (corner, [*blocks, folder / "lna_cells.spice"],
+                                                    folder / "cells" / corner, "cells", folder / "benches")))
+    results = hbt.run_points(jobs, arguments.workers, "lna_tin on the whole LNA")
+    step = 2 * len(lna_cells.CORNERS)
+    for index, point in enumerate(points):
+        mine = results[index * step:(index + 1) * step]
+        schematic_rows, cells_rows = mine[0::2], mine[1::2]
+        point.update({"schematic_margin_db": margin(schematic_rows), "cells_margin_db": margin(cells_rows),
+                      **{f"{name}_{view}": (min if ROWS[name][0] == "min" else max)(r[name] for r in view_rows)
+                         for name in ROWS for view, view_rows in (("schematic", schematic_rows), ("cells", cells_rows))}})
+        print(f"Lb {point['lb_d_um']:g} um, Le {point['le_d_um']:g} um: schematic margin "
+              f"{point['schematic_margin_db']:.2f} dB (S11 {point['s11_max_db_schematic']:.2f}, S21 "
+              f"{point['s21_min_db_schematic']:.2f}, rejection {point['rejection_db_schematic']:.2f}); cells view "
+              f"{point['cells_margin_db']:.2f} dB (S11 {point['s11_max_db_cells']:.2f}, S21 {point['s21_min_db_cells']:.2f}, "
+              f"rejection {point['rejection_db_cells']:.2f})")
+    hbt.write_csv(points, out / "grid.csv", "study/lna/input_whole.py", list(points[0]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -6,7 +6,8 @@ This table holds every finding of the design review of the plan (R1 to R10 and B
 every case of the second review of the plan (S1 to S4), and the cases of the third review
 of the plan (W1 to W6) with its checks of the landed figures (C1 to C5), and the cases found while the
 interstage, the bias cell and the whole-LNA schematic were built (I1 to I9), and the cases of a review
-of the landed head by use and by recomputation (U1 to U6). Each row gives the
+of the landed head by use and by recomputation (U1 to U6), and the cases found when the coil models took
+their own capacitance (M1 to M5). Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. Where the covering test is not built yet, the row says so and its item stays in
 ``signoff/pending``. The figures of the W and C rows come from the short ngspice runs and
@@ -137,9 +138,9 @@ hand sums of the third review, not from the project's testbenches.
        extraction in one isolated deck.
      - Met since issue 17. The model holds the track's own capacitance and the drawn leads'
        L, R and C, and the sizer's lumped cell adds the capacitance between coils of the drawn
-       candidate. The isolated notch deck gives 26.89 GHz for the lumped cell and 27.42 GHz for
-       the extraction, 1.9 % apart (``tests/test_interstage.py``, tree of ea9e3e2). Before, the
-       model held L and R only and the two lay 7.6 % apart.
+       candidate. The isolated notch deck gives 26.89 GHz for the lumped cell and 26.79 GHz for
+       the extraction, 0.4 % apart (``tests/test_interstage.py``, tree of 906d5cf). Before,
+       the model held L and R only and the two lay 7.6 % apart.
    * - B1
      - One LNA pass is 189 runs at 7 corners, 168 of them ``p1db`` transients of 3 to
        5 s. Five faults that each repeat the pass would take 45 to 74 minutes against a
@@ -604,7 +605,7 @@ hand sums of the third review, not from the project's testbenches.
      - ``make crossings``, outside CI: 16 runs in ``build/crossings/lna.txt``, every row but
        rejection_db met (``doc/lna.rst``, Crossings).
      - Fixed.
-   * - C1
+   * - M1
      - The schematic's coils held L and R only, so the lna schematic's notch sat 19 to 23 %
        above the cells view's and its rejection read 8.76 dB against 22.50 dB.
      - High
@@ -615,9 +616,9 @@ hand sums of the third review, not from the project's testbenches.
        of the whole LNA hold the capacitance between coils beside the K lines.
      - ``tests/test_coil_model.py`` (one coil's model against the extraction of the same
        coil drawn alone, within 0.3 % at 20 and 28.5 GHz), ``python -m aalna.lna_cells``
-       (the notch of the two views 1.45 to 2.35 % apart).
+       (the notch of the two views 0.0 to 0.4 % apart on the tree of 906d5cf).
      - Fixed.
-   * - C2
+   * - M2
      - With the track's capacitance alone, the schematic still read 4.5 dB more S21 than the
        cells view at tt, because the Metal5 leads of L1 and L3 carry 5.6 and 6.1 ohm and
        L3's lead to C3 holds 7.3 fF, none of which the schematic had. This changes the
@@ -628,10 +629,10 @@ hand sums of the third review, not from the project's testbenches.
        beside their inductance (``rlead``, ``clead_p``, ``clead_m``). ``aalna views`` reads them
        from the cell drawn in memory with ``extract.lead_parasitics``, and the extraction sets
        only ``lead``, because its own elements hold the rest.
-     - ``python -m aalna.lna_cells``: S21 of the two views within 0.5 to 1.3 dB at every
-       corner (tree of ea9e3e2).
+     - ``python -m aalna.lna_cells``: S21 of the two views within 0.15 to 0.98 dB at every
+       corner (tree of 906d5cf).
      - Fixed.
-   * - C3
+   * - M3
      - The own extraction gave a net that holds the leads of several coils one resistance,
        from the squares of the merged leads. gnd of ``lna_itx`` read 2.76 ohm, where the
        leads of L3 and LT one by one read 3.74 and 0.81 ohm, and the cells view shared it
@@ -645,13 +646,23 @@ hand sums of the third review, not from the project's testbenches.
        ``python -m aalna.lna_cells``, where the notch of the two views then lies 0.0 to 0.4 %
        apart.
      - Fixed.
-   * - C4
-     - The two-stage rows of ``lna_itx`` and the whole LNA's rows pull C3 and CT apart once
-       the coils hold their own capacitance.
+   * - M4
+     - Once the coils hold their own capacitance, the two-stage rows of ``lna_itx`` and the
+       whole LNA's rows pull the interstage apart: a refinement that met the two-stage rows
+       left the whole LNA's rejection on the schematic at 15.33 dB.
      - Medium
-     - The committed C3 and CT meet the whole LNA's rejection in both views. A 60-trial
-       refinement met the two-stage rows and left the schematic's rejection at 15.33 dB
-       (``doc/lna.rst``, Rows).
-     - ``signoff run signoff/lna.toml``: twostage_s21_min_db 18.61 dB and
-       twostage_rejection_db 17.04 dB at slow_hot, so ``notch_cap_halved_design`` is not caught.
-     - Open, pending as ``lna:spec:twostage_*`` and ``lna:faults:notch_cap_halved_design``.
+     - The committed C3 and CT, and Lb and Le, are chosen on the whole LNA in both views
+       (``doc/lna.rst``, Rows). Three searches of the interstage are recorded in
+       ``doc/interstage.rst``.
+     - ``signoff run signoff/lna.toml``: every binding row met on the schematic;
+       twostage_s21_min_db 17.98 dB at slow_hot.
+     - Open for the two-stage S21 row, pending as ``lna:spec:twostage_s21_min_db`` with its
+       attempts. ``notch_cap_halved_design`` is caught again, at 19.77 dB.
+   * - M5
+     - The whole LNA's rejection row had no fault of its own on the schematic, because the
+       extracted item of every whole-LNA row waits for the layout.
+     - Low
+     - ``notch_cap_halved_schematic`` halves C3 in the sizes and names
+       ``spec:rejection_db/schematic``.
+     - ``signoff run signoff/lna.toml`` (faults): caught, 17.89 dB at fast_hot.
+     - Fixed.

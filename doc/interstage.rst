@@ -446,14 +446,32 @@ Coil models with their own capacitance
 Since issue 17 the coil model holds the capacitance of each coil's own track and the drawn leads' L, R and C
 (``doc/lna.rst``, Rows), and the sizer's lumped ``lna_itx`` adds the capacitance between coils of the drawn
 candidate. The isolated notch deck then puts the lumped cell's notch at 26.89 GHz and the extraction's at
-27.42 GHz, 1.9 % apart (design review R10, ``tests/test_interstage.py``, tree of ea9e3e2). L2's two turns face
-each other across 2.1 um of TopMetal2, which puts 9.2 fF between its ends.
+26.79 GHz, 0.4 % apart, and the schematic with the testbenches' coupling lines at 26.89 GHz too (design review
+R10, ``tests/test_interstage.py``, tree of 906d5cf). L2's two turns face each other across 2.1 um of
+TopMetal2, which puts 9.2 fF between its ends.
 
-The committed interstage was found with coil models of L and R only. On the new models the two-stage rows
-of ``signoff/lna.toml`` give 18.61 dB of S21 and 17.04 dB of rejection at slow_hot (``signoff run
-signoff/lna.toml``, tree of ea9e3e2), with the C3 and CT that meet the whole LNA's rows in both views. A
-refinement of 60 trials (``aalna sweep lna interstage --refine --trials 60 --extracted-core2
-build/signoff/lna/netlists/lna_q2core.spice``, outside CI, ``build/study/refine``) met both two-stage rows
-with trial 32 (20.19 and 20.50 dB at nine corners), and the whole LNA's schematic then read 15.33 dB of
-rejection. That design is not committed, and the two-stage rows stand on ``signoff/pending``.
+The committed interstage was found with coil models of L and R only, and its C3 and CT were then set for the
+whole LNA's rows (``doc/lna.rst``, Rows). On the new models the two-stage rows of ``signoff/lna.toml`` give
+17.98 dB of S21 at slow_hot, the only corner under 20 dB, and 21.92 dB of rejection at worst (``signoff run
+signoff/lna.toml``, tree of 906d5cf). Three searches were recorded, each outside CI:
 
+.. list-table:: Attempts at the two-stage rows on the coil models with their own capacitance
+   :header-rows: 1
+
+   * - Run
+     - Best two-stage S21 and rejection (nine corners)
+     - Whole LNA
+   * - ``aalna sweep lna interstage --refine --trials 60 --extracted-core2 ...`` on the extraction that gave a
+       net one lead resistance for all its coils (tree of ea9e3e2, ``build/study/refine``)
+     - 20.19 and 20.50 dB (trial 32)
+     - schematic rejection 15.33 dB; 19.40 dB at best over 12 points of C3 and CT
+   * - ``study/lna/interstage_whole.py --trials 150`` on the corrected extraction (tree of f960b3f,
+       ``build/study/interstage_whole``)
+     - 19.72 and 19.77 dB
+     - no candidate met the two-stage rows
+   * - ``study/lna/interstage_whole.py --wide --trials 300`` (tree of f960b3f,
+       ``build/study/interstage_whole_wide``)
+     - 15.43 and 15.53 dB
+     - no candidate met the two-stage rows
+
+The row stands on ``signoff/pending`` with its figure. The whole LNA's S21 meets its row in both views.

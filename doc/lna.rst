@@ -234,8 +234,8 @@ prints every row of both views at each corner with their difference, and the not
 deepest dip above the band of S21 over S21 with XC3 taken out.
 
 .. list-table:: Rows of the whole LNA at the seven corners, the schematic and the cells view, both from
-   ``.venv/bin/python -m aalna.lna_cells`` on the tree of ea9e3e2; the schematic's values are those of
-   ``signoff run signoff/lna.toml`` on the same tree
+   ``.venv/bin/python -m aalna.lna_cells --plot doc/figures/lna_sp.png`` on the tree of 906d5cf; the schematic's
+   values are those of ``signoff run signoff/lna.toml`` on the same tree
    :header-rows: 1
 
    * - Row
@@ -244,61 +244,119 @@ deepest dip above the band of S21 over S21 with XC3 taken out.
      - Cells view, least to greatest
    * - ``s21_min_db``
      - at least 20 dB
-     - 22.04 (slow_hot) to 28.06
-     - 21.32 (slow_hot) to 26.84
+     - 21.64 (slow_hot) to 27.88
+     - 20.66 (slow_hot) to 28.03
    * - ``s11_max_db``
      - at most -10 dB
-     - -11.20 to **-8.94** (fast_cold), missed at typ_cold, fast_cold and fast_hot
-     - -11.15 to -10.12 (fast_cold)
+     - -13.14 to -10.75 (fast_cold)
+     - -13.43 to -10.59 (slow_hot)
    * - ``rejection_db``
      - at least 20 dB
-     - 20.18 (fast_hot) to 25.98
-     - 20.26 (slow_hot) to 23.51
+     - 20.66 (fast_hot) to 26.26
+     - 23.74 (fast_hot) to 28.55
    * - ``mu_min``
      - at least 1.001
-     - 1.0159 to 1.0197
+     - 1.016 to 1.020
      - 1.016 to 1.020
    * - ``mu_prime_min``
      - at least 1.001
-     - 1.0476 to 1.0609
+     - 1.047 to 1.061
      - 1.047 to 1.060
    * - ``pdc_mw``
      - at most 20 mW
-     - 13.29 to 14.86
-     - 12.90 to 14.48
+     - 13.27 to 14.84
+     - 13.16 to 14.73
    * - ``slope_max_db_per_ghz`` (stretch)
      - at most 2.5 dB/GHz
-     - 1.08 to 2.62, missed at slow_cold and slow_hot
-     - 1.30 to 3.26, missed at slow_cold and slow_hot
+     - 1.06 to 2.68, missed at slow_cold and slow_hot
+     - 1.41 to 3.59, missed at slow_cold and slow_hot
    * - ``s22_max_db`` (stretch)
      - at most -10 dB
-     - -6.13 to -4.11, missed at every corner
-     - -6.41 to -4.47, missed at every corner
+     - -6.11 to -4.09, missed at every corner
+     - -6.28 to -4.36, missed at every corner
    * - notch
      - within 3 % of the cells view
-     - 1.45 % (fast corners) to 2.35 % (slow corners) above the cells view's
+     - 0.00 % (fast corners) to 0.38 % above the cells view's
      -
 
-The schematic's S11 reads 0.5 to 1.2 dB above the cells view's at six corners. The input match was tuned on
-the extracted ``lna_q1core`` and ``lna_tin``, and the schematic's cores have none of their wiring. No attempt at
-S11 on the schematic has been made yet, and the row stands on ``signoff/pending``. The rejection of the two views
-differs by up to 4 dB in either sense, because the own extraction gives a net that holds the leads of several
-coils one resistance (design review C3).
+Every binding row is met in both views at every corner. The schematic's S11 and the cells view's differ by up
+to 2.5 dB, because the input match meets the core's wiring only in the cells view. With the cores alone put
+in as their RC extraction, the schematic's S11 at fast_cold moves from -8.94 to -10.10 dB (one-off run of
+``aalna.lna_cells.run_corner`` on the tree of ea9e3e2), while the coil cells move it by under 0.1 dB.
 
-The coil models moved the rows, so the design was re-sized in three steps, each recorded here:
+.. figure:: figures/lna_sp.png
 
-1. **Output match.** LOUT's own capacitance (80 fF at d 320 um) left S22 at -1 dB and S21 at 17.25 dB in the
-   cells view at slow_hot. ``aalna sweep lna output-match``, with its grid of coil diameters opened down to
-   120 um (120 points), chose LOUT of d 200 um and w 4 um with COUT of 7 x 7 um (table ``[lna_match]``).
-2. **Notch caps.** With that match, the cells view met every row, and the schematic missed rejection at
-   fast_cold and fast_hot (17.13 and 16.82 dB). ``study/lna/schematic_notch.py`` ran C3 and CT over 3, 16 and 12
-   points (``build/study/lna_schematic_notch``, ``_2`` and ``_3``). C3 of 7.25 um and CT of 14 um square meet
-   rejection in both views (20.18 and 20.26 dB), and the committed ``lna_itx`` takes them.
-3. **Interstage refinement.** ``aalna sweep lna interstage --refine --trials 60`` on the extracted candidates met
-   the two-stage rows (20.19 and 20.50 dB), but on the whole LNA the schematic's rejection fell to 15.33 dB, and
-   a grid of C3 and CT round it (12 points, ``build/study/lna_schematic_notch_4``) reached 19.40 dB on the
-   schematic where the cells view gave 19.59 dB. The committed design keeps step 2, and the two-stage rows of
-   ``lna_itx`` (18.61 dB of S21 and 17.04 dB of rejection at slow_hot) stand on ``signoff/pending``.
+   S21, S11, S22 and the least of mu and mu' at tt, fast_cold and slow_hot, the schematic dashed and the cells
+   view solid, from the run of the table above.
+
+The coil models moved the rows, so the design was re-sized in four steps, each recorded here. The runs are
+on the trees named, outside CI.
+
+1. **Output match** (tree of f2b7a6e). LOUT's own capacitance (80 fF at d 320 um) left S22 at -1 dB and S21
+   at 17.25 dB in the cells view at slow_hot. ``aalna sweep lna output-match``, with its grid of coil
+   diameters opened down to 120 um (120 points), chose LOUT of d 200 um and w 4 um with COUT of 7 x 7 um
+   (table ``[lna_match]``).
+2. **Notch caps** (tree of f2b7a6e). With that match the cells view met every row, and the schematic missed
+   rejection at fast_cold and fast_hot (17.13 and 16.82 dB) and S11 at three corners.
+   ``study/lna/schematic_notch.py`` ran C3 and CT over 3, 16 and 12 points (``build/study/lna_schematic_notch``,
+   ``_2`` and ``_3``). C3 of 7.25 um and CT of 14 um square met rejection in both views (20.18 and 20.26 dB),
+   and the committed ``lna_itx`` takes them. The grids moved the schematic's S11 by under 0.05 dB.
+3. **Interstage** (trees of ea9e3e2 and f960b3f). ``aalna sweep lna interstage --refine --trials 60`` met the
+   two-stage rows of ``lna_itx`` (20.19 and 20.50 dB), but on the whole LNA the schematic's rejection fell to
+   15.33 dB, and a grid of C3 and CT round it (12 points, ``build/study/lna_schematic_notch_4``) reached 19.40
+   dB on the schematic where the cells view gave 19.59 dB. That design is not committed. After the fix of
+   design review M3, ``study/lna/interstage_whole.py`` ran the refinement again (150 trials, best 19.72 dB of
+   two-stage S21 and 19.77 dB of rejection) and the whole space (``--wide``, 300 trials, best 15.43 dB), so
+   that no candidate met the two-stage rows (``doc/interstage.rst``).
+4. **Input coils** (tree of f960b3f). The whole LNA's S11 was highest at 17.7 GHz in both views, with the
+   match centred near 23 GHz. ``study/lna/input_whole.py`` ran Lb and Le of ``lna_tin`` over 4, 12 and 6
+   points on both views (``build/study/input_whole``, ``_2`` and ``_3``). Lb of d 191 um and Le of d 22 um give
+   margins of 0.66 dB on the schematic and 0.59 dB in the cells view, and the committed ``lna_tin`` takes them.
+   The stage-1 rows still hold (S11 -11.28 dB and NF 2.68 dB at slow_hot, ``signoff sim``).
+
+The two-stage S21 row of ``lna_itx`` (17.98 dB at slow_hot) stands on ``signoff/pending`` with the attempts of
+step 3.
+
+Crossings
+---------
+
+``make crossings`` ran once outside CI on the tree of 906d5cf: the cores' op and sp benches, the two-stage sp
+bench, and the whole LNA's sp, noise, op and kick benches on its schematic, at slow_cold and fast_hot with
+1.71 V, at cap_cmim bcs and wcs with typical transistors, and at the four corners where the HBT and the
+resistors and caps cross (``build/crossings/report.txt``, ``twostage.txt`` and ``lna.txt``). Every binding row
+of the whole LNA is met at all eight:
+
+.. list-table:: The whole LNA's schematic at the eight crossings (``make crossings``, tree of 906d5cf)
+   :header-rows: 1
+
+   * - Row
+     - Worst of the eight
+     - At
+   * - ``s21_min_db``
+     - 23.12 dB
+     - slow_cold, 1.71 V
+   * - ``s11_max_db``
+     - -10.46 dB
+     - hbt_fast_rc_slow_cold
+   * - ``rejection_db``
+     - 20.54 dB
+     - fast_hot, 1.71 V
+   * - ``nf_max_db``
+     - 2.59 dB
+     - hbt_slow_rc_fast_hot
+   * - ``mu_min``, ``mu_prime_min``
+     - 1.0159, 1.0430
+     - hbt_fast_rc_slow_hot, hbt_fast_rc_slow_cold
+   * - ``pdc_mw``
+     - 15.81 mW
+     - hbt_slow_rc_fast_hot
+   * - ``lna_kick_decay``
+     - 1.5e-4
+     - hbt_fast_rc_slow_cold
+
+The stretch rows miss as at the corners: S22 at all eight (-6.67 to -4.23 dB) and the slope at slow_cold with
+1.71 V (2.64 dB/GHz). The cores' rows are met at every crossing. The two-stage S21 row of ``lna_itx`` misses
+at hbt_slow_rc_fast_hot (19.38 dB), as it does at slow_hot (``signoff/pending``).
 
 Noise
 =====
@@ -323,11 +381,10 @@ give 290.00 K. An instance's ``temp=16.85`` gives 317.00 K with the circuit at 2
 (ngspice's generators ``q.xdut.xcore1.xq1_0.qnpn13g2_rbp`` and the same on ``xq1_1``) over the total output noise
 power, at ``nf_max_ghz``. ngspice 45 places that noise across RE (``open:lna:check/nf_hand_textbook``). The
 source is noiseless, so the total is the LNA's own noise, and the share is the share of F - 1. At tt it is
-0.056 of F - 1, which is 0.027 of F and 0.09 dB of the 1.74 dB.
+0.046 of F - 1, which is 0.023 of F and 0.08 dB of the 1.81 dB.
 
-.. list-table:: NF of the schematic LNA at every corner, with the coil models that hold their own capacitance:
-   ``signoff run signoff/lna.toml`` on the tree of ea9e3e2 (``build/signoff/lna/spec/values.csv``, and each
-   corner's ``post.log``)
+.. list-table:: NF of the schematic LNA at every corner: ``signoff run signoff/lna.toml`` on the tree of 906d5cf
+   (``build/signoff/lna/spec/values.csv``, and each corner's ``post.log``)
    :header-rows: 1
 
    * - Corner
@@ -335,42 +392,41 @@ source is noiseless, so the total is the LNA's own noise, and the share is the s
      - nf_max_ghz
      - nf_rbp_share
    * - tt
-     - 1.74
+     - 1.81
      - 21.2
-     - 0.056
+     - 0.046
    * - typ_cold
-     - 1.45
+     - 1.51
      - 21.2
-     - 0.069
+     - 0.057
    * - typ_hot
-     - 2.13
+     - 2.22
      - 21.2
-     - 0.045
+     - 0.036
    * - fast_cold
-     - 1.29
+     - 1.35
      - 21.2
-     - 0.044
+     - 0.036
    * - fast_hot
-     - 1.89
+     - 1.97
      - 21.2
-     - 0.029
+     - 0.024
    * - slow_cold
-     - 1.66
+     - 1.73
      - 21.2
-     - 0.090
+     - 0.074
    * - slow_hot
-     - **2.47**
+     - **2.58**
      - 21.2
-     - 0.056
+     - 0.046
 
-The row (at most 3.5 dB) is met on the schematic at every corner, by 1.03 dB at slow_hot, and the worst point
+The row (at most 3.5 dB) is met on the schematic at every corner, by 0.92 dB at slow_hot, and the worst point
 is the top of the band at every corner. Issue 17 gives 1.84 (tt), 1.35 (fast_cold) and 2.66 dB (slow_hot) from
-an own noise deck on the cells view of an earlier design. The plot below is of an earlier run, on the tree of
-708f0e4, whose coil models held L and R only (1.27 to 2.24 dB); it has not been drawn again.
+an own noise deck on the cells view of an earlier design, and the cells view's NF has not been run since.
 
 .. figure:: figures/lna_nf.png
 
-   NF across the band at the seven corners, from the raw files of the run on the tree of 708f0e4, drawn by
+   NF across the band at the seven corners, from the raw files of the run above, drawn by
    ``.venv/bin/python study/lna/nf_band.py --plot doc/figures/lna_nf.png``. The dots mark each corner's
    nf_max_db, and the dashed line is the limit.
 
@@ -420,10 +476,7 @@ bench's method at 16.85 C agrees with it to 1e-6 dB. The tests hold the noisy so
 at the LNA's own temperature both ways, with the source at 290 K through ``dtemp`` at tt and with the whole
 circuit at 16.85 C. The instance ``temp=16.85`` of W4 reads 0.27 dB high.
 
-``make crossings`` runs the noise bench beside sp and op. One run, ``signoff sim signoff/lna_crossings.toml
-noise --corner hbt_slow_rc_fast_hot``, gives 2.30 dB at 21.2 GHz (share 0.067), and ``signoff sim
-signoff/lna.toml noise --corner slow_cold --at vdd=1.71`` gives 1.56 dB. The whole crossings run has not been
-made with the noise bench yet.
+``make crossings`` runs the noise bench beside sp, op and kick (Crossings, above).
 
 Kick
 ====
@@ -528,12 +581,9 @@ did not hold, was therefore the likely difference.
 
 With the coil models that hold their own capacitance and the drawn leads (Rows, above), the schematic decays at
 every corner: ``kick_decay_ratio`` is 6.1e-5 (slow_hot) to 1.1e-4 (typ_cold), with ``kick_peak_mv`` of 5.18 to
-7.75 (``signoff run signoff/lna.toml`` on the tree of ea9e3e2). The row is met on the schematic.
+7.74 (``signoff run signoff/lna.toml`` on the tree of 906d5cf). The row is met on the schematic.
 
-At the crossing hbt_slow_rc_fast_hot (``signoff sim signoff/lna_crossings.toml kick --corner
-hbt_slow_rc_fast_hot``, tree of 38d239a) the schematic rings down, with a peak of 17.81 mV and a ratio of 0.0917,
-just under the limit. ``make crossings`` runs the kick testbench at all eight crossings with sp and op. It was not
-run for this part.
+``make crossings`` runs the kick testbench at all eight crossings with sp, noise and op (Crossings, above).
 
 Shared ground strap
 -------------------
@@ -598,47 +648,47 @@ electromagnetic models of the passives. Its Design 1 is single-ended like this L
    * - Gain in the band
      - 28.8 dB (peak)
      - 26.8 dB (peak)
-     - 21.32 dB least (slow_hot)
-     - 22.04 dB least (slow_hot)
+     - 20.66 dB least (slow_hot)
+     - 21.64 dB least (slow_hot)
    * - Small-signal rejection
      - more than 21.7 dB (24 to 30 GHz)
      - 31.8 dB (27 to 30 GHz)
-     - 20.26 dB least (27 to 30 GHz)
-     - 20.18 dB least
+     - 23.74 dB least (27 to 30 GHz)
+     - 20.66 dB least
    * - Input return loss in the band
      - below -12 dB
      - below -12 dB
-     - -10.12 dB worst
-     - -8.94 dB worst
+     - -10.59 dB worst
+     - -10.75 dB worst
    * - Output return loss in the band
      - below -10 dB
      - below -8 dB
-     - -4.47 dB worst
-     - -4.11 dB worst
+     - -4.36 dB worst
+     - -4.09 dB worst
    * - Gain slope in the band
      - below 3 dB/GHz
      - below 2.5 dB/GHz
-     - 3.26 dB/GHz worst
-     - 2.62 dB/GHz worst
+     - 3.59 dB/GHz worst
+     - 2.68 dB/GHz worst
    * - DC power
      - 13.8 mW
      - 14.9 mW
-     - 12.90 to 14.48 mW
-     - 13.29 to 14.86 mW
+     - 13.16 to 14.73 mW
+     - 13.27 to 14.86 mW
 
 The reference design's figures are at its typical corner, and this LNA's at seven corners from -20 to 85 C.
 The reference's gains are peaks, and this LNA's the least over the band. The whole LNA's noise figure is
-measured on the schematic only so far, 1.29 to 2.47 dB (Noise, above). This LNA's columns are from the runs of
+measured on the schematic only so far, 1.35 to 2.58 dB (Noise, above). This LNA's columns are from the runs of
 the Rows table.
 
 State
 =====
 
-- The sp, noise, op and kick testbenches judge the schematic in signoff. s21_min_db, nf_max_db, rejection_db,
-  mu_min, mu_prime_min, pdc_mw and lna_kick_decay are met on it at every corner, and s11_max_db is missed at
-  three (Rows). Every extracted item waits for the layout of the whole LNA.
-- The cells view meets every row that it runs at every corner, with the thinnest margins on rejection (0.26 dB,
-  slow_hot) and S11 (0.12 dB, fast_cold).
-- The two-stage rows of ``lna_itx`` are missed since the coil models hold their own capacitance, so the
-  notch-cap fault that they catch is not caught (``signoff/pending``).
+- The sp, noise, op and kick testbenches judge the schematic in signoff. Every binding row (s21_min_db,
+  nf_max_db, s11_max_db, rejection_db, mu_min, mu_prime_min, pdc_mw) and lna_kick_decay is met on it at every
+  corner (Rows). Every extracted item waits for the layout of the whole LNA.
+- The cells view meets every row that it runs at every corner, with the thinnest margins on S11 (0.59 dB,
+  slow_hot) and S21 (0.66 dB, slow_hot), and its notch lies within 0.4 % of the schematic's.
+- The two-stage S21 row of ``lna_itx`` is missed at slow_hot (17.98 dB) since the coil models hold their own
+  capacitance (``signoff/pending``).
 - The whole-LNA P1dB testbench is not built, nor the layout of the whole LNA (``signoff/pending``).

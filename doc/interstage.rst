@@ -465,11 +465,11 @@ signoff/lna.toml``, tree of 906d5cf). Three searches were recorded, each outside
        net one lead resistance for all its coils (tree of ea9e3e2, ``build/study/refine``)
      - 20.19 and 20.50 dB (trial 32)
      - schematic rejection 15.33 dB; 19.40 dB at best over 12 points of C3 and CT
-   * - ``study/lna/interstage_whole.py --trials 150`` on the corrected extraction (tree of f960b3f,
+   * - ``study/lna/interstage_whole.py --trials 150`` on the corrected extraction (tree of f960b3f with the script that 906d5cf commits,
        ``build/study/interstage_whole``)
      - 19.72 and 19.77 dB
      - no candidate met the two-stage rows
-   * - ``study/lna/interstage_whole.py --wide --trials 300`` (tree of f960b3f,
+   * - ``study/lna/interstage_whole.py --wide --trials 300`` (tree of f960b3f with the script that 906d5cf commits,
        ``build/study/interstage_whole_wide``)
      - 15.43 and 15.53 dB
      - no candidate met the two-stage rows

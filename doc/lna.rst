@@ -301,14 +301,14 @@ on the trees named, outside CI.
    ``study/lna/schematic_notch.py`` ran C3 and CT over 3, 16 and 12 points (``build/study/lna_schematic_notch``,
    ``_2`` and ``_3``). C3 of 7.25 um and CT of 14 um square met rejection in both views (20.18 and 20.26 dB),
    and the committed ``lna_itx`` takes them. The grids moved the schematic's S11 by under 0.05 dB.
-3. **Interstage** (trees of ea9e3e2 and f960b3f). ``aalna sweep lna interstage --refine --trials 60`` met the
+3. **Interstage** (trees of ea9e3e2 and f960b3f, the latter with the study scripts that 906d5cf commits). ``aalna sweep lna interstage --refine --trials 60`` met the
    two-stage rows of ``lna_itx`` (20.19 and 20.50 dB), but on the whole LNA the schematic's rejection fell to
    15.33 dB, and a grid of C3 and CT round it (12 points, ``build/study/lna_schematic_notch_4``) reached 19.40
    dB on the schematic where the cells view gave 19.59 dB. That design is not committed. After the fix of
    design review M3, ``study/lna/interstage_whole.py`` ran the refinement again (150 trials, best 19.72 dB of
    two-stage S21 and 19.77 dB of rejection) and the whole space (``--wide``, 300 trials, best 15.43 dB), so
    that no candidate met the two-stage rows (``doc/interstage.rst``).
-4. **Input coils** (tree of f960b3f). The whole LNA's S11 was highest at 17.7 GHz in both views, with the
+4. **Input coils** (tree of f960b3f with the study scripts that 906d5cf commits). The whole LNA's S11 was highest at 17.7 GHz in both views, with the
    match centred near 23 GHz. ``study/lna/input_whole.py`` ran Lb and Le of ``lna_tin`` over 4, 12 and 6
    points on both views (``build/study/input_whole``, ``_2`` and ``_3``). Lb of d 191 um and Le of d 22 um give
    margins of 0.66 dB on the schematic and 0.59 dB in the cells view, and the committed ``lna_tin`` takes them.

@@ -11,9 +11,10 @@ bias cell `lna_bias`, the output match with its shunt load, the top schematic `l
 simulates the whole LNA with every cell extracted, are described in `doc/lna.rst`.
 
 The five cells are laid out and pass DRC, LVS and extraction in signoff, and stage 1 and the two stages are held
-to their rows on the extracted cells at every corner. The LNA is not laid out whole, so its own rows are judged
-on the `lna` schematic, where the rejection row is missed and the kick bench finds an oscillation at 34 to 38
-GHz, and its noise and P1dB benches are not built. The register file of the specification is not started. The
+to their rows on the extracted cells at every corner; the two-stage S21 row misses at slow_hot. The coil model
+holds each coil's own capacitance and its drawn leads, so the `lna` schematic and the cells view agree. The LNA
+is not laid out whole, so its own rows are judged on the `lna` schematic, where every binding row and the kick
+row are met at every corner, and its P1dB bench is not built. The register file of the specification is not started. The
 review table is `doc/design_review.rst`, and `signoff/pending` lists what is open.
 
 ## Set-up
@@ -77,7 +78,7 @@ the number.
 | `make layout` | klayout.db layout of the five cells from `layout/` and the sizes, into `build/gds/` |
 | `make extract` | `aalna/extract.py` on every cell that holds coils, into `build/extracted/` |
 | `make lna` | `make size`, `make all`, then `signoff run signoff/lna.toml`, and prints `signoff/pending` at its end, as CI does |
-| `make crossings` | outside CI: the core's op and sp benches where the corners cross, the two-stage sp bench and the whole LNA's sp, op and kick benches on its schematic at the crossings and at cap_cmim bcs and wcs against typical transistors |
+| `make crossings` | outside CI: the core's op and sp benches where the corners cross, the two-stage sp bench and the whole LNA's sp, noise, op and kick benches on its schematic at the crossings and at cap_cmim bcs and wcs against typical transistors |
 | `make check-nf-hand` | the NF script against a hand-worked common-emitter stage at 1 GHz |
 | `make input-match` | outside CI: step 4 on the lumped stage 1, 300 trials, which also choose Q1's emitter count |
 | `make input-match-extracted` | outside CI: step 4 again, 150 trials, each on the stage-1 benches with its own extracted `lna_tin` and the `lna_q1core` of the last signoff run; this pass chose the committed `lna_tin` |
@@ -102,8 +103,10 @@ prose, `aalna` stands for `.venv/bin/python -m aalna`.
 | `.venv/bin/python -m aalna sweep lna interstage` | step 5: the first pass (stage-2 sweep, Zout1, L1 and L2 from the equivalent circuit) and the TPE search over drawable interstages; `--one-notch`, `--trials N`, `--short`, `--extracted-core2 NETLIST`, and `--refine` (with `--extracted-core2` only), which searches a box round the committed interstage and writes `[interstage_refined]` |
 | `.venv/bin/python -m aalna sweep lna output-match` | the output match on the two stages: a grid of coils and series caps at tt, fast_hot and slow_hot, into `[lna_match]` |
 | `.venv/bin/python -m aalna sweep lna output-load` | the stage-2 collector's shunt rppd: five values on the schematic and in the cells view at seven corners, into `[lna_load]` (after `make signoff`) |
-| `.venv/bin/python -m aalna.lna_cells [--plot PNG]` | the cells view: the whole LNA with every cell extracted (own extraction of the coil cells, signoff's of the cores and the bias cell), the sp and op benches at seven corners, rows in `build/study/lna_cells/rows.csv` (after `make signoff`) |
-| `.venv/bin/python study/lna/schematic_notch.py` | the attempts at rejection_db on the schematic: C3 and CT on the schematic and in the cells view (`doc/lna.rst`) |
+| `.venv/bin/python -m aalna.lna_cells [--plot PNG]` | the schematic and the cells view (the whole LNA with every cell extracted: own extraction of the coil cells, signoff's of the cores and the bias cell), the sp and op benches at seven corners; prints each row of both views with their difference and the notch of each, rows in `build/study/lna_cells/rows.csv` and `schematic/rows.csv` (after `make signoff`) |
+| `.venv/bin/python study/lna/schematic_notch.py` | C3 and CT on the schematic and in the cells view: rejection, S21 and S11 of both (`doc/lna.rst`, Rows) |
+| `.venv/bin/python study/lna/input_whole.py --lb D.. --le D..` | Lb and Le of `lna_tin` on the whole LNA in both views (`doc/lna.rst`, Rows) |
+| `.venv/bin/python study/lna/interstage_whole.py [--wide]` | the interstage search, then each candidate that meets the two-stage rows on the whole LNA in both views (`doc/interstage.rst`) |
 | `.venv/bin/python study/lna/rl_current.py [--cells]` | the DC current of the shunt load RL at seven corners on the schematic, or in the cells view after `make signoff`, beside the current divider of LOUT's model resistance and RL (`doc/lna.rst`) |
 | `.venv/bin/python study/lna/kick_strap.py [--cells]` | the kick bench of the whole LNA with a shared ground strap of design review L2, beside the unmodified LNA, at fast_cold or `--corners`; `--strap SHARED_PH ONWARD_PH` repeatable (`doc/lna.rst`, Kick) |
 | `.venv/bin/python -m aalna views lna` | schematics, benches and coil models from the sizes, into `build/views/` |

@@ -621,9 +621,9 @@ hand sums of the third review, not from the project's testbenches.
    * - M2
      - With the track's capacitance alone, the schematic still read 4.5 dB more S21 than the
        cells view at tt, because the Metal5 leads of L1 and L3 carry 5.6 and 6.1 ohm and
-       L3's lead to C3 holds 7.3 fF, none of which the schematic had. This changes the
-       plan's split between schematic and extraction, so it was reviewed here before it was
-       built.
+       L3's lead to C3 holds 7.3 fF, none of which the schematic had. The fix changes the
+       plan's split between schematic and extraction. This row was written after the fix was
+       built, not before.
      - High
      - The coil model takes the drawn leads' resistance and the capacitance of each lead
        beside their inductance (``rlead``, ``clead_p``, ``clead_m``). ``aalna views`` reads them

@@ -138,7 +138,7 @@ the table.
 
 The times are from `.ci/run` on a clean clone of commit 25d46ed, run under `taskset -c 0,1` with an empty
 HOME and the shared folder beside it. It ended in SIGNOFF OPEN, with every failing item on `signoff/pending`.
-The commit after it changes this file alone. The sizing flow, the searches of steps 4 and 5 and the
+The commits after it change this file and doc/design_review.rst alone. The sizing flow, the searches of steps 4 and 5 and the
 output-match grid are not run in CI; `make test` runs their short forms.
 
 The lock comparison (`signoff lock`, and the lock item of `signoff run`) reads the lock of the shared

@@ -365,14 +365,7 @@ def lead_figures(l2n, terminals, wires, um, starts=None, cuts=None, stop=None, t
 
 def lead_inductances(layout, cell, source):
     """Lead inductance of every coil of a drawn cell, keyed by the names of its two terminal nets."""
-    l2n, found, wires, cuts = find_coils(layout, cell, source)
-    stop, tied = plates(layout, cell), ties(layout, cell)
-    leads = {}
-    for item in found:
-        nets = frozenset(net.name for net in item["terminals"])
-        leads[nets] = lead_figures(l2n, item["terminals"], wires, layout.dbu, item["starts"], cuts, stop,
-                                   tied)["lead"]
-    return leads
+    return {nets: figures["lead"] for nets, figures in lead_parasitics(layout, cell, source).items()}
 
 
 def winding_pairs(found, um):

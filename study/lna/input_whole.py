@@ -11,7 +11,6 @@ view. Run from the project's root after make signoff, outside CI:
 """
 import argparse
 import copy
-import re
 import sys
 from pathlib import Path
 
@@ -28,21 +27,14 @@ from aalna import spec as specification  # noqa: E402
 from aalna import views  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from interstage_whole import ROWS, margin  # noqa: E402
+from interstage_whole import ROWS, coil_line, margin, swap_lines  # noqa: E402
 
 
 def schematic_with(text, context):
     """The lna schematic netlist with Lb and Le replaced by the candidate's."""
-    joined = re.sub(r"\n\+", "", text)
-    for name, nodes, key, spacing, turns in (("XLB", "rfin base gnd", "lb", context["lb_s"], context["lb_turns"]),
-                                             ("XLE", "emit gnd gnd", "le", "2.1e-6", 1)):
-        line = (f"{name} {nodes} inductor w={context[key + '_w']} s={spacing} d={context[key + '_d']} nr_r={turns} "
-                f"lead={context[key + '_lead']} rlead={context[key + '_rlead']} clead_p={context[key + '_clead_p']} "
-                f"clead_m={context[key + '_clead_m']} m=1")
-        joined, count = re.subn(rf"^{name} .*$", line, joined, flags=re.MULTILINE)
-        if count != 1:
-            raise SystemExit(f"input_whole: {count} lines of {name} in the lna schematic, not one")
-    return joined
+    return swap_lines(text, [("XLB", coil_line("XLB", "rfin base gnd", "lb", context, context["lb_s"],
+                                               context["lb_turns"])),
+                             ("XLE", coil_line("XLE", "emit gnd gnd", "le", context))], "input_whole")
 
 
 def main(argv=None):

@@ -36,27 +36,31 @@ ITX_DEVICES = (("XL1", "out1 vdd gnd", "l1"), ("XL2", "base2 cold gnd", "l2"), (
 ITX_CAPS = (("XC3", "n3 gnd", "c3"), ("XCDEC", "cold gnd", "cdec"), ("XCT", "emit2 gnd", "ct"))
 
 
-def coil_line(name, nodes, key, context):
-    spacing = {"l1": context["l1_s"], "l2": context["l2_s"]}.get(key, "2.1e-6")
-    turns = context["l2_turns"] if key == "l2" else 1
+def coil_line(name, nodes, key, context, spacing="2.1e-6", turns=1):
+    """A coil of the lna schematic as aalna views writes it, from the context keys of its short name."""
     return (f"{name} {nodes} inductor w={context[key + '_w']} s={spacing} d={context[key + '_d']} nr_r={turns} "
             f"lead={context[key + '_lead']} rlead={context[key + '_rlead']} clead_p={context[key + '_clead_p']} "
             f"clead_m={context[key + '_clead_m']} m=1")
 
 
-def schematic_with(text, context):
-    """The lna schematic netlist with every device of lna_itx replaced by the candidate's."""
-    lines = []
-    for name, nodes, key in ITX_DEVICES:
-        lines.append((name, coil_line(name, nodes, key, context)))
-    for name, nodes, key in ITX_CAPS:
-        lines.append((name, f"{name} {nodes} cap_cmim w={context[key + '_w']} l={context[key + '_l']} m=1"))
+def swap_lines(text, lines, source):
+    """A netlist with each named instance's line replaced; each must stand in it exactly once."""
     joined = re.sub(r"\n\+", "", text)
     for name, line in lines:
         joined, count = re.subn(rf"^{name} .*$", line, joined, flags=re.MULTILINE)
         if count != 1:
-            raise SystemExit(f"interstage_whole: {count} lines of {name} in the lna schematic, not one")
+            raise SystemExit(f"{source}: {count} lines of {name} in the lna schematic, not one")
     return joined
+
+
+def schematic_with(text, context):
+    """The lna schematic netlist with every device of lna_itx replaced by the candidate's."""
+    spacing = {"l1": context["l1_s"], "l2": context["l2_s"]}
+    lines = [(name, coil_line(name, nodes, key, context, spacing.get(key, "2.1e-6"),
+                              context["l2_turns"] if key == "l2" else 1)) for name, nodes, key in ITX_DEVICES]
+    lines += [(name, f"{name} {nodes} cap_cmim w={context[key + '_w']} l={context[key + '_l']} m=1")
+              for name, nodes, key in ITX_CAPS]
+    return swap_lines(text, lines, "interstage_whole")
 
 
 def margin(rows, view_rows=ROWS):

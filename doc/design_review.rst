@@ -537,7 +537,8 @@ hand sums of the third review, not from the project's testbenches.
        0.011 ohm), so the simulated stage currents lie a few percent low, on the side of less
        power. ``pdc_mw`` is compared with the sum of the bias testbench's currents, below it by
        less than 6 %. The gnd of the whole layout must return stage 2's emitter current
-       without the cell's long lead.
+       without the cell's long lead. Since M3 the extraction gives LT's own gnd lead 0.81 ohm,
+       and the 2.76 ohm above was the whole gnd net's.
      - ``tests/test_lna_cells.py`` (``test_pdc_equals_the_sum_of_the_branch_currents``); the
        layout of the whole LNA for the gnd lead.
      - Open for the gnd lead, which waits for ``open:lna:layout/whole``.

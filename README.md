@@ -130,15 +130,15 @@ the table.
 
 | step | runs | time |
 |---|---|---|
-| install (apt packages, venv) | none | 30 s |
-| `make all` | none (views, xschem netlists of 5 cells and the `lna` top schematic, klayout.db layout of 5 cells, own extraction of `lna_tin` and `lna_itx`) | 14 s |
-| `make test` | 599 tests: short sweeps, a 3-trial input-match search, a 2-trial interstage search at tt and a one-point output match, NF hand check, noise parameters, the notch formula against simulated zeros, mu and mu' by hand and on a narrow dip below 1 GHz, pdc_mw against the bias bench's currents, RL's DC current against its divider, the cells view's netlist and the shunt-load choice, coil model against the extraction of one coil drawn alone, coupling, extraction, the whole LNA's noise bench on hand-known stand-ins and raw files and its kick bench's nodes, post scripts on hand-known decks and traces, the bad inputs of `tests/cases/bad_inputs.toml`, and the layout make rule on bad sizes files | 116 s |
-| `make signoff` (`signoff/lna.toml`) | DRC, LVS and extraction of 5 cells, 15 benches at 7 corners (105 deck runs, the whole LNA's sp, noise, op and kick on its schematic), 9 faults | 103 s |
-| `.ci/run` whole | | 263 s |
+| install (apt packages, venv) | none | 29 s |
+| `make all` | none (views, xschem netlists of 5 cells and the `lna` top schematic, klayout.db layout of 5 cells, own extraction of `lna_tin` and `lna_itx`) | 12 s |
+| `make test` | 599 tests: short sweeps, a 3-trial input-match search, a 2-trial interstage search at tt and a one-point output match, NF hand check, noise parameters, the notch formula against simulated zeros, mu and mu' by hand and on a narrow dip below 1 GHz, pdc_mw against the bias bench's currents, RL's DC current against its divider, the cells view's netlist and the shunt-load choice, coil model against the extraction of one coil drawn alone, coupling, extraction, the whole LNA's noise bench on hand-known stand-ins and raw files and its kick bench's nodes, post scripts on hand-known decks and traces, the bad inputs of `tests/cases/bad_inputs.toml`, and the layout make rule on bad sizes files | 95 s |
+| `make signoff` (`signoff/lna.toml`) | DRC, LVS and extraction of 5 cells, 15 benches at 7 corners (105 deck runs, the whole LNA's sp, noise, op and kick on its schematic), 9 faults | 94 s |
+| `.ci/run` whole | | 231 s |
 
-The times are from `.ci/run` on a clean clone of commit 25d46ed, run under `taskset -c 0,1` with an empty
+The times are from `.ci/run` on a clean clone of commit 3a161d2, run under `taskset -c 0,1` with an empty
 HOME and the shared folder beside it. It ended in SIGNOFF OPEN, with every failing item on `signoff/pending`.
-The commits after it change this file and doc/design_review.rst alone. The sizing flow, the searches of steps 4 and 5 and the
+The commit after it changes this file, doc/design_review.rst and the text of one row of signoff/pending alone. The sizing flow, the searches of steps 4 and 5 and the
 output-match grid are not run in CI; `make test` runs their short forms.
 
 The lock comparison (`signoff lock`, and the lock item of `signoff run`) reads the lock of the shared

@@ -15,7 +15,7 @@ export PDK
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
-CELLS := lna_q1core lna_tin lna_q2core lna_itx lna_bias
+CELLS := lna_q1core lna_stage1 lna_q2core lna_itx lna_bias
 CONFIGS := signoff/lna.toml
 SIZES ?= design/lna.sizes.toml
 GDS_DIR ?= build/gds
@@ -34,7 +34,8 @@ venv: .venv/ready
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-views: .venv/ready
+# the views draw lna_stage1 in memory round the drawn core, for the leads and the coupling of its coils
+views: .venv/ready build/gds/lna_q1core.gds
 	$(PYTHON) -m aalna views lna --sizes $(SIZES) --out build/views
 
 # the lna top schematic is netlisted, and not yet laid out
@@ -52,12 +53,24 @@ build/netlist/%.spice: xschem/%.sch
 	  -o $(CURDIR)/build/netlist $(notdir $<)
 	test -s $@
 
+# a schematic's netlist holds the subcircuits of the cells that it places, so it follows their schematics too
+build/netlist/lna_stage1.spice: xschem/lna_q1core.sch
+build/netlist/lna.spice: xschem/lna_stage1.sch xschem/lna_q1core.sch xschem/lna_q2core.sch xschem/lna_bias.sch
+
 layout: $(CELLS:%=$(GDS_DIR)/%.gds)
 
 # both cascode cores are drawn by one shared module, whose canvas lna_bias also draws on
 $(GDS_DIR)/lna_q1core.gds $(GDS_DIR)/lna_q2core.gds $(GDS_DIR)/lna_bias.gds: layout/cascode.py
 
 $(GDS_DIR)/lna_itx.gds: layout/coils.py layout/coil_draw.py
+
+# stage 1 is drawn round the drawn core, which it places as a subcell
+$(GDS_DIR)/lna_stage1.gds: layout/lna_stage1.py layout/lna_itx.py layout/coils.py layout/coil_draw.py layout/inputs.py \
+  aalna/sizes.py $(SIZES) $(GDS_DIR)/lna_q1core.gds
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	mkdir -p $(GDS_DIR) build/tmp/lna_stage1
+	TMPDIR=$(CURDIR)/build/tmp/lna_stage1 klayout -zz -r $< -rd sizes=$(SIZES) -rd core=$(GDS_DIR)/lna_q1core.gds -rd gds=$@
+	test -s $@
 
 # the kit's PCell library writes its preprocessed modules under one fixed name in the temp folder and deletes
 # them after loading, so KLayout runs that start together get a temp folder each
@@ -72,32 +85,45 @@ $(GDS_DIR)/%.gds: layout/%.py layout/inputs.py aalna/sizes.py $(SIZES)
 $(SIZES):
 	@echo "SIZES=$(SIZES): sizes file not found" >&2; exit 1
 
-# Magic cannot extract the kit inductors, so cells that hold coils get the project's own extraction
-COIL_CELLS := lna_tin lna_itx
-extract: $(COIL_CELLS:%=build/extracted/%.spice)
+# Magic cannot extract the kit inductors, so cells that hold coils get the project's own extraction; stage 1 gets
+# the composed one, the own extraction of its coils, caps and wires with signoff's RC extraction of its core
+COIL_CELLS := lna_itx
+extract: $(COIL_CELLS:%=build/extracted/%.spice) build/extracted/lna_stage1.spice
 
 build/extracted/%.spice: $(GDS_DIR)/%.gds build/netlist/%.spice aalna/extract.py aalna/passives.py .venv/ready
 	mkdir -p build/extracted
 	$(PYTHON) -m aalna.extract $< --cell $* --schematic build/netlist/$*.spice --out $@
+
+# signoff extract reads the layout that [library] names in signoff/lna.toml, build/gds/{cell}.gds
+build/extracted/lna_q1core.spice: build/gds/lna_q1core.gds build/netlist/lna_q1core.spice
+	mkdir -p build/extracted
+	signoff extract signoff/lna.toml lna_q1core
+	test -s $@
+
+build/extracted/lna_stage1.spice: $(GDS_DIR)/lna_stage1.gds build/netlist/lna_stage1.spice build/extracted/lna_q1core.spice \
+  aalna/stage1.py aalna/extract.py aalna/passives.py .venv/ready
+	$(PYTHON) -m aalna.stage1 extract $< --schematic build/netlist/lna_stage1.spice --core build/extracted/lna_q1core.spice \
+	  --out $@
+	$(PYTHON) -m aalna.stage1 feeds --sizes $(SIZES) --core-gds $(GDS_DIR)/lna_q1core.gds
 
 # the flow is deterministic and leaves an unchanged sizes file untouched, so a clean tree stays clean
 size: .venv/ready
 	$(PYTHON) -m aalna size lna --spec specs/lna.toml --sizes $(SIZES) $(WORKERS_FLAG)
 
 # outside CI: step 4, the TPE search over drawable input transformers, first on the lumped stage 1 (300 trials,
-# which also choose Q1's emitter count), then on the extracted cells of the last signoff run (150 trials)
-CORE_NETLIST := build/signoff/lna/netlists/lna_q1core.spice
+# which also choose Q1's emitter count), then on drawn feeds (300 trials): each candidate lna_stage1 drawn round
+# the committed core, on its composed extraction with signoff's RC extraction of that core
+CORE_NETLIST := build/extracted/lna_q1core.spice
 input-match: .venv/ready
 	$(PYTHON) -m aalna sweep lna input-match --spec specs/lna.toml --sizes $(SIZES) $(WORKERS_FLAG)
 
-input-match-extracted: .venv/ready
-	@test -s $(CORE_NETLIST) || { echo "$(CORE_NETLIST) is missing; run make signoff after make input-match" >&2; exit 1; }
-	$(PYTHON) -m aalna sweep lna input-match --spec specs/lna.toml --sizes $(SIZES) --trials 150 \
+input-match-extracted: .venv/ready $(CORE_NETLIST)
+	$(PYTHON) -m aalna sweep lna input-match --spec specs/lna.toml --sizes $(SIZES) --trials 300 \
 	  --extracted-core $(CORE_NETLIST) $(WORKERS_FLAG)
 
 # outside CI: step 5, the interstage; the first pass from the extracted stage 1 of the last signoff run, then the
 # TPE search with the transformer notch alone (200 trials) and with the stage-2 emitter tank (300 trials)
-STAGE1_NETLISTS := build/signoff/lna/netlists/lna_tin.spice build/signoff/lna/netlists/lna_q1core.spice
+STAGE1_NETLISTS := build/signoff/lna/netlists/lna_stage1.spice
 interstage: .venv/ready
 	@for netlist in $(STAGE1_NETLISTS); do test -s $$netlist || { echo "$$netlist is missing; run make signoff first" >&2; exit 1; }; done
 	$(PYTHON) -m aalna sweep lna interstage --one-notch --trials 200 --spec specs/lna.toml --sizes $(SIZES) $(WORKERS_FLAG)
@@ -134,12 +160,15 @@ test-nf-hand: .venv/ready
 check-nf-hand: .venv/ready
 	$(PYTHON) -m aalna.checks.nf_hand --out build/study/nf_hand
 
-check-guard-ring: .venv/ready $(GDS_DIR)/lna_q1core.gds
+# on the core, and on Q1 where lna_stage1 places the core
+check-guard-ring: .venv/ready $(GDS_DIR)/lna_q1core.gds $(GDS_DIR)/lna_stage1.gds
 	$(PYTHON) -m aalna.checks.guard_ring $(GDS_DIR)/lna_q1core.gds --cell lna_q1core --input in --ground gnd
+	$(PYTHON) -m aalna.checks.guard_ring $(GDS_DIR)/lna_stage1.gds --cell lna_stage1 --input base --ground gnd
 
-# outside CI: the core's shortest benches where corners cross, once before the corners count as closed; then the
-# two-stage sp bench, and the whole LNA's sp, noise, op and kick benches on its schematic
-CROSSING_BENCHES := core_op core_sp
+# outside CI: the core's shortest benches and the stage-1 benches on the composed extraction of lna_stage1 where
+# corners cross, once before the corners count as closed; then the two-stage sp bench, and the whole LNA's sp,
+# noise, op and kick benches on its schematic
+CROSSING_BENCHES := core_op core_sp stage1_sp stage1_noise
 # signoff sim exits 1 when a row is missed, and the crossings record such a run and go on; any other failure,
 # and a failure that names no missed row, stops them. pipefail keeps tee from hiding the stop
 SIM := sim() { out=$$(signoff sim "$$@" 2>&1); status=$$?; printf '%s\n' "$$out"; [ $$status -eq 0 ] || \

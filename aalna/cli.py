@@ -128,8 +128,9 @@ def parser():
     step.add_argument("--short", action="store_true", help="a few points, written beside the full tables, sizes untouched")
     step.add_argument("--workers", type=int, default=kit.usable_cores(), help=workers_help)
     step.add_argument("--extracted-core", metavar="NETLIST",
-                      help="input-match: run each trial's stage-1 benches on its own extracted lna_tin and this "
-                           "extracted lna_q1core, keeping the core's emitter count")
+                      help="input-match: draw each trial's lna_stage1 round the drawn core and run the stage-1 "
+                           "benches on its composed extraction with this signoff extraction of lna_q1core, keeping "
+                           "the core's emitter count")
     step.add_argument("--trials", type=int,
                       help="trials of the search (input-match: 300, or 6 with --short; interstage: 300, or 4)")
     step.add_argument("--extracted-core2", metavar="NETLIST",

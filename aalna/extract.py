@@ -48,6 +48,7 @@ OVERLAP = {
 IND, IND_PIN, DEVICE_TEXT = (27, 0), (27, 2), (63, 0)
 MIM, VMIM = (36, 0), (129, 0)
 ACTIV, PSD = (1, 0), (14, 0)
+GATPOLY, SALBLOCK, POLYRES = (5, 0), (28, 0), (128, 0)
 # the Metal5 plate of a cap_cmim stands this far outside its MIM
 PLATE_UM = 0.6
 
@@ -87,27 +88,44 @@ def squares(polygon):
     return max(half * half / area - 2.0, 0.0) if area else 0.0
 
 
-def read_schematic(path):
-    """Inductors and cap_cmim of a SPICE subcircuit: instance name, pins and parameters."""
-    devices, caps, ports = {}, {}, []
+def read_schematic(path, cell=None):
+    """Inductors, cap_cmim and rppd of a SPICE subcircuit: instance name, pins and parameters.
+
+    With cell, only that subcircuit of a hierarchical netlist is read; otherwise the first.
+    """
+    devices, caps, resistors, ports = {}, {}, {}, []
+    inside = done = False
     for line in kit.input_file(path, "schematic netlist").read_text().splitlines():
         words = line.split()
-        if not words:
+        if not words or done:
             continue
         if words[0].lower() == ".subckt":
-            ports = words[2:]
-        elif words[0][0] in "xX" and len(words) >= 5 and words[4].lower() == "inductor":
+            inside = cell is None or (len(words) > 1 and words[1] == cell)
+            if inside:
+                ports = words[2:]
+            continue
+        if words[0].lower() == ".ends":
+            done = inside
+            inside = False
+            continue
+        if not inside:
+            continue
+        if words[0][0] in "xX" and len(words) >= 5 and words[4].lower() == "inductor":
             parameters = dict(word.split("=", 1) for word in words[5:] if "=" in word)
             devices[words[0]] = {"pins": words[1:4], "parameters": parameters}
         elif words[0][0] in "xX" and len(words) >= 4 and words[3].lower() == "cap_cmim":
             parameters = dict(word.split("=", 1) for word in words[4:] if "=" in word)
             caps[words[0]] = {"pins": words[1:3], "parameters": parameters}
+        elif words[0][0] in "xX" and len(words) >= 5 and words[4].lower() == "rppd":
+            parameters = dict(word.split("=", 1) for word in words[5:] if "=" in word)
+            resistors[words[0]] = {"pins": words[1:4], "parameters": parameters}
     if not ports:
-        raise AalnaError(f"{path}: no .subckt line")
-    return ports, devices, caps
+        raise AalnaError(f"{path}: no .subckt line" + (f" for {cell}" if cell else ""))
+    return ports, devices, caps, resistors
 
 
-def open_cell(gds, cell_name):
+def open_cell(gds, cell_name, drop=()):
+    """The cell of a GDS file; with drop, the instances of those cells are taken out of it."""
     kit.input_file(gds, "GDS file")
     layout = db.Layout()
     try:
@@ -117,6 +135,12 @@ def open_cell(gds, cell_name):
     cell = layout.cell(cell_name)
     if cell is None:
         raise AalnaError(f"{gds}: no cell {cell_name}")
+    for name in drop:
+        instances = [instance for instance in cell.each_inst() if instance.cell.name == name]
+        if not instances:
+            raise AalnaError(f"{gds}: {cell_name} holds no instance of {name} to leave out")
+        for instance in instances:
+            instance.delete()
     return layout, cell
 
 
@@ -242,6 +266,54 @@ def find_caps(layout, cell, l2n, wires, source):
     return found
 
 
+def find_resistors(layout, cell, l2n, wires, source):
+    """rppd devices: the body (PolyRes with pSD and SalBlock) with its w across and l along the current, and the
+    nets of the Metal1 over the two GatPoly heads that end it."""
+    um = layout.dbu
+
+    def shapes(layer):
+        return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+
+    bodies = shapes(POLYRES) & shapes(PSD) & shapes(SALBLOCK)
+    heads = shapes(GATPOLY)
+    found = []
+    for body in bodies.each():
+        area = body.bbox().to_dtype(um)
+        if not body.is_box():
+            raise AalnaError(f"{source}: rppd body at {area} is not a rectangle")
+        ends = list(heads.interacting(db.Region(body)).each())
+        if len(ends) != 2:
+            raise AalnaError(f"{source}: rppd body at {area} has {len(ends)} heads, not 2")
+        centres = [end.bbox().center().to_dtype(um) for end in ends]
+        along_y = abs(centres[0].y - centres[1].y) > abs(centres[0].x - centres[1].x)
+        w, l = (area.width(), area.height()) if along_y else (area.height(), area.width())
+        nets = []
+        for centre in sorted(centres, key=lambda point: (point.y, point.x) if along_y else (point.x, point.y)):
+            net = l2n.probe_net(wires["Metal1"], centre)
+            if net is None:
+                raise AalnaError(f"{source}: the rppd at {area} has no Metal1 on its head at {centre}")
+            nets.append(net)
+        found.append({"w": w, "l": l, "terminals": nets, "box": area})
+    return found
+
+
+def name_resistors(resistors, wanted, gds, schematic):
+    """Name each rppd after the schematic rppd on the same two nets, in the schematic's pin order."""
+    names = {}
+    for name, device in wanted.items():
+        for index, item in enumerate(resistors):
+            nets = [net.name for net in item["terminals"]]
+            if set(nets) == set(device["pins"][:2]) and index not in names:
+                if nets != device["pins"][:2]:
+                    item["terminals"].reverse()
+                names[index] = name
+                break
+    if len(names) != len(resistors) or len(resistors) != len(wanted):
+        raise AalnaError(f"{gds}: {len(resistors)} rppd in the layout, {len(wanted)} in {schematic}, {len(names)} "
+                         "matched by their nets")
+    return names
+
+
 def name_caps(caps, wanted, gds, schematic):
     """Name each cap after the schematic cap_cmim on the same two nets, top plate first."""
     names = {}
@@ -259,17 +331,19 @@ def name_caps(caps, wanted, gds, schematic):
     return names
 
 
-def extract(gds, cell_name, schematic):
-    layout, cell = open_cell(gds, cell_name)
+def extract(gds, cell_name, schematic, drop=(), absent=()):
+    """The coils, caps and rppd of a cell with their nets; drop leaves subcells out, and absent names ports that
+    only such subcells carry."""
+    layout, cell = open_cell(gds, cell_name, drop)
     l2n, found, wires, cuts = find_coils(layout, cell, gds)
 
-    ports, wanted, wanted_caps = read_schematic(schematic)
+    ports, wanted, wanted_caps, wanted_resistors = read_schematic(schematic, cell_name)
     port_nets = {}
     for net in l2n.netlist().top_circuit().each_net():
         if net.name:
             for name in net.name.split(","):
                 port_nets[name] = net
-    missing = [port for port in ports if port not in port_nets]
+    missing = [port for port in ports if port not in port_nets and port not in absent]
     if missing:
         raise AalnaError(f"{gds}: no label for port {', '.join(missing)} on a wire of {cell_name}")
 
@@ -290,7 +364,11 @@ def extract(gds, cell_name, schematic):
     caps = find_caps(layout, cell, l2n, wires, gds)
     for item, name in name_caps(caps, wanted_caps, gds, schematic).items():
         caps[item]["name"] = name
-    return l2n, found, names, wanted, ports, wires, cuts, layout.dbu, caps, plates(layout, cell), ties(layout, cell)
+    resistors = find_resistors(layout, cell, l2n, wires, gds)
+    for item, name in name_resistors(resistors, wanted_resistors, gds, schematic).items():
+        resistors[item]["name"] = name
+    return (l2n, found, names, wanted, ports, wires, cuts, layout.dbu, caps, plates(layout, cell), ties(layout, cell),
+            resistors)
 
 
 def lead_polygons(l2n, net, wires, cuts, start, stop, um, tied=None):
@@ -330,8 +408,13 @@ def net_bars(l2n, net, wires, um, polygons=None):
     """Every merged polygon of a wire net as a straight bar along the longer side of its box, or a pad if square."""
     bars = []
     for name in STACK:
+        pieces = []
         for polygon in (l2n.shapes_of_net(net, wires[name], True).merged().each() if polygons is None
                         else polygons[name]):
+            # a bent wire is cut into horizontal slabs, each a bar of its own
+            pieces += [polygon] if polygon.is_box() else \
+                list(db.Region(polygon).decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each())
+        for polygon in pieces:
             box = polygon.bbox()
             if box.width() == box.height():
                 axis = None
@@ -395,6 +478,9 @@ def winding_capacitances(layout, cell, source):
     return pairs
 
 
+PAD_ASPECT = 1.5
+
+
 def lead_resistance(l2n, net, cuts, leads):
     """Series resistance of the leads of a net (lead_polygons of each coil end on it), by squares and cuts."""
     resistance = 0.0
@@ -405,6 +491,10 @@ def lead_resistance(l2n, net, cuts, leads):
             for polygon in lead[name]:
                 reached[name].insert(polygon)
         for polygon in reached[name].merged().each():
+            # a pad of a via stack, a box within PAD_ASPECT of square, passes its current through its face
+            box = polygon.bbox()
+            if polygon.is_box() and max(box.width(), box.height()) < PAD_ASPECT * min(box.width(), box.height()):
+                continue
             resistance += METALS[name]["sheet"] * squares(polygon)
     for index, (name, _, cut_ohm) in enumerate(VIAS):
         ends = reached[STACK[index]] + reached[STACK[index + 1]]
@@ -526,8 +616,9 @@ def capacitance_f(path):
     return total
 
 
-def write(path, cell_name, gds, schematic):
-    l2n, found, names, wanted, ports, wires, cuts, um, caps, stop, tied = extract(gds, cell_name, schematic)
+def write(path, cell_name, gds, schematic, drop=(), absent=()):
+    l2n, found, names, wanted, ports, wires, cuts, um, caps, stop, tied, resistors = \
+        extract(gds, cell_name, schematic, drop, absent)
     ground = "gnd" if "gnd" in ports else "0"
     figures = []
     lines = [f".subckt {cell_name} {' '.join(ports)}"]
@@ -628,6 +719,9 @@ def write(path, cell_name, gds, schematic):
     for item in sorted(caps, key=lambda item: item["name"]):
         top, bottom = (net.name for net in item["terminals"])
         lines.append(f"{item['name']} {top} {bottom} cap_cmim w={item['w']:.5g}e-6 l={item['l']:.5g}e-6")
+    for item in sorted(resistors, key=lambda item: item["name"]):
+        first, second = (net.name for net in item["terminals"])
+        lines.append(f"{item['name']} {first} {second} {ground} rppd w={item['w']:.5g}e-6 l={item['l']:.5g}e-6 b=0 m=1")
     lines += [f".ends {cell_name}", ""]
 
     header = [f"* {cell_name}, extracted by aalna/extract.py from {gds}: the kit-style coils of the layout with",

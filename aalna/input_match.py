@@ -11,6 +11,7 @@ from aalna import passives
 from aalna import post
 from aalna import sizes as checked
 from aalna import spice
+from aalna import stage1
 from aalna import views
 
 sys.path.insert(0, str(kit.ROOT / "layout"))
@@ -27,6 +28,8 @@ Q2_AREA_RATIO = 3
 BAND_STEP_GHZ = 0.25
 LB_SPACING_UM = 2.1
 PLACEMENTS = ("inside", "beside")
+# the pass on the drawn unit: Le under Lb, its emitter lead on the left, on stage 1 as layout/lna_stage1.py draws it
+UNIT_TIN = {"placement": "under", "le_leads": "down", "le_emit_lead": "left"}
 
 
 def stage1_lines(point, corner):
@@ -123,16 +126,20 @@ SHORT_TRIALS = 6
 EMITTER_COUNTS = (8, 10, 12, 14, 16, 18, 20, 24, 30)
 S11_AIM_DB = -12.0
 NF_AIM_DB = 2.6
+# on the drawn unit, 1.5 dB of margin on the stage-1 S11 row (-10 dB) for the top's wiring, and 0.3 dB on the NF
+# row (3.0 dB)
+UNIT_S11_AIM_DB = -11.5
+UNIT_NF_AIM_DB = 2.95
 TRIAL_COLUMNS = ["trial", "cost", "emitters", "lb_turns", "lb_w_um", "lb_d_um", "le_w_um", "le_d_um", "placement",
                  "le_swap", "lb_ph", "le_ph", "lead_b_ph", "lead_e_ph", "k_model", "k_geometric", "s11_max_db",
                  "nf_max_db", "s21_min_db", "worst_s11_corner", "worst_nf_corner"]
 
 
-def cost(figures):
+def cost(figures, s11_aim_db=S11_AIM_DB, nf_aim_db=NF_AIM_DB):
     """Worst S11 over its aim, twice the worst NF over its aim, and a little NF, over the search corners."""
     s11 = max(values["s11_max_db"] for values in figures.values())
     nf = max(values["nf_max_db"] for values in figures.values())
-    return max(s11 - S11_AIM_DB, 0.0) + 2 * max(nf - NF_AIM_DB, 0.0) + 0.1 * nf
+    return max(s11 - s11_aim_db, 0.0) + 2 * max(nf - nf_aim_db, 0.0) + 0.1 * nf
 
 
 def worst_corner(figures, key):
@@ -168,8 +175,9 @@ def candidate(parameters):
     return tin
 
 
-def lumped_point(tin, emitters, ic_ma, spec):
-    sizes = {"lna_tin": tin}
+def lumped_point(tin, emitters, ic_ma, spec, sizes=None):
+    """The lumped stage 1's point; sizes, with the match table, draws Le under Lb in the unit round the core."""
+    sizes = {**(sizes or {}), "lna_tin": tin}
     k, lb, le, figures = views.tin_coupling(sizes, "candidate")
     return {
         "emitters": emitters, "ic_ma": ic_ma, "vdd_v": spec["supply"]["vdd_v"],
@@ -179,6 +187,29 @@ def lumped_point(tin, emitters, ic_ma, spec):
         "lb_lead_h": figures["lead_b"], "le_lead_h": figures["lead_e"], "k": k,
         "lb_h": lb, "le_h": le, "k_geometric": figures["geometric"],
     }
+
+
+def suggest_unit(trial, emitters):
+    """A point of the drawn unit's space: Lb and Le sizes and the gap between them, Le under Lb."""
+    return {
+        "emitters": emitters,
+        "lb_turns": trial.suggest_int("lb_turns", 1, checked.MAX_TURNS),
+        "lb_w_um": trial.suggest_float("lb_w_um", 3.0, 10.0, step=0.5),
+        "lb_d_extra_um": trial.suggest_float("lb_d_extra_um", 0.0, 150.0, step=0.5),
+        "le_w_um": trial.suggest_float("le_w_um", 3.0, 10.0, step=0.5),
+        "le_d_extra_um": trial.suggest_float("le_d_extra_um", 0.0, 60.0, step=0.5),
+        "le_gap_um": trial.suggest_float("le_gap_um", checked.BESIDE_GAP_UM, 30.0, step=0.5),
+        "placement": UNIT_TIN["placement"],
+        "le_emit_lead": UNIT_TIN["le_emit_lead"],
+    }
+
+
+def unit_seed(tin):
+    """The committed transformer as the unit search's first trial."""
+    return {"lb_turns": int(tin["lb_turns"]), "lb_w_um": tin["lb_w_um"],
+            "lb_d_extra_um": tin["lb_d_um"] - least_d_um(tin["lb_w_um"], LB_SPACING_UM, tin["lb_turns"]),
+            "le_w_um": tin["le_w_um"], "le_d_extra_um": tin["le_d_um"] - least_d_um(tin["le_w_um"], coils.LEAD_GAP_UM, 1),
+            "le_gap_um": tin["le_gap_um"]}
 
 
 def suggest(trial, emitters=None):
@@ -213,8 +244,9 @@ def seed_parameters(n_over_k, k_guess=0.45, le_turn_d_extra_um=0.0):
 def run_search(spec, sizes, out_dir, trials, workers=1, short=False, core_netlist=None):
     """The TPE search over drawable input transformers; returns its rows and the best row.
 
-    With core_netlist, every trial runs the stage-1 benches on the own extraction of its lna_tin and on that
-    extracted lna_q1core, whose emitter count then stays as the sizes give it.
+    With core_netlist, every trial draws its lna_stage1 (Le under Lb) round the drawn core and runs the stage-1
+    benches on the unit's composed extraction with that extracted lna_q1core, whose emitter count then stays as
+    the sizes give it; its first trial is the committed transformer, and its aims hold margin on both rows.
     """
     import optuna
 
@@ -232,6 +264,8 @@ def run_search(spec, sizes, out_dir, trials, workers=1, short=False, core_netlis
     seed = seed_parameters(n_over_k)
     if core_netlist:
         seed["emitters"] = sizes["lna_q1core"]["q1_nx"] * sizes["lna_q1core"]["q1_instances"]
+    if core_netlist:
+        seed = unit_seed(checked.tin(sizes, "design/lna.sizes.toml"))
     study.enqueue_trial(seed)
     ic_ma = sizes["lna_q1core"]["ic_ma"]
     core = sizes["lna_q1core"]
@@ -240,11 +274,11 @@ def run_search(spec, sizes, out_dir, trials, workers=1, short=False, core_netlis
     rows, failed = [], []
 
     def objective(trial):
-        parameters = suggest(trial, fixed_emitters)
+        parameters = suggest_unit(trial, fixed_emitters) if core_netlist else suggest(trial, fixed_emitters)
         try:
             tin = candidate(parameters)
             checked.tin({"lna_tin": tin}, "candidate")
-            point = lumped_point(tin, parameters["emitters"], ic_ma, spec)
+            point = lumped_point(tin, parameters["emitters"], ic_ma, spec, sizes if core_netlist else None)
         except (AalnaError, ValueError) as error:
             trial.set_user_attr("refused", str(error))
             raise optuna.TrialPruned()
@@ -260,7 +294,7 @@ def run_search(spec, sizes, out_dir, trials, workers=1, short=False, core_netlis
             trial.set_user_attr("failed", str(error))
             print(f"input-match: trial {trial.number + 1}/{trials} dropped: {error}", file=sys.stderr, flush=True)
             raise optuna.TrialPruned()
-        value = cost(figures)
+        value = cost(figures, UNIT_S11_AIM_DB, UNIT_NF_AIM_DB) if core_netlist else cost(figures)
         row = {"trial": trial.number, "cost": value, **{key: tin[key] for key in
                ("lb_turns", "lb_w_um", "lb_d_um", "le_w_um", "le_d_um", "placement")},
                "emitters": parameters["emitters"], "le_swap": tin["le_emit_lead"] == "right",
@@ -290,29 +324,35 @@ def run_search(spec, sizes, out_dir, trials, workers=1, short=False, core_netlis
     return rows, best, n_over_k
 
 
-# second attempt: the stage-1 benches themselves, on the own extraction of each candidate lna_tin and the
-# Magic extraction of the committed lna_q1core
-def schematic_text(tin):
+# the pass on drawn feeds: the stage-1 benches on the composed extraction of each candidate lna_stage1, drawn round
+# the committed core, with signoff's RC extraction of that core
+def schematic_text(tin, match):
+    """The unit's schematic as the own extraction reads it: its coils, CIN and RIN, and the core's instance."""
     return "\n".join([
-        ".subckt lna_tin in base emit gnd",
-        f"XLB in base gnd inductor w={tin['lb_w_um']}e-6 s={tin['lb_s_um']}e-6 d={tin['lb_d_um']}e-6 "
+        f".subckt {stage1.CELL} in out1 vcas vbias gnd",
+        f"XCIN in rfin cap_cmim w={match['cin_um']}e-6 l={match['cin_um']}e-6 m=1",
+        f"XRIN in gnd gnd rppd w={match['pad_w_um']}e-6 l={match['pad_l_um']}e-6 m=1 b=0",
+        f"XLB rfin base gnd inductor w={tin['lb_w_um']}e-6 s={tin['lb_s_um']}e-6 d={tin['lb_d_um']}e-6 "
         f"nr_r={tin['lb_turns']} m=1",
         f"XLE emit gnd gnd inductor w={tin['le_w_um']}e-6 s=2.1e-6 d={tin['le_d_um']}e-6 nr_r=1 m=1",
+        f"xcore1 base emit out1 vcas vbias gnd {stage1.CORE}",
         ".ends",
         "",
     ])
 
 
-def extracted_tin(tin, folder):
-    import lna_tin
-
+def extracted_unit(sizes, core_netlist, folder):
+    """The composed extraction of the candidate unit: drawn, extracted without its core, and joined to the core."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    layout, _ = lna_tin.draw(checked.tin({"lna_tin": tin}, "candidate"))
-    layout.write(str(folder / "lna_tin.gds"))
-    (folder / "lna_tin.schematic.spice").write_text(schematic_text(tin))
-    extract.write(folder / "lna_tin.spice", "lna_tin", folder / "lna_tin.gds", folder / "lna_tin.schematic.spice")
-    return folder / "lna_tin.spice"
+    layout, _, _ = stage1.draw(sizes, "candidate")
+    layout.write(str(folder / f"{stage1.CELL}.gds"))
+    schematic = folder / f"{stage1.CELL}.schematic.spice"
+    schematic.write_text(schematic_text(checked.tin(sizes, "candidate"), checked.match(sizes, "candidate")))
+    own = folder / f"{stage1.CELL}.own.spice"
+    extract.write(own, stage1.CELL, folder / f"{stage1.CELL}.gds", schematic, drop=(stage1.CORE,),
+                  absent=stage1.CORE_ONLY_PORTS)
+    return stage1.compose(own, core_netlist, folder / f"{stage1.CELL}.spice")
 
 
 def extracted_corner_figures(context, netlists, corner, band, folder):
@@ -327,7 +367,8 @@ def extracted_corner_figures(context, netlists, corner, band, folder):
 def evaluate_extracted(tin, sizes, spec, core_netlist, folder, workers=1, corners=tuple(CORNERS)):
     candidate_sizes = {**sizes, "lna_tin": tin}
     context = views.bench_context(candidate_sizes, spec, "candidate")
-    netlists = [extracted_tin(tin, Path(folder) / "tin"), kit.input_file(core_netlist, "extracted lna_q1core")]
+    netlists = [extracted_unit(candidate_sizes, kit.input_file(core_netlist, "extracted lna_q1core"),
+                               Path(folder) / "unit")]
     jobs = [(extracted_corner_figures, (context, netlists, corner, spec["band"], Path(folder) / corner))
             for corner in corners]
     return dict(zip(corners, hbt.run_points(jobs, workers, "stage 1", quiet=True)))

@@ -274,7 +274,8 @@ def lumped_itx_text(itx, figures, tank=True):
 
 # two-stage lumped evaluation
 CORNERS = ("tt", "typ_cold", "typ_hot", "fast_cold", "fast_hot", "slow_cold", "slow_hot", "cap_fast", "cap_slow")
-STAGE1_NETLISTS = ("build/signoff/lna/netlists/lna_tin.spice", "build/signoff/lna/netlists/lna_q1core.spice")
+# stage 1 is the unit lna_stage1, whose composed extraction holds its core
+STAGE1_NETLISTS = ("build/signoff/lna/netlists/lna_stage1.spice",)
 
 
 def core_text(name, core):

@@ -370,7 +370,8 @@ def plot_input_match(rows, best, folder, path):
 def input_match_choice(best, trials, n_over_k, extracted):
     figures = {f"{corner}_{key}": round(values[key], 3) for corner, values in best["figures"].items()
                for key in ("s11_max_db", "nf_max_db", "s21_min_db")}
-    bench = ("the stage-1 benches on the own extraction of lna_tin and the extracted lna_q1core" if extracted
+    bench = ("the stage-1 benches on the composed extraction of each candidate lna_stage1, drawn with its feeds "
+             "round the committed core" if extracted
              else "the lumped stage 1")
     return {
         "step": f"aalna sweep lna input-match: least cost of worst S11 and NF over the band at tt, fast_cold and "

@@ -1,9 +1,9 @@
 """The whole LNA with every cell extracted (the cells view), beside its schematic.
 
-The lna schematic places the coils and caps of lna_tin and lna_itx flat. Until the LNA is laid out whole, this
-study replaces those flat devices by the project's own extraction of their cells, keeps the schematic's coil
-instance names (so the K lines of the benches still find them), and takes the cores and the bias cell from
-signoff's RC extraction. The wires between the cells are the schematic's, with no parasitics. The benches' lines
+The lna schematic places stage 1 as the unit lna_stage1 and the coils and caps of lna_itx flat. Until the LNA is
+laid out whole, this study replaces those flat devices by the project's own extraction of lna_itx, keeps the
+schematic's coil instance names (so the K lines of the benches still find them), and takes stage 1 from its
+composed extraction (aalna/stage1.py), and core 2 and the bias cell from signoff's RC extraction. The wires between the cells are the schematic's, with no parasitics. The benches' lines
 of capacitance between coils stand in for it on the schematic only, because each cell's extraction holds its own.
 It runs the committed decks at every corner on both views and prints each row of both and their difference.
 """
@@ -24,9 +24,10 @@ from aalna import views
 
 OUT = Path("build/study/lna_cells")
 SCHEMATIC = Path("build/netlist/lna.spice")
-COIL_CELLS = ("lna_tin", "lna_itx")
-# the cells that the lna schematic places as blocks, from signoff's RC extraction of its last run
-BLOCK_NETLISTS = ("build/signoff/lna/netlists/lna_q1core.spice", "build/signoff/lna/netlists/lna_q2core.spice",
+COIL_CELLS = ("lna_itx",)
+# the cells that the lna schematic places as blocks, from the netlists of the last signoff run: the composed
+# extraction of lna_stage1 and signoff's RC extraction of the others
+BLOCK_NETLISTS = ("build/signoff/lna/netlists/lna_stage1.spice", "build/signoff/lna/netlists/lna_q2core.spice",
                   "build/signoff/lna/netlists/lna_bias.spice")
 CORNERS = ("tt", "typ_cold", "typ_hot", "fast_cold", "fast_hot", "slow_cold", "slow_hot")
 # the models that end an instance's node list in these netlists

@@ -29,7 +29,7 @@ def noise_figures(path, band):
 
 # ngspice's output noise of the RBP thermal noise of stage 1's Q1, one trace for each instance in lna_q1core:
 # xq1 alone, or xq1_0 to xq1_N as the schematic names two or more
-Q1_RBP = re.compile(r"onoise_q\.xdut\.xcore1\.xq1(?:_([0-9]+))?\.qnpn13g2_rbp")
+Q1_RBP = re.compile(r"onoise_q\.xdut\.xstage1\.xcore1\.xq1(?:_([0-9]+))?\.qnpn13g2_rbp")
 
 
 def q1_rbp_traces(names, source="raw file"):

@@ -12,7 +12,8 @@ CORE_NUMBERS = ("ic_ma", "q1_nx", "q1_instances", "q2_nx", "q2_instances", "rb_w
 TIN_NUMBERS = ("lb_d_um", "lb_w_um", "lb_s_um", "le_d_um", "le_w_um")
 MAX_TURNS = 3
 LEAD_DIRECTIONS = ("up", "down")
-PLACEMENTS = ("inside", "beside")
+# under: Le below Lb's bottom flat, beside Lb's base lead, as lna_stage1 draws it against the core
+PLACEMENTS = ("inside", "beside", "under")
 LEAD_SIDES = ("left", "right")
 # Le inside Lb: TopMetal2 space below it, and room above it for its leads and their via stack to Metal5
 INSIDE_BOTTOM_UM = 2.0

@@ -15,10 +15,12 @@ sys.path.insert(0, str(kit.ROOT / "layout"))
 import coils  # noqa: E402
 import lna_itx  # noqa: E402
 import lna_tin  # noqa: E402
+from aalna import stage1  # noqa: E402
 
 TEMPLATES = kit.ROOT / "templates"
-# terminal nets of Lb and Le in lna_tin
+# terminal nets of Lb and Le in lna_tin, and in lna_stage1, where Lb's input is rfin and Le lies under Lb
 TIN_LEAD_NETS = (("in", "base"), ("emit", "gnd"))
+STAGE1_LEAD_NETS = (stage1.COILS["XLB"], stage1.COILS["XLE"])
 # the coils of lna_itx and their terminal nets in the order of the schematic's pins
 ITX_COILS = {"XL1": ("out1", "vdd"), "XL2": ("base2", "cold"), "XL3": ("n3", "gnd"), "XLT": ("emit2", "gnd")}
 
@@ -44,7 +46,7 @@ VIEWS = {
         ("lna_q1core_op.sp.j2", "benches/lna_q2core_op.sp", "lna_q2core"),
         ("lna_q1core_sp.sp.j2", "benches/lna_q2core_sp.sp", "lna_q2core"),
         ("lna_q1core_kick.sp.j2", "benches/lna_q2core_kick.sp", "lna_q2core"),
-        ("lna_tin.sch.j2", "xschem/lna_tin.sch"),
+        ("lna_stage1.sch.j2", "xschem/lna_stage1.sch"),
         ("lna_itx.sch.j2", "xschem/lna_itx.sch"),
         ("lna_bias.sch.j2", "xschem/lna_bias.sch"),
         ("lna_bias_op.sp.j2", "benches/lna_bias_op.sp"),
@@ -97,14 +99,25 @@ def core_context(sizes, source="design/lna.sizes.toml", name="lna_q1core"):
     }
 
 
+def drawn_tin(sizes, source="design/lna.sizes.toml"):
+    """The transformer as drawn without its core: by layout/lna_stage1.py for Le under Lb, which is how stage 1
+    is built, else by layout/lna_tin.py; returns the layout, its cell, the nets of Lb and Le and what drew it."""
+    numbers = checked.tin(sizes, source)
+    if numbers["placement"] == "under":
+        layout, cell, _ = stage1.coils_only(sizes, source)
+        return layout, cell, STAGE1_LEAD_NETS, "lna_stage1 as drawn by layout/lna_stage1.py"
+    layout, cell = lna_tin.draw(numbers)
+    return layout, cell, TIN_LEAD_NETS, "lna_tin as drawn by layout/lna_tin.py"
+
+
 def tin_context(sizes, source="design/lna.sizes.toml"):
     numbers = checked.tin(sizes, source)
-    layout, cell = lna_tin.draw(numbers)
-    parasitics = extract.lead_parasitics(layout, cell, "lna_tin as drawn by layout/lna_tin.py")
+    layout, cell, nets, drawn = drawn_tin(sizes, source)
+    parasitics = extract.lead_parasitics(layout, cell, drawn)
     context = {"tin_step": numbers["step"], "lb_w": f"{numbers['lb_w_um']}e-6", "lb_s": f"{numbers['lb_s_um']}e-6",
                "lb_turns": numbers["lb_turns"], "le_w": f"{numbers['le_w_um']}e-6", "lb_d": f"{numbers['lb_d_um']}e-6",
                "le_d": f"{numbers['le_d_um']}e-6", "coil_format": COIL_FORMAT}
-    context.update(lead_context(parasitics, dict(zip(("lb", "le"), TIN_LEAD_NETS)), "lna_tin"))
+    context.update(lead_context(parasitics, dict(zip(("lb", "le"), nets)), drawn.split()[0]))
     return context
 
 
@@ -125,6 +138,9 @@ def lead_context(parasitics, coils_nets, cell):
 def tin_filaments(sizes, source="design/lna.sizes.toml"):
     """Centre lines of Lb and Le of lna_tin as drawn, each run from pin p to pin m, and their mutual inductance."""
     tin = checked.tin(sizes, source)
+    if tin["placement"] == "under":
+        _, _, drawn = stage1.draw(sizes, source)
+        return stage1.filaments(tin, drawn)
     _, lb_path = coils.spiral_shapes(tin["lb_d_um"], tin["lb_w_um"], tin["lb_s_um"], tin["lb_turns"], 0, 0,
                                      coils.TIN_LB_LEAD_UM, "down", coils.TIN_MARGIN_UM)
     le_x, le_y = lna_tin.le_centre(tin)
@@ -138,14 +154,14 @@ def tin_filaments(sizes, source="design/lna.sizes.toml"):
 
 
 def tin_leads(sizes, source="design/lna.sizes.toml"):
-    """Lead inductance of Lb and Le, extracted from lna_tin drawn in memory by its own layout script."""
-    layout, cell = lna_tin.draw(checked.tin(sizes, source))
-    leads = extract.lead_inductances(layout, cell, "lna_tin as drawn by layout/lna_tin.py")
+    """Lead inductance of Lb and Le, extracted from the transformer drawn in memory by its layout script."""
+    layout, cell, nets_of, drawn = drawn_tin(sizes, source)
+    leads = extract.lead_inductances(layout, cell, drawn)
     try:
-        return tuple(leads[frozenset(nets)] for nets in TIN_LEAD_NETS)
+        return tuple(leads[frozenset(nets)] for nets in nets_of)
     except KeyError:
-        raise AalnaError(f"lna_tin as drawn has coils on {sorted(sorted(nets) for nets in leads)}, not on "
-                         f"{[sorted(nets) for nets in TIN_LEAD_NETS]}") from None
+        raise AalnaError(f"{drawn} has coils on {sorted(sorted(nets) for nets in leads)}, not on "
+                         f"{[sorted(nets) for nets in nets_of]}") from None
 
 
 def tin_coupling(sizes, source="design/lna.sizes.toml"):
@@ -172,7 +188,7 @@ def coupling_text(sizes):
     ph = {name: value * 1e12 for name, value in figures.items() if name != "geometric"}
     return "\n".join([
         "* written by aalna views from design/lna.sizes.toml, the coil outlines of layout/coils.py and the",
-        "* leads of layout/lna_tin.py",
+        "* leads of lna_stage1 as layout/lna_stage1.py draws it",
         f"* M {ph['mutual']:.2f} pH is the filament mutual inductance of the drawn centre lines of Lb and Le,",
         "* each walked from pin p to pin m, so its sign follows the winding.",
         f"* geometric k {figures['geometric']:.4f} = M / sqrt(Lself_b Lself_e), with the Greenhouse self inductance",
@@ -180,7 +196,7 @@ def coupling_text(sizes):
         f"* model K {k:.4f} = M / sqrt((Lb + lead_b)(Le + lead_e)), with Lb {lb * 1e12:.1f} pH and Le "
         f"{le * 1e12:.1f} pH by the",
         f"* modified Wheeler formula and lead_b {ph['lead_b']:.2f} pH and lead_e {ph['lead_e']:.2f} pH extracted "
-        "from lna_tin as drawn",
+        "from the unit as drawn",
         "* The schematic and the extracted netlist both carry the leads, so both simulate M.",
         "* The K lines of lna_itx follow the same rule from layout/lna_itx.py, one for every pair of its coils.",
         "* The cwind lines are the TopMetal2 capacitance between coils of the drawn cells, half at each pair of",
@@ -341,8 +357,7 @@ LNA_SWEEP_GHZ = (0.1, 1.0, 60.0)
 LNA_POINTS_PER_DECADE = 50
 # cells that the lna schematic places as blocks, with their pins in netlist order and the nets they take there
 BLOCKS = [
-    ("lna_q1core", "xcore1", ("in", "emit", "out", "vcas", "vbias", "gnd"),
-     ("base", "emit", "out1", "vcas", "vbias1", "gnd")),
+    ("lna_stage1", "xstage1", ("in", "out1", "vcas", "vbias", "gnd"), ("in", "out1", "vcas", "vbias1", "gnd")),
     ("lna_q2core", "xcore2", ("in", "emit", "out", "vcas", "vbias", "gnd"),
      ("base2", "emit2", "out2", "vcas", "vbias2", "gnd")),
     ("lna_bias", "xbias", ("vdd", "gnd", "vbias1", "vbias2", "vcas"), ("vdd", "gnd", "vbias1", "vbias2", "vcas")),
@@ -358,10 +373,15 @@ def twostage_context(sizes, source="design/lna.sizes.toml"):
             "sweep_points": round((high - low) / BAND_STEP_GHZ) + 1}
 
 
+# symbols that views writes: the blocks of the lna schematic and the core that lna_stage1 places
+SYMBOLS = [(cell, pins) for cell, _, pins, _ in BLOCKS] + [("lna_q1core", ("in", "emit", "out", "vcas", "vbias", "gnd"))]
+STAGE1_PREFIX = "xdut.xstage1"
+
+
 def lna_k_lines(sizes, source="design/lna.sizes.toml"):
-    """Every K line of the whole LNA, for its coils placed flat in the lna schematic under xdut, and the
-    capacitance between its coils."""
-    return [f"klb_le l.xdut.xlb.l1 l.xdut.xle.l1 {tin_coupling(sizes, source)[0]:.4f}",
+    """Every K line of the whole LNA, for its coils in lna_stage1 and placed flat in the lna schematic under
+    xdut, and the capacitance between its coils."""
+    return [f"klb_le l.{STAGE1_PREFIX}.xlb.l1 l.{STAGE1_PREFIX}.xle.l1 {tin_coupling(sizes, source)[0]:.4f}",
             *itx_coupling_lines(sizes, "xdut", source), *lna_winding_lines(sizes, source)]
 
 
@@ -392,14 +412,14 @@ def winding_lines(pairs, coils_by_nets, net_names, prefix="xdut", ports=LNA_PORT
 
 
 def lna_winding_lines(sizes, source="design/lna.sizes.toml"):
-    """Capacitance between the coils of lna_tin and of lna_itx, drawn in memory by their layout scripts, on the
-    nets of the lna schematic."""
-    tin_layout, tin_cell = lna_tin.draw(checked.tin(sizes, source))
+    """Capacitance between the coils of lna_stage1 and of lna_itx, drawn in memory by their layout scripts, on the
+    nets of the lna schematic; the nets of lna_stage1 lie under its instance."""
+    tin_layout, tin_cell, nets_of, drawn = drawn_tin(sizes, source)
     itx_layout, itx_cell = lna_itx.draw(checked.itx(sizes, source))
-    tin_coils = {frozenset(nets): name for name, nets in zip(("XLB", "XLE"), TIN_LEAD_NETS)}
+    tin_coils = {frozenset(nets): name for name, nets in zip(("XLB", "XLE"), nets_of)}
     itx_coils = {frozenset(nets): name for name, nets in ITX_COILS.items()}
-    return (winding_lines(extract.winding_capacitances(tin_layout, tin_cell, "lna_tin as drawn"), tin_coils,
-                          TIN_TOP_NETS)
+    return (winding_lines(extract.winding_capacitances(tin_layout, tin_cell, drawn), tin_coils, {},
+                          STAGE1_PREFIX)
             + winding_lines(extract.winding_capacitances(itx_layout, itx_cell, "lna_itx as drawn"), itx_coils, {}))
 
 
@@ -407,9 +427,8 @@ def kick_context():
     """Nets of the lna schematic that its kick bench drives and watches: the stage-1 collector, every distinct
     cascode base, and the stage-2 collector."""
     nets = {name: dict(zip(pins, nodes)) for _, name, pins, nodes in BLOCKS}
-    cores = [name for cell, name, _, _ in BLOCKS if cell in CORE_STAGES]
-    return {"kick_interstage": nets["xcore1"]["out"], "kick_output": nets["xcore2"]["out"],
-            "kick_cascode": sorted({nets[core]["vcas"] for core in cores})}
+    return {"kick_interstage": nets["xstage1"]["out1"], "kick_output": nets["xcore2"]["out"],
+            "kick_cascode": sorted({nets["xstage1"]["vcas"], nets["xcore2"]["vcas"]})}
 
 
 def lna_context(sizes, source="design/lna.sizes.toml"):
@@ -454,7 +473,7 @@ def write_views(block, sizes_path, out_dir, spec_path=kit.ROOT / "specs" / "lna.
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
         written.append(path)
-    for cell, _, pins, _ in BLOCKS:
+    for cell, pins in SYMBOLS:
         path = Path(out_dir) / "xschem" / f"{cell}.sym"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(environment.get_template("cell.sym.j2").render(pins=pins))

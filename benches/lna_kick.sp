@@ -10,15 +10,13 @@ vdd vdd 0 {vdd}
 rsource p1 0 50
 rload p2 0 50
 xdut p1 p2 vdd 0 lna
-klb_le l.xdut.xlb.l1 l.xdut.xle.l1 0.0310
+klb_le l.xdut.xstage1.xlb.l1 l.xdut.xstage1.xle.l1 -0.0090
 k_l1_l2 l.xdut.xl1.l1 l.xdut.xl2.l1 -0.4074
-k_l1_l3 l.xdut.xl1.l1 l.xdut.xl3.l1 -0.3451
+k_l1_l3 l.xdut.xl1.l1 l.xdut.xl3.l1 -0.3429
 k_l1_lt l.xdut.xl1.l1 l.xdut.xlt.l1 -0.0108
-k_l2_l3 l.xdut.xl2.l1 l.xdut.xl3.l1 0.2412
-k_l2_lt l.xdut.xl2.l1 l.xdut.xlt.l1 0.0203
+k_l2_l3 l.xdut.xl2.l1 l.xdut.xl3.l1 0.2397
+k_l2_lt l.xdut.xl2.l1 l.xdut.xlt.l1 0.0202
 k_l3_lt l.xdut.xl3.l1 l.xdut.xlt.l1 0.0065
-cwind_le_lb_0 0 xdut.rfin 7.429e-16
-cwind_le_lb_1 xdut.emit xdut.base 7.429e-16
 cwind_l3_l1_0 xdut.n3 vdd 3.66e-15
 cwind_l3_l1_1 0 xdut.out1 3.66e-15
 cwind_l1_l2_0 vdd xdut.cold 7.45e-15

@@ -15,15 +15,13 @@ vin src 0 dc 0 ac 1
 rsrc src in 50 noisy=0
 rload out 0 50 noisy=0
 xdut in out vdd 0 lna
-klb_le l.xdut.xlb.l1 l.xdut.xle.l1 0.0310
+klb_le l.xdut.xstage1.xlb.l1 l.xdut.xstage1.xle.l1 -0.0090
 k_l1_l2 l.xdut.xl1.l1 l.xdut.xl2.l1 -0.4074
-k_l1_l3 l.xdut.xl1.l1 l.xdut.xl3.l1 -0.3451
+k_l1_l3 l.xdut.xl1.l1 l.xdut.xl3.l1 -0.3429
 k_l1_lt l.xdut.xl1.l1 l.xdut.xlt.l1 -0.0108
-k_l2_l3 l.xdut.xl2.l1 l.xdut.xl3.l1 0.2412
-k_l2_lt l.xdut.xl2.l1 l.xdut.xlt.l1 0.0203
+k_l2_l3 l.xdut.xl2.l1 l.xdut.xl3.l1 0.2397
+k_l2_lt l.xdut.xl2.l1 l.xdut.xlt.l1 0.0202
 k_l3_lt l.xdut.xl3.l1 l.xdut.xlt.l1 0.0065
-cwind_le_lb_0 0 xdut.rfin 7.429e-16
-cwind_le_lb_1 xdut.emit xdut.base 7.429e-16
 cwind_l3_l1_0 xdut.n3 vdd 3.66e-15
 cwind_l3_l1_1 0 xdut.out1 3.66e-15
 cwind_l1_l2_0 vdd xdut.cold 7.45e-15
@@ -33,6 +31,6 @@ cwind_l1_l2_1 xdut.out1 xdut.base2 7.45e-15
 set num_threads=1
 noise v(out) vin lin 36 17.7e9 21.2e9 1
 setplot noise1
-write lna_noise.raw inoise_spectrum onoise_spectrum onoise_q.xdut.xcore1.xq1_0.qnpn13g2_rbp onoise_q.xdut.xcore1.xq1_1.qnpn13g2_rbp
+write lna_noise.raw inoise_spectrum onoise_spectrum onoise_q.xdut.xstage1.xcore1.xq1_0.qnpn13g2_rbp onoise_q.xdut.xstage1.xcore1.xq1_1.qnpn13g2_rbp
 .endc
 .end

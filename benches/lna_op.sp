@@ -14,7 +14,7 @@ xdut in out supply 0 lna
 set num_threads=1
 op
 let pdc_mw = v(supply) * i(vsense) * 1000
-let vbc_stage1_q1_v = v(xdut.base) - v(xdut.xcore1.mid)
+let vbc_stage1_q1_v = v(xdut.xstage1.base) - v(xdut.xstage1.xcore1.mid)
 let vbc_stage1_q2_v = v(xdut.vcas) - v(xdut.out1)
 let vbc_stage2_q1_v = v(xdut.base2) - v(xdut.xcore2.mid)
 let vbc_stage2_q2_v = v(xdut.vcas) - v(xdut.out2)

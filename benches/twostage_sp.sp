@@ -27,16 +27,15 @@ cblock1 p1 rfin 10p
 vp2 p2 0 dc 0 ac 1 portnum 2 z0 50
 cblock2 p2 out2 10p
 
-xtin rfin base emit 0 lna_tin
-xcore1 base emit out1 vcas vbias 0 lna_q1core
+xstage1 rfin out1 vcas vbias 0 lna_stage1
 xitx out1 vdd base2 emit2 0 lna_itx
 xcore2 base2 emit2 out2 vcas vbias2 0 lna_q2core
-ktin l.xtin.xlb.l1 l.xtin.xle.l1 0.0310
+ktin l.xstage1.xlb.l1 l.xstage1.xle.l1 -0.0090
 k_l1_l2 l.xitx.xl1.l1 l.xitx.xl2.l1 -0.4074
-k_l1_l3 l.xitx.xl1.l1 l.xitx.xl3.l1 -0.3451
+k_l1_l3 l.xitx.xl1.l1 l.xitx.xl3.l1 -0.3429
 k_l1_lt l.xitx.xl1.l1 l.xitx.xlt.l1 -0.0108
-k_l2_l3 l.xitx.xl2.l1 l.xitx.xl3.l1 0.2412
-k_l2_lt l.xitx.xl2.l1 l.xitx.xlt.l1 0.0203
+k_l2_l3 l.xitx.xl2.l1 l.xitx.xl3.l1 0.2397
+k_l2_lt l.xitx.xl2.l1 l.xitx.xlt.l1 0.0202
 k_l3_lt l.xitx.xl3.l1 l.xitx.xlt.l1 0.0065
 
 

@@ -6,8 +6,9 @@ This table holds every finding of the design review of the plan (R1 to R10 and B
 every case of the second review of the plan (S1 to S4), and the cases of the third review
 of the plan (W1 to W6) with its checks of the landed figures (C1 to C5), and the cases found while the
 interstage, the bias cell and the whole-LNA schematic were built (I1 to I9), and the cases of a review
-of the landed head by use and by recomputation (U1 to U6), and the cases found when the coil models took
-their own capacitance (M1 to M5). Each row gives the
+of the landed head by use and by recomputation (U1 to U6), the cases found when the coil models took
+their own capacitance (M1 to M5), and the cases of the fourth review of the plan (../shared/design-review.md,
+Whole-LNA layout step) that stage 1's unit answers (L1 and L4). Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. Where the covering test is not built yet, the row says so and its item stays in
 ``signoff/pending``. The figures of the W and C rows come from the short ngspice runs and
@@ -667,3 +668,38 @@ hand sums of the third review, not from the project's testbenches.
        ``spec:rejection_db/schematic``.
      - ``signoff run signoff/lna.toml`` (faults): caught, 17.89 dB at fast_hot.
      - Fixed.
+   * - L1
+     - Stage 1's feeds break S11 in any placement of the separate cells: ``lna_tin`` put Lb's
+       base pin 127 um from Le's emitter pin, and ``lna_q1core`` its base 23 um from its
+       emitter, so about 100 um of feed was left; a 120 um base feed gave S11 -9.35 dB at
+       slow_hot (fourth review).
+     - High
+     - Stage 1 is drawn as one unit, ``lna_stage1`` (``layout/lna_stage1.py``): the core turned
+       by 180 degrees, Le under Lb with its emitter lead on a stack at the end of Q1's emitter
+       strap and its cold lead on a substrate tie strapped to Q1's guard ring, and Lb's base
+       lead run down past Le onto a stack on the core's base landing. Every wire from a coil's
+       TopMetal2 lead to its terminal (the feed) is printed with its length, R, L and C, and the
+       leads as drawn, however long, are carried in the coil's ``lead``. The input-match search
+       draws each candidate unit and runs the stage-1 benches on its composed extraction.
+     - ``tests/test_stage1.py`` (``test_committed_feeds_are_within_the_limit``,
+       ``test_a_feed_just_past_the_limit_is_named``,
+       ``test_gnd_feed_agrees_with_a_hand_calculation``), and the stage-1 rows on the composed
+       extraction of the unit at seven corners in ``signoff run signoff/lna.toml``.
+     - STAGE1_STATUS
+   * - L4
+     - The own extraction wrote coils, caps and one R per coil net, with no HBT, rppd or core,
+       so it could not extract a cell that holds the core.
+     - High
+     - ``aalna/stage1.py`` composes one flat netlist: the own extraction of the unit with the
+       core's instance left out (coils, CIN, RIN, the unit's wires and stacks, each lead's L on
+       its coil), and ``signoff extract``'s RC extraction of ``lna_q1core`` with its nodes and
+       elements under ``xcore1_``. The composer checks its netlist against the schematic (every
+       kit device on its nets, sizes within 1 %) before it writes. signoff takes it as the
+       unit's ``extracted`` netlist.
+     - ``tests/test_stage1.py`` (``test_composed_extraction_matches_the_schematic``,
+       ``test_a_dropped_device_is_refused``, ``test_two_joined_nets_are_refused``,
+       ``test_a_size_just_past_one_percent_is_refused``,
+       ``test_composed_core_alone_agrees_with_signoff_in_gain``), and pex and LVS of
+       ``lna_stage1`` in ``signoff run signoff/lna.toml``.
+     - Fixed for stage 1; the whole LNA's composed extraction waits for its layout
+       (``open:lna:layout/whole``).

@@ -2,12 +2,18 @@
 Whole LNA
 =========
 
-The LNA is stage 1 (``lna_tin`` and ``lna_q1core``), the interstage ``lna_itx`` with stage 2
-(``lna_q2core``), an output match and the bias cell ``lna_bias``. The top schematic ``lna`` places every
-coil and capacitor of the transformers and of the matches flat, so that the K lines of
-``models/lna_coupling.spice`` name the same instances (``xlb``, ``xle``, ``xl1``, ``xl2``, ``xl3``, ``xlt``
-under ``xdut``) in the schematic and in an extraction that keeps schematic names (design review R1). The
-cores and the bias cell are blocks.
+The LNA is stage 1, the unit ``lna_stage1`` (CIN, RIN, the input transformer Lb and Le, and
+``lna_q1core``, drawn as one cell: ``doc/lna_sizing.rst``, Stage 1 drawn as one unit), the interstage
+``lna_itx`` with stage 2 (``lna_q2core``), an output match and the bias cell ``lna_bias``. The top schematic
+``lna`` places stage 1, core 2 and the bias cell as blocks and every coil and capacitor of the interstage and
+of the output match flat, so that the K lines of ``models/lna_coupling.spice`` name the same instances
+(``xl1``, ``xl2``, ``xl3``, ``xlt`` under ``xdut``, and ``xlb`` and ``xle`` under ``xdut.xstage1``) in the
+schematic and in an extraction that keeps schematic names (design review R1).
+
+The sections below up to the unit were written while stage 1 was the separate cells ``lna_tin`` and
+``lna_q1core``; their figures name the runs of that time. The studies ``study/lna/input_whole.py`` and
+``study/lna/interstage_whole.py`` still compose the cells view with ``lna_tin`` and do not run on the unit
+(``open:lna:check/whole_studies_with_unit``).
 
 .. list-table:: Ports of ``lna``
    :header-rows: 1
@@ -15,7 +21,7 @@ cores and the bias cell are blocks.
    * - Port
      - Connects to
    * - ``in``
-     - the input pad: CIN, the DC block in front of Lb, and RIN, an rppd to ground
+     - the input pad of ``lna_stage1``: CIN, the DC block in front of Lb, and RIN, an rppd to ground
    * - ``out``
      - the output pad: COUT from the stage-2 collector, and ROUT, an rppd to ground
    * - ``vdd``

@@ -356,6 +356,110 @@ every corner, from ``.ci/run`` on a clean clone of commit 71c4558:
 The fault ``emitter_length_halved`` (Q1 of one Nx=8 device, through the sizes into the schematic and the
 layout) moves S11 to -6.41 to -5.02 dB and is caught by ``stage1_s11_max_db``.
 
+Stage 1 drawn as one unit
+=========================
+
+The table of attempts above chose the transformer on the separate cells ``lna_tin`` and ``lna_q1core``, with
+no wire between them. In any placement of those cells about 100 um of feed was left between Lb's base pin and
+Q1's base (design review L1). Stage 1 is now the unit ``lna_stage1`` (``layout/lna_stage1.py``): the drawn
+core turned by 180 degrees, so that its base landing and its emitter strap face the coils; Le under Lb,
+right of Lb's base lead, its emitter lead on a via stack at the end of Q1's emitter strap and its cold lead
+on a substrate tie that a Metal1 strap joins to Q1's guard ring; Lb's base lead run down past Le onto a stack
+on the core's base landing; CIN left of the core with its bottom plate on Lb's input lead through a stack,
+and RIN beside it with a TopMetal2 gnd bus under the core to the tie. The unit's gnd port is labelled at Le's
+cold end. A feed is what takes a coil's TopMetal2 lead down to its terminal: the stack and its landing.
+Every lead as drawn, however long, is carried in its coil's ``lead``, ``rlead`` and ``clead`` by the own
+extraction's lead rule.
+
+The committed unit's feeds, as ``python -m aalna.stage1 feeds`` prints them from the drawing (R of the pieces'
+squares and of each cut level, L by the bar formula, C by area and fringe, all from the kit's Magic table):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Feed
+     - Coil
+     - Length
+     - R
+     - L
+     - C
+   * - base (stack on the core's base landing)
+     - Lb
+     - 1.50 um
+     - 0.481 ohm
+     - 0.36 pH
+     - 0.734 fF
+   * - emit (stack on Q1's emitter strap, widened over the ring's arm)
+     - Le
+     - 3.00 um
+     - 0.630 ohm
+     - 1.10 pH
+     - 0.395 fF
+   * - gnd (substrate tie and Metal1 strap to the guard ring)
+     - Le
+     - 6.60 um
+     - 1.631 ohm
+     - 3.33 pH
+     - 0.988 fF
+   * - rfin (stack and Metal5 bridge to CIN's bottom plate)
+     - Lb
+     - 2.00 um
+     - 0.263 ohm
+     - 0.54 pH
+     - 0.263 fF
+
+Lb's base lead is 47.5 um long as drawn (it passes Le) and its input lead with the rfin wire 84.5 um; Le's
+leads are 3.4 um. The gnd feed lies on the gnd net, which the composed extraction takes as the bench's ground,
+so its resistance is printed and not simulated.
+
+The search on drawn feeds (``make input-match-extracted``) draws each candidate unit round the committed
+core's GDS, extracts it without the core, joins it to ``signoff extract``'s RC extraction of the core, and runs
+the stage-1 benches on that netlist at tt, fast_cold and slow_hot. Its first trial is the committed
+transformer. Le is under Lb with its emitter lead on the left; the space is Lb's turns, width and diameter as
+above, Le's width (3 to 10 um) and diameter (up to 60 um above the least), and the gap from Le to Lb (2 to
+30 um). The aim is 1.5 dB of margin on the stage-1 S11 row, for the wiring of the top. Three attempts were
+run, each with seed 20261222:
+
+.. list-table:: Attempts on drawn feeds, each run as named
+   :header-rows: 1
+
+   * - Attempt
+     - Aims and drawing
+     - Chosen
+     - Search figures (3 corners)
+   * - 1, 150 trials (``aalna sweep lna input-match --trials 150 --extracted-core build/extracted/lna_q1core.spice``)
+     - S11 -11.5 dB, NF 2.7 dB; emitter stack 4.5 by 5 um
+     - trial 144: Lb d 184.5 um, w 6 um, Le d 24 um, w 3.5 um, gap 15.5 um
+     - S11 -12.84 to -11.20 dB (fast_cold), NF 1.84 to 2.92 dB
+   * - 2, 150 trials, as attempt 1
+     - S11 -11.5 dB, NF 2.95 dB; emitter stack 4.5 by 5 um
+     - trial 145: Lb d 194 um, w 8 um, Le d 25.5 um, w 3.5 um, gap 16.5 um
+     - S11 -13.14 to -11.49 dB (fast_cold), NF 1.87 to 2.97 dB
+   * - 3, ``make input-match-extracted`` (300 trials, none dropped)
+     - S11 -11.5 dB, NF 2.95 dB; emitter stack widened over the ring's arm and down to the cascode's Metal3
+       plate (Le's ``rlead`` 0.52 ohm where it was 0.89)
+     - trial 273: Lb one turn, d 183.5 um, w 6.5 um, Le d 20 um, w 3 um, gap 24.5 um, k -0.009 (geometric
+       -0.013)
+     - S11 -13.11 to -11.56 dB (fast_cold), NF 1.81 to 2.88 dB
+
+Attempts 1 and 2 ran on the first drawing, whose emitter stack held fewer cuts; the committed unit is attempt
+3's. With Le 24.5 um below Lb the two coils are nearly uncoupled, as on the separate cells. The committed
+transformer of the separate cells, drawn as a unit, read S11 -11.08 dB at slow_hot and NF 2.95 dB on the first
+drawing (``signoff sim`` of both stage-1 benches), and -12.01 and 2.93 dB on the widened stack (attempt 3's
+first trial).
+
+On the composed extraction of the committed unit both stage-1 rows hold at the seven corners of
+``signoff run signoff/lna.toml`` on the tree that this section's commit carries: S11 -13.79 to -11.56 dB, worst
+at fast_cold, 1.56 dB of margin; NF 1.81 to 2.88 dB, worst at slow_hot. At the crossings (``signoff sim`` of
+both benches, ``build/crossings/stage1.txt``) S11 reads -14.10 to -11.37 dB and NF 1.65 to 3.06 dB: the NF
+row is missed at hbt_slow_rc_fast_hot by 0.06 dB, a listed miss (``open:lna:check/crossing_stage1_nf``). The
+fault ``emitter_length_halved`` is run by signoff on the unit.
+
+.. figure:: figures/input_match_unit.png
+
+   Attempt 3 on drawn feeds: worst S11 and NF of every trial, and S11 of trial 273 over the band at the three
+   search corners (``make input-match-extracted``).
+
 Reference design
 ================
 

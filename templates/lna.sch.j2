@@ -6,7 +6,7 @@ K {}
 V {}
 S {}
 E {}
-T {lna: two-stage cascode LNA with the interstage notch and the stage-2 emitter tank; the coupled coils are placed flat so that the K lines of models/lna_coupling.spice name them as the extraction will} 0 -420 0 0 0.4 0.4 {}
+T {lna: two-stage cascode LNA with the interstage notch and the stage-2 emitter tank; stage 1 is the unit lna_stage1, and the coupled coils of the interstage are placed flat so that the K lines of models/lna_coupling.spice name them as the extraction will} 0 -420 0 0 0.4 0.4 {}
 C {iopin.sym} -600 -360 0 0 {name=p1 lab=in}
 C {iopin.sym} -600 -320 0 0 {name=p2 lab=out}
 C {iopin.sym} -600 -280 0 0 {name=p3 lab=vdd}
@@ -17,10 +17,6 @@ C {lab_pin.sym} {{ x }} -30 0 0 {name=l{{ name|lower }}p lab={{ top }}}
 C {lab_pin.sym} {{ x }} 30 0 0 {name=l{{ name|lower }}m lab={{ bottom }}}
 {% if symbol == "inductor" %}C {lab_pin.sym} {{ x + 30 }} 30 0 1 {name=l{{ name|lower }}s lab=gnd}
 {% endif %}{%- endmacro %}
-{{ two("cap_cmim", -400, "CIN", "in", "rfin", "model=cap_cmim w=" ~ cin_w ~ " l=" ~ cin_w ~ " m=1 spiceprefix=X") }}
-{{ two("rppd", -300, "RIN", "in", "gnd", "w=" ~ pad_w ~ " l=" ~ pad_l ~ " model=rppd body=gnd spiceprefix=X b=0 m=1") }}
-{{ two("inductor", -200, "LB", "rfin", "base", "device=inductor spiceprefix=X w=" ~ lb_w ~ " s=" ~ lb_s ~ " d=" ~ lb_d ~ " nr_r=" ~ lb_turns ~ " m=1 lead=" ~ lb_lead ~ " rlead=" ~ lb_rlead ~ " clead_p=" ~ lb_clead_p ~ " clead_m=" ~ lb_clead_m ~ " " ~ coil_format) }}
-{{ two("inductor", -100, "LE", "emit", "gnd", "device=inductor spiceprefix=X w=" ~ le_w ~ " s=2.1e-6 d=" ~ le_d ~ " nr_r=1 m=1 lead=" ~ le_lead ~ " rlead=" ~ le_rlead ~ " clead_p=" ~ le_clead_p ~ " clead_m=" ~ le_clead_m ~ " " ~ coil_format) }}
 {{ two("inductor", 0, "L1", "out1", "vdd", "device=inductor spiceprefix=X w=" ~ l1_w ~ " s=" ~ l1_s ~ " d=" ~ l1_d ~ " nr_r=1 m=1 lead=" ~ l1_lead ~ " rlead=" ~ l1_rlead ~ " clead_p=" ~ l1_clead_p ~ " clead_m=" ~ l1_clead_m ~ " " ~ coil_format) }}
 {{ two("inductor", 100, "L2", "base2", "cold", "device=inductor spiceprefix=X w=" ~ l2_w ~ " s=" ~ l2_s ~ " d=" ~ l2_d ~ " nr_r=" ~ l2_turns ~ " m=1 lead=" ~ l2_lead ~ " rlead=" ~ l2_rlead ~ " clead_p=" ~ l2_clead_p ~ " clead_m=" ~ l2_clead_m ~ " " ~ coil_format) }}
 {{ two("cap_cmim", 200, "CDEC", "cold", "gnd", "model=cap_cmim w=" ~ cdec_w ~ " l=" ~ cdec_l ~ " m=1 spiceprefix=X") }}

@@ -21,6 +21,6 @@ xdut in out vdd 0 lna
 set num_threads=1
 noise v(out) vin lin {{ band_points }} {{ band_low_hz }} {{ band_high_hz }} 1
 setplot noise1
-write lna_noise.raw inoise_spectrum onoise_spectrum{% for i in range(q1_instances) %} onoise_q.xdut.xcore1.xq1{{ suffix(i, q1_instances) }}.qnpn13g2_rbp{% endfor %}
+write lna_noise.raw inoise_spectrum onoise_spectrum{% for i in range(q1_instances) %} onoise_q.xdut.xstage1.xcore1.xq1{{ suffix(i, q1_instances) }}.qnpn13g2_rbp{% endfor %}
 .endc
 .end

@@ -13,9 +13,8 @@ cblock1 srcb rfin 10p
 cblock2 out load 10p
 rload load 0 50 noisy=0
 
-xtin rfin base emit 0 lna_tin
-xdut base emit out vcas vbias 0 lna_q1core
-ktin l.xtin.xlb.l1 l.xtin.xle.l1 {{ tin_k }}
+xdut rfin out vcas vbias 0 lna_stage1
+ktin l.xdut.xlb.l1 l.xdut.xle.l1 {{ tin_k }}
 
 .control
 set num_threads=1

@@ -1,6 +1,6 @@
 stage1 sp bench, written by aalna views from templates/stage1_sp.sp.j2, design/lna.sizes.toml and specs/lna.toml
-* Stage 1 of the LNA: lna_tin with lna_q1core. Port 1 drives Lb through a DC block, Le degenerates Q1, and
-* port 2 takes the collector through a DC block, with a choke to vdd. The K line couples Lb and Le of the
+* Stage 1 of the LNA, the unit lna_stage1: port 1 drives its input port (CIN, RIN and Lb) through a DC block,
+* Le degenerates Q1, and port 2 takes the collector through a DC block, with a choke to vdd. The K line couples Lb and Le of the
 * transformer. S-parameters over the band go to stage1_sp.raw, which the post script reads.
 
 vdd vdd 0 {vdd}
@@ -12,9 +12,8 @@ cblock1 p1 rfin 10p
 vp2 p2 0 dc 0 ac 1 portnum 2 z0 50
 cblock2 p2 out 10p
 
-xtin rfin base emit 0 lna_tin
-xdut base emit out vcas vbias 0 lna_q1core
-ktin l.xtin.xlb.l1 l.xtin.xle.l1 {{ tin_k }}
+xdut rfin out vcas vbias 0 lna_stage1
+ktin l.xdut.xlb.l1 l.xdut.xle.l1 {{ tin_k }}
 
 .control
 set num_threads=1

@@ -59,9 +59,9 @@ def test_coupling_file_follows_the_drawing():
 
 
 def test_leads_equal_the_extraction():
-    # make test builds build/extracted/lna_tin.spice from the GDS that make layout draws
+    # make test builds build/extracted/lna_stage1.spice from the GDS that make layout draws
     _, _, _, figures = views.tin_coupling(SIZES)
-    text = (kit.ROOT / "build" / "extracted" / "lna_tin.spice").read_text()
+    text = (kit.ROOT / "build" / "extracted" / "lna_stage1.spice").read_text()
     for name, lead in (("XLB", figures["lead_b"]), ("XLE", figures["lead_e"])):
         assert float(re_search(rf"^{name} .* lead=(\S+)", text)) == pytest.approx(lead, rel=1e-3)
 
@@ -97,7 +97,8 @@ def test_committed_k_simulates_the_mutual(tmp_path):
     (tmp_path / "inductors.spice").write_text((kit.ROOT / "models" / "inductors.spice").read_text())
     tin_line = [line for line in COUPLING.read_text().splitlines() if line.startswith("klb_le ")]
     assert len(tin_line) == 1
-    (tmp_path / "coupling.spice").write_text(tin_line[0] + "\n")
+    # the file names Lb and Le inside lna_stage1, which this deck's xdut stands for
+    (tmp_path / "coupling.spice").write_text(tin_line[0].replace("l.xdut.xstage1.", "l.xdut.") + "\n")
     _, _, _, figures = views.tin_coupling(SIZES)
     deck = coils_deck(figures["lead_b"], figures["lead_e"], tmp_path / "coupling.spice")
     simulated = spice.run_deck(deck, tmp_path, expect=["m_h"])["m_h"]
@@ -143,10 +144,10 @@ def test_every_coupled_coil_exists_in_both_netlists():
     # make test builds the layout and netlists first; the coupling file names coils as l.xdut.<instance>.l1
     coupled = set()
     for _, first, second, _ in views.read_coupling(COUPLING):
-        coupled |= {re.match(r"l\.xdut\.(\w+)\.l1", word.lower()).group(1) for word in (first, second)}
+        coupled |= {re.match(r"l\.xdut\.(?:xstage1\.)?(\w+)\.l1", word.lower()).group(1) for word in (first, second)}
     assert coupled == {"xlb", "xle", "xl1", "xl2", "xl3", "xlt"}
     schematic = coil_names(kit.ROOT / "build" / "netlist" / "lna.spice")
-    extracted = coil_names(kit.ROOT / "build" / "extracted" / "lna_tin.spice") | \
+    extracted = coil_names(kit.ROOT / "build" / "extracted" / "lna_stage1.spice") | \
         coil_names(kit.ROOT / "build" / "extracted" / "lna_itx.spice")
     assert coupled <= schematic
     assert coupled <= extracted

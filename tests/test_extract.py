@@ -211,13 +211,33 @@ def test_magic_summary_garbled_fails(tmp_path):
     assert resistance["a"] == pytest.approx(2.0)
 
 
+def extracted_tin(tin, folder):
+    """lna_tin drawn by its layout script and extracted, with a schematic of its two coils."""
+    import sys
+    from aalna import kit, sizes
+    sys.path.insert(0, str(kit.ROOT / "layout"))
+    import lna_tin
+
+    folder.mkdir(parents=True, exist_ok=True)
+    layout, _ = lna_tin.draw(sizes.tin({"lna_tin": tin}, "case"))
+    layout.write(str(folder / "lna_tin.gds"))
+    (folder / "lna_tin.schematic.spice").write_text("\n".join([
+        ".subckt lna_tin in base emit gnd",
+        f"XLB in base gnd inductor w={tin['lb_w_um']}e-6 s={tin['lb_s_um']}e-6 d={tin['lb_d_um']}e-6 "
+        f"nr_r={tin['lb_turns']} m=1",
+        f"XLE emit gnd gnd inductor w={tin['le_w_um']}e-6 s=2.1e-6 d={tin['le_d_um']}e-6 nr_r=1 m=1",
+        ".ends", ""]))
+    extract.write(folder / "lna_tin.spice", "lna_tin", folder / "lna_tin.gds", folder / "lna_tin.schematic.spice")
+    return folder / "lna_tin.spice"
+
+
 def test_extracted_coil_cell_simulates(tmp_path):
     # lna_tin of the fixed case (Le of 80 um inside Lb of 99 um), drawn and extracted here; Le seen from its
     # ports is the model L plus its lead
-    from aalna import input_match, kit, passives, spice
+    from aalna import kit, passives, spice
 
     case = kit.load_toml(kit.ROOT / "tests" / "cases" / "lna_sizes_case.toml")["lna_tin"]
-    extracted = input_match.extracted_tin(case, tmp_path / "tin")
+    extracted = extracted_tin(case, tmp_path / "tin")
     lead = float(re_search(r"^XLE .* lead=(\S+)", extracted.read_text()))
     deck = "\n".join([
         "Le of the extracted lna_tin at 20 GHz",

@@ -271,11 +271,11 @@ def test_notch_finder_needs_c3(tmp_path):
 
 
 def test_short_search_runs_and_records(tmp_path):
-    # stage 1 as make all leaves it (own extraction of lna_tin, schematic of lna_q1core), at tt only
+    # stage 1 as make all leaves it (the composed extraction of lna_stage1), at tt only
     from aalna import kit
     from aalna import spec as specification
 
-    stage1 = (kit.ROOT / "build" / "extracted" / "lna_tin.spice", kit.ROOT / "build" / "netlist" / "lna_q1core.spice")
+    stage1 = (kit.ROOT / "build" / "extracted" / "lna_stage1.spice",)
     spec = specification.load(kit.ROOT / "specs" / "lna.toml")
     sizes = committed_itx()
     rows, best = interstage.run_search(spec, sizes, tmp_path, 2, workers=2, short=True, stage1=stage1,

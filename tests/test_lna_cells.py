@@ -25,22 +25,21 @@ def test_compose_replaces_every_flat_device_of_the_coil_cells():
     composed = body(lna_cells.compose(schematic, cells()))
     names = [line.split()[0] for line in composed]
     # the coils keep the schematic's names, so the K lines find them; each appears once
-    for coil in ("XLB", "XLE", "XL1", "XL2", "XL3", "XLT"):
+    for coil in ("XL1", "XL2", "XL3", "XLT"):
         assert names.count(coil) == 1
-    # the output match, the pad paths and the blocks stay as drawn
-    for kept in ("XLOUT", "XCOUT", "XROUT", "XRIN", "XCIN", "XRL", "xcore1", "xcore2", "xbias"):
+    # the output match, the output pad path and the blocks stay as drawn; stage 1 is the unit's block
+    for kept in ("XLOUT", "XCOUT", "XROUT", "XRL", "xstage1", "xcore2", "xbias"):
         assert names.count(kept) == 1
     lines = {line.split()[0]: line.split() for line in composed}
     # a coil now hangs on the extraction's lead node, which its wire resistance joins to the schematic's net
     assert lines["XL1"][1:3] == ["out1__coil_lna_itx", "vdd__coil_lna_itx"]
     assert lines["Rw_out1_lna_itx"][1:3] == ["out1", "out1__coil_lna_itx"]
     # a net that the lna schematic does not name keeps the cell's own name, with the cell's as a suffix
-    assert lines["XLB"][1:3] == ["in__coil_lna_tin", "base__coil_lna_tin"]
-    assert lines["Rw_in_lna_tin"][1:3] == ["rfin", "in__coil_lna_tin"]
+    assert lines["XL3"][1:3] == ["n3__coil_lna_itx", "gnd__XL3_lna_itx"]
     extracted = sum(len(lna_cells.subckt(netlist(f"build/extracted/{cell}.spice"), cell, cell)[1])
                     for cell in lna_cells.COIL_CELLS)
-    # lna_tin places two devices and lna_itx seven
-    assert len(composed) == len(body(schematic)) - 9 + extracted
+    # lna_itx places seven devices
+    assert len(composed) == len(body(schematic)) - 7 + extracted
 
 
 def test_compose_names_a_missing_device():
@@ -66,9 +65,9 @@ def test_compose_refuses_an_extraction_with_other_ports():
 
 def test_compose_refuses_a_garbled_line():
     found = cells()
-    schematic_text, extracted = found["lna_tin"]
-    found["lna_tin"] = (schematic_text, extracted.replace("XLE emit__coil", "XLE emit__coil rubbish_model"
-                                                          ).replace(" inductor w=3e-6", " w=3e-6"))
+    schematic_text, extracted = found["lna_itx"]
+    line = next(line for line in extracted.splitlines() if line.startswith("XLT "))
+    found["lna_itx"] = (schematic_text, extracted.replace(line, line.replace(" inductor ", " rubbish_model ")))
     with pytest.raises(AalnaError, match="names no model"):
         lna_cells.compose(netlist("build/netlist/lna.spice"), found)
 
@@ -138,16 +137,18 @@ def test_pdc_equals_the_sum_of_the_branch_currents(tmp_path):
     cell's, stage 1's and stage 2's currents from benches/lna_bias_op.sp, at tt on the schematic.
 
     lna_bias_op grounds both emitters, and in the LNA they reach ground through LE and LT, whose model R
-    (Q 12 at 20 GHz) also stands at DC: a run of lna_op at tt that printed v(xdut.emit) and v(xdut.emit2) read
-    2.25 and 2.71 mV, which lower the stage currents by about 5 % (4.69 and 2.59 mA in the LNA, stage 2's through LOUT and RL together). The LNA's
-    power therefore lies below the sum, by less than 6 %."""
+    (Q 12 at 20 GHz) and lead resistance also stand at DC. Before stage 1 was drawn as one unit, a run of
+    lna_op at tt that printed v(xdut.emit) and v(xdut.emit2) read 2.25 and 2.71 mV, which lowered the stage
+    currents by about 5 %. In lna_stage1 Le's lead holds the via stack from Q1's emitter strap (0.52 ohm of
+    rlead in xschem/lna_stage1.sch), and the run of this test at tt on the committed sizes read 13.89 mW
+    against a sum of 15.05 mW, 7.7 % below it. The LNA's power therefore lies below the sum, by less than 10 %."""
     schematic = kit.ROOT / "build" / "netlist" / "lna.spice"
     op = spice.run_deck(decks.corner_deck(netlist("benches/lna_op.sp"), "tt", [schematic]), tmp_path / "op",
                         name="lna_op", expect=("pdc_mw",))
     bias = spice.run_deck(decks.corner_deck(netlist("benches/lna_bias_op.sp"), "tt", [schematic]), tmp_path / "bias",
                           name="bias_op", expect=("ibias_ma", "ic1_ma", "ic2_ma"))
     hand_mw = 1.8 * (bias["ibias_ma"] + bias["ic1_ma"] + bias["ic2_ma"])
-    assert 0.94 * hand_mw < op["pdc_mw"] < hand_mw
+    assert 0.90 * hand_mw < op["pdc_mw"] < hand_mw
     # and the sum is not that of one stage alone, nor twice it
     assert abs(op["pdc_mw"] - 1.8 * bias["ic1_ma"]) > 0.2 * op["pdc_mw"]
 

@@ -20,10 +20,15 @@ def schematic():
 
 
 def core_nets(text):
-    """Nets that each core instance of the lna subcircuit takes on its out and vcas pins."""
+    """Nets that stage 1 (the unit, on its out1 and vcas pins) and core 2 take in the lna subcircuit, keyed by the
+    core each holds and by the core's pin names."""
     _, body = lna_cells.subckt(text, "lna", "lna netlist")
-    nets = {}
-    for cell in ("lna_q1core", "lna_q2core"):
+    pins, _ = lna_cells.subckt(text, "lna_stage1", "lna netlist")
+    lines = [line.split() for line in body if line.split()[-1] == "lna_stage1"]
+    assert len(lines) == 1, f"{len(lines)} instances of lna_stage1 in lna"
+    unit = dict(zip(pins, lines[0][1:-1]))
+    nets = {"lna_q1core": {"out": unit["out1"], "vcas": unit["vcas"]}}
+    for cell in ("lna_q2core",):
         pins, _ = lna_cells.subckt(text, cell, "lna netlist")
         lines = [line.split() for line in body if line.split()[-1] == cell]
         assert len(lines) == 1, f"{len(lines)} instances of {cell} in lna"
@@ -72,13 +77,13 @@ def lines_of(text):
 
 def test_strap_moves_the_returns_of_each_stage():
     lines = lines_of(kick_strap.with_strap(schematic(), 20, 40, "test"))
-    assert lines["XLE"][2] == "gnd_stage1"
-    assert lines["xcore1"][6] == "gnd_stage1"
+    # stage 1 is the unit, whose one gnd pin is port 1's reference at Le's cold end
+    assert lines["xstage1"][5] == "gnd_stage1"
     for name in ("XCDEC", "XL3", "XC3", "XLT", "XCT"):
         assert lines[name][2] == "gnd_stage2"
     assert lines["xcore2"][6] == "gnd_stage2"
-    # the pads and the bias cell stay on the pin
-    assert lines["XRIN"][2:4] == ["gnd", "gnd"]
+    # the output pad and the bias cell stay on the pin
+    assert lines["XROUT"][2:4] == ["gnd", "gnd"]
     assert lines["xbias"][2] == "gnd"
     assert lines["lstrap_shared"] == ["lstrap_shared", "gnd", "gnd_stage1", "20e-12"]
     assert lines["lstrap_onward"] == ["lstrap_onward", "gnd_stage1", "gnd_stage2", "40e-12"]
@@ -90,9 +95,8 @@ def test_strap_in_the_cells_view_moves_each_cell_to_its_stage():
     # each coil's lead on gnd in lna_itx has a resistor of its own
     itx_gnd = [words for name, words in lines.items() if name.startswith("Rw_gnd_") and name.endswith("_lna_itx")]
     assert itx_gnd and all(words[1] == "gnd_stage2" for words in itx_gnd)
-    assert "gnd_stage1" in lines["Rw_gnd_lna_tin"][1:3]
-    assert "gnd" not in [node for name, words in lines.items() if name.endswith(("_lna_tin", "_lna_itx"))
-                         for node in words[1:3]]
+    assert lines["xstage1"][5] == "gnd_stage1"
+    assert "gnd" not in [node for name, words in lines.items() if name.endswith("_lna_itx") for node in words[1:3]]
 
 
 @pytest.mark.parametrize("shared, onward", [(0, 40), (20, 0), (-20, 40)])

@@ -28,7 +28,7 @@ LNA_NETLIST = kit.ROOT / "build" / "netlist" / "lna.spice"
 T_290_C = 16.85
 T_27_K = 300.15
 BAND_GHZ = (17.7, 21.2)
-RBP = [f"onoise_q.xdut.xcore1.{name}.qnpn13g2_rbp" for name in noise_cases.Q1_INSTANCES]
+RBP = [f"onoise_q.xdut.xstage1.xcore1.{name}.qnpn13g2_rbp" for name in noise_cases.Q1_INSTANCES]
 
 
 def bench_text():
@@ -142,8 +142,8 @@ def test_short_raw_fails(tmp_path, pad, where, message):
     (b"Flags: real", b"Flags: complex", "where 36 points of 5 variables take 2880"),
     (b"inoise_spectrum", b"inoise_spectrux", "no trace inoise_spectrum"),
     # one of the two RBP traces renamed: a lone xq1_0, or xq1_1 without xq1_0
-    (b"xq1_1.qnpn13g2_rbp", b"xq1_1.qnpn13g2_rbx", "RBP traces of stage 1's Q1 are onoise_q.xdut.xcore1.xq1_0"),
-    (b"xq1_0.qnpn13g2_rbp", b"xq1_0.qnpn13g2_rbx", "RBP traces of stage 1's Q1 are onoise_q.xdut.xcore1.xq1_1"),
+    (b"xq1_1.qnpn13g2_rbp", b"xq1_1.qnpn13g2_rbx", "RBP traces of stage 1's Q1 are onoise_q.xdut.xstage1.xcore1.xq1_0"),
+    (b"xq1_0.qnpn13g2_rbp", b"xq1_0.qnpn13g2_rbx", "RBP traces of stage 1's Q1 are onoise_q.xdut.xstage1.xcore1.xq1_1"),
 ])
 def test_garbled_raw_fails(tmp_path, pad, old, new, message):
     data = (pad / "lna_noise.raw").read_bytes()
@@ -160,7 +160,7 @@ def test_garbled_raw_fails(tmp_path, pad, old, new, message):
     ([], False)])
 def test_q1_rbp_traces_follow_the_schematic_names(instances, good):
     names = ["frequency", "inoise_spectrum", "onoise_q.xdut.xcore2.xq1.qnpn13g2_rbp",
-             *[f"onoise_q.xdut.xcore1.{name}.qnpn13g2_rbp" for name in instances]]
+             *[f"onoise_q.xdut.xstage1.xcore1.{name}.qnpn13g2_rbp" for name in instances]]
     if good:
         assert len(post.q1_rbp_traces(names)) == len(instances)
         return

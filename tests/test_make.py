@@ -4,9 +4,13 @@ from aalna import kit
 
 
 def test_make_all_runs_no_signoff():
-    result = subprocess.run(["make", "-n", "all"], cwd=kit.ROOT, capture_output=True, text=True)
+    # make all may take signoff's RC extraction of the core that lna_stage1 composes (signoff extract), and
+    # runs no check of signoff's
+    result = subprocess.run(["make", "-n", "-B", "all"], cwd=kit.ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    assert "signoff" not in result.stdout
+    calls = [line for line in result.stdout.splitlines() if "signoff " in line and not line.startswith("#")]
+    assert calls and all(line.strip().startswith("signoff extract signoff/lna.toml lna_q1core") for line in calls), calls
+    assert "signoff run" not in result.stdout
 
 
 def test_make_signoff_runs_each_configuration():

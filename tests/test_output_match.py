@@ -42,8 +42,8 @@ def test_one_point_replaces_choke_and_block(tmp_path, monkeypatch):
     monkeypatch.setattr(output_match, "W_UM", (4.0,))
     monkeypatch.setattr(output_match, "C_UM", (6.0,))
     monkeypatch.setattr(output_match, "CORNERS", ("tt",))
-    netlists = [kit.ROOT / "build" / "extracted" / "lna_tin.spice", kit.ROOT / "build" / "netlist" / "lna_q1core.spice",
-                kit.ROOT / "build" / "extracted" / "lna_itx.spice", kit.ROOT / "build" / "netlist" / "lna_q2core.spice"]
+    netlists = [kit.ROOT / "build" / "extracted" / "lna_stage1.spice", kit.ROOT / "build" / "extracted" / "lna_itx.spice",
+                kit.ROOT / "build" / "netlist" / "lna_q2core.spice"]
     sizes = lna.read_sizes(kit.ROOT / "design" / "lna.sizes.toml")
     spec = specification.load(kit.ROOT / "specs" / "lna.toml")
     rows = output_match.sweep(sizes, spec, netlists, tmp_path)

@@ -67,7 +67,7 @@ def test_bad_sizes_fail(tmp_path, old, new, message):
 def test_nx_at_limit_passes(tmp_path):
     path = write_sizes(tmp_path, GOOD.replace("q1_nx = 8", "q1_nx = 10"))
     # two model files and one symbol for every block of the lna schematic come with the views
-    assert len(views.write_views("lna", path, tmp_path / "out")) == len(views.VIEWS["lna"]) + 2 + len(views.BLOCKS)
+    assert len(views.write_views("lna", path, tmp_path / "out")) == len(views.VIEWS["lna"]) + 2 + len(views.SYMBOLS)
 
 
 def test_cli_names_unreadable_file(tmp_path):

@@ -6,31 +6,13 @@ K {}
 V {}
 S {}
 E {}
-T {lna: two-stage cascode LNA with the interstage notch and the stage-2 emitter tank; the coupled coils are placed flat so that the K lines of models/lna_coupling.spice name them as the extraction will} 0 -420 0 0 0.4 0.4 {}
+T {lna: two-stage cascode LNA with the interstage notch and the stage-2 emitter tank; stage 1 is the unit lna_stage1, and the coupled coils of the interstage are placed flat so that the K lines of models/lna_coupling.spice name them as the extraction will} 0 -420 0 0 0.4 0.4 {}
 C {iopin.sym} -600 -360 0 0 {name=p1 lab=in}
 C {iopin.sym} -600 -320 0 0 {name=p2 lab=out}
 C {iopin.sym} -600 -280 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -600 -240 0 0 {name=p4 lab=gnd}
 
-C {sg13g2_pr/cap_cmim.sym} -400 0 0 0 {name=CIN model=cap_cmim w=35.0e-6 l=35.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -400 -30 0 0 {name=lcinp lab=in}
-C {lab_pin.sym} -400 30 0 0 {name=lcinm lab=rfin}
-
-C {sg13g2_pr/rppd.sym} -300 0 0 0 {name=RIN w=0.5e-6 l=11.0e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -300 -30 0 0 {name=lrinp lab=in}
-C {lab_pin.sym} -300 30 0 0 {name=lrinm lab=gnd}
-
-C {sg13g2_pr/inductor.sym} -200 0 0 0 {name=LB device=inductor spiceprefix=X w=5.0e-6 s=2.1e-6 d=191.0e-6 nr_r=1 m=1 lead=3.367e-12 rlead=0.1144 clead_p=3.903e-16 clead_m=3.903e-16 format="@spiceprefix@name @pinlist @device w=@w s=@s d=@d nr_r=@nr_r lead=@lead rlead=@rlead clead_p=@clead_p clead_m=@clead_m m=@m"}
-C {lab_pin.sym} -200 -30 0 0 {name=llbp lab=rfin}
-C {lab_pin.sym} -200 30 0 0 {name=llbm lab=base}
-C {lab_pin.sym} -170 30 0 1 {name=llbs lab=gnd}
-
-C {sg13g2_pr/inductor.sym} -100 0 0 0 {name=LE device=inductor spiceprefix=X w=3.0e-6 s=2.1e-6 d=22.0e-6 nr_r=1 m=1 lead=1.62e-12 rlead=0.07333 clead_p=2.591e-16 clead_m=2.591e-16 format="@spiceprefix@name @pinlist @device w=@w s=@s d=@d nr_r=@nr_r lead=@lead rlead=@rlead clead_p=@clead_p clead_m=@clead_m m=@m"}
-C {lab_pin.sym} -100 -30 0 0 {name=llep lab=emit}
-C {lab_pin.sym} -100 30 0 0 {name=llem lab=gnd}
-C {lab_pin.sym} -70 30 0 1 {name=lles lab=gnd}
-
-C {sg13g2_pr/inductor.sym} 0 0 0 0 {name=L1 device=inductor spiceprefix=X w=3.5e-6 s=13.3e-6 d=158.0e-6 nr_r=1 m=1 lead=3.094e-11 rlead=5.559 clead_p=2.865e-15 clead_m=2.865e-15 format="@spiceprefix@name @pinlist @device w=@w s=@s d=@d nr_r=@nr_r lead=@lead rlead=@rlead clead_p=@clead_p clead_m=@clead_m m=@m"}
+C {sg13g2_pr/inductor.sym} 0 0 0 0 {name=L1 device=inductor spiceprefix=X w=3.5e-6 s=13.3e-6 d=158.0e-6 nr_r=1 m=1 lead=3.094e-11 rlead=5.443 clead_p=2.865e-15 clead_m=2.865e-15 format="@spiceprefix@name @pinlist @device w=@w s=@s d=@d nr_r=@nr_r lead=@lead rlead=@rlead clead_p=@clead_p clead_m=@clead_m m=@m"}
 C {lab_pin.sym} 0 -30 0 0 {name=ll1p lab=out1}
 C {lab_pin.sym} 0 30 0 0 {name=ll1m lab=vdd}
 C {lab_pin.sym} 30 30 0 1 {name=ll1s lab=gnd}
@@ -44,7 +26,7 @@ C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CDEC model=cap_cmim w=35.0e-6 l=35.0e
 C {lab_pin.sym} 200 -30 0 0 {name=lcdecp lab=cold}
 C {lab_pin.sym} 200 30 0 0 {name=lcdecm lab=gnd}
 
-C {sg13g2_pr/inductor.sym} 300 0 0 0 {name=L3 device=inductor spiceprefix=X w=7.0e-6 s=2.1e-6 d=121.0e-6 nr_r=1 m=1 lead=5.581e-11 rlead=6.075 clead_p=7.274e-15 clead_m=4.825e-15 format="@spiceprefix@name @pinlist @device w=@w s=@s d=@d nr_r=@nr_r lead=@lead rlead=@rlead clead_p=@clead_p clead_m=@clead_m m=@m"}
+C {sg13g2_pr/inductor.sym} 300 0 0 0 {name=L3 device=inductor spiceprefix=X w=7.0e-6 s=2.1e-6 d=121.0e-6 nr_r=1 m=1 lead=6.029e-11 rlead=5.967 clead_p=7.274e-15 clead_m=4.825e-15 format="@spiceprefix@name @pinlist @device w=@w s=@s d=@d nr_r=@nr_r lead=@lead rlead=@rlead clead_p=@clead_p clead_m=@clead_m m=@m"}
 C {lab_pin.sym} 300 -30 0 0 {name=ll3p lab=n3}
 C {lab_pin.sym} 300 30 0 0 {name=ll3m lab=gnd}
 C {lab_pin.sym} 330 30 0 1 {name=ll3s lab=gnd}
@@ -53,7 +35,7 @@ C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C3 model=cap_cmim w=7.25e-6 l=7.25e-6
 C {lab_pin.sym} 400 -30 0 0 {name=lc3p lab=n3}
 C {lab_pin.sym} 400 30 0 0 {name=lc3m lab=gnd}
 
-C {sg13g2_pr/inductor.sym} 500 0 0 0 {name=LT device=inductor spiceprefix=X w=7.0e-6 s=2.1e-6 d=45.0e-6 nr_r=1 m=1 lead=9.209e-12 rlead=0.9576 clead_p=1.547e-15 clead_m=2.745e-15 format="@spiceprefix@name @pinlist @device w=@w s=@s d=@d nr_r=@nr_r lead=@lead rlead=@rlead clead_p=@clead_p clead_m=@clead_m m=@m"}
+C {sg13g2_pr/inductor.sym} 500 0 0 0 {name=LT device=inductor spiceprefix=X w=7.0e-6 s=2.1e-6 d=45.0e-6 nr_r=1 m=1 lead=1.06e-11 rlead=0.9576 clead_p=1.547e-15 clead_m=2.745e-15 format="@spiceprefix@name @pinlist @device w=@w s=@s d=@d nr_r=@nr_r lead=@lead rlead=@rlead clead_p=@clead_p clead_m=@clead_m m=@m"}
 C {lab_pin.sym} 500 -30 0 0 {name=lltp lab=emit2}
 C {lab_pin.sym} 500 30 0 0 {name=lltm lab=gnd}
 C {lab_pin.sym} 530 30 0 1 {name=llts lab=gnd}
@@ -79,13 +61,12 @@ C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=ROUT w=0.5e-6 l=11.0e-6 model=rppd body=g
 C {lab_pin.sym} 900 -30 0 0 {name=lroutp lab=out}
 C {lab_pin.sym} 900 30 0 0 {name=lroutm lab=gnd}
 
-C {lna_q1core.sym} 0 400 0 0 {name=xcore1}
-C {lab_pin.sym} -80 280 0 0 {name=lxcore1_0 lab=base}
-C {lab_pin.sym} -80 300 0 0 {name=lxcore1_1 lab=emit}
-C {lab_pin.sym} -80 320 0 0 {name=lxcore1_2 lab=out1}
-C {lab_pin.sym} -80 340 0 0 {name=lxcore1_3 lab=vcas}
-C {lab_pin.sym} -80 360 0 0 {name=lxcore1_4 lab=vbias1}
-C {lab_pin.sym} -80 380 0 0 {name=lxcore1_5 lab=gnd}
+C {lna_stage1.sym} 0 400 0 0 {name=xstage1}
+C {lab_pin.sym} -80 300 0 0 {name=lxstage1_0 lab=in}
+C {lab_pin.sym} -80 320 0 0 {name=lxstage1_1 lab=out1}
+C {lab_pin.sym} -80 340 0 0 {name=lxstage1_2 lab=vcas}
+C {lab_pin.sym} -80 360 0 0 {name=lxstage1_3 lab=vbias1}
+C {lab_pin.sym} -80 380 0 0 {name=lxstage1_4 lab=gnd}
 C {lna_q2core.sym} 400 400 0 0 {name=xcore2}
 C {lab_pin.sym} 320 280 0 0 {name=lxcore2_0 lab=base2}
 C {lab_pin.sym} 320 300 0 0 {name=lxcore2_1 lab=emit2}

@@ -30,7 +30,7 @@ GROUND = "gnd"
 # return nodes of each stage, with the schematic's devices that return there and the coil cell that the cells
 # view inlines in their place
 STAGES = {
-    "gnd_stage1": (("XLE", "XCORE1"), "lna_tin"),
+    "gnd_stage1": (("XSTAGE1",), "lna_stage1"),
     "gnd_stage2": (("XCDEC", "XL3", "XC3", "XLT", "XCT", "XCORE2"), "lna_itx"),
 }
 FIGURES = ("kick_peak_mv", "kick_decay_ratio")

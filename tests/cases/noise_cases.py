@@ -13,6 +13,7 @@ PAD_SHUNT_OHM = 2 * 50 * PAD_K / (PAD_K ** 2 - 1)
 
 # the instances that the committed deck reaches inside xdut: the coils of its K lines and stage 1's Q1
 COILS = ("xlb", "xle", "xl1", "xl2", "xl3", "xlt")
+STAGE1_COILS = ("xlb", "xle")
 Q1_INSTANCES = ("xq1_0", "xq1_1")
 
 # a series element then a shunt resistor: F = 1 + (T/T0) |50 + jX|^2 / (R 50), rising with a coil in series and
@@ -48,12 +49,18 @@ def stand_in(network_lines, nets=()):
     reaches in or out, the six coils that the deck's K lines name, the two kit HBTs of stage 1's Q1 and the nets
     that the deck's lines of capacitance between coils reach, so that the committed deck runs on it unchanged
     (its RBP traces are then zero)."""
+    # stage 1 is the unit xstage1, which holds Lb, Le and core 1; the other coils lie flat in lna
+    unit_nets = [net.split(".", 1)[1] for net in nets if net.startswith("xstage1.")]
+    top_nets = [net for net in nets if "." not in net]
     lines = [".subckt stand_in_coil gnd", "l1 gnd a 1n", "ra a gnd 1 noisy=0", ".ends",
              ".subckt stand_in_core gnd",
              *[f"{name} gnd gnd gnd gnd npn13G2 Nx=1" for name in Q1_INSTANCES], ".ends",
+             ".subckt stand_in_stage1 gnd", *[f"{name} gnd stand_in_coil" for name in STAGE1_COILS],
+             "xcore1 gnd stand_in_core", *[f"rtie_{net} {net} gnd 1 noisy=0" for net in unit_nets], ".ends",
              ".subckt lna in out vdd gnd", *network_lines,
-             *[f"{name} gnd stand_in_coil" for name in COILS], "xcore1 gnd stand_in_core",
-             *[f"rtie_{net} {net} gnd 1 noisy=0" for net in nets], ".ends"]
+             *[f"{name} gnd stand_in_coil" for name in COILS if name not in STAGE1_COILS],
+             "xstage1 gnd stand_in_stage1",
+             *[f"rtie_{net} {net} gnd 1 noisy=0" for net in top_nets], ".ends"]
     return "\n".join(lines)
 
 

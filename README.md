@@ -76,12 +76,12 @@ the number.
 | `make views` | `aalna views lna`: the schematics and symbols of the cells and of `lna`, the benches, the coil models and the K lines, from `design/lna.sizes.toml` into `build/views/` |
 | `make netlist` | xschem netlists of the five cells and of the `lna` top schematic from `xschem/`, into `build/netlist/` |
 | `make layout` | klayout.db layout of the five cells from `layout/` and the sizes, into `build/gds/` |
-| `make extract` | `aalna/extract.py` on every cell that holds coils, into `build/extracted/` |
+| `make extract` | `aalna/extract.py` on `lna_itx`, `signoff extract` on `lna_q1core`, and `aalna/stage1.py` on `lna_stage1`, into `build/extracted/` |
 | `make lna` | `make size`, `make all`, then `signoff run signoff/lna.toml`, and prints `signoff/pending` at its end, as CI does |
 | `make crossings` | outside CI: the core's op and sp benches where the corners cross, the two-stage sp bench and the whole LNA's sp, noise, op and kick benches on its schematic at the crossings and at cap_cmim bcs and wcs against typical transistors |
 | `make check-nf-hand` | the NF script against a hand-worked common-emitter stage at 1 GHz |
 | `make input-match` | outside CI: step 4 on the lumped stage 1, 300 trials, which also choose Q1's emitter count |
-| `make input-match-extracted` | outside CI: step 4 again, 150 trials, each on the stage-1 benches with its own extracted `lna_tin` and the `lna_q1core` of the last signoff run; this pass chose the committed `lna_tin` |
+| `make input-match-extracted` | outside CI: step 4 again, 300 trials, each candidate `lna_stage1` drawn with its feeds round the committed core and run on the stage-1 benches on its composed extraction; this pass chose the committed transformer (`doc/lna_sizing.rst`, Stage 1 drawn as one unit) |
 | `make interstage` | outside CI: step 5, the first pass of the interstage and its TPE search on the lumped cell, 200 trials with the transformer notch alone and 300 with the stage-2 emitter tank |
 | `make interstage-extracted` | outside CI: step 5 again, 200 trials, each on its own extracted `lna_itx` and the `lna_q2core` of the last signoff run, with a kick transient on every trial that would lead the search |
 | `make interstage-refined` | outside CI: step 5 once more, 150 trials in a box round the committed interstage, each on its own extracted `lna_itx` and the `lna_q2core` of the last signoff run; this pass chose the committed `lna_itx` (table `[interstage_refined]`) |
@@ -114,6 +114,8 @@ prose, `aalna` stands for `.venv/bin/python -m aalna`.
 | `.venv/bin/python -m aalna.checks.nf_hand` | the NF hand check; prints the script, mirrored and textbook values |
 | `.venv/bin/python -m aalna.checks.nf_hand --rbp-20g` | NFmin of the stage-1 cascode at 20 GHz with and without the RBP noise that ngspice 45 places across RE |
 | `.venv/bin/python -m aalna.extract GDS --cell CELL --schematic NETLIST --out FILE` | the own extraction of a cell with coils |
+| `.venv/bin/python -m aalna.stage1 extract GDS --schematic NETLIST --core NETLIST --out FILE` | the composed extraction of `lna_stage1`: the own extraction of its coils, caps and wires with the core left out, joined to signoff's extraction of the core, and checked device by device against the schematic |
+| `.venv/bin/python -m aalna.stage1 feeds` | length, R, L and C of every feed of `lna_stage1` as drawn from the committed sizes; exits 1 on a feed over 20 um |
 | `.venv/bin/python -m aalna.post stage1-sp`, `stage1-noise`, `twostage-sp`, `lna-sp` | the post scripts of the stage-1, two-stage and whole-LNA sp benches: S11, S21, S22 and NF over the band, rejection, slope, the notch, and mu and mu' over 0.1 to 60 GHz with 50 points a decade below 1 GHz (Edwards-Sinsky formulas in numpy on the scikit-rf Network), from the raw files in `$SIGNOFF_DIR` |
 
 Each command stops with one line that names the file, key or setting at fault and a non-zero exit on bad
@@ -131,7 +133,7 @@ the table.
 | step | runs | time |
 |---|---|---|
 | install (apt packages, venv) | none | 29 s |
-| `make all` | none (views, xschem netlists of 5 cells and the `lna` top schematic, klayout.db layout of 5 cells, own extraction of `lna_tin` and `lna_itx`) | 12 s |
+| `make all` | none (views, xschem netlists of 5 cells and the `lna` top schematic, klayout.db layout of 5 cells, own extraction of `lna_itx`, the composed extraction of `lna_stage1` with `signoff extract` of its core, and the table of its feeds) | 12 s |
 | `make test` | 599 tests: short sweeps, a 3-trial input-match search, a 2-trial interstage search at tt and a one-point output match, NF hand check, noise parameters, the notch formula against simulated zeros, mu and mu' by hand and on a narrow dip below 1 GHz, pdc_mw against the bias bench's currents, RL's DC current against its divider, the cells view's netlist and the shunt-load choice, coil model against the extraction of one coil drawn alone, coupling, extraction, the whole LNA's noise bench on hand-known stand-ins and raw files and its kick bench's nodes, post scripts on hand-known decks and traces, the bad inputs of `tests/cases/bad_inputs.toml`, and the layout make rule on bad sizes files | 95 s |
 | `make signoff` (`signoff/lna.toml`) | DRC, LVS and extraction of 5 cells, 15 benches at 7 corners (105 deck runs, the whole LNA's sp, noise, op and kick on its schematic), 9 faults | 94 s |
 | `.ci/run` whole | | 231 s |

@@ -685,7 +685,9 @@ hand sums of the third review, not from the project's testbenches.
        ``test_a_feed_just_past_the_limit_is_named``,
        ``test_gnd_feed_agrees_with_a_hand_calculation``), and the stage-1 rows on the composed
        extraction of the unit at seven corners in ``signoff run signoff/lna.toml``.
-     - STAGE1_STATUS
+     - Fixed: both stage-1 rows met at seven corners on the unit (S11 -11.56 dB at worst, NF 2.88 dB
+       at worst, ``doc/lna_sizing.rst``, Stage 1 drawn as one unit); the NF row at the crossing
+       hbt_slow_rc_fast_hot is a listed miss (``open:lna:check/crossing_stage1_nf``).
    * - L4
      - The own extraction wrote coils, caps and one R per coil net, with no HBT, rppd or core,
        so it could not extract a cell that holds the core.

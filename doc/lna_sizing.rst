@@ -441,9 +441,16 @@ run, each with seed 20261222:
      - trial 273: Lb one turn, d 183.5 um, w 6.5 um, Le d 20 um, w 3 um, gap 24.5 um, k -0.009 (geometric
        -0.013)
      - S11 -13.11 to -11.56 dB (fast_cold), NF 1.81 to 2.88 dB
+   * - 4, 300 trials, as attempt 3 with hbt_slow_rc_fast_hot as a fourth search corner
+     - as attempt 3, on a drawing whose Metal2 base landing ran 6 um up over the base feed rppd (Lb's
+       ``rlead`` 1.10 ohm where it is 1.41)
+     - trial 225: Lb d 179 um, w 5.5 um, Le d 20 um, w 3 um, gap 23.5 um
+     - S11 -13.23 to -11.50 dB (fast_cold), NF 1.78 to 3.03 dB (hbt_slow_rc_fast_hot)
 
 Attempts 1 and 2 ran on the first drawing, whose emitter stack held fewer cuts; the committed unit is attempt
-3's. With Le 24.5 um below Lb the two coils are nearly uncoupled, as on the separate cells. The committed
+3's, and the committed drawing and search are those of attempt 3. Attempt 4 asked whether the crossing where
+the noise is worst could be met as well: its best trial keeps 1.50 dB of S11 margin and reads 3.03 dB of NF
+there, so that row stays a listed miss; it was not kept, because its S11 margin is below attempt 3's. With Le 24.5 um below Lb the two coils are nearly uncoupled, as on the separate cells. The committed
 transformer of the separate cells, drawn as a unit, read S11 -11.08 dB at slow_hot and NF 2.95 dB on the first
 drawing (``signoff sim`` of both stage-1 benches), and -12.01 and 2.93 dB on the widened stack (attempt 3's
 first trial).
@@ -453,7 +460,8 @@ On the composed extraction of the committed unit both stage-1 rows hold at the s
 at fast_cold, 1.56 dB of margin; NF 1.81 to 2.88 dB, worst at slow_hot. At the crossings (``signoff sim`` of
 both benches, ``build/crossings/stage1.txt``) S11 reads -14.10 to -11.37 dB and NF 1.65 to 3.06 dB: the NF
 row is missed at hbt_slow_rc_fast_hot by 0.06 dB, a listed miss (``open:lna:check/crossing_stage1_nf``). The
-fault ``emitter_length_halved`` is run by signoff on the unit.
+fault ``emitter_length_halved`` (Q1 of one device) is caught on the unit by ``stage1_s11_max_db``, which reads
+-6.84 to -5.19 dB under it (``signoff run signoff/lna.toml``, faults).
 
 .. figure:: figures/input_match_unit.png
 

@@ -75,9 +75,11 @@ def test_bad_input_stops_with_one_line(tmp_path, case):
     assert len(lines) == 1 and lines[0].startswith(fill(case["says"], places)), result.stderr
     assert "Traceback" not in result.stdout + result.stderr
 
-    # nothing written beside the inputs, and no input changed
+    # nothing written beside the inputs, and no input changed, but for the prerequisites that make builds
+    # from good inputs before it reaches the bad one (the core that lna_stage1 is drawn round)
+    prerequisites = {tmp_path / name for name in case.get("prerequisites", [])}
     after = {path: data for path, data in written(tmp_path).items()
-             if not (case.get("study") and places["out"] in path.parents)}
+             if not (case.get("study") and places["out"] in path.parents) and path not in prerequisites}
     assert after == before
 
 

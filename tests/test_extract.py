@@ -328,3 +328,39 @@ def test_each_coil_on_a_shared_net_has_its_own_lead():
     assert own["XL3"] == pytest.approx(leads[frozenset(("n3", "gnd"))]["r"] - values["Rw_n3"], rel=1e-3)
     assert own["XLT"] == pytest.approx(leads[frozenset(("emit2", "gnd"))]["r"] - values["Rw_emit2"], rel=1e-3)
     assert own["XL3"] > 2 * own["XLT"]
+
+
+def one_net(tmp_path, boxes, layer=30):
+    """A cell of boxes on one metal with one label, its l2n, the labelled net and the wires."""
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("wire")
+    for box in boxes:
+        cell.shapes(layout.layer(layer, 0)).insert(db.DBox(*box))
+    x1, y1 = boxes[0][:2]
+    cell.shapes(layout.layer(layer, 25)).insert(db.DText("w", db.DTrans(db.DVector(x1 + 0.1, y1 + 0.1))))
+    l2n, wires, cuts = extract.connect_stack(layout, cell)
+    net = next(net for net in l2n.netlist().top_circuit().each_net() if net.name == "w")
+    return layout, l2n, net, wires, cuts
+
+
+@pytest.mark.parametrize("height, counted", [(4.4, False), (4.6, True)])
+def test_a_pad_within_its_aspect_adds_no_squares(tmp_path, height, counted):
+    # a 3 um wide Metal3 box, 1.467 or 1.533 times as tall as wide, about the 1.5 of a via stack's pad
+    layout, l2n, net, wires, cuts = one_net(tmp_path, [(0, 0, 3, height)])
+    lead = {name: list(l2n.shapes_of_net(net, wires[name], True).merged().each()) for name in extract.STACK}
+    resistance = extract.lead_resistance(l2n, net, cuts, [lead])
+    # by hand: (P/2)^2 / A - 2 squares of 0.088 ohm for a bar that carries its current along its length
+    squares = (3 + height) ** 2 / (3 * height) - 2
+    assert resistance == (pytest.approx(0.088 * squares, rel=1e-6) if counted else 0.0)
+
+
+def test_a_bent_wire_is_two_bars(tmp_path):
+    # an L of TopMetal2: a foot 60 by 4 um and a leg 5 by 40 um above its left end
+    layout, l2n, net, wires, _ = one_net(tmp_path, [(0, 0, 60, 4), (0, 4, 5, 44)], layer=134)
+    bars = extract.net_bars(l2n, net, wires, layout.dbu)
+    # the corner square goes to one of the two, so the leg is 40 or 44 um and the foot 60 or 55 um
+    (leg, leg_w), (foot, foot_w) = sorted((bar.end_um - bar.start_um, bar.w_um) for bar in bars)
+    assert len(bars) == 2 and (leg_w, foot_w) == (pytest.approx(5.0), pytest.approx(4.0))
+    assert (round(leg, 3), round(foot, 3)) in ((40.0, 60.0), (44.0, 55.0))

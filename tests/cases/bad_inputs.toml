@@ -51,19 +51,20 @@ says = "aalna: error: {sizes}: [input_match] emitters = 'abc' must be a number"
 name = "Lb below its width"
 edit = {table = "lna_tin", key = "lb_d_um", line = "lb_d_um = 3.0"}
 command = ["aalna", "views", "lna", "--sizes", "{sizes}", "--out", "{out}"]
-says = "aalna: error: {sizes}: [lna_tin] Lb (lb_d_um = 3.0, lb_w_um = 5.0, lb_s_um = 2.1, lb_turns = 1) cannot be drawn: coil diameter 3.0 um is below 29.220 um"
+says = "aalna: error: {sizes}: [lna_tin] Lb (lb_d_um = 3.0, lb_w_um = 6.5, lb_s_um = 2.1, lb_turns = 1) cannot be drawn: coil diameter 3.0 um is below 36.460 um"
 
 [[case]]
 name = "Lb just under the kit's least d"
-edit = {table = "lna_tin", key = "lb_d_um", line = "lb_d_um = 29.24"}
+edit = {table = "lna_tin", key = "lb_d_um", line = "lb_d_um = 36.48"}
 command = ["aalna", "views", "lna", "--sizes", "{sizes}", "--out", "{out}"]
-says = "aalna: error: {sizes}: [lna_tin] lb_d_um = 29.24 is below 29.25 um, the least d of the kit inductor"
+says = "aalna: error: {sizes}: [lna_tin] lb_d_um = 36.48 is below 36.49 um, the least d of the kit inductor"
 
 [[case]]
 name = "Lb below its width, make layout"
 edit = {table = "lna_tin", key = "lb_d_um", line = "lb_d_um = 3.0"}
-command = ["make", "{tmp}/gds/lna_tin.gds", "SIZES={sizes}", "GDS_DIR={tmp}/gds"]
-says = "layout: error: {sizes}: [lna_tin] Lb (lb_d_um = 3.0, lb_w_um = 5.0, lb_s_um = 2.1, lb_turns = 1) cannot be drawn"
+command = ["make", "{tmp}/gds/lna_stage1.gds", "SIZES={sizes}", "GDS_DIR={tmp}/gds"]
+prerequisites = ["gds/lna_q1core.gds"]
+says = "layout: error: {sizes}: [lna_tin] Lb (lb_d_um = 3.0, lb_w_um = 6.5, lb_s_um = 2.1, lb_turns = 1) cannot be drawn"
 
 [[case]]
 name = "Le just under the kit's least d"
@@ -152,7 +153,7 @@ exit = 2
 
 [[accepted]]
 name = "Lb at the kit's least d"
-edit = {table = "lna_tin", key = "lb_d_um", line = "lb_d_um = 29.25"}
+edit = {table = "lna_tin", key = "lb_d_um", line = "lb_d_um = 36.49"}
 command = ["aalna", "views", "lna", "--sizes", "{sizes}", "--out", "{out}"]
 
 [[accepted]]

@@ -7,8 +7,8 @@ every case of the second review of the plan (S1 to S4), and the cases of the thi
 of the plan (W1 to W6) with its checks of the landed figures (C1 to C5), and the cases found while the
 interstage, the bias cell and the whole-LNA schematic were built (I1 to I9), and the cases of a review
 of the landed head by use and by recomputation (U1 to U6), the cases found when the coil models took
-their own capacitance (M1 to M5), and the cases of the fourth review of the plan (../shared/design-review.md,
-Whole-LNA layout step) that stage 1's unit answers (L1 and L4). Each row gives the
+their own capacitance (M1 to M5), and the cases of the fourth review of the plan (the plan's design review, section Whole-LNA layout step)
+that stage 1's unit answers (L1 and L4). Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. Where the covering test is not built yet, the row says so and its item stays in
 ``signoff/pending``. The figures of the W and C rows come from the short ngspice runs and
@@ -659,7 +659,8 @@ hand sums of the third review, not from the project's testbenches.
      - ``signoff run signoff/lna.toml``: every binding row met on the schematic;
        twostage_s21_min_db 17.98 dB at slow_hot.
      - Open for the two-stage S21 row, pending as ``lna:spec:twostage_s21_min_db`` with its
-       attempts. ``notch_cap_halved_design`` is caught again, at 19.77 dB.
+       attempts. ``notch_cap_halved_design`` was caught again, at 19.77 dB; since stage 1 is the unit
+       ``lna_stage1`` it escapes at 20.29 dB, a listed miss (``lna:faults:notch_cap_halved_design``).
    * - M5
      - The whole LNA's rejection row had no fault of its own on the schematic, because the
        extracted item of every whole-LNA row waits for the layout.

@@ -158,3 +158,38 @@ def test_composed_core_alone_agrees_with_signoff_in_gain(tmp_path):
     print(f"core gain at 20 GHz: signoff's extraction {gains['signoff']:.3f} dB, composed {gains['composed']:.3f} dB")
     assert gains["composed"] == pytest.approx(gains["signoff"], abs=0.1)
     assert gains["signoff"] > 10
+
+
+def rppd_cell(heads=True):
+    """An rppd of 0.5 by 11 um as layout/lna_stage1.py draws RIN, its heads labelled a and b on Metal1."""
+    import klayout.db as db
+    import lna_stage1
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("r")
+    bottom, top = lna_stage1.rppd(cell, 0.0, 0.0, 11.0)
+    for name, head in (("a", bottom), ("b", top)):
+        cell.shapes(layout.layer(8, 25)).insert(db.DText(name, db.DTrans(db.DVector((head[0] + head[2]) / 2,
+                                                                                    (head[1] + head[3]) / 2))))
+    if not heads:
+        poly = layout.layer(5, 0)
+        first = next(iter(cell.shapes(poly).each()))
+        cell.shapes(poly).erase(first)
+    return layout, cell
+
+
+def test_rppd_is_found_with_its_size_and_nets():
+    from aalna import extract
+    layout, cell = rppd_cell()
+    l2n, wires, _ = extract.connect_stack(layout, cell)
+    [found] = extract.find_resistors(layout, cell, l2n, wires, "r")
+    assert (found["w"], found["l"]) == (pytest.approx(0.5), pytest.approx(11.0))
+    assert [net.name for net in found["terminals"]] == ["a", "b"]
+
+
+def test_rppd_without_a_head_is_refused():
+    from aalna import extract
+    layout, cell = rppd_cell(heads=False)
+    l2n, wires, _ = extract.connect_stack(layout, cell)
+    with pytest.raises(AalnaError, match="has 1 heads, not 2"):
+        extract.find_resistors(layout, cell, l2n, wires, "r")

@@ -132,23 +132,34 @@ def test_load_choice_breaks_a_tie_with_the_larger_resistance():
     assert lna_cells.load_choice([point(1000, 0.8), point(1400, 0.8)])["ohm"] == 1400
 
 
+PDC_MISS_ROW = "open:lna:check/pdc_branch_sum"
+
+
 def test_pdc_equals_the_sum_of_the_branch_currents(tmp_path):
     """Second computation of pdc_mw: the supply's power from benches/lna_op.sp against 1.8 V times the bias
     cell's, stage 1's and stage 2's currents from benches/lna_bias_op.sp, at tt on the schematic.
 
     lna_bias_op grounds both emitters, and in the LNA they reach ground through LE and LT, whose model R
-    (Q 12 at 20 GHz) and lead resistance also stand at DC. Before stage 1 was drawn as one unit, a run of
-    lna_op at tt that printed v(xdut.emit) and v(xdut.emit2) read 2.25 and 2.71 mV, which lowered the stage
-    currents by about 5 %. In lna_stage1 Le's lead holds the via stack from Q1's emitter strap (0.52 ohm of
-    rlead in xschem/lna_stage1.sch), and the run of this test at tt on the committed sizes read 13.89 mW
-    against a sum of 15.05 mW, 7.7 % below it. The LNA's power therefore lies below the sum, by less than 10 %."""
+    (Q 12 at 20 GHz) also stands at DC: a run of lna_op at tt that printed v(xdut.emit) and v(xdut.emit2) read
+    2.25 and 2.71 mV, which lower the stage currents by about 5 % (4.69 and 2.59 mA in the LNA, stage 2's through LOUT and RL together). The LNA's
+    power therefore lies below the sum, by less than 6 %.
+
+    Since stage 1 is the unit lna_stage1, Le's lead holds the via stack on Q1's emitter strap, and the LNA's
+    power lies 7.7 % below the sum (13.89 against 15.05 mW at tt), past the 6 %: a listed miss on its pending
+    row, which this test asserts, so that the row goes the day the miss does."""
     schematic = kit.ROOT / "build" / "netlist" / "lna.spice"
     op = spice.run_deck(decks.corner_deck(netlist("benches/lna_op.sp"), "tt", [schematic]), tmp_path / "op",
                         name="lna_op", expect=("pdc_mw",))
     bias = spice.run_deck(decks.corner_deck(netlist("benches/lna_bias_op.sp"), "tt", [schematic]), tmp_path / "bias",
                           name="bias_op", expect=("ibias_ma", "ic1_ma", "ic2_ma"))
     hand_mw = 1.8 * (bias["ibias_ma"] + bias["ic1_ma"] + bias["ic2_ma"])
-    assert 0.90 * hand_mw < op["pdc_mw"] < hand_mw
+    print(f"pdc {op['pdc_mw']:.3f} mW against the branch sum {hand_mw:.3f} mW "
+          f"({(1 - op['pdc_mw'] / hand_mw) * 100:.1f} % below it)")
+    assert op["pdc_mw"] < hand_mw
+    within = 0.94 * hand_mw < op["pdc_mw"]
+    listed = any(line.split()[:1] == [PDC_MISS_ROW] for line in netlist("signoff/pending").splitlines())
+    assert within != listed, ("the sum holds within 6 %, so remove " if within else
+                              "the sum misses 6 %, and signoff/pending lacks ") + PDC_MISS_ROW
     # and the sum is not that of one stage alone, nor twice it
     assert abs(op["pdc_mw"] - 1.8 * bias["ic1_ma"]) > 0.2 * op["pdc_mw"]
 

@@ -1,3 +1,4 @@
+import math
 import os
 import tomllib
 from pathlib import Path
@@ -6,6 +7,31 @@ from aalna import AalnaError
 
 KIT = "ihp-sg13g2"
 ROOT = Path(__file__).resolve().parent.parent
+
+# sheet resistance (ohm/sq), area capacitance (aF/um2), perimeter capacitance (aF/um) to substrate and
+# thickness (um), typical values of the kit's Magic extraction rules
+METALS = {
+    "Metal1": {"layer": (8, 0), "label": (8, 25), "sheet": 0.110, "area": 35.015, "fringe": 39.585, "t": 0.42},
+    "Metal2": {"layer": (10, 0), "label": (10, 25), "sheet": 0.088, "area": 18.180, "fringe": 34.798, "t": 0.49},
+    "Metal3": {"layer": (30, 0), "label": (30, 25), "sheet": 0.088, "area": 11.994, "fringe": 31.352, "t": 0.49},
+    "Metal4": {"layer": (50, 0), "label": (50, 25), "sheet": 0.088, "area": 8.948, "fringe": 29.083, "t": 0.49},
+    "Metal5": {"layer": (67, 0), "label": (67, 25), "sheet": 0.088, "area": 7.136, "fringe": 27.527, "t": 0.49},
+    "TopMetal1": {"layer": (126, 0), "label": (126, 25), "sheet": 0.018, "area": 5.649, "fringe": 37.383, "t": 2.0},
+    "TopMetal2": {"layer": (134, 0), "label": (134, 25), "sheet": 0.011, "area": 3.233, "fringe": 31.175, "t": 3.0},
+}
+# cut layers between the metals above, with the resistance of one cut (ohm)
+VIAS = [("Via1", (19, 0), 9.0), ("Via2", (29, 0), 9.0), ("Via3", (49, 0), 9.0), ("Via4", (66, 0), 9.0),
+        ("TopVia1", (125, 0), 2.2), ("TopVia2", (133, 0), 1.1)]
+STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+# sidewall coupling between nets on one metal, aF per um of parallel run: c / (gap + offset)
+SIDEWALL = {"Metal1": (28.735, -0.057), "Metal2": (40.981, -0.033), "Metal3": (37.679, -0.045),
+            "Metal4": (49.526, 0.004), "Metal5": (53.129, 0.021), "TopMetal1": (162.172, 0.343),
+            "TopMetal2": (227.323, 1.893)}
+# half of a crossing window of layout/coils.py, crossing_reach_um, is s (sqrt(2) - 1/2) + w / sqrt(2)
+CROSSING_S, CROSSING_W = math.sqrt(2) - 0.5, 1 / math.sqrt(2)
+# a coil's track runs this many apothems a turn; its own capacitance follows from it, in the extraction and
+# in the coil model alike
+TRACK_PER_APOTHEM = 16 * math.tan(math.pi / 8)
 
 
 def check_pdk_setting():

@@ -340,15 +340,13 @@ def wheeler_lines():
 
 def capacitance_lines():
     """.param lines of a coil's own capacitance, the formulas of extract.coil_capacitance_f in metres."""
-    from aalna import extract
-
-    metal = extract.METALS["TopMetal2"]
-    side, offset = extract.SIDEWALL["TopMetal2"]
-    apothem = f"{extract.TRACK_PER_APOTHEM:.9f}"
+    metal = kit.METALS["TopMetal2"]
+    side, offset = kit.SIDEWALL["TopMetal2"]
+    apothem = f"{kit.TRACK_PER_APOTHEM:.9f}"
     return [
         f".param track={{{apothem}*(nr_r*(d+w)/2+(w+s)*nr_r*(nr_r-1)/2)}}",
         f".param facing={{(nr_r-1)*({apothem}*((d+w)/2+(w+s)*(nr_r-1)/2)"
-        f"-2*({extract.CROSSING_S:.9f}*s+{extract.CROSSING_W:.9f}*w))}}",
+        f"-2*({kit.CROSSING_S:.9f}*s+{kit.CROSSING_W:.9f}*w))}}",
         f".param csub={{(track-s)*(w*{metal['area'] * 1e-6:.6g}+2*{metal['fringe'] * 1e-12:.6g})"
         f"+2*w*{metal['fringe'] * 1e-12:.6g}}}",
         f".param cends={{{side * 1e-18:.6g}*facing/(s+{offset * 1e-6:.6g})/(nr_r*nr_r)}}",
@@ -358,11 +356,9 @@ def capacitance_lines():
 def model_text():
     """Text of models/inductors.spice: L, R and the track's own capacitance of the kit inductor2 symbol, and
     L and R of the inductor3 symbol."""
-    from aalna import extract
-
     loss = f"{2 * math.pi:.10f}*{Q_FREQUENCY_HZ / 1e9:g}e9/{Q_AT_20GHZ:g}"
-    metal = extract.METALS["TopMetal2"]
-    side, offset = extract.SIDEWALL["TopMetal2"]
+    metal = kit.METALS["TopMetal2"]
+    side, offset = kit.SIDEWALL["TopMetal2"]
     return "\n".join([
         "* written by aalna/passives.py (model_text), lumped coils for the SG13G2 inductor and inductor3",
         "* symbols. L is the modified Wheeler value of an octagonal spiral (Mohan et al., IEEE JSSC 1999)",

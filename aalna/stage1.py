@@ -70,14 +70,14 @@ def feed_figures(feeds):
     """Length (um), R (ohm), L (H) and C to substrate (F) of each feed, from its drawn pieces and its via stack.
 
     A piece is a bar of its metal along the axis that it carries current on; its R is sheet times squares, its L the bar formula and
-    its C area and fringe from the kit's Magic table (aalna/extract.py, METALS). Each cut level of the stack adds
+    its C area and fringe from the kit's Magic table (aalna/kit.py, METALS). Each cut level of the stack adds
     the resistance of one cut over the number of cuts that its box holds.
     """
     figures = {}
     for name, feed in feeds.items():
         length = r = inductance = c = 0.0
         for metal, (x1, y1, x2, y2), axis in feed["pieces"]:
-            layer = extract.METALS[metal]
+            layer = kit.METALS[metal]
             along, across = (x2 - x1, y2 - y1) if axis == "x" else (y2 - y1, x2 - x1)
             if along <= 0 or across <= 0:
                 continue
@@ -91,7 +91,7 @@ def feed_figures(feeds):
     return figures
 
 
-CUT_OHM = {name: ohm for name, _, ohm in extract.VIAS}
+CUT_OHM = {name: ohm for name, _, ohm in kit.VIAS}
 
 
 def cut_count(via, width_um, height_um):

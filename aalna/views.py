@@ -175,7 +175,7 @@ def tin_coupling(sizes, source="design/lna.sizes.toml"):
     lb = passives.wheeler_inductance_h(tin["lb_d_um"], tin["lb_w_um"], tin["lb_s_um"], tin["lb_turns"])
     le = passives.wheeler_inductance_h(tin["le_d_um"], tin["le_w_um"], coils.LEAD_GAP_UM, 1)
     lead_b, lead_e = tin_leads(sizes, source)
-    thickness = extract.METALS["TopMetal2"]["t"]
+    thickness = kit.METALS["TopMetal2"]["t"]
     self_b = passives.greenhouse_inductance_h(lb_path, tin["lb_w_um"], thickness)
     self_e = passives.greenhouse_inductance_h(le_path, tin["le_w_um"], thickness)
     figures = {"mutual": mutual, "lead_b": lead_b, "lead_e": lead_e, "self_b": self_b, "self_e": self_e,
@@ -276,7 +276,7 @@ def itx_coupling(sizes, source="design/lna.sizes.toml"):
               "XLT": (size["lt_d_um"], size["lt_w_um"], coils.LEAD_GAP_UM, 1)}
     wheeler = {name: passives.wheeler_inductance_h(*shape) for name, shape in shapes.items()}
     leads = itx_leads(sizes, source)
-    thickness = extract.METALS["TopMetal2"]["t"]
+    thickness = kit.METALS["TopMetal2"]["t"]
     own = {name: passives.greenhouse_inductance_h(paths[name], shapes[name][1], thickness) for name in shapes}
     k, mutual, geometric = {}, {}, {}
     names = list(ITX_COILS)

@@ -19,6 +19,10 @@ CELLS := lna_q1core lna_stage1 lna_q2core lna_itx lna_bias
 CONFIGS := signoff/lna.toml
 SIZES ?= design/lna.sizes.toml
 GDS_DIR ?= build/gds
+NETLIST_DIR ?= build/netlist
+EXTRACTED_DIR ?= build/extracted
+# signoff's RC extraction of the core, which the composed extraction of lna_stage1 and the extracted search take
+CORE_NETLIST ?= build/extracted/lna_q1core.spice
 # sweep workers; empty means the cores this process may use
 WORKERS ?=
 WORKERS_FLAG := $(if $(WORKERS),--workers $(WORKERS))
@@ -43,21 +47,27 @@ TOP := lna
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder, and finds the symbols of the project's cells
 # only in the folder that it runs in
-netlist: $(CELLS:%=build/netlist/%.spice) $(TOP:%=build/netlist/%.spice)
+netlist: $(CELLS:%=$(NETLIST_DIR)/%.spice) $(TOP:%=$(NETLIST_DIR)/%.spice)
 
-build/netlist/%.spice: xschem/%.sch
+$(NETLIST_DIR)/%.spice: xschem/%.sch
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	@test -f "$(XSCHEMRC)" || { echo "PDK_ROOT=$(PDK_ROOT) holds no ihp-sg13g2 kit ($(XSCHEMRC) is missing)" >&2; exit 1; }
-	mkdir -p build/netlist $(HOME)/.xschem
+	mkdir -p $(NETLIST_DIR)/.$* $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
-	  -o $(CURDIR)/build/netlist $(notdir $<)
-	test -s $@
+	  -o $(abspath $(NETLIST_DIR))/.$* $(notdir $<)
+	test -s $(NETLIST_DIR)/.$*/$*.spice && mv -f $(NETLIST_DIR)/.$*/$*.spice $@ && rmdir $(NETLIST_DIR)/.$* || \
+	  { rm -rf $(NETLIST_DIR)/.$*; echo "xschem wrote no netlist of $<" >&2; exit 1; }
 
 # a schematic's netlist holds the subcircuits of the cells that it places, so it follows their schematics too
-build/netlist/lna_stage1.spice: xschem/lna_q1core.sch
-build/netlist/lna.spice: xschem/lna_stage1.sch xschem/lna_q1core.sch xschem/lna_q2core.sch xschem/lna_bias.sch
+$(NETLIST_DIR)/lna_stage1.spice: xschem/lna_q1core.sch
+$(NETLIST_DIR)/lna.spice: xschem/lna_stage1.sch xschem/lna_q1core.sch xschem/lna_q2core.sch xschem/lna_bias.sch
 
 layout: $(CELLS:%=$(GDS_DIR)/%.gds)
+
+# KLayout writes a hidden GDS beside the target, and only a drawn, non-empty one is moved onto the target, so a
+# refused or broken run keeps the earlier GDS and leaves make to run the rule again
+STAGED_GDS = $(@D)/.$(@F)
+KEEP_GDS = test -s $(STAGED_GDS) && mv -f $(STAGED_GDS) $@ || { rm -f $(STAGED_GDS); exit 1; }
 
 # both cascode cores are drawn by one shared module, whose canvas lna_bias also draws on
 $(GDS_DIR)/lna_q1core.gds $(GDS_DIR)/lna_q2core.gds $(GDS_DIR)/lna_bias.gds: layout/cascode.py
@@ -69,8 +79,8 @@ $(GDS_DIR)/lna_stage1.gds: layout/lna_stage1.py layout/lna_itx.py layout/coils.p
   aalna/sizes.py $(SIZES) $(GDS_DIR)/lna_q1core.gds
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	mkdir -p $(GDS_DIR) build/tmp/lna_stage1
-	TMPDIR=$(CURDIR)/build/tmp/lna_stage1 klayout -zz -r $< -rd sizes=$(SIZES) -rd core=$(GDS_DIR)/lna_q1core.gds -rd gds=$@
-	test -s $@
+	TMPDIR=$(CURDIR)/build/tmp/lna_stage1 klayout -zz -r $< -rd sizes=$(SIZES) -rd core=$(GDS_DIR)/lna_q1core.gds \
+	  -rd gds=$(STAGED_GDS) && $(KEEP_GDS)
 
 # the kit's PCell library writes its preprocessed modules under one fixed name in the temp folder and deletes
 # them after loading, so KLayout runs that start together get a temp folder each
@@ -78,8 +88,7 @@ $(GDS_DIR)/%.gds: layout/%.py layout/inputs.py aalna/sizes.py $(SIZES)
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	@test -d "$(KLAYOUT_PATH)/tech" || { echo "PDK_ROOT=$(PDK_ROOT) holds no ihp-sg13g2 kit ($(KLAYOUT_PATH)/tech is missing)" >&2; exit 1; }
 	mkdir -p $(GDS_DIR) build/tmp/$*
-	TMPDIR=$(CURDIR)/build/tmp/$* klayout -zz -r $< -rd sizes=$(SIZES) -rd gds=$@
-	test -s $@
+	TMPDIR=$(CURDIR)/build/tmp/$* klayout -zz -r $< -rd sizes=$(SIZES) -rd gds=$(STAGED_GDS) && $(KEEP_GDS)
 
 # a sizes file that is not there is an error, never a reason to keep an old GDS
 $(SIZES):
@@ -88,11 +97,10 @@ $(SIZES):
 # Magic cannot extract the kit inductors, so cells that hold coils get the project's own extraction; stage 1 gets
 # the composed one, the own extraction of its coils, caps and wires with signoff's RC extraction of its core
 COIL_CELLS := lna_itx
-extract: $(COIL_CELLS:%=build/extracted/%.spice) build/extracted/lna_stage1.spice
+extract: $(COIL_CELLS:%=$(EXTRACTED_DIR)/%.spice) $(EXTRACTED_DIR)/lna_stage1.spice
 
-build/extracted/%.spice: $(GDS_DIR)/%.gds build/netlist/%.spice aalna/extract.py aalna/passives.py .venv/ready
-	mkdir -p build/extracted
-	$(PYTHON) -m aalna.extract $< --cell $* --schematic build/netlist/$*.spice --out $@
+$(EXTRACTED_DIR)/%.spice: $(GDS_DIR)/%.gds $(NETLIST_DIR)/%.spice aalna/extract.py aalna/passives.py .venv/ready
+	$(PYTHON) -m aalna.extract $< --cell $* --schematic $(NETLIST_DIR)/$*.spice --out $@
 
 # signoff extract reads the layout that [library] names in signoff/lna.toml, build/gds/{cell}.gds
 build/extracted/lna_q1core.spice: build/gds/lna_q1core.gds build/netlist/lna_q1core.spice
@@ -100,11 +108,13 @@ build/extracted/lna_q1core.spice: build/gds/lna_q1core.gds build/netlist/lna_q1c
 	signoff extract signoff/lna.toml lna_q1core
 	test -s $@
 
-build/extracted/lna_stage1.spice: $(GDS_DIR)/lna_stage1.gds build/netlist/lna_stage1.spice build/extracted/lna_q1core.spice \
+# the feeds are checked before the extraction, which writes the target last and only once it matches the
+# schematic, so a refusal leaves no newer target behind. A CORE_NETLIST outside build/extracted and EXTRACTED_DIR
+# is read as it is, and no rule rewrites it
+$(EXTRACTED_DIR)/lna_stage1.spice: $(GDS_DIR)/lna_stage1.gds $(NETLIST_DIR)/lna_stage1.spice $(CORE_NETLIST) \
   aalna/stage1.py aalna/extract.py aalna/passives.py .venv/ready
-	$(PYTHON) -m aalna.stage1 extract $< --schematic build/netlist/lna_stage1.spice --core build/extracted/lna_q1core.spice \
-	  --out $@
 	$(PYTHON) -m aalna.stage1 feeds --sizes $(SIZES) --core-gds $(GDS_DIR)/lna_q1core.gds
+	$(PYTHON) -m aalna.stage1 extract $< --schematic $(NETLIST_DIR)/lna_stage1.spice --core $(CORE_NETLIST) --out $@
 
 # the flow is deterministic and leaves an unchanged sizes file untouched, so a clean tree stays clean
 size: .venv/ready
@@ -112,13 +122,14 @@ size: .venv/ready
 
 # outside CI: step 4, the TPE search over drawable input transformers, first on the lumped stage 1 (300 trials,
 # which also choose Q1's emitter count), then on drawn feeds (300 trials): each candidate lna_stage1 drawn round
-# the committed core, on its composed extraction with signoff's RC extraction of that core
-CORE_NETLIST := build/extracted/lna_q1core.spice
+# the committed core, on its composed extraction with signoff's RC extraction of that core. STUDY takes the
+# searches' tables, plots and studies
+STUDY ?= build/study/lna
 input-match: .venv/ready
-	$(PYTHON) -m aalna sweep lna input-match --spec specs/lna.toml --sizes $(SIZES) $(WORKERS_FLAG)
+	$(PYTHON) -m aalna sweep lna input-match --spec specs/lna.toml --sizes $(SIZES) --out $(STUDY) $(WORKERS_FLAG)
 
 input-match-extracted: .venv/ready $(CORE_NETLIST)
-	$(PYTHON) -m aalna sweep lna input-match --spec specs/lna.toml --sizes $(SIZES) --trials 300 \
+	$(PYTHON) -m aalna sweep lna input-match --spec specs/lna.toml --sizes $(SIZES) --out $(STUDY) --trials 300 \
 	  --extracted-core $(CORE_NETLIST) $(WORKERS_FLAG)
 
 # outside CI: step 5, the interstage; the first pass from the extracted stage 1 of the last signoff run, then the
@@ -126,21 +137,23 @@ input-match-extracted: .venv/ready $(CORE_NETLIST)
 STAGE1_NETLISTS := build/signoff/lna/netlists/lna_stage1.spice
 interstage: .venv/ready
 	@for netlist in $(STAGE1_NETLISTS); do test -s $$netlist || { echo "$$netlist is missing; run make signoff first" >&2; exit 1; }; done
-	$(PYTHON) -m aalna sweep lna interstage --one-notch --trials 200 --spec specs/lna.toml --sizes $(SIZES) $(WORKERS_FLAG)
-	$(PYTHON) -m aalna sweep lna interstage --spec specs/lna.toml --sizes $(SIZES) $(WORKERS_FLAG)
+	$(PYTHON) -m aalna sweep lna interstage --one-notch --trials 200 --spec specs/lna.toml --sizes $(SIZES) \
+	  --out $(STUDY) --extracted-stage1 $(STAGE1_NETLISTS) $(WORKERS_FLAG)
+	$(PYTHON) -m aalna sweep lna interstage --spec specs/lna.toml --sizes $(SIZES) --out $(STUDY) \
+	  --extracted-stage1 $(STAGE1_NETLISTS) $(WORKERS_FLAG)
 
 # outside CI: step 5 again, 200 trials, each on its own extracted lna_itx and the lna_q2core of the last signoff run
 CORE2_NETLIST := build/signoff/lna/netlists/lna_q2core.spice
 interstage-extracted: .venv/ready
 	@for netlist in $(STAGE1_NETLISTS) $(CORE2_NETLIST); do test -s $$netlist || { echo "$$netlist is missing; run make signoff first" >&2; exit 1; }; done
 	$(PYTHON) -m aalna sweep lna interstage --trials 200 --extracted-core2 $(CORE2_NETLIST) --spec specs/lna.toml \
-	  --sizes $(SIZES) $(WORKERS_FLAG)
+	  --sizes $(SIZES) --out $(STUDY) --extracted-stage1 $(STAGE1_NETLISTS) $(WORKERS_FLAG)
 
 # outside CI: step 5 once more, 150 trials in a box round the committed interstage, on the extraction
 interstage-refined: .venv/ready
 	@for netlist in $(STAGE1_NETLISTS) $(CORE2_NETLIST); do test -s $$netlist || { echo "$$netlist is missing; run make signoff first" >&2; exit 1; }; done
 	$(PYTHON) -m aalna sweep lna interstage --trials 150 --refine --extracted-core2 $(CORE2_NETLIST) \
-	  --spec specs/lna.toml --sizes $(SIZES) $(WORKERS_FLAG)
+	  --spec specs/lna.toml --sizes $(SIZES) --out $(STUDY) --extracted-stage1 $(STAGE1_NETLISTS) $(WORKERS_FLAG)
 
 lna: size
 	$(MAKE) all

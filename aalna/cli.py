@@ -19,6 +19,7 @@ SWEEPS = ("nfmin-jc", "zopt-length", "y21-nk", "input-match", "interstage", "out
 STEP_FLAGS = {"extracted_core": ("--extracted-core", ("input-match",)),
               "trials": ("--trials", ("input-match", "interstage")),
               "extracted_core2": ("--extracted-core2", ("interstage",)),
+              "extracted_stage1": ("--extracted-stage1", ("interstage",)),
               "refine": ("--refine", ("interstage",)),
               "one_notch": ("--one-notch", ("interstage",))}
 
@@ -43,8 +44,10 @@ def sweep(arguments):
               f"({pick['jc_ma_per_um2']:.3f} mA/um2), {len(rows)} points")
         return
     sizes = kit.load_toml(arguments.sizes)
+    stage1 = (Path(arguments.extracted_stage1).absolute(),) if arguments.extracted_stage1 else \
+        interstage.STAGE1_NETLISTS
     lna.step_inputs(arguments.step, sizes, spec, arguments.sizes, arguments.extracted_core, arguments.extracted_core2,
-                    arguments.refine, not arguments.one_notch)
+                    arguments.refine, not arguments.one_notch, stage1)
     if arguments.step == "zopt-length":
         ie_ma = lna.chosen(sizes, "nfmin_vs_jc", "ie_ma", arguments.sizes)
         rows, pick = lna.sweep_zopt_length(spec, out, ie_ma, sizes_path, arguments.short, arguments.workers)
@@ -66,7 +69,8 @@ def sweep(arguments):
         if trials is None:
             trials = interstage.SHORT_TRIALS if arguments.short else interstage.TRIALS
         first, best = lna.sweep_interstage(spec, out, sizes, sizes_path, arguments.short, trials, arguments.workers,
-                                           not arguments.one_notch, arguments.extracted_core2, arguments.refine)
+                                           not arguments.one_notch, arguments.extracted_core2, arguments.refine,
+                                           stage1)
         print(f"first pass: L1 {first['l1'] * 1e12:.0f} pH, L2 {first['l2'] * 1e12:.0f} pH at k12 {first['k12']:.3f}, "
               f"k13 {first['k13']:.3f}; reference design L1 {interstage.REFERENCE['l1_first_ph']:.0f} pH, "
               f"L2 {interstage.REFERENCE['l2_first_ph']:.0f} pH")
@@ -136,6 +140,9 @@ def parser():
     step.add_argument("--extracted-core2", metavar="NETLIST",
                       help="interstage: run each trial on the own extraction of its lna_itx and this extracted "
                            "lna_q2core, starting from the committed interstage")
+    step.add_argument("--extracted-stage1", metavar="NETLIST",
+                      help="interstage: the extracted stage 1 that the first pass and every trial run on (default: "
+                           f"{interstage.STAGE1_NETLISTS[0]}, of the last signoff run)")
     step.add_argument("--refine", action="store_true",
                       help="interstage: with --extracted-core2, search a box round the committed interstage")
     step.add_argument("--one-notch", action="store_true",

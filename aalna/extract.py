@@ -706,8 +706,9 @@ def write(path, cell_name, gds, schematic, drop=(), absent=()):
               "* coils; each coil's model holds the capacitance of its own turns"]
     if caps:
         header.append("* and the cap_cmim of its MIM boxes; a lead ends where it lands on a cap's plate")
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(header + figures + lines))
+    with kit.staged(path) as (temporary,):
+        temporary.write_text("\n".join(header + figures + lines))
+        capacitance_f(temporary)
     return path
 
 
@@ -757,6 +758,9 @@ def main(argv=None):
                         "beside those of a Magic extraction of the same cell, and write nothing")
     arguments = parser.parse_args(argv)
     try:
+        # the metal table is the kit's own
+        kit.check_pdk_setting()
+        kit.kit_dir()
         if arguments.compare_magic:
             own = net_summary(arguments.gds, arguments.cell)
             magic_c, magic_r = magic_summary(arguments.compare_magic)

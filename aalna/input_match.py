@@ -27,7 +27,6 @@ FEED_OHM = 1990.0
 Q2_AREA_RATIO = 3
 BAND_STEP_GHZ = 0.25
 LB_SPACING_UM = 2.1
-PLACEMENTS = ("inside", "beside")
 # the pass on the drawn unit: Le under Lb, its emitter lead on the left, on stage 1 as layout/lna_stage1.py draws it
 UNIT_TIN = {"placement": "under", "le_leads": "down", "le_emit_lead": "left"}
 
@@ -153,9 +152,9 @@ def least_d_um(w_um, s_um, turns):
 
 
 def candidate(parameters):
-    """lna_tin sizes from a point of the search space; Le inside Lb sits 2 um above Lb's inner bottom."""
+    """lna_tin sizes from a point of the search space, Le under Lb as lna_stage1 draws it."""
     turns, lb_w, le_w = parameters["lb_turns"], parameters["lb_w_um"], parameters["le_w_um"]
-    tin = {
+    return {
         "step": "aalna sweep lna input-match",
         "lb_turns": turns,
         "lb_d_um": least_d_um(lb_w, LB_SPACING_UM, turns) + parameters["lb_d_extra_um"],
@@ -163,21 +162,15 @@ def candidate(parameters):
         "lb_s_um": LB_SPACING_UM,
         "le_d_um": least_d_um(le_w, coils.LEAD_GAP_UM, 1) + parameters["le_d_extra_um"],
         "le_w_um": le_w,
-        "placement": parameters["placement"],
-        "le_leads": "up" if parameters["placement"] == "inside" else "down",
-        "le_emit_lead": parameters["le_emit_lead"],
+        **UNIT_TIN,
+        "le_gap_um": parameters["le_gap_um"],
     }
-    if tin["placement"] == "inside":
-        inner, le_outer = tin["lb_d_um"] / 2, tin["le_d_um"] / 2 + le_w
-        tin["le_offset_um"] = round(checked.INSIDE_BOTTOM_UM - inner + le_outer, 3)
-    else:
-        tin["le_gap_um"] = parameters["le_gap_um"]
-    return tin
 
 
-def lumped_point(tin, emitters, ic_ma, spec, sizes=None):
-    """The lumped stage 1's point; sizes, with the match table, draws Le under Lb in the unit round the core."""
-    sizes = {**(sizes or {}), "lna_tin": tin}
+def lumped_point(tin, emitters, ic_ma, spec, sizes):
+    """The lumped stage 1's point, with the leads and K of the unit drawn round the core; sizes gives the match
+    table that the unit draws too."""
+    sizes = {**sizes, "lna_tin": tin}
     k, lb, le, figures = views.tin_coupling(sizes, "candidate")
     return {
         "emitters": emitters, "ic_ma": ic_ma, "vdd_v": spec["supply"]["vdd_v"],
@@ -204,8 +197,14 @@ def suggest_unit(trial, emitters):
     }
 
 
+# the first trial of the pass on drawn feeds: the transformer that the separate cells lna_tin and lna_q1core held
+# before stage 1 was drawn as one unit. It stays fixed, because a first trial taken from the committed sizes would
+# move with every run that commits its choice, and the same command would then choose another trial.
+UNIT_START = {"lb_turns": 1, "lb_d_um": 191.0, "lb_w_um": 5.0, "le_d_um": 22.0, "le_w_um": 3.0, "le_gap_um": 3.0}
+
+
 def unit_seed(tin):
-    """The committed transformer as the unit search's first trial."""
+    """A transformer as a point of the unit search, for its first trial."""
     return {"lb_turns": int(tin["lb_turns"]), "lb_w_um": tin["lb_w_um"],
             "lb_d_extra_um": tin["lb_d_um"] - least_d_um(tin["lb_w_um"], LB_SPACING_UM, tin["lb_turns"]),
             "le_w_um": tin["le_w_um"], "le_d_extra_um": tin["le_d_um"] - least_d_um(tin["le_w_um"], coils.LEAD_GAP_UM, 1),
@@ -213,24 +212,13 @@ def unit_seed(tin):
 
 
 def suggest(trial, emitters=None):
-    placement = trial.suggest_categorical("placement", PLACEMENTS)
-    parameters = {
-        "emitters": emitters or trial.suggest_categorical("emitters", EMITTER_COUNTS),
-        "lb_turns": trial.suggest_int("lb_turns", 1, checked.MAX_TURNS),
-        "lb_w_um": trial.suggest_float("lb_w_um", 3.0, 10.0, step=0.5),
-        "lb_d_extra_um": trial.suggest_float("lb_d_extra_um", 0.0, 150.0, step=0.5),
-        "le_w_um": trial.suggest_float("le_w_um", 3.0, 10.0, step=0.5),
-        "le_d_extra_um": trial.suggest_float("le_d_extra_um", 0.0, 100.0, step=0.5),
-        "placement": placement,
-        "le_emit_lead": trial.suggest_categorical("le_emit_lead", ("left", "right")),
-    }
-    if placement == "beside":
-        parameters["le_gap_um"] = trial.suggest_float("le_gap_um", checked.BESIDE_GAP_UM, 30.0, step=0.5)
-    return parameters
+    """A point of the lumped search: Q1's emitter count and the unit's transformer."""
+    return suggest_unit(trial, emitters or trial.suggest_categorical("emitters", EMITTER_COUNTS))
 
 
 def seed_parameters(n_over_k, k_guess=0.45, le_turn_d_extra_um=0.0):
-    """A first trial from the flow's n/k: Le a small single turn, Lb of n^2 its inductance, Le inside."""
+    """A first trial from the flow's n/k: Le a small single turn under Lb at the least gap, Lb of n^2 its
+    inductance."""
     le_w = 5.0
     le_d = least_d_um(le_w, coils.LEAD_GAP_UM, 1) + le_turn_d_extra_um
     target = (n_over_k * k_guess) ** 2 * passives.wheeler_inductance_h(le_d, le_w, coils.LEAD_GAP_UM, 1)
@@ -238,22 +226,53 @@ def seed_parameters(n_over_k, k_guess=0.45, le_turn_d_extra_um=0.0):
     extra = min((step * 0.5 for step in range(301)),
                 key=lambda extra: abs(passives.wheeler_inductance_h(least + extra, 5.0, LB_SPACING_UM, 2) - target))
     return {"emitters": 14, "lb_turns": 2, "lb_w_um": 5.0, "lb_d_extra_um": extra, "le_w_um": le_w,
-            "le_d_extra_um": le_turn_d_extra_um, "placement": "inside", "le_emit_lead": "left"}
+            "le_d_extra_um": le_turn_d_extra_um, "le_gap_um": checked.BESIDE_GAP_UM}
 
 
-def run_search(spec, sizes, out_dir, trials, workers=1, short=False, core_netlist=None):
+class LeastTrial:
+    """Stands in for an optuna trial and takes the least value of every range: a candidate that is drawn only
+    for the inputs that every candidate reads."""
+
+    def suggest_int(self, name, low, high):
+        return low
+
+    def suggest_float(self, name, low, high, step=None):
+        return low
+
+    def suggest_categorical(self, name, choices):
+        return choices[0]
+
+
+def check_inputs(spec, sizes, source="design/lna.sizes.toml", core_netlist=None):
+    """Refuse what would fail every trial alike: the kit, the sizes that each candidate reads, a candidate unit
+    drawn round the core's GDS and, on drawn feeds, the extracted core against its schematic."""
+    kit.check_ngspice()
+    checked.number(checked.table(sizes, "transformer_nk", source), "transformer_nk", "n_over_k", source)
+    core = checked.core(sizes, source)
+    match = checked.match(sizes, source)
+    if core_netlist:
+        stage1.check_extracted(core_netlist, stage1.CORE_SCHEMATIC, stage1.CORE, "extracted lna_q1core")
+    unit = candidate(suggest_unit(LeastTrial(), core["q1_nx"] * core["q1_instances"]))
+    if core_netlist:
+        views.bench_context({**sizes, "lna_tin": unit}, spec, source)
+        schematic_text(unit, match)
+    else:
+        views.tin_coupling({**sizes, "lna_tin": unit}, source)
+
+
+def run_search(spec, sizes, out_dir, trials, workers=1, short=False, core_netlist=None,
+               source="design/lna.sizes.toml"):
     """The TPE search over drawable input transformers; returns its rows and the best row.
 
     With core_netlist, every trial draws its lna_stage1 (Le under Lb) round the drawn core and runs the stage-1
     benches on the unit's composed extraction with that extracted lna_q1core, whose emitter count then stays as
-    the sizes give it; its first trial is the committed transformer, and its aims hold margin on both rows.
+    the sizes give it; its first trial is UNIT_START, and its aims hold margin on both rows.
     """
     import optuna
 
     out_dir = Path(out_dir)
     name = ("input_match_short" if short else "input_match") + ("_extracted" if core_netlist else "")
-    if core_netlist:
-        kit.input_file(core_netlist, "extracted lna_q1core")
+    check_inputs(spec, sizes, source, core_netlist)
     out_dir.mkdir(parents=True, exist_ok=True)
     database = out_dir / f"{name}.db"
     database.unlink(missing_ok=True)
@@ -265,22 +284,34 @@ def run_search(spec, sizes, out_dir, trials, workers=1, short=False, core_netlis
     if core_netlist:
         seed["emitters"] = sizes["lna_q1core"]["q1_nx"] * sizes["lna_q1core"]["q1_instances"]
     if core_netlist:
-        seed = unit_seed(checked.tin(sizes, "design/lna.sizes.toml"))
+        seed = unit_seed(UNIT_START)
     study.enqueue_trial(seed)
     ic_ma = sizes["lna_q1core"]["ic_ma"]
     core = sizes["lna_q1core"]
     fixed_emitters = core["q1_nx"] * core["q1_instances"] if core_netlist else None
     band = spec["band"]
-    rows, failed = [], []
+    rows, failed, stopped = [], [], []
+
+    def own_failure():
+        # a failed trial whose inputs no longer pass would be followed by every later trial, so the search
+        # stops on the inputs' refusal instead of counting the trial
+        try:
+            check_inputs(spec, sizes, source, core_netlist)
+        except AalnaError as error:
+            stopped.append(error)
+            study.stop()
+            return False
+        return True
 
     def objective(trial):
         parameters = suggest_unit(trial, fixed_emitters) if core_netlist else suggest(trial, fixed_emitters)
         try:
             tin = candidate(parameters)
             checked.tin({"lna_tin": tin}, "candidate")
-            point = lumped_point(tin, parameters["emitters"], ic_ma, spec, sizes if core_netlist else None)
+            point = lumped_point(tin, parameters["emitters"], ic_ma, spec, sizes)
         except (AalnaError, ValueError) as error:
-            trial.set_user_attr("refused", str(error))
+            if own_failure():
+                trial.set_user_attr("refused", str(error))
             raise optuna.TrialPruned()
         try:
             folder = out_dir / "runs" / name / f"trial_{trial.number:03d}"
@@ -289,6 +320,8 @@ def run_search(spec, sizes, out_dir, trials, workers=1, short=False, core_netlis
             else:
                 figures = evaluate(point, band, folder, workers)
         except AalnaError as error:
+            if not own_failure():
+                raise optuna.TrialPruned()
             # a point that ngspice cannot bias is dropped from the search and counted, never scored
             failed.append(trial.number)
             trial.set_user_attr("failed", str(error))
@@ -311,6 +344,8 @@ def run_search(spec, sizes, out_dir, trials, workers=1, short=False, core_netlis
         return value
 
     study.optimize(objective, n_trials=trials, n_jobs=1)
+    if stopped:
+        raise stopped[0]
     if not rows:
         raise AalnaError(f"none of the {trials} trials of the input-match search could be drawn")
     if failed:

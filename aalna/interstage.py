@@ -437,12 +437,62 @@ def seed_parameters(sizes):
             "l1_out_lead": itx["l1_out_lead"], "l2_base_lead": itx["l2_base_lead"]}
 
 
+def refine_centre(sizes, source="sizes"):
+    """Centre of the --refine box: the point that the recorded refinement searched round, where [interstage_refined]
+    holds it, else the committed interstage. The recorded point keeps a rerun on its own committed choice the
+    same run; the discrete parts are the committed interstage's, which a refinement never changes."""
+    centre = seed_parameters(sizes)
+    recorded = sizes.get("interstage_refined", {})
+    keys = [f"around_{name}" for name in REFINE]
+    if not any(key in recorded for key in keys):
+        return centre, "the committed lna_itx"
+    missing = [key for key in keys if key not in recorded]
+    if missing:
+        raise AalnaError(f"{source}: [interstage_refined] has no '{missing[0]}', so the recorded box cannot be "
+                         "searched again")
+    for name in REFINE:
+        value = recorded[f"around_{name}"]
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise AalnaError(f"{source}: [interstage_refined] around_{name} = {value!r} must be a number")
+        centre[name] = value
+    centre["lt_d_um"] = least_single_d_um(centre["lt_w_um"]) + centre["lt_d_extra_um"]
+    return centre, "the point recorded in [interstage_refined]"
+
+
 def search_context(sizes, spec, figures, tank=True):
     return {**bench_context(sizes, spec), "itx_k_lines": k_lines(figures, tank=tank)}
 
 
+CORE2_SCHEMATIC = "build/netlist/lna_q2core.spice"
+
+
+def check_inputs(spec, sizes, source="design/lna.sizes.toml", stage1=STAGE1_NETLISTS, core2_netlist=None,
+                 refine=False):
+    """Refuse what would fail every trial alike: the kit, the extracted stage 1, the extracted lna_q2core against
+    its schematic, and the sizes that every trial's benches read; with refine, those of the box's centre too."""
+    from aalna import sizes as checked
+    from aalna import stage1 as unit
+    from aalna import views
+
+    kit.check_ngspice()
+    ports = {cell: pins for cell, _, pins, _ in views.BLOCKS}
+    for path in stage1:
+        netlist = kit.ROOT / path
+        unit.devices(unit.subckt_lines(netlist, unit.CELL, ports[unit.CELL],
+                                       "extracted stage-1 netlist (run make signoff first)"), netlist)
+    if core2_netlist:
+        unit.check_extracted(core2_netlist, kit.ROOT / CORE2_SCHEMATIC, "lna_q2core", "extracted lna_q2core")
+    views.bench_context(sizes, spec, source)
+    views.twostage_context(sizes, source)
+    if refine:
+        checked.itx(sizes, source)
+        table = chosen_table(sizes, source)
+        for key in ("notch_ghz", "tank_ghz"):
+            checked.number(checked.table(sizes, table, source), table, key, source)
+
+
 def run_search(spec, sizes, out_dir, trials, workers=1, tank=True, short=False, stage1=STAGE1_NETLISTS,
-               core2_netlist=None, corners=CORNERS, around=None):
+               core2_netlist=None, corners=CORNERS, around=None, source="design/lna.sizes.toml"):
     """The TPE search of the interstage on the lumped lna_itx and lna_q2core, with stage 1 as last extracted.
 
     With core2_netlist, every trial runs on the own extraction of its lna_itx and on that extracted lna_q2core.
@@ -453,6 +503,7 @@ def run_search(spec, sizes, out_dir, trials, workers=1, tank=True, short=False, 
     out_dir = Path(out_dir)
     name = "interstage" + ("_tank" if tank else "_one_notch") + ("_short" if short else "") + \
         ("_extracted" if core2_netlist else "") + ("_refined" if around else "")
+    check_inputs(spec, sizes, source, stage1, core2_netlist)
     folder = out_dir / "runs" / name
     folder.mkdir(parents=True, exist_ok=True)
     stage1 = [kit.input_file(kit.ROOT / path, "extracted stage-1 netlist (run make signoff first)")
@@ -469,15 +520,27 @@ def run_search(spec, sizes, out_dir, trials, workers=1, tank=True, short=False, 
                                 sampler=optuna.samplers.TPESampler(seed=SEED))
     if around:
         study.enqueue_trial({name: around[name] for name in REFINE})
-    rows, failed = [], []
+    rows, failed, stopped = [], [], []
     state = {"best": math.inf}
+
+    def own_failure():
+        # a failed trial whose inputs no longer pass would be followed by every later trial, so the search
+        # stops on the inputs' refusal instead of counting the trial
+        try:
+            check_inputs(spec, sizes, source, stage1, core2_netlist)
+        except AalnaError as error:
+            stopped.append(error)
+            study.stop()
+            return False
+        return True
 
     def objective(trial):
         parameters = suggest(trial, tank, around)
         try:
             itx, figures = candidate(parameters, tank)
         except (AalnaError, ValueError) as error:
-            trial.set_user_attr("refused", str(error))
+            if own_failure():
+                trial.set_user_attr("refused", str(error))
             raise optuna.TrialPruned()
         run = folder / f"trial_{trial.number:03d}"
         run.mkdir(parents=True, exist_ok=True)
@@ -491,6 +554,8 @@ def run_search(spec, sizes, out_dir, trials, workers=1, tank=True, short=False, 
             netlists = [*stage1, itx_netlist, core2]
             results = evaluate(context, netlists, run, workers, corners)
         except AalnaError as error:
+            if not own_failure():
+                raise optuna.TrialPruned()
             failed.append(trial.number)
             trial.set_user_attr("failed", str(error))
             print(f"interstage: trial {trial.number + 1}/{trials} dropped: {error}", file=sys.stderr, flush=True)
@@ -502,6 +567,8 @@ def run_search(spec, sizes, out_dir, trials, workers=1, tank=True, short=False, 
             try:
                 decays = kick(context, netlists, run, workers, KICK_CORNERS if corners == CORNERS else corners)
             except AalnaError as error:
+                if not own_failure():
+                    raise optuna.TrialPruned()
                 failed.append(trial.number)
                 trial.set_user_attr("failed", str(error))
                 raise optuna.TrialPruned()
@@ -526,6 +593,8 @@ def run_search(spec, sizes, out_dir, trials, workers=1, tank=True, short=False, 
         return value
 
     study.optimize(objective, n_trials=trials, n_jobs=1)
+    if stopped:
+        raise stopped[0]
     if not rows:
         raise AalnaError(f"none of the {trials} trials of the interstage search could be drawn")
     best = min(rows, key=lambda row: (row["cost"], row["trial"]))

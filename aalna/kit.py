@@ -1,5 +1,8 @@
+import contextlib
 import math
 import os
+import shutil
+import tempfile
 import tomllib
 from pathlib import Path
 
@@ -74,6 +77,16 @@ def spiceinit(kit=KIT):
     return path
 
 
+def check_ngspice(kit=KIT):
+    """What every bench run takes from the machine: the PDK setting, the kit's .spiceinit under PDK_ROOT and
+    ngspice on PATH."""
+    check_pdk_setting()
+    path = spiceinit(kit)
+    if shutil.which("ngspice") is None:
+        raise AalnaError("ngspice is not on PATH")
+    return path
+
+
 def xschemrc(kit=KIT):
     return kit_dir(kit) / "libs.tech" / "xschem" / "xschemrc"
 
@@ -112,3 +125,27 @@ def load_toml(path):
         raise AalnaError(f"{path}: file not found") from None
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise AalnaError(f"{path}: cannot read ({error})") from None
+
+
+@contextlib.contextmanager
+def staged(*paths):
+    """Temporary files beside the given paths, moved onto them together when the block ends without an error and
+    deleted otherwise, so that a refused run leaves the earlier files as they were."""
+    paths = [Path(path) for path in paths]
+    mask = os.umask(0)
+    os.umask(mask)
+    temporaries = []
+    try:
+        for path in paths:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            handle, name = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
+            os.close(handle)
+            # mkstemp makes the file private; a build product gets the usual mode
+            os.chmod(name, 0o666 & ~mask)
+            temporaries.append(Path(name))
+        yield temporaries
+        for temporary, path in zip(temporaries, paths):
+            os.replace(temporary, path)
+    finally:
+        for temporary in temporaries:
+            temporary.unlink(missing_ok=True)

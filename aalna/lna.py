@@ -1,5 +1,6 @@
 import math
 import os
+import sys
 import tempfile
 from pathlib import Path
 
@@ -10,10 +11,11 @@ from aalna import hbt
 from aalna import input_match
 from aalna import interstage
 from aalna import kit
+from aalna import lna_cells
+from aalna import output_match
 from aalna import rf
 from aalna import sizes as checked
 from aalna import spec as specification
-from aalna import views
 
 STUDY = Path("build/study/lna")
 
@@ -104,7 +106,8 @@ def chosen_emitters(sizes, section, key, path):
     return emitters
 
 
-def step_inputs(step, sizes, spec, path, extracted_core=None, extracted_core2=None, refine=False, tank=True):
+def step_inputs(step, sizes, spec, path, extracted_core=None, extracted_core2=None, refine=False, tank=True,
+                stage1=interstage.STAGE1_NETLISTS):
     """Every number and file that a step reads, checked before its first run."""
     source = str(path)
     if step in ("zopt-length", "y21-nk"):
@@ -116,15 +119,14 @@ def step_inputs(step, sizes, spec, path, extracted_core=None, extracted_core2=No
         checked.core(sizes, source)
         if extracted_core:
             kit.input_file(extracted_core, "--extracted-core netlist")
+        input_match.check_inputs(spec, sizes, source, extracted_core)
     if step == "interstage":
         if refine and not extracted_core2:
             raise AalnaError("--refine searches round the committed interstage on its extraction, so it needs "
                              "--extracted-core2")
         if extracted_core2 and not tank:
             raise AalnaError("--extracted-core2 runs with the stage-2 emitter tank, so it cannot go with --one-notch")
-        views.bench_context(sizes, spec, source)
-        views.twostage_context(sizes, source)
-        for netlist in interstage.STAGE1_NETLISTS:
+        for netlist in stage1:
             kit.input_file(kit.ROOT / netlist, "extracted stage-1 netlist (run make signoff first)")
         if extracted_core2:
             kit.input_file(extracted_core2, "--extracted-core2 netlist")
@@ -133,10 +135,11 @@ def step_inputs(step, sizes, spec, path, extracted_core=None, extracted_core2=No
             table = interstage.chosen_table(sizes, source)
             for key in ("notch_ghz", "tank_ghz"):
                 chosen(sizes, table, key, source)
+        interstage.check_inputs(spec, sizes, source, stage1, extracted_core2, refine)
     if step == "output-match":
-        views.bench_context(sizes, spec, source)
-        views.twostage_context(sizes, source)
-        views.itx_coupling_lines(sizes, "xitx", source)
+        output_match.check_inputs(spec, sizes, source)
+    if step == "output-load":
+        lna_cells.check_inputs()
 
 
 def plot_nfmin(rows, pick, path):
@@ -360,10 +363,11 @@ def plot_input_match(rows, best, folder, path):
     for corner in input_match.CORNERS:
         traces = rf.read_raw(Path(folder) / corner / "sp" / "stage1_sp.raw", ["s_1_1"])
         chart.plot(traces["s_1_1"].real, traces["s_1_1"].imag, label=corner)
-    chart.set_title(f"S11 of trial {best['trial']} over the band")
+    # the chart's reactance labels stand above the circle, so the title is lifted over them
+    chart.set_title(f"S11 of trial {best['trial']} over the band", pad=24)
     chart.legend(loc="lower left")
     figure.tight_layout()
-    figure.savefig(path, dpi=120)
+    figure.savefig(path, dpi=120, bbox_inches="tight")
     plt.close(figure)
 
 
@@ -405,8 +409,23 @@ def sweep_input_match(spec, out_dir, sizes, sizes_path=None, short=False, trials
         chosen_sizes["input_match"] = input_match_choice(best, trials, n_over_k, bool(core_netlist))
         chosen_sizes["lna_tin"] = {**best["tin"], "step": "aalna sweep lna input-match (see [input_match])"}
         chosen_sizes["lna_q1core"] = matched_core(chosen_sizes["lna_q1core"]["ic_ma"], best["emitters"])
+        # the trials go beside the sizes, so that the committed choice can be checked against its run
+        record = Path(sizes_path).parent / f"{name}.csv"
+        copy_file(Path(out_dir) / f"{name}.csv", record)
         write_sizes(sizes_path, chosen_sizes)
     return best
+
+
+def copy_file(source, target):
+    """Copy a file in one step: a stopped copy leaves the earlier target whole."""
+    handle, temporary = tempfile.mkstemp(dir=Path(target).parent, prefix=f".{Path(target).name}.", suffix=".tmp")
+    try:
+        with os.fdopen(handle, "wb") as stream:
+            stream.write(Path(source).read_bytes())
+        os.replace(temporary, target)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
 
 
 def stage2_choice_table(rows, pick):
@@ -497,16 +516,19 @@ def plot_interstage(best, folder, path, spec):
 
 
 def sweep_interstage(spec, out_dir, sizes, sizes_path=None, short=False, trials=interstage.TRIALS, workers=1,
-                     tank=True, core2_netlist=None, refine=False):
+                     tank=True, core2_netlist=None, refine=False, stage1=interstage.STAGE1_NETLISTS):
     if trials < 1:
         raise AalnaError(f"--trials {trials} must be at least 1")
     if core2_netlist and not tank:
         raise AalnaError("the search on the extraction runs with the stage-2 emitter tank only")
     if refine and not core2_netlist:
         raise AalnaError("--refine runs on the extraction, so it needs --extracted-core2")
-    first = interstage.first_pass(sizes, spec, out_dir, workers)
-    around = interstage.seed_parameters(sizes) if refine else None
-    rows, best = interstage.run_search(spec, sizes, out_dir, trials, workers, tank, short,
+    around = None
+    if refine:
+        around, centre = interstage.refine_centre(sizes, str(sizes_path or "sizes"))
+        print(f"interstage: --refine searches round {centre}", file=sys.stderr, flush=True)
+    first = interstage.first_pass(sizes, spec, out_dir, workers, stage1)
+    rows, best = interstage.run_search(spec, sizes, out_dir, trials, workers, tank, short, stage1,
                                        core2_netlist=core2_netlist, around=around)
     name = "interstage" + ("_tank" if tank else "_one_notch") + ("_short" if short else "") + \
         ("_extracted" if core2_netlist else "") + ("_refined" if refine else "")
@@ -519,8 +541,8 @@ def sweep_interstage(spec, out_dir, sizes, sizes_path=None, short=False, trials=
             "interstage" if tank else "interstage_one_notch"
         chosen_sizes[table] = interstage_table(best, trials, tank, bool(core2_netlist))
         if refine:
-            chosen_sizes[table]["step"] += (", in a box round the lna_itx committed before the run, whose point the "
-                                            "around keys give")
+            chosen_sizes[table]["step"] += (", in a box round the point that the around keys give, the lna_itx "
+                                            "committed before the first refinement")
             chosen_sizes[table].update({f"around_{name}": around[name] for name in interstage.REFINE})
         if tank:
             chosen_sizes["lna_itx"] = {**best["itx"], "step": f"aalna sweep lna interstage (see [{table}])"}

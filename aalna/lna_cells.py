@@ -222,9 +222,31 @@ def load_choice(points):
     return max(stable, key=lambda point: (round(point["margin_cells_db"], 6), point["ohm"]))
 
 
+def check_inputs(blocks=BLOCK_NETLISTS, benches=kit.ROOT / "benches"):
+    """Refuse what would fail every run alike: the kit, the specification, the benches, an lna schematic that
+    the coil cells' extractions do not fit, and a block netlist that is not a subcircuit of its cell (the file's
+    name) on the pins that the lna schematic gives that cell."""
+    kit.check_ngspice()
+    specification.load(kit.ROOT / "specs" / "lna.toml")
+    for bench in ("lna_sp.sp", "lna_op.sp"):
+        kit.input_file(Path(benches) / bench, "bench")
+    schematic = kit.input_file(kit.ROOT / SCHEMATIC, "lna schematic netlist (make netlist)").read_text()
+    compose(with_load(schematic, LOAD_W_UM, round(views.rppd_length_um(LOAD_W_UM, LOAD_OHM[0]), 2)), read_cells())
+    pins = {cell: cell_pins for cell, _, cell_pins, _ in views.BLOCKS}
+    for path in blocks:
+        netlist = kit.input_file(kit.ROOT / path, "extracted cell (run make signoff first)")
+        if netlist.stem not in pins:
+            raise AalnaError(f"{netlist}: no cell of that name is a block of the lna schematic ({', '.join(pins)})")
+        ports, _ = subckt(netlist.read_text(), netlist.stem, str(netlist))
+        if ports != list(pins[netlist.stem]):
+            raise AalnaError(f"{netlist}: the ports of {netlist.stem} are {' '.join(ports)}, not "
+                             f"{' '.join(pins[netlist.stem])}")
+
+
 def load_sweep(out_dir=OUT, workers=1, values=LOAD_OHM, corners=CORNERS, blocks=BLOCK_NETLISTS):
     """Each shunt load at every corner, on the cells view and on the schematic; returns the points and the
     choice."""
+    check_inputs(blocks)
     out_dir = Path(out_dir) / "load"
     schematic = kit.input_file(kit.ROOT / SCHEMATIC, "lna schematic netlist (make netlist)").read_text()
     cells = read_cells()

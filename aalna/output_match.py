@@ -11,6 +11,7 @@ from aalna import kit
 from aalna import post
 from aalna import rf
 from aalna import spice
+from aalna import stage1
 from aalna import views
 
 # the one-section match: a coil from the supply to the stage-2 collector, a series cap_cmim to the pad, and an
@@ -44,7 +45,9 @@ def deck(context, point, corner, netlists):
 
 def corner_figures(context, point, corner, netlists, folder):
     spice.run_deck(deck(context, point, corner, netlists), folder, name="twostage_sp")
-    figures = post.twostage_figures(Path(folder) / "twostage_sp.raw", context["spec"])
+    # the grid ranks S21, rejection and S22 alone, and a point whose interstage leaves no dip above the band is
+    # still a point of the grid
+    figures = post.twostage_figures(Path(folder) / "twostage_sp.raw", context["spec"], with_notch=False)
     traces = rf.read_raw(Path(folder) / "twostage_sp.raw", ["s_2_2"])
     band = context["spec"]["band"]
     points = rf.band_points(traces["frequency"], band["low_ghz"], band["high_ghz"], str(folder))
@@ -71,9 +74,21 @@ def sweep(sizes, spec, netlists, out_dir, workers=1):
 
 NETLISTS = (*interstage.STAGE1_NETLISTS, "build/extracted/lna_itx.spice", "build/signoff/lna/netlists/lna_q2core.spice")
 COLUMNS = ["d_um", "w_um", "c_um", "s21_min_db", "rejection_db", "s22_max_db"]
+ITX_PORTS = ("out1", "vdd", "base2", "emit2", "gnd")
+
+
+def check_inputs(spec, sizes, source="design/lna.sizes.toml", netlists=NETLISTS):
+    """Refuse what would fail every point alike: the kit, the extracted stage 1, lna_itx and lna_q2core of
+    NETLISTS, in that order, and the sizes that the bench reads."""
+    *stage1_netlists, itx_netlist, core2_netlist = netlists
+    interstage.check_inputs(spec, sizes, source, stage1_netlists, kit.ROOT / core2_netlist)
+    itx_path = kit.ROOT / itx_netlist
+    stage1.devices(stage1.subckt_lines(itx_path, "lna_itx", ITX_PORTS, "extracted lna_itx (make extract)"), itx_path)
+    views.itx_coupling_lines(sizes, "xitx", source)
 
 
 def run(sizes, spec, out_dir, workers=1, netlists=NETLISTS):
+    check_inputs(spec, sizes, netlists=netlists)
     netlists = [kit.input_file(kit.ROOT / path, "extracted netlist (run make signoff first)") for path in netlists]
     rows = sweep(sizes, spec, netlists, Path(out_dir) / "runs" / "output_match", workers)
     pick = choice(rows)

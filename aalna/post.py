@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from aalna import AalnaError
+from aalna import kit
 from aalna import noise
 from aalna import rf
 from aalna import spec as specification
@@ -59,9 +60,9 @@ def lna_noise_figures(path, band):
     return {"nf_max_db": nf_db, "nf_max_ghz": float(traces["frequency"][picked] / 1e9), "nf_rbp_share": share}
 
 
-def twostage_figures(path, spec):
+def twostage_figures(path, spec, with_notch=True):
     traces = rf.read_raw(path, S_TRACES)
-    return rf.twostage_sp_figures(traces, spec["band"], spec["stop_band"], str(path))
+    return rf.twostage_sp_figures(traces, spec["band"], spec["stop_band"], str(path), with_notch)
 
 
 def lna_traces(folder):
@@ -93,6 +94,7 @@ def main(argv=None):
     parser.add_argument("--spec", default="specs/lna.toml")
     arguments = parser.parse_args(argv)
     try:
+        kit.check_pdk_setting()
         values = figures(arguments.bench, arguments.dir, arguments.spec)
     except AalnaError as error:
         print(f"post: error: {error}", file=sys.stderr)

@@ -142,8 +142,9 @@ def notch_ratio(traces, open_traces, band, source="raw file"):
     return notch(ratio_db, np.asarray(traces["frequency"]), band, source)
 
 
-def twostage_sp_figures(traces, band, stop_band, source="raw file"):
-    """Least S21 in the band, highest S21 in the stop band, their difference, and the deepest dip above the band."""
+def twostage_sp_figures(traces, band, stop_band, source="raw file", with_notch=True):
+    """Least S21 in the band, highest S21 in the stop band, their difference, and the deepest dip above the band;
+    without with_notch, a response with no dip above the band is taken and the notch left out."""
     points = band_points(traces["frequency"], band["low_ghz"], band["high_ghz"], source)
     stop = band_points(traces["frequency"], stop_band["low_ghz"], stop_band["high_ghz"], source)
     net = network(traces)
@@ -152,9 +153,10 @@ def twostage_sp_figures(traces, band, stop_band, source="raw file"):
     s21_min, s21_at = worst(s21_db, net.f, points, highest=False)
     stop_max, stop_at = worst(s21_db, net.f, stop, highest=True)
     s11_max, _ = worst(s11_db, net.f, points, highest=True)
-    notch_db, notch_at = notch(s21_db, net.f, band, source)
     figures = {"s21_min_db": s21_min, "s21_min_ghz": s21_at, "s21_stop_max_db": stop_max, "s21_stop_max_ghz": stop_at,
-               "rejection_db": s21_min - stop_max, "notch_ghz": notch_at, "notch_db": notch_db, "s11_max_db": s11_max}
+               "rejection_db": s21_min - stop_max, "s11_max_db": s11_max}
+    if with_notch:
+        figures["notch_db"], figures["notch_ghz"] = notch(s21_db, net.f, band, source)
     if not all(math.isfinite(value) for value in figures.values()):
         raise AalnaError(f"{source}: a two-stage figure is not finite")
     return figures

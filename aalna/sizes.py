@@ -13,11 +13,9 @@ TIN_NUMBERS = ("lb_d_um", "lb_w_um", "lb_s_um", "le_d_um", "le_w_um")
 MAX_TURNS = 3
 LEAD_DIRECTIONS = ("up", "down")
 # under: Le below Lb's bottom flat, beside Lb's base lead, as lna_stage1 draws it against the core
-PLACEMENTS = ("inside", "beside", "under")
+PLACEMENT = "under"
 LEAD_SIDES = ("left", "right")
-# Le inside Lb: TopMetal2 space below it, and room above it for its leads and their via stack to Metal5
-INSIDE_BOTTOM_UM = 2.0
-INSIDE_TOP_UM = 7.0
+# least le_gap_um, from Le's outer edge to Lb's
 BESIDE_GAP_UM = 2.0
 
 
@@ -91,7 +89,10 @@ def tin(sizes, source):
     section = table(sizes, "lna_tin", source)
     checked = {key: number(section, "lna_tin", key, source) for key in TIN_NUMBERS}
     checked["lb_turns"] = whole(section, "lna_tin", "lb_turns", source, 1, MAX_TURNS)
-    checked["placement"] = choice(section, "lna_tin", "placement", source, PLACEMENTS)
+    checked["placement"] = value(section, "lna_tin", "placement", source)
+    if checked["placement"] != PLACEMENT:
+        raise AalnaError(f"{source}: [lna_tin] placement = {checked['placement']!r} cannot be drawn; lna_stage1 "
+                         f"draws Le under Lb only (placement = {PLACEMENT!r})")
     checked["le_leads"] = choice(section, "lna_tin", "le_leads", source, LEAD_DIRECTIONS)
     checked["le_emit_lead"] = choice(section, "lna_tin", "le_emit_lead", source, LEAD_SIDES)
     checked["step"] = text(section, "lna_tin", "step", source)
@@ -111,21 +112,10 @@ def tin(sizes, source):
             raise AalnaError(f"{source}: [lna_tin] {keys[0]} = {d_um!r} is below {kit_least:.2f} um, the least d of "
                              f"the kit inductor with {drawn}")
 
-    le_outer = checked["le_d_um"] / 2 + checked["le_w_um"]
-    if checked["placement"] == "inside":
-        offset = checked["le_offset_um"] = number(section, "lna_tin", "le_offset_um", source, positive=False)
-        inner = checked["lb_d_um"] / 2
-        below, above = inner - le_outer + offset, inner - le_outer - offset
-        if below < INSIDE_BOTTOM_UM - 1e-6 or above < INSIDE_TOP_UM - 1e-6:
-            raise AalnaError(f"{source}: [lna_tin] Le (le_d_um = {checked['le_d_um']}, le_w_um = {checked['le_w_um']}, "
-                             f"le_offset_um = {offset}) does not fit inside Lb (lb_d_um = {checked['lb_d_um']}): "
-                             f"{below:.2f} um below and {above:.2f} um above, against {INSIDE_BOTTOM_UM} and "
-                             f"{INSIDE_TOP_UM} um")
-    else:
-        checked["le_gap_um"] = number(section, "lna_tin", "le_gap_um", source)
-        if checked["le_gap_um"] < BESIDE_GAP_UM:
-            raise AalnaError(f"{source}: [lna_tin] le_gap_um = {checked['le_gap_um']} must be at least "
-                             f"{BESIDE_GAP_UM} um")
+    checked["le_gap_um"] = number(section, "lna_tin", "le_gap_um", source)
+    if checked["le_gap_um"] < BESIDE_GAP_UM:
+        raise AalnaError(f"{source}: [lna_tin] le_gap_um = {checked['le_gap_um']} must be at least "
+                         f"{BESIDE_GAP_UM} um")
     return checked
 
 

@@ -23,6 +23,7 @@ CELL = lna_stage1.CELL
 CORE = lna_stage1.CORE
 CORE_INSTANCE = "xcore1"
 CORE_GDS = kit.ROOT / "build" / "gds" / "lna_q1core.gds"
+CORE_SCHEMATIC = kit.ROOT / "build" / "netlist" / "lna_q1core.spice"
 # the core's ports in its netlist order, and the unit's nets on them
 CORE_NETS = {"in": "base", "emit": "emit", "out": "out1", "vcas": "vcas", "vbias": "vbias", "gnd": "gnd"}
 # terminal nets of Lb and Le in the unit, in the order of their schematic pins
@@ -37,7 +38,7 @@ def draw(sizes, source="design/lna.sizes.toml", core_gds=None):
     """The unit drawn in memory from the sizes, around the core's GDS of the last make layout."""
     core_gds = Path(core_gds or CORE_GDS)
     kit.input_file(core_gds, "GDS of lna_q1core (make layout draws it)")
-    return lna_stage1.draw(checked.tin(sizes, source), checked.match(sizes, source), core_gds)
+    return lna_stage1.draw(checked.tin(sizes, source), checked.match(sizes, source), core_gds, source=source)
 
 
 def without_core(layout, cell):
@@ -170,15 +171,16 @@ def split_element(line, source):
     raise AalnaError(f"{source}: cannot read the element '{line}'")
 
 
-def compose(own_path, core_path, out_path, cell=CELL):
+def compose(own_path, core_path, out_path, cell=CELL, own_name=None):
     """One flat netlist: the own extraction of the unit without its core, and signoff's extraction of the core
-    with its nodes and elements under the instance name."""
+    with its nodes and elements under the instance name; own_name is the own extraction's name in the header."""
     own_ports, own_lines = subckt_body(own_path, cell)
     core_ports, core_lines = subckt_body(core_path, CORE)
     if core_ports != list(CORE_NETS):
         raise AalnaError(f"{core_path}: the ports of {CORE} are {' '.join(core_ports)}, not {' '.join(CORE_NETS)}")
     prefix = CORE_INSTANCE + "_"
-    lines = [f"* {cell}, composed by aalna/stage1.py: {own_path}, the own extraction of the unit's coils, caps and",
+    lines = [f"* {cell}, composed by aalna/stage1.py: {own_name or own_path}, the own extraction of the unit's "
+             "coils, caps and",
              f"* wires with the core left out, and {core_path}, signoff's RC extraction of {CORE}, whose nodes",
              f"* and elements carry the prefix {prefix} and whose ports take the unit's nets",
              f".subckt {cell} {' '.join(own_ports)}", *own_lines]
@@ -189,8 +191,8 @@ def compose(own_path, core_path, out_path, cell=CELL):
         mapped = [CORE_NETS[node] if node in CORE_NETS else node if node == "0" else prefix + node for node in nodes]
         lines.append(" ".join([name[0] + prefix + name[1:], *mapped, *words[1 + len(nodes):]]))
     lines += [f".ends {cell}", ""]
-    Path(out_path).parent.mkdir(parents=True, exist_ok=True)
-    Path(out_path).write_text("\n".join(lines))
+    with kit.staged(out_path) as (temporary,):
+        temporary.write_text("\n".join(lines))
     return out_path
 
 
@@ -251,18 +253,50 @@ def schematic_devices(path, cell=CELL):
             for core_line in core_lines:
                 name, nodes, model, parameters = split_element(core_line, path)
                 nets = tuple(CORE_NETS.get(node, CORE_INSTANCE + "_" + node) for node in nodes)
-                flat.append((model.lower(), nets, parameters, name))
+                flat.append((model.lower(), nets, parameters, f"{CORE_INSTANCE}.{name}"))
         else:
             own.append(line)
     return devices(own, path) + flat
 
 
-def compare(schematic, extracted, source):
-    """Refuse an extraction whose kit devices, with their nets and sizes, are not the schematic's."""
+def subckt_lines(path, cell, ports, what="netlist"):
+    """Element lines of the subcircuit cell of a netlist, which must take exactly the given ports."""
+    kit.input_file(path, what)
+    found, lines = subckt_body(path, cell)
+    if found != list(ports):
+        raise AalnaError(f"{path}: the ports of {cell} are {' '.join(found)}, not {' '.join(ports)}")
+    return lines
+
+
+def check_extracted(path, schematic, cell=CORE, what="extracted netlist"):
+    """Refuse an extraction of cell whose ports, or kit devices with their nets and sizes, are not those of the
+    schematic's netlist; returns the number of devices."""
+    kit.input_file(schematic, f"schematic netlist of {cell} (make netlist)")
+    ports, schematic_lines = subckt_body(schematic, cell)
+    lines = subckt_lines(path, cell, ports, what)
+    return compare(devices(schematic_lines, schematic), devices(lines, path), path)
+
+
+def compare(schematic, extracted, source, core_source=None):
+    """Refuse an extraction whose kit devices, with their nets and sizes, are not the schematic's. The refusal
+    names source, or core_source where the devices at fault are the core's."""
+    core_prefix = CORE_INSTANCE + "_"
+
     def key(device):
         # a resistor's two ends are alike, and Magic writes them in either order
         model, nets, _, _ = device
         return model, (tuple(sorted(nets[:2])) + nets[2:] if model == "rppd" else nets)
+
+    def in_core(device):
+        # the composer puts the core's elements under the instance, and the schematic its devices
+        name = device[3]
+        return name.startswith(CORE_INSTANCE + ".") or name[1:].startswith(core_prefix)
+
+    def at_fault(devices):
+        if core_source is None:
+            return str(source)
+        files = {str(core_source) if in_core(device) else str(source) for device in devices}
+        return " and ".join(sorted(files))
 
     wanted, got = Counter(key(item) for item in schematic), Counter(key(item) for item in extracted)
     missing, extra = wanted - got, got - wanted
@@ -273,35 +307,81 @@ def compare(schematic, extracted, source):
         if extra:
             parts.append("not in the schematic " + "; ".join(f"{model} on {' '.join(nets)}"
                                                              for model, nets in sorted(extra)))
-        raise AalnaError(f"{source} does not match the schematic: {', '.join(parts)}")
+        blamed = [item for item in schematic if key(item) in missing] + \
+            [item for item in extracted if key(item) in extra]
+        files = at_fault(blamed)
+        raise AalnaError(f"{files} {'do' if ' and ' in files else 'does'} not match the schematic: "
+                         f"{', '.join(parts)}")
+    paired = set()
     for item in schematic:
         model, nets, parameters, name = item
-        partners = [other for other in extracted if key(other) == key(item)]
+        # an extracted device stands for one schematic device only, so one of two parallel devices that is
+        # off in size is not hidden by its twin
+        partners = [other for other in extracted if key(other) == key(item) and id(other) not in paired]
         for size in SIZES.get(model, ()):
             want = number(parameters[size], name) if size in parameters else None
             close = [other for other in partners if want is None or (size in other[2] and
                      abs(number(other[2][size], other[3]) - want) <= SIZE_TOLERANCE * abs(want))]
             if not close:
-                raise AalnaError(f"{source}: no {model} on {' '.join(nets)} has the schematic's {size} = "
-                                 f"{parameters.get(size)} of {name}")
+                other = partners[0]
+                # the name that the element has in the core's own netlist
+                written = other[3][0] + other[3][1 + len(core_prefix):] if in_core(other) and core_source else \
+                    other[3]
+                raise AalnaError(f"{at_fault([other])}: no {model} on {' '.join(nets)} has the schematic's {size} = "
+                                 f"{parameters.get(size)} of {name} ({written} has {size} = "
+                                 f"{other[2].get(size, 'none')})")
+            partners = close
+        paired.add(id(partners[0]))
     return len(schematic)
 
 
 def write(gds, schematic, core_netlist, out, cell=CELL):
     """Own extraction of the unit without its core, composed with the core's netlist and checked against the
-    schematic."""
-    own = Path(out).with_suffix(".own.spice")
-    extract.write(own, cell, gds, schematic, drop=(CORE,), absent=CORE_ONLY_PORTS)
-    compose(own, core_netlist, out, cell)
-    _, lines = subckt_body(out, cell)
-    count = compare(schematic_devices(schematic, cell), devices(lines, out), out)
-    return out, count
+    schematic. Both files are written beside out under temporary names and take their own names only once
+    every check has passed; a refusal leaves the earlier files as they were."""
+    out = Path(out)
+    own = out.with_suffix(".own.spice")
+    with kit.staged(own, out) as (own_written, out_written):
+        extract.write(own_written, cell, gds, schematic, drop=(CORE,), absent=CORE_ONLY_PORTS)
+        compose(own_written, core_netlist, out_written, cell, own_name=own)
+        _, lines = subckt_body(out_written, cell)
+        count = compare(schematic_devices(schematic, cell), devices(lines, out), gds, core_netlist)
+        total = extract.capacitance_f(out_written)
+    return out, count, total
 
 
 def long_feeds(figures, limit_um=FEED_LIMIT_UM):
     """The feeds longer than the limit, as lines; none is the pass."""
+    # a feed drawn exactly at the limit sums its pieces to a few 1e-15 um over it
     return [f"feed {name} of {item['coil']} is {item['length_um']:.2f} um long, over {limit_um:g} um"
-            for name, item in figures.items() if item["length_um"] > limit_um]
+            for name, item in figures.items() if item["length_um"] > limit_um + 1e-6]
+
+
+def feed_refusal(drawn, figures, tin, source, core_gds=None, limit_um=FEED_LIMIT_UM):
+    """One line for the feeds over the limit, each under what sets its length: the sizes file and its key of
+    [lna_tin], the core's GDS or the layout script; None when every feed is within the limit."""
+    groups = {}
+    for name, item in figures.items():
+        for line in long_feeds({name: item}, limit_um):
+            set_by = drawn["feeds"][name].get("set_by")
+            if set_by == "core":
+                where = str(core_gds or CORE_GDS)
+            elif set_by in tin:
+                where = f"{source}: [lna_tin] {set_by} = {tin[set_by]!r}"
+            else:
+                where = "layout/lna_stage1.py"
+            groups.setdefault(where, []).append(line)
+    return "; ".join(f"{where}: {'; '.join(lines)}" for where, lines in groups.items()) or None
+
+
+def check_feeds(sizes, source="design/lna.sizes.toml", core_gds=None):
+    """Refuse a unit with a feed over the limit; returns the drawing and the figures of its feeds."""
+    _, _, drawn = draw(sizes, source, core_gds)
+    figures = feed_figures(drawn["feeds"])
+    refusal = feed_refusal(drawn, figures, checked.tin(sizes, source), source, core_gds)
+    if refusal:
+        raise AalnaError(refusal)
+    return drawn, figures
 
 
 def main(argv=None):
@@ -317,18 +397,24 @@ def main(argv=None):
     feeds.add_argument("--core-gds", default=str(CORE_GDS))
     arguments = parser.parse_args(argv)
     try:
+        # the feeds and the extraction take the kit's metal table
+        kit.check_pdk_setting()
+        kit.kit_dir()
         if arguments.command == "feeds":
-            _, _, drawn = draw(kit.load_toml(arguments.sizes), arguments.sizes, arguments.core_gds)
+            sizes = kit.load_toml(arguments.sizes)
+            _, _, drawn = draw(sizes, arguments.sizes, arguments.core_gds)
             figures = feed_figures(drawn["feeds"])
             print("\n".join(feed_lines(figures)))
             print(f"Lb's base lead {drawn['base_lead_um']:.2f} um and input lead {drawn['rfin_lead_um']:.2f} um, "
                   f"Le's leads {drawn['le_lead_um']:.2f} um, each carried in its coil's lead")
-            over = long_feeds(figures)
-            for line in over:
-                print(f"stage1: error: {line}", file=sys.stderr)
-            return 1 if over else 0
-        out, count = write(arguments.gds, arguments.schematic, arguments.core, arguments.out)
-        total = extract.capacitance_f(out)
+            refusal = feed_refusal(drawn, figures, checked.tin(sizes, arguments.sizes), arguments.sizes,
+                                   arguments.core_gds)
+            if refusal:
+                raise AalnaError(refusal)
+            return 0
+        if Path(arguments.out).is_dir():
+            raise AalnaError(f"--out {arguments.out} is a folder; give the netlist file to write")
+        out, count, total = write(arguments.gds, arguments.schematic, arguments.core, arguments.out)
     except AalnaError as error:
         print(f"stage1: error: {error}", file=sys.stderr)
         return 1

@@ -14,12 +14,10 @@ from aalna import spec as specification
 sys.path.insert(0, str(kit.ROOT / "layout"))
 import coils  # noqa: E402
 import lna_itx  # noqa: E402
-import lna_tin  # noqa: E402
 from aalna import stage1  # noqa: E402
 
 TEMPLATES = kit.ROOT / "templates"
-# terminal nets of Lb and Le in lna_tin, and in lna_stage1, where Lb's input is rfin and Le lies under Lb
-TIN_LEAD_NETS = (("in", "base"), ("emit", "gnd"))
+# terminal nets of Lb and Le in lna_stage1, where Lb's input is rfin and Le lies under Lb
 STAGE1_LEAD_NETS = (stage1.COILS["XLB"], stage1.COILS["XLE"])
 # the coils of lna_itx and their terminal nets in the order of the schematic's pins
 ITX_COILS = {"XL1": ("out1", "vdd"), "XL2": ("base2", "cold"), "XL3": ("n3", "gnd"), "XLT": ("emit2", "gnd")}
@@ -100,14 +98,10 @@ def core_context(sizes, source="design/lna.sizes.toml", name="lna_q1core"):
 
 
 def drawn_tin(sizes, source="design/lna.sizes.toml"):
-    """The transformer as drawn without its core: by layout/lna_stage1.py for Le under Lb, which is how stage 1
-    is built, else by layout/lna_tin.py; returns the layout, its cell, the nets of Lb and Le and what drew it."""
-    numbers = checked.tin(sizes, source)
-    if numbers["placement"] == "under":
-        layout, cell, _ = stage1.coils_only(sizes, source)
-        return layout, cell, STAGE1_LEAD_NETS, "lna_stage1 as drawn by layout/lna_stage1.py"
-    layout, cell = lna_tin.draw(numbers)
-    return layout, cell, TIN_LEAD_NETS, "lna_tin as drawn by layout/lna_tin.py"
+    """The transformer as layout/lna_stage1.py draws it round the core's GDS, without the core; returns the
+    layout, its cell, the nets of Lb and Le and what drew it."""
+    layout, cell, _ = stage1.coils_only(sizes, source)
+    return layout, cell, STAGE1_LEAD_NETS, "lna_stage1 as drawn by layout/lna_stage1.py"
 
 
 def tin_context(sizes, source="design/lna.sizes.toml"):
@@ -136,21 +130,11 @@ def lead_context(parasitics, coils_nets, cell):
 
 
 def tin_filaments(sizes, source="design/lna.sizes.toml"):
-    """Centre lines of Lb and Le of lna_tin as drawn, each run from pin p to pin m, and their mutual inductance."""
+    """Centre lines of Lb and Le of lna_stage1 as drawn, each run from pin p to pin m, and their mutual
+    inductance."""
     tin = checked.tin(sizes, source)
-    if tin["placement"] == "under":
-        _, _, drawn = stage1.draw(sizes, source)
-        return stage1.filaments(tin, drawn)
-    _, lb_path = coils.spiral_shapes(tin["lb_d_um"], tin["lb_w_um"], tin["lb_s_um"], tin["lb_turns"], 0, 0,
-                                     coils.TIN_LB_LEAD_UM, "down", coils.TIN_MARGIN_UM)
-    le_x, le_y = lna_tin.le_centre(tin)
-    lead = coils.TIN_LE_LEAD_UM if tin["placement"] == "inside" else coils.TIN_LB_LEAD_UM
-    _, le_path, _, _ = coils.coil_shapes(tin["le_d_um"], tin["le_w_um"], le_x, le_y, coils.LEAD_GAP_UM, lead,
-                                         tin["le_leads"])
-    # pin p of Le is the emitter, so the walk runs from the emitter lead
-    if tin["le_emit_lead"] == "right":
-        le_path = le_path[::-1]
-    return lb_path, le_path, passives.mutual_inductance_h(lb_path, le_path)
+    _, _, drawn = stage1.draw(sizes, source)
+    return stage1.filaments(tin, drawn)
 
 
 def tin_leads(sizes, source="design/lna.sizes.toml"):
@@ -464,24 +448,20 @@ def write_views(block, sizes_path, out_dir, spec_path=kit.ROOT / "specs" / "lna.
     if block not in VIEWS:
         raise AalnaError(f"no views for block '{block}' (known: {', '.join(VIEWS)})")
     sizes = kit.load_toml(sizes_path)
+    stage1.check_feeds(sizes, str(sizes_path))
     context = views_context(sizes, specification.load(spec_path), str(sizes_path))
     environment = templates()
-    written = []
-    for text, target in ((passives.model_text(), "models/inductors.spice"),
-                         (coupling_text(sizes), "models/lna_coupling.spice")):
-        path = Path(out_dir) / target
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
-        written.append(path)
+
+    # every view is rendered before the first is written
+    texts = {Path(out_dir) / "models" / "inductors.spice": passives.model_text(),
+             Path(out_dir) / "models" / "lna_coupling.spice": coupling_text(sizes)}
     for cell, pins in SYMBOLS:
-        path = Path(out_dir) / "xschem" / f"{cell}.sym"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(environment.get_template("cell.sym.j2").render(pins=pins))
-        written.append(path)
+        texts[Path(out_dir) / "xschem" / f"{cell}.sym"] = environment.get_template("cell.sym.j2").render(pins=pins)
     for template, target, *core in VIEWS[block]:
         values = {**context, **core_context(sizes, str(sizes_path), *core)} if core else context
-        path = Path(out_dir) / target
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(environment.get_template(template).render(**values))
-        written.append(path)
-    return written
+        texts[Path(out_dir) / target] = environment.get_template(template).render(**values)
+
+    with kit.staged(*texts) as temporaries:
+        for temporary, text in zip(temporaries, texts.values()):
+            temporary.write_text(text)
+    return list(texts)

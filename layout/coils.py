@@ -4,7 +4,7 @@ import math
 
 TAN_22_5 = math.tan(math.pi / 8)
 LEAD_GAP_UM = 2.1
-# lna_tin: lead lengths and marker margin, shared by its layout and its coupling estimate
+# Lb and Le of lna_stage1: lead lengths and marker margin, shared by the unit's layout and its coupling estimate
 TIN_LB_LEAD_UM = 3.0
 TIN_LE_LEAD_UM = 2.0
 TIN_MARGIN_UM = 0.5

@@ -170,18 +170,22 @@ def lb_bottom_um(tin):
         tin["lb_w_um"] / 2
 
 
-def draw(tin, match, core_gds, name=CELL):
-    """lna_stage1 in a new layout from the checked sizes of the transformer and the match, around the core's GDS.
+def draw(tin, match, core_gds, name=CELL, source=None):
+    """lna_stage1 in a new layout from the checked sizes of the transformer and the match, around the core's GDS;
+    source, the sizes file, heads the refusals of a size.
 
     Returns the layout, the unit's cell and the feeds: for each coil end the pieces that take its TopMetal2 lead
-    down to the terminal it serves, with their metal and box.
+    down to the terminal it serves, with their metal and box, and what sets its length (set_by): a key of
+    [lna_tin], the core, or this script.
     """
+    where = f"{source}: " if source else ""
     if tin["placement"] != "under" or tin["le_leads"] != "down" or tin["le_emit_lead"] != "left":
-        raise AalnaError(f"[lna_tin] lna_stage1 draws Le under Lb with its leads down and its emitter lead on the "
-                         f"left, not placement = {tin['placement']!r}, le_leads = {tin['le_leads']!r}, "
+        raise AalnaError(f"{where}[lna_tin] lna_stage1 draws Le under Lb with its leads down and its emitter lead "
+                         f"on the left, not placement = {tin['placement']!r}, le_leads = {tin['le_leads']!r}, "
                          f"le_emit_lead = {tin['le_emit_lead']!r}")
     if abs(match["pad_w_um"] - RPPD_W_UM) > 1e-9:
-        raise AalnaError(f"[output_match] pad_w_um = {match['pad_w_um']}: lna_stage1 draws RIN at w {RPPD_W_UM} um only")
+        raise AalnaError(f"{where}[lna_match] pad_w_um = {match['pad_w_um']!r}: lna_stage1 draws RIN at w "
+                         f"{RPPD_W_UM} um only")
     layout = db.Layout()
     try:
         layout.read(str(core_gds))
@@ -210,7 +214,7 @@ def draw(tin, match, core_gds, name=CELL):
     upper = (bx - half, base_land.bottom, bx + half, base_land.bottom + max(BASE_STACK_UM, base_land.height()))
     base_stack = stack(top, 3, *upper)
     feeds["base"] = {"coil": "XLB", "pieces": [("Metal2", (landing2[0], ring.top, landing2[2], by), "y")],
-                     "vias": [("Via2", landing2)] + vias_over(3, base_stack)}
+                     "vias": [("Via2", landing2)] + vias_over(3, base_stack), "set_by": "core"}
 
     # emitter: the strap widened on Metal2 right of the ring, a stack at its end as wide as Le's lead
     le_w = tin["le_w_um"]
@@ -227,8 +231,9 @@ def draw(tin, match, core_gds, name=CELL):
     box(top, METAL2, *pad)
     emit_stack = stack(top, 2, *pad)
     ex = pad_right - le_w / 2
+    # the strap grows by half of every um of le_d_um once Le sets its end
     feeds["emit"] = {"coil": "XLE", "pieces": [("Metal2", (ring.right, ey - 0.75, ex, ey + 0.75), "x")],
-                     "vias": vias_over(2, emit_stack)}
+                     "vias": vias_over(2, emit_stack), "set_by": "le_d_um"}
 
     # Le under Lb, leads down: the emitter lead on the stack, the gnd lead on a substrate tie strapped to the ring
     le_d = tin["le_d_um"]
@@ -252,8 +257,9 @@ def draw(tin, match, core_gds, name=CELL):
     le_left = le_xc - le_outer - coils.TIN_MARGIN_UM
     base_right = bx + lb_w / 2
     if le_left < base_right + TM2_SPACE_UM - 1e-6:
-        raise AalnaError(f"[lna_tin] Le (le_d_um = {le_d}, le_w_um = {le_w}) reaches {base_right + TM2_SPACE_UM - le_left:.2f} "
-                         "um too far left: its marker must stay 2 um clear of Lb's base lead")
+        raise AalnaError(f"{where}[lna_tin] Le (le_d_um = {le_d}, le_w_um = {le_w}) reaches "
+                         f"{base_right + TM2_SPACE_UM - le_left:.2f} um too far left: its marker must stay 2 um clear "
+                         "of Lb's base lead")
 
     lb_pin_boxes, _ = coil_draw.draw_spiral(top, tin["lb_d_um"], lb_w, tin["lb_s_um"], tin["lb_turns"], lb_xc, lb_yc,
                                             coils.TIN_LB_LEAD_UM, "down", coils.TIN_MARGIN_UM)
@@ -275,7 +281,7 @@ def draw(tin, match, core_gds, name=CELL):
     box(top, METAL1, *strap)
     label(top, LABEL["Metal1"], "gnd", (strap[0] + strap[2]) / 2 + 0.3, (strap[1] + strap[3]) / 2)
     feeds["gnd"] = {"coil": "XLE", "pieces": [("Metal1", (ring.right, strap[1], tie[0], strap[3]), "x")],
-                    "vias": vias_over(1, tie)}
+                    "vias": vias_over(1, tie), "set_by": "le_d_um"}
 
     # CIN left of the core, its bottom plate on rfin through a stack above it, its top plate on the input port
     cin = match["cin_um"]
@@ -295,7 +301,7 @@ def draw(tin, match, core_gds, name=CELL):
     feeds["rfin"] = {"coil": "XLB", "pieces": [("Metal5", ((rfin_stack[0] + rfin_stack[2]) / 2 - bridge, plate5[3],
                                                            (rfin_stack[0] + rfin_stack[2]) / 2 + bridge,
                                                            rfin_stack[1]), "y")],
-                     "vias": vias_over(5, rfin_stack)}
+                     "vias": vias_over(5, rfin_stack), "set_by": "layout"}
 
     # the input port on a TopMetal2 pad over the lower left of CIN's top plate
     port = (plate1[0], plate1[1], plate1[0] + 10.0, plate1[1] + 10.0)
@@ -327,30 +333,33 @@ def draw(tin, match, core_gds, name=CELL):
         point = turn * db.DPoint(x, y)
         label(top, layer, net, point.x, point.y)
 
-    check_clear(layout, top)
+    check_clear(layout, top, where)
     drawn = {"feeds": feeds, "lb_centre": (lb_xc, lb_yc), "le_centre": (le_xc, le_yc), "le_lead_um": le_lead,
              "base_lead_um": base_pin[1] - by, "rfin_lead_um": in_pin[2] - rfin_stack[0] + in_pin[1] - rfin_y}
     return layout, top, drawn
 
 
-def check_clear(layout, top):
+def check_clear(layout, top, where=""):
     """Refuse a unit whose coil markers overlap each other or any metal of the core."""
     markers = db.Region(top.begin_shapes_rec(layout.layer(*coil_draw.IND)))
     if markers.merged().count() != 2:
-        raise AalnaError(f"[lna_tin] the markers of Lb and Le touch ({markers.merged().count()} marker pieces, not 2); "
-                         "widen le_gap_um")
+        raise AalnaError(f"{where}[lna_tin] the markers of Lb and Le touch ({markers.merged().count()} marker "
+                         "pieces, not 2); widen le_gap_um")
     core = [inst for inst in top.each_inst() if inst.cell.name == CORE][0]
     for metal in list(METAL.values()) + [coil_draw.TOPMETAL1, coil_draw.TOPMETAL2]:
         shapes = db.Region(core.cell.begin_shapes_rec(layout.layer(*metal))).transformed(core.cplx_trans)
         if not (shapes & markers).is_empty():
-            raise AalnaError(f"[lna_tin] a coil's marker covers metal of {CORE} on {layout.get_info(layout.layer(*metal))}")
+            raise AalnaError(f"{where}[lna_tin] a coil's marker covers metal of {CORE} on "
+                             f"{layout.get_info(layout.layer(*metal))}")
 
 
 if __name__ == "__main__":
     tin_size = inputs.read(sizes, "tin")  # noqa: F821
     match_size = inputs.read(sizes, "match")  # noqa: F821
     try:
-        unit, _, _ = draw(tin_size, match_size, core)  # noqa: F821
-    except (AalnaError, ValueError) as error:
+        unit, _, _ = draw(tin_size, match_size, core, source=sizes)  # noqa: F821
+    except AalnaError as error:
+        inputs.stop(str(error))
+    except ValueError as error:
         inputs.stop(f"{sizes}: {error}")  # noqa: F821
     unit.write(gds)  # noqa: F821

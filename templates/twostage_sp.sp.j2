@@ -1,5 +1,5 @@
 twostage sp bench, written by aalna views from templates/twostage_sp.sp.j2, design/lna.sizes.toml and specs/lna.toml
-* Stage 1 (lna_tin with lna_q1core), the interstage lna_itx with its notch and the stage-2 emitter tank, and
+* Stage 1 (the unit lna_stage1), the interstage lna_itx with its notch and the stage-2 emitter tank, and
 * stage 2 (lna_q2core). L1 of lna_itx feeds the stage-1 collector from vdd. Port 2 takes the stage-2
 * collector through a DC block, with a choke to vdd. Both cascode bases share one stack. The K lines couple
 * the coils of each transformer. S-parameters from {{ sweep_low_hz }} to {{ sweep_high_hz }} Hz go to twostage_sp.raw.

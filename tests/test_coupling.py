@@ -11,32 +11,14 @@ from aalna import views
 
 SIZES = kit.load_toml(kit.ROOT / "design" / "lna.sizes.toml")
 COUPLING = kit.ROOT / "models" / "lna_coupling.spice"
-# Le inside Lb, strongly coupled, so that a flip shows
-CASE = kit.load_toml(kit.ROOT / "tests" / "cases" / "lna_sizes_case.toml")
 
 
-def test_flipped_coil_reverses_coupling():
-    _, _, mutual = views.tin_filaments(CASE)
-    flipped = {**CASE, "lna_tin": {**CASE["lna_tin"], "le_leads": "down"}}
-    _, _, mutual_flipped = views.tin_filaments(flipped)
-    assert mutual_flipped == pytest.approx(-mutual, rel=0.05)
-    k, _, _, figures = views.tin_coupling(CASE)
-    assert abs(k) > 0.3 and abs(figures["geometric"]) > 0.3
-
-
-def test_flipped_coil_cannot_be_drawn():
-    flipped = {**CASE, "lna_tin": {**CASE["lna_tin"], "le_leads": "down"}}
-    with pytest.raises(AalnaError, match="le_leads = 'down' cannot be drawn"):
+@pytest.mark.parametrize("flip", [{"le_leads": "up"}, {"le_emit_lead": "right"}])
+def test_flipped_coil_cannot_be_drawn(flip):
+    # lna_stage1 draws Le one way only, so the sign of K follows that drawing
+    flipped = {**SIZES, "lna_tin": {**SIZES["lna_tin"], **flip}}
+    with pytest.raises(AalnaError, match="lna_stage1 draws Le under Lb with its leads down and its emitter lead"):
         views.tin_coupling(flipped)
-
-
-def test_flipped_emitter_lead_reverses_coupling():
-    beside = {**CASE["lna_tin"], "placement": "beside", "le_leads": "down", "le_gap_um": 5.0}
-    del beside["le_offset_um"]
-    _, _, mutual = views.tin_filaments({"lna_tin": beside})
-    _, _, swapped = views.tin_filaments({"lna_tin": {**beside, "le_emit_lead": "right"}})
-    assert swapped == pytest.approx(-mutual)
-    assert abs(mutual) > 0
 
 
 def test_k_holds_the_leads():

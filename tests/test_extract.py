@@ -211,39 +211,42 @@ def test_magic_summary_garbled_fails(tmp_path):
     assert resistance["a"] == pytest.approx(2.0)
 
 
-def extracted_tin(tin, folder):
-    """lna_tin drawn by its layout script and extracted, with a schematic of its two coils."""
-    import sys
-    from aalna import kit, sizes
-    sys.path.insert(0, str(kit.ROOT / "layout"))
-    import lna_tin
+def extracted_unit(folder):
+    """lna_stage1 of the fixed case, drawn round the core's GDS and extracted without the core, with the nets of Lb
+    and Le as ports so that a deck reaches Le."""
+    from aalna import stage1
 
+    case = kit.load_toml(kit.ROOT / "tests" / "cases" / "lna_sizes_case.toml")
+    tin, match = case["lna_tin"], case["lna_match"]
     folder.mkdir(parents=True, exist_ok=True)
-    layout, _ = lna_tin.draw(sizes.tin({"lna_tin": tin}, "case"))
-    layout.write(str(folder / "lna_tin.gds"))
-    (folder / "lna_tin.schematic.spice").write_text("\n".join([
-        ".subckt lna_tin in base emit gnd",
-        f"XLB in base gnd inductor w={tin['lb_w_um']}e-6 s={tin['lb_s_um']}e-6 d={tin['lb_d_um']}e-6 "
+    layout, _, _ = stage1.draw(case, "case")
+    layout.write(str(folder / "lna_stage1.gds"))
+    (folder / "lna_stage1.schematic.spice").write_text("\n".join([
+        ".subckt lna_stage1 in rfin base emit gnd",
+        f"XCIN in rfin cap_cmim w={match['cin_um']}e-6 l={match['cin_um']}e-6 m=1",
+        f"XRIN in gnd gnd rppd w={match['pad_w_um']}e-6 l={match['pad_l_um']}e-6 m=1 b=0",
+        f"XLB rfin base gnd inductor w={tin['lb_w_um']}e-6 s={tin['lb_s_um']}e-6 d={tin['lb_d_um']}e-6 "
         f"nr_r={tin['lb_turns']} m=1",
         f"XLE emit gnd gnd inductor w={tin['le_w_um']}e-6 s=2.1e-6 d={tin['le_d_um']}e-6 nr_r=1 m=1",
         ".ends", ""]))
-    extract.write(folder / "lna_tin.spice", "lna_tin", folder / "lna_tin.gds", folder / "lna_tin.schematic.spice")
-    return folder / "lna_tin.spice"
+    extract.write(folder / "lna_stage1.spice", "lna_stage1", folder / "lna_stage1.gds",
+                  folder / "lna_stage1.schematic.spice", drop=(stage1.CORE,))
+    return folder / "lna_stage1.spice", tin
 
 
 def test_extracted_coil_cell_simulates(tmp_path):
-    # lna_tin of the fixed case (Le of 80 um inside Lb of 99 um), drawn and extracted here; Le seen from its
-    # ports is the model L plus its lead
-    from aalna import kit, passives, spice
+    # Le of the fixed case's unit (30 um, under Lb of 99 um); Le seen from its ports is the model L plus its lead
+    from aalna import passives, spice
 
-    case = kit.load_toml(kit.ROOT / "tests" / "cases" / "lna_sizes_case.toml")["lna_tin"]
-    extracted = extracted_tin(case, tmp_path / "tin")
+    extracted, tin = extracted_unit(tmp_path / "unit")
     lead = float(re_search(r"^XLE .* lead=(\S+)", extracted.read_text()))
     deck = "\n".join([
-        "Le of the extracted lna_tin at 20 GHz",
+        "Le of the extracted lna_stage1 at 20 GHz",
+        ".lib cornerRES.lib res_typ",
+        ".lib cornerCAP.lib cap_typ",
         f".include {kit.ROOT / 'models' / 'inductors.spice'}",
         f".include {extracted}",
-        "xdut in base emit 0 lna_tin",
+        "xdut in rfin base emit 0 lna_stage1",
         "rin in 0 50",
         "rbase base 0 50",
         "iin 0 emit dc 0 ac 1",
@@ -257,13 +260,15 @@ def test_extracted_coil_cell_simulates(tmp_path):
         "",
     ])
     figures = spice.run_deck(deck, tmp_path / "run", expect=["l_ph"])
-    inductance = passives.wheeler_inductance_h(80, 5, 2.1, 1) + lead
-    # by hand: the capacitance on the emit side (port, coil end, coil metal and the winding capacitance to
-    # Lb, whose far end is near ground through 50 ohm) raises the apparent L by 1 / (1 - w^2 L C)
-    values = elements(extracted)
-    capacitance = (values["Cw_emit_port"] + values["Cw_emit_coil"] + values["Cw_XLE_lead_a"]
-                   + extract.coil_capacitance_f(80, 5, 2.1, 1)[0] / 2
-                   + values["Cw_XLE_XLB_0"] + values["Cw_XLB_emit_0"] + values["Cw_XLB_emit_1"])
+    inductance = passives.wheeler_inductance_h(tin["le_d_um"], tin["le_w_um"], 2.1, 1) + lead
+    # by hand: the capacitance on the emit side (port, coil end, lead, half of the coil model's own and the
+    # winding capacitance to Lb, whose ends are near ground through 50 ohm) raises the apparent L by
+    # 1 / (1 - w^2 L C)
+    emit_side = {"emit", "emit__coil"}
+    lines = [line.split() for line in extracted.read_text().splitlines() if line.startswith("C")]
+    drawn = sum(float(words[3]) for words in lines if len(emit_side & set(words[1:3])) == 1)
+    assert drawn > 0
+    capacitance = drawn + extract.coil_capacitance_f(tin["le_d_um"], tin["le_w_um"], 2.1, 1)[0] / 2
     omega = 2 * math.pi * 20e9
     expected = inductance / (1 - omega ** 2 * inductance * capacitance) * 1e12
     print(f"Le {inductance * 1e12:.1f} pH with its lead, {capacitance * 1e15:.2f} fF on the emit side: "

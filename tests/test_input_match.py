@@ -8,9 +8,11 @@ from aalna import AalnaError
 from aalna import input_match
 from aalna import kit
 from aalna import sizes
+from aalna import spec as specification
 
 BASE = {"lb_turns": 2, "lb_w_um": 5.0, "lb_d_extra_um": 20.0, "le_w_um": 5.0, "le_d_extra_um": 0.0,
-        "placement": "inside", "le_emit_lead": "left"}
+        "le_gap_um": 10.0}
+SIZES = kit.load_toml(kit.ROOT / "design" / "lna.sizes.toml")
 
 
 def corner_figures(s11, nf):
@@ -32,23 +34,26 @@ def test_worst_corner_in_both_orders(first, second):
     assert input_match.cost(figures) == pytest.approx(4.0 + 2 * 0.3 + 0.29)
 
 
-def test_inside_candidate_sits_on_the_bottom_space():
-    tin = input_match.candidate(BASE)
-    checked = sizes.tin({"lna_tin": tin}, "candidate")
-    below = tin["lb_d_um"] / 2 - (tin["le_d_um"] / 2 + tin["le_w_um"]) + tin["le_offset_um"]
-    assert below == pytest.approx(sizes.INSIDE_BOTTOM_UM, abs=1e-3)
-    assert checked["placement"] == "inside"
+def test_candidate_is_drawn_as_the_unit():
+    tin = sizes.tin({"lna_tin": input_match.candidate(BASE)}, "candidate")
+    assert (tin["placement"], tin["le_leads"], tin["le_emit_lead"], tin["le_gap_um"]) == ("under", "down", "left", 10.0)
+    point = input_match.lumped_point(tin, 14, 5.0, specification.load(kit.ROOT / "specs" / "lna.toml"), SIZES)
+    assert point["lb_lead_h"] > 0 and point["le_lead_h"] > 0
+    assert 0 < abs(point["k"]) < 1
 
 
-def test_inside_candidate_without_room_refused():
-    crowded = {**BASE, "lb_d_extra_um": 0.0, "le_d_extra_um": 40.0}
-    with pytest.raises(AalnaError, match="does not fit inside Lb"):
-        sizes.tin({"lna_tin": input_match.candidate(crowded)}, "candidate")
+@pytest.mark.parametrize("placement", ["inside", "beside"])
+def test_old_placements_refused(placement):
+    tin = {**input_match.candidate(BASE), "placement": placement}
+    with pytest.raises(AalnaError) as error:
+        sizes.tin({"lna_tin": tin}, "candidate")
+    assert str(error.value) == (f"candidate: [lna_tin] placement = '{placement}' cannot be drawn; lna_stage1 draws "
+                                "Le under Lb only (placement = 'under')")
 
 
 @pytest.mark.parametrize("gap, refused", [(2.0, False), (1.99, True)])
-def test_beside_gap_limit(gap, refused):
-    tin = input_match.candidate({**BASE, "placement": "beside", "le_gap_um": gap})
+def test_gap_limit(gap, refused):
+    tin = input_match.candidate({**BASE, "le_gap_um": gap})
     if refused:
         with pytest.raises(AalnaError, match="le_gap_um = 1.99 must be at least 2.0"):
             sizes.tin({"lna_tin": tin}, "candidate")

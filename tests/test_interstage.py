@@ -178,6 +178,14 @@ def test_no_dip_means_no_notch():
         rf.twostage_sp_figures(traces(lambda ghz: 30.0 - ghz), BAND, STOP)
 
 
+def test_output_match_takes_a_response_without_a_dip():
+    # S21 falls 1 dB a GHz, so the least in-band S21 is at 21.2 GHz and the most in the stop band at 27 GHz
+    figures = rf.twostage_sp_figures(traces(lambda ghz: 30.0 - ghz), BAND, STOP, with_notch=False)
+    assert "notch_ghz" not in figures
+    assert figures["s21_min_db"] == pytest.approx(30.0 - BAND["high_ghz"], abs=0.11)
+    assert figures["rejection_db"] == pytest.approx(STOP["low_ghz"] - BAND["high_ghz"], abs=0.21)
+
+
 def test_coarse_stop_band_is_refused():
     fine, coarse = traces(lambda ghz: 0.0, 10.0, 24.9), traces(lambda ghz: 0.0, 25.0, 40.0, 0.5)
     joined = {name: np.concatenate([fine[name], coarse[name]]) for name in fine}

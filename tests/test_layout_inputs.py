@@ -13,8 +13,13 @@ with open(CASES / "layout_sizes_cases.toml", "rb") as handle:
     EDITS = tomllib.load(handle)
 
 
+# tables whose cell is drawn under another name
+DRAWN_AS = {"lna_tin": "lna_stage1"}
+
+
 def cell_of(case):
-    return re.search(r"\[(\w+)\]", case["says"]).group(1)
+    table = re.search(r"\[(\w+)\]", case["says"]).group(1)
+    return DRAWN_AS.get(table, table)
 
 
 def edited(tmp_path, case):

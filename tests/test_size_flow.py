@@ -99,6 +99,8 @@ def test_make_interstage_passes_workers():
     result = subprocess.run(["make", "-n", "interstage", "WORKERS=3"], cwd=kit.ROOT, env=env, capture_output=True,
                             text=True)
     assert result.returncode == 0, result.stderr
-    assert ("aalna sweep lna interstage --one-notch --trials 200 --spec specs/lna.toml --sizes design/lna.sizes.toml "
-            "--workers 3") in result.stdout
-    assert "aalna sweep lna interstage --spec specs/lna.toml --sizes design/lna.sizes.toml --workers 3" in result.stdout
+    commands = [line for line in result.stdout.replace("\\\n", "").splitlines() if "aalna sweep lna interstage" in line]
+    assert len(commands) == 2
+    assert "--one-notch --trials 200 " in commands[0] and "--one-notch" not in commands[1]
+    for command in commands:
+        assert "--sizes design/lna.sizes.toml" in command and command.endswith(" --workers 3"), command

@@ -6,6 +6,9 @@ from pathlib import Path
 
 import klayout.db as db
 
+from aalna import AalnaError
+from aalna import kit
+
 CONTACT_REACH_UM = 0.5
 
 ACTIV = (1, 0)
@@ -225,8 +228,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
+        # the layers are the kit's
+        kit.check_pdk_setting()
+        kit.kit_dir()
         result = check(args.gds, args.cell, args.input, args.ground)
-    except GuardRingError as error:
+    except (GuardRingError, AalnaError) as error:
         print(f"guard_ring: ERROR {error}", file=sys.stderr)
         return 2
     except Exception as error:

@@ -141,6 +141,11 @@ def main(argv=None):
     parser.add_argument("--rbp-20g", action="store_true",
                         help="instead, the NF of the stage-1 core at 20 GHz with and without RBP across RE")
     arguments = parser.parse_args(argv)
+    try:
+        kit.check_ngspice()
+    except AalnaError as error:
+        print(f"nf_hand: ERROR {error}")
+        return 2
     if arguments.rbp_20g:
         return main_rbp_20g(Path(arguments.out) / "rbp_20g")
     try:

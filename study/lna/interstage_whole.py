@@ -3,10 +3,11 @@ corner.
 
 The refinement (aalna sweep lna interstage --refine) ranks candidates by the two-stage rows of lna_itx. This study
 takes every candidate that meets them, puts its lna_itx into the lna schematic (the coil lines as aalna views
-writes them, with the drawn leads) and into the cells view (its own extraction), renders the sp and op
-testbenches with its K lines and coupling lines, and runs both views at the seven corners. It prints the least
-margin of the two-stage rows and of the whole LNA's S21, rejection and S11 rows in each view. Run from the
-project's root after make signoff, outside CI:
+writes them, with the drawn leads) and into the cells view (its own extraction, with stage 1 the composed
+extraction of the unit lna_stage1 from the last signoff run), renders the sp and op testbenches with its K lines
+and coupling lines, and runs both views at the seven corners. It prints the least margin of the two-stage rows
+and of the whole LNA's S21, rejection and S11 rows in each view. Run from the project's root after make signoff,
+outside CI:
 
     .venv/bin/python study/lna/interstage_whole.py --trials 150 --out build/study/interstage_whole
     .venv/bin/python study/lna/interstage_whole.py --wide --trials 300 --out build/study/interstage_whole_wide
@@ -20,6 +21,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
+from aalna import AalnaError  # noqa: E402
 from aalna import hbt  # noqa: E402
 from aalna import interstage  # noqa: E402
 from aalna import kit  # noqa: E402
@@ -71,31 +73,9 @@ def margin(rows, view_rows=ROWS):
     return least
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--sizes", default="design/lna.sizes.toml")
-    parser.add_argument("--out", default="build/study/interstage_whole")
-    parser.add_argument("--trials", type=int, default=150)
-    parser.add_argument("--keep", type=int, default=12, help="candidates to run on the whole LNA")
-    parser.add_argument("--wide", action="store_true", help="search the whole space, not the box round the "
-                        "committed interstage")
-    parser.add_argument("--workers", type=int, default=kit.usable_cores())
-    arguments = parser.parse_args(argv)
-    out = Path(arguments.out)
-    spec_path = kit.ROOT / "specs" / "lna.toml"
-    spec = specification.load(spec_path)
-    sizes = lna.read_sizes(kit.ROOT / arguments.sizes)
-    around = None if arguments.wide else interstage.seed_parameters(sizes)
-    rows, _ = interstage.run_search(spec, sizes, out, arguments.trials, arguments.workers,
-                                    core2_netlist=kit.ROOT / CORE2, around=around)
-    met = [row for row in rows if row["s21_min_db"] >= 20.0 and row["rejection_db"] >= 20.0]
-    met.sort(key=lambda row: (row["cost"], row["trial"]))
-    picked = met[:arguments.keep]
-    print(f"{len(met)} of {len(rows)} trials meet the two-stage rows; {len(picked)} run on the whole LNA")
-
-    schematic = (kit.ROOT / lna_cells.SCHEMATIC).read_text()
-    cells = lna_cells.read_cells()
-    blocks = [kit.ROOT / path for path in lna_cells.BLOCK_NETLISTS]
+def on_whole(picked, sizes, spec, schematic, blocks, out, workers):
+    """Each picked row's lna_itx on the whole LNA, in the schematic and in the cells view with the signoff blocks,
+    at every corner; prints and returns a line of margins for each."""
     environment = views.templates()
     jobs = []
     for row in picked:
@@ -109,8 +89,7 @@ def main(argv=None):
         text = schematic_with(schematic, context)
         (folder / "lna_schematic.spice").write_text(text)
         extracted = interstage.extracted_itx(row["itx"], folder / "itx")
-        composed = lna_cells.compose(text, {"lna_tin": cells["lna_tin"],
-                                            "lna_itx": (interstage.itx_schematic_text(row["itx"]),
+        composed = lna_cells.compose(text, {"lna_itx": (interstage.itx_schematic_text(row["itx"]),
                                                         extracted.read_text())})
         (folder / "lna_cells.spice").write_text(composed)
         for corner in lna_cells.CORNERS:
@@ -118,12 +97,15 @@ def main(argv=None):
                                                 "schematic", folder / "benches")))
             jobs.append((lna_cells.run_corner, (corner, [*blocks, folder / "lna_cells.spice"], folder / "cells" / corner,
                                                 "cells", folder / "benches")))
-    results = hbt.run_points(jobs, arguments.workers, "interstage on the whole LNA")
+    results = hbt.run_points(jobs, workers, "interstage on the whole LNA")
     step = 2 * len(lna_cells.CORNERS)
     table = []
     for index, row in enumerate(picked):
         mine = results[index * step:(index + 1) * step]
         schematic_rows, cells_rows = mine[0::2], mine[1::2]
+        folder = out / "whole" / f"trial_{row['trial']:03d}"
+        for view, view_rows in (("sch", schematic_rows), ("cells", cells_rows)):
+            hbt.write_csv(view_rows, folder / view / "rows.csv", "study/lna/interstage_whole.py", lna_cells.COLUMNS)
         two_stage = min(row["s21_min_db"], row["rejection_db"]) - 20.0
         entry = {"trial": row["trial"], "two_stage_margin_db": two_stage,
                  "schematic_margin_db": margin(schematic_rows),
@@ -138,6 +120,44 @@ def main(argv=None):
         print(f"trial {row['trial']}: two-stage margin {two_stage:.2f} dB; schematic {entry['schematic_margin_db']:.2f} "
               f"dB ({entry['schematic_margin_without_s11_db']:.2f} without S11); cells view "
               f"{entry['cells_margin_db']:.2f} dB")
+    return table
+
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--sizes", default="design/lna.sizes.toml")
+    parser.add_argument("--out", default="build/study/interstage_whole")
+    parser.add_argument("--trials", type=int, default=150)
+    parser.add_argument("--keep", type=int, default=12, help="candidates to run on the whole LNA")
+    parser.add_argument("--wide", action="store_true", help="search the whole space, not the box round the "
+                        "committed interstage")
+    parser.add_argument("--workers", type=int, default=kit.usable_cores())
+    arguments = parser.parse_args(argv)
+    out = Path(arguments.out)
+    spec_path = kit.ROOT / "specs" / "lna.toml"
+    try:
+        kit.check_ngspice()
+        spec = specification.load(spec_path)
+        sizes = lna.read_sizes(kit.ROOT / arguments.sizes)
+        schematic = kit.input_file(kit.ROOT / lna_cells.SCHEMATIC, "lna schematic netlist (make netlist)").read_text()
+        blocks = [kit.input_file(kit.ROOT / path, "extracted cell (run make signoff first)")
+                  for path in lna_cells.BLOCK_NETLISTS]
+    except AalnaError as error:
+        print(f"interstage_whole: error: {error}", file=sys.stderr)
+        return 1
+    try:
+        around = None if arguments.wide else interstage.seed_parameters(sizes)
+        rows, _ = interstage.run_search(spec, sizes, out, arguments.trials, arguments.workers,
+                                        core2_netlist=kit.ROOT / CORE2, around=around, source=arguments.sizes)
+    except AalnaError as error:
+        print(f"interstage_whole: error: {error}", file=sys.stderr)
+        return 1
+    met = [row for row in rows if row["s21_min_db"] >= 20.0 and row["rejection_db"] >= 20.0]
+    met.sort(key=lambda row: (row["cost"], row["trial"]))
+    picked = met[:arguments.keep]
+    print(f"{len(met)} of {len(rows)} trials meet the two-stage rows; {len(picked)} run on the whole LNA")
+    table = on_whole(picked, sizes, spec, schematic, blocks, out, arguments.workers)
     hbt.write_csv(table, out / "whole.csv", "study/lna/interstage_whole.py", list(table[0]) if table else ["trial"])
     if table:
         best = max(table, key=lambda entry: (min(entry["two_stage_margin_db"], entry["schematic_margin_without_s11_db"],

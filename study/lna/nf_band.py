@@ -74,9 +74,10 @@ def main(argv=None):
     parser.add_argument("--spec", default=str(kit.ROOT / "specs" / "lna.toml"))
     parser.add_argument("--plot", help="PNG to draw")
     arguments = parser.parse_args(argv)
-    band = specification.load(arguments.spec)["band"]
     curves, figures = {}, {}
     try:
+        kit.check_pdk_setting()
+        band = specification.load(arguments.spec)["band"]
         for corner in corners():
             path = Path(arguments.runs) / corner / post.RAW["lna-noise"]
             figures[corner] = post.lna_noise_figures(path, band)

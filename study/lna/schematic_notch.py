@@ -14,6 +14,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
+from aalna import AalnaError  # noqa: E402
 from aalna import hbt  # noqa: E402
 from aalna import kit  # noqa: E402
 from aalna import lna_cells  # noqa: E402
@@ -42,9 +43,15 @@ def main(argv=None):
     parser.add_argument("--ct", type=float, nargs="+", default=CT_UM, help="square sides of CT (um)")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
-    schematic = (kit.ROOT / lna_cells.SCHEMATIC).read_text()
-    cells = lna_cells.read_cells()
-    blocks = [kit.ROOT / path for path in lna_cells.BLOCK_NETLISTS]
+    try:
+        kit.check_ngspice()
+        schematic = kit.input_file(kit.ROOT / lna_cells.SCHEMATIC, "lna schematic netlist (make netlist)").read_text()
+        cells = lna_cells.read_cells()
+        blocks = [kit.input_file(kit.ROOT / path, "extracted cell (run make signoff first)")
+                  for path in lna_cells.BLOCK_NETLISTS]
+    except AalnaError as error:
+        print(f"schematic_notch: error: {error}", file=sys.stderr)
+        return 1
     points, jobs = [], []
     for c3 in arguments.c3:
         for ct in arguments.ct:

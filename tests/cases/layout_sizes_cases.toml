@@ -71,15 +71,11 @@ old = "[lna_q2core]"
 new = "[lna_q2core_old]"
 says = "no [lna_q2core] table"
 
+# [lna_tin] is drawn by layout/lna_stage1.py round the core
 [[refused]]
 old = "le_w_um = 5.0"
 new = "le_w_um = true"
 says = "[lna_tin] le_w_um = True must be a number"
-
-[[refused]]
-old = "le_offset_um = -2.5"
-new = "le_offset_um = -2.51"
-says = "[lna_tin] Le (le_d_um = 80.0, le_w_um = 5.0, le_offset_um = -2.51) does not fit inside Lb"
 
 [[refused]]
 old = "lb_turns = 1"
@@ -87,9 +83,19 @@ new = "lb_turns = 4"
 says = "[lna_tin] lb_turns = 4 must be a whole number from 1 to 3"
 
 [[refused]]
-old = "le_leads = \"up\""
-new = "le_leads = \"down\""
-says = "[lna_tin] le_leads = 'down' cannot be drawn"
+old = "placement = \"under\""
+new = "placement = \"inside\""
+says = "[lna_tin] placement = 'inside' cannot be drawn; lna_stage1 draws Le under Lb only (placement = 'under')"
+
+[[refused]]
+old = "le_gap_um = 10.0"
+new = "le_gap_um = 1.99"
+says = "[lna_tin] le_gap_um = 1.99 must be at least 2.0 um"
+
+[[refused]]
+old = "le_leads = \"down\""
+new = "le_leads = \"up\""
+says = "[lna_tin] lna_stage1 draws Le under Lb with its leads down and its emitter lead on the left"
 
 # the largest Nx of one npn13G2 is drawn
 [[drawn]]

@@ -27,12 +27,12 @@ lb_turns = 1
 lb_d_um = 99.0
 lb_w_um = 5.0
 lb_s_um = 2.1
-le_d_um = 80.0
+le_d_um = 30.0
 le_w_um = 5.0
-placement = "inside"
-le_offset_um = -2.5
-le_leads = "up"
+placement = "under"
+le_leads = "down"
 le_emit_lead = "left"
+le_gap_um = 10.0
 
 # stage 2 (two Nx=4 Q1, six Nx=4 Q2), with numbers unlike those of lna_q1core so that an edit finds one line
 [lna_q2core]

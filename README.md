@@ -58,6 +58,12 @@ Sweeps run as many ngspice processes at once as the cores this process may use (
 `taskset` sets it), never every core of the machine. `make size WORKERS=N` and `make lna WORKERS=N` set
 the number.
 
+A search reads everything that its trials share before the first trial: the kit (`PDK` and `PDK_ROOT`
+with its `.spiceinit`), each netlist it runs on, and the sizes that its candidates are drawn and simulated
+with. An extracted core must hold the kit devices of its schematic's netlist in `build/netlist/`, with
+their nets and sizes. Any fault stops the search with one line and writes nothing. The make targets of
+the searches write their tables, plots and studies to `STUDY` (default `build/study/lna`).
+
 ## Tools the project needs
 
 | tool | use |
@@ -100,7 +106,7 @@ prose, `aalna` stands for `.venv/bin/python -m aalna`.
 | `.venv/bin/python -m aalna size lna` | the three sizing steps and the stage-2 emitter sweep in order, then the cores' sizes, into `design/lna.sizes.toml` |
 | `.venv/bin/python -m aalna sweep lna nfmin-jc`, `zopt-length`, `y21-nk` | one step; `--short` runs a few points and leaves the sizes alone; `--workers N` runs N ngspice processes at once (default: the cores this process may use) |
 | `.venv/bin/python -m aalna sweep lna input-match` | step 4, the TPE search over drawable input transformers; `--trials N`, `--short` (6 trials, sizes untouched), `--extracted-core NETLIST` |
-| `.venv/bin/python -m aalna sweep lna interstage` | step 5: the first pass (stage-2 sweep, Zout1, L1 and L2 from the equivalent circuit) and the TPE search over drawable interstages; `--one-notch`, `--trials N`, `--short`, `--extracted-core2 NETLIST`, and `--refine` (with `--extracted-core2` only), which searches a box round the committed interstage and writes `[interstage_refined]` |
+| `.venv/bin/python -m aalna sweep lna interstage` | step 5: the first pass (stage-2 sweep, Zout1, L1 and L2 from the equivalent circuit) and the TPE search over drawable interstages; `--one-notch`, `--trials N`, `--short`, `--extracted-core2 NETLIST`, `--extracted-stage1 NETLIST` (default: `build/signoff/lna/netlists/lna_stage1.spice`), and `--refine` (with `--extracted-core2` only), which searches a box round the committed interstage and writes `[interstage_refined]` |
 | `.venv/bin/python -m aalna sweep lna output-match` | the output match on the two stages: a grid of coils and series caps at tt, fast_hot and slow_hot, into `[lna_match]` |
 | `.venv/bin/python -m aalna sweep lna output-load` | the stage-2 collector's shunt rppd: five values on the schematic and in the cells view at seven corners, into `[lna_load]` (after `make signoff`) |
 | `.venv/bin/python -m aalna.lna_cells [--plot PNG]` | the schematic and the cells view (the whole LNA with every cell extracted: own extraction of the coil cells, signoff's of the cores and the bias cell), the sp and op benches at seven corners; prints each row of both views with their difference and the notch of each, rows in `build/study/lna_cells/rows.csv` and `schematic/rows.csv` (after `make signoff`) |

@@ -8,7 +8,8 @@ of the plan (W1 to W6) with its checks of the landed figures (C1 to C5), and the
 interstage, the bias cell and the whole-LNA schematic were built (I1 to I9), and the cases of a review
 of the landed head by use and by recomputation (U1 to U6), the cases found when the coil models took
 their own capacitance (M1 to M5), and the cases of the fourth review of the plan (the plan's design review, section Whole-LNA layout step)
-that stage 1's unit answers (L1 and L4). Each row gives the
+that stage 1's unit answers (L1 and L4), and the cases of a review of the landed head with stage 1 as one unit,
+by use as a new user would try it (N1 to N7). Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. Where the covering test is not built yet, the row says so and its item stays in
 ``signoff/pending``. The figures of the W and C rows come from the short ngspice runs and
@@ -697,7 +698,7 @@ hand sums of the third review, not from the project's testbenches.
        core's instance left out (coils, CIN, RIN, the unit's wires and stacks, each lead's L on
        its coil), and ``signoff extract``'s RC extraction of ``lna_q1core`` with its nodes and
        elements under ``xcore1_``. The composer checks its netlist against the schematic (every
-       kit device on its nets, sizes within 1 %) before it writes. signoff takes it as the
+       kit device on its nets, sizes within 1 %); until N1 it did so after the write. signoff takes it as the
        unit's ``extracted`` netlist.
      - ``tests/test_stage1.py`` (``test_composed_extraction_matches_the_schematic``,
        ``test_a_dropped_device_is_refused``, ``test_two_joined_nets_are_refused``,
@@ -706,3 +707,73 @@ hand sums of the third review, not from the project's testbenches.
        ``lna_stage1`` in ``signoff run signoff/lna.toml``.
      - Fixed for stage 1; the whole LNA's composed extraction waits for its layout
        (``open:lna:layout/whole``).
+   * - N1
+     - A refused composition of stage 1 replaced ``build/extracted/lna_stage1.spice``, and the next
+       ``make extract`` took it as built. With ``[lna_tin] le_d_um = 80`` the first run wrote the refused file,
+       the second said nothing to be done. The make rule also ran the feed check after the extraction.
+     - High
+     - Every writer of a build product (``aalna.stage1 extract`` with its own-extraction file,
+       ``aalna.extract``, ``aalna views``, the GDS and netlist rules) writes temporary files beside the
+       targets and renames them only after every check has passed (``kit.staged``). The feed check runs before
+       the extraction. A refusal leaves the earlier file as it was, so make runs the rule again.
+     - ``tests/cases/bad_inputs.toml`` (``le_d_um = 80`` and ``le_d_um = 30`` through ``make extract`` twice,
+       a core of nx 4 through ``aalna.stage1 extract --out`` on the good file and through ``make extract``,
+       ``pad_w_um = 1.0`` over a good GDS), each with the good file's hash after the run.
+     - Fixed.
+   * - N2
+     - The searches started without a kit, with a garbled core netlist or with ``[lna_match] cin_um`` deleted,
+       and dropped every trial or ended after 300 trials with "none of the 300 trials could be drawn". One Q1
+       device at nx 4 beside its nx 8 twin passed the device comparison.
+     - Medium
+     - Every search checks the kit, each netlist it reads (an extracted core against its schematic's devices,
+       nets and sizes, each device paired once) and every sizes key of its candidates before the first trial,
+       by drawing the least candidate with the trials' own code. A trial that fails re-runs the checks, and a
+       fault that holds for every trial stops the search and is not counted as dropped.
+     - ``tests/cases/search_inputs.toml`` with ``tests/test_search_inputs.py`` (39 cases, 13 through make).
+     - Fixed.
+   * - N3
+     - ``aalna.stage1 feeds``, ``aalna.stage1 extract`` and ``aalna.extract`` accepted ``PDK=nokit`` and a
+       PDK_ROOT without the kit. So did the post script, the guard-ring and NF hand checks and four studies.
+     - Low
+     - Every command refuses a PDK other than ``ihp-sg13g2``, and each that reads the kit a PDK_ROOT without
+       it. The post script and ``study/lna/nf_band.py`` read only raw files and need no PDK_ROOT.
+     - ``tests/cases/bad_inputs.toml`` (the kit cases of each command).
+     - Fixed.
+   * - N4
+     - A feed over 20 um was reported without the sizes file or the key, ``pad_w_um`` under a table
+       ``[output_match]`` that the sizes file does not have, and ``aalna views lna`` wrote views with a long
+       feed.
+     - Low
+     - Each feed records the size that sets its length (``le_d_um`` for the emit and gnd feeds), and the
+       refusal names the sizes file and that key; ``aalna views`` refuses before it writes.
+     - ``tests/cases/bad_inputs.toml`` (``le_d_um`` of 62.34 taken and 62.36 refused, and 80).
+     - Fixed.
+   * - N5
+     - The input-match search on drawn feeds, run again as the README gives it, chose trial 170 (Lb d 180 um)
+       where the committed sizes are trial 273 (d 183.5 um), because its first trial was the committed
+       transformer, which each committed run moved.
+     - High
+     - The first trial is fixed (``UNIT_START``, the separate cells' transformer), and ``--refine`` searches
+       round the point recorded in ``[interstage_refined]``. The trials are written beside the sizes.
+     - ``make input-match-extracted WORKERS=2`` on the tree of 9c0cbec chose trial 273 again;
+       ``tests/test_search_repeat.py`` (the record against the sizes, and two short searches, the second on
+       the first one's sizes).
+     - Fixed for the transformer. The reruns of the lumped search, the refinement, the output match and the
+       load choose other sizes on today's models, listed misses (``doc/lna_sizing.rst``, Reruns).
+   * - N6
+     - ``aalna/passives.py`` imported ``aalna/extract.py`` inside two functions for the metal table, while
+       ``extract.py`` imports ``passives.py``.
+     - Low
+     - The kit's metal table and the coil-track constants are in ``aalna/kit.py``.
+     - ``tests/test_imports.py`` (no module below ``extract.py`` imports it).
+     - Fixed.
+   * - N7
+     - ``study/lna/input_whole.py`` and ``study/lna/interstage_whole.py`` still composed the cells view with
+       ``lna_tin`` and failed; the output-match grid stopped on a point with no dip above the band.
+     - Medium
+     - Both studies run on the unit, and ``layout/lna_tin.py`` is removed with its placements. The grid takes
+       a point without a dip, because it ranks S21, rejection and S22 only.
+     - ``study/lna/input_whole.py --lb 180 183.5 187 --le 20 21`` gives the committed row exactly as
+       ``python -m aalna.lna_cells``; ``tests/test_interstage.py``
+       (``test_output_match_takes_a_response_without_a_dip``).
+     - Fixed.

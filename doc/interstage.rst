@@ -436,9 +436,22 @@ attempt 6. The third review of the plan found the same tendency on a probe with 
 one notch, 28.5 dB with the tank).
 
 The chain of attempts does not repeat from the committed tree by one command. Attempts 4 and 6 ran with
-stage 2 at 2.5 mA, which the committed flow no longer sizes, and ``make interstage-refined`` takes the
-committed cell as the centre of its box, so a second run refines round attempt 7. The centre of attempt 7
-is recorded as the ``around_`` keys of ``[interstage_refined]`` with its seed and trial count.
+stage 2 at 2.5 mA, which the committed flow no longer sizes. The centre of attempt 7 is recorded as the
+``around_`` keys of ``[interstage_refined]`` with its seed and trial count, and since issue 28
+``make interstage-refined`` searches round that recorded point, where it took the committed cell before, so
+that a run on its own committed choice repeats itself. Without the keys it searches round the committed cell.
+
+Reruns
+======
+
+``make interstage-refined`` was run again on a copy of the sizes on the tree of 9c0cbec (two workers, 150
+trials, 4 min 25 s), round the recorded point. It chose trial 105: S21 19.54 dB (slow_hot) and rejection
+19.67 dB (fast_hot) at worst of the nine corners, notch 27.90 to 31.00 GHz, where the committed cell is trial 110
+of attempt 7. Attempt 7 ran on the separate stage-1 cells and on coil models of L and R only, and today's
+search runs on the unit ``lna_stage1`` and on coil models with their own capacitance, so the committed cell is
+not made again. The rerun's trials are in ``doc/reruns/interstage_tank_extracted_refined.csv``, and the miss is
+listed as ``open:lna:check/rerun_interstage_refined``. Neither trial meets both two-stage rows on today's
+models (``lna:spec:twostage_s21_min_db``).
 
 Coil models with their own capacitance
 ======================================

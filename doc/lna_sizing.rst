@@ -250,8 +250,12 @@ Step 4: input match
 
 n/k of 6.99 gives no input match with the stage-1 devices (case W3 of the review table), so the input
 transformer is found by a search. ``aalna sweep lna input-match`` runs optuna's TPE sampler with one worker,
-seed 20261222, and keeps the study as SQLite under ``build/study/lna/``. Each trial draws a transformer that
-``layout/lna_tin.py`` can draw and checks it as ``aalna views`` checks the sizes. The search space is:
+seed 20261222, and keeps the study as SQLite under ``build/study/lna/``. The attempts in the table below
+drew each trial as the separate cell ``lna_tin`` could draw it (``layout/lna_tin.py``, since removed), with
+Le inside or beside Lb. Since stage 1 is the unit ``lna_stage1``, the lumped search draws its candidates as the
+unit does, Le under Lb with its emitter lead on the left, at a gap of 2 to 30 um and Le's diameter up to 60 um
+above the least (the space of the pass on drawn feeds below), and still chooses Q1's emitter count. Its rerun
+on this tree is given under `Reruns`_. The search space of the attempts was:
 
 .. list-table::
    :header-rows: 1
@@ -414,8 +418,11 @@ so its resistance is printed and not simulated.
 
 The search on drawn feeds (``make input-match-extracted``) draws each candidate unit round the committed
 core's GDS, extracts it without the core, joins it to ``signoff extract``'s RC extraction of the core, and runs
-the stage-1 benches on that netlist at tt, fast_cold and slow_hot. Its first trial is the committed
-transformer. Le is under Lb with its emitter lead on the left; the space is Lb's turns, width and diameter as
+the stage-1 benches on that netlist at tt, fast_cold and slow_hot. Its first trial is fixed
+(``UNIT_START`` in ``aalna/input_match.py``): the transformer of the separate cells, Lb one turn of d 191 um and
+w 5 um, Le d 22 um and w 3 um, drawn as a unit at a gap of 3 um. Until issue 28 the first trial was the
+committed transformer, so a run that committed its choice moved the start of the next run, and the same command
+chose another trial (trial 170, Lb d 180 um and w 5.5 um, when the committed sizes were run again). Le is under Lb with its emitter lead on the left; the space is Lb's turns, width and diameter as
 above, Le's width (3 to 10 um) and diameter (up to 60 um above the least), and the gap from Le to Lb (2 to
 30 um). The aim is 1.5 dB of margin on the stage-1 S11 row, for the wiring of the top. Three attempts were
 run, each with seed 20261222:
@@ -466,7 +473,48 @@ fault ``emitter_length_halved`` (Q1 of one device) is caught on the unit by ``st
 .. figure:: figures/input_match_unit.png
 
    Attempt 3 on drawn feeds: worst S11 and NF of every trial, and S11 of trial 273 over the band at the three
-   search corners (``make input-match-extracted``).
+   search corners (``make input-match-extracted WORKERS=2`` on the tree of 9c0cbec, which repeats attempt 3).
+
+Reruns
+======
+
+Each search that chose committed sizes was run again on the tree of 9c0cbec, two workers each. A search's
+trials are written beside the sizes that it changes, so ``design/input_match_extracted.csv`` is the record of
+the committed transformer, and ``tests/test_search_repeat.py`` holds that the committed ``[lna_tin]`` and
+``[input_match]`` are the least-cost trial of that record. The same test runs a four-trial search on drawn feeds
+twice, the second time on the sizes that the first wrote, and asserts the same trials and sizes. The records of
+the other reruns are in ``doc/reruns/``.
+
+.. list-table:: Reruns on the tree of 9c0cbec
+   :header-rows: 1
+
+   * - Search
+     - Chose
+     - Committed
+     - Result
+   * - ``make input-match-extracted WORKERS=2`` (300 trials, 5 min 53 s)
+     - trial 273, cost 0.2878, S11 -13.11 to -11.56 dB, NF 1.81 to 2.88 dB
+     - trial 273
+     - the same trial, sizes and figures; ``design/lna.sizes.toml`` left untouched
+   * - ``make input-match`` on a copy of the sizes (300 trials, 1 dropped)
+     - trial 158: 14 emitters, Lb two turns of d 61.5 um and w 5.5 um, Le d 20 um and w 3 um at a gap of
+       4 um, cost 0.2303
+     - 16 emitters, from the run of 31ca742 on the separate cells and the coil model of that day
+     - a listed miss (``open:lna:check/rerun_input_match``)
+   * - ``make interstage-refined`` on a copy (150 trials)
+     - trial 105
+     - trial 110
+     - a listed miss, ``doc/interstage.rst``
+   * - ``aalna sweep lna output-match`` and ``output-load`` on a copy
+     - LOUT w 8 um with a 6 um cap, and 2000 ohm
+     - w 4 um with a 7 um cap, and 1000 ohm
+     - listed misses, ``doc/lna.rst``
+
+The lumped search with the old placements (Le inside or beside Lb), run once during issue 28 before its
+candidates moved to the unit, also chose 14 emitters (trial 216, cost 0.2421). The coil model changed after the
+lumped run that chose 16 emitters (it now holds the coil's own capacitance), so the committed core can no longer
+be made again by that command. The 16-emitter core is kept, because the stage-1 rows on the unit hold with it at
+the seven corners.
 
 Reference design
 ================

@@ -97,15 +97,21 @@ $(SIZES):
 # Magic cannot extract the kit inductors, so cells that hold coils get the project's own extraction; stage 1 gets
 # the composed one, the own extraction of its coils, caps and wires with signoff's RC extraction of its core
 COIL_CELLS := lna_itx
-extract: $(COIL_CELLS:%=$(EXTRACTED_DIR)/%.spice) $(EXTRACTED_DIR)/lna_stage1.spice
+# the tests of the searches' input checks read the extracted stage-2 core and bias cell, which make signoff would
+# give only after them
+extract: $(COIL_CELLS:%=$(EXTRACTED_DIR)/%.spice) $(EXTRACTED_DIR)/lna_stage1.spice build/extracted/lna_q2core.spice \
+  build/extracted/lna_bias.spice
 
 $(EXTRACTED_DIR)/%.spice: $(GDS_DIR)/%.gds $(NETLIST_DIR)/%.spice aalna/extract.py aalna/passives.py .venv/ready
 	$(PYTHON) -m aalna.extract $< --cell $* --schematic $(NETLIST_DIR)/$*.spice --out $@
 
 # signoff extract reads the layout that [library] names in signoff/lna.toml, build/gds/{cell}.gds
 build/extracted/lna_q1core.spice: build/gds/lna_q1core.gds build/netlist/lna_q1core.spice
+build/extracted/lna_q2core.spice: build/gds/lna_q2core.gds build/netlist/lna_q2core.spice
+build/extracted/lna_bias.spice: build/gds/lna_bias.gds build/netlist/lna_bias.spice
+build/extracted/lna_q1core.spice build/extracted/lna_q2core.spice build/extracted/lna_bias.spice:
 	mkdir -p build/extracted
-	signoff extract signoff/lna.toml lna_q1core
+	signoff extract signoff/lna.toml $(basename $(@F))
 	test -s $@
 
 # the feeds are checked before the extraction, which writes the target last and only once it matches the

@@ -20,8 +20,10 @@ EXIT = {"aalna": 1, "make": 2}
 SIZES = kit.ROOT / "design" / "lna.sizes.toml"
 SPEC = kit.ROOT / "specs" / "lna.toml"
 CORE = kit.ROOT / "build" / "extracted" / "lna_q1core.spice"
-CORE2 = kit.ROOT / "build" / "signoff" / "lna" / "netlists" / "lna_q2core.spice"
+CORE2 = kit.ROOT / "build" / "extracted" / "lna_q2core.spice"
 STAGE1 = kit.ROOT / "build" / "extracted" / "lna_stage1.spice"
+ITX = kit.ROOT / "build" / "extracted" / "lna_itx.spice"
+BIAS = kit.ROOT / "build" / "extracted" / "lna_bias.spice"
 
 
 def copy_netlist(folder, netlist):
@@ -64,10 +66,11 @@ def test_committed_inputs_pass_every_check(committed):
     spec, sizes = committed
     input_match.check_inputs(spec, sizes, str(SIZES))
     input_match.check_inputs(spec, sizes, str(SIZES), CORE)
-    interstage.check_inputs(spec, sizes, str(SIZES))
+    # the extractions that make extract gives, which make signoff copies into its netlists after the tests
+    interstage.check_inputs(spec, sizes, str(SIZES), (STAGE1,))
     interstage.check_inputs(spec, sizes, str(SIZES), (STAGE1,), CORE2, refine=True)
-    output_match.check_inputs(spec, sizes, str(SIZES))
-    lna_cells.check_inputs()
+    output_match.check_inputs(spec, sizes, str(SIZES), (STAGE1, ITX, CORE2))
+    lna_cells.check_inputs((STAGE1, CORE2, BIAS))
 
 
 def failing_runs(monkeypatch, module, kit_gone):

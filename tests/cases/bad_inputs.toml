@@ -80,7 +80,7 @@ says = "aalna: error: {sizes}: [lna_tin] le_d_um = 19.58 is below 19.59 um, the 
 [[case]]
 name = "stage-2 current deleted"
 edit = {table = "lna_q2core", key = "ic_ma", line = ""}
-command = ["aalna", "sweep", "lna", "interstage", "--sizes", "{sizes}", "--out", "{out}"]
+command = ["aalna", "sweep", "lna", "interstage", "--extracted-stage1", "build/extracted/lna_stage1.spice", "--sizes", "{sizes}", "--out", "{out}"]
 says = "aalna: error: {sizes}: [lna_q2core] has no 'ic_ma'"
 
 [[case]]

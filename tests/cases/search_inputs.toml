@@ -158,13 +158,13 @@ says = "aalna: error: {sizes}: [lna_match] has no 'cin_um'"
 
 [[case]]
 name = "interstage, PDK_ROOT unset"
-command = ["aalna", "sweep", "lna", "interstage", "--sizes", "{sizes}", "--out", "{out}"]
+command = ["aalna", "sweep", "lna", "interstage", "--extracted-stage1", "build/extracted/lna_stage1.spice", "--sizes", "{sizes}", "--out", "{out}"]
 unset = ["PDK_ROOT"]
 says = "aalna: error: PDK_ROOT is not set; it must name the folder that holds the process kits"
 
 [[case]]
 name = "interstage, PDK_ROOT without the kit"
-command = ["aalna", "sweep", "lna", "interstage", "--one-notch", "--sizes", "{sizes}", "--out", "{out}"]
+command = ["aalna", "sweep", "lna", "interstage", "--extracted-stage1", "build/extracted/lna_stage1.spice", "--one-notch", "--sizes", "{sizes}", "--out", "{out}"]
 env = {PDK_ROOT = "{tmp}"}
 says = "aalna: error: kit 'ihp-sg13g2' not found under PDK_ROOT ({tmp}/ihp-sg13g2 has no libs.tech)"
 
@@ -175,38 +175,38 @@ says = "aalna: error: {tmp}/nothere.spice: extracted stage-1 netlist (run make s
 
 [[case]]
 name = "interstage, stage-1 netlist cut short"
-netlist = {from = "build/signoff/lna/netlists/lna_stage1.spice", to = "stage1.spice", head = 12}
+netlist = {from = "build/extracted/lna_stage1.spice", to = "stage1.spice", head = 12}
 command = ["aalna", "sweep", "lna", "interstage", "--extracted-stage1", "{tmp}/stage1.spice", "--sizes", "{sizes}", "--out", "{out}"]
 says = "aalna: error: {tmp}/stage1.spice: no complete .subckt lna_stage1"
 
 [[case]]
 name = "interstage, stage-1 netlist of another cell"
-netlist = {from = "build/signoff/lna/netlists/lna_q2core.spice", to = "stage1.spice"}
+netlist = {from = "build/extracted/lna_q2core.spice", to = "stage1.spice"}
 command = ["aalna", "sweep", "lna", "interstage", "--extracted-stage1", "{tmp}/stage1.spice", "--sizes", "{sizes}", "--out", "{out}"]
 says = "aalna: error: {tmp}/stage1.spice: no complete .subckt lna_stage1"
 
 [[case]]
 name = "interstage, stage-2 emitter count deleted"
 edit = {table = "lna_q2core", key = "q1_nx", line = ""}
-command = ["aalna", "sweep", "lna", "interstage", "--sizes", "{sizes}", "--out", "{out}"]
+command = ["aalna", "sweep", "lna", "interstage", "--extracted-stage1", "build/extracted/lna_stage1.spice", "--sizes", "{sizes}", "--out", "{out}"]
 says = "aalna: error: {sizes}: [lna_q2core] has no 'q1_nx'"
 
 [[case]]
 name = "interstage, input cap deleted"
 edit = {table = "lna_match", key = "cin_um", line = ""}
-command = ["aalna", "sweep", "lna", "interstage", "--one-notch", "--sizes", "{sizes}", "--out", "{out}"]
+command = ["aalna", "sweep", "lna", "interstage", "--extracted-stage1", "build/extracted/lna_stage1.spice", "--one-notch", "--sizes", "{sizes}", "--out", "{out}"]
 says = "aalna: error: {sizes}: [lna_match] has no 'cin_um'"
 
 [[case]]
 name = "interstage, extracted stage-2 core whose Q1 has Nx=2"
-netlist = {from = "build/signoff/lna/netlists/lna_q2core.spice", to = "core2.spice", sub = ['mid in emit gnd npn13g2 nx=4', 'mid in emit gnd npn13g2 nx=2']}
-command = ["aalna", "sweep", "lna", "interstage", "--extracted-core2", "{tmp}/core2.spice", "--sizes", "{sizes}", "--out", "{out}"]
+netlist = {from = "build/extracted/lna_q2core.spice", to = "core2.spice", sub = ['mid in emit gnd npn13g2 nx=4', 'mid in emit gnd npn13g2 nx=2']}
+command = ["aalna", "sweep", "lna", "interstage", "--extracted-stage1", "build/extracted/lna_stage1.spice", "--extracted-core2", "{tmp}/core2.spice", "--sizes", "{sizes}", "--out", "{out}"]
 says = "aalna: error: {tmp}/core2.spice: no npn13g2 on mid in emit gnd has the schematic's nx = 4"
 
 [[case]]
 name = "interstage refined, a key of the box's centre deleted"
 edit = {table = "lna_itx", key = "gap_um", line = ""}
-command = ["aalna", "sweep", "lna", "interstage", "--refine", "--extracted-core2", "build/signoff/lna/netlists/lna_q2core.spice", "--sizes", "{sizes}", "--out", "{out}"]
+command = ["aalna", "sweep", "lna", "interstage", "--extracted-stage1", "build/extracted/lna_stage1.spice", "--refine", "--extracted-core2", "build/extracted/lna_q2core.spice", "--sizes", "{sizes}", "--out", "{out}"]
 says = "aalna: error: {sizes}: [lna_itx] has no 'gap_um'"
 
 [[case]]
@@ -216,32 +216,32 @@ says = "{tmp}/nothere.spice is missing; run make signoff first"
 
 [[case]]
 name = "make interstage, stage-1 netlist cut short"
-netlist = {from = "build/signoff/lna/netlists/lna_stage1.spice", to = "stage1.spice", head = 12}
+netlist = {from = "build/extracted/lna_stage1.spice", to = "stage1.spice", head = 12}
 command = ["make", "interstage", "SIZES={sizes}", "STUDY={out}", "STAGE1_NETLISTS={tmp}/stage1.spice"]
 says = "aalna: error: {tmp}/stage1.spice: no complete .subckt lna_stage1"
 
 [[case]]
 name = "make interstage, PDK_ROOT unset"
-command = ["make", "interstage", "SIZES={sizes}", "STUDY={out}"]
+command = ["make", "interstage", "SIZES={sizes}", "STUDY={out}", "STAGE1_NETLISTS=build/extracted/lna_stage1.spice"]
 unset = ["PDK_ROOT"]
 says = "aalna: error: PDK_ROOT is not set; it must name the folder that holds the process kits"
 
 [[case]]
 name = "make interstage, stage-2 emitter count deleted"
 edit = {table = "lna_q2core", key = "q1_nx", line = ""}
-command = ["make", "interstage", "SIZES={sizes}", "STUDY={out}"]
+command = ["make", "interstage", "SIZES={sizes}", "STUDY={out}", "STAGE1_NETLISTS=build/extracted/lna_stage1.spice"]
 says = "aalna: error: {sizes}: [lna_q2core] has no 'q1_nx'"
 
 [[case]]
 name = "make interstage-extracted, stage-2 core whose Q1 has Nx=2"
-netlist = {from = "build/signoff/lna/netlists/lna_q2core.spice", to = "core2.spice", sub = ['mid in emit gnd npn13g2 nx=4', 'mid in emit gnd npn13g2 nx=2']}
-command = ["make", "interstage-extracted", "SIZES={sizes}", "STUDY={out}", "CORE2_NETLIST={tmp}/core2.spice"]
+netlist = {from = "build/extracted/lna_q2core.spice", to = "core2.spice", sub = ['mid in emit gnd npn13g2 nx=4', 'mid in emit gnd npn13g2 nx=2']}
+command = ["make", "interstage-extracted", "SIZES={sizes}", "STUDY={out}", "STAGE1_NETLISTS=build/extracted/lna_stage1.spice", "CORE2_NETLIST={tmp}/core2.spice"]
 says = "aalna: error: {tmp}/core2.spice: no npn13g2 on mid in emit gnd has the schematic's nx = 4"
 
 [[case]]
 name = "make interstage-refined, a key of the box's centre deleted"
 edit = {table = "lna_itx", key = "gap_um", line = ""}
-command = ["make", "interstage-refined", "SIZES={sizes}", "STUDY={out}"]
+command = ["make", "interstage-refined", "SIZES={sizes}", "STUDY={out}", "CORE2_NETLIST=build/extracted/lna_q2core.spice", "STAGE1_NETLISTS=build/extracted/lna_stage1.spice"]
 says = "aalna: error: {sizes}: [lna_itx] has no 'gap_um'"
 
 # the output match and the output load

@@ -97,10 +97,7 @@ $(SIZES):
 # Magic cannot extract the kit inductors, so cells that hold coils get the project's own extraction; stage 1 gets
 # the composed one, the own extraction of its coils, caps and wires with signoff's RC extraction of its core
 COIL_CELLS := lna_itx
-# the tests of the searches' input checks read the extracted stage-2 core and bias cell, which make signoff would
-# give only after them
-extract: $(COIL_CELLS:%=$(EXTRACTED_DIR)/%.spice) $(EXTRACTED_DIR)/lna_stage1.spice build/extracted/lna_q2core.spice \
-  build/extracted/lna_bias.spice
+extract: $(COIL_CELLS:%=$(EXTRACTED_DIR)/%.spice) $(EXTRACTED_DIR)/lna_stage1.spice
 
 $(EXTRACTED_DIR)/%.spice: $(GDS_DIR)/%.gds $(NETLIST_DIR)/%.spice aalna/extract.py aalna/passives.py .venv/ready
 	$(PYTHON) -m aalna.extract $< --cell $* --schematic $(NETLIST_DIR)/$*.spice --out $@
@@ -170,7 +167,10 @@ lna: size
 signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: .venv/ready layout netlist extract
+# the tests of the searches' input checks read the extracted stage-2 core and bias cell, which make signoff gives
+# only after them; make all leaves them out, because the faults' builds run it on layouts that LVS refuses
+TEST_EXTRACTED := build/extracted/lna_q2core.spice build/extracted/lna_bias.spice
+test: .venv/ready layout netlist extract $(TEST_EXTRACTED)
 	$(PYTHON) -m pytest -q tests
 
 test-nf-hand: .venv/ready

@@ -10,10 +10,13 @@ of the output match flat, so that the K lines of ``models/lna_coupling.spice`` n
 (``xl1``, ``xl2``, ``xl3``, ``xlt`` under ``xdut``, and ``xlb`` and ``xle`` under ``xdut.xstage1``) in the
 schematic and in an extraction that keeps schematic names (design review R1).
 
-The sections below up to the unit were written while stage 1 was the separate cells ``lna_tin`` and
-``lna_q1core``; their figures name the runs of that time. The studies ``study/lna/input_whole.py`` and
-``study/lna/interstage_whole.py`` still compose the cells view with ``lna_tin`` and do not run on the unit
-(``open:lna:check/whole_studies_with_unit``).
+On the tree of 9c0cbec, ``make signoff`` (``signoff run signoff/lna.toml``) meets every binding row of the
+whole LNA on its schematic at every corner, and the LNA is not laid out yet (Rows, Noise and State, below). The
+output match, the shunt load and the input coils were chosen while stage 1 was the separate cells ``lna_tin``
+and ``lna_q1core``. Those steps are recorded with the trees they ran on. In issue 28 the studies
+``study/lna/input_whole.py`` and ``study/lna/interstage_whole.py`` were moved to the unit, the cell
+``lna_tin`` was removed, and the searches that chose the match and the load were run again on the unit's
+netlists (Reruns, below).
 
 .. list-table:: Ports of ``lna``
    :header-rows: 1
@@ -38,13 +41,16 @@ tend to 1 at low frequency and mu stays above 1 there (design review W1). The in
 to ground for mu', in front of its DC block CIN (35 x 35 um, 1.84 pF, 4.3 ohm at 20 GHz).
 
 ``aalna sweep lna output-match`` runs the two-stage sp testbench with the match in place of its choke and DC
-block, on the extracted cells (``lna_tin`` and both cores from the last signoff run, and the own extraction of
-``lna_itx``), over a grid of coil diameters (120 to 400 um), coil widths (4 to 8 um) and cap sides (4 to 8 um)
-at tt, fast_hot and slow_hot. It keeps the point of most margin of the two-stage S21 and rejection rows (table
-``[lna_match]`` of ``design/lna.sizes.toml``).
+block, on the extracted cells (the composed extraction of ``lna_stage1`` and the RC extraction of
+``lna_q2core`` from the last signoff run, and the own extraction of ``lna_itx``), over a grid of coil diameters
+(120 to 400 um), coil widths (4 to 8 um) and cap sides (4 to 8 um) at tt, fast_hot and slow_hot. It keeps the
+point of most margin of the two-stage S21 and rejection rows (table ``[lna_match]`` of
+``design/lna.sizes.toml``). The grid ranks S21, rejection and S22 only, so a point whose interstage leaves no
+dip above the band is taken like any other. Before issue 28 such a point stopped the sweep, which then could
+not run on the unit's netlists.
 
 .. list-table:: Output match (``aalna sweep lna output-match``, 120 points, with the coil models that hold their
-   own capacitance, tree of f2b7a6e)
+   own capacitance, on the netlist of ``lna_tin``, tree of f2b7a6e)
    :header-rows: 1
 
    * - Part
@@ -58,9 +64,10 @@ at tt, fast_hot and slow_hot. It keeps the point of most margin of the two-stage
    * - CIN
      - cap_cmim 35 x 35 um, 1.84 pF
 
-With the match, the two stages give at least 23.21 dB of S21 in the band and 24.00 dB of rejection at the
-three corners. S22 stays at -2.80 dB or worse on that testbench, because the cascode's output resistance is far above 50 ohm and one section does not bring it down.
-S22 is a stretch row.
+On that netlist the two stages gave at least 23.21 dB of S21 in the band and 24.00 dB of rejection at the three
+corners with the match. S22 stayed at -2.80 dB or worse on that testbench, because the cascode's output
+resistance is far above 50 ohm and one section does not bring it down. S22 is a stretch row. The same command
+on the unit's netlists chooses another point (Reruns, below).
 
 Shunt load
 ----------
@@ -71,20 +78,24 @@ dB, and with |S22| near 1 the reverse path of the extracted cores is enough to b
 review I8). RL, an rppd from vdd to the stage-2 collector, lowers the collector's resistance, which lowers
 the gain and brings S22 down.
 
-RL also carries DC current. It stands in parallel with LOUT, and the coil model keeps its series resistance
-for a Q of 12 at 20 GHz at DC as well (5.65 ohm for LOUT), so the stage-2 collector current divides between
-that resistance and the 1000.6 ohm of RL. By that divider RL takes 0.56 % of it. At tt on the schematic RL
-carries 14.0 uA of the 2.49 mA collector current, with 14.0 mV across it, which is 0.20 uW. Over the seven
-corners it carries 11.9 (slow_cold) to 16.0 uA (fast_hot) on the schematic (tree of ea9e3e2). The cells-view
-figures of the study were not taken again for the re-swept LOUT. The figures are from ``.venv/bin/python study/lna/rl_current.py``, with ``--cells`` for the cells
-view. The study puts a 0 V source in series with RL and with LOUT and runs ``benches/lna_op.sp`` at each
-corner. ``tests/test_rl_current.py`` holds RL's share at tt within 5 % of the divider.
+RL also carries DC current. It stands in parallel with LOUT, and the coil model keeps its series resistance for a Q
+of 12 at 20 GHz at DC as well (5.65 ohm for LOUT), so the stage-2 collector current divides between that resistance
+and the 1000.6 ohm of RL. By that divider RL takes 0.56 % of it. At tt on the schematic RL carries 14.0 uA of the
+2.49 mA collector current, with 14.0 mV across it, which is 0.20 uW. Over the seven corners it carries 11.9
+(slow_cold) to 16.0 uA (fast_hot) on the schematic (tree of ea9e3e2). The cells-view figures of the study were not
+taken again for the re-swept LOUT. The figures are from ``.venv/bin/python study/lna/rl_current.py``, with
+``--cells`` for the cells view. The study puts a 0 V source in series with RL and with LOUT and runs
+``benches/lna_op.sp`` at each corner. ``tests/test_rl_current.py`` holds RL's share at tt within 5 % of the
+divider.
 
 ``aalna sweep lna output-load`` tries five values, each on the schematic and in the cells view at the seven
 corners, and keeps the one of most margin of the S21, rejection and S11 rows in the cells view among those
-whose mu and mu' stay at 1.001 or more in both (table ``[lna_load]`` of ``design/lna.sizes.toml``).
+whose mu and mu' stay at 1.001 or more in both (table ``[lna_load]`` of ``design/lna.sizes.toml``). The
+committed RL was chosen by the run below, on the separate cells ``lna_tin`` and ``lna_q1core``, before the
+coil models held their own capacitance and before LOUT was re-swept (``[lna_load]`` came in with 59373f2).
 
-.. list-table:: Shunt loads (``aalna sweep lna output-load``, cells view and schematic at seven corners)
+.. list-table:: Shunt loads (``aalna sweep lna output-load``, cells view and schematic at seven corners, on the
+   separate stage-1 cells, the run committed with 59373f2)
    :header-rows: 1
 
    * - RL
@@ -106,10 +117,74 @@ whose mu and mu' stay at 1.001 or more in both (table ``[lna_load]`` of ``design
      - 0.71 dB
      - 1.0159
 
-The least margin of every value is that of S11 (``build/study/lna/lna_cells/load/load.csv``), which RL moves
-by 0.44 dB over the five values. 1000 and 1400 ohm differ by 0.001 dB. This sweep ran before the coil models
-held their own capacitance and before LOUT was re-swept, and it has not been run again. Without RL the least of mu and mu' in
-the cells view was 0.874.
+In that run the least margin of every value was that of S11 (``build/study/lna/lna_cells/load/load.csv``), which
+RL moved by 0.44 dB over the five values, and 1000 and 1400 ohm differed by 0.001 dB. Without RL the least of mu
+and mu' in the cells view was 0.874.
+
+Reruns
+------
+
+Both sweeps were run again on the tree of 9c0cbec, each on a copy of the sizes with two workers
+(``aalna sweep lna output-match --workers 2`` and ``aalna sweep lna output-load --workers 2``), on the unit
+``lna_stage1`` and the coil models that hold their own capacitance. Their records are
+``doc/reruns/output_match.csv`` and ``doc/reruns/output_load.csv``. Neither makes the committed sizes again, and
+both stand on ``signoff/pending`` as listed misses.
+
+.. list-table:: Output match on the tree of 9c0cbec (``doc/reruns/output_match.csv``, 120 points, worst of tt,
+   fast_hot and slow_hot)
+   :header-rows: 1
+
+   * - Point
+     - LOUT
+     - COUT
+     - S21
+     - Rejection
+     - S22
+   * - chosen by the rerun
+     - d 200 um, w 8 um
+     - 6 x 6 um
+     - 22.61 dB
+     - 21.81 dB
+     - -1.27 dB
+   * - committed (chosen on the netlist of ``lna_tin``)
+     - d 200 um, w 4 um
+     - 7 x 7 um
+     - 21.15 dB
+     - 25.14 dB
+     - -2.93 dB
+
+The rerun's point gives 0.66 dB more of the lesser of S21 and rejection than the committed match, which read
+23.21, 24.00 and -2.80 dB on the netlist of ``lna_tin`` (Output match, above). The committed match is kept, and
+the miss is listed as ``open:lna:check/rerun_output_match``.
+
+.. list-table:: Shunt loads on the tree of 9c0cbec (``doc/reruns/output_load.csv``, cells view and schematic at
+   seven corners)
+   :header-rows: 1
+
+   * - RL
+     - Least margin in the cells view
+     - Least of mu and mu', both views
+   * - 500 ohm
+     - -0.81 dB
+     - 1.0159
+   * - 700 ohm
+     - -0.28 dB
+     - 1.0159
+   * - 1000 ohm (committed)
+     - 0.12 dB
+     - 1.0159
+   * - 1400 ohm
+     - 0.38 dB
+     - 1.0159
+   * - 2000 ohm (chosen by the rerun)
+     - 0.55 dB
+     - 1.0159
+
+On the unit the least margin of every value is that of S21 in the cells view, which RL moves from 19.19 to
+20.55 dB over the five values, while S11 stays between -10.78 and -10.72 dB. The sweep chooses 2000 ohm, where
+the committed 1000 ohm was chosen at 0.83 dB on the separate cells and now holds 0.12 dB
+(``open:lna:check/rerun_output_load``). The committed design keeps 1000 ohm. A change of RL is a design change,
+and it is left to the floorplan issue that regains the S21 margin.
 
 Bias cell
 =========
@@ -158,7 +233,8 @@ the drop cancels most of the spread of the rppd and sg13_hv reference. It also k
 current budget, because a stage-2 replica at the core's density alone would draw 0.725 mA. The stage currents
 then follow the kit's HBT beta corners, and mismatch has not been simulated.
 
-.. list-table:: Rows of ``lna_bias`` with both cores (``signoff run signoff/lna.toml``, bench ``bias_op``)
+.. list-table:: Rows of ``lna_bias`` with both cores (``signoff run signoff/lna.toml``, bench ``bias_op``, on the
+   tree of 9c0cbec)
    :header-rows: 1
 
    * - Row
@@ -207,7 +283,7 @@ network round to show that mu and mu' swap, and checks rejection and slope on ca
 A sweep that does not reach from 0.1 to 60 GHz, or that skips the band or the stop band, is refused. So are
 two files that overlap, leave a gap or differ at 1 GHz, and a sweep with fewer than 50 points a decade below
 1 GHz, because 0.1 GHz steps pass over the least mu' of the schematic, which lies between 0.16 and 0.26 GHz
-at six of the seven corners.
+at six of the seven corners (``python -m aalna.lna_cells`` on the tree of 9c0cbec).
 ``tests/test_post.py`` places a 3 MHz wide dip of mu and of mu' at 0.151 GHz, which the post script finds on
 the bench's grid and 0.1 GHz steps miss.
 
@@ -222,8 +298,8 @@ Every coil instance of the schematic is the kit inductor symbol with the project
 (``models/inductors.spice``). The model holds the modified Wheeler L, R for a Q of 12 at 20 GHz, and the
 capacitance of the coil's own track: to the substrate pin (area and fringe of every turn, half at each end) and
 between the ends (the sidewall between neighbouring turns, a 1/nr_r^2 share of it). The substrate pin is on
-``gnd``, and a ptap with a via stack ties the substrate to ``gnd`` in ``lna_tin`` and ``lna_itx``, so that LVS sees
-the same net. Each instance also carries the leads of its cell as drawn (``lead``, ``rlead``, ``clead_p`` and
+``gnd``, and a ptap with a via stack ties the substrate to ``gnd`` in ``lna_stage1`` and ``lna_itx``, so that LVS
+sees the same net. Each instance also carries the leads of its cell as drawn (``lead``, ``rlead``, ``clead_p`` and
 ``clead_m``, from ``extract.lead_parasitics`` on the cell that ``aalna views`` draws in memory). The sp, noise
 and kick testbenches hold the capacitance between coils (the ``cwind`` lines beside the K lines). The own
 extraction writes the leads, the wiring and the capacitance between coils, and leaves the track to the model,
@@ -232,16 +308,17 @@ same coil drawn alone at 20 and 28.5 GHz (within 0.3 %, against a 3 % limit), th
 the formula, a coil just past a drawable limit and a garbled model line.
 
 The **cells view** (``.venv/bin/python -m aalna.lna_cells``) runs the committed sp and op decks on the LNA with
-every cell extracted: the flat coils and caps of ``lna_tin`` and ``lna_itx`` are replaced by the own extraction
-of those cells, under the schematic's instance names, and the cores and the bias cell come from signoff's RC
-extraction of its last run. It drops the ``cwind`` lines, because the cells' extractions hold them. The wires
-between the cells are the schematic's, so the cells view does not stand in for the layout's items. The command
-prints every row of both views at each corner with their difference, and the notch of each view, taken as the
-deepest dip above the band of S21 over S21 with XC3 taken out.
+every cell extracted. The flat coils and caps of ``lna_itx`` are replaced by the own extraction of that cell, under
+the schematic's instance names. Stage 1 is the composed extraction of ``lna_stage1`` (the unit drawn, extracted
+without its core and joined to signoff's RC extraction of ``lna_q1core``), and core 2 and the bias cell come from
+signoff's RC extraction. All of these are taken from signoff's last run. It drops the ``cwind`` lines, because the
+cells' extractions hold them. The wires between the cells are the schematic's, so the cells view does not stand in
+for the layout's items. The command prints every row of both views at each corner with their difference, and the
+notch of each view, taken as the deepest dip above the band of S21 over S21 with XC3 taken out.
 
-.. list-table:: Rows of the whole LNA at the seven corners, the schematic and the cells view, both from
-   ``.venv/bin/python -m aalna.lna_cells --plot doc/figures/lna_sp.png`` on the tree of 906d5cf; the schematic's
-   values are those of ``signoff run signoff/lna.toml`` on the same tree
+.. list-table:: Rows of the whole LNA at the seven corners on the tree of 9c0cbec: both views from
+   ``.venv/bin/python -m aalna.lna_cells --workers 4``, and the schematic's values, which are the same, from
+   ``make signoff`` (``signoff run signoff/lna.toml``, ``build/signoff/lna/spec/values.csv``)
    :header-rows: 1
 
    * - Row
@@ -250,50 +327,57 @@ deepest dip above the band of S21 over S21 with XC3 taken out.
      - Cells view, least to greatest
    * - ``s21_min_db``
      - at least 20 dB
-     - 21.64 (slow_hot) to 27.88
-     - 20.66 (slow_hot) to 28.03
+     - 20.98 (slow_hot) to 27.37
+     - 20.12 (slow_hot) to 27.44
    * - ``s11_max_db``
      - at most -10 dB
-     - -13.14 to -10.75 (fast_cold)
-     - -13.43 to -10.59 (slow_hot)
+     - -12.50 to -10.52 (fast_cold)
+     - -12.27 to -10.75 (slow_hot)
    * - ``rejection_db``
      - at least 20 dB
-     - 20.66 (fast_hot) to 26.26
-     - 23.74 (fast_hot) to 28.55
+     - 21.55 (fast_hot) to 26.94
+     - 24.49 (fast_hot) to 29.15
    * - ``mu_min``
      - at least 1.001
      - 1.016 to 1.020
      - 1.016 to 1.020
    * - ``mu_prime_min``
      - at least 1.001
-     - 1.047 to 1.061
-     - 1.047 to 1.060
+     - 1.047 to 1.059
+     - 1.045 to 1.050
    * - ``pdc_mw``
      - at most 20 mW
-     - 13.27 to 14.84
-     - 13.16 to 14.73
+     - 13.02 to 14.67
+     - 12.92 to 14.56
    * - ``slope_max_db_per_ghz`` (stretch)
      - at most 2.5 dB/GHz
-     - 1.06 to 2.68, missed at slow_cold and slow_hot
-     - 1.41 to 3.59, missed at slow_cold and slow_hot
+     - 1.05 to 2.76, missed at slow_cold and slow_hot
+     - 1.46 to 3.65, missed at every corner but fast_cold and fast_hot
    * - ``s22_max_db`` (stretch)
      - at most -10 dB
-     - -6.11 to -4.09, missed at every corner
-     - -6.28 to -4.36, missed at every corner
+     - -6.14 to -4.09, missed at every corner
+     - -6.31 to -4.38, missed at every corner
    * - notch
      - within 3 % of the cells view
-     - 0.00 % (fast corners) to 0.38 % above the cells view's
+     - 0.36 % (fast corners) to 0.78 % (slow corners) above the cells view's
      -
 
-Every binding row is met in both views at every corner. The schematic's S11 and the cells view's differ by up
-to 2.5 dB, because the input match meets the core's wiring only in the cells view. With the cores alone put
-in as their RC extraction, the schematic's S11 at fast_cold moves from -8.94 to -10.10 dB (one-off run of
-``aalna.lna_cells.run_corner`` on the tree of ea9e3e2), while the coil cells move it by under 0.1 dB.
+Every binding row is met in both views at every corner. The thinnest margin of the cells view is that of S21 at
+slow_hot (0.12 dB), where the schematic gives 0.86 dB more, and that of the schematic is S11 at fast_cold
+(0.52 dB). The two views' S11 differ by at most 0.77 dB (typ_hot), and the cells view's rejection is 1.30 to
+2.94 dB above the schematic's. The least mu' of the cells view lies at 60 GHz, the top of the sweep, at six of
+the seven corners, and at 0.23 GHz at fast_cold.
+
+On the tree of 906d5cf, with stage 1 as the separate cells, the two views' S11 differed by up to 2.5 dB. With
+the cores alone put in as their RC extraction, the schematic's S11 at fast_cold moved from -8.94 to -10.10 dB
+(one-off run of ``aalna.lna_cells.run_corner`` on the tree of ea9e3e2), while the coil cells moved it by under
+0.1 dB, so the difference came from the input match meeting the core's wiring only in the cells view.
 
 .. figure:: figures/lna_sp.png
 
    S21, S11, S22 and the least of mu and mu' at tt, fast_cold and slow_hot, the schematic dashed and the cells
-   view solid, from the run of the table above.
+   view solid, drawn by ``.venv/bin/python -m aalna.lna_cells --workers 4 --plot doc/figures/lna_sp.png`` on
+   the tree of 9c0cbec, whose rows are those of the table above.
 
 The coil models moved the rows, so the design was re-sized in four steps, each recorded here. The runs are
 on the trees named, outside CI.
@@ -301,27 +385,69 @@ on the trees named, outside CI.
 1. **Output match** (tree of f2b7a6e). LOUT's own capacitance (80 fF at d 320 um) left S22 at -1 dB and S21
    at 17.25 dB in the cells view at slow_hot. ``aalna sweep lna output-match``, with its grid of coil
    diameters opened down to 120 um (120 points), chose LOUT of d 200 um and w 4 um with COUT of 7 x 7 um
-   (table ``[lna_match]``).
+   on the netlist of ``lna_tin`` (table ``[lna_match]``). On the unit the same sweep chooses w 8 um with a
+   6 um cap (Reruns, above).
 2. **Notch caps** (tree of f2b7a6e). With that match the cells view met every row, and the schematic missed
    rejection at fast_cold and fast_hot (17.13 and 16.82 dB) and S11 at three corners.
    ``study/lna/schematic_notch.py`` ran C3 and CT over 3, 16 and 12 points (``build/study/lna_schematic_notch``,
    ``_2`` and ``_3``). C3 of 7.25 um and CT of 14 um square met rejection in both views (20.18 and 20.26 dB),
    and the committed ``lna_itx`` takes them. The grids moved the schematic's S11 by under 0.05 dB.
-3. **Interstage** (trees of ea9e3e2 and f960b3f, the latter with the study scripts that 906d5cf commits). ``aalna sweep lna interstage --refine --trials 60`` met the
-   two-stage rows of ``lna_itx`` (20.19 and 20.50 dB), but on the whole LNA the schematic's rejection fell to
-   15.33 dB, and a grid of C3 and CT round it (12 points, ``build/study/lna_schematic_notch_4``) reached 19.40
-   dB on the schematic where the cells view gave 19.59 dB. That design is not committed. After the fix of
-   design review M3, ``study/lna/interstage_whole.py`` ran the refinement again (150 trials, best 19.72 dB of
-   two-stage S21 and 19.77 dB of rejection) and the whole space (``--wide``, 300 trials, best 15.43 dB), so
-   that no candidate met the two-stage rows (``doc/interstage.rst``).
-4. **Input coils** (tree of f960b3f with the study scripts that 906d5cf commits). The whole LNA's S11 was highest at 17.7 GHz in both views, with the
-   match centred near 23 GHz. ``study/lna/input_whole.py`` ran Lb and Le of ``lna_tin`` over 4, 12 and 6
-   points on both views (``build/study/input_whole``, ``_2`` and ``_3``). Lb of d 191 um and Le of d 22 um give
-   margins of 0.66 dB on the schematic and 0.59 dB in the cells view, and the committed ``lna_tin`` takes them.
-   The stage-1 rows still hold (S11 -11.28 dB and NF 2.68 dB at slow_hot, ``signoff sim``).
+3. **Interstage** (trees of ea9e3e2 and f960b3f, the latter with the study scripts that 906d5cf commits).
+   ``aalna sweep lna interstage --refine --trials 60`` met the two-stage rows of ``lna_itx`` (20.19 and
+   20.50 dB), but on the whole LNA the schematic's rejection fell to 15.33 dB, and a grid of C3 and CT round it
+   (12 points, ``build/study/lna_schematic_notch_4``) reached 19.40 dB on the schematic where the cells view
+   gave 19.59 dB. That design is not committed. After the fix of design review M3,
+   ``study/lna/interstage_whole.py`` ran the refinement again (150 trials, best 19.72 dB of two-stage S21 and
+   19.77 dB of rejection) and the whole space (``--wide``, 300 trials, best 15.43 dB), so that no candidate met
+   the two-stage rows (``doc/interstage.rst``). On the tree of 9c0cbec, with stage 1 as the unit,
+   ``study/lna/interstage_whole.py --trials 150 --workers 2`` again found no trial that met the two-stage rows,
+   so none ran on the whole LNA. Its best, trial 133 of its record
+   (``build/study/interstage_whole/interstage_tank_extracted_refined.csv``), gave 19.61 dB of two-stage S21
+   and 19.53 dB of rejection at worst.
+4. **Input coils** (tree of f960b3f with the study scripts that 906d5cf commits). The whole LNA's S11 was
+   highest at 17.7 GHz in both views, with the match centred near 23 GHz. ``study/lna/input_whole.py`` ran Lb
+   and Le of ``lna_tin`` over 4, 12 and 6 points on both views (``build/study/input_whole``, ``_2`` and
+   ``_3``). Lb of d 191 um and Le of d 22 um gave margins of 0.66 dB on the schematic and 0.59 dB in the cells
+   view, and ``lna_tin`` took them. The stage-1 rows held (S11 -11.28 dB and NF 2.68 dB at slow_hot,
+   ``signoff sim``).
 
-The two-stage S21 row of ``lna_itx`` (17.98 dB at slow_hot) stands on ``signoff/pending`` with the attempts of
-step 3.
+The unit ``lna_stage1`` carries the transformer of the search on drawn feeds, Lb of d 183.5 um and Le of d 20 um
+(``doc/lna_sizing.rst``, Stage 1 drawn as one unit). On the tree of 9c0cbec
+``study/lna/input_whole.py --lb 180 183.5 187 --le 20 21 --workers 2`` ran a grid round it on both views
+(``build/study/input_whole``). The margin is the least of those of the S21, rejection and S11 rows over the
+seven corners. The committed point reads exactly what ``python -m aalna.lna_cells`` gives (S11 -10.52, S21
+20.98 and rejection 21.55 dB on the schematic, and -10.75, 20.12 and 24.49 dB in the cells view).
+
+.. list-table:: Lb and Le of ``lna_stage1`` on the whole LNA (``study/lna/input_whole.py``, tree of 9c0cbec)
+   :header-rows: 1
+
+   * - Lb, Le
+     - Margin on the schematic
+     - Margin in the cells view
+   * - 180 um, 20 um
+     - 0.22 dB
+     - 0.17 dB
+   * - 180 um, 21 um
+     - 0.17 dB
+     - 0.07 dB
+   * - 183.5 um, 20 um (committed)
+     - 0.52 dB
+     - 0.12 dB
+   * - 183.5 um, 21 um
+     - 0.47 dB
+     - 0.02 dB
+   * - 187 um, 20 um
+     - 0.84 dB
+     - 0.07 dB
+   * - 187 um, 21 um
+     - 0.79 dB
+     - -0.03 dB
+
+No point of the grid gives both views more margin than the committed one. The cells view's margin is that of
+S21 at every point, and the schematic's that of S11.
+
+The two-stage S21 row of ``lna_itx`` (17.49 dB at slow_hot with stage 1 as the unit, ``make signoff`` on the
+tree of 9c0cbec, and 17.98 dB on the separate cells) stands on ``signoff/pending`` with the attempts of step 3.
 
 Crossings
 ---------
@@ -362,7 +488,8 @@ of the whole LNA is met at all eight:
 
 The stretch rows miss as at the corners: S22 at all eight (-6.67 to -4.23 dB) and the slope at slow_cold with
 1.71 V (2.64 dB/GHz). The cores' rows are met at every crossing. The two-stage S21 row of ``lna_itx`` misses
-at hbt_slow_rc_fast_hot (19.38 dB), as it does at slow_hot (``signoff/pending``).
+at hbt_slow_rc_fast_hot (19.38 dB), as it does at slow_hot (``signoff/pending``). The run predates the unit
+``lna_stage1``, so its stage 1 was the separate cells.
 
 Noise
 =====
@@ -383,14 +510,15 @@ temperature in ngspice 45. The circuit temperature sets it: ``.options temp=16.8
 give 290.00 K. An instance's ``temp=16.85`` gives 317.00 K with the circuit at 27, 16.85 or -20 C, and
 ``dtemp=-10.15`` with the circuit at 27 C gives 290.00 K.
 
-``nf_rbp_share`` is the output noise power of the RBP thermal noise of both instances of stage 1's Q1
-(ngspice's generators ``q.xdut.xcore1.xq1_0.qnpn13g2_rbp`` and the same on ``xq1_1``) over the total output noise
-power, at ``nf_max_ghz``. ngspice 45 places that noise across RE (``open:lna:check/nf_hand_textbook``). The
-source is noiseless, so the total is the LNA's own noise, and the share is the share of F - 1. At tt it is
-0.046 of F - 1, which is 0.023 of F and 0.08 dB of the 1.81 dB.
+``nf_rbp_share`` is the output noise power of the RBP thermal noise of both instances of stage 1's Q1 (ngspice's
+generators ``q.xdut.xstage1.xcore1.xq1_0.qnpn13g2_rbp`` and the same on ``xq1_1``) over the total output noise
+power, at ``nf_max_ghz``. ngspice 45 places that noise across RE (``open:lna:check/nf_hand_textbook``). The source
+is noiseless, so the total is the LNA's own noise, and the share is the share of F - 1. At tt it is 0.0400
+of F - 1. F is 1.570 there, so the RBP noise adds 0.023 to F, which is 0.06 dB of the 1.96 dB.
 
-.. list-table:: NF of the schematic LNA at every corner: ``signoff run signoff/lna.toml`` on the tree of 906d5cf
-   (``build/signoff/lna/spec/values.csv``, and each corner's ``post.log``)
+.. list-table:: NF of the schematic LNA at every corner: ``make signoff`` (``signoff run signoff/lna.toml``) on the
+   tree of 9c0cbec (``build/signoff/lna/spec/values.csv``, and each corner's ``post.log``), as
+   ``.venv/bin/python study/lna/nf_band.py`` prints it from that run's raw files
    :header-rows: 1
 
    * - Corner
@@ -398,43 +526,43 @@ source is noiseless, so the total is the LNA's own noise, and the share is the s
      - nf_max_ghz
      - nf_rbp_share
    * - tt
-     - 1.81
+     - 1.96
      - 21.2
-     - 0.046
+     - 0.0400
    * - typ_cold
-     - 1.51
+     - 1.63
      - 21.2
-     - 0.057
+     - 0.0491
    * - typ_hot
-     - 2.22
+     - 2.39
      - 21.2
-     - 0.036
+     - 0.0316
    * - fast_cold
-     - 1.35
+     - 1.47
      - 21.2
-     - 0.036
+     - 0.0310
    * - fast_hot
-     - 1.97
+     - 2.13
      - 21.2
-     - 0.024
+     - 0.0204
    * - slow_cold
-     - 1.73
+     - 1.86
      - 21.2
-     - 0.074
+     - 0.0651
    * - slow_hot
-     - **2.58**
+     - **2.76**
      - 21.2
-     - 0.046
+     - 0.0404
 
-The row (at most 3.5 dB) is met on the schematic at every corner, by 0.92 dB at slow_hot, and the worst point
+The row (at most 3.5 dB) is met on the schematic at every corner, by 0.74 dB at slow_hot, and the worst point
 is the top of the band at every corner. Issue 17 gives 1.84 (tt), 1.35 (fast_cold) and 2.66 dB (slow_hot) from
 an own noise deck on the cells view of an earlier design, and the cells view's NF has not been run since.
 
 .. figure:: figures/lna_nf.png
 
    NF across the band at the seven corners, from the raw files of the run above, drawn by
-   ``.venv/bin/python study/lna/nf_band.py --plot doc/figures/lna_nf.png``. The dots mark each corner's
-   nf_max_db, and the dashed line is the limit.
+   ``.venv/bin/python study/lna/nf_band.py --plot doc/figures/lna_nf.png`` on the tree of 9c0cbec. The dots
+   mark each corner's nf_max_db, and the dashed line is the limit.
 
 Checks of the method
 --------------------
@@ -460,27 +588,29 @@ the deck runs unchanged. The tests:
 The same file runs the schematic LNA at tt with a noisy 50 ohm source, whose noise ngspice counts itself, so that
 F = inoise^2 / (4 k T0 50 ohm) with nothing added:
 
-.. list-table:: NF of the schematic LNA at tt, noisy source against the bench (``tests/test_lna_noise.py``)
+.. list-table:: NF of the schematic LNA at tt, noisy source against the bench: the decks of
+   ``tests/test_lna_noise.py`` with the W4 case added, run and printed once outside CI on the tree of 9c0cbec
    :header-rows: 1
 
    * - Run
      - nf_max_db
    * - the bench at tt (27 C), noiseless source plus 4kT0 50 ohm
-     - 1.6478
+     - 1.9586
    * - noisy source, ``dtemp=-10.15`` (290 K) at 27 C
-     - 1.6478
+     - 1.9586
    * - noisy source, the whole circuit at 16.85 C (``.options temp=16.85``)
-     - 1.5911
+     - 1.8865
    * - the bench's method, the whole circuit at 16.85 C
-     - 1.5911
+     - 1.8865
    * - noisy source with ``temp=16.85`` on the instance (317 K) at 27 C, the W4 hazard
-     - 1.9160
+     - 2.2088
 
-A noisy source with the circuit at 16.85 C is a 290 K source, but it also cools the LNA by 10.15 K. It reads
-0.057 dB under the bench at tt, which is more than 0.05 dB, and all of that gap is the LNA's own temperature: the
-bench's method at 16.85 C agrees with it to 1e-6 dB. The tests hold the noisy source to the bench within 0.05 dB
-at the LNA's own temperature both ways, with the source at 290 K through ``dtemp`` at tt and with the whole
-circuit at 16.85 C. The instance ``temp=16.85`` of W4 reads 0.27 dB high.
+The bench's figure at tt is that of signoff (Noise, above). A noisy source with the circuit at 16.85 C is a
+290 K source, but it also cools the LNA by 10.15 K. It reads 0.072 dB under the bench at tt, which is more than
+0.05 dB, and all of that gap is the LNA's own temperature, because the bench's method at 16.85 C agrees with it
+to 1e-6 dB. The tests hold the noisy source to the bench within 0.05 dB at the LNA's own temperature both ways,
+with the source at 290 K through ``dtemp`` at tt and with the whole circuit at 16.85 C. The instance
+``temp=16.85`` of W4 reads 0.25 dB high.
 
 ``make crossings`` runs the noise bench beside sp, op and kick (Crossings, above).
 
@@ -586,20 +716,23 @@ tt) stop the ringing. The capacitance of the interstage coils and wiring, which 
 did not hold, was therefore the likely difference.
 
 With the coil models that hold their own capacitance and the drawn leads (Rows, above), the schematic decays at
-every corner: ``kick_decay_ratio`` is 6.1e-5 (slow_hot) to 1.1e-4 (typ_cold), with ``kick_peak_mv`` of 5.18 to
-7.74 (``signoff run signoff/lna.toml`` on the tree of 906d5cf). The row is met on the schematic.
+every corner: ``kick_decay_ratio`` is 5.9e-5 (slow_hot) to 1.1e-4 (typ_cold), with ``kick_peak_mv`` of 5.14 to
+7.68 (``make signoff`` on the tree of 9c0cbec, each corner's ``run.log`` of the kick bench). The row is met on the
+schematic.
 
 ``make crossings`` runs the kick testbench at all eight crossings with sp, noise and op (Crossings, above).
 
 Shared ground strap
 -------------------
 
-The row was run once outside CI on an LNA made to oscillate by the shared ground strap of design review L2. The
-schematic already oscillates, so the strap is put into the cells view. ``study/lna/kick_strap.py`` moves the
-returns of stage 1 (Le, core 1 and the extraction of ``lna_tin``) to a node that the shared inductance joins to
-the gnd pin, and the returns of stage 2 (CDEC, L3, C3, LT, CT, core 2 and the extraction of ``lna_itx``) to a
-node a further 40 pH on. The pads' rppd and the bias cell stay on the pin, and the straps are ideal inductors.
-Each strapped netlist is a copy under ``build/study/lna_kick_strap/``, and the design is not changed.
+The row was run once outside CI, on the tree of 38d239a, on an LNA made to oscillate by the shared ground strap
+of design review L2. The schematic of that tree already oscillated, so the strap was put into the cells view.
+``study/lna/kick_strap.py`` moved the returns of stage 1 (Le, core 1 and the extraction of ``lna_tin``) to a node
+that the shared inductance joins to the gnd pin, and the returns of stage 2 (CDEC, L3, C3, LT, CT, core 2 and the
+extraction of ``lna_itx``) to a node a further 40 pH on. Since issue 28 the study moves the returns of the unit
+``lna_stage1`` as stage 1, and the runs below predate that. The pads' rppd and the bias cell
+stay on the pin, and the straps are ideal inductors. Each strapped netlist is a copy under
+``build/study/lna_kick_strap/``, and the design is not changed.
 
 .. list-table:: The cells view with straps at fast_cold (``.venv/bin/python study/lna/kick_strap.py --cells
    --workers 3``, tree of 38d239a)
@@ -643,7 +776,8 @@ Rejection* (section 4.3, Table 4.4), drawn in the reference design's process and
 electromagnetic models of the passives. Its Design 1 is single-ended like this LNA, and its Design 2 rejects
 27 to 30 GHz like this one.
 
-.. list-table:: The reference design's simulated figures beside this LNA's (cells view and schematic, seven corners)
+.. list-table:: The reference design's simulated figures beside this LNA's (cells view and schematic, seven
+   corners, on the tree of 9c0cbec)
    :header-rows: 1
 
    * - Figure
@@ -654,47 +788,55 @@ electromagnetic models of the passives. Its Design 1 is single-ended like this L
    * - Gain in the band
      - 28.8 dB (peak)
      - 26.8 dB (peak)
-     - 20.66 dB least (slow_hot)
-     - 21.64 dB least (slow_hot)
+     - 20.12 dB least (slow_hot)
+     - 20.98 dB least (slow_hot)
    * - Small-signal rejection
      - more than 21.7 dB (24 to 30 GHz)
      - 31.8 dB (27 to 30 GHz)
-     - 23.74 dB least (27 to 30 GHz)
-     - 20.66 dB least
+     - 24.49 dB least (27 to 30 GHz)
+     - 21.55 dB least
    * - Input return loss in the band
      - below -12 dB
      - below -12 dB
-     - -10.59 dB worst
      - -10.75 dB worst
+     - -10.52 dB worst
    * - Output return loss in the band
      - below -10 dB
      - below -8 dB
-     - -4.36 dB worst
+     - -4.38 dB worst
      - -4.09 dB worst
    * - Gain slope in the band
      - below 3 dB/GHz
      - below 2.5 dB/GHz
-     - 3.59 dB/GHz worst
-     - 2.68 dB/GHz worst
+     - 3.65 dB/GHz worst
+     - 2.76 dB/GHz worst
    * - DC power
      - 13.8 mW
      - 14.9 mW
-     - 13.16 to 14.73 mW
-     - 13.27 to 14.86 mW
+     - 12.92 to 14.56 mW
+     - 13.02 to 14.67 mW
 
 The reference design's figures are at its typical corner, and this LNA's at seven corners from -20 to 85 C.
 The reference's gains are peaks, and this LNA's the least over the band. The whole LNA's noise figure is
-measured on the schematic only so far, 1.35 to 2.58 dB (Noise, above). This LNA's columns are from the runs of
-the Rows table.
+measured on the schematic only so far, 1.47 to 2.76 dB (Noise, above). This LNA's columns are from
+``.venv/bin/python -m aalna.lna_cells --workers 4`` and ``make signoff`` on the tree of 9c0cbec, the runs of the
+Rows table.
 
 State
 =====
 
+The state on the tree of 9c0cbec, from ``make signoff`` (SIGNOFF OPEN, every failing item on
+``signoff/pending``) and ``.venv/bin/python -m aalna.lna_cells --workers 4``:
+
 - The sp, noise, op and kick testbenches judge the schematic in signoff. Every binding row (s21_min_db,
   nf_max_db, s11_max_db, rejection_db, mu_min, mu_prime_min, pdc_mw) and lna_kick_decay is met on it at every
-  corner (Rows). Every extracted item waits for the layout of the whole LNA.
-- The cells view meets every row that it runs at every corner, with the thinnest margins on S11 (0.59 dB,
-  slow_hot) and S21 (0.66 dB, slow_hot), and its notch lies within 0.4 % of the schematic's.
-- The two-stage S21 row of ``lna_itx`` is missed at slow_hot (17.98 dB) since the coil models hold their own
-  capacitance (``signoff/pending``).
+  corner (Rows), with the thinnest margin on S11 (0.52 dB, fast_cold). Every extracted item waits for the
+  layout of the whole LNA.
+- The cells view meets every binding row that it runs at every corner, with the thinnest margins on S21 (0.12
+  dB, slow_hot) and S11 (0.75 dB, slow_hot), and its notch lies within 0.8 % of the schematic's.
+- The two-stage S21 row of ``lna_itx`` is missed at slow_hot (17.49 dB with stage 1 as the unit) since the coil
+  models hold their own capacitance (``signoff/pending``).
+- The output match and the shunt load are not made again by their own sweeps on the unit's netlists (Reruns),
+  and both misses are listed (``open:lna:check/rerun_output_match`` and ``open:lna:check/rerun_output_load``).
+  The committed RL of 1000 ohm is kept until the floorplan issue that regains the S21 margin.
 - The whole-LNA P1dB testbench is not built, nor the layout of the whole LNA (``signoff/pending``).

@@ -104,7 +104,7 @@ again. The stage-1 rule checks the feeds before it extracts.
 | `make views` | `aalna views lna`: the schematics and symbols of the cells and of `lna`, the benches, the coil models and the K lines, from `design/lna.sizes.toml` into `build/views/` |
 | `make netlist` | xschem netlists of the five cells and of the `lna` top schematic from `xschem/`, into `build/netlist/` |
 | `make layout` | klayout.db layout of the five cells from `layout/` and the sizes, into `build/gds/` |
-| `make extract` | `aalna/extract.py` on `lna_itx`, `signoff extract` on `lna_q1core`, and `aalna/stage1.py` on `lna_stage1`, into `build/extracted/` |
+| `make extract` | `aalna/extract.py` on `lna_itx`, `signoff extract` on `lna_q1core`, and `aalna/stage1.py` on `lna_stage1` (its feeds first), into `build/extracted/` |
 | `make lna` | `make size`, `make all`, then `signoff run signoff/lna.toml`, and prints `signoff/pending` at its end, as CI does |
 | `make crossings` | outside CI: the core's op and sp benches where the corners cross, the two-stage sp bench and the whole LNA's sp, noise, op and kick benches on its schematic at the crossings and at cap_cmim bcs and wcs against typical transistors |
 | `make check-nf-hand` | the NF script against a hand-worked common-emitter stage at 1 GHz |
@@ -115,7 +115,7 @@ again. The stage-1 rule checks the feeds before it extracts.
 | `make interstage-refined` | outside CI: step 5 once more, 150 trials in a box round the point recorded in `[interstage_refined]` (the committed interstage where no point is recorded), each on its own extracted `lna_itx` and the `lna_q2core` of the last signoff run; this pass chose the committed `lna_itx`, on the separate stage-1 cells and the coil models of its day (`doc/interstage.rst`, Reruns) |
 | `make coil-study` | outside CI: the attempts of the coupled-coil study and the multi-turn study cells through DRC and LVS |
 | `make signoff` | `signoff run` once for each configuration |
-| `make test` | pytest, after building the layout, netlists and extractions that some tests read |
+| `make test` | pytest, after building the layout, netlists and extractions that some tests read, with `signoff extract` of `lna_q2core` and `lna_bias` for the tests of the searches' input checks |
 | `make test-nf-hand` | the tests of the NF hand check alone |
 | `make check-guard-ring` | the guard-ring check on the built `lna_q1core` (input `in`) and on Q1 where `lna_stage1` places the core (input `base`) |
 | `make clean` | removes `build/` |

@@ -280,12 +280,7 @@ def run_search(spec, sizes, out_dir, trials, workers=1, short=False, core_netlis
     study = optuna.create_study(study_name=name, storage=f"sqlite:///{database}", direction="minimize",
                                 sampler=optuna.samplers.TPESampler(seed=SEED))
     n_over_k = sizes["transformer_nk"]["n_over_k"]
-    seed = seed_parameters(n_over_k)
-    if core_netlist:
-        seed["emitters"] = sizes["lna_q1core"]["q1_nx"] * sizes["lna_q1core"]["q1_instances"]
-    if core_netlist:
-        seed = unit_seed(UNIT_START)
-    study.enqueue_trial(seed)
+    study.enqueue_trial(unit_seed(UNIT_START) if core_netlist else seed_parameters(n_over_k))
     ic_ma = sizes["lna_q1core"]["ic_ma"]
     core = sizes["lna_q1core"]
     fixed_emitters = core["q1_nx"] * core["q1_instances"] if core_netlist else None

@@ -1,7 +1,5 @@
 import math
-import os
 import sys
-import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -61,21 +59,19 @@ def sizes_text(sizes):
     return "\n".join(lines) + "\n"
 
 
-def write_sizes(path, sizes):
-    """Replace the sizes file in one step, and leave it alone when its text would not change."""
+def write_sizes(path, sizes, beside=None):
+    """Replace the sizes file in one step, and leave it alone when its text would not change; beside maps further
+    files to their bytes, written in the same step."""
     path = Path(path)
     text = sizes_text(sizes)
-    if path.is_file() and path.read_text() == text:
-        return False
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
-    return True
+    files = {Path(target): data for target, data in (beside or {}).items()}
+    changed = not (path.is_file() and path.read_text() == text)
+    if changed:
+        files[path] = text.encode()
+    with kit.staged(*files) as temporaries:
+        for temporary, data in zip(temporaries, files.values()):
+            temporary.write_bytes(data)
+    return changed
 
 
 def read_sizes(path):
@@ -114,9 +110,8 @@ def step_inputs(step, sizes, spec, path, extracted_core=None, extracted_core2=No
         chosen(sizes, "nfmin_vs_jc", "ie_ma", source)
     if step == "y21-nk":
         chosen_emitters(sizes, "zopt_vs_emitter", "emitters", source)
+    # the searches check their own inputs, and only the flags' files are named here
     if step == "input-match":
-        chosen(sizes, "transformer_nk", "n_over_k", source)
-        checked.core(sizes, source)
         if extracted_core:
             kit.input_file(extracted_core, "--extracted-core netlist")
         input_match.check_inputs(spec, sizes, source, extracted_core)
@@ -126,16 +121,11 @@ def step_inputs(step, sizes, spec, path, extracted_core=None, extracted_core2=No
                              "--extracted-core2")
         if extracted_core2 and not tank:
             raise AalnaError("--extracted-core2 runs with the stage-2 emitter tank, so it cannot go with --one-notch")
-        for netlist in stage1:
-            kit.input_file(kit.ROOT / netlist, "extracted stage-1 netlist (run make signoff first)")
         if extracted_core2:
             kit.input_file(extracted_core2, "--extracted-core2 netlist")
-        if refine:
-            checked.itx(sizes, source)
-            table = interstage.chosen_table(sizes, source)
-            for key in ("notch_ghz", "tank_ghz"):
-                chosen(sizes, table, key, source)
         interstage.check_inputs(spec, sizes, source, stage1, extracted_core2, refine)
+        if refine:
+            interstage.refine_centre(sizes, source)
     if step == "output-match":
         output_match.check_inputs(spec, sizes, source)
     if step == "output-load":
@@ -411,21 +401,8 @@ def sweep_input_match(spec, out_dir, sizes, sizes_path=None, short=False, trials
         chosen_sizes["lna_q1core"] = matched_core(chosen_sizes["lna_q1core"]["ic_ma"], best["emitters"])
         # the trials go beside the sizes, so that the committed choice can be checked against its run
         record = Path(sizes_path).parent / f"{name}.csv"
-        copy_file(Path(out_dir) / f"{name}.csv", record)
-        write_sizes(sizes_path, chosen_sizes)
+        write_sizes(sizes_path, chosen_sizes, {record: (Path(out_dir) / f"{name}.csv").read_bytes()})
     return best
-
-
-def copy_file(source, target):
-    """Copy a file in one step: a stopped copy leaves the earlier target whole."""
-    handle, temporary = tempfile.mkstemp(dir=Path(target).parent, prefix=f".{Path(target).name}.", suffix=".tmp")
-    try:
-        with os.fdopen(handle, "wb") as stream:
-            stream.write(Path(source).read_bytes())
-        os.replace(temporary, target)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
 
 
 def stage2_choice_table(rows, pick):

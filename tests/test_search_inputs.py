@@ -82,24 +82,18 @@ def failing_runs(monkeypatch, module, kit_gone):
     monkeypatch.setattr(module, "evaluate", evaluate)
 
 
+SEARCHES = {"input-match": (input_match, {}), "interstage": (interstage, {"stage1": (STAGE1,), "corners": ("tt",)})}
+
+
 @pytest.mark.parametrize("kit_gone", [False, True])
-def test_input_match_trial_fails_on_its_own_or_stops_the_search(tmp_path, monkeypatch, capsys, committed, kit_gone):
+@pytest.mark.parametrize("search", SEARCHES)
+def test_trial_fails_on_its_own_or_stops_the_search(tmp_path, monkeypatch, capsys, committed, search, kit_gone):
     spec, sizes = committed
-    failing_runs(monkeypatch, input_match, kit_gone and tmp_path)
-    expected = "not found under PDK_ROOT" if kit_gone else "none of the 2 trials of the input-match search"
+    module, keywords = SEARCHES[search]
+    failing_runs(monkeypatch, module, kit_gone and tmp_path)
+    expected = "not found under PDK_ROOT" if kit_gone else f"none of the 2 trials of the {search} search"
     with pytest.raises(AalnaError, match=expected):
-        input_match.run_search(spec, sizes, tmp_path / "out", 2, short=True)
+        module.run_search(spec, sizes, tmp_path / "out", 2, short=True, **keywords)
     err = capsys.readouterr().err
     # a kit that went away fails every trial, so it is never a dropped trial
-    assert ("dropped" in err) != kit_gone, err
-
-
-@pytest.mark.parametrize("kit_gone", [False, True])
-def test_interstage_trial_fails_on_its_own_or_stops_the_search(tmp_path, monkeypatch, capsys, committed, kit_gone):
-    spec, sizes = committed
-    failing_runs(monkeypatch, interstage, kit_gone and tmp_path)
-    expected = "not found under PDK_ROOT" if kit_gone else "none of the 2 trials of the interstage search"
-    with pytest.raises(AalnaError, match=expected):
-        interstage.run_search(spec, sizes, tmp_path / "out", 2, short=True, stage1=(STAGE1,), corners=("tt",))
-    err = capsys.readouterr().err
     assert ("dropped" in err) != kit_gone, err

@@ -24,7 +24,7 @@ what is open.
 ## Set-up
 
 `PDK_ROOT` must name the folder that holds the process kits, so that `$PDK_ROOT/ihp-sg13g2/libs.tech` is
-the kit's tool folder (`/opt/pdk` on this machine). On a fresh machine, from the repository root:
+the kit's tool folder. On a fresh machine, from the repository root:
 
     export PDK=ihp-sg13g2
     make lna     # sizes both cores, writes views, netlists and layout, runs signoff, prints signoff/pending

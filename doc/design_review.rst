@@ -755,7 +755,7 @@ hand sums of the third review, not from the project's testbenches.
      - High
      - The first trial is fixed (``UNIT_START``, the separate cells' transformer), and ``--refine`` searches
        round the point recorded in ``[interstage_refined]``. The trials are written beside the sizes.
-     - ``make input-match-extracted WORKERS=2`` on the tree of 9c0cbec chose trial 273 again;
+     - ``make input-match-extracted WORKERS=2`` on the tree of c34010b chose trial 273 again;
        ``tests/test_search_repeat.py`` (the record against the sizes, and two short searches, the second on
        the first one's sizes).
      - Fixed for the transformer. The reruns of the lumped search, the refinement, the output match and the

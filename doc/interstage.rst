@@ -444,8 +444,8 @@ that a run on its own committed choice repeats itself. Without the keys it searc
 Reruns
 ======
 
-``make interstage-refined`` was run again on a copy of the sizes on the tree of 9c0cbec (two workers, 150
-trials, 4 min 25 s), round the recorded point. It chose trial 105: S21 19.54 dB (slow_hot) and rejection
+``make interstage-refined`` was run again on a copy of the sizes on the tree of c34010b (two workers, 150
+trials), round the recorded point. It chose trial 105: S21 19.54 dB (slow_hot) and rejection
 19.67 dB (fast_hot) at worst of the nine corners, notch 27.90 to 31.00 GHz, where the committed cell is trial 110
 of attempt 7. Attempt 7 ran on the separate stage-1 cells and on coil models of L and R only, and today's
 search runs on the unit ``lna_stage1`` and on coil models with their own capacitance, so the committed cell is

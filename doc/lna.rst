@@ -124,13 +124,13 @@ and mu' in the cells view was 0.874.
 Reruns
 ------
 
-Both sweeps were run again on the tree of 9c0cbec, each on a copy of the sizes with two workers
+Both sweeps were run again on the tree of c34010b, each on a copy of the sizes with two workers
 (``aalna sweep lna output-match --workers 2`` and ``aalna sweep lna output-load --workers 2``), on the unit
 ``lna_stage1`` and the coil models that hold their own capacitance. Their records are
 ``doc/reruns/output_match.csv`` and ``doc/reruns/output_load.csv``. Neither makes the committed sizes again, and
 both stand on ``signoff/pending`` as listed misses.
 
-.. list-table:: Output match on the tree of 9c0cbec (``doc/reruns/output_match.csv``, 120 points, worst of tt,
+.. list-table:: Output match on the tree of c34010b (``doc/reruns/output_match.csv``, 120 points, worst of tt,
    fast_hot and slow_hot)
    :header-rows: 1
 
@@ -157,7 +157,7 @@ The rerun's point gives 0.66 dB more of the lesser of S21 and rejection than the
 23.21, 24.00 and -2.80 dB on the netlist of ``lna_tin`` (Output match, above). The committed match is kept, and
 the miss is listed as ``open:lna:check/rerun_output_match``.
 
-.. list-table:: Shunt loads on the tree of 9c0cbec (``doc/reruns/output_load.csv``, cells view and schematic at
+.. list-table:: Shunt loads on the tree of c34010b (``doc/reruns/output_load.csv``, cells view and schematic at
    seven corners)
    :header-rows: 1
 
@@ -399,7 +399,7 @@ on the trees named, outside CI.
    gave 19.59 dB. That design is not committed. After the fix of design review M3,
    ``study/lna/interstage_whole.py`` ran the refinement again (150 trials, best 19.72 dB of two-stage S21 and
    19.77 dB of rejection) and the whole space (``--wide``, 300 trials, best 15.43 dB), so that no candidate met
-   the two-stage rows (``doc/interstage.rst``). On the tree of 9c0cbec, with stage 1 as the unit,
+   the two-stage rows (``doc/interstage.rst``). On the tree of 15bd4a4, with stage 1 as the unit,
    ``study/lna/interstage_whole.py --trials 150 --workers 2`` again found no trial that met the two-stage rows,
    so none ran on the whole LNA. Its best, trial 133 of its record
    (``build/study/interstage_whole/interstage_tank_extracted_refined.csv``), gave 19.61 dB of two-stage S21
@@ -412,13 +412,13 @@ on the trees named, outside CI.
    ``signoff sim``).
 
 The unit ``lna_stage1`` carries the transformer of the search on drawn feeds, Lb of d 183.5 um and Le of d 20 um
-(``doc/lna_sizing.rst``, Stage 1 drawn as one unit). On the tree of 9c0cbec
+(``doc/lna_sizing.rst``, Stage 1 drawn as one unit). On the tree of 15bd4a4
 ``study/lna/input_whole.py --lb 180 183.5 187 --le 20 21 --workers 2`` ran a grid round it on both views
 (``build/study/input_whole``). The margin is the least of those of the S21, rejection and S11 rows over the
 seven corners. The committed point reads exactly what ``python -m aalna.lna_cells`` gives (S11 -10.52, S21
 20.98 and rejection 21.55 dB on the schematic, and -10.75, 20.12 and 24.49 dB in the cells view).
 
-.. list-table:: Lb and Le of ``lna_stage1`` on the whole LNA (``study/lna/input_whole.py``, tree of 9c0cbec)
+.. list-table:: Lb and Le of ``lna_stage1`` on the whole LNA (``study/lna/input_whole.py``, tree of 15bd4a4)
    :header-rows: 1
 
    * - Lb, Le

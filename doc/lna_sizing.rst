@@ -473,26 +473,26 @@ fault ``emitter_length_halved`` (Q1 of one device) is caught on the unit by ``st
 .. figure:: figures/input_match_unit.png
 
    Attempt 3 on drawn feeds: worst S11 and NF of every trial, and S11 of trial 273 over the band at the three
-   search corners (``make input-match-extracted WORKERS=2`` on the tree of 9c0cbec, which repeats attempt 3).
+   search corners (``make input-match-extracted WORKERS=2`` on the tree of c34010b, which repeats attempt 3).
 
 Reruns
 ======
 
-Each search that chose committed sizes was run again on the tree of 9c0cbec, two workers each. A search's
+Each search that chose committed sizes was run again on the tree of c34010b, two workers each. A search's
 trials are written beside the sizes that it changes, so ``design/input_match_extracted.csv`` is the record of
 the committed transformer, and ``tests/test_search_repeat.py`` holds that the committed ``[lna_tin]`` and
 ``[input_match]`` are the least-cost trial of that record. The same test runs a four-trial search on drawn feeds
 twice, the second time on the sizes that the first wrote, and asserts the same trials and sizes. The records of
 the other reruns are in ``doc/reruns/``.
 
-.. list-table:: Reruns on the tree of 9c0cbec
+.. list-table:: Reruns on the tree of c34010b
    :header-rows: 1
 
    * - Search
      - Chose
      - Committed
      - Result
-   * - ``make input-match-extracted WORKERS=2`` (300 trials, 5 min 53 s)
+   * - ``make input-match-extracted WORKERS=2`` (300 trials)
      - trial 273, cost 0.2878, S11 -13.11 to -11.56 dB, NF 1.81 to 2.88 dB
      - trial 273
      - the same trial, sizes and figures; ``design/lna.sizes.toml`` left untouched

@@ -77,7 +77,7 @@ A search gives the same choice when it is run again on its own committed sizes: 
 first trial are fixed (the pass on drawn feeds starts from the transformer of the separate cells, and
 `--refine` from the point recorded in `[interstage_refined]`), and the trials of the input-match search are
 written beside the sizes it changes (`design/input_match_extracted.csv` for the committed transformer).
-`make input-match-extracted WORKERS=2` chose the committed trial 273 again on the tree of 9c0cbec. The other
+`make input-match-extracted WORKERS=2` chose the committed trial 273 again on the tree of c34010b. The other
 searches, run again on today's models and cells, choose other sizes than the committed ones; these are listed
 on `signoff/pending` with their records in `doc/reruns/` (`doc/lna_sizing.rst`, Reruns).
 

@@ -14,8 +14,8 @@ from aalna import spice
 from aalna import stage1
 from aalna import views
 
-# the one-section match: a coil from the supply to the stage-2 collector, a series cap_cmim to the pad, and an
-# rppd from the pad to ground so that |S22| stays below 1 at low frequency (design review W1)
+# the one-section match: a coil from the supply to the stage-2 collector, a series cap_cmim to the output port, and an
+# rppd from the port to ground so that |S22| stays below 1 at low frequency (design review W1)
 CORNERS = ("tt", "fast_hot", "slow_hot")
 D_UM = (120.0, 160.0, 200.0, 240.0, 280.0, 320.0, 360.0, 400.0)
 W_UM = (4.0, 6.0, 8.0)

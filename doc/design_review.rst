@@ -9,7 +9,8 @@ interstage, the bias cell and the whole-LNA schematic were built (I1 to I9), and
 of the landed head by use and by recomputation (U1 to U6), the cases found when the coil models took
 their own capacitance (M1 to M5), and the cases of the fourth review of the plan (the plan's design review, section Whole-LNA layout step)
 that stage 1's unit answers (L1 and L4), and the cases of a review of the landed head with stage 1 as one unit,
-by use as a new user would try it (N1 to N7). Each row gives the
+by use as a new user would try it (N1 to N7), and a report of the conditions that the LNA's rows need (N8).
+Each row gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers
 it. Where the covering test is not built yet, the row says so and its item stays in
 ``signoff/pending``. The figures of the W and C rows come from the short ngspice runs and
@@ -777,3 +778,10 @@ hand sums of the third review, not from the project's testbenches.
        ``python -m aalna.lna_cells``; ``tests/test_interstage.py``
        (``test_output_match_takes_a_response_without_a_dip``).
      - Fixed.
+   * - N8
+     - No document said that the rows hold with an ideal 1.8 V source at ``vdd`` and ports without bond
+       pads; behind a bond wire the LNA oscillates.
+     - Medium
+     - The conditions are stated below the ports table of ``doc/lna.rst`` and in the README.
+     - None; documents only.
+     - Stated.

@@ -24,20 +24,29 @@ netlists (Reruns, below).
    * - Port
      - Connects to
    * - ``in``
-     - the input pad of ``lna_stage1``: CIN, the DC block in front of Lb, and RIN, an rppd to ground
+     - the input port of ``lna_stage1``, a 10 x 10 um TopMetal2 land: CIN, the DC block in front of Lb, and
+       RIN, an rppd to ground
    * - ``out``
-     - the output pad: COUT from the stage-2 collector, and ROUT, an rppd to ground
+     - the output port: COUT from the stage-2 collector, and ROUT, an rppd to ground
    * - ``vdd``
      - L1, LOUT, RL and ``lna_bias``
    * - ``gnd``
      - every ground
 
+Every row of this document is judged with an ideal source at ``vdd`` (1.8 V, save the crossings' 1.71 V) and
+with the 50 ohm ports at ``in`` and ``out``, which carry no bond pad. The LNA decouples ``vdd`` by CVDD alone
+(cap_cmim 30 x 30 um, in ``lna_bias``). Fed through a bond wire with no more decoupling, the LNA oscillates.
+S21 at slow_hot keeps its row in the cells view only with 1.8 V held at the port: it misses 20 dB with the
+supply at 1.71 V, and behind a bond wire with 15 pF of cap_cmim at ``vdd``. A bond pad's capacitance at ``in``
+takes S11 above -10 dB at fast_cold. Every testbench of the LNA takes ``vdd`` from an ideal source at the port
+and drives the ports with no pad, so none of them runs these cases (design review N8).
+
 Output match
 ============
 
-The stage-2 collector is fed from the supply through LOUT, a kit-style coil, and reaches the pad through
-COUT, a series cap_cmim. The pad has an rppd of 5.79 kohm (0.5 x 11 um) to ground, so that |S22| does not
-tend to 1 at low frequency and mu stays above 1 there (design review W1). The input pad has the same rppd
+The stage-2 collector is fed from the supply through LOUT, a kit-style coil, and reaches the port through
+COUT, a series cap_cmim. The port has an rppd of 5.79 kohm (0.5 x 11 um) to ground, so that |S22| does not
+tend to 1 at low frequency and mu stays above 1 there (design review W1). The input port has the same rppd
 to ground for mu', in front of its DC block CIN (35 x 35 um, 1.84 pF, 4.3 ohm at 20 GHz).
 
 ``aalna sweep lna output-match`` runs the two-stage sp testbench with the match in place of its choke and DC
@@ -730,7 +739,7 @@ of design review L2. The schematic of that tree already oscillated, so the strap
 ``study/lna/kick_strap.py`` moved the returns of stage 1 (Le, core 1 and the extraction of ``lna_tin``) to a node
 that the shared inductance joins to the gnd pin, and the returns of stage 2 (CDEC, L3, C3, LT, CT, core 2 and the
 extraction of ``lna_itx``) to a node a further 40 pH on. Since issue 28 the study moves the returns of the unit
-``lna_stage1`` as stage 1, and the runs below predate that. The pads' rppd and the bias cell
+``lna_stage1`` as stage 1, and the runs below predate that. The ports' rppd and the bias cell
 stay on the pin, and the straps are ideal inductors. Each strapped netlist is a copy under
 ``build/study/lna_kick_strap/``, and the design is not changed.
 

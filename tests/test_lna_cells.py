@@ -27,7 +27,7 @@ def test_compose_replaces_every_flat_device_of_the_coil_cells():
     # the coils keep the schematic's names, so the K lines find them; each appears once
     for coil in ("XL1", "XL2", "XL3", "XLT"):
         assert names.count(coil) == 1
-    # the output match, the output pad path and the blocks stay as drawn; stage 1 is the unit's block
+    # the output match, the output port's path and the blocks stay as drawn; stage 1 is the unit's block
     for kept in ("XLOUT", "XCOUT", "XROUT", "XRL", "xstage1", "xcore2", "xbias"):
         assert names.count(kept) == 1
     lines = {line.split()[0]: line.split() for line in composed}

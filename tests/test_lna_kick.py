@@ -82,7 +82,7 @@ def test_strap_moves_the_returns_of_each_stage():
     for name in ("XCDEC", "XL3", "XC3", "XLT", "XCT"):
         assert lines[name][2] == "gnd_stage2"
     assert lines["xcore2"][6] == "gnd_stage2"
-    # the output pad and the bias cell stay on the pin
+    # the output port's rppd and the bias cell stay on the pin
     assert lines["XROUT"][2:4] == ["gnd", "gnd"]
     assert lines["xbias"][2] == "gnd"
     assert lines["lstrap_shared"] == ["lstrap_shared", "gnd", "gnd_stage1", "20e-12"]

@@ -101,14 +101,14 @@ command = ["aalna", "sweep", "lna", "input-match", "--extracted-core", "{tmp}/co
 says = "aalna: error: {sizes}: [lna_match] has no 'cin_um'"
 
 [[case]]
-name = "extracted core, input pad rppd length deleted"
+name = "extracted core, input port rppd length deleted"
 edit = {table = "lna_match", key = "pad_l_um", line = ""}
 netlist = {from = "build/extracted/lna_q1core.spice", to = "core.spice"}
 command = ["aalna", "sweep", "lna", "input-match", "--extracted-core", "{tmp}/core.spice", "--sizes", "{sizes}", "--out", "{out}"]
 says = "aalna: error: {sizes}: [lna_match] has no 'pad_l_um'"
 
 [[case]]
-name = "extracted core, input pad rppd of a width that no unit draws"
+name = "extracted core, input port rppd of a width that no unit draws"
 edit = {table = "lna_match", key = "pad_w_um", line = "pad_w_um = 1.0"}
 netlist = {from = "build/extracted/lna_q1core.spice", to = "core.spice"}
 command = ["aalna", "sweep", "lna", "input-match", "--extracted-core", "{tmp}/core.spice", "--sizes", "{sizes}", "--out", "{out}"]

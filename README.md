@@ -17,9 +17,9 @@ composed extraction of `lna_stage1` (the own extraction of its coils, caps and w
 extraction of the core), and the two stages on the extracted cells, at every corner; the two-stage S21 row
 misses at slow_hot. The coil model holds each coil's own capacitance and its drawn leads, so the `lna` schematic
 and the cells view agree. The LNA is not laid out whole, so its own rows are judged on the `lna` schematic, where
-every binding row and the kick row are met at every corner, and its P1dB bench is not built. The register file
-of the specification is not started. The review table is `doc/design_review.rst`, and `signoff/pending` lists
-what is open.
+every binding row and the kick row are met at every corner with an ideal 1.8 V supply at vdd, and its P1dB
+bench is not built. The register file of the specification is not started. The review table is
+`doc/design_review.rst`, and `signoff/pending` lists what is open.
 
 ## Set-up
 

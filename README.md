@@ -40,7 +40,7 @@ This machine's default `PDK` names another kit, so set it first.
 
 The first `make` creates `.venv` from the pinned `requirements.txt` before anything else happens. `make venv` on
 a clean tree took 29 s on this machine (`rm -rf .venv && time make venv`, with pip's cache of an earlier
-install), and the whole install step of a clean CI run, apt packages included, 30 s (the run named under the
+install), and the whole install step of a clean CI run, apt packages included, 38 s (the run named under the
 CI table). Every pinned package is in use:
 
 | package | use |
@@ -178,13 +178,13 @@ the table.
 
 | step | runs | time |
 |---|---|---|
-| install (apt packages, venv) | none | 33 s |
-| `make all` | none (views, xschem netlists of 5 cells and the `lna` top schematic, klayout.db layout of 5 cells, own extraction of `lna_itx`, the table of the feeds of `lna_stage1`, then its composed extraction with `signoff extract` of its core) | 16 s |
-| `make test` | 703 tests (`signoff extract` of `lna_q2core` and `lna_bias` first): short sweeps, a 3-trial input-match search, a 2-trial interstage search at tt and a one-point output match, NF hand check, noise parameters, the notch formula against simulated zeros, mu and mu' by hand and on a narrow dip below 1 GHz, pdc_mw against the bias bench's currents, RL's DC current against its divider, the cells view's netlist and the shunt-load choice, coil model against the extraction of one coil drawn alone, coupling, extraction, the whole LNA's noise bench on hand-known stand-ins and raw files and its kick bench's nodes, post scripts on hand-known decks and traces, the bad inputs of `tests/cases/bad_inputs.toml`, and the layout make rule on bad sizes files, `lna_stage1`'s feeds, composed extraction and rppd, the cases of `tests/cases/search_inputs.toml`, the staged writers' cases with the good files' hashes, the import order below `aalna/extract.py`, and two 4-trial searches on drawn feeds, the second on the first one's sizes | 211 s |
-| `make signoff` (`signoff/lna.toml`) | DRC, LVS and extraction of 5 cells, 15 benches at 7 corners (105 deck runs, the stage-1 benches on the composed extraction of `lna_stage1`, the whole LNA's sp, noise, op and kick on its schematic), 9 faults | 128 s |
-| `.ci/run` whole | | 388 s |
+| install (apt packages, venv) | none | 38 s |
+| `make all` | none (views, xschem netlists of 5 cells and the `lna` top schematic, klayout.db layout of 5 cells, own extraction of `lna_itx`, the table of the feeds of `lna_stage1`, then its composed extraction with `signoff extract` of its core) | 21 s |
+| `make test` | 703 tests (`signoff extract` of `lna_q2core` and `lna_bias` first): short sweeps, a 3-trial input-match search, a 2-trial interstage search at tt and a one-point output match, NF hand check, noise parameters, the notch formula against simulated zeros, mu and mu' by hand and on a narrow dip below 1 GHz, pdc_mw against the bias bench's currents, RL's DC current against its divider, the cells view's netlist and the shunt-load choice, coil model against the extraction of one coil drawn alone, coupling, extraction, the whole LNA's noise bench on hand-known stand-ins and raw files and its kick bench's nodes, post scripts on hand-known decks and traces, the bad inputs of `tests/cases/bad_inputs.toml`, and the layout make rule on bad sizes files, `lna_stage1`'s feeds, composed extraction and rppd, the cases of `tests/cases/search_inputs.toml`, the staged writers' cases with the good files' hashes, the import order below `aalna/extract.py`, and two 4-trial searches on drawn feeds, the second on the first one's sizes | 229 s |
+| `make signoff` (`signoff/lna.toml`) | DRC, LVS and extraction of 5 cells, 15 benches at 7 corners (105 deck runs, the stage-1 benches on the composed extraction of `lna_stage1`, the whole LNA's sp, noise, op and kick on its schematic), 9 faults | 113 s |
+| `.ci/run` whole | | 401 s |
 
-The times are from `.ci/run` on a clean clone of commit 075edf2, run under `taskset -c 0,1` with an empty
+The times are from `.ci/run` on a clean clone of commit 317b884, run under `taskset -c 0,1` with an empty
 HOME and the shared folder beside it. It ended in SIGNOFF OPEN, with every failing item on `signoff/pending`.
 The commit after it changes this file alone. The sizing flow, the searches of steps 4 and 5 and the
 output-match grid are not run in CI; `make test` runs their short forms.
